@@ -1,0 +1,113 @@
+"""ngspice runs for the benches and make targets."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+CELLS = ["bias", "vco_core", "bank", "cml_div2", "cml2cmos", "tspc_div2", "tspc_div3", "pfd", "cp", "lf"]
+KIT_CELLS = ["sky130_fd_sc_hd__clkinv_8"]
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+# Sign-off corners, repeated here for hand runs only
+CORNERS = {
+    "typical": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom", "coil_q": 10},
+    "slow": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high", "coil_q": 8},
+    "fast": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low", "coil_q": 10},
+}
+ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|no such command|too (few|many) parameters for subcircuit|^undefined parameter")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Where a run takes its models and cells: the sign-off run's files, or files built here for a hand run."""
+
+    def __init__(self, corner=None, folder=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ.get("SIGNOFF_CORNER", "typical")
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.seed = os.environ.get("SIGNOFF_SEED", "")
+        else:
+            self.corner = corner or "typical"
+            settings = CORNERS[self.corner]
+            self.folder = Path(folder or ROOT / "build" / "hand" / self.corner)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.netlist = self.folder / "cells.spice"
+            self.header.write_text(hand_header(settings))
+            self.netlist.write_text(hand_netlist())
+            self.vdd, self.temp, self.seed = settings["vdd"], settings["temp"], ""
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def includes(self, *files):
+        """The include lines of a deck: models, cells, then the project's connecting netlists."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        return "\n".join(lines + [f'.include "{ROOT / name}"' for name in files])
+
+
+def _section(path, name):
+    text = path.read_text()
+    body = re.search(rf"(?ms)^\.lib {name}[ \t]*$(.*?)^\.endl", text)[1]
+    for line in body.split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def hand_header(settings):
+    text = "\n".join(_section(COMBINED / "sky130.lib.spice", settings["process"]))
+    if settings["res"] != "nom":
+        text = text.replace("res_nom", f"res_{settings['res']}").replace("cap_nom", f"cap_{settings['cap']}")
+        text = text.replace("res_typical__cap_typical", f"res_{settings['res']}__cap_{settings['cap']}")
+    lines = [text, f".temp {settings['temp']}", f".param vdd={settings['vdd']}", f".param coil_q={settings['coil_q']}"]
+    return "\n".join(lines) + "\n"
+
+
+def hand_netlist():
+    parts = [(ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS if (ROOT / "cells" / f"{name}.sp").exists()]
+    kit = KIT_NETLIST.read_text()
+    for name in KIT_CELLS:
+        parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", kit)[0])
+    return "\n".join(parts) + "\n"
+
+
+def run(setup, name, body, control):
+    """Run one deck in the setup's folder. Returns the log; raises SimulationError on any ngspice error."""
+    deck = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    deck.write_text(f"* {name}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in environment:
+        (setup.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        environment["SPICE_USERINIT_DIR"] = str(setup.folder)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    found = [line.strip() for line in done.stdout.split("\n") if ERRORS.search(line)]
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice {name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
+    return done.stdout
+
+
+def values(text):
+    """The last value printed under each name as 'name = number'."""
+    found = {}
+    for line in text.split("\n"):
+        if match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    return found
