@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Closed-loop bench on transistors, or with behavioural blocks swapped in."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mazik import loop, spice  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="hand-run corner (typical, slow, fast); sign-off sets its own")
+    parser.add_argument("--behavioural", default="", help="'all', or blocks separated by commas: " + ", ".join(loop.BLOCKS))
+    arguments = parser.parse_args()
+
+    behavioural = loop.parse_blocks(arguments.behavioural)
+    corner = arguments.corner or "typical"
+    folder = spice.ROOT / "build" / "loop" / (corner + ("_behavioural" if behavioural else ""))
+    setup = spice.Setup(corner, folder)
+    try:
+        result = loop.run(setup, behavioural, plot=loop.plot_path(setup, behavioural))
+    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    if "settle_us" not in result.figures:
+        print("loop bench: the edge error did not stay under 50 ps before the step", file=sys.stderr)
+    if "step_settle_us" not in result.figures:
+        print("loop bench: the edge error did not stay under 50 ps after the step", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""vco bench: every band at the window ends and at park, vctrl's capacitance and the lock point."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mazik import spice, vco  # noqa: E402
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical",
+                        help="corner of a hand run; a sign-off run takes its own")
+    parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/hand/CORNER)")
+    parser.add_argument("--plot", type=Path, help="also write the tuning curves to this PNG")
+    options = parser.parse_args(arguments)
+
+    start = time.monotonic()
+    setup = spice.Setup(options.corner, folder=options.folder)
+    try:
+        vco.bench(setup)
+        if options.plot:
+            print(f"tuning curves written to {vco.plot_tuning(setup, options.plot)}")
+    except (spice.SimulationError, vco.BenchError, ValueError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bench_seconds = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

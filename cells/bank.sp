@@ -1,0 +1,99 @@
+* Mazik oscillator bank: varactors and a 4-bit binary bank of switched MIM units
+.subckt mazik_bank tank_p tank_n vctrl band0 band1 band2 band3 vdd vss
+* Multi-finger junctions: 0.29 um of diffusion a unit width, perimeter of gate edges and strip ends.
+
+* Varactors, inversion mode
+xvaractor_p vctrl tank_p vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.76 ps=122.76
+* 2.3 to 7.9 fF/um2, Q above 150 (tables: varactor_pfet_01v8, L = 0.5); 25 MHz of reach each side of park at slow
+xvaractor_n vctrl tank_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.76 ps=122.76
+* matched to xvaractor_p
+
+* Fixed capacitance
+xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+* 0.22 pF differential, centres the bands between the slow and fast corners
+
+* Bit 0, 1 unit a side
+* Each unit is one MIM cell a side with a switch between the plates. The off switch leaves about 25 fF
+* on each plate, so the 94 fF cell switches 37 fF differential, a step of 22 MHz at 2.4 GHz.
+* An off bit holds its plates at vdd through the resistors, so the tank's swing below ground
+* never forward-biases the switch junctions. An on bit holds them at vss.
+xunit0_0_p tank_p plate0_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+* 94 fF, 2 fF/um2 on (w + 0.15)(l + 0.15)
+xunit0_0_n tank_n plate0_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch0_0 plate0_p band0 plate0_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+* 28 Ohm at slow, unit Q 60
+xhold0_p plate0_p hold0 vss sky130_fd_pr__res_high_po w=0.35 l=78
+* 80 kOhm, costs the tank about 1 % of its conductance
+xhold0_n plate0_n hold0 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xinvert0_p hold0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvert0_n hold0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drives only the hold resistors
+
+* Bit 1, 2 units a side
+xunit1_0_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit1_0_n tank_n plate1_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch1_0 plate1_p band1 plate1_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit1_1_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit1_1_n tank_n plate1_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch1_1 plate1_p band1 plate1_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xhold1_p plate1_p hold1 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xhold1_n plate1_n hold1 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xinvert1_p hold1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvert1_n hold1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Bit 2, 4 units a side
+xunit2_0_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_0_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch2_0 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit2_1_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_1_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch2_1 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit2_2_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_2_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch2_2 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit2_3_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_3_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch2_3 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xhold2_p plate2_p hold2 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xhold2_n plate2_n hold2 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xinvert2_p hold2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvert2_n hold2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Bit 3, 8 units a side
+xunit3_0_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_0_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_0 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_1_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_1_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_1 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_2_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_2_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_2 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_3_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_3_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_3 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_4_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_4_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_4 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_5_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_5_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_5 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_6_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_6_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_6 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xunit3_7_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_7_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xswitch3_7 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xhold3_p plate3_p hold3 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xhold3_n plate3_n hold3 vss sky130_fd_pr__res_high_po w=0.35 l=78
+xinvert3_p hold3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvert3_n hold3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Wires
+cwire_tank_p tank_p vss 10f
+* estimated wire load
+cwire_tank_n tank_n vss 10f
+* estimated wire load
+cwire_vctrl vctrl vss 5f
+* estimated wire load
+.ends mazik_bank

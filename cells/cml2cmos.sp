@@ -1,0 +1,65 @@
+* CML to CMOS buffer, sized for the clock spine
+.subckt mazik_cml2cmos in_p in_n out_p out_n ib_buf vdd vss
+
+* Differential stage
+* Tail 6 times the 50 uA reference, 0.3 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
+xtail tail ib_buf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 15 uA/um balanced, gm/ID 12 (tables: nfet_01v8 L=0.15), steers fully on the divider's 0.4 V
+xpair_p stage_n in_p tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_n stage_p in_n tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 1.8 kohm for a 0.54 V swing, about 30 ps on the stage node
+xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+
+* Coupling to the first inverters
+* The stage sits near vdd, so it is AC coupled and re-centred on a replica of the first inverter's threshold.
+* A fixed bias would leave each edge offset by the threshold's drift over the corners, and the duty cycle with it.
+* About 100 fF, ten times the first inverter's gate
+xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 20 kohm, 2 ns with the MIM
+xbias_p gate_p threshold vss sky130_fd_pr__res_high_po w=0.35 l=19
+xbias_n gate_n threshold vss sky130_fd_pr__res_high_po w=0.35 l=19
+
+* Threshold replica
+* One finger of a first inverter with its input on its output, 24 uA
+xreplica_up threshold threshold vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xreplica_down threshold threshold vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* First inverters
+* Two replica fingers, fan-out 3 into the second inverter (tables: inverter_delay, 71 ps at fan-out 4)
+xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Second inverters
+* Fan-out 5 like the driver, so the two stages' rise and fall skews cancel over the corners
+xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Output drivers
+* Drives the spine (225 fF through 25 ohm) in 87 ps rise and 77 ps fall (20 to 80 %) at typical
+* A p/n ratio of 2.8 centres the duty cycle over the corners
+xdrive_p_up out_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdrive_n_up out_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* Cross-coupled keepers
+* A third of the driver
+xkeep_p_up out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkeep_p_down out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeep_n_up out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkeep_n_down out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Estimated wire loads
+cwire_stage_p stage_p vss 2f
+cwire_stage_n stage_n vss 2f
+cwire_gate_p gate_p vss 1f
+cwire_gate_n gate_n vss 1f
+cwire_out_p out_p vss 5f
+cwire_out_n out_n vss 5f
+.ends mazik_cml2cmos
