@@ -138,6 +138,16 @@ def deck(setup, behavioural, point, vctrl_start, reference_pulses, pump_on, stop
     bits = [vdd if point.band >> k & 1 else 0.0 for k in range(4)]
     pump = f"pwl(0 0 {pump_on:.9e} 0 {pump_on + EDGE:.9e} {vdd})" if pump_on < stop else "dc 0"
     reference = f"pwl({reference_wave(reference_pulses, vdd)})" if len(reference_pulses) else "dc 0"
+
+    # Divider states
+    # The TSPC stages keep their state on dynamic nodes with no DC path, and without a state the whole
+    # loop's operating point fails at the fast corner, so each divider starts from a valid one.
+    states = []
+    if "tspc_div2" not in behavioural:
+        states += [f"v(xpll.{name}.feedback)=0" for name in ("xdiv2_first", "xdiv2_second", "xload_dummy")]
+    if "tspc_div3" not in behavioural:
+        states += [f"v(xpll.xdiv3.{name})={vdd}" for name in ("q1b", "q2b")]
+    divider_states = f".ic {' '.join(states)}" if states else ""
     data = setup.folder / f"{name}.data"
     body = f"""{includes(setup, behavioural)}
 .options method=trap klu
@@ -169,6 +179,7 @@ xpll ref_in clk_i clk_ib clk_q clk_qb band0 band1 band2 band3 park en ref_clk fb
 
 * Preset filter, and a kick that starts the tank
 .ic v(vctrl)={vctrl_start:.6f} v({FILTER_NODE})={vctrl_start:.6f} v(xpll.tank_p)=0.05 v(xpll.tank_n)=-0.05
+{divider_states}
 .save v(ref_clk) v(fb_clk) v(xpll.fb) v(vctrl) v({FILTER_NODE}) i(vsupply)
 """
     # XSPICE parts would cut trtol to 1 and double the step count, so they keep the analog default.
