@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases by hand. Each finding below holds for the plan as first written, and the plan now carries its fix. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
+Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1

@@ -14,18 +14,27 @@ fb ------> [pfd: buffer]             ^ park   ^ band[3:0]                       
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), each from the run named beside it. The model, the pump and divider mismatch benches, the control logic and the layout are not built yet, so their rows stand in signoff/pending.
+The figures below come from the schematic (no layout is drawn yet), from one `signoff run signoff/mazik.toml` in a clean clone through `.ci/run`. The model, the pump and divider mismatch benches, the control logic and the layout are not built yet, so their rows stand in signoff/pending.
 
-| Row | Limit | Typical | Slow | Fast | Run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lowest band frequency | ≤ 2.34 GHz | 2.213 | 2.093 | 2.301 | vco bench, hand runs of `benches/vco.py`, schematic |
-| Highest band frequency | ≥ 2.46 GHz | 2.597 | 2.493 | 2.675 | vco bench, hand runs, schematic |
-| Least adjacent band overlap | ≥ 30% of a step | 248 | 170 | 324 | vco bench, hand runs, schematic |
-| Oscillator gain at park | plan: -65 MHz/V | -98.9 | -100.5 | -100.9 | vco bench, hand runs, schematic |
-| Lock error over the last 10 reference cycles | ≤ 50 ps | 35.2 | 22.5 | not measured | loop bench, `signoff sim` at each corner, schematic |
-| Supply power, outputs on the spine | ≤ 36 mW at typical | 22.6 | 21.1 | not measured | loop bench, `signoff sim`, schematic |
+| Lowest band frequency (GHz) | ≤ 2.34 | 2.213 | 2.093 | 2.301 | vco |
+| Highest band frequency (GHz) | ≥ 2.46 | 2.597 | 2.493 | 2.675 | vco |
+| Least adjacent band overlap (% of a step) | ≥ 30 | 248 | 170 | 324 | vco |
+| Oscillator gain at park (MHz/V) | plan: -65 | -98.9 | -100.5 | -100.9 | vco |
+| Lock error over the last 10 reference cycles (ps) | ≤ 50 | 24.6 | 22.8 | 39.5 | loop |
+| Supply power, outputs on the spine (mW) | ≤ 36 at typical | 22.6 | 21.1 | 25.2 | loop |
+| Loop bench time on one core (s) | plan: 600 | 553 | 522 | 578 | loop |
 
-The oscillator's gain at park is about 1.5 times the plan's -65 MHz/V (see doc/notes/vco-park-reach.md), so with the plan's 100 µA pump and filter the loop is wider than 2 MHz. The filter or the pump current is re-centred once the model measures the bandwidth at the lock point. The loop bench at fast does not run yet, because the whole loop's operating point fails to converge there (see signoff/pending).
+The oscillator's gain at park is about 1.5 times the plan's -65 MHz/V (see doc/notes/vco-park-reach.md), so with the plan's 100 µA pump and filter the loop is wider than 2 MHz. The filter or the pump current is re-centred once the model measures the bandwidth at the lock point.
+
+![Lock transient at typical](doc/lock_typical.png)
+
+The lock transient above is the loop bench's run at typical in the same sign-off run (schematic). The loop starts 50 mV off its lock point with a 1 ns phase error, and the 0.2 ns reference step at 0.65 µs gives the step response that the model will be compared with. The band of vctrl is already there before the pump is enabled at 50 ns, so it comes from the oscillator's coupling through the varactor wells rather than from the pump. Its frequency was not measured.
+
+![Tuning curves at typical](doc/vco_tuning.png)
+
+The tuning curves come from a hand run of `benches/vco.py` at typical (schematic) made before the oscillator's tail became a wide-swing cascode. The sign-off run after that change moved the band edges by less than 0.1%.
 
 ## Building and testing
 
