@@ -1,1 +1,1 @@
-"""Mazik: measurements, fits, model and run helpers for the 2.4 GHz PLL."""
+"""Mazik: run helpers, tables, measurements and the oscillator and loop benches of the 2.4 GHz PLL."""
