@@ -82,18 +82,7 @@ def includes(setup, behavioural):
         return setup.includes(*connecting)
 
     replaced = {cell for block in behavioural for cell in BLOCKS[block]}
-    parts = []
-    for cell in spice.CELLS:
-        if cell in replaced:
-            continue
-        path = ROOT / "cells" / f"{cell}.sp"
-        if not path.exists():
-            raise FileNotFoundError(f"{path} is missing and {cell} is not behavioural in this run")
-        parts.append(path.read_text())
-    kit = spice.KIT_NETLIST.read_text()
-    for name in spice.KIT_CELLS:
-        parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", kit)[0])
-    parts += [(BEHAVIOURAL / f"{block}.sp").read_text() for block in behavioural]
+    parts = [spice.hand_netlist(skip=replaced)] + [(BEHAVIOURAL / f"{block}.sp").read_text() for block in behavioural]
     netlist = setup.folder / "loop_cells.spice"
     netlist.write_text("\n".join(parts) + "\n")
 

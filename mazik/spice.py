@@ -78,8 +78,16 @@ def hand_header(settings):
     return "\n".join(lines) + "\n"
 
 
-def hand_netlist():
-    parts = [(ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS if (ROOT / "cells" / f"{name}.sp").exists()]
+def hand_netlist(skip=()):
+    """Every leaf cell but those skipped, and the kit cells that the levels above use."""
+    parts = []
+    for name in CELLS:
+        if name in skip:
+            continue
+        path = ROOT / "cells" / f"{name}.sp"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing")
+        parts.append(path.read_text())
     kit = KIT_NETLIST.read_text()
     for name in KIT_CELLS:
         parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", kit)[0])
