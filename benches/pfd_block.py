@@ -11,8 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mazik import measure, spice  # noqa: E402
 
 # Crossings beyond the sign-off corners
-spice.CORNERS.setdefault("fast_hot", {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low", "coil_q": 10})
-spice.CORNERS.setdefault("slow_cold", {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high", "coil_q": 8})
 
 REFERENCE_PERIOD = 10e-9
 EDGE = 100e-12

@@ -14,8 +14,6 @@ from mazik import measure, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # Crossings beyond the sign-off corners
-spice.CORNERS.setdefault("fast_hot", {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low", "coil_q": 10})
-spice.CORNERS.setdefault("slow_cold", {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high", "coil_q": 8})
 
 EDGE = 60e-12
 SOURCE_OHMS = 100

@@ -17,6 +17,16 @@ CORNERS = {
     "slow": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high", "coil_q": 8},
     "fast": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low", "coil_q": 10},
 }
+
+# Crossings of the specification's ranges, for hand runs outside sign-off.
+# The coil's Q follows the metal's temperature, as at the sign-off corners.
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high", "coil_q": 10},
+    "fast_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low", "coil_q": 8},
+    "slow_passives_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low", "coil_q": 8},
+    "fast_passives_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high", "coil_q": 10},
+}
+CORNERS.update(CROSSINGS)
 ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|no such command|too (few|many) parameters for subcircuit|^undefined parameter")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
