@@ -78,6 +78,9 @@ def cases(corner_tables):
     # Code 6 selected after code 7's bit was dropped, and code 6 cannot tune
     listed.append(("retry_direction", "retry", tables.stepped(typical, 6, 2.410e9, 25e6, broken={6})))
 
+    # Acquisition slowed to about 4 µs, which must still lock without a retry
+    listed.append(("slow_acquisition", "slow_acquisition", typical))
+
     # Every bit dropped: code 0 was never counted, and it cannot tune
     listed.append(("retry_recount", "retry_recount", tables.stepped(typical, 0, 2.410e9, 25e6, broken={0})))
 
@@ -98,9 +101,7 @@ def cases(corner_tables):
             codes = {code for code in range(tables.BANDS) if tables.reaches_target(table, code)}
             codes = {max(codes)} if codes else set()
         elif case in ("retry", "retry_recount"):
-            codes = {code for code in range(tables.BANDS)
-                     if tables.reaches_target(table, code) and table.band_low_hz[code] != table.band_high_hz[code]
-                     and any(abs(code - chosen) == 1 for chosen in tables.search(table))}
+            codes = tables.retry_codes(table)
         else:
             codes = tables.search(table)
         result.append((name, case, table, codes))

@@ -12,6 +12,7 @@ TARGET_HZ = 2.4e9
 # div8 counts over 256 reference cycles for each hertz of the oscillator
 COUNT_PER_HZ = 256 / (8 * REFERENCE_HZ)
 THRESHOLD = 764
+TARGET_COUNT = 768
 
 FIELDS = ("band_hz", "band_low_hz", "band_high_hz", "gain_hz_per_v")
 
@@ -148,6 +149,18 @@ def search(table):
 
     trial(0, 3)
     return results
+
+
+def retry_codes(table):
+    """Codes that the single retry can move to, toward the sign of the selected code's own count error."""
+    codes = set()
+    for chosen in search(table):
+        ideal = table.count(chosen)
+        for count in {math.floor(ideal), math.ceil(ideal)}:
+            neighbour = chosen + 1 if count >= TARGET_COUNT else chosen - 1
+            if 0 <= neighbour < BANDS:
+                codes.add(neighbour)
+    return codes
 
 
 def reaches_target(table, code):

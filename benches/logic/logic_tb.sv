@@ -12,7 +12,6 @@ module logic_tb;
     localparam real REFERENCE_HZ   = 100.0e6;
     localparam real REFERENCE_EDGE = 5.0e-9;
     localparam real TARGET_HZ      = 2.4e9;
-    localparam real LOOP_OMEGA     = 3.0e6;
     localparam real WIDE_SECONDS   = 1.0e-9;
     localparam real BIAS_SECONDS   = 1.0e-6;
     localparam real START_SECONDS  = 0.3e-6;
@@ -80,6 +79,9 @@ module logic_tb;
     real   oscillator_extra = 0.0;
     real   free_div8_hz = 0.0;
     real   offset_seconds = 0.0;
+    real   loop_omega = 3.0e6;
+    real   release_error = 0.0;
+    real   release_time = 0.0;
     int    forced_wide = 0;
 
     // Model state
@@ -175,6 +177,9 @@ module logic_tb;
                         released = 1'b1;
                         frequency_error = band_park_hz[band] / 24.0 - REFERENCE_HZ;
                         phase_shift = $floor(phase - reference_phase(next_edge) + 0.5);
+                        if (release_error != 0.0)
+                            phase = reference_phase(next_edge) + phase_shift + release_error;
+                        release_time = seconds();
                     end
                     phase_error = phase - reference_phase(next_edge) - phase_shift;
                     oscillator_hz = 24.0 * (REFERENCE_HZ + frequency_error);
@@ -189,8 +194,8 @@ module logic_tb;
                 // One sixth of a feedback cycle
                 step = 4.0 / oscillator_hz;
                 if (released)
-                    frequency_error += (-LOOP_OMEGA * LOOP_OMEGA * phase_error
-                                        - 2.0 * LOOP_OMEGA * frequency_error) * step;
+                    frequency_error += (-loop_omega * loop_omega * phase_error
+                                        - 2.0 * loop_omega * frequency_error) * step;
                 next_edge += step;
                 phase += 1.0 / 6.0;
                 #(next_edge * 1.0e12 - $realtime);
@@ -296,7 +301,8 @@ module logic_tb;
         check((status & STICKY) == 0, {name, " no sticky flag"});
         check(irq == 1'b0, {name, " no irq"});
         check(now_us() - enable_time <= limit_us, {name, " lock time"});
-        $display("lock_time_us = %0.2f band = %0d", now_us() - enable_time, band);
+        $display("lock_time_us = %0.2f acquisition_us = %0.2f band = %0d",
+                 now_us() - enable_time, now_us() - release_time * 1.0e6, band);
         if (expected_bands != 0)
             check(expected_bands[band] == 1'b1, {name, " band chosen"});
         apb_read(BAND, value);
@@ -429,6 +435,15 @@ module logic_tb;
         read_table();
 
         case (case_name)
+            // Half a cycle of phase error at release and a slower loop
+            "slow_acquisition": begin
+                loop_omega = 1.5e6;
+                release_error = 0.45;
+                reset_and_start(ENABLE | IRQ_ENABLE);
+                expect_lock(case_name, 25.0);
+                check(now_us() - release_time * 1.0e6 > 3.0, "slow_acquisition took over 3 us");
+            end
+
             "cold_start", "below_band", "retry": begin
                 reset_and_start(ENABLE | IRQ_ENABLE);
                 expect_lock(case_name, 25.0);
