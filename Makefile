@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural blocks test pytest signoff pending clean
+.PHONY: all tables vco loop loop-behavioural blocks logic reset lint test pytest signoff pending clean
 
 all: tables loop
 
@@ -28,6 +28,16 @@ blocks:
 	$(PYTHON) benches/pump_block.py --corner $(CORNER)
 	$(PYTHON) benches/pfd_block.py --corner $(CORNER)
 	$(PYTHON) benches/divider_block.py --corner $(CORNER)
+
+# Control logic: Verilator bench, Icarus reset test, lint
+logic:
+	$(PYTHON) benches/logic.py
+
+reset:
+	$(PYTHON) benches/reset.py
+
+lint:
+	verilator --lint-only -Wall --top-module mazik_ctrl rtl/*.sv
 
 test: pytest signoff pending
 

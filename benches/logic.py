@@ -25,7 +25,10 @@ def build(folder):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("no SystemVerilog in rtl/")
-    command = ["verilator", "--binary", "--timing", "-O2", "-j", "1", "--top-module", "logic_tb",
+    # The run takes milliseconds, so the C++ is compiled without optimisation to save build time.
+    # --x-initial-edge lets the first reset reach flops that start at 0, as a level reset would.
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "logic_tb",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                "-Wno-fatal", "--x-initial-edge", "-Mdir", str(folder / "obj"), "-o", "logic_tb",
                *sources, str(ROOT / "benches" / "logic" / "logic_tb.sv")]
     log = folder / "build.log"

@@ -1,31 +1,161 @@
 # Control logic
 
-The control logic is not built yet. This page holds the rules that its SystemVerilog, its bench and the model's cold start must follow, so that the first version starts from them. Each rule comes from a failing case worked through the plan by hand (see the design review table).
+The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the loop up from the APB bus, searches the oscillator band with vctrl parked, releases the loop, qualifies lock and watches it, and runs the frequency monitor. It has four clock domains. The bus clock (pclk) carries the register block and the power-up enables. The reference clock (ref_clk) carries the sequencer, the band search, lock detection and the monitor's window. The feedback clock (fb_clk) carries the monitor's count and the reference timeout. The 300 MHz div8 tap carries only a 12-bit Gray counter.
+
+| File | Holds |
+|---|---|
+| mazik_ctrl.sv | top, reset synchronisers and every crossing |
+| mazik_regs.sv | APB registers, sticky status, irq, bias and oscillator enables (pclk) |
+| mazik_sequencer.sv | start-up wait, band search, release, lock and retry (ref_clk) |
+| mazik_monitor_ref.sv | monitor window, bounds check, reference toggle (ref_clk) |
+| mazik_monitor_feedback.sv | window count and reference timeout (fb_clk) |
+| mazik_div8_count.sv | Gray counter (div8) |
+| mazik_sync.sv, mazik_reset_sync.sv, mazik_handshake.sv | two-flop synchroniser, reset synchroniser, toggle handshake for buses |
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| pclk, presetn | in | | APB clock and the only reset (active low) |
+| psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | pclk | APB request |
+| prdata[15:0], pready | out | pclk | read data, registered in the setup phase, and pready, which is always high |
+| irq | out | pclk | a sticky STATUS bit is set while CTRL.irq_enable is set |
+| ref_clk | in | | buffered 100 MHz reference from the PFD |
+| fb_clk | in | | buffered feedback clock from the PFD |
+| div8 | in | | 300 MHz tap of the feedback divider |
+| phase_wide | in | ref_clk | PFD flag for a cycle with UP or DN wider than about 1 ns |
+| bias_en | out | pclk | bias enable |
+| osc_en | out | pclk | oscillator enable, 1 µs after bias_en |
+| pump_en | out | ref_clk | charge pump enable |
+| park | out | ref_clk | ties vctrl to vpark |
+| band[3:0] | out | ref_clk | bank code, 0 the highest frequency |
+
+The logic is designed for a bus clock of at most 100 MHz. The oscillator enable follows the bias enable after 100 pclk cycles, which is 1 µs at 100 MHz, and a slower bus only lengthens that wait.
+
+## Resets and crossings
+
+presetn resets every domain asynchronously, and each domain releases its own reset two of its own clock edges later. A domain whose clock is missing therefore stays in reset, with its outputs at their reset values. With no reference the loop stays parked with the pump off, while bias_en and osc_en still follow CTRL.enable.
+
+| From | To | Signals | Crossing |
+|---|---|---|---|
+| pclk | ref_clk | enable, osc_en, restart toggle | two-flop synchroniser |
+| pclk | ref_clk | manual_band, override, MON_WINDOW, MON_LOW, MON_HIGH | toggle handshake |
+| pclk | fb_clk | MON_TIMEOUT | toggle handshake |
+| div8 | ref_clk | Gray count | two-flop synchroniser on every bit |
+| ref_clk | fb_clk | reference divided by 16, window toggle | two-flop synchroniser |
+| fb_clk | ref_clk | count toggle with the held window count | two-flop synchroniser on the toggle, count read once it has settled |
+| ref_clk | pclk | locked, cal_done, event toggles of cal_fail, lock_lost and freq_err | two-flop synchroniser |
+| ref_clk | pclk | band, SEARCH_COUNT, MON_COUNT | toggle handshake |
+| fb_clk | pclk | ref_lost | two-flop synchroniser |
+
+No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 count reaches ref_clk in Gray code, so a sample taken during an increment is off by at most one count. The flow must keep the skew between the Gray bits under one div8 period (3.3 ns).
+
+A handshake copies its source into a holding register only when the last transfer has been acknowledged and the source differs from the last copy. The target loads the holding register when it sees the synchronised request change, so the data is stable by then. A burst of writes therefore ends with the last value in the target.
 
 ## Sequence
 
-The bias and oscillator enables run on the bus clock, so they rise with CTRL.enable whether or not a reference is present. The sequencer on the reference clock waits 1.3 µs for the bias (1 µs) and the oscillator (0.3 µs), then parks vctrl and runs the band search. After the search, park is released with the pump enabled, and lock is declared after 128 consecutive reference cycles with phase_wide low.
+Setting CTRL.enable raises bias_en at once and osc_en 1 µs later, with or without a reference. The sequencer waits for the synchronised osc_en and then 30 reference cycles for the oscillator to start, so at least 1.3 µs pass from enable. It then waits for the first change of the div8 count, and the oscillator watchdog runs from here on. Each trial of the search sets one band bit, MSB first, waits 16 reference cycles for the bank to settle and counts div8 over 256 reference cycles.
 
-| Step | Time | Rule |
+| State | Outputs | Leaves when | Next |
+|---|---|---|---|
+| IDLE | park, pump off, band 8 | synchronised osc_en is high | START |
+| START | park | 30 reference cycles have passed | WAKE |
+| WAKE | park | the div8 count changes | SETTLE |
+| SETTLE | park, trial code | 16 cycles have passed | COUNT, or ACQUIRE after a retry or with the manual band |
+| COUNT | park, trial code | 256 cycles have passed and the count is plausible | SETTLE for the next bit, ACQUIRE after the LSB |
+| COUNT | park | the count is outside 650 to 880, or moved by under 3 from the last trial | FAILED (cal_fail) |
+| COUNT (recount) | park | 256 cycles have passed | SETTLE toward the retry band, or FAILED |
+| ACQUIRE | released, pump on | 128 consecutive cycles with phase_wide low | LOCKED (locked, cal_done) |
+| ACQUIRE | released, pump on | 600 cycles (6 µs) have passed, first time | SETTLE toward the retry band, or COUNT to measure the selected band first |
+| ACQUIRE | released, pump on | 600 cycles have passed after the retry, or no neighbour exists | FAILED (cal_fail), loop left running |
+| LOCKED | released, pump on | 4 consecutive wide cycles | LOCKED with locked low and lock_lost set, locked again after 128 clean cycles |
+| any but IDLE | | 32 reference cycles with no div8 change in WAKE, SETTLE, COUNT or ACQUIRE | FAILED (cal_fail), parked |
+| any but IDLE | | CTRL.restart | START |
+| any | | CTRL.enable low | IDLE |
+
+After a failure found by the counts or the watchdog the loop stays parked with the pump off, because the oscillator cannot be trusted. After a failure to lock the loop is left running in the last band, so the monitor can still measure and flag its frequency. With CTRL.manual_band set the search is skipped, the band is BAND.override, and a lock timeout ends in cal_fail with no retry.
+
+### Band search decision
+
+A trial keeps its bit when its div8 count exceeds 764. One count is 3.125 MHz of oscillator frequency, 768 counts is exactly 2.4 GHz, and a band step is about 22 MHz, so 764 lies half a step below the target. A plain threshold of 768 would always end on the lowest code still above 2.4 GHz, which can be a whole step high. With 764 the chosen band lies within half a step plus one count (14 MHz) of 2.4 GHz at park, which keeps the lock point within about 0.22 V of park.
+
+### Oscillator checks
+
+The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait.
+
+### Retry direction
+
+Every trial stores its count with its code. After a lock timeout the retry takes its direction from the count of the selected code itself. A count of 768 or more sends it to the next code (lower frequency), and a smaller count to the previous one. The selected code was never counted when every bit was dropped (code 0), and it is then measured again before the decision. Taking the direction from the last trial's count sends the retry away from 2.4 GHz whenever the last bit was dropped.
+
+### Lock timeout
+
+Acquisition takes up to about 2 µs when the phase at release is unfavourable, and qualification takes 1.28 µs, so the timeout is 6 µs. A cold start with one retry and a recount still fits in 25 µs (1.3 µs start, 10.9 µs search, 6 µs timeout, 2.7 µs recount, 3.3 µs second acquisition).
+
+## Frequency monitor
+
+The reference side ends a window every MON_WINDOW reference cycles by flipping a toggle, and loads the window length and bounds for the next window at that moment. The feedback side counts fb_clk cycles between changes of the synchronised toggle and returns the count with a toggle of its own. The reference side stores it in MON_COUNT and raises freq_err when it lies outside [MON_LOW, MON_HIGH]. A locked loop gives MON_WINDOW exactly, or one count either side when the two clocks' edges coincide.
+
+Windows are judged only when the loop has been released for good, which is in LOCKED and after a failure to lock. A window must begin and end in that condition, so a window that spans the search or a restart is stored but never flagged. A window that ends before the answer to the previous one has arrived counts as zero and is flagged, so a dead feedback clock cannot hang the monitor.
+
+The feedback side also counts fb_clk cycles since the last change of the synchronised reference toggle. After MON_TIMEOUT cycles (at least 48, against the toggle's 8 cycles) it raises ref_lost, which it clears when the toggle moves again. STATUS.locked reads low while ref_lost is high, since the reference domain is frozen then.
+
+## Registers
+
+Addresses are byte addresses on the 6-bit APB address, 16 bits a register. Addresses not listed read 0 and ignore writes.
+
+| Address | Register | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 enable | RW | 0 | powers up and runs the sequence |
+| | | 1 restart | W | 0 | writing 1 restarts the search, reads 0 |
+| | | 2 manual_band | RW | 0 | skips the search and uses BAND.override |
+| | | 3 irq_enable | RW | 0 | drives irq from the sticky STATUS bits |
+| 0x04 | BAND | 3:0 override | RW | 8 | band code used with manual_band |
+| | | 7:4 selected | R | 8 | band code in use |
+| 0x08 | STATUS | 0 locked | R | 0 | lock qualified and held |
+| | | 1 cal_done | R | 0 | the search and first lock have completed |
+| | | 2 cal_fail | W1C | 0 | watchdog, implausible count or failed lock |
+| | | 3 lock_lost | W1C | 0 | four consecutive wide cycles after lock |
+| | | 4 freq_err | W1C | 0 | a judged monitor count outside the bounds |
+| | | 5 ref_lost | W1C | 0 | no reference toggle for MON_TIMEOUT feedback cycles |
+| 0x0C | MON_WINDOW | 12:0 | RW | 1024 | window in reference cycles, held to 16 to 4096 on write |
+| 0x10 | MON_LOW | 15:0 | RW | 1022 | lowest accepted count |
+| 0x14 | MON_HIGH | 15:0 | RW | 1026 | highest accepted count |
+| 0x18 | MON_COUNT | 15:0 | R | 0 | last window's count |
+| 0x1C | MON_TIMEOUT | 15:0 | RW | 64 | feedback cycles without a reference toggle, at least 48 on write |
+| 0x20 | SEARCH_COUNT | 11:0 | R | 0 | last div8 count of the search or recount |
+
+A sticky bit is set by its event and cleared by writing 1 to it. An event in the same cycle as the write wins.
+
+## Verification
+
+The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a SystemVerilog testbench in Verilator and runs each case from reset. The testbench closes the band search and lock loops around an oscillator whose bands come from the model's fits at each corner (`tests/cases/oscillator_CORNER.json`). The oscillator starts only after its full start-up delay (1 µs of bias after bias_en and 0.3 µs after osc_en). While parked it runs at its band's park frequency. Once released, its phase error and frequency error follow a critically damped loop that settles in about 2 µs, held inside the band's tuning range, so a band that cannot reach 2.4 GHz keeps phase_wide high. phase_wide rises 0.5 ns after a reference edge when the phase error exceeds 1 ns.
+
+| Case | What it checks | Review row |
 |---|---|---|
-| Start-up wait | 1.3 µs | The oscillator watchdog starts only when this wait has ended |
-| Oscillator watchdog | 32 reference cycles | cal_fail when no div8 toggle has arrived in that window |
-| Band search | 4 trials of 16 + 256 reference cycles | binary, MSB first, code 0 the highest frequency |
-| Lock wait | 6 µs after release | then one retry with a neighbouring band, then cal_fail |
-| Lock qualification | 128 clean reference cycles | four consecutive wide cycles raise the sticky lock_lost |
+| cold_start_typical, _slow, _fast | lock within 25 µs on each corner's bands, the code the search rule gives, no flag | 12 |
+| below_band | 2.4 GHz 3.5 MHz below code 6, which is kept | 12 |
+| below_band_half_step | code 6 at 2.422 GHz and code 7 at 2.3995 GHz, code 7 chosen | 12 |
+| retry_direction | code 6 selected after code 7 was dropped, and code 6 cannot tune, so the retry must go to 7 | 12, 14 |
+| retry_recount | every bit dropped and code 0 cannot tune, so code 0 is counted and the retry goes to 1 | 14 |
+| slow_acquisition | half a cycle of phase error at release and a slower loop, 3.3 µs to lock with no retry | 13 |
+| delayed_oscillator | oscillator 0.2 µs later than its budget, calibration still succeeds | 15 |
+| dead_oscillator | cal_fail and irq within 2.5 µs, loop parked | 9 |
+| free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz whatever the code, cal_fail within 8 µs | 25 |
+| reference_held | reference stopped before enable, bias_en and osc_en high, ref_lost and irq | 9 |
+| reference_stop | reference stopped after lock, ref_lost and irq, locked cleared | 9 |
+| miss_fast_0p1, _1, miss_slow_0p1, _1 | every band 0.1% or 1% beyond 2.4 GHz at its window's end, cal_fail and then freq_err | 3 |
+| wide_after_lock | three wide cycles tolerated, four raise lock_lost and irq, relock after clearing | 3 |
+| monitor_reprogram | windows of 100 and 4096, bounds below and above the count | |
+| quiet_lead, quiet_zero, quiet_lag | fb locked at -50, 0 and +50 ps for 10^4 cycles with no flag | 8 |
+| registers | reset values, every register written and read, limits on write, write-1-to-clear | |
+| reset_in_search | reset during the second trial, outputs at reset values, then a full cold start | |
+| restart | CTRL.restart after lock, a new search and lock | |
+| manual_band | a reachable override band locks with no search, code 15 ends in cal_fail and freq_err | |
 
-## Band search decision
+The reset test (`benches/reset.py`, `make reset`) runs `mazik_ctrl` in Icarus with every input unknown during reset and all four clocks running, and counts output bits that are not 0 or 1 at the end of reset and after release.
 
-A trial keeps its bit when its div8 count over 256 reference cycles exceeds 768 minus half a band step. One count is 3.125 MHz of oscillator frequency and a step is about 22 MHz, so the threshold is a count of 764 (a bit is kept at 765 and above). With the plain threshold of 768 the search always ends on the lowest code whose band is still above 2.4 GHz, which can be a whole step high. The chosen band then lies within half a step plus one count of 2.4 GHz at park, which keeps the lock point within about 0.22 V of park.
-
-## Retry direction
-
-Every trial stores its count with its code. The retry takes its direction from the count of the selected code itself, and measures that code again when the search never counted it (the selected code can differ from the last trial's code when the last bit was dropped). Taking the direction from the last trial's count sends the retry away from 2.4 GHz whenever the last bit was dropped.
-
-## Lock timeout
-
-Acquisition can take up to about 2 µs when the phase at release is unfavourable, and qualification takes 1.28 µs, so the timeout is 6 µs. A cold start with one retry still fits in 25 µs (1.3 µs start, 10.9 µs search, 6 µs timeout, 3.3 µs second acquisition). The model's cold-start bench sweeps the phase at release.
-
-## Bench model of the oscillator
-
-The logic bench's oscillator model starts only after its full budgeted start-up delay (1 µs of bias and 0.3 µs of oscillator), so that a watchdog that starts too early is caught.
+| Run | Result | CPU time |
+|---|---|---|
+| logic bench, `signoff sim signoff/mazik.toml logic --corner typical` | 258 checks, 0 failures | 23 s, of which the Verilator build is most |
+| reset test, `python3 benches/reset.py` | 0 unknown output bits | 0.1 s |
+| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 130 failures out of 258 checks | 23 s |
