@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the loop up from the APB bus, searches the oscillator band with vctrl parked, releases the loop, qualifies lock and watches it, and runs the frequency monitor. It has four clock domains. The bus clock (pclk) carries the register block and the power-up enables. The reference clock (ref_clk) carries the sequencer, the band search, lock detection and the monitor's window. The feedback clock (fb_clk) carries the monitor's count and the reference timeout. The 300 MHz div8 tap carries only a 12-bit Gray counter.
+The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the loop up from the APB bus, searches the oscillator band with vctrl parked, releases the loop, qualifies lock and watches it, and runs the frequency monitor. It has four clock domains. The bus clock (pclk) carries the register block and the power-up enables. The reference clock (ref_clk) carries the sequencer, the band search, lock detection and the monitor's window. The feedback clock (fb_clk) carries the monitor's count and the reference timeout. The 300 MHz div8 tap carries only a 16-state Johnson counter, which is eight flops and an inverter.
 
 | File | Holds |
 |---|---|
@@ -9,7 +9,7 @@ The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the
 | mazik_sequencer.sv | start-up wait, band search, release, lock and retry (ref_clk) |
 | mazik_monitor_ref.sv | monitor window, bounds check, reference toggle (ref_clk) |
 | mazik_monitor_feedback.sv | window count and reference timeout (fb_clk) |
-| mazik_div8_count.sv | Gray counter (div8) |
+| mazik_div8_count.sv | Johnson counter (div8) |
 | mazik_sync.sv, mazik_reset_sync.sv, mazik_handshake.sv | two-flop synchroniser, reset synchroniser, toggle handshake for buses |
 
 ## Ports
@@ -41,14 +41,14 @@ presetn resets every domain asynchronously, and each domain releases its own res
 | pclk | ref_clk | enable, osc_en, restart toggle | two-flop synchroniser |
 | pclk | ref_clk | manual_band, override, MON_WINDOW, MON_LOW, MON_HIGH | toggle handshake |
 | pclk | fb_clk | MON_TIMEOUT | toggle handshake |
-| div8 | ref_clk | Gray count | two-flop synchroniser on every bit |
+| div8 | ref_clk | Johnson state | two-flop synchroniser on every bit |
 | ref_clk | fb_clk | reference divided by 16, window toggle | two-flop synchroniser |
 | fb_clk | ref_clk | count toggle with the held window count | two-flop synchroniser on the toggle, count read once it has settled |
 | ref_clk | pclk | locked, cal_done, event toggles of cal_fail, lock_lost and freq_err | two-flop synchroniser |
 | ref_clk | pclk | band, SEARCH_COUNT, MON_COUNT | toggle handshake |
 | fb_clk | pclk | ref_lost | two-flop synchroniser |
 
-No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 count reaches ref_clk in Gray code, so a sample taken during an increment is off by at most one count. The flow must keep the skew between the Gray bits under one div8 period (3.3 ns).
+No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period (3.3 ns). The reference domain decodes the state and adds its advance each cycle to a 12-bit count. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
 
 A handshake copies its source into a holding register only when the last transfer has been acknowledged and the source differs from the last copy. The target loads the holding register when it sees the synchronised request change, so the data is stable by then. A burst of writes therefore ends with the last value in the target.
 
