@@ -147,7 +147,7 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | wide_after_lock | three wide cycles tolerated, four raise lock_lost and irq, relock after clearing | 3 |
 | monitor_reprogram | windows of 100 and 4096, bounds below and above the count | |
 | quiet_lead, quiet_zero, quiet_lag | fb locked at -50, 0 and +50 ps for 10^4 cycles with no flag | 8 |
-| registers | reset values, every register written and read, limits on write, write-1-to-clear | |
+| registers | reset values, every register written and read, limits on write, write-1-to-clear, irq masking | |
 | reset_in_search | reset during the second trial, outputs at reset values, then a full cold start | |
 | restart | CTRL.restart after lock, a new search and lock | |
 | manual_band | a reachable override band locks with no search, code 15 ends in cal_fail and freq_err | |
@@ -156,6 +156,6 @@ The reset test (`benches/reset.py`, `make reset`) runs `mazik_ctrl` in Icarus wi
 
 | Run | Result | CPU time |
 |---|---|---|
-| logic bench, `signoff sim signoff/mazik.toml logic --corner typical` | 258 checks, 0 failures | 23 s, of which the Verilator build is most |
+| logic bench, `signoff sim signoff/mazik.toml logic --corner typical` | 260 checks, 0 failures | 23 s, most of it the Verilator build |
 | reset test, `python3 benches/reset.py` | 0 unknown output bits | 0.1 s |
-| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 130 failures out of 258 checks | 23 s |
+| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 130 failures out of 260 checks | 24 s |
