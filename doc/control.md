@@ -19,7 +19,7 @@ The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the
 | pclk, presetn | in | | APB clock and the only reset (active low) |
 | psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | pclk | APB request |
 | prdata[15:0], pready | out | pclk | read data, registered in the setup phase, and pready, which is always high |
-| irq | out | pclk | a sticky STATUS bit is set while CTRL.irq_enable is set |
+| irq | out | pclk | high while a sticky STATUS bit and CTRL.irq_enable are set |
 | ref_clk | in | | buffered 100 MHz reference from the PFD |
 | fb_clk | in | | buffered feedback clock from the PFD |
 | div8 | in | | 300 MHz tap of the feedback divider |
@@ -130,7 +130,7 @@ A sticky bit is set by its event and cleared by writing 1 to it. An event in the
 
 The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a SystemVerilog testbench in Verilator and runs each case from reset. The testbench closes the band search and lock loops around an oscillator whose bands come from the model's fits at each corner (`tests/cases/oscillator_CORNER.json`). The oscillator starts only after its full start-up delay (1 µs of bias after bias_en and 0.3 µs after osc_en). While parked it runs at its band's park frequency. Once released, its phase error and frequency error follow a critically damped loop that settles in about 2 µs, held inside the band's tuning range, so a band that cannot reach 2.4 GHz keeps phase_wide high. phase_wide rises 0.5 ns after a reference edge when the phase error exceeds 1 ns.
 
-| Case | What it checks | Review row |
+| Case | What it checks | Design review row |
 |---|---|---|
 | cold_start_typical, _slow, _fast | lock within 25 µs on each corner's bands, the code the search rule gives, no flag | 12 |
 | below_band | 2.4 GHz 3.5 MHz below code 6, which is kept | 12 |
