@@ -11,7 +11,6 @@ module logic_tb;
     // Reference at 100 MHz, rising edges at 5 ns + k 10 ns
     localparam real REFERENCE_HZ   = 100.0e6;
     localparam real REFERENCE_EDGE = 5.0e-9;
-    localparam real TARGET_HZ      = 2.4e9;
     localparam real WIDE_SECONDS   = 1.0e-9;
     localparam real BIAS_SECONDS   = 1.0e-6;
     localparam real START_SECONDS  = 0.3e-6;
@@ -183,8 +182,8 @@ module logic_tb;
                     end
                     phase_error = phase - reference_phase(next_edge) - phase_shift;
                     oscillator_hz = 24.0 * (REFERENCE_HZ + frequency_error);
-                    lowest = band_minimum(band);
-                    highest = band_maximum(band);
+                    lowest = band_minimum(int'(band));
+                    highest = band_maximum(int'(band));
                     clamped = oscillator_hz < lowest || oscillator_hz > highest;
                     if (oscillator_hz < lowest) oscillator_hz = lowest;
                     if (oscillator_hz > highest) oscillator_hz = highest;
@@ -304,7 +303,7 @@ module logic_tb;
         $display("lock_time_us = %0.2f acquisition_us = %0.2f band = %0d",
                  now_us() - enable_time, now_us() - release_time * 1.0e6, band);
         if (expected_bands != 0)
-            check(expected_bands[band] == 1'b1, {name, " band chosen"});
+            check(expected_bands[int'(band)] == 1'b1, {name, " band chosen"});
         apb_read(BAND, value);
         check(value[7:4] == band, {name, " BAND.selected"});
         check(park == 1'b0 && pump_en == 1'b1, {name, " released"});
@@ -362,6 +361,7 @@ module logic_tb;
         apb_read(MON_TIMEOUT, value);  check(value == 16'd64, "MON_TIMEOUT reset");
         apb_read(SEARCH_COUNT, value); check(value == 16'd0, "SEARCH_COUNT reset");
         apb_read(6'h24, value);        check(value == 16'h0, "unmapped address reads 0");
+        check(pready == 1'b1, "pready high");
 
         // Read and write
         apb_write(CTRL, MANUAL_BAND | IRQ_ENABLE);
