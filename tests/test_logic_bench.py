@@ -182,3 +182,19 @@ def test_reset_count():
 def test_reset_report_missing_or_garbled_refused(text):
     with pytest.raises(reset.TestError):
         reset.parse_unknown(text)
+
+
+# Cases of the logic bench
+
+def test_case_expectations():
+    corner_tables = {corner: tables.load(CASES / f"oscillator_{corner}.json") for corner in logic.CORNERS}
+    every = logic.cases(corner_tables)
+    listed = {name: (case, codes) for name, case, _, codes in every}
+    assert len(listed) == len(every)
+    assert listed["retry_direction"] == ("retry", {7})
+    assert listed["retry_recount"] == ("retry_recount", {1})
+    assert listed["below_band"] == ("below_band", {6})
+    assert listed["below_band_half_step"] == ("below_band", {7})
+    assert listed["miss_fast_1"][1] == {15}
+    assert listed["miss_slow_0p1"][1] == {0}
+    assert all(codes for name, (case, codes) in listed.items() if name.startswith("cold_start"))
