@@ -156,6 +156,6 @@ The reset test (`benches/reset.py`, `make reset`) runs `mazik_ctrl` in Icarus wi
 
 | Run | Result | CPU time |
 |---|---|---|
-| logic bench, `signoff sim signoff/mazik.toml logic --corner typical` | 260 checks, 0 failures | 23 s, most of it the Verilator build |
+| logic bench, `signoff sim signoff/mazik.toml logic --corner typical` | 261 checks, 0 failures | 21 s, most of it the Verilator build |
 | reset test, `python3 benches/reset.py` | 0 unknown output bits | 0.1 s |
-| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 130 failures out of 260 checks | 24 s |
+| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 130 failures out of 261 checks | 24 s |
