@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Hand run of the noise budget's sources at one corner, with a phase noise plot through a provisional loop."""
+
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mazik import noise, spice, vco  # noqa: E402
+
+# Provisional loop, the filter in cells/lf.sp and the plan's pump
+PUMP_AMPS = 100e-6
+R1 = 32e3
+C1 = 16e-12
+C2 = 1.2e-12
+DIVISION = 24
+JITTER_BAND = (10e3, 50e6)
+
+
+def provisional_loop(offsets, gain):
+    """Open-loop gain G, and the pump-current-to-phase transfer |θ/i|, of the plan's loop at this gain (Hz/V)."""
+    s = 2j * math.pi * np.asarray(offsets, float)
+    filter_impedance = 1 / (s * C2 + 1 / (R1 + 1 / (s * C1)))
+    loop = PUMP_AMPS / (2 * math.pi) * filter_impedance * 2 * math.pi * abs(gain) / s / DIVISION
+    return loop, np.abs(2 * math.pi * DIVISION / PUMP_AMPS * loop / (1 + loop))
+
+
+def cpu():
+    """CPU seconds of this process and of the ngspice runs it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical")
+    parser.add_argument("--folder", type=Path, help="run folder (default build/noise/CORNER)")
+    parser.add_argument("--on-time", type=float, required=True,
+                        help="the PFD's on-time in lock at this corner in seconds, from benches/pfd_block.py")
+    parser.add_argument("--plot", type=Path, help="write the phase noise by source to this PNG")
+    options = parser.parse_args(arguments)
+
+    setup = spice.Setup(options.corner, folder=options.folder or spice.ROOT / "build" / "noise" / options.corner)
+    started = cpu()
+    try:
+        code, vctrl, gain = vco.lock_point(setup)
+        print(f"lock point: band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.1f} MHz/V")
+        marks = [cpu()]
+        oscillator = noise.oscillator_noise(setup, code, vctrl)
+        marks.append(cpu())
+        pump = noise.pump_noise(setup, vctrl, options.on_time / (1 / noise.REFERENCE))
+        resistor = noise.resistor_noise(setup, vctrl)
+        marks.append(cpu())
+        deviation = noise.pushing(setup, code, vctrl)
+        marks.append(cpu())
+    except (spice.SimulationError, noise.NoiseError, vco.BenchError, ValueError) as error:
+        print(f"noise run failed: {error}", file=sys.stderr)
+        return 1
+
+    offsets = oscillator.offsets
+    loop, transfer = provisional_loop(offsets, gain)
+    s = 2j * math.pi * offsets
+    r1_current = resistor.at(offsets) * np.abs(1 / (R1 + 1 / (s * C1))) ** 2
+    sources = {
+        "oscillator, free running": oscillator.phase_noise,
+        "oscillator in the loop": oscillator.phase_noise + 20 * np.log10(np.abs(1 / (1 + loop))),
+        "pump": 10 * np.log10(pump.at(offsets) * transfer ** 2 / 2),
+        "R1": 10 * np.log10(r1_current * transfer ** 2 / 2),
+    }
+    in_loop = {name: level for name, level in sources.items() if name != "oscillator, free running"}
+    total = sum(10 ** (level / 10) for level in in_loop.values())
+    band = (offsets >= JITTER_BAND[0]) & (offsets <= JITTER_BAND[1])
+    jitter = math.sqrt(2 * np.trapezoid(total[band], offsets[band])) / (2 * math.pi * oscillator.frequency)
+
+    figures = {
+        "frequency_ghz": oscillator.frequency / 1e9,
+        "amplitude_v": oscillator.amplitude,
+        "q_max_pc": oscillator.q_max * 1e12,
+        "kick_share_of_q_max": oscillator.kick_charge / oscillator.q_max,
+        "kick_nonlinearity": oscillator.nonlinearity,
+        "gamma_rms": oscillator.gamma_rms,
+        "gamma_dc": oscillator.gamma_dc,
+        "gamma_rms_effective": oscillator.gamma_rms_effective,
+        "flicker_corner_khz": oscillator.flicker_corner / 1e3,
+        "white_density_mean_a2hz": float(np.mean(oscillator.white)),
+        "l_100khz_dbc": float(oscillator(1e5)),
+        "l_1mhz_dbc": float(oscillator(1e6)),
+        "l_10mhz_dbc": float(oscillator(1e7)),
+        "pump_on_share": options.on_time * noise.REFERENCE,
+        "pump_density_100khz_a2hz": float(pump.at(1e5)),
+        "r1_density_100khz_v2hz": float(resistor.at(1e5)),
+        "pushing_peak_khz": deviation / 1e3,
+        "pushing_mhz_per_v": deviation / noise.PUSH_AMPLITUDE / 1e6,
+        "provisional_jitter_ps": jitter * 1e12,
+        "oscillator_cpu_s": marks[1] - marks[0],
+        "pump_filter_cpu_s": marks[2] - marks[1],
+        "pushing_cpu_s": marks[3] - marks[2],
+        "total_cpu_s": cpu() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("All figures are estimates: ngspice has no periodic noise analysis (oscillator from the ISF and .noise).")
+
+    if options.plot:
+        title = (f"Phase noise at 2.4 GHz by source, estimate, schematic, {setup.corner} corner\n"
+                 f"(benches/noise.py; ISF and .noise; provisional loop R1 32k, C1 16p, C2 1.2p, Icp 100 uA, "
+                 f"{gain / 1e6:.0f} MHz/V)")
+        print(f"plot written to {noise.plot_phase_noise(offsets, sources, options.plot, title)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
