@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural blocks test pytest signoff pending clean
+.PHONY: all tables vco loop loop-behavioural blocks noise test pytest signoff pending clean
 
 all: tables loop
 
@@ -28,6 +28,10 @@ blocks:
 	$(PYTHON) benches/pump_block.py --corner $(CORNER)
 	$(PYTHON) benches/pfd_block.py --corner $(CORNER)
 	$(PYTHON) benches/divider_block.py --corner $(CORNER)
+
+# Noise budget sources and supply pushing at one corner, with the phase noise plot
+noise:
+	$(PYTHON) benches/noise.py --corner $(CORNER) --plot build/plots/phase_noise_$(CORNER).png
 
 test: pytest signoff pending
 

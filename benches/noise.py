@@ -13,6 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mazik import noise, spice, vco  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pfd_block  # noqa: E402
+
 # Provisional loop, the filter in cells/lf.sp and the plan's pump
 PUMP_AMPS = 100e-6
 R1 = 32e3
@@ -30,6 +33,15 @@ def provisional_loop(offsets, gain):
     return loop, np.abs(2 * math.pi * DIVISION / PUMP_AMPS * loop / (1 + loop))
 
 
+def measured_on_time(setup):
+    """Overlap of UP and DN at zero phase error, from the PFD block bench with the pump on its outputs."""
+    results, _ = pfd_block.run_pfd(setup, "pump")
+    zero = [result for result in results if result["offset"] == 0.0]
+    if len(zero) != 1 or not zero[0]["on_time"] > 0:
+        raise pfd_block.BenchError("no on-time at zero offset")
+    return zero[0]["on_time"]
+
+
 def cpu():
     """CPU seconds of this process and of the ngspice runs it has waited for."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -40,25 +52,27 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical")
     parser.add_argument("--folder", type=Path, help="run folder (default build/noise/CORNER)")
-    parser.add_argument("--on-time", type=float, required=True,
-                        help="the PFD's on-time in lock at this corner in seconds, from benches/pfd_block.py")
+    parser.add_argument("--on-time", type=float,
+                        help="the PFD's on-time in lock in seconds (default: measured by benches/pfd_block.py here)")
     parser.add_argument("--plot", type=Path, help="write the phase noise by source to this PNG")
     options = parser.parse_args(arguments)
 
     setup = spice.Setup(options.corner, folder=options.folder or spice.ROOT / "build" / "noise" / options.corner)
     started = cpu()
     try:
+        on_time = options.on_time if options.on_time else measured_on_time(setup)
+        print(f"PFD on-time at zero offset: {on_time * 1e12:.1f} ps")
         code, vctrl, gain = vco.lock_point(setup)
         print(f"lock point: band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.1f} MHz/V")
         marks = [cpu()]
         oscillator = noise.oscillator_noise(setup, code, vctrl)
         marks.append(cpu())
-        pump = noise.pump_noise(setup, vctrl, options.on_time / (1 / noise.REFERENCE))
+        pump = noise.pump_noise(setup, vctrl, on_time * noise.REFERENCE)
         resistor = noise.resistor_noise(setup, vctrl)
         marks.append(cpu())
         deviation = noise.pushing(setup, code, vctrl)
         marks.append(cpu())
-    except (spice.SimulationError, noise.NoiseError, vco.BenchError, ValueError) as error:
+    except (spice.SimulationError, noise.NoiseError, vco.BenchError, pfd_block.BenchError, ValueError) as error:
         print(f"noise run failed: {error}", file=sys.stderr)
         return 1
 
@@ -66,14 +80,13 @@ def main(arguments=None):
     loop, transfer = provisional_loop(offsets, gain)
     s = 2j * math.pi * offsets
     r1_current = resistor.at(offsets) * np.abs(1 / (R1 + 1 / (s * C1))) ** 2
+    free_running = {"oscillator, free running": oscillator.phase_noise}
     sources = {
-        "oscillator, free running": oscillator.phase_noise,
         "oscillator in the loop": oscillator.phase_noise + 20 * np.log10(np.abs(1 / (1 + loop))),
         "pump": 10 * np.log10(pump.at(offsets) * transfer ** 2 / 2),
         "R1": 10 * np.log10(r1_current * transfer ** 2 / 2),
     }
-    in_loop = {name: level for name, level in sources.items() if name != "oscillator, free running"}
-    total = sum(10 ** (level / 10) for level in in_loop.values())
+    total = sum(10 ** (level / 10) for level in sources.values())
     band = (offsets >= JITTER_BAND[0]) & (offsets <= JITTER_BAND[1])
     jitter = math.sqrt(2 * np.trapezoid(total[band], offsets[band])) / (2 * math.pi * oscillator.frequency)
 
@@ -88,10 +101,12 @@ def main(arguments=None):
         "gamma_rms_effective": oscillator.gamma_rms_effective,
         "flicker_corner_khz": oscillator.flicker_corner / 1e3,
         "white_density_mean_a2hz": float(np.mean(oscillator.white)),
+        "tail_sensitivity_mhz_per_ua": oscillator.tail_sensitivity / 1e12,
+        "tail_density_100khz_a2hz": float(oscillator.tail_density.at(1e5)),
         "l_100khz_dbc": float(oscillator(1e5)),
         "l_1mhz_dbc": float(oscillator(1e6)),
         "l_10mhz_dbc": float(oscillator(1e7)),
-        "pump_on_share": options.on_time * noise.REFERENCE,
+        "pump_on_share": on_time * noise.REFERENCE,
         "pump_density_100khz_a2hz": float(pump.at(1e5)),
         "r1_density_100khz_v2hz": float(resistor.at(1e5)),
         "pushing_peak_khz": deviation / 1e3,
@@ -110,7 +125,7 @@ def main(arguments=None):
         title = (f"Phase noise at 2.4 GHz by source, estimate, schematic, {setup.corner} corner\n"
                  f"(benches/noise.py; ISF and .noise; provisional loop R1 32k, C1 16p, C2 1.2p, Icp 100 uA, "
                  f"{gain / 1e6:.0f} MHz/V)")
-        print(f"plot written to {noise.plot_phase_noise(offsets, sources, options.plot, title)}")
+        print(f"plot written to {noise.plot_phase_noise(offsets, sources, options.plot, title, free_running)}")
     return 0
 
 

@@ -34,6 +34,10 @@ NONLINEARITY_LIMIT = 0.2
 # Frozen bias points
 NOISE_POINTS = 24
 NOISE_DECADES = 6
+TAIL_STEP = 8e-6
+TAIL_STEPS = 100
+TAIL_STOP = 40e-9
+TAIL_SETTLE = 15e-9
 TAIL_PATH = re.compile(r"^onoise\.m\.(xbias\.|xvco\.xcore\.x(?!pair_))")
 
 # Pump and filter sweeps
@@ -46,7 +50,11 @@ PUSH_AMPLITUDE = 10e-3
 PUSH_TONE = 10e6
 PUSH_CYCLES = 3
 PUSH_SETTLE = 20e-9
-PUSH_STEPS = 100
+PUSH_START = 15e-9
+PUSH_DIP_WINDOW = 5e-9
+PUSH_STEPS = 50
+PUSH_DRIFT_ORDER = 4
+PUSH_ERROR_LIMIT = 0.05
 
 # Estimated wire loads, as in netlist/pll.sp
 WIRES = [("tank_p", "10f"), ("tank_n", "10f"), ("i_p", "10f"), ("i_n", "10f"), ("q_p", "10f"), ("q_n", "10f"),
@@ -78,17 +86,21 @@ class KickResponse(NamedTuple):
 class OscillatorNoise:
     """Free-running phase noise of the oscillator at one lock point, with the figures behind it.
 
-    phase_noise is L(offset) in dBc/Hz on offsets. isf_phase and isf give the normalised impulse sensitivity
-    function Γ at the kick phases (radians from the rising zero crossing of tank_p - tank_n). point_phase,
-    white and flicker give the tank's differential short-circuit current noise at the frozen bias points:
-    white in A²/Hz at the carrier, flicker as the sum of every flicker generator's density at each of
-    flicker_frequency (A²/Hz). The result is an estimate (no periodic noise analysis in ngspice).
+    phase_noise is L(offset) in dBc/Hz on offsets, the power sum of three parts (linear, 1/Hz): carrier_part
+    (every source's noise near the carrier through Γ_rms,eff), direct_part (flicker of the sources that
+    drive the tank directly, through Γ_dc,eff) and tail_part (all baseband noise of the tail current, through
+    the measured static sensitivity). isf_phase and isf give the normalised impulse sensitivity function Γ
+    at the kick phases (radians from the rising zero crossing of tank_p - tank_n). point_phase and white give
+    the tank's differential short-circuit current noise near the carrier at the frozen bias points (A²/Hz).
+    tail_density is the tail path's baseband noise referred to the ib_vco current (A²/Hz), and
+    tail_sensitivity the frequency's slope against that current (Hz/A). The result is an estimate.
     """
 
     offsets: np.ndarray
     phase_noise: np.ndarray
-    white_part: np.ndarray
-    flicker_part: np.ndarray
+    carrier_part: np.ndarray
+    direct_part: np.ndarray
+    tail_part: np.ndarray
     frequency: float
     amplitude: float
     q_max: float
@@ -103,8 +115,8 @@ class OscillatorNoise:
     isf_coefficients: np.ndarray
     point_phase: np.ndarray
     white: np.ndarray
-    flicker_frequency: np.ndarray
-    flicker: np.ndarray
+    tail_density: "Spectrum"
+    tail_sensitivity: float
 
     def __call__(self, offset):
         """L(offset) in dBc/Hz, read between grid points on a log axis."""
@@ -374,21 +386,33 @@ def cycle_points(time, columns, before, period_guess, count=NOISE_POINTS):
     return phase, tank_p, tank_n, 1 / (end - start), amplitude
 
 
+class FrozenNoise(NamedTuple):
+    frequency: np.ndarray
+    white: np.ndarray
+    flicker: dict
+    tail: dict
+    tail_gain: np.ndarray
+
+
+def leaf_generators(vectors):
+    """Names of the noise generators in a .noise plot, leaving out each device's total."""
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    prefixes = {name.rsplit(mark, 1)[0] for name in names for mark in "._" if mark in name}
+    return [name for name in names if name not in prefixes]
+
+
 def frozen_noise(setup, code, vctrl, tank_p, tank_n, carrier):
     """Differential short-circuit current noise of the tank at each frozen point.
 
     The tank nodes are held by DC sources at each point's voltages, and the noise output is half the
     difference of their currents, which is the current of a floating source across the tank. vctrl is
     held by a noiseless source, since its noise is budgeted with the pump and the filter. The sweep runs a
-    point a decade from the carrier down over NOISE_DECADES decades.
+    point a decade from the carrier down over NOISE_DECADES decades, and .ac gives the gain from a current
+    into ib_vco to the output at the lowest frequency.
 
-    .noise gives each generator's density but not its sign. The pair's own generators push into one side
-    of the tank at every point, but noise in the tail current (the tail devices and the bias) is steered by
-    the pair and changes sign over the cycle. Its sign at each point comes from .ac with a current into
-    ib_vco at the lowest frequency.
-
-    Returns the sweep's frequencies, the white density at the carrier a point (A²/Hz), {generator: density
-    (points x frequencies)} for every flicker generator, and {generator: sign a point}.
+    Returns a FrozenNoise: the sweep's frequencies, the white density at the carrier a point (A²/Hz),
+    {generator: density (points x frequencies)} for every flicker generator outside the tail path, the same
+    for every generator of the tail path (the bias and the core's tail devices), and the gain a point.
     """
     lines = oscillator_lines(setup, code)
     lines += ["", "* Tank and vctrl held, tail current probe",
@@ -410,7 +434,7 @@ def frozen_noise(setup, code, vctrl, tank_p, tank_n, carrier):
                     f"let tail_gain_{k:02d} = real(v(sense))", f"print tail_gain_{k:02d}", "destroy all"]
     found = spice.values(spice.run(setup, "frozen", "\n".join(lines), "\n".join(control)))
 
-    white, flicker, frequency = [], {}, None
+    white, flicker, tail, frequency = [], {}, {}, None
     for k, name in enumerate(names):
         vectors = read_raw(setup.folder / name)
         if "frequency" not in vectors or "onoise_spectrum" not in vectors:
@@ -421,28 +445,92 @@ def frozen_noise(setup, code, vctrl, tank_p, tank_n, carrier):
                 raise NoiseError(f"{name}: the sweep does not end at the carrier")
         elif not np.allclose(vectors["frequency"], frequency):
             raise NoiseError(f"{name}: a different frequency sweep")
+        leaves = leaf_generators(vectors)
         total = vectors["onoise_spectrum"] ** 2
-        parts = {key: value ** 2 for key, value in vectors.items() if re.search(r"[._]1overf$", key)}
-        if not parts:
+        if not leaves or not np.allclose(sum(vectors[key] ** 2 for key in leaves), total, rtol=1e-3):
+            raise NoiseError(f"{name}: the generators do not add up to the output noise")
+        flickers = [key for key in leaves if re.search(r"[._]1overf$", key)]
+        if not flickers:
             raise NoiseError(f"{name}: no flicker generator in the noise output")
-        white.append(total[-1] - sum(part[-1] for part in parts.values()))
-        for key, value in parts.items():
-            flicker.setdefault(key, np.zeros((len(names), len(frequency))))[k] = value
+        white.append(total[-1] - sum(vectors[key][-1] ** 2 for key in flickers))
+        for key in leaves:
+            if TAIL_PATH.search(key):
+                tail.setdefault(key, np.zeros((len(names), len(frequency))))[k] = vectors[key] ** 2
+            elif key in flickers:
+                flicker.setdefault(key, np.zeros((len(names), len(frequency))))[k] = vectors[key] ** 2
     white = np.array(white)
     if np.any(white <= 0) or not np.all(np.isfinite(white)):
         raise NoiseError("a frozen point gave no white noise")
     missing = [f"tail_gain_{k:02d}" for k in range(len(names)) if f"tail_gain_{k:02d}" not in found]
     if missing:
         raise NoiseError(f"frozen: {', '.join(missing[:3])} not printed")
-    tail = np.sign([found[f"tail_gain_{k:02d}"] for k in range(len(names))])
-    signs = {key: tail if TAIL_PATH.search(key) else np.ones(len(names)) for key in flicker}
-    return frequency, white, flicker, signs
+    if not tail:
+        raise NoiseError("frozen: no generator of the tail path")
+    gain = np.array([found[f"tail_gain_{k:02d}"] for k in range(len(names))])
+    return FrozenNoise(frequency, white, flicker, tail, gain)
+
+
+def referred_density(frequency, tail, gain):
+    """The tail path's generators referred to the ib_vco current, a Spectrum in A²/Hz.
+
+    Each generator's density at the output over the squared gain from ib_vco, averaged over the points
+    where the pair has switched (gain above half its largest), summed over the generators.
+    """
+    gain = np.asarray(gain, float)
+    switched = np.abs(gain) >= 0.5 * np.max(np.abs(gain))
+    if np.count_nonzero(switched) < 2 or np.max(np.abs(gain)) <= 0:
+        raise NoiseError("the tail current does not reach the tank")
+    density = sum(np.mean(np.asarray(value)[switched] / gain[switched, None] ** 2, axis=0) for value in tail.values())
+    return Spectrum(np.asarray(frequency, float), density)
+
+
+def tail_sensitivity(setup, code, vctrl, step=TAIL_STEP):
+    """Slope of the oscillation frequency against the current sunk from ib_vco (Hz/A), by a central difference.
+
+    A slow change of the tail current moves the amplitude and the pair's operating point together, which the
+    frozen points cannot follow, so the tail path's baseband noise is taken through this static slope.
+    """
+    period = 1 / TARGET
+    time_step = period / TAIL_STEPS
+    lines = oscillator_lines(setup, code) + held_lines(vctrl)
+    lines += ["", "* Extra current sunk from the oscillator's reference", "iextra ib_vco 0 dc 0",
+              ".options method=trap", ".save v(tank_p) v(tank_n)"]
+    name = "tail"
+    control = []
+    for k, extra in enumerate((-step, step)):
+        (setup.folder / f"{name}_{k}.txt").unlink(missing_ok=True)
+        control += [f"alter iextra dc={extra:.6g}", f"tran {time_step:.4g} {TAIL_STOP:.6g} 0 {time_step:.4g}",
+                    f"wrdata {name}_{k}.txt v(tank_p) v(tank_n)", "destroy all"]
+    spice.run(setup, name, "\n".join(lines), "\n".join(control))
+    frequencies = []
+    for k in range(2):
+        time, columns = measure.read_wrdata(setup.folder / f"{name}_{k}.txt", ["tank_p", "tank_n"])
+        if time[-1] < TAIL_STOP * 0.999:
+            raise NoiseError(f"{name}: transient stopped at {time[-1]:.4g} s")
+        late = time >= TAIL_SETTLE
+        frequencies.append(mean_frequency(time[late], columns["tank_p"][late] - columns["tank_n"][late], period))
+    return (frequencies[1] - frequencies[0]) / (2 * step)
+
+
+def mean_frequency(time, signal, period_guess):
+    """Frequency from a straight-line fit to the rising and falling zero crossings."""
+    crossings = [measure.edges(time, signal, 0.0, direction, minimum=10) for direction in ("rise", "fall")]
+    for found in crossings:
+        steps = np.diff(found)
+        if np.any(steps < 0.5 * period_guess) or np.any(steps > 1.5 * period_guess):
+            raise NoiseError("zero crossings are not one a cycle")
+    crossing = np.concatenate(crossings)
+    cycle = np.concatenate([np.arange(len(found), dtype=float) for found in crossings])
+    kind = np.concatenate([np.zeros(len(crossings[0])), np.ones(len(crossings[1]))])
+    matrix = np.column_stack([kind == 0, kind == 1, cycle]).astype(float)
+    solution, *_ = np.linalg.lstsq(matrix, crossing, rcond=None)
+    return 1 / solution[2]
 
 
 # Leeson's form with the impulse sensitivity function
 
 def leeson(offsets, isf_per_charge, white, flicker_frequency, flicker, signs=None):
-    """L(offset) in dBc/Hz and its white and flicker parts (linear), from samples over one cycle.
+    """L(offset) in dBc/Hz and its white and flicker parts (linear, 1/Hz), from samples over one cycle.
 
     isf_per_charge is Γ(x)/q_max at equally spaced phases (rad/C), white the short-circuit current
     density at the same phases (A²/Hz), flicker {generator: density (phases x flicker_frequency)}.
@@ -487,13 +575,24 @@ def flicker_corner(offsets, white_part, flicker_part):
     return float(10 ** (np.log10(offsets[k]) + share * (np.log10(offsets[k + 1]) - np.log10(offsets[k]))))
 
 
+def tail_phase_noise(offsets, sensitivity_hz_per_amp, density):
+    """Phase noise (linear, 1/Hz) of a baseband current noise that moves the frequency by a static slope.
+
+    The frequency wanders with density K² S_i(f), so S_φ = K² S_i(f) / f² and L = S_φ / 2.
+    """
+    offsets = np.asarray(offsets, float)
+    return sensitivity_hz_per_amp ** 2 * density.at(offsets) / (2 * offsets ** 2)
+
+
 def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
     """Free-running phase noise L(Δf) of the oscillator in band `code` at `vctrl`, an estimate.
 
     The impulse sensitivity function comes from 2 x KICK_PHASES charge kicks of KICK_CHARGE in one
-    transient of the locked oscillator (idle pump and filter on vctrl), and the device noise from .noise at
-    NOISE_POINTS bias points over one cycle with the tank frozen. They combine in Leeson's form as in
-    Hajimiri and Lee. Common-mode noise and the varactors' AM-to-PM conversion are not in this form.
+    transient at the lock point, and the device noise from .noise at NOISE_POINTS bias points over one
+    cycle with the tank frozen. They combine in Leeson's form as in Hajimiri and Lee for every source near
+    the carrier and for the flicker of the sources that drive the tank directly. The tail current's
+    baseband noise (bias and tail devices) goes through the frequency's static slope against the tail
+    current instead, from two short transients. Common-mode noise is not in this form.
     """
     time, columns, kick_times, signs = isf_run(setup, code, vctrl)
     differential = columns["tank_p"] - columns["tank_n"]
@@ -504,23 +603,27 @@ def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
     coefficients = isf_fit(response.phase, per_charge)
 
     phase, tank_p, tank_n, carrier, amplitude = cycle_points(time, columns, kick_times[0] - KICK_WIDTH, 1 / TARGET)
-    frequency, white, flicker, signs = frozen_noise(setup, code, vctrl, tank_p, tank_n, carrier)
+    frozen = frozen_noise(setup, code, vctrl, tank_p, tank_n, carrier)
     h = isf_at(coefficients, phase)
-    level, white_part, flicker_part = leeson(offsets, h, white, frequency, flicker, signs)
+    offsets = np.asarray(offsets, float)
+    _, carrier_part, direct_part = leeson(offsets, h, frozen.white, frozen.frequency, frozen.flicker)
+    tail_density = referred_density(frozen.frequency, frozen.tail, frozen.tail_gain)
+    slope = tail_sensitivity(setup, code, vctrl)
+    tail_part = tail_phase_noise(offsets, slope, tail_density)
 
     capacitance = 1 / ((2 * math.pi * carrier) ** 2 * coil_henries())
     q_max = capacitance * amplitude
     fine = isf_at(coefficients, np.linspace(0, 2 * math.pi, 720, endpoint=False))
     return OscillatorNoise(
-        offsets=np.asarray(offsets, float), phase_noise=level, white_part=white_part, flicker_part=flicker_part,
+        offsets=offsets, phase_noise=10 * np.log10(carrier_part + direct_part + tail_part),
+        carrier_part=carrier_part, direct_part=direct_part, tail_part=tail_part,
         frequency=carrier, amplitude=amplitude, q_max=q_max,
         gamma_rms=float(q_max * np.sqrt(np.mean(fine ** 2))), gamma_dc=float(q_max * coefficients[0]),
-        gamma_rms_effective=float(q_max * np.sqrt(np.mean(h ** 2 * white) / np.mean(white))),
-        flicker_corner=flicker_corner(np.asarray(offsets, float), white_part, flicker_part),
+        gamma_rms_effective=float(q_max * np.sqrt(np.mean(h ** 2 * frozen.white) / np.mean(frozen.white))),
+        flicker_corner=flicker_corner(offsets, carrier_part, direct_part + tail_part),
         kick_charge=KICK_CHARGE, nonlinearity=nonlinearity,
         isf_phase=response.phase, isf=per_charge * q_max, isf_coefficients=coefficients * q_max,
-        point_phase=phase, white=white, flicker_frequency=frequency,
-        flicker=sum(flicker.values()))
+        point_phase=phase, white=frozen.white, tail_density=tail_density, tail_sensitivity=slope)
 
 
 # Charge pump
@@ -645,66 +748,108 @@ def resistor_noise(setup, vctrl=1.0):
 
 # Supply pushing
 
-def deviation(time, signal, tone, period_guess):
-    """Peak frequency deviation (Hz) at the tone, and the mean frequency, from the zero crossings.
+class Deviation(NamedTuple):
+    deviation: float
+    frequency: float
+    error: float
 
-    The crossing times are fitted as t = t0 + m T + c m² + A sin(2π f t) + B cos(2π f t), rising and
-    falling together, so the steady frequency and a slow drift are removed. A frequency deviation Δf cos(2π f t)
-    moves the crossings by Δf / (2π f f0) in time, so Δf = 2π f f0 sqrt(A² + B²).
+
+def deviation(time, signal, tone, period_guess, drift_order=PUSH_DRIFT_ORDER):
+    """Peak frequency deviation (Hz) at the tone, the mean frequency and the deviation's standard error.
+
+    The crossing times are fitted as t = t0 + (a polynomial of the cycle count) + A sin(2π f t) + B cos(2π f t),
+    rising and falling together, so the steady frequency and a slow drift are removed. A frequency deviation
+    Δf cos(2π f t) moves the crossings by Δf / (2π f f0) in time, so Δf = 2π f f0 sqrt(A² + B²).
     """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
-    columns, crossings = [], []
-    for kind, direction in enumerate(("rise", "fall")):
-        found = measure.edges(time, signal, 0.0, direction, minimum=int(2 / (tone * period_guess)))
+    crossings = []
+    for direction in ("rise", "fall"):
+        found = measure.edges(time, signal, 0.0, direction, minimum=4)
         steps = np.diff(found)
         if np.any(steps < 0.5 * period_guess) or np.any(steps > 1.5 * period_guess):
             raise NoiseError("zero crossings are not one a cycle")
         crossings.append(found)
-        columns.append((kind, np.arange(len(found), dtype=float)))
     crossing = np.concatenate(crossings)
     if crossing.max() - crossing.min() < 2 / tone:
         raise NoiseError("fewer than two cycles of the tone")
-    cycle = np.concatenate([cycle for _, cycle in columns])
-    kind = np.concatenate([np.full(len(cycle), k) for k, cycle in columns])
-    scale = max(cycle.max(), 1.0)
+    cycle = np.concatenate([np.arange(len(found), dtype=float) for found in crossings])
+    kind = np.concatenate([np.zeros(len(crossings[0])), np.ones(len(crossings[1]))])
+    scale = cycle.max()
     angle = 2 * math.pi * tone * crossing
-    matrix = np.column_stack([kind == 0, kind == 1, cycle, (cycle / scale) ** 2 * scale,
-                              np.sin(angle), np.cos(angle)]).astype(float)
+    columns = [kind == 0, kind == 1] + [(cycle / scale) ** n for n in range(1, drift_order + 1)]
+    matrix = np.column_stack(columns + [np.sin(angle), np.cos(angle)]).astype(float)
     solution, *_ = np.linalg.lstsq(matrix, crossing, rcond=None)
-    period = solution[2]
-    return 2 * math.pi * tone / period * math.hypot(solution[4], solution[5]), 1 / period
+    spread = np.std(crossing - matrix @ solution)
+    covariance = np.linalg.inv(matrix.T @ matrix) * spread ** 2
+    period = solution[2] / scale
+    factor = 2 * math.pi * tone / period
+    amplitude = math.hypot(solution[-2], solution[-1])
+    error = math.sqrt((covariance[-2, -2] + covariance[-1, -1]) / 2)
+    return Deviation(factor * amplitude, 1 / period, factor * error)
 
 
-def pushing(setup, code, vctrl, amplitude=PUSH_AMPLITUDE, tone=PUSH_TONE):
-    """Peak frequency deviation (Hz) for a sine of `amplitude` at `tone` on VDD, oscillator locked at `vctrl`.
+def pushing_run(setup, code, vctrl, amplitude=PUSH_AMPLITUDE, tone=PUSH_TONE):
+    """Supply pushing at the lock point: Deviation (Hz) for a sine of `amplitude` at `tone` on VDD.
 
-    One transient of the oscillator with its bias, its divider load, and the idle pump and filter on vctrl,
-    with the tone on the common supply from the start. The crossings after PUSH_SETTLE are demodulated over
-    PUSH_CYCLES cycles of the tone.
+    The oscillator runs with its bias, its divider load, and the idle pump and filter on vctrl, with the tone
+    on the common supply from the start. As the oscillation starts, the varactors take charge from vctrl,
+    which then shares it with C1 through R1 over about 40 ns, and that drift would swamp the tone. A short
+    run without the tone measures that dip, and the main run starts vctrl above its lock value by as much,
+    with C1 at the lock value. The crossings after PUSH_SETTLE are demodulated over PUSH_CYCLES cycles of the
+    tone.
     """
     period = 1 / TARGET
-    stop = PUSH_SETTLE + PUSH_CYCLES / tone
     step = period / PUSH_STEPS
-    supply = f"dc {{vdd}} sin({{vdd}} {amplitude:g} {tone:g})"
-    lines = oscillator_lines(setup, code, supply) + locked_lines(vctrl)
+
+    # Start-up dip of vctrl, without the tone
+    name = "pushing_start"
+    data = setup.folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    lines = oscillator_lines(setup, code) + locked_lines(vctrl)
     lines += [".options method=trap", ".save v(tank_p) v(tank_n) v(vctrl)"]
+    control = [f"tran {step:.4g} {PUSH_START:.6g} 0 {step:.4g}", f"wrdata {name}.txt v(vctrl)"]
+    spice.run(setup, name, "\n".join(lines), "\n".join(control))
+    time, columns = measure.read_wrdata(data, ["vctrl"])
+    if time[-1] < PUSH_START * 0.999:
+        raise NoiseError(f"{name}: transient stopped at {time[-1]:.4g} s")
+    dip = float(np.mean(columns["vctrl"][time > PUSH_START - PUSH_DIP_WINDOW]) - vctrl)
+
+    # Tone on the supply
     name = "pushing"
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
+    stop = PUSH_SETTLE + PUSH_CYCLES / tone
+    supply = f"dc {{vdd}} sin({{vdd}} {amplitude:g} {tone:g})"
+    lines = oscillator_lines(setup, code, supply) + locked_lines(vctrl - dip)
+    lines += [f".ic v(xfilter.zero)={vctrl:.5f}", ".options method=trap", ".save v(tank_p) v(tank_n) v(vctrl)"]
     control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt v(tank_p) v(tank_n) v(vctrl)"]
     spice.run(setup, name, "\n".join(lines), "\n".join(control))
     time, columns = measure.read_wrdata(data, ["tank_p", "tank_n", "vctrl"])
     if time[-1] < stop * 0.999:
         raise NoiseError(f"{name}: transient stopped at {time[-1]:.4g} s")
     late = time >= PUSH_SETTLE
-    found, _ = deviation(time[late], columns["tank_p"][late] - columns["tank_n"][late], tone, period)
-    return found
+    return deviation(time[late], columns["tank_p"][late] - columns["tank_n"][late], tone, period)
+
+
+def pushing(setup, code, vctrl, amplitude=PUSH_AMPLITUDE, tone=PUSH_TONE):
+    """Peak frequency deviation (Hz) for a sine of `amplitude` at `tone` on VDD, oscillator locked at `vctrl`.
+
+    See pushing_run. Fails when the fit's standard error exceeds PUSH_ERROR_LIMIT of the deviation.
+    """
+    found = pushing_run(setup, code, vctrl, amplitude, tone)
+    if found.error > PUSH_ERROR_LIMIT * found.deviation:
+        raise NoiseError(f"pushing: {found.deviation:.4g} Hz with a standard error of {found.error:.3g} Hz")
+    return found.deviation
 
 
 # Plot
 
-def plot_phase_noise(offsets, sources, path, title):
-    """A small PNG of phase noise (dBc/Hz) against offset, one curve a source, and their power sum."""
+def plot_phase_noise(offsets, sources, path, title, references=None):
+    """A small PNG of phase noise (dBc/Hz) against offset, one curve a source, and their power sum.
+
+    references ({name: dBc/Hz}) are drawn dashed and left out of the sum, for example the oscillator
+    running free beside its share in the loop.
+    """
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -722,6 +867,11 @@ def plot_phase_noise(offsets, sources, path, title):
         total += 10 ** (level / 10)
     if len(sources) > 1:
         axes.semilogx(offsets, 10 * np.log10(total), color="black", linewidth=1.5, label="sum")
+    for name, level in (references or {}).items():
+        level = np.asarray(level, float)
+        if level.shape != offsets.shape:
+            raise ValueError(f"{name} is not given on the offsets")
+        axes.semilogx(offsets, level, linestyle="--", color="grey", label=name)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(title, fontsize=9)

@@ -167,9 +167,10 @@ def fm_wave(deviation, tone=10e6, cycles=3, drift=0.0):
 @pytest.mark.parametrize("deviation", [150e3, 300e3])
 def test_pushing_deviation_recovered(deviation):
     time, wave = fm_wave(deviation, drift=1e-6)
-    found, mean = noise.deviation(time, wave, 10e6, PERIOD)
-    assert found == pytest.approx(deviation, rel=0.01)
-    assert mean == pytest.approx(F0, rel=1e-5)
+    found = noise.deviation(time, wave, 10e6, PERIOD)
+    assert found.deviation == pytest.approx(deviation, rel=0.01)
+    assert found.frequency == pytest.approx(F0, rel=1e-5)
+    assert found.error < 0.01 * deviation
 
 
 def test_pushing_needs_two_tone_cycles():
@@ -247,3 +248,46 @@ def test_leeson_steered_flicker_keeps_its_sign():
     expected = (2 / math.pi) ** 2 * 1e-20 / (2 * 1e-24 * (2 * math.pi * 1e3) ** 2)
     assert steered[0] == pytest.approx(expected, rel=0.01)
     assert unsigned[0] < 1e-6 * steered[0]
+
+
+def test_tail_phase_noise_by_hand():
+    density = noise.Spectrum(np.array([1e3, 1e8]), np.array([1e-18, 1e-18]))
+    # (1e10 Hz/A)^2 * 1e-18 A^2/Hz / (2 * (1e5 Hz)^2) = 5e-9, -83.01 dBc/Hz
+    level = noise.tail_phase_noise([1e5], 1e10, density)
+    assert 10 * math.log10(level[0]) == pytest.approx(-83.01, abs=0.01)
+    assert noise.tail_phase_noise([1e5], -1e10, density)[0] == pytest.approx(level[0])
+
+
+def test_tail_density_referred_through_the_switched_gain():
+    gain = np.array([0.0, 4.0, 5.0, 5.0, 4.0, 0.01, -4.0, -5.0, -5.0, -4.0])
+    frequency = np.array([1e3, 1e4])
+    source = np.array([2e-20, 2e-21])
+    tail = {"a.1overf": np.outer(gain ** 2, source), "b.id": np.outer(gain ** 2, source / 2)}
+    referred = noise.referred_density(frequency, tail, gain)
+    assert np.allclose(referred.density, 1.5 * source)
+    with pytest.raises(noise.NoiseError):
+        noise.referred_density(frequency, tail, np.zeros(10))
+
+
+def test_leaf_generators_leave_out_device_totals():
+    vectors = {name: np.ones(2) for name in [
+        "frequency", "onoise_spectrum", "onoise.m.x1.mfet", "onoise.m.x1.mfet.id", "onoise.m.x1.mfet.1overf",
+        "onoise_r.x2.rbody", "onoise_r.x2.rbody_thermal", "onoise_r.x2.rbody_1overf", "onoise.rcoil"]}
+    assert sorted(noise.leaf_generators(vectors)) == sorted([
+        "onoise.m.x1.mfet.id", "onoise.m.x1.mfet.1overf", "onoise_r.x2.rbody_thermal",
+        "onoise_r.x2.rbody_1overf", "onoise.rcoil"])
+
+
+def test_mean_frequency_of_a_sine():
+    time = np.arange(0, 200 * PERIOD, PERIOD / 50)
+    wave = np.sin(2 * math.pi * 2.41e9 * time + 0.3)
+    assert noise.mean_frequency(time, wave, PERIOD) == pytest.approx(2.41e9, rel=1e-6)
+
+
+def test_phase_noise_plot(tmp_path):
+    offsets = np.logspace(3, 8, 11)
+    path = noise.plot_phase_noise(offsets, {"pump": -100 - 10 * np.log10(offsets / 1e3)},
+                                  tmp_path / "plot.png", "test", {"free": -80 - 30 * np.log10(offsets / 1e3)})
+    assert path.stat().st_size > 1000
+    with pytest.raises(ValueError):
+        noise.plot_phase_noise(offsets, {"pump": np.zeros(5)}, tmp_path / "bad.png", "test")
