@@ -122,9 +122,9 @@ def main(arguments=None):
     print("All figures are estimates: ngspice has no periodic noise analysis (oscillator from the ISF and .noise).")
 
     if options.plot:
-        title = (f"Phase noise at 2.4 GHz by source, estimate, schematic, {setup.corner} corner\n"
-                 f"(benches/noise.py; ISF and .noise; provisional loop R1 32k, C1 16p, C2 1.2p, Icp 100 uA, "
-                 f"{gain / 1e6:.0f} MHz/V)")
+        title = (f"Phase noise at 2.4 GHz by source, an estimate from the ISF and .noise\n"
+                 f"schematic, {setup.corner} corner, benches/noise.py\n"
+                 f"provisional loop: R1 32 kOhm, C1 16 pF, C2 1.2 pF, Icp 100 uA, {gain / 1e6:.0f} MHz/V")
         print(f"plot written to {noise.plot_phase_noise(offsets, sources, options.plot, title, free_running)}")
     return 0
 

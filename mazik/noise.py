@@ -1,8 +1,4 @@
-"""Noise budget sources: oscillator phase noise, pump and R1 noise, and supply pushing.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an
-estimate built from simulated sensitivities and small-signal device noise.
-"""
+"""Noise budget sources (oscillator phase noise, pump and R1 noise) and supply pushing, all estimates."""
 
 import math
 import re
@@ -24,6 +20,7 @@ KIT_RESISTOR = "sky130_fd_pr__res_high_po w=1.41 l=4"
 KICK_PHASES = 16
 KICK_SPACING = 10
 RECOVERY = 3
+# About 1% of q_max, small enough that opposite kicks give opposite shifts within a few percent
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
 ISF_SETTLE = 20e-9
@@ -38,6 +35,7 @@ TAIL_STEP = 8e-6
 TAIL_STEPS = 100
 TAIL_STOP = 40e-9
 TAIL_SETTLE = 15e-9
+# Generators whose noise reaches the tank as tail current: the bias cell and the core's tail devices
 TAIL_PATH = re.compile(r"^onoise\.m\.(xbias\.|xvco\.xcore\.x(?!pair_))")
 
 # Pump and filter sweeps
@@ -564,15 +562,21 @@ def leeson(offsets, isf_per_charge, white, flicker_frequency, flicker, signs=Non
     return 10 * np.log10(white_part + flicker_part), white_part, flicker_part
 
 
-def flicker_corner(offsets, white_part, flicker_part):
-    """Offset at which the flicker part falls to the white part, or nan where it never crosses."""
-    ratio = np.log10(np.maximum(flicker_part, 1e-300) / white_part)
-    above = np.nonzero(ratio >= 0)[0]
-    if len(above) == 0 or above[-1] == len(ratio) - 1:
+def flicker_corner(offsets, level):
+    """Offset at which L(Δf) (linear) turns from 1/f³ to 1/f², taken where its slope is -25 dB a decade.
+
+    For A/f³ + B/f² that is f = A/B, where the two asymptotes cross. nan where the slope never passes
+    through -25 dB a decade.
+    """
+    offsets, level = np.asarray(offsets, float), np.asarray(level, float)
+    slope = np.diff(10 * np.log10(level)) / np.diff(np.log10(offsets))
+    middle = np.sqrt(offsets[:-1] * offsets[1:])
+    steeper = np.nonzero(slope <= -25)[0]
+    if len(steeper) == 0 or steeper[-1] == len(slope) - 1:
         return float("nan")
-    k = above[-1]
-    share = ratio[k] / (ratio[k] - ratio[k + 1])
-    return float(10 ** (np.log10(offsets[k]) + share * (np.log10(offsets[k + 1]) - np.log10(offsets[k]))))
+    k = steeper[-1]
+    share = (slope[k] + 25) / (slope[k] - slope[k + 1])
+    return float(10 ** (np.log10(middle[k]) + share * (np.log10(middle[k + 1]) - np.log10(middle[k]))))
 
 
 def tail_phase_noise(offsets, sensitivity_hz_per_amp, density):
@@ -620,7 +624,7 @@ def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
         frequency=carrier, amplitude=amplitude, q_max=q_max,
         gamma_rms=float(q_max * np.sqrt(np.mean(fine ** 2))), gamma_dc=float(q_max * coefficients[0]),
         gamma_rms_effective=float(q_max * np.sqrt(np.mean(h ** 2 * frozen.white) / np.mean(frozen.white))),
-        flicker_corner=flicker_corner(offsets, carrier_part, direct_part + tail_part),
+        flicker_corner=flicker_corner(offsets, carrier_part + direct_part + tail_part),
         kick_charge=KICK_CHARGE, nonlinearity=nonlinearity,
         isf_phase=response.phase, isf=per_charge * q_max, isf_coefficients=coefficients * q_max,
         point_phase=phase, white=frozen.white, tail_density=tail_density, tail_sensitivity=slope)
@@ -874,7 +878,7 @@ def plot_phase_noise(offsets, sources, path, title, references=None):
         axes.semilogx(offsets, level, linestyle="--", color="grey", label=name)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.grid(which="both", alpha=0.3)
     axes.legend(fontsize=8)
     path = Path(path)

@@ -126,7 +126,8 @@ def test_flicker_corner():
     offsets = np.logspace(3, 7, 41)
     white = 1 / offsets ** 2
     flicker = 1e5 / offsets ** 3
-    assert noise.flicker_corner(offsets, white, flicker) == pytest.approx(1e5, rel=1e-6)
+    assert noise.flicker_corner(offsets, white + flicker) == pytest.approx(1e5, rel=0.02)
+    assert math.isnan(noise.flicker_corner(offsets, white))
 
 
 def test_gated_white_noise_counts_the_on_share():
