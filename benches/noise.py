@@ -16,19 +16,17 @@ from mazik import noise, spice, vco  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pfd_block  # noqa: E402
 
-# Provisional loop, the filter in cells/lf.sp and the plan's pump
+# Provisional loop, the plan's pump and filter
 PUMP_AMPS = 100e-6
-R1 = 32e3
-C1 = 16e-12
-C2 = 1.2e-12
+FILTER = (32e3, 16e-12, 1.2e-12)
 DIVISION = 24
 JITTER_BAND = (10e3, 50e6)
 
 
-def provisional_loop(offsets, gain):
-    """Open-loop gain G, and the pump-current-to-phase transfer |θ/i|, of the plan's loop at this gain (Hz/V)."""
+def provisional_loop(offsets, gain, resistor, zero_capacitor, pole_capacitor):
+    """Open-loop gain G, and the pump-current-to-phase transfer |θ/i|, of a provisional loop at this gain (Hz/V)."""
     s = 2j * math.pi * np.asarray(offsets, float)
-    filter_impedance = 1 / (s * C2 + 1 / (R1 + 1 / (s * C1)))
+    filter_impedance = 1 / (s * pole_capacitor + 1 / (resistor + 1 / (s * zero_capacitor)))
     loop = PUMP_AMPS / (2 * math.pi) * filter_impedance * 2 * math.pi * abs(gain) / s / DIVISION
     return loop, np.abs(2 * math.pi * DIVISION / PUMP_AMPS * loop / (1 + loop))
 
@@ -55,6 +53,8 @@ def main(arguments=None):
     parser.add_argument("--on-time", type=float,
                         help="the PFD's on-time in lock in seconds (default: measured by benches/pfd_block.py here)")
     parser.add_argument("--plot", type=Path, help="write the phase noise by source to this PNG")
+    parser.add_argument("--filter", type=float, nargs=3, default=FILTER, metavar=("R1", "C1", "C2"),
+                        help="the provisional loop's filter in ohms and farads, C2 in all (default: the plan's)")
     options = parser.parse_args(arguments)
 
     setup = spice.Setup(options.corner, folder=options.folder or spice.ROOT / "build" / "noise" / options.corner)
@@ -77,9 +77,10 @@ def main(arguments=None):
         return 1
 
     offsets = oscillator.offsets
-    loop, transfer = provisional_loop(offsets, gain)
+    r1, c1, c2 = options.filter
+    loop, transfer = provisional_loop(offsets, gain, r1, c1, c2)
     s = 2j * math.pi * offsets
-    r1_current = resistor.at(offsets) * np.abs(1 / (R1 + 1 / (s * C1))) ** 2
+    r1_current = resistor.at(offsets) * np.abs(1 / (r1 + 1 / (s * c1))) ** 2
     free_running = {"oscillator, free running": oscillator.phase_noise}
     sources = {
         "oscillator in the loop": oscillator.phase_noise + 20 * np.log10(np.abs(1 / (1 + loop))),
@@ -124,7 +125,8 @@ def main(arguments=None):
     if options.plot:
         title = (f"Phase noise at 2.4 GHz by source, an estimate from the ISF and .noise\n"
                  f"schematic, {setup.corner} corner, benches/noise.py\n"
-                 f"provisional loop: R1 32 kOhm, C1 16 pF, C2 1.2 pF, Icp 100 uA, {gain / 1e6:.0f} MHz/V")
+                 f"provisional loop: R1 {r1 / 1e3:.0f} kOhm, C1 {c1 * 1e12:.0f} pF, C2 {c2 * 1e12:.1f} pF, "
+                 f"Icp 100 uA, {gain / 1e6:.0f} MHz/V")
         print(f"plot written to {noise.plot_phase_noise(offsets, sources, options.plot, title, free_running)}")
     return 0
 

@@ -32,7 +32,7 @@ A 10 mV, 10 MHz sine rides on the common supply of the oscillator, its bias and 
 | `pushing(setup, code, vctrl)` | peak frequency deviation in Hz for 10 mV at 10 MHz on VDD |
 | `plot_phase_noise(offsets, sources, path, title, references)` | PNG of phase noise by source and their sum |
 
-`benches/noise.py` (`make noise CORNER=...`) runs them all at one corner from the vco bench's lock point and the PFD block bench's on-time, and shapes the pump and R1 through a provisional loop (R1 32 kΩ, C1 16 pF, C2 1.2 pF, Icp 100 µA, the lock point's gain). Its jitter figure is not the model's.
+`benches/noise.py` (`make noise CORNER=...`) runs them all at one corner from the vco bench's lock point and the PFD block bench's on-time, and shapes the pump and R1 through a provisional loop with Icp 100 µA at the lock point's gain. Its filter defaults to the plan's (R1 32 kΩ, C1 16 pF, C2 1.2 pF, a closed-loop bandwidth near 3 MHz at typical) and is set with `--filter`. Its jitter figure is not the model's.
 
 ## Results
 
