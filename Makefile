@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural blocks logic reset lint test pytest signoff pending clean
+.PHONY: all tables vco loop loop-behavioural blocks logic reset lint noise test pytest signoff pending clean
 
 all: tables loop
 
@@ -38,6 +38,10 @@ reset:
 
 lint:
 	verilator --lint-only -Wall --top-module mazik_ctrl rtl/*.sv
+
+# Noise budget sources and supply pushing at one corner, with the phase noise plot
+noise:
+	$(PYTHON) benches/noise.py --corner $(CORNER) --plot build/plots/phase_noise_$(CORNER).png
 
 test: pytest signoff pending
 
