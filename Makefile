@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural blocks test pytest signoff pending clean
+.PHONY: all tables vco loop loop-behavioural monitor blocks test pytest signoff pending clean
 
 all: tables loop
 
@@ -22,6 +22,10 @@ loop:
 # Closed loop with every block behavioural
 loop-behavioural:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --behavioural all
+
+# Behavioural loop with the logic in d_cosim, the monitor bench at one corner
+monitor:
+	$(PYTHON) benches/monitor.py --corner $(CORNER)
 
 # Block benches used for sizing
 blocks:
