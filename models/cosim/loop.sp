@@ -26,13 +26,24 @@ adn_wide [dn dn_late] dn_wide wide_and
 aany [up_wide dn_wide] wide any
 .model any d_or(rise_delay=10e-12 fall_delay=10e-12)
 
-* Held until the next reference edge samples it, then cleared
-aclear ref_clk clear clear_delay
+* Sampled 0.5 ns after the reference edge, once the pump pulses have ended, then cleared.
+* A wide DN pulse is counted at its own reference edge and a wide UP pulse at the next one, as in
+* the transistor PFD. The clear wins over a wide pulse that is still high.
+asample_delay ref_clk sample_clock sample_delay
+.model sample_delay d_buffer(rise_delay=0.5e-9 fall_delay=0.5e-9)
+aclear_delay sample_clock clear_start clear_delay
 .model clear_delay d_buffer(rise_delay=50e-12 fall_delay=50e-12)
+aclear_end clear_start clear_end clear_width
+.model clear_width d_inverter(rise_delay=150e-12 fall_delay=150e-12)
+aclear [clear_start clear_end] clear pulse_and
+aclear_b clear clear_b clear_invert
+.model clear_invert d_inverter(rise_delay=10e-12 fall_delay=10e-12)
+awide_set [wide clear_b] wide_set pulse_and
+.model pulse_and d_and(rise_delay=10e-12 fall_delay=10e-12)
 alow low zero
 .model zero d_pulldown(load=0)
-aseen low clear wide null seen seen_b flop
-asample seen ref_clk null null phase_wide phase_wide_b flop
+aseen low low wide_set clear seen seen_b flop
+asample seen sample_clock null null phase_wide phase_wide_b flop
 .ends mazik_cosim_pfd
 
 * Divide-by-three on the rising edge, self-starting through states 00, 10, 01

@@ -1,9 +1,9 @@
 // APB sequence of the monitor bench: lock, stay quiet, wrong band, reference stop.
 //
-// The sequencer stands in for the firmware on the controller's bus. It enables the PLL with the band
-// search, waits for lock, programs the monitor and polls STATUS while the loop stays locked for a counted
-// number of windows, then forces a band that cannot reach 2.4 GHz and finally stops the reference. Every
-// STATUS read is presented on `status`, and `stage` says which part of the sequence is running.
+// The sequencer stands in for the firmware on the controller's bus. It programs the monitor, enables
+// the PLL with its band search and waits for lock, then polls STATUS while the loop stays locked for a
+// counted number of windows, forces a band that cannot reach 2.4 GHz and finally stops the reference.
+// Every STATUS read is presented on `status`, and `stage` says which part of the sequence is running.
 module monitor_sequencer #(
     parameter int PCLK_PER_REFERENCE = 1,
     parameter int WINDOW = 256,
@@ -44,7 +44,6 @@ module monitor_sequencer #(
     localparam int POLL = 16;
     localparam int WINDOW_PCLK = WINDOW * PCLK_PER_REFERENCE;
 
-    // Transfers of each stage's entry, in order
     typedef struct packed {
         logic       write;
         logic [5:0] address;
@@ -58,6 +57,7 @@ module monitor_sequencer #(
     logic        reading;
     logic [15:0] seen;
 
+    // Transfers of each stage's entry, in order
     function automatic transfer_t entry(input logic [2:0] at, input logic [3:0] index);
         transfer_t none = '{write: 1'b0, address: STATUS, data: 16'h0000};
         case (at)
@@ -154,9 +154,11 @@ module monitor_sequencer #(
                 elapsed <= '0;
             end else if (stage == START && (status[CAL_FAIL] || elapsed >= duration(START))) begin
                 stage <= FAILED;
-            end else if (stage != DONE && stage != FAILED && stage != START && (elapsed >= duration(stage)
-                         || (stage == WRONG && status[FREQ_ERR]) || (stage == STOP && status[REF_LOST]))) begin
-                // Next stage, early once the expected flag is seen
+            end else if (stage != DONE && stage != FAILED && stage != START
+                         && ((elapsed >= duration(stage) && (stage != QUIET || since_poll == '0))
+                             || (stage == WRONG && status[FREQ_ERR]) || (stage == STOP && status[REF_LOST]))) begin
+                // Next stage, early once the expected flag is seen. The quiet stage ends just after a poll,
+                // so that no flag raised in its last cycles goes unread.
                 case (stage)
                     SETTLE: stage <= QUIET;
                     QUIET: stage <= WRONG;

@@ -1,0 +1,64 @@
+# Behavioural loop and monitor bench
+
+The behavioural loop runs the whole PLL in ngspice with the real control logic in the loop. A Verilog-A oscillator, compiled by OpenVAF, stands for the oscillator, the CML divider and the two TSPC divide-by-two stages. It integrates its phase already divided by 8, so its output is the 300 MHz div8 tap, and a 130 µs run takes about a minute. XSPICE parts make the divide-by-three and the tri-state PFD with its phase_wide flag. The pump is a B source that follows the transistor pump's measured currents, and the filter is the `mazik_lf` cell itself, in kit resistors and MIM. The logic is `mazik_ctrl` from `rtl/`, Verilated by ngspice's vlnggen and run by d_cosim.
+
+```
+reference --[gate]--> [pfd] --up/dn--> [pump: B source] --> [mazik_lf] --vctrl--> [oscillator.va, phase / 8] --div8-->+
+                        ^ fb                                                       ^ band[3:0], enable               |
+                        +------------------------------------ [div3] <------------------------------------------------+
+[mazik_cosim: mazik_ctrl + monitor_sequencer] reads ref_clk, fb_clk, div8, phase_wide; drives band, park, enables, reference gate
+```
+
+The files are in `models/cosim/`: `oscillator.va`, `loop.sp` (PFD and divider), `mazik_cosim.sv` (the top that d_cosim loads) and `monitor_sequencer.sv` (the bench's APB master). `mazik/cosim.py` holds the fits, the builds, the deck and the reading of the results, and `benches/monitor.py` is the sign-off bench.
+
+## Fits at the run's corner
+
+Benches share no results, so the monitor bench measures the oscillator and the pump on transistors at its own corner before it builds the loop.
+
+| Model | Measurement | Form |
+|---|---|---|
+| Oscillator | every band at both window ends, at park and 50 mV either side (the oscillator table of the loop model, 80 transients of the vco bench's deck) | f = f0 (1 + Σ bank_k b_k + span tanh((vctrl - centre) / width)) ^ -exponent, fitted by least squares |
+| vctrl load | AC capacitance on vctrl at both window ends, from the same run | their mean, as a capacitor inside the oscillator model |
+| Park | vpark of the bias cell at the operating point | a source behind the park switch, 1 kΩ when on |
+| Pump | DC sweeps of vctrl from rail to rail with UP, then DN, on the bias and pump cells | UP and DN currents by linear interpolation |
+
+The exponent of the oscillator law is free because the LC law's 0.5 missed the measured bands by 8 MHz (see the note on the oscillator fit). The tanh of the varactor flattens beyond the window, as the measured curves do, so a loop that rails vctrl sees the band's end frequency.
+
+The oscillator's output is a smooth square wave, vdd (1 + tanh(4 sin 2πφ)) / 2, behind a 20 ps RC whose charge makes the simulator take short steps at each edge. The adc_bridge that turns it into div8 places each edge on a time point, so the edges carry up to one time step of error (the step is at most 200 ps). That is far inside the 1 ns of phase_wide, and no timing figure is taken from this loop. Every XSPICE gate, flip-flop and bridge has its delay set.
+
+## Logic top for d_cosim
+
+vlnggen reorders the ports of the top module, so `mazik_cosim` has one input vector and one output vector. d_cosim maps the first node of each vector to its most significant bit.
+
+| Vector | Bits, most significant first |
+|---|---|
+| inputs[5:0] | pclk, presetn, ref_clk, fb_clk, div8, phase_wide |
+| outputs[28:0] | bias_en, osc_en, pump_en, park, band[3:0], irq, reference_on, stage[2:0], status[15:0] |
+
+pclk is a 100 MHz XSPICE oscillator, the rate that the register block's bias wait assumes, and the reference is delayed by 3.7 ns so that the two clocks' edges never coincide. presetn rises at 50 ns. The oscillator runs while both bias_en and osc_en are high.
+
+## Sequence
+
+The sequencer writes the monitor's settings, enables the PLL with its band search and then steps through the stages below. It reads STATUS every 16 bus cycles and presents each read on `status`. The bench records the stage and STATUS nodes with `eprvcd` and counts the rising edges of each flag within each stage. ngspice stops when the sequence ends.
+
+| Stage | Code | What happens | Ends |
+|---|---|---|---|
+| start | 0 | monitor settings, CTRL.enable with irq_enable, band search and acquisition | STATUS.locked, or failed on cal_fail or after 4000 reference cycles |
+| settle | 1 | two windows, so that the first judged window is complete | after 512 reference cycles |
+| quiet | 2 | sticky bits cleared, loop locked; any flag seen is counted and cleared | after 40 windows (10240 reference cycles), just after a poll |
+| wrong | 3 | BAND.override set to the band farthest from 2.4 GHz, CTRL.restart with manual_band | freq_err seen, or after 800 reference cycles and 5 windows |
+| stop | 4 | the bench's gate stops the reference | ref_lost seen, or after 200 reference cycles |
+| done | 5 | | |
+| failed | 7 | the loop did not lock; the bench fails | |
+
+| Monitor setting | Value |
+|---|---|
+| MON_WINDOW | 256 reference cycles |
+| MON_LOW, MON_HIGH | 254, 258 |
+| MON_TIMEOUT | 64 feedback cycles |
+
+A locked loop counts 256 feedback cycles in a window, give or take the one that the window's edges can split. With manual_band the logic releases the loop straight away and, after its 6 µs lock timeout, raises cal_fail and starts to judge the windows, so freq_err can rise only after that. The wrong band is chosen from the fit, and the bench fails if no band's whole range over the window lies more than twice the accepted count error (37.5 MHz) from 2.4 GHz.
+
+## Figures
+
+The bench prints `wrong_band_flagged`, `reference_stop_flagged` and `false_flags` for the rows monitor_wrong_band, monitor_reference_stop and monitor_quiet. It also prints the lock time of the cold start, the quiet stage's length in reference cycles, the band that the search chose, the wrong band and its distance from 2.4 GHz, the time from each stage's start to its flag, lock_lost events in the quiet stage, the fit's largest error and the pump currents at park.
