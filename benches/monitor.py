@@ -70,12 +70,16 @@ def main(arguments=None):
     parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical",
                         help="corner of a hand run; a sign-off run takes its own")
     parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/hand/monitor_CORNER)")
+    parser.add_argument("--plot", type=Path, help="also write vctrl through the sequence to this PNG")
     options = parser.parse_args(arguments)
 
     folder = options.folder or spice.ROOT / "build" / "hand" / f"monitor_{options.corner}"
     setup = spice.Setup(options.corner, folder=folder)
     try:
         run(setup)
+        if options.plot:
+            title = f"Monitor sequence, behavioural loop with mazik_ctrl, {setup.corner} corner (monitor bench)"
+            print(f"sequence plot written to {cosim.plot_sequence(setup.folder, options.plot, title)}")
     except (spice.SimulationError, cosim.CosimError, vco.BenchError, ValueError, OSError) as error:
         print(f"monitor bench failed: {error}", file=sys.stderr)
         return 1

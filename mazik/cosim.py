@@ -491,3 +491,61 @@ def monitor_figures(changes, reference_hz=REFERENCE_HZ):
         "reference_stop_flag_us": (starts["done"] - starts["stop"]) * 1e6,
         "quiet_band": band_at_quiet,
     }
+
+
+def stage_spans(changes):
+    """[(stage name, start, end)] from the recorded stage nodes; the last stage ends at the last event."""
+    timeline = _timeline(changes, ["stage2", "stage1", "stage0"])
+    spans = []
+    for time, state in timeline:
+        code = (state["stage2"] or 0) * 4 + (state["stage1"] or 0) * 2 + (state["stage0"] or 0)
+        name = STAGES.get(code, "unknown")
+        if spans and spans[-1][0] == name:
+            continue
+        if spans:
+            spans[-1][2] = time
+        spans.append([name, time, time])
+    return [tuple(span) for span in spans]
+
+
+def plot_sequence(folder, path, title):
+    """vctrl through the monitor sequence with its stages, from a run's trace and event file, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    changes = read_vcd(folder / "events.vcd")
+    spans = stage_spans(changes)
+    end = spans[-1][1] + 0.05 * spans[-1][1]
+    spans[-1] = (spans[-1][0], spans[-1][1], end)
+
+    # linearize carries the trace on to the requested stop time, past where the run stopped
+    trace = np.loadtxt(folder / "vctrl.txt")
+    trace = trace[trace[:, 0] <= spans[-1][1]]
+    colours = {"start": "#dddddd", "settle": "#eeeeee", "quiet": "#d8ecd8", "wrong": "#f3dcc8", "stop": "#d8dcf3"}
+    figure, axes = pyplot.subplots(figsize=(8, 4))
+    for name, start, end in spans:
+        if name in colours and end > start:
+            axes.axvspan(start * 1e6, end * 1e6, color=colours[name], linewidth=0)
+        if name in colours and end - start > 0.04 * spans[-1][2]:
+            axes.text((start + end) / 2 * 1e6, 1.02, name, transform=axes.get_xaxis_transform(), ha="center",
+                      fontsize=8)
+    axes.plot(trace[:, 0] * 1e6, trace[:, 1], color="black", linewidth=0.8)
+    for name, marker in (("freq_err", "v"), ("ref_lost", "^")):
+        node = f"status{STATUS_BITS[name]}"
+        times = [time for (time, level), (_, before) in zip(changes[node][1:], changes[node][:-1])
+                 if level == 1 and before == 0]
+        axes.plot([time * 1e6 for time in times], np.interp(times, trace[:, 0], trace[:, 1]), marker,
+                  linestyle="none", label=f"{name} read", markersize=7)
+    axes.set_xlabel("time (µs)")
+    axes.set_ylabel("vctrl (V)")
+    axes.set_title(title, fontsize=10, pad=16)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(alpha=0.3)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path

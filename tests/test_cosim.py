@@ -239,3 +239,11 @@ def test_garbled_event_file_is_refused(tmp_path):
     del changes["status5"]
     with pytest.raises(cosim.CosimError, match="lacks"):
         figures_of(tmp_path, changes)
+
+
+def test_stage_spans_follow_the_sequence(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(vcd(sequence()))
+    spans = cosim.stage_spans(cosim.read_vcd(path))
+    assert [name for name, _, _ in spans] == ["start", "settle", "quiet", "wrong", "stop", "done"]
+    assert spans[2][1:] == pytest.approx((25e-6, 120e-6))

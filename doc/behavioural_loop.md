@@ -62,3 +62,27 @@ A locked loop counts 256 feedback cycles in a window, give or take the one that 
 ## Figures
 
 The bench prints `wrong_band_flagged`, `reference_stop_flagged` and `false_flags` for the rows monitor_wrong_band, monitor_reference_stop and monitor_quiet. It also prints the lock time of the cold start, the quiet stage's length in reference cycles, the band that the search chose, the wrong band and its distance from 2.4 GHz, the time from each stage's start to its flag, lock_lost events in the quiet stage, the fit's largest error and the pump currents at park.
+
+## Results
+
+The table below comes from `signoff sim signoff/mazik.toml monitor --corner CORNER -j 1` at each corner, with the oscillator, bias, pump and filter cells as schematics. The CPU time is the bench's own, on one core of the 8-core design machine. The cold-start time is that of this behavioural loop, and the lock_time row is judged by the model bench, not from it.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| wrong_band_flagged (row: at least 1) | 1 | 1 | 1 |
+| reference_stop_flagged (row: at least 1) | 1 | 1 | 1 |
+| false_flags over the quiet stage (row: at most 0) | 0 | 0 | 0 |
+| lock_lost events in the quiet stage | 0 | 0 | 0 |
+| Quiet stage (reference cycles) | 10243 | 10243 | 10243 |
+| Cold start to STATUS.locked (µs) | 14.03 | 14.41 | 14.03 |
+| Band chosen by the search | 7 | 2 | 11 |
+| Wrong band, and its distance from 2.4 GHz (MHz) | 15, 122 | 15, 255 | 0, 181 |
+| Wrong band stage until freq_err was read (µs) | 11.84 | 11.46 | 11.84 |
+| Reference stop until ref_lost was read (µs) | 0.78 | 0.78 | 0.78 |
+| Largest error of the oscillator fit (MHz) | 1.55 | 2.05 | 1.68 |
+| Pump UP and DN current at park (µA) | 99.6, 99.5 | 79.0, 79.0 | 125.2, 125.0 |
+| Bench CPU time (s) | 174 | 160 | 186 |
+
+![Monitor sequence at typical](monitor_typical.png)
+
+The plot comes from a hand run of `benches/monitor.py --corner typical --plot` (schematic) with the same figures. vctrl sits at park through the band search, takes one large step when the pump is released at 12.4 µs, and holds 0.97 V through the quiet stage. In the wrong band (band 15, 122 MHz below 2.4 GHz at its top) the loop drives vctrl to ground and freq_err is read 11.8 µs after the restart, 6 µs of it the logic's lock timeout. When the reference stops, the PFD's DN stays on and vctrl rises to the supply, while the oscillator keeps running and ref_lost is read 0.78 µs later.
