@@ -1,7 +1,7 @@
 // Mazik control logic.
 // Four clock domains meet here: the APB bus and power-up enables on pclk, the
 // sequencer and monitor window on ref_clk, the monitor count and reference timeout
-// on fb_clk, and a Gray counter on the 300 MHz div8 tap. Levels cross through
+// on fb_clk, and a Johnson counter on the 300 MHz div8 tap. Levels cross through
 // two-flop synchronisers and buses through toggle handshakes.
 module mazik_ctrl (
     // APB
@@ -57,8 +57,10 @@ module mazik_ctrl (
 
     // Reference domain
     logic        ref_phase_wide;
-    logic [11:0] div8_gray;
-    logic [11:0] ref_div8_gray;
+    logic [7:0]  div8_johnson;
+    logic [7:0]  ref_div8_johnson;
+    logic [3:0]  ref_div8_state;
+    logic [3:0]  ref_div8_last;
     logic [11:0] ref_div8_count;
     logic        locked;
     logic        cal_done;
@@ -144,16 +146,31 @@ module mazik_ctrl (
     );
 
     // div8 tap
-    mazik_div8_count div8_count (.div8(div8), .reset_n(div8_reset_n), .gray(div8_gray));
+    mazik_div8_count div8_count (.div8(div8), .reset_n(div8_reset_n), .johnson(div8_johnson));
 
-    mazik_sync #(.WIDTH(13)) ref_input_sync (
+    mazik_sync #(.WIDTH(9)) ref_input_sync (
         .clk(ref_clk), .reset_n(ref_reset_n),
-        .d({phase_wide, div8_gray}),
-        .q({ref_phase_wide, ref_div8_gray})
+        .d({phase_wide, div8_johnson}),
+        .q({ref_phase_wide, ref_div8_johnson})
     );
 
-    for (genvar i = 0; i < 12; i++) begin : gray_to_binary
-        assign ref_div8_count[i] = ^ref_div8_gray[11:i];
+    // div8 count on ref_clk: the Johnson state's advance, about 3 a cycle, accumulated
+    always_comb begin
+        ref_div8_state = '0;
+        for (int i = 0; i < 8; i++)
+            ref_div8_state = ref_div8_state + {3'd0, ref_div8_johnson[i]};
+        if (ref_div8_johnson[7])
+            ref_div8_state = 4'd0 - ref_div8_state;
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+        if (!ref_reset_n) begin
+            ref_div8_last  <= '0;
+            ref_div8_count <= '0;
+        end else begin
+            ref_div8_last  <= ref_div8_state;
+            ref_div8_count <= ref_div8_count + {8'd0, ref_div8_state - ref_div8_last};
+        end
     end
 
     // Reference clock

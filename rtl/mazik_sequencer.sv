@@ -3,7 +3,9 @@
 // bits, MSB first, counting div8 over 256 reference cycles a trial and keeping a
 // bit when the count exceeds 764. Park is then released with the pump enabled, and
 // lock is declared after 128 clean cycles of phase_wide. A lock timeout brings one
-// retry toward the sign of the selected code's own count error, then cal_fail.
+// retry toward the sign of the selected code's own count error, then cal_fail. A
+// missing div8, a count outside the bands' range or a count that does not move
+// between trials also ends in cal_fail.
 module mazik_sequencer (
     input  logic        clk,
     input  logic        reset_n,
@@ -48,6 +50,7 @@ module mazik_sequencer (
     typedef enum logic [2:0] {
         IDLE,
         START,
+        WAKE,
         SETTLE,
         COUNT,
         ACQUIRE,
@@ -83,12 +86,14 @@ module mazik_sequencer (
     logic [11:0] count;
     logic [11:0] count_step;
     logic        count_bad;
+    logic        keep;
     logic        stored_found;
     logic [11:0] stored_count;
     logic        watchdog_active;
 
     assign count      = div8_count - count_start;
     assign count_step = count > previous_count ? count - previous_count : previous_count - count;
+    assign keep       = count > THRESHOLD;
     assign count_bad  = count < COUNT_MIN || count > COUNT_MAX
                         || (bit_index != 2'd3 && count_step < COUNT_STEP);
 
@@ -104,7 +109,7 @@ module mazik_sequencer (
         end
     end
 
-    assign watchdog_active = state == SETTLE || state == COUNT || state == ACQUIRE;
+    assign watchdog_active = state == WAKE || state == SETTLE || state == COUNT || state == ACQUIRE;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -175,7 +180,13 @@ module mazik_sequencer (
 
                     // Oscillator start-up after the bias wait
                     START: begin
-                        if (timer == 10'(START_CYCLES - 1)) begin
+                        if (timer == 10'(START_CYCLES - 1))
+                            state <= WAKE;
+                    end
+
+                    // First div8 toggle, or the watchdog fails it
+                    WAKE: begin
+                        if (div8_count != last_div8_count) begin
                             state       <= SETTLE;
                             timer       <= '0;
                             retried     <= manual_band;
@@ -226,12 +237,12 @@ module mazik_sequencer (
                                     park         <= 1'b0;
                                     pump_en      <= 1'b1;
                                     clean_cycles <= '0;
-                                    band         <= count > THRESHOLD ? band : code;
+                                    band         <= keep ? band : code;
                                 end else begin
                                     state     <= SETTLE;
                                     bit_index <= bit_index - 2'd1;
-                                    code      <= count > THRESHOLD ? band : code;
-                                    band      <= (count > THRESHOLD ? band : code)
+                                    code      <= keep ? band : code;
+                                    band      <= (keep ? band : code)
                                                  | (4'b0001 << (bit_index - 2'd1));
                                 end
                             end
