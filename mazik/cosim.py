@@ -1,11 +1,10 @@
 """Behavioural loop with the control logic in d_cosim: oscillator and pump fits, builds, deck and monitor figures."""
 
-import math
 import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -210,6 +209,7 @@ RECORDED = (["stage2", "stage1", "stage0"] + [f"status{k}" for k in range(len(ST
             + [f"band{k}" for k in range(BITS)] + ["irq", "reference_on", "park", "pump_en", "phase_wide"])
 EDGE = 100e-12
 RESET_AT = 50e-9
+MAX_STEP = 200e-12
 
 
 @dataclass
@@ -223,7 +223,6 @@ class LoopSetup:
     osdi: Path
     logic: Path
     includes: str
-    options: dict = field(default_factory=dict)
 
 
 def deck(loop, stop_time, record="events.vcd", trace="vctrl.txt"):
@@ -276,7 +275,7 @@ def deck(loop, stop_time, record="events.vcd", trace="vctrl.txt"):
     control = [
         f"pre_osdi {loop.osdi}",
         "stop when v(done_v) > " + half,
-        f"tran 10n {stop_time:.6g} 0 {loop.options.get('maxstep', 200e-12):.4g}",
+        f"tran 10n {stop_time:.6g} 0 {MAX_STEP:g}",
         "let stop_time = time[length(time) - 1]", "print stop_time",
         f"eprvcd {' '.join(RECORDED)} > {record}",
         "linearize v(vctrl)",

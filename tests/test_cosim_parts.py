@@ -75,3 +75,34 @@ def test_divider_divides_by_three(tmp_path):
     # adc_bridge places each edge on a time point, 10 ps apart here
     assert all(period == pytest.approx(3 * 3.333e-9, abs=30e-12) for period in periods)
     assert len(clock) == pytest.approx(3 * len(divided), abs=3)
+
+
+# XSPICE models default to 1 ns of delay, so every one must set its own
+DELAYS = {
+    "d_and": ("rise_delay", "fall_delay"), "d_or": ("rise_delay", "fall_delay"),
+    "d_nor": ("rise_delay", "fall_delay"), "d_buffer": ("rise_delay", "fall_delay"),
+    "d_inverter": ("rise_delay", "fall_delay"),
+    "d_dff": ("clk_delay", "set_delay", "reset_delay", "rise_delay", "fall_delay"),
+    "adc_bridge": ("rise_delay", "fall_delay"), "dac_bridge": ("t_rise", "t_fall"),
+    "d_osc": ("rise_delay", "fall_delay"), "d_cosim": ("delay",),
+}
+
+
+def models_without_delays(text):
+    missing = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.replace("(", " ").split()
+        if len(words) > 2 and words[0].lower() == ".model" and words[2] in DELAYS:
+            missing += [f"{words[1]}.{name}" for name in DELAYS[words[2]] if f"{name}=" not in line]
+    return missing
+
+
+def test_every_xspice_delay_is_set():
+    fit = cosim.OscillatorFit(2.6e9, (0.008, 0.016, 0.033, 0.066), 0.02, 0.95, 0.45, 1.1)
+    pump = cosim.fit_pump([0.0, 0.6, 1.2, 1.8], [0.0, 1e-4, 1e-4, 1e-4], [1e-4, 1e-4, 1e-4, 0.0])
+    loop = cosim.LoopSetup(fit, pump, 0.98, 0.5e-12, 1.8, "oscillator.osdi", "mazik_cosim.so", "")
+    body, _ = cosim.deck(loop, 150e-6)
+    text = body + "\n" + (cosim.MODELS / "loop.sp").read_text()
+    assert text.count(".model") >= 15
+    assert models_without_delays(text) == []
+    assert models_without_delays(".model slow d_and(rise_delay=1e-12)") == ["slow.fall_delay"]
