@@ -86,3 +86,16 @@ The table below comes from `signoff sim signoff/mazik.toml monitor --corner CORN
 ![Monitor sequence at typical](monitor_typical.png)
 
 The plot comes from a hand run of `benches/monitor.py --corner typical --plot` (schematic) with the same figures. vctrl sits at park through the band search, takes one large step when the pump is released at 12.4 µs, and holds 0.97 V through the quiet stage. In the wrong band (band 15, 122 MHz below 2.4 GHz at its top) the loop drives vctrl to ground and freq_err is read 11.8 µs after the restart, 6 µs of it the logic's lock timeout. When the reference stops, the PFD's DN stays on and vctrl rises to the supply, while the oscillator keeps running and ref_lost is read 0.78 µs later.
+
+## Crossings
+
+The bench was also run by hand (`benches/monitor.py --corner CORNER`, schematic) at two crossings of the specification's ranges, ss at 1.71 V and -40 °C, and ff at 1.71 V and 125 °C, with the passives as at the slow and fast corners. Both rows and the quiet row hold there too.
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| wrong_band_flagged, reference_stop_flagged, false_flags | 1, 1, 0 | 1, 1, 0 |
+| Band chosen by the search | 5 | 3 |
+| Wrong band, and its distance from 2.4 GHz (MHz) | 15, 187 | 15, 148 |
+| Cold start to STATUS.locked (µs) | 14.60 | 14.79 |
+| Largest error of the oscillator fit (MHz) | 1.96 | 0.25 |
+| Bench CPU time (s) | 195 | 170 |
