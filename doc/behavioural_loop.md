@@ -35,6 +35,8 @@ vlnggen reorders the ports of the top module, so `mazik_cosim` has one input vec
 | inputs[5:0] | pclk, presetn, ref_clk, fb_clk, div8, phase_wide |
 | outputs[28:0] | bias_en, osc_en, pump_en, park, band[3:0], irq, reference_on, stage[2:0], status[15:0] |
 
+The Verilated logic cannot step back in time. When ngspice rejects an analog time step after the logic has already moved on, d_cosim reports that XSPICE time is behind its own and carries on, so a few of the logic's output edges land late, by at most 0.13 ns in the hand runs (eight reports in the run at fast_hot). The late edges are the logic's outputs (band, park, the enables and the sequencer's own nodes), which change only a few times in a run, so this does not reach any flag.
+
 pclk is a 100 MHz XSPICE oscillator, the rate that the register block's bias wait assumes, and the reference is delayed by 3.7 ns so that the two clocks' edges never coincide. presetn rises at 50 ns. The oscillator runs while both bias_en and osc_en are high.
 
 ## Sequence
