@@ -25,6 +25,7 @@ module mazik_oscillator(out, vctrl, band0, band1, band2, band3, en, vdd, vss);
     real supply, bits, tuning, frequency, on, started;
 
     analog begin
+        // Bank bits and varactor as relative capacitances
         supply = V(vdd, vss);
         bits = bank0 * 0.5 * (1 + tanh((V(band0, vss) - supply / 2) / threshold_width))
              + bank1 * 0.5 * (1 + tanh((V(band1, vss) - supply / 2) / threshold_width))
@@ -35,10 +36,14 @@ module mazik_oscillator(out, vctrl, band0, band1, band2, band3, en, vdd, vss);
         on = 0.5 * (1 + tanh((V(en, vss) - supply / 2) / threshold_width));
         started = ($abstime > 0) ? 1 : 0;
 
+        // Divided phase in cycles on a 1 nF node. It is integrated here rather than with idtmod, which
+        // OpenVAF compiles but gets wrong, and the 1 pS leak only defines the operating point.
         I(phase, vss) <+ ddt(1e-9 * V(phase, vss)) - 1e-9 * started * on * frequency / division + 1e-12 * V(phase, vss);
+        // Smooth square output behind a 20 ps RC, whose charge keeps the time steps short at each edge
         V(drive, vss) <+ supply * 0.5 * (1 + tanh(sharpness * sin(2 * `M_PI * V(phase, vss))));
         I(drive, out) <+ V(drive, out) / 1e3;
         I(out, vss) <+ ddt(edge_time / 1e3 * V(out, vss));
+        // Varactor gates seen from vctrl
         I(vctrl, vss) <+ ddt(vctrl_cap * V(vctrl, vss));
     end
 endmodule
