@@ -67,7 +67,7 @@ The bench prints `wrong_band_flagged`, `reference_stop_flagged` and `false_flags
 
 ## Results
 
-The table below comes from `signoff sim signoff/mazik.toml monitor --corner CORNER -j 1` at each corner, with the oscillator, bias, pump and filter cells as schematics. The CPU time is the bench's own, on one core of the 8-core design machine. The cold-start time is that of this behavioural loop, and the lock_time row is judged by the model bench, not from it.
+The table below comes from `signoff sim signoff/mazik.toml monitor --corner CORNER -j 1` at each corner, with the oscillator, bias, pump and filter cells as schematics. The CPU time is the bench's own, on one core of the 8-core design machine while other runs shared it. An earlier run of the same bench on a quieter machine took 160 to 187 s a corner. About 110 s of it is the oscillator table on transistors, 10 s the Verilator build and 50 to 60 s the behavioural loop. The cold-start time is that of this behavioural loop, and the lock_time row is judged by the model bench, not from it.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -83,7 +83,7 @@ The table below comes from `signoff sim signoff/mazik.toml monitor --corner CORN
 | Reference stop until ref_lost was read (µs) | 0.78 | 0.78 | 0.78 |
 | Largest error of the oscillator fit (MHz) | 1.55 | 2.05 | 1.68 |
 | Pump UP and DN current at park (µA) | 99.6, 99.5 | 79.0, 79.0 | 125.2, 125.0 |
-| Bench CPU time (s) | 174 | 160 | 186 |
+| Bench CPU time (s) | 212 | 184 | 222 |
 
 ![Monitor sequence at typical](monitor_typical.png)
 
