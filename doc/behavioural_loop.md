@@ -104,4 +104,4 @@ The bench was also run by hand (`benches/monitor.py --corner CORNER`, schematic)
 
 ## Sensitivity of the bench
 
-Two hand runs at typical (schematic, oscillator table reused from the typical run) show that each figure can move. With a copy of the logic whose monitor never toggles freq_err and never raises ref_lost, the bench printed `wrong_band_flagged = 0` and `reference_stop_flagged = 0`, and each stage ran to its full length. With MON_LOW and MON_HIGH both at 256, the locked loop raised freq_err in 20 of the 40 quiet windows, because the count of a window falls on either side of 256 depending on where the window's edges split a feedback cycle. Neither copy is kept in the project.
+Two hand runs at typical (schematic, oscillator table reused from the typical run) show that each figure can move. With a copy of the logic whose monitor never toggles freq_err and never raises ref_lost, the bench printed `wrong_band_flagged = 0` and `reference_stop_flagged = 0`, and each stage ran to its full length. With MON_LOW and MON_HIGH both at 256, the locked loop raised freq_err in 20 of the 40 quiet windows, because a window's count is not always 256 when its edges, crossed into the feedback domain, split a feedback cycle. The bench's margin of 2 counts covers that. Neither copy is kept in the project.
