@@ -156,14 +156,17 @@ def oscillator_points(low, high):
     return points
 
 
-def measure_oscillator(setup):
-    """Every code at both window ends, at park and 50 mV either side of park, in one ngspice run."""
+def measure_oscillator(setup, capacitance=False):
+    """Every code at both window ends, at park and 50 mV either side of park, in one ngspice run.
+
+    With capacitance, the run also gives vctrl's capacitance at both window ends (band 0).
+    """
     from mazik import vco
     low, high = vco.window(setup)
     points = oscillator_points(low, high)
-    results, extra = vco.simulate(setup, points, tag="oscillator")
+    results, extra = vco.simulate(setup, points, tag="oscillator", capacitance=capacitance)
     frequency = np.array([result["frequency"] for result in results]).reshape(CODES, 5)
-    return {
+    table = {
         "corner": setup.corner,
         "park_v": extra["vpark_v"],
         "window_v": [low, high],
@@ -172,6 +175,7 @@ def measure_oscillator(setup):
         "band_high_hz": frequency[:, 4].tolist(),
         "gain_hz_per_v": ((frequency[:, 3] - frequency[:, 1]) / (2 * GAIN_OFFSET)).tolist(),
     }
+    return table, extra
 
 
 def write_table(corner, folder=None):
@@ -182,7 +186,7 @@ def write_table(corner, folder=None):
         "run": "vco bench deck (mazik.vco.simulate), schematic cells, every code at the window ends, "
                "at park and 50 mV either side of park; gain from the two park offsets",
     }
-    table.update(measure_oscillator(setup))
+    table.update(measure_oscillator(setup)[0])
     Oscillator.from_table(table)
     path = CASES / f"oscillator_{corner}.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
@@ -307,8 +311,10 @@ class Filter:
 
 # Event-driven loop
 
-# Widest pulse that phase_wide lets pass, and the longest interval solved with one pump current
-WIDE = 1e-9
+# Widest edge error that phase_wide lets pass, and the longest interval solved with one pump current.
+# phase_wide's delay line is 0.60 ns at fast and the detector's on-time adds about 0.2 ns to every
+# pulse, so 0.4 ns is the tightest threshold; lock qualification takes the tightest.
+WIDE = 0.4e-9
 PUMP_INTERVAL = 0.25e-9
 NEWTON_STEPS = 8
 
@@ -477,6 +483,115 @@ def step_response(step_s, icp, gain, r1, c1, c2, cycles=150, pump_slope=None):
     if len(errors) < cycles:
         raise ModelError("the step response lost pulses")
     return errors
+
+
+# Cold start
+
+STARTUP_WAIT = 1.3e-6
+TRIAL_SETTLE = 16
+TRIAL_COUNT = 256
+COUNT_DIVIDER = 8
+THRESHOLD = 764
+QUALIFY = 128
+TIMEOUT = 6e-6
+EXPECTED_COUNT = TARGET_HZ * TRIAL_COUNT * REFERENCE_PERIOD / COUNT_DIVIDER
+TRIAL_TIME = (TRIAL_SETTLE + TRIAL_COUNT) * REFERENCE_PERIOD
+
+
+def count_in(frequency_hz, phase):
+    """div8 rising edges in one count window from a div8 phase; returns (count, phase at the end)."""
+    start = phase + frequency_hz * TRIAL_SETTLE * REFERENCE_PERIOD / COUNT_DIVIDER
+    end = start + frequency_hz * TRIAL_COUNT * REFERENCE_PERIOD / COUNT_DIVIDER
+    return math.floor(end) - math.floor(start), end
+
+
+def band_search(park_hz, count_phase=0.5, threshold=THRESHOLD):
+    """Binary search, MSB first, keeping a bit while the count exceeds the threshold.
+
+    Returns the selected code, the count of every trial code, and the div8 phase at the end.
+    """
+    code, counts, phase = 0, {}, count_phase
+    for bit in reversed(range(4)):
+        trial = code | 1 << bit
+        counts[trial], phase = count_in(park_hz[trial], phase)
+        if counts[trial] > threshold:
+            code = trial
+    return code, counts, phase
+
+
+@dataclass
+class ColdStart:
+    lock_time: float
+    code: int
+    retried: bool
+    vctrl: float
+    search_code: int
+
+
+def acquire(oscillator, code, pump, parts, release_phase):
+    """Reference cycles from release to lock (None if not within the timeout) and vctrl at the end."""
+    band = oscillator.bands[code]
+    state = Filter(*parts, oscillator.park_v)
+    run = Run(band.frequency, pump, state, feedback_phase=release_phase)
+    locked = run.until(round(TIMEOUT / REFERENCE_PERIOD), qualify=QUALIFY)
+    return (run.index if locked else None), state.vctrl
+
+
+def cold_start(oscillator, pump, parts, count_phase=0.5, release_phase=0.5, cache=None):
+    """Enable to lock with the sequencer's timing, including one retry with the neighbouring band."""
+    park_hz = oscillator.park_frequencies()
+    code, counts, phase = band_search(park_hz, count_phase)
+    time = STARTUP_WAIT + 4 * TRIAL_TIME
+
+    def attempt(trial_code):
+        key = (trial_code, release_phase)
+        if cache is None or key not in cache:
+            result = acquire(oscillator, trial_code, pump, parts, release_phase)
+            if cache is None:
+                return result
+            cache[key] = result
+        return cache[key]
+
+    cycles, vctrl = attempt(code)
+    if cycles is not None:
+        return ColdStart(time + cycles * REFERENCE_PERIOD, code, False, vctrl, code)
+    time += TIMEOUT
+    if code not in counts:
+        counts[code], phase = count_in(park_hz[code], phase)
+        time += TRIAL_TIME
+    retry = min(max(code + (1 if counts[code] > EXPECTED_COUNT else -1), 0), CODES - 1)
+    cycles, vctrl = attempt(retry)
+    if cycles is None:
+        return ColdStart(math.inf, retry, True, vctrl, code)
+    return ColdStart(time + cycles * REFERENCE_PERIOD, retry, True, vctrl, code)
+
+
+def placements(oscillator, points=12):
+    """Oscillators with 2.4 GHz placed at evenly spread points between the bands around it at park.
+
+    The band just above 2.4 GHz is moved from 2.4 GHz up to a whole step above it, so every
+    distance from park that the search can leave is met, including both sides of the threshold.
+    """
+    park_hz = oscillator.park_frequencies()
+    upper = max(c for c in range(CODES) if park_hz[c] >= TARGET_HZ) if park_hz[0] >= TARGET_HZ else 0
+    lower = min(upper + 1, CODES - 1)
+    step = park_hz[upper] - park_hz[lower]
+    return [oscillator.shifted(TARGET_HZ + step * (k + 0.5) / points - park_hz[upper]) for k in range(points)]
+
+
+def cold_start_sweep(oscillator, pump, parts, count_phases=4, release_phases=8, placed=12):
+    """Worst cold start over the count phase and the phase at release, on the corner's bands and
+    with 2.4 GHz placed between bands. Returns the worst ColdStart and every result."""
+    cases = [("measured", oscillator)] + [(f"placed {k}", o) for k, o in enumerate(placements(oscillator, placed))]
+    results = []
+    for name, case in cases:
+        cache = {}
+        for i in range(count_phases):
+            for j in range(release_phases):
+                result = cold_start(case, pump, parts, (i + 0.5) / count_phases, (j + 0.5) / release_phases, cache)
+                results.append((name, i, j, result))
+    worst = max(results, key=lambda item: item[3].lock_time)
+    return worst, results
 
 
 def main(arguments=None):
