@@ -485,6 +485,52 @@ def step_response(step_s, icp, gain, r1, c1, c2, cycles=150, pump_slope=None):
     return errors
 
 
+# Noise budget
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND = (10e3, 50e6)
+
+
+def leeson(offset_hz, frequency_hz, quality, signal_watts, noise_factor, flicker_corner_hz=0.0, kelvin=300.0):
+    """Single-sideband phase noise L(offset) in dBc/Hz, in Leeson's form."""
+    offset = np.asarray(offset_hz, dtype=float)
+    spread = 1 + (frequency_hz / (2 * quality * offset)) ** 2
+    flicker = 1 + flicker_corner_hz / offset
+    return 10 * np.log10(2 * noise_factor * BOLTZMANN * kelvin / signal_watts * spread * flicker)
+
+
+def jitter_rms(offset_hz, phase_noise_dbc, frequency_hz=TARGET_HZ, band=JITTER_BAND):
+    """rms jitter (s) from L(f) over the band: sqrt(2 integral of L) / (2 pi f0), trapezoids on log-spaced points."""
+    offset = np.asarray(offset_hz, dtype=float)
+    level = np.asarray(phase_noise_dbc, dtype=float)
+    if offset.shape != level.shape or offset.size < 2 or not np.all(np.isfinite(level)):
+        raise ModelError("phase noise needs one finite level at each offset")
+    if np.any(np.diff(offset) <= 0) or offset[0] > band[0] * 1.0001 or offset[-1] < band[1] * 0.9999:
+        raise ModelError("phase noise offsets must rise and cover the jitter band")
+    inside = (offset >= band[0] * 0.9999) & (offset <= band[1] * 1.0001)
+    power = 10 ** (level[inside] / 10)
+    return math.sqrt(2 * float(np.trapezoid(power, offset[inside]))) / (2 * math.pi * frequency_hz)
+
+
+def output_phase_noise(loop, offset_hz, pump_noise_a2_hz, oscillator_dbc, kelvin=300.0):
+    """Output L(f) in dBc/Hz from the pump's current noise, R1's thermal noise and the free oscillator.
+
+    The pump's noise is referred to the reference through the detector gain and shaped by the
+    closed loop, R1's noise reaches vctrl through the filter's divider and is shaped like the
+    oscillator's own noise, by the error transfer.
+    """
+    offset = np.asarray(offset_hz, dtype=float)
+    s = 2j * np.pi * offset
+    closed = np.array([loop.closed_loop(x) for x in s])
+    error = np.array([loop.error(x) for x in s])
+    pump = np.asarray(pump_noise_a2_hz, dtype=float) / loop.detector_gain ** 2 * np.abs(closed) ** 2
+    divider = loop.c1 / (s * loop.r1 * loop.c1 * loop.c2 + loop.c1 + loop.c2)
+    resistor = 4 * BOLTZMANN * kelvin * loop.r1 * np.abs(divider * 2 * np.pi * loop.gain / s * error) ** 2
+    oscillator = 10 ** (np.asarray(oscillator_dbc, dtype=float) / 10) * np.abs(error) ** 2
+    # One-sided phase spectra in rad^2/Hz, and L is half of each
+    return 10 * np.log10((pump + resistor) / 2 + oscillator)
+
+
 # Cold start
 
 STARTUP_WAIT = 1.3e-6

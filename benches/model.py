@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""model bench: every block measured at the corner, then the loop model at the lock point the search picks."""
+
+import argparse
+import json
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from mazik import model, spice, vco  # noqa: E402
+
+# Wire on vctrl in netlist/pll.sp, outside the oscillator, pump and filter
+VCTRL_WIRE = 20e-15
+
+# Detector and pump sweep, edge errors in seconds
+DETECTOR_ERRORS = [-0.3e-9, -0.1e-9, 0.1e-9, 0.3e-9]
+FILTER_FREQUENCY = 1e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def required(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{where}: no value printed for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# Filter
+
+def measure_filter(setup):
+    """R1, C1 and the MIM part of C2 of the filter cell at this corner, from one AC point.
+
+    With 1 V on vctrl, the current is jw(C2 + C1 v(zero)) and v(zero) = 1/(1 + jw R1 C1),
+    so the real part of the current gives C1, the imaginary part C2, and v(zero) gives R1.
+    """
+    body = "\n".join([setup.includes(), "vsupply vdd 0 {vdd}", "vdrive vctrl 0 dc 0 ac 1",
+                      "xfilter vctrl vdd 0 mazik_lf"])
+    omega = 2 * np.pi * FILTER_FREQUENCY
+    control = "\n".join([
+        f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",
+        "let current = -i(vdrive)",
+        "let zero_re = real(v(xfilter.zero))", "let zero_im = imag(v(xfilter.zero))",
+        "let current_re = real(current)", "let current_im = imag(current)",
+        "print zero_re zero_im current_re current_im"])
+    found = spice.values(spice.run(setup, "model_filter", body, control))
+    zero_re, zero_im, current_re, current_im = required(found, ["zero_re", "zero_im", "current_re", "current_im"],
+                                                       "filter run")
+    c1 = -current_re / (omega * zero_im)
+    c2 = current_im / omega - c1 * zero_re
+    zero = complex(zero_re, zero_im)
+    r1 = ((1 / zero - 1) / (1j * omega * c1)).real
+    if not (c1 > 0 and c2 > 0 and r1 > 0):
+        raise BenchError(f"filter run gave R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    return r1, c1, c2
+
+
+# Pump
+
+def measure_pump(setup):
+    """Source and sink current at the window ends and at park, the pump port's capacitance and ib_cp."""
+    import pump_block
+    found = pump_block.static_run(setup)
+    names = ["park_volts", "ib_cp_volts"] + [f"{state}_{level}" for level in ("low", "park", "high")
+                                             for state in ("up", "dn")] + [f"port_{level}" for level in ("low", "park", "high")]
+    required(found, names, "pump static run")
+    low, high = 0.45, setup.vdd - 0.3
+    volts = [low, found["park_volts"], high]
+    source = [found[f"dn_{level}"] for level in ("low", "park", "high")]
+    sink = [-found[f"up_{level}"] for level in ("low", "park", "high")]
+    port = [found[f"port_{level}"] for level in ("low", "park", "high")]
+    return model.Pump(volts, source, sink, setup.vdd), port, found["ib_cp_volts"]
+
+
+def detector_slope(setup, vctrl, ib_cp_volts):
+    """Slope of net charge a cycle against the edge error (A), through the PFD and the pump.
+
+    The pump's own sweep is used where the project has it. Otherwise the PFD block bench's run
+    stands in. It holds vctrl at VDD/2 and drives ib_cp at 4/9 of VDD through 10 kOhm, so its
+    slope is scaled by the bias's ib_cp against that stand-in, since the pump current follows ib_cp.
+    """
+    try:
+        from mazik import pump
+    except ImportError:
+        pump = None
+    if pump is not None and hasattr(pump, "charge_sweep"):
+        charges = np.asarray(pump.charge_sweep(setup, DETECTOR_ERRORS, vctrl), dtype=float).reshape(-1)
+        if charges.shape != (len(DETECTOR_ERRORS),) or not np.all(np.isfinite(charges)):
+            raise BenchError("charge sweep returned no charge for every edge error")
+        return float(np.polyfit(DETECTOR_ERRORS, charges, 1)[0]), "charge sweep of mazik.pump at the lock vctrl"
+
+    import pfd_block
+    results, _ = pfd_block.run_pfd(setup, "pump")
+    points = [(r["offset"], r["charge"]) for r in results if 0 < abs(r["offset"]) <= 0.3e-9 or r["offset"] == 0]
+    if len(points) < 5:
+        raise BenchError("PFD run gave too few charges near zero error")
+    offsets, charges = np.array(points).T
+    # The block bench's offset is fb lag, and a lagging fb makes the pump sink from vctrl.
+    slope = -float(np.polyfit(offsets, charges, 1)[0])
+    standin = 4 * setup.vdd / 9
+    return slope * ib_cp_volts / standin, "PFD block bench with the pump, scaled by ib_cp"
+
+
+# Bench
+
+def lock_figures(setup, table):
+    """Band that the search picks at park, its vctrl for 2.4 GHz and the gain there."""
+    code, counts, _ = model.band_search(table["band_hz"])
+    details = vco.lock_details(setup, model.TARGET_HZ, {code: table["band_hz"][code]})
+    return code, counts, details
+
+
+def run(setup, report=print):
+    start = cpu_seconds()
+    for note in vco.stand_ins(setup):
+        report(f"stand-in: {note}")
+
+    # Oscillator
+    table, extra = model.measure_oscillator(setup, capacitance=True)
+    oscillator = model.Oscillator.from_table(table)
+    code, counts, details = lock_figures(setup, table)
+    lock_vctrl, gain = details["vctrl"], details["gain"]
+    low, high = oscillator.window_v
+    oscillator_cap = float(np.interp(lock_vctrl, [low, high], [extra["vctrl_cap_low"], extra["vctrl_cap_high"]]))
+    oscillator_seconds = cpu_seconds() - start
+
+    # Filter and pump
+    r1, c1, c2_mim = measure_filter(setup)
+    pump, port, ib_cp_volts = measure_pump(setup)
+    port_cap = float(np.interp(lock_vctrl, pump.volts, port))
+    c2 = c2_mim + oscillator_cap + port_cap + VCTRL_WIRE
+    icp = (pump.current(lock_vctrl, 1) - pump.current(lock_vctrl, -1)) / 2
+    slope, slope_source = detector_slope(setup, lock_vctrl, ib_cp_volts)
+    blocks_seconds = cpu_seconds() - start
+
+    # Linear loop at the lock point
+    loop = model.Loop(slope, abs(gain), r1, c1, c2)
+
+    # Cold start
+    worst, results = model.cold_start_sweep(oscillator, pump, (r1, c1, c2))
+    retried = sum(1 for item in results if item[3].retried)
+    failed = sum(1 for item in results if not np.isfinite(item[3].lock_time))
+
+    report(f"corner {setup.corner}, vdd {setup.vdd:g} V, {setup.temp:g} C; schematic blocks, loop model")
+    report("band   f(window low)   f(park)   f(window high)   gain at park (MHz/V)   search count")
+    for k, band in enumerate(oscillator.bands):
+        count = f"{counts[k]:d}" if k in counts else ""
+        report(f"{k:4d}   {band.low_hz / 1e9:13.4f}   {band.park_hz / 1e9:7.4f}   {band.high_hz / 1e9:14.4f}"
+               f"   {band.gain / 1e6:20.1f}   {count}")
+    report(f"detector and pump slope from the {slope_source}")
+    report(f"cold start: {len(results)} cases, {retried} with a retry, {failed} without lock; worst is "
+           f"{worst[0]}, count phase {worst[1]}, release phase {worst[2]}, band {worst[3].code}")
+    try:
+        from mazik import noise  # noqa: F401
+        report("noise budget: mazik.noise is present but not yet wired into this bench")
+    except ImportError:
+        report("noise budget: mazik.noise is not in the project yet, so jitter_rms_ps and "
+               "supply_jitter_pp_ps are not printed")
+
+    figures = {
+        "bandwidth_mhz": loop.bandwidth_hz() / 1e6,
+        "phase_margin_deg": loop.phase_margin_deg(),
+        "lock_time_us": worst[3].lock_time * 1e6,
+        "crossover_mhz": loop.crossover_hz() / 1e6,
+        "peaking_db": loop.peaking_db(),
+        "lock_band": code,
+        "lock_vctrl_v": lock_vctrl,
+        "lock_gain_mhz_per_v": gain / 1e6,
+        "park_v": oscillator.park_v,
+        "icp_ua": icp * 1e6,
+        "detector_slope_ua": slope * 1e6,
+        "detector_ratio": slope / icp,
+        "r1_kohm": r1 / 1e3,
+        "c1_pf": c1 * 1e12,
+        "c2_pf": c2 * 1e12,
+        "c2_mim_pf": c2_mim * 1e12,
+        "vctrl_cap_oscillator_pf": oscillator_cap * 1e12,
+        "vctrl_cap_pump_pf": port_cap * 1e12,
+        "cold_start_lock_vctrl_min_v": min(item[3].vctrl for item in results),
+        "cold_start_lock_vctrl_max_v": max(item[3].vctrl for item in results),
+        "oscillator_cpu_s": oscillator_seconds,
+        "blocks_cpu_s": blocks_seconds - oscillator_seconds,
+        "cpu_s": cpu_seconds() - start,
+    }
+    for name, value in figures.items():
+        report(f"{name} = {value:.6g}")
+    with open(setup.folder / "model_parameters.json", "w") as file:
+        json.dump({"table": table, "pump": {"volts": pump.volts, "source": pump.source, "sink": pump.sink},
+                   "filter": [r1, c1, c2], "detector_slope": slope, "gain": gain, "lock_vctrl": lock_vctrl}, file)
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical",
+                        help="corner of a hand run; a sign-off run takes its own")
+    parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/hand/model_CORNER)")
+    options = parser.parse_args(arguments)
+
+    begin = time.monotonic()
+    folder = options.folder or ROOT / "build" / "hand" / f"model_{options.corner}"
+    setup = spice.Setup(options.corner, folder=folder)
+    try:
+        run(setup)
+    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bench_seconds = {time.monotonic() - begin:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
