@@ -4,6 +4,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables vco loop loop-behavioural blocks test pytest signoff pending clean
+.PHONY: model oscillator-tables cold-start-sweep temperature-ramp
 
 all: tables loop
 
@@ -28,6 +29,19 @@ blocks:
 	$(PYTHON) benches/pump_block.py --corner $(CORNER)
 	$(PYTHON) benches/pfd_block.py --corner $(CORNER)
 	$(PYTHON) benches/divider_block.py --corner $(CORNER)
+
+# Loop model: the model bench, the oscillator tables in tests/cases, and the sweeps outside sign-off
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+oscillator-tables:
+	for corner in typical slow fast; do $(PYTHON) -m mazik.model tables --corner $$corner || exit 1; done
+
+cold-start-sweep:
+	$(PYTHON) -m mazik.model cold-start-sweep
+
+temperature-ramp:
+	$(PYTHON) -m mazik.model temperature-ramp
 
 test: pytest signoff pending
 

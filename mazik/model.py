@@ -364,7 +364,8 @@ class Run:
     """The loop from a reference edge onward: tri-state detector, pump, filter and oscillator.
 
     Time 0 is reference edge 0, already past. The divided phase starts at feedback_phase (in
-    feedback cycles), so its first edge comes about (1 - feedback_phase) reference periods later. Each pulse's edge
+    feedback cycles, between -1 and 1), so its first edge comes about (1 - feedback_phase)
+    reference periods later. Each pulse's edge
     error (feedback minus reference) is kept when the pulse ends, and a pulse wider than WIDE marks
     its reference cycle as wide, as phase_wide does.
     """
@@ -373,7 +374,9 @@ class Run:
         self.frequency = frequency
         self.pump = pump
         self.state = state
-        self.phase = feedback_phase % 1.0
+        if not -1.0 < feedback_phase < 1.0:
+            raise ModelError("the feedback phase at the start must lie within one cycle")
+        self.phase = feedback_phase
         self.shift = reference_shift or (lambda k: 0.0)
         self.time = 0.0
         self.index = 1
@@ -482,6 +485,24 @@ def step_response(step_s, icp, gain, r1, c1, c2, cycles=150, pump_slope=None):
     errors = np.array(run.errors[:cycles])
     if len(errors) < cycles:
         raise ModelError("the step response lost pulses")
+    return errors
+
+
+def preset_response(vctrl_offset, error_s, icp, gain, r1, c1, c2, cycles=150, pump_slope=None):
+    """Edge error at each reference cycle from a preset vctrl offset (both capacitors) and a first edge error.
+
+    A positive offset lowers the frequency, and a positive error_s makes the first feedback edge late.
+    """
+    slope = icp if pump_slope is None else pump_slope
+    state = Filter(r1, c1, c2, vctrl_offset)
+    first = REFERENCE_PERIOD + error_s
+    frequency = TARGET_HZ - gain * vctrl_offset
+    run = Run(lambda vctrl: TARGET_HZ - gain * vctrl, Pump.ideal(slope), state,
+              feedback_phase=1.0 - first * frequency / DIVIDER)
+    run.until(cycles + 2)
+    errors = np.array(run.errors[:cycles])
+    if len(errors) < cycles:
+        raise ModelError("the preset response lost pulses")
     return errors
 
 
@@ -640,15 +661,117 @@ def cold_start_sweep(oscillator, pump, parts, count_phases=4, release_phases=8, 
     return worst, results
 
 
+# Sweeps outside sign-off
+
+# Filter and pump of the sweeps: the filter cell's values and C2 with the oscillator and pump ports
+# at typical, and the pump at the detector slope that the model bench measured at typical.
+SWEEP_FILTER = (17e3, 30e-12, 2.4e-12)
+SWEEP_PUMP_AMPS = 109e-6
+
+# Temperature ramp: typical process at the low supply, coil Q following the metal's temperature
+RAMP_TEMPERATURES = (-40, 27, 125)
+RAMP_VDD = 1.71
+RAMP_COIL_Q = {-40: 10, 27: 10, 125: 8}
+
+
+def sweep_cold_start(report=print, count_phases=8, release_phases=16, placed=24):
+    """Cold start at each committed table, with 2.4 GHz between bands and both phases swept."""
+    worst_all = 0.0
+    for corner in ("typical", "slow", "fast"):
+        oscillator = Oscillator.load(CASES / f"oscillator_{corner}.json")
+        worst, results = cold_start_sweep(oscillator, Pump.ideal(SWEEP_PUMP_AMPS), SWEEP_FILTER,
+                                          count_phases, release_phases, placed)
+        times = np.array([item[3].lock_time for item in results])
+        retried = sum(item[3].retried for item in results)
+        vctrl = [item[3].vctrl for item in results if math.isfinite(item[3].lock_time)]
+        report(f"{corner}: {len(results)} cases, lock {np.min(times) * 1e6:.2f} to {np.max(times) * 1e6:.2f} us "
+               f"(median {np.median(times) * 1e6:.2f}), {retried} retried, "
+               f"{int(np.sum(~np.isfinite(times)))} without lock, vctrl at lock {min(vctrl):.3f} to {max(vctrl):.3f} V")
+        report(f"{corner}: worst {worst[3].lock_time * 1e6:.2f} us at {worst[0]}, count phase "
+               f"{(worst[1] + 0.5) / count_phases:.3f}, release phase {(worst[2] + 0.5) / release_phases:.3f}, "
+               f"band {worst[3].code}")
+        worst_all = max(worst_all, worst[3].lock_time)
+    report(f"lock_time_us = {worst_all * 1e6:.4g}")
+    return worst_all
+
+
+def ramp_table(temperature):
+    """Oscillator table at one ramp temperature, measured once and kept under build/."""
+    from mazik import spice
+    name = f"ramp_{temperature:+d}".replace("+", "p").replace("-", "m")
+    path = ROOT / "build" / "ramp" / f"{name}.json"
+    if not path.exists():
+        spice.CORNERS[name] = {"process": "tt", "vdd": RAMP_VDD, "temp": temperature, "res": "nom", "cap": "nom",
+                               "coil_q": RAMP_COIL_Q[temperature]}
+        setup = spice.Setup(name, folder=ROOT / "build" / "ramp" / name)
+        table, _ = measure_oscillator(setup)
+        path.write_text(json.dumps(table, indent=1) + "\n")
+    return Oscillator.load(path)
+
+
+def band_at(tables, code, temperature):
+    """One band at any temperature, each of its values interpolated quadratically between the tables."""
+    temperatures = sorted(tables)
+    order = min(2, len(temperatures) - 1)
+
+    def value(name):
+        points = [getattr(tables[t].bands[code], name) for t in temperatures]
+        return float(np.polyval(np.polyfit(temperatures, points, order), temperature))
+
+    first = tables[temperatures[0]].bands[code]
+    return Band(first.low_v, value("park_v"), first.high_v, value("low_hz"), value("park_hz"), value("high_hz"),
+                value("gain"))
+
+
+def ramp_temperature(report=print, step=5):
+    """Calibrate at one end, ramp to the other end and back; lock holds while 2.4 GHz stays inside the band."""
+    tables = {t: ramp_table(t) for t in RAMP_TEMPERATURES}
+    held = True
+    for start, end in ((RAMP_TEMPERATURES[0], RAMP_TEMPERATURES[-1]), (RAMP_TEMPERATURES[-1], RAMP_TEMPERATURES[0])):
+        parks = [band_at(tables, code, start).park_hz for code in range(CODES)]
+        code, _, _ = band_search(parks)
+        path = list(range(start, end, step if end > start else -step)) + [end]
+        path += path[-2::-1]
+        vctrl, margins, widths, lost = [], [], [], None
+        for temperature in path:
+            band = band_at(tables, code, temperature)
+            point = band.vctrl_for(TARGET_HZ)
+            low, high = band.low_v, band.high_v
+            if point is None or not low <= point <= high:
+                lost = temperature
+                break
+            loop = Loop(SWEEP_PUMP_AMPS, abs(band.gain_at(point)), *SWEEP_FILTER)
+            vctrl.append(point)
+            margins.append(loop.phase_margin_deg())
+            widths.append(loop.bandwidth_hz())
+        if lost is None:
+            report(f"calibrated at {start} C (band {code}), ramped to {end} C and back at {RAMP_VDD} V: lock holds, "
+                   f"vctrl {min(vctrl):.3f} to {max(vctrl):.3f} V (at {start} C {vctrl[0]:.3f} V, at {end} C "
+                   f"{vctrl[len(vctrl) // 2]:.3f} V), bandwidth {min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f} MHz, "
+                   f"phase margin at least {min(margins):.1f} deg")
+        else:
+            held = False
+            report(f"calibrated at {start} C (band {code}), ramped toward {end} C at {RAMP_VDD} V: lock lost at "
+                   f"{lost} C, vctrl reached {vctrl[-1] if vctrl else float('nan'):.3f} V")
+    report(f"temperature_ramp_lock_held = {int(held)}")
+    return held
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Mazik loop model")
     commands = parser.add_subparsers(dest="command", required=True)
     tables = commands.add_parser("tables", help="measure the oscillator's bands at one corner (hand run)")
     tables.add_argument("--corner", required=True)
+    commands.add_parser("cold-start-sweep", help="cold start on the committed tables, 2.4 GHz between bands")
+    commands.add_parser("temperature-ramp", help="calibrate at each end of the temperature range and ramp")
     options = parser.parse_args(arguments)
 
     if options.command == "tables":
         print(f"wrote {write_table(options.corner)}")
+    elif options.command == "cold-start-sweep":
+        return 0 if sweep_cold_start() <= 25e-6 else 1
+    elif options.command == "temperature-ramp":
+        return 0 if ramp_temperature() else 1
     return 0
 
 

@@ -269,3 +269,15 @@ def test_bench_refuses_missing_values():
     assert bench.required({"a": 1.0, "b": 2.0}, ["a", "b"], "run") == [1.0, 2.0]
     with pytest.raises(bench.BenchError):
         bench.required({"a": 1.0}, ["a", "b"], "run")
+
+
+def test_preset_response_signs():
+    late = model.preset_response(0.0, 1e-9, ICP, KVCO, R1, C1, 2.3e-12, cycles=60)
+    assert late[0] == pytest.approx(1e-9, rel=2e-3)
+    assert abs(late[-1]) < 0.1e-9
+    # 50 mV above lock is 5 MHz slow, so the feedback edges fall behind first
+    slow = model.preset_response(0.05, 0.0, ICP, KVCO, R1, C1, 2.3e-12, cycles=60)
+    fast = model.preset_response(-0.05, 0.0, ICP, KVCO, R1, C1, 2.3e-12, cycles=60)
+    assert slow[10] > 0 > fast[10]
+    with pytest.raises(ModelError):
+        model.preset_response(0.0, -12e-9, ICP, KVCO, R1, C1, 2.3e-12)
