@@ -272,9 +272,9 @@ def test_bench_refuses_missing_values():
 
 
 def test_preset_response_signs():
-    late = model.preset_response(0.0, 1e-9, ICP, KVCO, R1, C1, 2.3e-12, cycles=60)
+    late = model.preset_response(0.0, 1e-9, ICP, KVCO, R1, C1, 2.3e-12, cycles=200)
     assert late[0] == pytest.approx(1e-9, rel=2e-3)
-    assert abs(late[-1]) < 0.1e-9
+    assert abs(late[-1]) < 0.01e-9
     # 50 mV above lock is 5 MHz slow, so the feedback edges fall behind first
     slow = model.preset_response(0.05, 0.0, ICP, KVCO, R1, C1, 2.3e-12, cycles=60)
     fast = model.preset_response(-0.05, 0.0, ICP, KVCO, R1, C1, 2.3e-12, cycles=60)
