@@ -19,8 +19,8 @@ from mazik import model, spice, vco  # noqa: E402
 # Wire on vctrl in netlist/pll.sp, outside the oscillator, pump and filter
 VCTRL_WIRE = 20e-15
 
-# Detector and pump sweep, edge errors in seconds
-DETECTOR_ERRORS = [-0.3e-9, -0.1e-9, 0.1e-9, 0.3e-9]
+# Phase errors of the detector and pump sweep (reference edge minus feedback edge)
+DETECTOR_ERRORS = [-0.3e-9, -0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9, 0.3e-9]
 FILTER_FREQUENCY = 1e6
 
 
@@ -73,10 +73,10 @@ def measure_filter(setup):
 # Pump
 
 def measure_pump(setup):
-    """Source and sink current at the window ends and at park, the pump port's capacitance and ib_cp."""
+    """Source and sink current at the window ends and at park, and the pump port's capacitance."""
     import pump_block
     found = pump_block.static_run(setup)
-    names = ["park_volts", "ib_cp_volts"] + [f"{state}_{level}" for level in ("low", "park", "high")
+    names = ["park_volts"] + [f"{state}_{level}" for level in ("low", "park", "high")
                                              for state in ("up", "dn")] + [f"port_{level}" for level in ("low", "park", "high")]
     required(found, names, "pump static run")
     low, high = 0.45, setup.vdd - 0.3
@@ -84,36 +84,17 @@ def measure_pump(setup):
     source = [found[f"dn_{level}"] for level in ("low", "park", "high")]
     sink = [-found[f"up_{level}"] for level in ("low", "park", "high")]
     port = [found[f"port_{level}"] for level in ("low", "park", "high")]
-    return model.Pump(volts, source, sink, setup.vdd), port, found["ib_cp_volts"]
+    return model.Pump(volts, source, sink, setup.vdd), port
 
 
-def detector_slope(setup, vctrl, ib_cp_volts):
-    """Slope of net charge a cycle against the edge error (A), through the PFD and the pump.
-
-    The pump's own sweep is used where the project has it. Otherwise the PFD block bench's run
-    stands in. It holds vctrl at VDD/2 and drives ib_cp at 4/9 of VDD through 10 kOhm, so its
-    slope is scaled by the bias's ib_cp against that stand-in, since the pump current follows ib_cp.
-    """
-    try:
-        from mazik import pump
-    except ImportError:
-        pump = None
-    if pump is not None and hasattr(pump, "charge_sweep"):
-        charges = np.asarray(pump.charge_sweep(setup, DETECTOR_ERRORS, vctrl), dtype=float).reshape(-1)
-        if charges.shape != (len(DETECTOR_ERRORS),) or not np.all(np.isfinite(charges)):
-            raise BenchError("charge sweep returned no charge for every edge error")
-        return float(np.polyfit(DETECTOR_ERRORS, charges, 1)[0]), "charge sweep of mazik.pump at the lock vctrl"
-
-    import pfd_block
-    results, _ = pfd_block.run_pfd(setup, "pump")
-    points = [(r["offset"], r["charge"]) for r in results if 0 < abs(r["offset"]) <= 0.3e-9 or r["offset"] == 0]
-    if len(points) < 5:
-        raise BenchError("PFD run gave too few charges near zero error")
-    offsets, charges = np.array(points).T
-    # The block bench's offset is fb lag, and a lagging fb makes the pump sink from vctrl.
-    slope = -float(np.polyfit(offsets, charges, 1)[0])
-    standin = 4 * setup.vdd / 9
-    return slope * ib_cp_volts / standin, "PFD block bench with the pump, scaled by ib_cp"
+def detector_slope(setup, vctrl):
+    """Slope of net charge a cycle against the phase error (A), through the bias, PFD and pump at vctrl."""
+    from mazik import pump
+    charges = pump.charge_sweep(setup, DETECTOR_ERRORS, vctrl, name="model_charge")
+    slope, offset, deviation = pump.line_fit(DETECTOR_ERRORS, charges)
+    if not slope > 0:
+        raise BenchError(f"charge falls with the phase error ({slope * 1e6:.1f} uA)")
+    return slope, offset, deviation
 
 
 # Bench
@@ -141,18 +122,22 @@ def run(setup, report=print):
 
     # Filter and pump
     r1, c1, c2_mim = measure_filter(setup)
-    pump, port, ib_cp_volts = measure_pump(setup)
+    pump, port = measure_pump(setup)
     port_cap = float(np.interp(lock_vctrl, pump.volts, port))
     c2 = c2_mim + oscillator_cap + port_cap + VCTRL_WIRE
     icp = (pump.current(lock_vctrl, 1) - pump.current(lock_vctrl, -1)) / 2
-    slope, slope_source = detector_slope(setup, lock_vctrl, ib_cp_volts)
+    slope, offset, deviation = detector_slope(setup, lock_vctrl)
     blocks_seconds = cpu_seconds() - start
 
     # Linear loop at the lock point
     loop = model.Loop(slope, abs(gain), r1, c1, c2)
 
     # Cold start
-    worst, results = model.cold_start_sweep(oscillator, pump, (r1, c1, c2))
+    # The pump's currents are scaled by the measured slope over Icp, so that a pulse delivers the
+    # charge that the detector and pump deliver together.
+    ratio = slope / icp
+    pulses = model.Pump(pump.volts, [ratio * x for x in pump.source], [ratio * x for x in pump.sink], setup.vdd)
+    worst, results = model.cold_start_sweep(oscillator, pulses, (r1, c1, c2))
     retried = sum(1 for item in results if item[3].retried)
     failed = sum(1 for item in results if not np.isfinite(item[3].lock_time))
 
@@ -162,7 +147,8 @@ def run(setup, report=print):
         count = f"{counts[k]:d}" if k in counts else ""
         report(f"{k:4d}   {band.low_hz / 1e9:13.4f}   {band.park_hz / 1e9:7.4f}   {band.high_hz / 1e9:14.4f}"
                f"   {band.gain / 1e6:20.1f}   {count}")
-    report(f"detector and pump slope from the {slope_source}")
+    report(f"charge against phase error at {lock_vctrl:.3f} V: offset {offset * 1e15:.2f} fC, largest deviation "
+           f"from the line {deviation * 1e15:.2f} fC")
     report(f"cold start: {len(results)} cases, {retried} with a retry, {failed} without lock; worst is "
            f"{worst[0]}, count phase {worst[1]}, release phase {worst[2]}, band {worst[3].code}")
     try:
