@@ -641,8 +641,7 @@ def placements(oscillator, points=12):
     """
     park_hz = oscillator.park_frequencies()
     upper = max(c for c in range(CODES) if park_hz[c] >= TARGET_HZ) if park_hz[0] >= TARGET_HZ else 0
-    lower = min(upper + 1, CODES - 1)
-    step = park_hz[upper] - park_hz[lower]
+    step = park_hz[upper] - park_hz[upper + 1] if upper + 1 < CODES else park_hz[upper - 1] - park_hz[upper]
     return [oscillator.shifted(TARGET_HZ + step * (k + 0.5) / points - park_hz[upper]) for k in range(points)]
 
 
