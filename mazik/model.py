@@ -209,7 +209,6 @@ class Loop:
     c1: float
     c2: float
     divider: int = DIVIDER
-    reference_hz: float = REFERENCE_HZ
 
     def __post_init__(self):
         values = (self.pump_slope, self.gain, self.r1, self.c1, self.c2)
@@ -312,8 +311,8 @@ class Filter:
 # Event-driven loop
 
 # Widest edge error that phase_wide lets pass, and the longest interval solved with one pump current.
-# phase_wide's delay line is 0.60 ns at fast and the detector's on-time adds about 0.2 ns to every
-# pulse, so 0.4 ns is the tightest threshold; lock qualification takes the tightest.
+# phase_wide's delay line is 0.60 ns at fast, and the detector's on-time adds about 0.2 ns to every
+# pulse. Lock qualification takes this tightest case, 0.4 ns of edge error.
 WIDE = 0.4e-9
 PUMP_INTERVAL = 0.25e-9
 NEWTON_STEPS = 8
@@ -365,9 +364,8 @@ class Run:
 
     Time 0 is reference edge 0, already past. The divided phase starts at feedback_phase (in
     feedback cycles, between -1 and 1), so its first edge comes about (1 - feedback_phase)
-    reference periods later. Each pulse's edge
-    error (feedback minus reference) is kept when the pulse ends, and a pulse wider than WIDE marks
-    its reference cycle as wide, as phase_wide does.
+    reference periods later. Each pulse's edge error (feedback minus reference) is kept when the
+    pulse ends, and a pulse wider than WIDE marks its reference cycle as wide, as phase_wide does.
     """
 
     def __init__(self, frequency, pump, state, feedback_phase=0.0, reference_shift=None):
@@ -664,7 +662,7 @@ def cold_start_sweep(oscillator, pump, parts, count_phases=4, release_phases=8, 
 
 # Filter and pump of the sweeps: the filter cell's values and C2 with the oscillator and pump ports
 # at typical, and the pump at the detector slope that the model bench measured at typical.
-SWEEP_FILTER = (17e3, 30e-12, 2.4e-12)
+SWEEP_FILTER = (20e3, 26e-12, 2.04e-12)
 SWEEP_PUMP_AMPS = 109e-6
 
 # Temperature ramp: typical process at the low supply, coil Q following the metal's temperature
