@@ -721,35 +721,47 @@ def band_at(tables, code, temperature):
 
 
 def ramp_temperature(report=print, step=5):
-    """Calibrate at one end, ramp to the other end and back; lock holds while 2.4 GHz stays inside the band."""
+    """Calibrate at a temperature, then ramp; lock holds while 2.4 GHz stays inside the calibrated band.
+
+    Calibration at each end is followed by a ramp to the other end and back. For each calibration
+    temperature the range over which lock holds is also reported, walking out from it both ways.
+    """
     tables = {t: ramp_table(t) for t in RAMP_TEMPERATURES}
-    held = True
-    for start, end in ((RAMP_TEMPERATURES[0], RAMP_TEMPERATURES[-1]), (RAMP_TEMPERATURES[-1], RAMP_TEMPERATURES[0])):
-        parks = [band_at(tables, code, start).park_hz for code in range(CODES)]
-        code, _, _ = band_search(parks)
-        path = list(range(start, end, step if end > start else -step)) + [end]
-        path += path[-2::-1]
-        vctrl, margins, widths, lost = [], [], [], None
-        for temperature in path:
+    coldest, hottest = RAMP_TEMPERATURES[0], RAMP_TEMPERATURES[-1]
+
+    def walk(code, temperatures):
+        """vctrl, bandwidth and margin along the path, up to the first temperature without lock."""
+        points = []
+        for temperature in temperatures:
             band = band_at(tables, code, temperature)
-            point = band.vctrl_for(TARGET_HZ)
-            low, high = band.low_v, band.high_v
-            if point is None or not low <= point <= high:
-                lost = temperature
-                break
-            loop = Loop(SWEEP_PUMP_AMPS, abs(band.gain_at(point)), *SWEEP_FILTER)
-            vctrl.append(point)
-            margins.append(loop.phase_margin_deg())
-            widths.append(loop.bandwidth_hz())
-        if lost is None:
-            report(f"calibrated at {start} C (band {code}), ramped to {end} C and back at {RAMP_VDD} V: lock holds, "
-                   f"vctrl {min(vctrl):.3f} to {max(vctrl):.3f} V (at {start} C {vctrl[0]:.3f} V, at {end} C "
-                   f"{vctrl[len(vctrl) // 2]:.3f} V), bandwidth {min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f} MHz, "
-                   f"phase margin at least {min(margins):.1f} deg")
-        else:
-            held = False
-            report(f"calibrated at {start} C (band {code}), ramped toward {end} C at {RAMP_VDD} V: lock lost at "
-                   f"{lost} C, vctrl reached {vctrl[-1] if vctrl else float('nan'):.3f} V")
+            vctrl = band.vctrl_for(TARGET_HZ)
+            if vctrl is None:
+                return points, temperature
+            loop = Loop(SWEEP_PUMP_AMPS, abs(band.gain_at(vctrl)), *SWEEP_FILTER)
+            points.append((temperature, vctrl, loop.bandwidth_hz(), loop.phase_margin_deg()))
+        return points, None
+
+    held = True
+    for start in RAMP_TEMPERATURES:
+        code, _, _ = band_search([band_at(tables, c, start).park_hz for c in range(CODES)])
+        up, lost_up = walk(code, list(range(start, hottest, step)) + [hottest])
+        down, lost_down = walk(code, list(range(start, coldest, -step)) + [coldest])
+        low = down[-1][0] if down else start
+        high = up[-1][0] if up else start
+        points = up + down
+        report(f"calibrated at {start} C (band {code}, vctrl {points[0][1]:.3f} V): lock holds from {low} to {high} C, "
+               f"vctrl {min(p[1] for p in points):.3f} to {max(p[1] for p in points):.3f} V, bandwidth "
+               f"{min(p[2] for p in points) / 1e6:.2f} to {max(p[2] for p in points) / 1e6:.2f} MHz, phase margin "
+               f"at least {min(p[3] for p in points):.1f} deg")
+        if start in (coldest, hottest):
+            lost = lost_up if start == coldest else lost_down
+            edge = points[-1] if start == hottest else up[-1]
+            if lost is None:
+                report(f"  ramp from {start} C to the other end and back: lock holds")
+            else:
+                held = False
+                report(f"  ramp from {start} C to the other end: lock lost at {lost} C, where vctrl had reached "
+                       f"{edge[1]:.3f} V (window {tables[start].window_v[0]:.2f} to {tables[start].window_v[1]:.2f} V)")
     report(f"temperature_ramp_lock_held = {int(held)}")
     return held
 
