@@ -19,6 +19,10 @@ from mazik import model, spice, vco  # noqa: E402
 # Wire on vctrl in netlist/pll.sp, outside the oscillator, pump and filter
 VCTRL_WIRE = 20e-15
 
+# Jitter band and its grid, and the supply tone
+JITTER_OFFSETS = np.logspace(4, np.log10(50e6), 300)
+SUPPLY_TONE = 10e6
+
 # Phase errors of the detector and pump sweep (reference edge minus feedback edge)
 DETECTOR_ERRORS = [-0.3e-9, -0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9, 0.3e-9]
 FILTER_FREQUENCY = 1e6
@@ -97,6 +101,43 @@ def detector_slope(setup, vctrl):
     return slope, offset, deviation
 
 
+# Noise sources
+
+def on_time(setup):
+    """Overlap of UP and DN at zero phase error, from the PFD block bench with the pump on its outputs."""
+    import pfd_block
+    results, _ = pfd_block.run_pfd(setup, "pump")
+    zero = [result for result in results if result["offset"] == 0.0]
+    if len(zero) != 1 or not zero[0]["on_time"] > 0:
+        raise BenchError("PFD run gave no on-time at zero phase error")
+    return zero[0]["on_time"]
+
+
+def noise_figures(setup, loop, code, vctrl):
+    """Integrated jitter and supply jitter of the loop from the noise sources at the lock point (estimates)."""
+    from mazik import noise
+    overlap = on_time(setup)
+    oscillator = noise.oscillator_noise(setup, code, vctrl)
+    pump = noise.pump_noise(setup, vctrl, overlap * model.REFERENCE_HZ)
+    resistor = noise.resistor_noise(setup, vctrl)
+    deviation = noise.pushing(setup, code, vctrl)
+
+    def inside(spectrum):
+        return spectrum.at(np.clip(JITTER_OFFSETS, spectrum.frequency[0], spectrum.frequency[-1]))
+
+    level = model.output_phase_noise(loop, JITTER_OFFSETS, inside(pump), inside(resistor),
+                                     oscillator(JITTER_OFFSETS))
+    return {
+        "jitter_rms_ps": model.jitter_rms(JITTER_OFFSETS, level) * 1e12,
+        "supply_jitter_pp_ps": model.supply_jitter_pp(loop, deviation, SUPPLY_TONE) * 1e12,
+        "phase_noise_100khz_dbc": float(np.interp(5, np.log10(JITTER_OFFSETS), level)),
+        "phase_noise_1mhz_dbc": float(np.interp(6, np.log10(JITTER_OFFSETS), level)),
+        "phase_noise_10mhz_dbc": float(np.interp(7, np.log10(JITTER_OFFSETS), level)),
+        "pfd_on_time_ps": overlap * 1e12,
+        "pushing_khz": deviation / 1e3,
+    }
+
+
 # Bench
 
 def lock_figures(setup, table):
@@ -132,6 +173,11 @@ def run(setup, report=print):
     # Linear loop at the lock point
     loop = model.Loop(slope, abs(gain), r1, c1, c2)
 
+    # Noise budget
+    noise_start = cpu_seconds()
+    noise = noise_figures(setup, loop, code, lock_vctrl)
+    noise_seconds = cpu_seconds() - noise_start
+
     # Cold start
     # The pump's currents are scaled by the measured slope over Icp, so that a pulse delivers the
     # charge that the detector and pump deliver together.
@@ -151,14 +197,12 @@ def run(setup, report=print):
            f"from the line {deviation * 1e15:.2f} fC")
     report(f"cold start: {len(results)} cases, {retried} with a retry, {failed} without lock; worst is "
            f"{worst[0]}, count phase {worst[1]}, release phase {worst[2]}, band {worst[3].code}")
-    try:
-        from mazik import noise  # noqa: F401
-        report("noise budget: mazik.noise is present but not yet wired into this bench")
-    except ImportError:
-        report("noise budget: mazik.noise is not in the project yet, so jitter_rms_ps and "
-               "supply_jitter_pp_ps are not printed")
+    report("jitter_rms_ps and supply_jitter_pp_ps are estimates: ngspice has no periodic noise analysis, "
+           "so the oscillator's noise comes from its impulse sensitivity and .noise at frozen bias points")
 
     figures = {
+        "jitter_rms_ps": noise["jitter_rms_ps"],
+        "supply_jitter_pp_ps": noise["supply_jitter_pp_ps"],
         "bandwidth_mhz": loop.bandwidth_hz() / 1e6,
         "phase_margin_deg": loop.phase_margin_deg(),
         "lock_time_us": worst[3].lock_time * 1e6,
@@ -177,10 +221,16 @@ def run(setup, report=print):
         "c2_mim_pf": c2_mim * 1e12,
         "vctrl_cap_oscillator_pf": oscillator_cap * 1e12,
         "vctrl_cap_pump_pf": port_cap * 1e12,
+        "phase_noise_100khz_dbc": noise["phase_noise_100khz_dbc"],
+        "phase_noise_1mhz_dbc": noise["phase_noise_1mhz_dbc"],
+        "phase_noise_10mhz_dbc": noise["phase_noise_10mhz_dbc"],
+        "pfd_on_time_ps": noise["pfd_on_time_ps"],
+        "pushing_khz": noise["pushing_khz"],
         "cold_start_lock_vctrl_min_v": min(item[3].vctrl for item in results),
         "cold_start_lock_vctrl_max_v": max(item[3].vctrl for item in results),
         "oscillator_cpu_s": oscillator_seconds,
         "blocks_cpu_s": blocks_seconds - oscillator_seconds,
+        "noise_cpu_s": noise_seconds,
         "cpu_s": cpu_seconds() - start,
     }
     for name, value in figures.items():
@@ -203,7 +253,8 @@ def main(arguments=None):
     setup = spice.Setup(options.corner, folder=folder)
     try:
         run(setup)
-    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, ValueError, RuntimeError) as error:
+    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, ValueError, RuntimeError,
+            FileNotFoundError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(f"bench_seconds = {time.monotonic() - begin:.1f}")

@@ -531,23 +531,35 @@ def jitter_rms(offset_hz, phase_noise_dbc, frequency_hz=TARGET_HZ, band=JITTER_B
     return math.sqrt(2 * float(np.trapezoid(power, offset[inside]))) / (2 * math.pi * frequency_hz)
 
 
-def output_phase_noise(loop, offset_hz, pump_noise_a2_hz, oscillator_dbc, kelvin=300.0):
-    """Output L(f) in dBc/Hz from the pump's current noise, R1's thermal noise and the free oscillator.
+def output_phase_noise(loop, offset_hz, pump_a2_hz, resistor_v2_hz, oscillator_dbc):
+    """Output L(f) in dBc/Hz from the pump's current noise, R1's series noise and the free oscillator.
 
-    The pump's noise is referred to the reference through the detector gain and shaped by the
-    closed loop, R1's noise reaches vctrl through the filter's divider and is shaped like the
-    oscillator's own noise, by the error transfer.
+    R1's series noise voltage drives vctrl like a current vn/(R1 + 1/sC1), so it joins the pump's
+    noise, and both are referred to the reference through the detector gain and shaped by the
+    closed loop. The oscillator's own noise is shaped by the error transfer.
     """
     offset = np.asarray(offset_hz, dtype=float)
     s = 2j * np.pi * offset
     closed = np.array([loop.closed_loop(x) for x in s])
     error = np.array([loop.error(x) for x in s])
-    pump = np.asarray(pump_noise_a2_hz, dtype=float) / loop.detector_gain ** 2 * np.abs(closed) ** 2
-    divider = loop.c1 / (s * loop.r1 * loop.c1 * loop.c2 + loop.c1 + loop.c2)
-    resistor = 4 * BOLTZMANN * kelvin * loop.r1 * np.abs(divider * 2 * np.pi * loop.gain / s * error) ** 2
-    oscillator = 10 ** (np.asarray(oscillator_dbc, dtype=float) / 10) * np.abs(error) ** 2
+    resistor = np.asarray(resistor_v2_hz, dtype=float) * np.abs(1 / (loop.r1 + 1 / (s * loop.c1))) ** 2
+    current = np.asarray(pump_a2_hz, dtype=float) + resistor
     # One-sided phase spectra in rad^2/Hz, and L is half of each
-    return 10 * np.log10((pump + resistor) / 2 + oscillator)
+    loop_part = current / loop.detector_gain ** 2 * np.abs(closed) ** 2 / 2
+    oscillator = 10 ** (np.asarray(oscillator_dbc, dtype=float) / 10) * np.abs(error) ** 2
+    return 10 * np.log10(loop_part + oscillator)
+
+
+def supply_jitter_pp(loop, deviation_hz, tone_hz, frequency_hz=TARGET_HZ):
+    """Peak-to-peak jitter (s) for a supply tone that moves the free oscillator by deviation_hz (peak).
+
+    The free oscillator's phase swings by deviation/tone radians, and the loop passes it through
+    the error transfer at the tone.
+    """
+    if not (deviation_hz >= 0 and tone_hz > 0):
+        raise ModelError("supply jitter needs a deviation and a tone frequency")
+    phase = deviation_hz / tone_hz * abs(loop.error(2j * math.pi * tone_hz))
+    return 2 * phase / (2 * math.pi * frequency_hz)
 
 
 # Cold start

@@ -126,11 +126,28 @@ def test_output_noise_in_band_and_out_of_band():
     loop = model.Loop(ICP, KVCO, R1, C1, 2.3e-12)
     pump = 1e-22
     # In band the pump's noise reaches the output as i^2 N^2 / Kd^2, halved for L
-    inside = model.output_phase_noise(loop, [1e3], [pump], [-300.0])[0]
+    inside = model.output_phase_noise(loop, [1e3], [pump], [0.0], [-300.0])[0]
     assert inside == pytest.approx(10 * math.log10(pump * 24 ** 2 / loop.detector_gain ** 2 / 2), abs=0.05)
+    # In band R1's series noise reaches vctrl through C1 alone, as vn^2 (w C1)^2
+    resistor = 1e-16
+    through_c1 = resistor * (2 * math.pi * 1e3 * C1) ** 2
+    inside = model.output_phase_noise(loop, [1e3], [0.0], [resistor], [-300.0])[0]
+    assert inside == pytest.approx(10 * math.log10(through_c1 * 24 ** 2 / loop.detector_gain ** 2 / 2), abs=0.05)
     # Far out the free oscillator's noise passes unchanged
-    outside = model.output_phase_noise(loop, [200e6], [pump], [-120.0])[0]
+    outside = model.output_phase_noise(loop, [200e6], [pump], [0.0], [-120.0])[0]
     assert outside == pytest.approx(-120.0, abs=0.05)
+
+
+def test_supply_jitter_against_hand_value():
+    # 150 kHz peak at 10 MHz is 0.015 rad peak, so 2 x 0.015 / (2 pi 2.4 GHz) = 1.989 ps pk-pk
+    narrow = model.Loop(1e-9, KVCO, R1, C1, 2.3e-12)
+    assert model.supply_jitter_pp(narrow, 150e3, 10e6) == pytest.approx(1.989e-12, rel=1e-3)
+    # A 2 MHz loop passes the tone through its error transfer, which peaks a little above 1
+    loop = model.Loop(ICP, KVCO, R1, C1, 2.3e-12)
+    ratio = model.supply_jitter_pp(loop, 150e3, 10e6) / 1.989e-12
+    assert ratio == pytest.approx(abs(loop.error(2j * math.pi * 10e6)), rel=1e-3)
+    with pytest.raises(ModelError):
+        model.supply_jitter_pp(loop, 150e3, 0.0)
 
 
 # Oscillator fit
