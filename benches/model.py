@@ -156,9 +156,13 @@ def run(setup, report=print):
         report(f"stand-in: {note}")
 
     # Oscillator
-    table, extra = model.measure_oscillator(setup, capacitance=True)
-    oscillator = model.Oscillator.from_table(table)
+    # The lock point search measures the lock band's gain at park. Every band's curve has about the
+    # same shape, so the other bands' parabola slopes are scaled by the lock band's ratio.
+    table, extra = model.measure_oscillator(setup, capacitance=True, gain_points=False)
     code, counts, details = lock_figures(setup, table)
+    shape = details["gain_park"] / table["gain_hz_per_v"][code]
+    table["gain_hz_per_v"] = [shape * gain for gain in table["gain_hz_per_v"]]
+    oscillator = model.Oscillator.from_table(table)
     lock_vctrl, gain = details["vctrl"], details["gain"]
     low, high = oscillator.window_v
     oscillator_cap = float(np.interp(lock_vctrl, [low, high], [extra["vctrl_cap_low"], extra["vctrl_cap_high"]]))
@@ -214,6 +218,7 @@ def run(setup, report=print):
         "lock_band": code,
         "lock_vctrl_v": lock_vctrl,
         "lock_gain_mhz_per_v": gain / 1e6,
+        "park_gain_over_parabola": shape,
         "park_v": oscillator.park_v,
         "icp_ua": icp * 1e6,
         "detector_slope_ua": slope * 1e6,

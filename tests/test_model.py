@@ -298,3 +298,11 @@ def test_preset_response_signs():
     assert slow[10] > 0 > fast[10]
     with pytest.raises(ModelError):
         model.preset_response(0.0, -12e-9, ICP, KVCO, R1, C1, 2.3e-12)
+
+
+def test_parabola_slope():
+    # f = 2.4 GHz - 80 MHz/V (v - 1) - 40 MHz/V^2 (v - 1)^2 has slope -80 MHz/V at park, 1 V
+    def f(v):
+        return 2.4e9 - 80e6 * (v - 1) - 40e6 * (v - 1) ** 2
+    assert model.parabola_slope(0.45, 1.0, 1.5, f(0.45), f(1.0), f(1.5)) == pytest.approx(-80e6, rel=1e-9)
+    assert model.parabola_slope(0.5, 1.0, 1.5, f(0.5), f(1.0), f(1.5)) == pytest.approx(-80e6, rel=1e-9)
