@@ -632,7 +632,7 @@ def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
 
 # Charge pump
 
-def gated_density(frequency, density_on, density_off, on_share, reference=REFERENCE, tail=None):
+def gated_density(frequency, density_on, density_off, on_share, reference=REFERENCE):
     """Baseband density of a noise current that flows as density_on for on_share of each reference cycle.
 
     A rectangular window w(t) of duty d folds the on-state spectrum into baseband with weights
