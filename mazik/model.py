@@ -650,7 +650,11 @@ def cold_start(oscillator, pump, parts, count_phase=0.5, release_phase=0.5, cach
     if code not in counts:
         counts[code], phase = count_in(park_hz[code], phase)
         time += TRIAL_TIME
-    retry = min(max(code + (1 if counts[code] > EXPECTED_COUNT else -1), 0), CODES - 1)
+    # The retry parks again and waits a trial's settling time before it releases.
+    retry = code + (1 if counts[code] >= EXPECTED_COUNT else -1)
+    if not 0 <= retry < CODES:
+        return ColdStart(math.inf, code, True, vctrl, code)
+    time += TRIAL_SETTLE * REFERENCE_PERIOD
     cycles, vctrl = attempt(retry)
     if cycles is None:
         return ColdStart(math.inf, retry, True, vctrl, code)

@@ -306,3 +306,11 @@ def test_parabola_slope():
         return 2.4e9 - 80e6 * (v - 1) - 40e6 * (v - 1) ** 2
     assert model.parabola_slope(0.45, 1.0, 1.5, f(0.45), f(1.0), f(1.5)) == pytest.approx(-80e6, rel=1e-9)
     assert model.parabola_slope(0.5, 1.0, 1.5, f(0.5), f(1.0), f(1.5)) == pytest.approx(-80e6, rel=1e-9)
+
+
+def test_cold_start_fails_past_the_last_band():
+    # Every band is above 2.4 GHz, so the search ends on code 15 and no band lies beyond it
+    parks = [2.80e9 - 22e6 * k for k in range(16)]
+    result = model.cold_start(narrow_oscillator(parks, 20e6), model.Pump.ideal(100e-6), (17e3, 30e-12, 2.3e-12))
+    assert result.search_code == 15 and result.retried
+    assert math.isinf(result.lock_time)
