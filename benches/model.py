@@ -23,6 +23,10 @@ VCTRL_WIRE = 20e-15
 JITTER_OFFSETS = np.logspace(4, np.log10(50e6), 300)
 SUPPLY_TONE = 10e6
 
+# On-time run: coincident edges, the last of which is measured
+ON_TIME_CYCLES = 4
+ON_TIME_STEP = 10e-12
+
 # Phase errors of the detector and pump sweep (reference edge minus feedback edge)
 DETECTOR_ERRORS = [-0.3e-9, -0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9, 0.3e-9]
 FILTER_FREQUENCY = 1e6
@@ -103,22 +107,53 @@ def detector_slope(setup, vctrl):
 
 # Noise sources
 
-def on_time(setup):
-    """Overlap of UP and DN at zero phase error, from the PFD block bench with the pump on its outputs."""
-    import pfd_block
-    results, _ = pfd_block.run_pfd(setup, "pump")
-    zero = [result for result in results if result["offset"] == 0.0]
-    if len(zero) != 1 or not zero[0]["on_time"] > 0:
-        raise BenchError("PFD run gave no on-time at zero phase error")
-    return zero[0]["on_time"]
+def overlap(time, up, dn, threshold, start):
+    """Time that the last UP and DN pulses after start are both high, from their crossings of threshold."""
+    from mazik import measure
+    widths = []
+    for signal in (up, dn):
+        rises = measure.edges(time, signal, threshold, "rise")
+        falls = measure.edges(time, signal, threshold, "fall")
+        rises = rises[rises > start]
+        if len(rises) == 0:
+            raise ValueError("no pulse after the settling cycles")
+        after = falls[falls > rises[-1]]
+        if len(after) == 0:
+            raise ValueError("the last pulse does not end")
+        widths.append((rises[-1], after[0]))
+    return min(widths[0][1], widths[1][1]) - max(widths[0][0], widths[1][0])
+
+
+def on_time(setup, vctrl):
+    """Overlap of UP and DN with coincident reference and feedback edges, through the bias, PFD and pump."""
+    from mazik import measure, pump
+    references = model.REFERENCE_PERIOD * (np.arange(ON_TIME_CYCLES) + 0.5)
+    stop = references[-1] + model.REFERENCE_PERIOD / 2
+    lines = [setup.includes(), ".options method=trap", ""]
+    lines += [f"vref ref_source 0 {pump.pwl(pump.clock_points(references, setup.vdd))}",
+              f"vfb fb_source 0 {pump.pwl(pump.clock_points(references, setup.vdd))}", ""]
+    lines += pump.pfd_pump_lines(setup)
+    lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
+              ".save v(up) v(dn)"]
+    data = setup.folder / "model_on_time.txt"
+    data.unlink(missing_ok=True)
+    control = [f"tran {ON_TIME_STEP:.3e} {stop:.9e} 0 {ON_TIME_STEP:.3e}", "wrdata model_on_time.txt v(up) v(dn)"]
+    spice.run(setup, "model_on_time", "\n".join(lines), "\n".join(control))
+    time, columns = measure.read_wrdata(data, ["up", "dn"])
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"on-time run stopped at {time[-1]:.3e} s")
+    value = overlap(time, columns["up"], columns["dn"], setup.vdd / 2, references[-2])
+    if not value > 0:
+        raise BenchError(f"UP and DN do not overlap at zero phase error ({value * 1e12:.1f} ps)")
+    return value
 
 
 def noise_figures(setup, loop, code, vctrl):
     """Integrated jitter and supply jitter of the loop from the noise sources at the lock point (estimates)."""
     from mazik import noise
-    overlap = on_time(setup)
+    both_on = on_time(setup, vctrl)
     oscillator = noise.oscillator_noise(setup, code, vctrl)
-    pump = noise.pump_noise(setup, vctrl, overlap * model.REFERENCE_HZ)
+    pump = noise.pump_noise(setup, vctrl, both_on * model.REFERENCE_HZ)
     resistor = noise.resistor_noise(setup, vctrl)
     deviation = noise.pushing(setup, code, vctrl)
 
@@ -136,7 +171,7 @@ def noise_figures(setup, loop, code, vctrl):
         "free_running_1mhz_dbc": float(oscillator(1e6)),
         "oscillator_amplitude_v": oscillator.amplitude,
         "tail_sensitivity_khz_per_ua": oscillator.tail_sensitivity / 1e9,
-        "pfd_on_time_ps": overlap * 1e12,
+        "pfd_on_time_ps": both_on * 1e12,
         "pushing_khz": deviation / 1e3,
     }
 

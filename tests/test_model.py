@@ -314,3 +314,28 @@ def test_cold_start_fails_past_the_last_band():
     result = model.cold_start(narrow_oscillator(parks, 20e6), model.Pump.ideal(100e-6), (17e3, 30e-12, 2.3e-12))
     assert result.search_code == 15 and result.retried
     assert math.isinf(result.lock_time)
+
+
+def pulses(time, pairs):
+    """A 1.8 V signal high between each (rise, fall), with 20 ps edges."""
+    signal = np.zeros_like(time)
+    for rise, fall in pairs:
+        signal += np.clip((time - rise) / 20e-12 + 0.5, 0, 1) * np.clip((fall - time) / 20e-12 + 0.5, 0, 1)
+    return 1.8 * signal
+
+
+def test_on_time_overlap():
+    bench = load_bench()
+    time = np.arange(0, 30e-9, 1e-12)
+    up = pulses(time, [(5.0e-9, 5.2e-9), (15.0e-9, 15.2e-9)])
+    dn = pulses(time, [(5.05e-9, 5.21e-9), (15.05e-9, 15.21e-9)])
+    # The later rise is DN's and the earlier fall UP's, so both are on for 150 ps, in either order
+    assert bench.overlap(time, up, dn, 0.9, 10e-9) == pytest.approx(150e-12, abs=1e-12)
+    assert bench.overlap(time, dn, up, 0.9, 10e-9) == pytest.approx(150e-12, abs=1e-12)
+    # Pulses that miss each other give a negative overlap, which the bench refuses
+    late = pulses(time, [(15.3e-9, 15.5e-9)])
+    assert bench.overlap(time, up, late, 0.9, 10e-9) < 0
+    with pytest.raises(ValueError):
+        bench.overlap(time, up, np.zeros_like(time), 0.9, 10e-9)
+    with pytest.raises(ValueError):
+        bench.overlap(time, up, pulses(time, [(15.0e-9, 40e-9)]), 0.9, 10e-9)
