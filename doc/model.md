@@ -1,0 +1,39 @@
+# Loop model
+
+The bandwidth, phase margin, lock time, jitter and supply jitter rows are judged on the model in `mazik/model.py`, whose parameters the model bench measures on the schematic at the bench's own corner. Nothing is carried between benches or corners.
+
+## Linear loop
+
+The PFD and pump give an average current of Kd = S/2π per radian of reference phase error, where S is the slope of net charge a reference cycle against the edge error. An ideal 100 µA pump has S = 100 µA. The filter is R1 in series with C1, with C2 across both, so
+
+Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))),
+
+and the oscillator integrates 2π Kvco / s with N = 24. The open-loop gain is G(s) = Kd Z(s) 2π Kvco / (s N), the closed loop from reference to output phase is N G / (1 + G), and the error transfer is 1 / (1 + G). The bandwidth is the highest frequency where the closed loop falls through -3 dB of its low-frequency value, and the phase margin is 180° plus the phase of G where |G| falls through 1. Kvco is the oscillator's gain at the lock point that the band search picks, and C2 counts the MIM, the oscillator's capacitance on vctrl at that point, the pump's port and the wire.
+
+## Event-driven loop
+
+The step response and the cold start run the loop edge by edge. A tri-state detector turns the pump on between a reference edge and the matching feedback edge, so the pump delivers its current for exactly the edge error. Between edges the filter is solved exactly for a constant current (the total charge rises linearly and the voltage across R1 relaxes with R1 C1 C2 / (C1 + C2)), and the oscillator's phase is integrated through f(vctrl) by five-point Gauss quadrature. The feedback edge is found where the divided phase reaches a whole cycle. Because edges are events, a loop far from lock slips cycles as the real detector does, and vctrl can run into the pump's compliance, where the measured I(vctrl) falls off.
+
+For the loop bench's comparison, `step_response(step_s, icp, gain, r1, c1, c2)` returns the edge error (feedback minus reference) at each reference cycle after a reference step, and `preset_response(vctrl_offset, error_s, ...)` the same from a preset vctrl offset and a first edge error. Both use a linear f(vctrl) and an ideal pump. At fref/fbw = 50 the result follows the continuous-time loop to within 6% of the step, which the model's tests check.
+
+## Cold start
+
+The cold start follows the sequencer of the control logic document. After the 1.3 µs start-up wait, four trials of 16 + 256 reference cycles count div8 at park, and a trial keeps its bit when the count exceeds 764. The div8 phase runs on through the trials, so the count phase decides the bit when a band lies near the threshold. Park is then released with the pump on, and lock is declared after 128 consecutive cycles whose edge error stays under 0.4 ns, the narrowest pulse that phase_wide flags at fast less the detector's on-time. If that takes more than 6 µs, the sequencer parks again, moves one band toward the sign of the selected code's count error against 768 (counting that code first if the search never did), waits 16 cycles and releases once more. A retry past code 0 or 15, or a second timeout, is cal_fail, and the lock time is then infinite.
+
+Each band's f(vctrl) is a monotonic cubic Hermite fit through its frequencies at the window ends and at park, with its measured gain at park. The bench sweeps 4 count phases and 8 phases at release, on the corner's own bands and with 2.4 GHz placed at 12 points between the two bands around it, and prints the worst lock time. `make cold-start-sweep` runs a finer sweep on the tables in tests/cases.
+
+## Noise budget
+
+`mazik/noise.py` gives the free-running oscillator's phase noise, the pump's output current noise folded through the PFD's on-time, R1's series noise voltage and the oscillator's frequency deviation for 10 mV at 10 MHz on VDD. The pump's noise and R1's noise, as the current vn / (R1 + 1/sC1) that it drives into vctrl, are referred to the reference through Kd and shaped by the closed loop. The oscillator's noise is shaped by the error transfer. Jitter is √(2∫L(f) df) / (2π f0) from 10 kHz to 50 MHz, and supply jitter is twice the deviation over the tone frequency times |1/(1 + G)| at the tone, over 2π f0. Both are estimates, because ngspice has no periodic noise analysis.
+
+## The model bench
+
+| Step | Runs |
+|---|---|
+| Oscillator | every band at both window ends and at park, and vctrl's capacitance (vco bench deck); the lock point of the searched band (vco bench's lock point search) |
+| Filter | one AC point of the lf cell, which gives R1, C1 and the MIM part of C2 |
+| Pump | source and sink current at the window ends and at park, and its port's capacitance (pump block bench's static run) |
+| PFD and pump | net charge against phase error from -0.3 to 0.3 ns at the lock vctrl (`mazik.pump.charge_sweep`); the on-time at zero error |
+| Noise | the sources of `mazik/noise.py` at the lock point |
+
+The pump's currents in the cold start are scaled by S over Icp, so a pulse carries the charge that the PFD and pump deliver together.
