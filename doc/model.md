@@ -37,3 +37,22 @@ Each band's f(vctrl) is a monotonic cubic Hermite fit through its frequencies at
 | Noise | the sources of `mazik/noise.py` at the lock point |
 
 The pump's currents in the cold start are scaled by S over Icp, so a pulse carries the charge that the PFD and pump deliver together.
+
+## Results
+
+From `signoff sim signoff/mazik.toml model --corner CORNER -j 1` at each sign-off corner (schematic blocks, loop model). CPU times are for one run on this machine while it was shared with other runs.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Band, lock vctrl (V), gain there (MHz/V) | 7, 0.967, -99.8 | 2, 0.896, -95.7 | 11, 1.129, -99.3 |
+| Icp (µA), charge slope S (µA) | 99.6, 106.4 | 78.9, 85.1 | 125.1, 134.8 |
+| R1 (kΩ), C1 (pF), C2 in all (pF) | 19.98, 26.06, 2.04 | 23.92, 29.23, 2.21 | 16.70, 23.05, 1.96 |
+| Bandwidth (MHz) | 2.04 | 1.85 | 2.17 |
+| Phase margin (deg) | 59.6 | 59.2 | 58.7 |
+| Lock time, worst of 416 cold starts (µs) | 15.28 | 15.57 | 15.09 |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | 0.41 | 1.17 | 1.23 |
+| Supply jitter, 10 mV at 10 MHz, estimate (ps pk-pk) | 0.22 | 0.66 | 1.89 |
+| PFD on-time (ps), pushing (kHz) | 206, 15.9 | 260, 48.3 | 174, 134.1 |
+| CPU (s) | 284 | 244 | 268 |
+
+The jitter stretch row (1.2 ps) is missed at fast by 0.03 ps. The corner crossings document gives the same bench at the crossings, where jitter and supply jitter are not met.
