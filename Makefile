@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural blocks logic reset lint noise test pytest signoff pending clean monitor
+.PHONY: all tables vco loop loop-behavioural blocks logic reset lint noise test pytest signoff pending clean monitor .PHONY: model oscillator-tables cold-start-sweep temperature-ramp
 
 all: tables loop
 
@@ -46,6 +46,19 @@ lint:
 # Noise budget sources and supply pushing at one corner, with the phase noise plot
 noise:
 	$(PYTHON) benches/noise.py --corner $(CORNER) --plot build/plots/phase_noise_$(CORNER).png
+
+# Loop model: the model bench, the oscillator tables in tests/cases, and the sweeps outside sign-off
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+oscillator-tables:
+	for corner in typical slow fast; do $(PYTHON) -m mazik.model tables --corner $$corner || exit 1; done
+
+cold-start-sweep:
+	$(PYTHON) -m mazik.model cold-start-sweep
+
+temperature-ramp:
+	$(PYTHON) -m mazik.model temperature-ramp
 
 test: pytest signoff pending
 
