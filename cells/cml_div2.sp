@@ -43,11 +43,10 @@ xslave_load_p vdd q_p vss sky130_fd_pr__res_high_po w=2.85 l=2.6
 xslave_load_n vdd q_n vss sky130_fd_pr__res_high_po w=2.85 l=2.6
 
 * Estimated wire loads
-* i_n carries 0.5 fF more than i_p, so a simulation leaves the balanced state through the clock kick, not round-off.
 cwire_gate_p gate_p vss 4f
 cwire_gate_n gate_n vss 4f
 cwire_i_p i_p vss 6f
-cwire_i_n i_n vss 6.5f
+cwire_i_n i_n vss 6f
 cwire_q_p q_p vss 6f
 cwire_q_n q_n vss 6f
 .ends mazik_cml_div2
