@@ -128,6 +128,8 @@ wrdata {data.name} {' '.join(names)}
 
 def clock_edges(scale, signal, threshold, start, cycles):
     """Rising and falling edges after start, checked to run at the output rate."""
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("non-finite signal")
     kept = scale >= start
     rises = measure.edges(scale[kept], signal[kept], threshold, "rise", minimum=cycles)
     falls = measure.edges(scale[kept], signal[kept], threshold, "fall", minimum=cycles)
