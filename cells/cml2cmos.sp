@@ -22,18 +22,18 @@ xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 * Coupling to the first inverters
 * The stage sits near vdd, so it is AC coupled into the first inverters.
 * About 100 fF, ten times the first inverter's gate
-xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * First inverters, each biased at its own switching point
 * The 20 kohm from each output to its input sets the input's mean to the output's, so the inverter's own
 * threshold, mismatch included, is where it switches. A shared threshold replica left the difference
 * between two small devices' thresholds on every edge (about 7 degrees I/Q in some mismatch samples).
 * Two fingers, fan-out 3 into the second inverter (tables: inverter_delay, 71 ps at fan-out 4)
-xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=4 ad=2.61 as=2.61 pd=19.16 ps=19.16
+xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=4 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=4 ad=2.61 as=2.61 pd=19.16 ps=19.16
+xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=4 ad=0.87 as=0.87 pd=7.16 ps=7.16
 * 20 kohm, 2 ns with the coupling
 xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=19
 xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=19
@@ -53,18 +53,18 @@ xrest_n_dummy gate_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 
 * Second inverters
 * Fan-out 5 like the driver, so the two stages' rise and fall skews cancel over the corners
-xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Output drivers
 * Drives the spine (225 fF through 25 ohm) in 87 ps rise and 77 ps fall (20 to 80 %) at typical
 * A p/n ratio of 2.8 centres the duty cycle over the corners
 xdrive_p_up out_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.15 nf=3 ad=3.306 as=3.306 pd=23.38 ps=23.38
 xdrive_n_up out_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.15 nf=3 ad=3.306 as=3.306 pd=23.38 ps=23.38
 
 * Cross-coupled keepers
 * A third of the driver
