@@ -22,18 +22,18 @@ xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 * Coupling to the first inverters
 * The stage sits near vdd, so it is AC coupled into the first inverters.
 * About 100 fF, ten times the first inverter's gate
-xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * First inverters, each biased at its own switching point
 * The 20 kohm from each output to its input sets the input's mean to the output's, so the inverter's own
 * threshold, mismatch included, is where it switches. A shared threshold replica left the difference
 * between two small devices' thresholds on every edge (about 7 degrees I/Q in some mismatch samples).
 * Two fingers, fan-out 3 into the second inverter (tables: inverter_delay, 71 ps at fan-out 4)
-xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=4 ad=2.61 as=2.61 pd=19.16 ps=19.16
-xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=4 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=4 ad=2.61 as=2.61 pd=19.16 ps=19.16
-xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=4 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
+xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
+xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
+xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
 * 20 kohm, 2 ns with the coupling
 xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=19
 xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=19
