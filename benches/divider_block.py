@@ -74,6 +74,9 @@ cwire_dummy_p dummy_p 0 5f
 cwire_dummy_n dummy_n 0 5f
 cwire_ib_div ib_div 0 20f
 cwire_ib_buf ib_buf 0 30f
+
+* Kick out of the balanced state, which the symmetric divider would keep
+ikick i_n 0 pulse(0 50u 0 10p 10p 20p 1)
 """
 
 

@@ -4,4 +4,6 @@ The first transients of the CML divider on its own (typical, 2.4 GHz at 0.75 V t
 
 At 0.9 V both clock devices conduct at the clock crossing, and each needed about 0.85 V of gate-source voltage, so their common source, the tail's drain, sat near ground with the L = 0.5 µm tail (0.25 V saturation voltage) deep in triode. At 1.09 V the cell was exactly symmetric and started from its balanced operating point. That state is a solution of the circuit's equations, and a transient in ngspice has no noise to push the latches off it. In silicon, mismatch and noise start the divider at once.
 
-The estimated wire load on i_n is now 6.5 fF against 6 fF on the other outputs. Each clock edge moves the common mode of the latch outputs, and the 0.5 fF difference turns that into a small differential signal that the latches regenerate. The clock common mode is now 1.19 V at 1.8 V and the clock, data and keep devices are 16 µm wide, so the tail's drain stays above 0.29 V at typical, 0.25 V at slow and 0.36 V at fast in the transient (0.6 V tank amplitude). In the divider block bench the CML outputs are 0.2 V apart within 1 ns of the start at every corner (schematic, `python3 benches/divider_block.py`). The final cell also leaves the balanced state without the extra 0.5 fF in that bench, through round-off, but we keep it so that the start does not rest on round-off.
+The cell is symmetric, with 6 fF of estimated wire load on each output. An earlier version carried 0.5 fF more on i_n so that a simulation left the balanced state, but that is a systematic I/Q asymmetry in the product cell, and the I/Q rows judge exactly that. The benches now start the divider instead. The divider bench and the divider block bench draw a 1.5 fC pulse (50 µA for 30 ps) from i_n at the start of the transient, after an operating point that leaves every AC coupling charged to its balanced level. An `.ic` on the latch outputs also starts it, but the buffers' couplings then charge to the unbalanced state and take about 10 ns longer to settle.
+
+The clock common mode is 1.19 V at 1.8 V and the clock, data and keep devices are 16 µm wide, so the tail's drain stays above 0.29 V at typical, 0.25 V at slow and 0.36 V at fast in the transient (0.6 V tank amplitude). In the divider block bench the CML outputs are 0.2 V apart within 1 ns of the start at every corner (schematic, `python3 benches/divider_block.py`).
