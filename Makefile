@@ -44,3 +44,13 @@ pending:
 
 clean:
 	rm -rf build
+
+# Divider and buffers: the divider bench at one corner (no mismatch in a hand run), and the
+# supply current of the whole PLL while disabled
+.PHONY: divider standby
+
+divider:
+	$(PYTHON) benches/divider.py --corner $(CORNER)
+
+standby:
+	$(PYTHON) -m mazik.standby --corner $(CORNER)
