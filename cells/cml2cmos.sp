@@ -34,9 +34,9 @@ xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5
 xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
 xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
 xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
-* 20 kohm, 2 ns with the coupling
-xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=19
-xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=19
+* 10 kohm, 4 ns with the coupling, shortened about four times by the loop
+xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 * Transmission gates, open while the bias is off
 xreturn_p_pass_n return_p bias_present first_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreturn_p_pass_p return_p bias_absent first_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,9 +62,9 @@ xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 
 * Drives the spine (225 fF through 25 ohm) in 87 ps rise and 77 ps fall (20 to 80 %) at typical
 * A p/n ratio of 2.8 centres the duty cycle over the corners
 xdrive_p_up out_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.15 nf=3 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
 xdrive_n_up out_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.15 nf=3 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
 
 * Cross-coupled keepers
 * A third of the driver

@@ -18,17 +18,18 @@ SOURCE_OHMS = 100
 SOURCE_AMPLITUDE = 0.8
 
 # Transient
-# 100 steps an input cycle agree with 200 within 0.001 degree and 0.001 % at typical. The AC couplings
-# leave 0.03 degree and 0.02 % after 10 ns and under a tenth of that after 12 ns.
-STEPS_PER_CYCLE = 100
+# 100 steps an input cycle agree with 200 within 0.001 degree and 0.001 %, and 50 within 0.003 degree
+# and 0.005 %, at typical. The AC couplings leave 0.03 degree and 0.02 % after 10 ns and under a tenth
+# of that after 12 ns.
+STEPS_PER_CYCLE = 80
 SETTLE = 12e-9
 MEASURE_CYCLES = 6
 PERIOD_TOLERANCE = 0.01
 
 # Free-running run, tank held at 0 V
-FREE_STOP = 20e-9
-FREE_WINDOW = 10e-9
-FREE_STEP = 5e-12
+FREE_STOP = 16e-9
+FREE_WINDOW = 8e-9
+FREE_STEP = 6e-12
 FREE_MINIMUM_SWING = 0.005
 FREE_MINIMUM_EDGES = 3
 
@@ -224,7 +225,7 @@ def free_running(setup):
     middle = setup.vdd / 2
     for node in ("feedback_p", "div4"):
         level = columns[f"v({node})"]
-        rate = toggle_rate(scale, level - middle, start, middle / 2, FREE_MINIMUM_EDGES)
+        rate = toggle_rate(scale, level - middle, start, middle / 4, FREE_MINIMUM_EDGES)
         found[f"free_running_{node}_mhz"] = rate / 1e6
         found[f"free_running_{node}_low_v"] = float(np.min(level[kept]))
         found[f"free_running_{node}_high_v"] = float(np.max(level[kept]))
