@@ -21,20 +21,20 @@ xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 
 * Coupling to the first inverters
 * The stage sits near vdd, so it is AC coupled into the first inverters.
-* About 100 fF, ten times the first inverter's gate
+* About 400 fF, ten times the first inverter's gate
 xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* First inverters, each biased at its own switching point
-* The 20 kohm from each output to its input sets the input's mean to the output's, so the inverter's own
-* threshold, mismatch included, is where it switches. A shared threshold replica left the difference
-* between two small devices' thresholds on every edge (about 7 degrees I/Q in some mismatch samples).
-* Two fingers, fan-out 3 into the second inverter (tables: inverter_delay, 71 ps at fan-out 4)
+* First inverters, each biased from its own output
+* The resistor holds the input's mean at the output's, so a threshold offset that moves the duty cycle
+* moves the bias back against it, and about a third of the offset is left. A shared threshold replica
+* left the whole difference between two small devices' thresholds on every edge.
+* Eight fingers, four times the first sizing, for matching under mismatch
 xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
 xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
 xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
 xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
-* 10 kohm, 4 ns with the coupling, shortened about four times by the loop
+* 10 kohm, 4 ns with the coupling, which the loop shortens about four times
 xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 * Transmission gates, open while the bias is off
@@ -52,15 +52,15 @@ xrest_n_up gate_n bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xrest_n_dummy gate_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Second inverters
-* Fan-out 5 like the driver, so the two stages' rise and fall skews cancel over the corners
+* Fan-out about 2.5 into the driver
 xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Output drivers
-* Drives the spine (225 fF through 25 ohm) in 87 ps rise and 77 ps fall (20 to 80 %) at typical
-* A p/n ratio of 2.8 centres the duty cycle over the corners
+* Drives the spine, 225 fF through 25 ohm
+* A p/n ratio of 1.9 centres the duty cycle between the slow and fast corners
 xdrive_p_up out_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
 xdrive_n_up out_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58

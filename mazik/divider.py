@@ -32,6 +32,7 @@ FREE_WINDOW = 8e-9
 FREE_STEP = 6e-12
 FREE_MINIMUM_SWING = 0.005
 FREE_MINIMUM_EDGES = 3
+FREE_MINIMUM_RAIL_SWING = 0.1
 
 
 class BenchError(RuntimeError):
@@ -225,7 +226,7 @@ def free_running(setup):
     middle = setup.vdd / 2
     for node in ("feedback_p", "div4"):
         level = columns[f"v({node})"]
-        rate = toggle_rate(scale, level - middle, start, middle / 4, FREE_MINIMUM_EDGES)
+        rate = toggle_rate(scale, level - middle, start, FREE_MINIMUM_RAIL_SWING, FREE_MINIMUM_EDGES)
         found[f"free_running_{node}_mhz"] = rate / 1e6
         found[f"free_running_{node}_low_v"] = float(np.min(level[kept]))
         found[f"free_running_{node}_high_v"] = float(np.max(level[kept]))

@@ -10,6 +10,9 @@ CONNECTING = ["models/coil.sp", "netlist/vco.sp", "netlist/spine.sp", "netlist/p
 # TSPC dividers in the PLL netlist, with the nodes that hold their state
 TSPC_DIV2 = ["xdiv2_first", "xdiv2_second", "xload_dummy"]
 TSPC_DIV3 = ["xdiv3"]
+FILTER_NODE = "xpll.xfilter.zero"
+STEP = 1e-9
+STOP = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -26,23 +29,31 @@ def deck(setup):
     lines += ["", "xpll ref_in clk_i clk_ib clk_q clk_qb band0 band1 band2 band3 park en ref_clk fb_clk div8",
               "+ phase_wide vctrl bias_en pump_en vdd 0 mazik_pll", ""]
 
-    # Dynamic nodes have no DC path with the clocks stopped, so each divider gets a starting state.
-    guesses = [f"v(xpll.{name}.feedback)=0" for name in TSPC_DIV2]
-    guesses += [f"v(xpll.{name}.{node})={{vdd}}" for name in TSPC_DIV3 for node in ("q1b", "q2b")]
-    lines += ["* Divider states", ".nodeset " + " ".join(guesses)]
+    # Held states
+    # With the clocks stopped and the pump off, the TSPC dividers' dynamic nodes and vctrl have no DC
+    # path, and a plain operating point leaves them wherever leakage balances, often mid-rail, with a
+    # different answer at each corner. The operating point of a short transient holds them at valid
+    # levels instead: each divider in a valid state, and the filter discharged.
+    states = [f"v(xpll.{name}.feedback)=0" for name in TSPC_DIV2]
+    states += [f"v(xpll.{name}.{node})={setup.vdd:g}" for name in TSPC_DIV3 for node in ("q1b", "q2b")]
+    states += ["v(vctrl)=0", f"v({FILTER_NODE})=0"]
+    lines += ["* Held states", ".ic " + " ".join(states)]
     return "\n".join(lines) + "\n"
 
 
 def control():
-    return """op
-let disabled_supply_ua = -1e6 * i(vsupply)
+    """A short transient from the held states, with the current at its end."""
+    return f"""tran {STEP:g} {STOP:g}
+let disabled_supply_ua = -1e6 * i(vsupply)[length(i(vsupply)) - 1]
 print disabled_supply_ua
 """
 
 
 def disabled_current(setup):
-    """Supply current in amperes of the whole PLL at its disabled operating point."""
+    """Supply current in amperes of the whole PLL while disabled, from valid held states."""
     log = spice.run(setup, "standby", deck(setup), control())
+    if "Transient op started" in log:
+        raise BenchError(f"standby: no operating point from the held states; see {setup.folder / 'standby.log'}")
     found = spice.values(log)
     if "disabled_supply_ua" not in found:
         raise BenchError(f"standby: no supply current printed; see {setup.folder / 'standby.log'}")

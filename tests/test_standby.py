@@ -10,6 +10,7 @@ from mazik import spice, standby
 
 class Setup:
     folder = Path("/nonexistent")
+    vdd = 1.8
 
     def includes(self, *files):
         return "\n".join(f'.include "{name}"' for name in files)
@@ -25,7 +26,8 @@ def test_current_keeps_a_negative_sign(monkeypatch):
     assert standby.disabled_current(Setup()) == pytest.approx(-2e-6)
 
 
-@pytest.mark.parametrize("log", ["", "disabled_supply_ua = \n", "supply = 12\n", "disabled_supply_ua = nan\n"])
+@pytest.mark.parametrize("log", ["", "disabled_supply_ua = \n", "supply = 12\n", "disabled_supply_ua = nan\n",
+                                 "Note: Transient op started\ndisabled_supply_ua = 12\n"])
 def test_missing_or_garbled_print_fails(monkeypatch, log):
     monkeypatch.setattr(spice, "run", lambda *arguments: log)
     with pytest.raises(standby.BenchError):
@@ -38,4 +40,4 @@ def test_every_control_is_held_low():
     assert set(sources) == {"ref_in", "band0", "band1", "band2", "band3", "park", "en", "bias_en", "pump_en"}
     assert set(sources.values()) == {"0"}
     assert "netlist/pll.sp" in deck
-    assert ".nodeset" in deck
+    assert ".ic " in deck and "v(vctrl)=0" in deck

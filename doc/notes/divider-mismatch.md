@@ -12,13 +12,30 @@ The first run under mismatch failed by a factor of seven. With the buffers as th
 | 3 | as 2, stage tail 0.45 mA with 1.2 kΩ loads (+0.15 mA a buffer) | 8, slow | -2.39 to 2.48 | 51.2 to 51.8 |
 | 4 | as 2, first inverters four times the first size, coupling 400 fF | 8, slow | -2.27 to 2.36 | 51.3 to 51.9 |
 | 5 | as 4 without the second inverters, driver nfet 7.5 µm | 20, slow | -4.10 to 3.95 | 49.9 to 51.0 |
+| 6 | as 4, second inverters four times the first size | 20, slow | -3.72 to 3.49 | 51.4 to 51.9 |
+| 7 | as 4, stage loads 2.7 kΩ for a 0.8 V swing | 12, slow | -3.39 to 3.50 | 51.3 to 51.8 |
 
-Self-biasing removed the replica's mismatch and divides each first inverter's own threshold offset by about three, because a duty error moves the output's mean and the resistor carries that back to the input. The 8-sample runs of attempts 2 to 4 share their seeds and devices, so their differences are paired, but 8 samples underestimate the spread. Attempt 3 shows that the stage's slope is not what limits. Attempt 5 was worse and was dropped. Attempt 4 is the design, and its 20-sample runs are:
+Self-biasing removed the replica's mismatch and divides each first inverter's own threshold offset by about three, because a duty error moves the output's mean and the resistor carries that back to the input. The 8-sample runs of attempts 2 to 4 share their seeds and devices, so their differences are paired, but 8 samples underestimate the spread. Attempts 3 and 7 show that the stage's slope and swing are not what limits, and attempts 5 and 6 were no better, so they were dropped.
 
-| Corner | I/Q error at 3σ (°) | Duty at 3σ (%) | I/Q, clk_ib to clk_qb, σ (°) |
-|---|---|---|---|
-| typical | -3.20 to 2.92 | 49.4 to 51.0 | 1.27 |
-| slow | -3.69 to 3.24 | 51.3 to 51.9 | 1.39 |
-| fast | -2.63 to 2.52 | 48.6 to 49.4 | |
+To find where the rest comes from, 12 slow samples of attempt 4 were run again with the kit's mismatch switched off in chosen devices (copies of the device models with the mismatch term removed, substituted in a copy of the cell netlist). The spread of `iq_error_deg` with mismatch left only in the named devices was:
 
-The duty row is met at every corner with its spread well inside the plan's ±2 %. The I/Q row misses at typical and slow. Splitting each sample's error into the part common to both edges (a delay difference between the I and Q paths) and the part of opposite sign (a duty difference) gave σ of 0.83° and 0.50° at slow. Stage by stage on 12 slow samples, the common part builds up as 0.38° at the CML outputs, then 0.45° added by the first inverters, 0.31° by the second inverters and 0.22° by the drivers and keepers. No single stage dominates, so the remaining error needs more area or current in every stage of both the divider and the buffers, against the plan's 2 mA for each. The clk_ib to clk_qb pair is printed but not judged, and its spread is larger.
+| Mismatch left in | σ of iq_error_deg at slow (°) |
+|---|---|
+| every device | 1.17 |
+| the CML divider alone | 0.58 |
+| the buffers' first inverters alone | 0.69 |
+| the buffers' second inverters, drivers and keepers alone | 0.48 |
+| the buffers' differential stages alone | 0.25 |
+| neither the divider nor the buffers (bias, TSPC loads, spine receivers) | 0.02 |
+
+No single part dominates. The first inverters still lead, and their share falls mostly on the falling edges. A threshold offset in a first inverter moves its input bias, which changes the drive of the other device as well, so both edges of that inverter shift by nearly the same time and the self-bias cannot return it. What remains needs more area or current in both the divider and the buffers, against the plan's 2 mA for each.
+
+The design is attempt 4 with 10 kΩ self-bias resistors, which settle within the bench's 12 ns (20 kΩ with the 400 fF coupling left 0.07° at 12 ns), and the driver's nfet at 13.2 µm to re-centre the duty. Its 20-sample runs (divider bench, schematic) are:
+
+| Corner | I/Q error, mean ± 3σ (°) | Duty, mean ± 3σ (%) | σ of the clk_ib to clk_qb error (°) | Buffer I current (mA) |
+|---|---|---|---|---|
+| typical | -3.38 to 2.98 | 49.19 to 51.04 | 1.32 | 2.26 |
+| slow | -3.68 to 3.66 | 51.01 to 51.76 | 1.46 | 2.17 |
+| fast | -2.83 to 2.63 | 48.03 to 48.91 | 1.14 | 2.45 |
+
+The duty row is met at every corner, within the plan's ±2 %. The I/Q row is missed at typical and slow, and the best figures are those above. Splitting each typical sample's error into the part common to both edges (a delay difference between the I and Q paths) and the part of opposite sign (a duty difference) gives σ of 0.75° and 0.48°. The clk_ib to clk_qb pair is printed but not judged, and its spread is larger.
