@@ -11,6 +11,7 @@ The first run under mismatch failed by a factor of seven. With the buffers as th
 | 2 | first and second inverters doubled, coupling 200 fF, driver nfet 11.4 µm to re-centre the duty | 8, slow | -2.43 to 2.53 | 51.2 to 51.8 |
 | 3 | as 2, stage tail 0.45 mA with 1.2 kΩ loads (+0.15 mA a buffer) | 8, slow | -2.39 to 2.48 | 51.2 to 51.8 |
 | 4 | as 2, first inverters four times the first size, coupling 400 fF | 8, slow | -2.27 to 2.36 | 51.3 to 51.9 |
+| 4 | the same | 20, slow | -3.69 to 3.24 | 51.3 to 51.9 |
 | 5 | as 4 without the second inverters, driver nfet 7.5 µm | 20, slow | -4.10 to 3.95 | 49.9 to 51.0 |
 | 6 | as 4, second inverters four times the first size | 20, slow | -3.72 to 3.49 | 51.4 to 51.9 |
 | 7 | as 4, stage loads 2.7 kΩ for a 0.8 V swing | 12, slow | -3.39 to 3.50 | 51.3 to 51.8 |
