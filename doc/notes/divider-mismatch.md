@@ -1,0 +1,42 @@
+# Divider bench: I/Q error and duty cycle under mismatch
+
+The divider bench (`benches/divider.py`) drives the CML divider through the coil's pi model and a 2.1 pF MIM standing in for the bank, from a 2.4 GHz sine behind 100 Ω a side, with the real bias cell, the four buffers on their spine loads, and the feedback buffer and Q dummy each into a first TSPC stage. It judges `iq_error_deg`, the larger of the rising-edge and falling-edge I/Q errors between clk_i and clk_q, and `duty_pct`, the duty cycle of the output farthest from 50 %. Both rows take three sigma about the mean of 20 fixed-seed samples at every corner.
+
+The first run under mismatch failed by a factor of seven. With the buffers as they were (first inverters biased from one shared threshold replica, one finger wide), 20 samples at typical gave I/Q errors from -20.0° to 21.1° at three sigma and duty cycles from 43.0 % to 58.5 %. Probing each stage showed the CML outputs within about 0.5° and the buffers' first inverters adding the rest. The replica and each first inverter are small devices whose thresholds differ by tens of millivolts (44 mV between the I and Q replicas in one sample), and the gate swings through the threshold at only 7.5 V/ns, so each millivolt costs about 0.13 ps on every edge.
+
+| Attempt | Change | Samples, corner | I/Q error at 3σ (°) | Duty at 3σ (%) |
+|---|---|---|---|---|
+| 0 | replica-biased first inverters | 20, typical | -20.0 to 21.1 | 43.0 to 58.5 |
+| 1 | first inverters biased from their own outputs through 20 kΩ, replica removed | 8, typical | -3.40 to 3.97 | 51.4 to 52.4 |
+| 2 | first and second inverters doubled, coupling 200 fF, driver nfet 11.4 µm to re-centre the duty | 8, slow | -2.43 to 2.53 | 51.2 to 51.8 |
+| 3 | as 2, stage tail 0.45 mA with 1.2 kΩ loads (+0.15 mA a buffer) | 8, slow | -2.39 to 2.48 | 51.2 to 51.8 |
+| 4 | as 2, first inverters four times the first size, coupling 400 fF | 8, slow | -2.27 to 2.36 | 51.3 to 51.9 |
+| 4 | the same | 20, slow | -3.69 to 3.24 | 51.3 to 51.9 |
+| 5 | as 4 without the second inverters, driver nfet 7.5 µm | 20, slow | -4.10 to 3.95 | 49.9 to 51.0 |
+| 6 | as 4, second inverters four times the first size | 20, slow | -3.72 to 3.49 | 51.4 to 51.9 |
+| 7 | as 4, stage loads 2.7 kΩ for a 0.8 V swing | 12, slow | -3.39 to 3.50 | 51.3 to 51.8 |
+
+Self-biasing removed the replica's mismatch and divides each first inverter's own threshold offset by about three, because a duty error moves the output's mean and the resistor carries that back to the input. The 8-sample runs of attempts 2 to 4 share their seeds and devices, so their differences are paired, but 8 samples underestimate the spread. Attempts 3 and 7 show that the stage's slope and swing are not what limits, and attempts 5 and 6 were no better, so they were dropped.
+
+To find where the rest comes from, 12 slow samples of attempt 4 were run again with the kit's mismatch switched off in chosen devices (copies of the device models with the mismatch term removed, substituted in a copy of the cell netlist). The spread of `iq_error_deg` with mismatch left only in the named devices was:
+
+| Mismatch left in | σ of iq_error_deg at slow (°) |
+|---|---|
+| every device | 1.17 |
+| the CML divider alone | 0.58 |
+| the buffers' first inverters alone | 0.69 |
+| the buffers' second inverters, drivers and keepers alone | 0.48 |
+| the buffers' differential stages alone | 0.25 |
+| neither the divider nor the buffers (bias, TSPC loads, spine receivers) | 0.02 |
+
+No single part dominates. The first inverters still lead, and their share falls mostly on the falling edges. A threshold offset in a first inverter moves its input bias, which changes the drive of the other device as well, so both edges of that inverter shift by nearly the same time and the self-bias cannot return it. What remains needs more area or current in both the divider and the buffers, against the plan's 2 mA for each.
+
+The design is attempt 4 with 10 kΩ self-bias resistors, which settle within the bench's 12 ns (20 kΩ with the 400 fF coupling left 0.07° at 12 ns), and the driver's nfet at 13.2 µm to re-centre the duty. Its 20-sample runs (divider bench, schematic) are:
+
+| Corner | I/Q error, mean ± 3σ (°) | Duty, mean ± 3σ (%) | σ of the clk_ib to clk_qb error (°) | Buffer I current (mA) |
+|---|---|---|---|---|
+| typical | -3.38 to 2.98 | 49.19 to 51.04 | 1.32 | 2.26 |
+| slow | -3.68 to 3.66 | 51.01 to 51.76 | 1.46 | 2.17 |
+| fast | -2.83 to 2.63 | 48.03 to 48.91 | 1.14 | 2.45 |
+
+The duty row is met at every corner, within the plan's ±2 %. The I/Q row is missed at typical and slow, and the best figures are those above. Splitting each typical sample's error into the part common to both edges (a delay difference between the I and Q paths) and the part of opposite sign (a duty difference) gives σ of 0.75° and 0.48°. The clk_ib to clk_qb pair is printed but not judged, and its spread is larger.
