@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Block benches at the corner crossings, run by hand, with their figures written into doc/corners.md."""
+
+import argparse
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mazik import spice  # noqa: E402
+
+ROOT = spice.ROOT
+DOCUMENT = ROOT / "doc" / "corners.md"
+
+# Hand-run command of each block's shortest bench; {corner} and {folder} are filled in
+BENCHES = {
+    "vco": ["benches/vco.py", "--corner", "{corner}", "--folder", "{folder}"],
+}
+
+
+def begin_marker(bench):
+    return f"<!-- {bench} crossings: written by benches/crossings.py -->"
+
+
+def end_marker(bench):
+    return f"<!-- {bench} crossings: end -->"
+
+
+def run(bench, corner, folder):
+    """One hand run. Returns (figures in printed order, exit status, CPU seconds, last error line)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable] + [word.format(corner=corner, folder=folder) for word in BENCHES[bench]]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.split("\n"):
+        if match := spice.VALUE.match(line):
+            figures.setdefault(match[1], float(match[2]))
+    errors = [line for line in done.stderr.strip().split("\n") if line.strip()]
+    return figures, done.returncode, seconds, errors[-1] if errors else ""
+
+
+def section(bench, corners, results):
+    """Markdown table of one bench's figures, a column a crossing, with each run's status and CPU time."""
+    names = []
+    for figures, *_ in results.values():
+        names += [name for name in figures if name not in names]
+    command = "python " + " ".join(BENCHES[bench]).format(corner="CORNER", folder="FOLDER")
+    lines = [begin_marker(bench), "",
+             f"Hand runs of `{command}` on the schematic, one a crossing, made by `make crossings`.", "",
+             "| Figure | " + " | ".join(corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    status = ["passed" if results[corner][1] == 0 else f"failed (exit {results[corner][1]})" for corner in corners]
+    lines.append("| bench run | " + " | ".join(status) + " |")
+    lines.append("| CPU time (s) | " + " | ".join(f"{results[corner][2]:.0f}" for corner in corners) + " |")
+    for name in names:
+        cells = [f"{results[corner][0][name]:.6g}" if name in results[corner][0] else "not printed" for corner in corners]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    failures = [(corner, results[corner][3]) for corner in corners if results[corner][1] != 0]
+    if failures:
+        lines += [""] + [f"At {corner} the run failed: {message or 'no message'}" for corner, message in failures]
+    return "\n".join(lines + ["", end_marker(bench)])
+
+
+def place(text, bench, body):
+    """The document with the bench's generated block replaced, or appended when it has none yet."""
+    begin, end = begin_marker(bench), end_marker(bench)
+    if begin in text:
+        if end not in text:
+            raise ValueError(f"{DOCUMENT}: {begin!r} has no end marker")
+        head, rest = text.split(begin, 1)
+        return head + body + rest.split(end, 1)[1]
+    return text.rstrip("\n") + "\n\n" + body + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", action="append", choices=list(BENCHES), help="bench to run (default all)")
+    parser.add_argument("--corner", action="append", choices=list(spice.CORNERS),
+                        help="corner to run (default every crossing)")
+    parser.add_argument("--document", type=Path, default=DOCUMENT)
+    options = parser.parse_args(arguments)
+    benches = options.bench or list(BENCHES)
+    corners = options.corner or list(spice.CROSSINGS)
+
+    text = options.document.read_text() if options.document.exists() else "# Corner crossings\n"
+    failed = 0
+    for bench in benches:
+        results = {}
+        for corner in corners:
+            folder = ROOT / "build" / "crossings" / bench / corner
+            results[corner] = run(bench, corner, folder)
+            figures, status, seconds, message = results[corner]
+            print(f"{bench} at {corner}: exit {status}, {len(figures)} figures, {seconds:.0f} s of CPU"
+                  + (f", {message}" if status else ""))
+            failed += status != 0
+        text = place(text, bench, section(bench, corners, results))
+        options.document.write_text(text)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
