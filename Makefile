@@ -29,6 +29,11 @@ blocks:
 	$(PYTHON) benches/pfd_block.py --corner $(CORNER)
 	$(PYTHON) benches/divider_block.py --corner $(CORNER)
 
+# Block benches at the corner crossings, by hand and outside CI, recorded in doc/corners.md
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py
+
 test: pytest signoff pending
 
 pytest:

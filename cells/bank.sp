@@ -3,9 +3,10 @@
 * Multi-finger junctions: 0.29 um of diffusion a unit width, perimeter of gate edges and strip ends.
 
 * Varactors, inversion mode
-xvaractor_p varactor_well tank_p varactor_well varactor_well sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.76 ps=122.76
-* 2.3 to 7.9 fF/um2, Q above 150 (tables: varactor_pfet_01v8, L = 0.5); 25 MHz of reach each side of park at slow
-xvaractor_n varactor_well tank_n varactor_well varactor_well sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.76 ps=122.76
+xvaractor_p varactor_well tank_p varactor_well varactor_well sky130_fd_pr__pfet_01v8 w=118 l=0.5 nf=22 ad=34.22 as=34.22 pd=130.76 ps=130.76
+* 2.3 to 7.9 fF/um2, Q above 150 (tables: varactor_pfet_01v8, L = 0.5); 25 MHz of reach each side of park
+* at typical, slow and fast with the window's top at 1.40 V
+xvaractor_n varactor_well tank_n varactor_well varactor_well sky130_fd_pr__pfet_01v8 w=118 l=0.5 nf=22 ad=34.22 as=34.22 pd=130.76 ps=130.76
 * matched to xvaractor_p
 
 * Control isolation
@@ -17,8 +18,9 @@ xwell_hold varactor_well vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * 0.5 pF, part of the loop filter's C2
 
 * Fixed capacitance
-xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-* 0.19 pF differential, centres the bands between fast (lowest band) and ff hot at 1.71 V (highest band)
+xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* 0.17 pF differential, centres the bands between fast (lowest band) and the hot crossings at 1.71 V
+* with the passives low (highest band)
 
 * Off-plate level, half of vdd
 * A supply ripple on the off plates moves their junction capacitance, so the level is filtered
@@ -45,6 +47,9 @@ xhold0_n plate0_n hold0 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xinvert0_p hold0 band0 plate_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert0_n hold0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * drives only the hold resistors
+xband0_hold band0 vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* 0.12 pF a switch. The plates' common mode couples into the switch gates, and without it the
+* band line bounced to 1.94 V at fast behind the 1.2 kOhm of the bench's driver.
 
 * Bit 1, 2 units a side
 xunit1_0_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
@@ -57,6 +62,7 @@ xhold1_p plate1_p hold1 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xhold1_n plate1_n hold1 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xinvert1_p hold1 band1 plate_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert1_n hold1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband1_hold band1 vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
 * Bit 2, 4 units a side
 xunit2_0_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
@@ -75,6 +81,7 @@ xhold2_p plate2_p hold2 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xhold2_n plate2_n hold2 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xinvert2_p hold2 band2 plate_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert2_n hold2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband2_hold band2 vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 
 * Bit 3, 8 units a side
 xunit3_0_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
@@ -105,6 +112,7 @@ xhold3_p plate3_p hold3 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xhold3_n plate3_n hold3 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xinvert3_p hold3 band3 plate_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert3_n hold3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband3_hold band3 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
 * Wires
 cwire_tank_p tank_p vss 10f
