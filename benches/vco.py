@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco bench: every band at the window ends and at park, vctrl's capacitance and the lock point."""
+"""vco bench: every band at the window ends and at park, vctrl's capacitance and ripple, device voltages and the lock point."""
 
 import argparse
 import sys

@@ -1,4 +1,4 @@
-"""Oscillator bench: tuning curves, band coverage, vctrl capacitance, start-up gain and the lock point."""
+"""Oscillator bench: tuning curves, band coverage, vctrl capacitance and ripple, start-up gain, device voltages and the lock point."""
 
 import math
 import re
