@@ -11,9 +11,9 @@ xvaractor_n varactor_well tank_n varactor_well varactor_well sky130_fd_pr__pfet_
 
 * Control isolation
 * The varactors' C-V turns the tank's swing into current at 2 f0 on their wells, which put about
-* 75 mV peak on vctrl at fast. The resistor and the local capacitor keep it off the pump's output.
+* 77 mV peak on vctrl at fast. The resistor and the local capacitor keep it off the pump's output.
 xisolate vctrl varactor_well vss sky130_fd_pr__res_high_po w=1.41 l=8
-* 2.1 kOhm, pole above 80 MHz with the varactors and the local capacitor, 40 times the loop bandwidth
+* 2.1 kOhm, pole at 55 to 110 MHz with the varactors and the local capacitor, far above the 2 MHz loop
 xwell_hold varactor_well vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * 0.5 pF, part of the loop filter's C2
 

@@ -57,8 +57,8 @@ xbuffer_off ib_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * temperature. Under the tank's swing the oscillator's C-V centre moves less with temperature than the
 * threshold does, and a park on the threshold itself left under 25 MHz of reach below park when cold
 * and above park when hot. The replica therefore runs at 0.9 uA/um, where its VSG moves 1.69 mV/K
-* instead of 1.85 (tt), and park is 10/11 of it, which moves 1.54 mV/K: 0.97 V at typical, 0.85 V at
-* slow and 1.05 V at fast. The divider's 3.6 kOhm source parks the filter within 10 mV 1.2 to 2.0 us
+* instead of 1.85 (tt), and park is 10/11 of it, which moves 1.54 mV/K: 0.96 V at typical, 0.84 V at
+* slow and 1.03 V at fast. The divider's 3.6 kOhm source parks the filter within 10 mV 1.2 to 2.0 us
 * after en, about 0.1 us later than a bare replica.
 xpark_feed park_replica core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=2 ad=33.64 as=33.64 pd=232.6 ps=232.6
 * 76 uA, 40 into the replica and 36 into the divider

@@ -4,13 +4,13 @@ The band that vctrl carries before the pump is enabled comes from the varactors.
 
 With the wells on vctrl directly, the filter as it stands (0.55 pF of MIM in C2) took 77 mV peak at 2 f0 and 156 mV peak to peak at fast, in band 0 at park. The pump's output devices would see all of it.
 
-The wells now reach vctrl through 2.1 kΩ of res_high_po, with 0.5 pF of MIM from the wells to vss inside the bank. That pole sits near 90 MHz with the varactors, far above the 2 MHz loop, and the 0.5 pF counts as part of C2 (the bench's vctrl capacitance includes it). The resistor's noise on vctrl is white up to that pole and, at -100 MHz/V, gives about -128 dBc/Hz at 1 MHz offset, well under the oscillator's own noise.
+The wells now reach vctrl through 2.1 kΩ of res_high_po, with 0.5 pF of MIM from the wells to vss inside the bank. With the varactors that pole sits between 55 and 110 MHz over the window, far above the 2 MHz loop, and the 0.5 pF counts as part of C2 (the bench's vctrl capacitance includes it). The resistor's noise on vctrl is white up to that pole and, at -110 MHz/V, gives about -127 dBc/Hz at 1 MHz offset (an estimate from 4kTR and the gain, not a simulation), which the noise budget should carry.
 
 | Figure (mV) | typical | slow | fast |
 |---|---|---|---|
 | vctrl_ripple_2f0_mv, before | not measured | not measured | 76.8 |
-| vctrl_ripple_2f0_mv, after | 1.67 | 0.69 | 2.78 |
-| vctrl_ripple_f0_mv, after | 0.010 | 0.007 | 0.013 |
-| vctrl_ripple_pp_mv, after | 7.3 | 3.9 | 9.4 |
+| vctrl_ripple_2f0_mv, after | 1.76 | 0.71 | 3.01 |
+| vctrl_ripple_f0_mv, after | 0.011 | 0.006 | 0.015 |
+| vctrl_ripple_pp_mv, after | 7.9 | 4.1 | 10.3 |
 
 These are hand runs of `python benches/vco.py --corner CORNER` on the schematic. The peak-to-peak figure includes vctrl's slow settling after the DC point, so it is larger than twice the tone. The ripple at the reference's harmonics comes from the pump and is measured in its own bench.
