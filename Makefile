@@ -60,6 +60,11 @@ cold-start-sweep:
 temperature-ramp:
 	$(PYTHON) -m mazik.model temperature-ramp
 
+# Block benches at the corner crossings, by hand and outside CI, recorded in doc/corners.md
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py
+
 test: pytest signoff pending
 
 pytest:
