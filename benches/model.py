@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from mazik import model, spice, vco  # noqa: E402
+from mazik import model, spice, standby, vco  # noqa: E402
 
 # Wire on vctrl in netlist/pll.sp, outside the oscillator, pump and filter
 VCTRL_WIRE = 20e-15
@@ -226,6 +226,9 @@ def run(setup, report=print):
     ratio = slope / icp
     pulses = model.Pump(pump.volts, [ratio * x for x in pump.source], [ratio * x for x in pump.sink], setup.vdd)
     worst, results = model.cold_start_sweep(oscillator, pulses, (r1, c1, c2))
+
+    # Whole PLL disabled
+    disabled = standby.disabled_current(setup)
     retried = sum(1 for item in results if item[3].retried)
     failed = sum(1 for item in results if not np.isfinite(item[3].lock_time))
 
@@ -272,6 +275,7 @@ def run(setup, report=print):
         "tail_sensitivity_khz_per_ua": noise["tail_sensitivity_khz_per_ua"],
         "pfd_on_time_ps": noise["pfd_on_time_ps"],
         "pushing_khz": noise["pushing_khz"],
+        "disabled_supply_ua": disabled * 1e6,
         "cold_start_lock_vctrl_min_v": min(item[3].vctrl for item in results),
         "cold_start_lock_vctrl_max_v": max(item[3].vctrl for item in results),
         "oscillator_cpu_s": oscillator_seconds,
@@ -299,7 +303,7 @@ def main(arguments=None):
     setup = spice.Setup(options.corner, folder=folder)
     try:
         run(setup)
-    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, ValueError, RuntimeError,
+    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, standby.BenchError, ValueError, RuntimeError,
             FileNotFoundError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
