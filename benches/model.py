@@ -303,8 +303,8 @@ def main(arguments=None):
     setup = spice.Setup(options.corner, folder=folder)
     try:
         run(setup)
-    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, standby.BenchError, ValueError, RuntimeError,
-            FileNotFoundError) as error:
+    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, standby.BenchError,
+            ValueError, RuntimeError, FileNotFoundError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(f"bench_seconds = {time.monotonic() - begin:.1f}")
