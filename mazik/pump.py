@@ -136,6 +136,18 @@ def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_swee
     return np.array([found[f"charge{k}"] for k in range(len(measured))])
 
 
+def zero_charge_error(setup, vctrl, step=20e-12):
+    """Phase error (s) at which a cycle's net charge into vctrl is zero, from a secant through 0 and step.
+
+    In lock the filter's capacitors hold their charge from cycle to cycle, so this is the locked offset.
+    """
+    charges = charge_sweep(setup, [0.0, step], vctrl, settle=1, name="zero_charge")
+    slope = (charges[1] - charges[0]) / step
+    if not slope > 0:
+        raise BenchError(f"charge falls as the feedback clock leads ({slope * 1e6:.1f} uA)")
+    return -charges[0] / slope, charges[0], slope
+
+
 def line_fit(errors_s, charges):
     """Slope (A) of charge against phase error by least squares, its offset (C) and the largest deviation (C)."""
     errors = np.asarray(errors_s, dtype=float)
@@ -153,11 +165,12 @@ def line_fit(errors_s, charges):
 
 # Spur from vctrl ripple
 
-def harmonics(time, values, fundamental, count, cycles=None):
+def harmonics(time, values, fundamental, count, cycles=None, detrend=False):
     """Complex peak amplitudes (A_n e^(j theta_n), cosine phase) of the first harmonics of a waveform.
 
     The record is resampled uniformly over its last whole periods (all of them, or the last `cycles`),
-    and each harmonic is the Fourier coefficient of that window.
+    and each harmonic is the Fourier coefficient of that window. With detrend, a steady drift, taken from
+    the means of the first and last period, is removed first, since a ramp has components at every harmonic.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -176,9 +189,17 @@ def harmonics(time, values, fundamental, count, cycles=None):
     if whole < 1:
         raise ValueError("the record is shorter than one period of the fundamental")
     start = time[-1] - whole * period
-    points = max(64 * count * whole, 256)
+    per_period = 256 * max(count, 4)
+    points = per_period * whole
     grid = start + np.arange(points) * (whole * period / points)
-    spectrum = np.fft.rfft(np.interp(grid, time, values)) / points
+    sampled = np.interp(grid, time, values)
+    if detrend:
+        if whole < 2:
+            raise ValueError("removing a drift needs at least two periods")
+        means = sampled.reshape(whole, per_period).mean(axis=1)
+        slope = (means[-1] - means[0]) / ((whole - 1) * period)
+        sampled = sampled - slope * (grid - grid[0])
+    spectrum = np.fft.rfft(sampled) / points
     # Phase referred to the window's start
     return np.array([2 * spectrum[whole * n] for n in range(1, count + 1)])
 
@@ -214,3 +235,110 @@ def spur_dbc(gain_hz_per_volt, ripple, reference_hz):
     _, ratios = sidebands(gain_hz_per_volt, ripple, reference_hz)
     largest = float(np.max(ratios))
     return 20 * math.log10(largest) if largest > 0 else -math.inf
+
+
+# Closed loop through a behavioural oscillator
+
+OSCILLATOR_HZ = 2.4e9
+DIVISION = 24
+BITS = 4
+LOOP_MAXSTEP = 200e-12
+# tanh(35 sin) gives the divided clock edges of about 100 ps at 100 MHz
+EDGE_SHARPNESS = 35
+
+
+def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
+    """PFD, pump, filter and the bank's vctrl load, closed through a behavioural oscillator and divider.
+
+    The oscillator stands outside the blocks under test. Its frequency is 2.4 GHz + gain (vctrl - vlock),
+    and `advance` integrates how far (in ps) the divided clock's edges have moved ahead. The filter starts
+    at vlock, and the first feedback edge leads the reference edge by start_error.
+    """
+    vdd = setup.vdd
+    # Both clocks low at the operating point, since a flip-flop whose clock starts high can set at once
+    first = REFERENCE_PERIOD / 4
+    references = first + REFERENCE_PERIOD * np.arange(cycles)
+    stop = references[-1] + REFERENCE_PERIOD / 2
+    reference_hz = 1 / REFERENCE_PERIOD
+    # The reference has the divided clock's edge shape, so that both input buffers see the same edges
+    lines = [setup.includes(), SWEEP_OPTIONS, "",
+             f"bref ref_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
+             f" * (time - {first:.6e}))))", ""]
+    lines += pfd_pump_lines(setup)
+    lines += ["", "* Filter, and the bank's varactors on vctrl with the tank at AC ground",
+              "xfilter vctrl vdd 0 mazik_lf",
+              "cwire_vctrl vctrl 0 20f"]
+    for bit in range(BITS):
+        lines.append(f"vband{bit} band{bit}_source 0 {vdd if band >> bit & 1 else 0:g}")
+        lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
+    lines += ["xbank 0 0 vctrl band0 band1 band2 band3 vdd 0 mazik_bank", "",
+              "* Behavioural oscillator and divider",
+              f"badvance 0 advance i = {1e12 * gain_hz_per_volt / OSCILLATOR_HZ:.9e} * (v(vctrl) - {vlock:.6f})",
+              "cadvance advance 0 1",
+              "radvance advance 0 1e12",
+              f"bfb fb_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
+              f" * (time + v(advance) * 1e-12 + {start_error - first:.6e}))))",
+              "",
+              f".ic v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f} v(advance)=0",
+              ".save v(ref_clk) v(fb_clk) v(vctrl) v(xfilter.zero) v(advance)"]
+    control = [f"tran {min(LOOP_MAXSTEP, 10e-12):.3e} {stop:.9e} 0 {LOOP_MAXSTEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata loop.data v(ref_clk) v(fb_clk) v(vctrl) v(xfilter.zero) v(advance)"]
+    return "\n".join(lines), "\n".join(control), references
+
+
+def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=24, name="loop"):
+    """Edge offsets (reference minus feedback at the flip-flops, one a cycle) and vctrl's record."""
+    body, control, references = loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles)
+    data = setup.folder / "loop.data"
+    if data.exists():
+        data.unlink()
+    log = spice.run(setup, name, body, control)
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"{name}: no operating point, so the presets were dropped")
+    time, columns = measure.read_wrdata(data, ["ref_clk", "fb_clk", "vctrl", "zero", "advance"], single_scale=True)
+    if time[-1] < references[-1]:
+        raise BenchError(f"{name}: the run stopped at {time[-1] * 1e9:.2f} ns")
+    half = setup.vdd / 2
+    offsets = edge_offsets(measure.edges(time, columns["ref_clk"], half, "rise"),
+                           measure.edges(time, columns["fb_clk"], half, "rise"))
+    return offsets, time, columns
+
+
+def edge_offsets(reference_edges, feedback_edges, period=REFERENCE_PERIOD):
+    """Reference edge minus its feedback edge for each reference edge, pairing edges within half a period."""
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if len(reference) == 0 or len(feedback) == 0:
+        raise ValueError("edge_offsets needs reference and feedback edges")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise ValueError("edge times do not increase")
+    offsets = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) >= period / 2:
+            raise ValueError(f"no feedback edge within half a period of the reference edge at {edge * 1e9:.3f} ns")
+        offsets.append(edge - nearest)
+    return np.array(offsets)
+
+
+# Lock point of the transistor oscillator
+
+def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
+    """Band, lock vctrl and gain (Hz/V) from the band search at park and one pair of transients near lock.
+
+    The band is searched as the logic does, at park. The lock vctrl is first guessed from the band's
+    frequency at park with a typical gain, and two transients 2 x step apart about the guess give the
+    gain and the vctrl that reaches the target. It costs five or six short oscillator transients.
+    """
+    from mazik import vco
+
+    band, park_frequencies = vco.search_band(setup, target_hz)
+    offset = (target_hz - park_frequencies[band]) / guess_gain
+    near, extra = vco.simulate(setup, [(band, ("park", offset - step)), (band, ("park", offset + step))], tag="lock_pair")
+    park = extra["vpark_v"]
+    gain = (near[1]["frequency"] - near[0]["frequency"]) / (2 * step)
+    if not gain < 0:
+        raise BenchError(f"oscillator gain near lock is {gain / 1e6:.1f} MHz/V, not negative")
+    vlock = park + offset + (target_hz - (near[0]["frequency"] + near[1]["frequency"]) / 2) / gain
+    return band, vlock, gain, park

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""PFD, pump and filter at the locked vctrl, closed through a behavioural oscillator."""
+
+import argparse
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mazik import pump, spice  # noqa: E402
+
+LOOP_CYCLES = 10
+AVERAGED_CYCLES = 4
+HARMONICS = 10
+PRINTED_HARMONICS = 3
+SWEEP = np.round(np.arange(-50, 51, 5)) * 1e-12
+NEAR_ZERO = 10e-12
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def sweep_name(error):
+    picoseconds = int(round(error * 1e12))
+    return f"charge_{'m' if picoseconds < 0 else 'p'}{abs(picoseconds)}_fc"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical", help="hand-run corner; sign-off sets its own")
+    parser.add_argument("--sweep", choices=["auto", "yes", "no"], default="auto",
+                        help="charge against phase error (auto: only when no mismatch sample is asked)")
+    arguments = parser.parse_args()
+
+    setup = spice.Setup(arguments.corner, spice.ROOT / "build" / "pump" / arguments.corner)
+    sampled = bool(os.environ.get("SIGNOFF_SEED", "").strip("0 "))
+    sweep = arguments.sweep == "yes" or (arguments.sweep == "auto" and not sampled)
+    figures = {}
+    try:
+        band, vlock, gain, park = pump.lock_estimate(setup)
+        figures.update(band=band, vlock_v=vlock, park_v=park, gain_mhz_per_v=gain / 1e6)
+        figures["lock_cpu_s"] = cpu_seconds()
+
+        start, charge_zero, slope = pump.zero_charge_error(setup, vlock)
+        figures["zero_charge_error_ps"] = start * 1e12
+        figures["charge_at_zero_fc"] = charge_zero * 1e15
+        figures["secant_gain_ua_per_rad"] = slope / (2 * math.pi) * 1e6
+
+        # The loop starts at the zero-charge offset, so that its last cycles are settled
+        offsets, time, columns = pump.closed_loop(setup, band, vlock, gain, start_error=start, cycles=LOOP_CYCLES)
+        last = offsets[-AVERAGED_CYCLES:]
+        before = offsets[-2 * AVERAGED_CYCLES:-AVERAGED_CYCLES]
+        figures["static_phase_error_ps"] = float(np.mean(last)) * 1e12
+        figures["static_phase_drift_ps"] = float(np.mean(last) - np.mean(before)) * 1e12
+        figures["edge_spread_ps"] = float(np.ptp(last)) * 1e12
+
+        reference_hz = 1 / pump.REFERENCE_PERIOD
+        ripple = pump.harmonics(time, columns["vctrl"], reference_hz, HARMONICS, cycles=AVERAGED_CYCLES, detrend=True)
+        for n in range(PRINTED_HARMONICS):
+            figures[f"ripple_h{n + 1}_uv"] = abs(ripple[n]) * 1e6
+        figures["vctrl_mean_v"] = float(np.mean(columns["vctrl"][time > time[-1] - AVERAGED_CYCLES * pump.REFERENCE_PERIOD]))
+        figures["spur_dbc"] = pump.spur_dbc(gain, ripple, reference_hz)
+        figures["spur_first_harmonic_dbc"] = pump.spur_dbc(gain, ripple[:1], reference_hz)
+        figures["loop_cpu_s"] = cpu_seconds() - figures["lock_cpu_s"]
+
+        if sweep:
+            charges = pump.charge_sweep(setup, SWEEP, vlock)
+            for error, charge in zip(SWEEP, charges):
+                figures[sweep_name(error)] = charge * 1e15
+            slope, offset, deviation = pump.line_fit(SWEEP, charges)
+            near = np.abs(SWEEP) <= NEAR_ZERO
+            near_slope = pump.line_fit(SWEEP[near], charges[near])[0]
+            figures["pump_gain_ua_per_rad"] = slope / (2 * math.pi) * 1e6
+            figures["pump_gain_near_zero_ua_per_rad"] = near_slope / (2 * math.pi) * 1e6
+            figures["charge_offset_fc"] = offset * 1e15
+            figures["charge_deviation_fc"] = deviation * 1e15
+            figures["sweep_zero_charge_error_ps"] = -offset / slope * 1e12
+    except (spice.SimulationError, pump.BenchError, ValueError, FileNotFoundError) as error:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures["cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
