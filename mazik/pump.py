@@ -39,6 +39,25 @@ def clock_points(rises, vdd, period=REFERENCE_PERIOD):
     return points
 
 
+# Time points forced through each cycle's pump pulses
+TICK_START = 0.15e-9
+TICK_STOP = 1.2e-9
+TICK_STEP = 20e-12
+
+
+def tick_lines(reference_edges):
+    """A source on its own resistor whose corners force time points every 20 ps through each pump pulse.
+
+    Between pulses the step may grow to 200 ps, but the pulses themselves then fell between a few time
+    points, and the integrated charge moved by up to 1.5 fC from one cycle to the next.
+    """
+    points = [(0.0, 0.0)]
+    for edge in reference_edges:
+        for k, time in enumerate(np.arange(edge + TICK_START, edge + TICK_STOP, TICK_STEP)):
+            points.append((time, float(k % 2)))
+    return ["* Time points through the pump pulses", f"vtick tick 0 {pwl(points)}", "rtick tick 0 1meg"]
+
+
 def pfd_pump_lines(setup, vctrl_node="vctrl"):
     """Bias, PFD and pump with the loads that they have in the PLL. The stimulus drives ref_source and fb_source."""
     return [
@@ -119,7 +138,7 @@ def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_swee
     lines = [setup.includes(), SWEEP_OPTIONS, ""]
     lines += [f"vref ref_source 0 {pwl(clock_points(references, vdd))}",
               f"vfb fb_source 0 {pwl(clock_points(feedbacks, vdd))}", ""]
-    lines += pfd_pump_lines(setup)
+    lines += pfd_pump_lines(setup) + [""] + tick_lines(np.minimum(references, feedbacks))
     lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
               ".save i(vhold)"]
     control = [f"tran {min(maxstep, 10e-12):.3e} {stop:.9e} 0 {maxstep:.3e}"]
@@ -264,7 +283,7 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     lines = [setup.includes(), SWEEP_OPTIONS, "",
              f"bref ref_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
              f" * (time - {first:.6e}))))", ""]
-    lines += pfd_pump_lines(setup)
+    lines += pfd_pump_lines(setup) + [""] + tick_lines(references - 0.1e-9)
     lines += ["", "* Filter, and the bank's varactors on vctrl with the tank at AC ground",
               "xfilter vctrl vdd 0 mazik_lf",
               "cwire_vctrl vctrl 0 20f"]
