@@ -40,17 +40,21 @@ xup_drivep up_core_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 
 xup_driven up_core_n up_core vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xup_passn up_copy vdd up_core vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_passp up_copy vss up_core vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 6/3 um drives 25 to 40 fF (a pump switch, a dummy and wiring, by gate area) to full swing inside the on-time
-xup_outp up up_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xup_outn up up_core_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xup_outbp upb up_copy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xup_outbn upb up_copy vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Drivers skewed so that the pump's switch pairs never open together. The nfet switches on up and upb
+* conduct only above about 1.3 V, so a fast 13 um rise and a slow 1.5 um fall make the pair cross high.
+* With equal 6/3 um drivers both switches were off for about 30 ps at each edge, and the sink's node
+* recovered from vctrl at one edge and from the replica at the other, which left -1.9 fC a cycle at
+* zero phase error (doc/notes/pump-static-offset.md).
+xup_outp up up_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xup_outn up up_core_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_outbp upb up_copy vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xup_outbn upb up_copy vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Pump load dummies
-* The pump loads up and upb with nfet switches (W 4 um) and dn and dnb with pfet_01v8_lvt switches
-* (W 8 um, L 0.35 um). Each output carries a dummy of the other kind, so that both sides see both.
-* The pfet dummy is 4 um because its channel is always at VDD. At 8 um the up edge lagged dn by 11 ps.
-xdummy_up vdd up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdummy_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pump loads up and upb with nfet switches (W 2 um) and dn and dnb with pfet_01v8_lvt switches
+* (W 6 um, L 0.35 um). Each output carries a dummy of the other kind, so that both sides see both.
+* The pfet dummy is half the switch's width because its channel is always at VDD.
+xdummy_up vdd up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdummy_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DN flip-flop, a copy of the UP flip-flop
 xdn_armp1 dn_pstack fb_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,30 +68,37 @@ xdn_keepn dn_n dn_core vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 xdn_corep dn_core dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn_coren dn_core dn_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* DN outputs, a copy of the UP outputs
+* DN outputs, a copy of the UP outputs with the driver skew reversed
+* The pfet switches on dn and dnb conduct only below about 0.75 V, so the pair must cross low.
 xdn_drivep dn_core_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn_driven dn_core_n dn_core vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdn_passn dn_copy vdd dn_core vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn_passp dn_copy vss dn_core vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_outp dn dn_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdn_outn dn dn_core_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_outbp dnb dn_copy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdn_outbn dnb dn_copy vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_outp dn dn_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xdn_outn dn dn_core_n vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdn_outbp dnb dn_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xdn_outbn dnb dn_copy vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * Pump load dummies, the pump's nfet switch size
-xdummy_dn vss dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdummy_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy_dn vss dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Reset
-* The AND is a NAND and an inverter with no added delay. Full-swing pulses and the width gain near
-* zero phase error were checked at fast, where the pulses are shortest (benches/pfd_block.py).
+* A NAND, a two-inverter delay and a driver. The delay lets both pump currents settle at their
+* full value before the reset at fast, where the pulses are shortest, and keeps the on-time under
+* 300 ps at slow (benches/pfd_block.py).
 * 2 um series nfets and 1 um pfets, since the falling edge starts the reset
 xreset_nandpa reset_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_nandpb reset_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_nandna reset_n up_core reset_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_nandnb reset_stack dn_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reset delay, two inverters tapered up to the driver
+xreset_delay1p reset_delay_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_delay1n reset_delay_n reset_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_delay2p reset_delayed reset_delay_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_delay2n reset_delayed reset_delay_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 3/1.5 um drives the four arming gates (about 6 fF)
-xresetp reset reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xresetn reset reset_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xresetp reset reset_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xresetn reset reset_delayed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * UP delayed copy
 * Minimum inverter, to keep the slow stage's gates off up_core
