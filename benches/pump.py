@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mazik import pump, spice  # noqa: E402
 
-LOOP_CYCLES = 8
+LOOP_CYCLES = 6
 AVERAGED_CYCLES = 4
 HARMONICS = 10
 PRINTED_HARMONICS = 3
@@ -56,9 +56,8 @@ def main():
         # The loop starts at the zero-charge offset, so that its last cycles are settled
         offsets, time, columns = pump.closed_loop(setup, band, vlock, gain, start_error=start, cycles=LOOP_CYCLES)
         last = offsets[-AVERAGED_CYCLES:]
-        before = offsets[-2 * AVERAGED_CYCLES:-AVERAGED_CYCLES]
         figures["static_phase_error_ps"] = float(np.mean(last)) * 1e12
-        figures["static_phase_drift_ps"] = float(np.mean(last) - np.mean(before)) * 1e12
+        figures["static_phase_drift_ps"] = float(np.mean(offsets[-3:]) - np.mean(offsets[:3])) * 1e12
         figures["edge_spread_ps"] = float(np.ptp(last)) * 1e12
 
         reference_hz = 1 / pump.REFERENCE_PERIOD

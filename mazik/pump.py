@@ -1,6 +1,7 @@
 """PFD and pump: charge against phase error, spur from vctrl ripple, locked edge offset."""
 
 import math
+import re
 
 import numpy as np
 
@@ -105,13 +106,13 @@ def pfd_pump_lines(setup, vctrl_node="vctrl"):
 def sweep_plan(errors_s, settle=SETTLE_CYCLES, period=REFERENCE_PERIOD):
     """Reference and feedback rising edges, and the reference edge of each measured cycle.
 
-    Each error runs for settle + 1 cycles and the last one is measured. The first error runs four more
+    Each error runs for settle + 1 cycles and the last one is measured. The first error runs two more
     cycles, since the pump's replica node starts from its operating point.
     """
     references, feedbacks, measured = [], [], []
     edge = FIRST_EDGE
     for k, error in enumerate(errors_s):
-        for _ in range(settle + 1 + (4 if k == 0 else 0)):
+        for _ in range(settle + 1 + (2 if k == 0 else 0)):
             references.append(edge)
             feedbacks.append(edge - error)
             edge += period
@@ -148,23 +149,45 @@ def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_swee
     log = spice.run(setup, name, "\n".join(lines), "\n".join(control))
     if "Transient op started" in log:
         raise spice.SimulationError(f"{name}: no operating point, so the flip-flops' preset was dropped")
+    return read_charges(log, len(measured), name)
+
+
+def read_charges(log, count, name="charge_sweep"):
+    """charge0 .. charge{count-1} from an ngspice log, refusing a measure that failed or is missing.
+
+    A failed measure may still be printed (as zero or as an earlier value), so its error line is looked
+    for as well.
+    """
+    failed = re.findall(r"(?im)^.*\bcharge(\d+)\b.*(?:fail|out of interval|error).*$", log)
+    if failed:
+        raise BenchError(f"{name}: measure charge{failed[0]} failed")
     found = spice.values(log)
-    missing = [f"charge{k}" for k in range(len(measured)) if f"charge{k}" not in found]
+    missing = [f"charge{k}" for k in range(count) if f"charge{k}" not in found]
     if missing:
         raise BenchError(f"{name}: no value for {', '.join(missing[:4])}")
-    return np.array([found[f"charge{k}"] for k in range(len(measured))])
+    return np.array([found[f"charge{k}"] for k in range(count)])
+
+
+def zero_crossing(step, charge_at_zero, charge_at_step):
+    """Phase error (s) where the secant through (0, q0) and (step, q1) crosses zero, and its slope (A)."""
+    values = (step, charge_at_zero, charge_at_step)
+    if not all(math.isfinite(value) for value in values) or step == 0:
+        raise ValueError("zero_crossing needs finite charges and a non-zero step")
+    slope = (charge_at_step - charge_at_zero) / step
+    if not slope > 0:
+        raise BenchError(f"charge does not rise as the feedback clock leads ({slope * 1e6:.1f} uA)")
+    return -charge_at_zero / slope, slope
 
 
 def zero_charge_error(setup, vctrl, step=20e-12):
     """Phase error (s) at which a cycle's net charge into vctrl is zero, from a secant through 0 and step.
 
     In lock the filter's capacitors hold their charge from cycle to cycle, so this is the locked offset.
+    Returns the error, the charge at zero error and the secant's slope.
     """
     charges = charge_sweep(setup, [0.0, step], vctrl, settle=1, name="zero_charge")
-    slope = (charges[1] - charges[0]) / step
-    if not slope > 0:
-        raise BenchError(f"charge falls as the feedback clock leads ({slope * 1e6:.1f} uA)")
-    return -charges[0] / slope, charges[0], slope
+    error, slope = zero_crossing(step, charges[0], charges[1])
+    return error, charges[0], slope
 
 
 def line_fit(errors_s, charges):
@@ -283,7 +306,8 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     lines = [setup.includes(), SWEEP_OPTIONS, "",
              f"bref ref_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
              f" * (time - {first:.6e}))))", ""]
-    lines += pfd_pump_lines(setup) + [""] + tick_lines(references - 0.1e-9)
+    # The loop runs without forced time points: its edge offsets moved by under 0.5 ps without them.
+    lines += pfd_pump_lines(setup)
     lines += ["", "* Filter, and the bank's varactors on vctrl with the tank at AC ground",
               "xfilter vctrl vdd 0 mazik_lf",
               "cwire_vctrl vctrl 0 20f"]
@@ -306,7 +330,7 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     return "\n".join(lines), "\n".join(control), references
 
 
-def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=24, name="loop"):
+def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=6, name="loop"):
     """Edge offsets (reference minus feedback at the flip-flops, one a cycle) and vctrl's record."""
     body, control, references = loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles)
     data = setup.folder / "loop.data"
@@ -315,12 +339,16 @@ def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=24
     log = spice.run(setup, name, body, control)
     if "Transient op started" in log:
         raise spice.SimulationError(f"{name}: no operating point, so the presets were dropped")
-    time, columns = measure.read_wrdata(data, ["ref_clk", "fb_clk", "vctrl", "zero", "advance"], single_scale=True)
-    if time[-1] < references[-1]:
+    return read_loop(data, setup.vdd, references[-1], name)
+
+
+def read_loop(path, vdd, last_reference, name="loop"):
+    """Edge offsets and the record of a closed-loop run's data file, refusing a run that stopped early."""
+    time, columns = measure.read_wrdata(path, ["ref_clk", "fb_clk", "vctrl", "zero", "advance"], single_scale=True)
+    if time[-1] < last_reference:
         raise BenchError(f"{name}: the run stopped at {time[-1] * 1e9:.2f} ns")
-    half = setup.vdd / 2
-    offsets = edge_offsets(measure.edges(time, columns["ref_clk"], half, "rise"),
-                           measure.edges(time, columns["fb_clk"], half, "rise"))
+    offsets = edge_offsets(measure.edges(time, columns["ref_clk"], vdd / 2, "rise"),
+                           measure.edges(time, columns["fb_clk"], vdd / 2, "rise"))
     return offsets, time, columns
 
 

@@ -1,0 +1,205 @@
+import math
+
+import numpy as np
+import pytest
+
+from mazik import pump
+
+REFERENCE_HZ = 100e6
+GAIN = -100e6
+
+
+def ripple(amplitudes, phases=None, cycles=6, points_per_cycle=400, drift=0.0):
+    time = np.arange(cycles * points_per_cycle + 1) / (points_per_cycle * REFERENCE_HZ)
+    phases = phases or [0.0] * len(amplitudes)
+    values = 0.95 + drift * time
+    for n, (amplitude, phase) in enumerate(zip(amplitudes, phases), start=1):
+        values = values + amplitude * np.cos(2 * np.pi * n * REFERENCE_HZ * time + phase)
+    return time, values
+
+
+# Harmonics of vctrl
+
+def test_harmonics_recover_amplitude_and_phase():
+    time, values = ripple([1e-3, 3e-4], phases=[0.4, -1.0])
+    found = pump.harmonics(time, values, REFERENCE_HZ, 3)
+    assert abs(found[0]) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(found[1]) == pytest.approx(3e-4, rel=1e-3)
+    assert abs(found[2]) < 1e-7
+    assert np.angle(found[0]) == pytest.approx(0.4, abs=1e-3)
+    assert np.angle(found[1]) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_harmonics_remove_a_drift():
+    time, values = ripple([2e-4], drift=5e3)
+    assert abs(pump.harmonics(time, values, REFERENCE_HZ, 1, detrend=True)[0] - 2e-4) < 2e-7
+    # Without the drift removed, the ramp's own component (1.6e-5 V here) spoils the first harmonic
+    assert abs(pump.harmonics(time, values, REFERENCE_HZ, 1)[0] - 2e-4) > 1e-5
+
+
+def test_harmonics_use_the_last_cycles():
+    time, values = ripple([1e-3], cycles=8)
+    values = np.where(time < 4 / REFERENCE_HZ, values + 5e-3 * np.sin(2 * np.pi * REFERENCE_HZ * time), values)
+    assert abs(pump.harmonics(time, values, REFERENCE_HZ, 1, cycles=3)[0]) == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "reversed", "mismatched"])
+def test_harmonics_refuse_garbled_records(damage):
+    time, values = ripple([1e-3])
+    if damage == "nan":
+        values[10] = np.nan
+    elif damage == "short":
+        time, values = time[:10], values[:10]
+    elif damage == "reversed":
+        time = time[::-1]
+    else:
+        values = values[:-1]
+    with pytest.raises(ValueError):
+        pump.harmonics(time, values, REFERENCE_HZ, 3)
+
+
+def test_harmonics_refuse_a_record_shorter_than_a_period():
+    time, values = ripple([1e-3], cycles=1)
+    with pytest.raises(ValueError, match="shorter"):
+        pump.harmonics(time[: len(time) // 2], values[: len(time) // 2], REFERENCE_HZ, 1)
+
+
+# Spur by narrowband FM
+
+def test_spur_of_a_first_harmonic():
+    amplitude = 1e-3
+    expected = 20 * math.log10(abs(GAIN) * amplitude / (2 * REFERENCE_HZ))
+    assert pump.spur_dbc(GAIN, [amplitude], REFERENCE_HZ) == pytest.approx(expected, abs=0.01)
+
+
+def test_spur_follows_amplitude_and_gain():
+    base = pump.spur_dbc(GAIN, [1e-3], REFERENCE_HZ)
+    assert pump.spur_dbc(GAIN, [2e-3], REFERENCE_HZ) - base == pytest.approx(6.02, abs=0.01)
+    assert pump.spur_dbc(2 * GAIN, [1e-3], REFERENCE_HZ) - base == pytest.approx(6.02, abs=0.01)
+    assert pump.spur_dbc(-GAIN, [1e-3], REFERENCE_HZ) == pytest.approx(base, abs=1e-6)
+
+
+def test_spur_of_a_second_harmonic_is_halved_by_its_order():
+    # Ripple at 2 f_ref gives sidebands at 2 f_ref of Kvco A2 / (2 x 2 f_ref)
+    expected = 20 * math.log10(abs(GAIN) * 1e-3 / (2 * 2 * REFERENCE_HZ))
+    assert pump.spur_dbc(GAIN, [0.0, 1e-3], REFERENCE_HZ) == pytest.approx(expected, abs=0.01)
+
+
+def test_spur_takes_the_largest_line_in_either_order():
+    first = pump.spur_dbc(GAIN, [1e-3, 1e-4], REFERENCE_HZ)
+    second = pump.spur_dbc(GAIN, [1e-4, 1e-3], REFERENCE_HZ)
+    assert first == pytest.approx(20 * math.log10(abs(GAIN) * 1e-3 / (2 * REFERENCE_HZ)), abs=0.1)
+    assert second == pytest.approx(20 * math.log10(abs(GAIN) * 1e-3 / (4 * REFERENCE_HZ)), abs=0.1)
+
+
+def test_spur_adds_harmonics_with_their_phases():
+    # Two harmonics whose sidebands meet at -f_ref add or cancel there with their phases
+    # Ripple of 0.5 V gives beta of 0.5 and 0.25 rad, where the second-order products are 10% of the lines
+    offsets, aligned = pump.sidebands(GAIN, [0.5, 0.5], REFERENCE_HZ)
+    _, opposed = pump.sidebands(GAIN, [0.5, 0.5 * np.exp(1j * np.pi)], REFERENCE_HZ)
+    line = list(offsets).index(-1)
+    assert aligned[line] != pytest.approx(opposed[line], rel=0.05)
+
+
+@pytest.mark.parametrize("gain, amplitudes", [(0.0, [1e-3]), (GAIN, []), (GAIN, [np.nan]), (float("nan"), [1e-3])])
+def test_spur_refuses_bad_inputs(gain, amplitudes):
+    with pytest.raises(ValueError):
+        pump.spur_dbc(gain, amplitudes, REFERENCE_HZ)
+
+
+# Locked edge offset
+
+def test_edge_offsets_sign_in_both_orders():
+    references = 1e-8 * np.arange(1, 6)
+    assert pump.edge_offsets(references, references + 12e-12) == pytest.approx(-12e-12 * np.ones(5), abs=1e-15)
+    assert pump.edge_offsets(references, references - 30e-12) == pytest.approx(30e-12 * np.ones(5), abs=1e-15)
+
+
+def test_edge_offsets_pair_each_reference_edge():
+    references = 1e-8 * np.arange(1, 5)
+    feedbacks = np.concatenate(([0.2e-8], references + np.array([1e-12, -2e-12, 3e-12, -4e-12])))
+    assert pump.edge_offsets(references, feedbacks) == pytest.approx(np.array([-1, 2, -3, 4]) * 1e-12, abs=1e-16)
+
+
+def test_edge_offsets_refuse_a_missing_feedback_edge():
+    references = 1e-8 * np.arange(1, 5)
+    with pytest.raises(ValueError, match="half a period"):
+        pump.edge_offsets(references, references[:2])
+    with pytest.raises(ValueError):
+        pump.edge_offsets(references, [])
+
+
+def write_loop(path, time, columns, drop_last=0):
+    lines = ["time v(ref_clk) v(fb_clk) v(vctrl) v(xfilter.zero) v(advance)"]
+    for k, instant in enumerate(time[: len(time) - drop_last]):
+        lines.append(" ".join(f"{x:.12e}" for x in [instant] + [column[k] for column in columns]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_record(skew):
+    time = np.arange(0, 40e-9, 2e-12)
+    clock = lambda shift: 0.9 * (1 + np.tanh(35 * np.sin(2 * np.pi * REFERENCE_HZ * (time - 2.5e-9 - shift))))
+    return time, [clock(0.0), clock(-skew), 0.95 + 0 * time, 0.95 + 0 * time, 0 * time]
+
+
+@pytest.mark.parametrize("skew", [7e-12, -15e-12])
+def test_read_loop_recovers_the_offset(tmp_path, skew):
+    time, columns = loop_record(skew)
+    write_loop(tmp_path / "loop.data", time, columns)
+    offsets, _, _ = pump.read_loop(tmp_path / "loop.data", 1.8, 32.5e-9)
+    assert np.mean(offsets) == pytest.approx(skew, abs=0.05e-12)
+
+
+def test_read_loop_refuses_missing_or_short_files(tmp_path):
+    with pytest.raises(ValueError):
+        pump.read_loop(tmp_path / "absent.data", 1.8, 32.5e-9)
+    time, columns = loop_record(5e-12)
+    write_loop(tmp_path / "loop.data", time, columns, drop_last=len(time) // 2)
+    with pytest.raises(pump.BenchError, match="stopped"):
+        pump.read_loop(tmp_path / "loop.data", 1.8, 32.5e-9)
+    (tmp_path / "loop.data").write_text("time v(ref_clk)\n0 0.1\n1e-9 garbled\n")
+    with pytest.raises(ValueError):
+        pump.read_loop(tmp_path / "loop.data", 1.8, 32.5e-9)
+
+
+# Charge against phase error
+
+def test_line_fit_recovers_slope_offset_and_deviation():
+    errors = np.arange(-50, 51, 5) * 1e-12
+    charges = 110e-6 * errors - 0.4e-15
+    charges[12] += 0.3e-15
+    slope, offset, deviation = pump.line_fit(errors, charges)
+    assert slope == pytest.approx(110e-6, rel=0.01)
+    assert offset == pytest.approx(-0.4e-15, abs=0.03e-15)
+    assert deviation == pytest.approx(0.3e-15, abs=0.03e-15)
+    assert pump.line_fit(errors[::-1], charges[::-1])[0] == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, charges", [([0.0], [1e-15]), ([0.0, 1e-12], [1e-15]), ([0.0, 0.0], [1e-15, 2e-15]),
+                                             ([0.0, 1e-12], [1e-15, np.nan])])
+def test_line_fit_refuses_bad_inputs(errors, charges):
+    with pytest.raises(ValueError):
+        pump.line_fit(errors, charges)
+
+
+def test_zero_crossing_in_both_directions():
+    assert pump.zero_crossing(20e-12, -1.1e-15, 1.1e-15)[0] == pytest.approx(10e-12)
+    assert pump.zero_crossing(20e-12, 0.55e-15, 2.75e-15)[0] == pytest.approx(-5e-12)
+    assert pump.zero_crossing(20e-12, -1.1e-15, 1.1e-15)[1] == pytest.approx(110e-6)
+
+
+def test_zero_crossing_refuses_a_falling_charge():
+    with pytest.raises(pump.BenchError):
+        pump.zero_crossing(20e-12, 1e-15, -1e-15)
+
+
+def test_read_charges_takes_every_measure():
+    log = "charge0 = -1.5e-15\ncharge1 = 2.0e-15\n"
+    assert pump.read_charges(log, 2) == pytest.approx([-1.5e-15, 2.0e-15])
+
+
+def test_read_charges_refuses_missing_or_failed_measures():
+    with pytest.raises(pump.BenchError, match="charge1"):
+        pump.read_charges("charge0 = -1.5e-15\n", 2)
+    with pytest.raises(pump.BenchError, match="failed"):
+        pump.read_charges("meas charge1 failed!\ncharge0 = -1.5e-15\ncharge1 = 0\n", 2)
