@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mazik import pump, spice  # noqa: E402
 
-LOOP_CYCLES = 6
+LOOP_CYCLES = 5
 AVERAGED_CYCLES = 4
 HARMONICS = 10
 PRINTED_HARMONICS = 3
