@@ -23,6 +23,11 @@ loop:
 loop-behavioural:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --behavioural all
 
+# PFD, pump and filter closed through a behavioural oscillator, with the charge sweep
+.PHONY: pump
+pump:
+	$(PYTHON) benches/pump.py --corner $(CORNER)
+
 # Block benches used for sizing
 blocks:
 	$(PYTHON) benches/pump_block.py --corner $(CORNER)
