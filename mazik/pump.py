@@ -15,8 +15,8 @@ FIRST_EDGE = 5e-9
 # Cycles run at each phase error before the measured one, so that the replica node repeats
 SETTLE_CYCLES = 2
 
-# The default trtol of 7 moved each cycle's charge by up to 2 fC as the largest step went from 10 to
-# 200 ps. With trtol 1 the charge holds within 0.15 fC from 10 ps to 1 ns, and 200 ps is 3.5 times
+# The default trtol of 7 moved each cycle's charge by up to 5 fC as the largest step went from 10 ps to
+# 1 ns. With trtol 1 the charge holds within 0.15 fC over the same range, and 200 ps is 3.5 times
 # faster than 10 ps.
 SWEEP_OPTIONS = ".options method=trap trtol=1"
 SWEEP_MAXSTEP = 200e-12

@@ -18,21 +18,27 @@ So the pump is sound with clean complementary pulses, and the fault lies in how 
 
 The nfet switches on up and upb conduct only above about 1.3 V, since their sources sit near 0.75 V, and the pfet switches on dn and dnb only below about 0.75 V. The PFD's equal 6/3 µm drivers made each pair cross near mid-supply, so both switches of a pair were off for about 30 ps at each edge. The sink's node then fell from 0.75 V to 0.54 V and the source's node rose to 1.25 V. Each node recovers through whichever switch closes next, from vctrl at one edge and from the replica node at the other, and since the rising and falling edges differ in shape, the two recoveries did not cancel.
 
-The fix skews each pair's drivers so that the switches never open together: the UP pair rises fast and falls slowly (now 42/4.5 µm), so it crosses high, and the DN pair falls fast and rises slowly (7.5/21 µm), so it crosses low. The pump is unchanged. Three ratios were tried, each at the three corners with a held vctrl (`mazik.pump.zero_charge_error`, schematic, before the widths were tripled for matching):
+The fix skews each pair's drivers so that the switches never open together: the UP pair rises fast and falls slowly (now 42/4.5 µm), so it crosses high, and the DN pair falls fast and rises slowly (7.5/21 µm), so it crosses low. The pump is unchanged. Three ratios were tried, each at the three corners with a held vctrl (`mazik.pump.zero_charge_error`, schematic, with the reset delay of the note on it, before the widths were tripled for matching):
 
 | UP pair driver (µm) | DN pair driver (µm) | Typical (ps) | Slow (ps) | Fast (ps) |
 |---|---|---|---|---|
-| 6/3 (first design) | 6/3 | 15.1 | | |
+| 6/3 (first design, no reset delay) | 6/3 | 15.1 | | |
 | 12/1.5 | 3/6 | 4.2 | 0.1 | 5.5 |
 | 14/1.5 | 2.5/7 | 1.3 | -4.5 | 3.0 |
 | 13/1.5 | 2.75/6.5 | 2.9 | -2.2 | 4.3 |
 
-The middle ratio was kept and then tripled with the rest of the timing path (see the note on PFD mismatch). With it the zero-charge offset at the PFD's inputs is 3.2, -1.8 and 3.0 ps at typical, slow and fast (vctrl 0.967, 0.897 and 1.130 V). The pump bench's locked figures are in the table below.
+The last ratio was kept and then tripled with the rest of the timing path (see the note on PFD mismatch). With it the zero-charge offset at the PFD's inputs is 3.2, -1.8 and 3.0 ps at typical, slow and fast (vctrl 0.967, 0.897 and 1.130 V). The pump bench's locked figures are in the table below.
 
 | Corner | Charge at zero error (fC) | Zero-charge offset at the inputs (ps) | Locked offset at the flip-flops (ps) |
 |---|---|---|---|
-| typical | | | |
-| slow | | | |
-| fast | | | |
+| typical | -0.35 | 3.20 | 2.67 |
+| slow | 0.13 | -1.53 | -2.01 |
+| fast | -0.44 | 3.13 | 2.40 |
 
-The figures in this table come from `signoff sim signoff/mazik.toml pump` at each corner (schematic, no mismatch).
+The figures in this table come from `signoff sim signoff/mazik.toml pump` at each corner (schematic, no mismatch). With 20 mismatch samples at each corner in the same runs, the locked offset at the flip-flops is:
+
+| Corner | Mean (ps) | Sigma (ps) | Mean ± 3 sigma (ps) |
+|---|---|---|---|
+| typical | 3.8 | 4.0 | -8.1 to 15.7 |
+| slow | -0.4 | 5.4 | -16.5 to 15.7 |
+| fast | 3.5 | 3.1 | -5.9 to 12.8 |
