@@ -13,8 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mazik import pump, spice  # noqa: E402
 
-LOOP_CYCLES = 5
-AVERAGED_CYCLES = 4
+LOOP_CYCLES = 4
+AVERAGED_CYCLES = 3
 HARMONICS = 10
 PRINTED_HARMONICS = 3
 SWEEP = np.round(np.arange(-50, 51, 5)) * 1e-12
@@ -57,7 +57,7 @@ def main():
         offsets, time, columns = pump.closed_loop(setup, band, vlock, gain, start_error=start, cycles=LOOP_CYCLES)
         last = offsets[-AVERAGED_CYCLES:]
         figures["static_phase_error_ps"] = float(np.mean(last)) * 1e12
-        figures["static_phase_drift_ps"] = float(np.mean(offsets[-3:]) - np.mean(offsets[:3])) * 1e12
+        figures["static_phase_drift_ps"] = float(np.mean(offsets[-2:]) - np.mean(offsets[:2])) * 1e12
         figures["edge_spread_ps"] = float(np.ptp(last)) * 1e12
 
         reference_hz = 1 / pump.REFERENCE_PERIOD
