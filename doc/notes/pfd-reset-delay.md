@@ -10,4 +10,6 @@ The reset now passes two inverters between the NAND and the driver that clears t
 | Reset rising after the later flip-flop (ps) | 113 | | 80 |
 | Width gain near zero, offsets of 5 to 20 ps | 1.12 to 1.20 | 1.08 to 1.15 | 1.15 to 1.22 |
 
-At fast, with vctrl at the lock point (1.13 V), both switch currents reach 95% of the pump current (126 µA) before the reset rises, UP 11 ps and DN 21 ps before it at zero offset, and the later pulse still 7 ps before it at offsets of ±50 ps. The reset then takes about 100 ps more to turn the switches off. The charge against phase error is linear through zero with no dead zone at every corner (the pump bench's sweep from -50 to +50 ps, in the note on the pump gain).
+At fast, with vctrl at the lock point (1.13 V), both switch currents reach 120 µA, 95% of the pump current of 125 µA, before the reset rises: UP 11 ps and DN 21 ps before it at zero offset, and the later pulse still 7 ps before it at offsets of ±50 ps. The charge against phase error is linear through zero with no dead zone at every corner (the pump bench's sweep from -50 to +50 ps, in the note on the pump gain).
+
+At the crossings the on-time is 307 ps at ss, -40 °C and 1.71 V, 7 ps above the 300 ps that the budget sets at the slow corner, and 209 ps at ff, 125 °C and 1.71 V (`benches/pfd_block.py`, which lists the first as a miss of its own limit). The static phase error there is small, 1.8 ps at ss cold and -5.0 ps at ff hot in the pump bench's hand runs without mismatch, so the delay was not shortened at the cost of the margin at fast.
