@@ -201,5 +201,7 @@ def test_read_charges_takes_every_measure():
 def test_read_charges_refuses_missing_or_failed_measures():
     with pytest.raises(pump.BenchError, match="charge1"):
         pump.read_charges("charge0 = -1.5e-15\n", 2)
+    # ngspice prints a failed measure's line and may still print an old or zero value under its name
+    failed = " meas tran charge1 integ i(vhold) from=1.5e-08 to=2.5e-08 failed!\ncharge0 = -1.5e-15\ncharge1 = 0\n"
     with pytest.raises(pump.BenchError, match="failed"):
-        pump.read_charges("meas charge1 failed!\ncharge0 = -1.5e-15\ncharge1 = 0\n", 2)
+        pump.read_charges(failed, 2)
