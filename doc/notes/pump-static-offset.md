@@ -9,7 +9,8 @@ Each candidate was measured on its own, at typical with vctrl held at the lock p
 | Path skew of UP/UPB against DN/DNB | rising edges at the pump's inputs within 0.4 ps, widths within 0.3 ps | under 0.05 fC |
 | Load dummies sized for the pump's earlier switches | dummies resized to the present switches (nfet W 2, pfet_01v8_lvt W 3) | moved the charge by -0.1 fC |
 | UP/DN current mismatch | sink 99.60 µA, source 99.52 µA | 0.02 fC |
-| Replica amplifier | replica node within ±3.5 mV of vctrl over the cycle | at most 0.2 fC |
+| Each switch's injection, ideal pulses with the pump current off | UP pair alone 0.00 fC, DN pair alone 0.04 fC, both 0.05 fC | 0.05 fC, of the other sign |
+| Replica amplifier | DC offset 0.16 mV, and the replica node within ±3.5 mV of vctrl over the cycle | at most 0.2 fC |
 | Leakage into vctrl | -11 nA between pulses | -0.11 fC |
 | The pump with ideal pulses | complementary pulses, 50 ps edges through 100 Ω | -0.13 fC (-0.16 and -0.24 with 20 and 100 ps edges) |
 | The PFD's own waveforms, played back into the pump | all four recorded outputs | -1.93 fC |
