@@ -7,7 +7,7 @@ The reset now passes two inverters between the NAND and the driver that clears t
 | Figure at zero offset (`benches/pfd_block.py`, schematic) | Typical | Slow | Fast |
 |---|---|---|---|
 | On-time (ps) | 219 | 270 | 166 |
-| Reset rising after the later flip-flop (ps) | 113 | 138 | 80 |
+| Reset rising after the later flip-flop (ps) | 113 | 148 | 80 |
 | Width gain near zero, offsets of 5 to 20 ps | 1.12 to 1.20 | 1.08 to 1.15 | 1.15 to 1.22 |
 
 At fast, with vctrl at the lock point (1.13 V), both switch currents reach 120 µA, 95% of the pump current of 125 µA, before the reset rises: UP 11 ps and DN 21 ps before it at zero offset, and the later pulse still 7 ps before it at offsets of ±50 ps. The charge against phase error is linear through zero with no dead zone at every corner (the pump bench's sweep from -50 to +50 ps, in the note on the pump gain).
