@@ -4,12 +4,12 @@ The pump bench (`benches/pump.py`) runs the PFD, the pump and the filter on tran
 
 | Step | What runs | CPU at fast on this machine |
 |---|---|---|
-| Lock point | one ngspice run of the oscillator with its bias and divider load: the band search at park with the logic's threshold (a count above 764), then two transients 60 mV apart about the guessed lock point | 8 to 9 s |
+| Lock point | one ngspice run of the oscillator with its bias and divider load: the band search at park with the logic's threshold (a count above 764), then two transients 60 mV apart about the guessed lock point | 7 to 11 s |
 | Zero-charge offset | PFD and pump with vctrl held at the lock point, one reference cycle at 0 and one at 20 ps of phase error, and the secant's zero | 4 s |
-| Closed loop | PFD, pump, filter and the bank's varactors on vctrl, started at the zero-charge offset, five reference cycles | 8 s |
+| Closed loop | PFD, pump, filter and the bank's varactors on vctrl, started at the zero-charge offset, four reference cycles | 6 s |
 | Charge sweep | -50 to +50 ps in 5 ps steps, three cycles each, vctrl held; only when no mismatch sample is asked | 60 s |
 
-The static phase error is the mean edge offset (ref_clk minus fb_clk) over the loop's last four cycles, and the bench prints its drift from the first three cycles to the last three as a check that the loop started settled. The spur comes from vctrl's first ten reference harmonics over the same four cycles, with a steady drift removed, by narrowband FM at the measured gain. A sample's whole run took 21.8 s of CPU at fast with the machine lightly loaded and up to 34 s with it busy, before the last cuts.
+The static phase error is the mean edge offset (ref_clk minus fb_clk) over the loop's last three cycles, and the bench prints its drift from the first two cycles to the last two as a check that the loop started settled. The spur comes from vctrl's first ten reference harmonics over the same three cycles, with a steady drift removed, by narrowband FM at the measured gain. With five loop cycles, a sample's whole run took 17 to 33 s of CPU in the 20-sample runs, two samples at a time on a shared machine. With four, hand runs without mismatch took 18.7 s at ss cold and 24.7 s at ff hot.
 
 Three faults of the bench itself were found and mended:
 
