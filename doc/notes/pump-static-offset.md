@@ -36,7 +36,7 @@ The last ratio was kept and then tripled with the rest of the timing path (see t
 | slow | 0.13 | -1.53 | -2.01 |
 | fast | -0.44 | 3.13 | 2.40 |
 
-The figures in this table come from `signoff sim signoff/mazik.toml pump` at each corner (schematic, no mismatch). With 20 mismatch samples at each corner in the same runs, the locked offset at the flip-flops is:
+The figures in this table come from `signoff sim signoff/mazik.toml pump` at each corner (schematic, no mismatch). With 20 mismatch samples at each corner in the same runs, the locked offset at the flip-flops is as below. These runs averaged the last four of five loop cycles, where the bench now averages the last three of four.
 
 | Corner | Mean (ps) | Sigma (ps) | Mean ± 3 sigma (ps) |
 |---|---|---|---|
