@@ -32,11 +32,11 @@ The last ratio was kept and then tripled with the rest of the timing path (see t
 
 | Corner | Charge at zero error (fC) | Zero-charge offset at the inputs (ps) | Locked offset at the flip-flops (ps) |
 |---|---|---|---|
-| typical | -0.35 | 3.20 | 2.67 |
+| typical | -0.35 | 3.20 | 2.71 |
 | slow | 0.13 | -1.53 | -2.01 |
-| fast | -0.44 | 3.13 | 2.40 |
+| fast | -0.44 | 3.13 | 2.49 |
 
-The figures in this table come from `signoff sim signoff/mazik.toml pump` at each corner (schematic, no mismatch). With 20 mismatch samples at each corner in the same runs, the locked offset at the flip-flops is as below. These runs averaged the last four of five loop cycles, where the bench now averages the last three of four.
+The figures in this table come from `signoff sim signoff/mazik.toml pump` at each corner (schematic, no mismatch). With 20 mismatch samples at each corner, in earlier runs that averaged the last four of five loop cycles where the bench now averages the last three of four, the locked offset at the flip-flops is as below.
 
 | Corner | Mean (ps) | Sigma (ps) | Mean ± 3 sigma (ps) |
 |---|---|---|---|
