@@ -27,6 +27,11 @@ loop-behavioural:
 monitor:
 	$(PYTHON) benches/monitor.py --corner $(CORNER)
 
+# PFD, pump and filter closed through a behavioural oscillator, with the charge sweep
+.PHONY: pump
+pump:
+	$(PYTHON) benches/pump.py --corner $(CORNER)
+
 # Block benches used for sizing
 blocks:
 	$(PYTHON) benches/pump_block.py --corner $(CORNER)
