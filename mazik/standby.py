@@ -12,7 +12,7 @@ TSPC_DIV2 = ["xdiv2_first", "xdiv2_second", "xload_dummy"]
 TSPC_DIV3 = ["xdiv3"]
 FILTER_NODE = "xpll.xfilter.zero"
 STEP = 1e-9
-STOP = 100e-9
+STOP = 1e-6
 
 
 class BenchError(RuntimeError):
@@ -22,7 +22,8 @@ class BenchError(RuntimeError):
 def deck(setup):
     """The whole PLL with its enables, band bits, park and reference held low through resistors."""
     controls = ["ref_in", "band0", "band1", "band2", "band3", "park", "en", "bias_en", "pump_en"]
-    lines = [setup.includes(*CONNECTING), ".options method=trap", "", "vsupply vdd 0 {vdd}", "",
+    # Gear, because trap rings about the settled current once nothing switches
+    lines = [setup.includes(*CONNECTING), ".options method=gear", "", "vsupply vdd 0 {vdd}", "",
              "* Controls and reference held low"]
     for name in controls:
         lines += [f"v{name} {name}_source 0 0", f"r{name} {name}_source {name} 1k"]
@@ -33,18 +34,21 @@ def deck(setup):
     # With the clocks stopped and the pump off, the TSPC dividers' dynamic nodes and vctrl have no DC
     # path, and a plain operating point leaves them wherever leakage balances, often mid-rail, with a
     # different answer at each corner. The operating point of a short transient holds them at valid
-    # levels instead: each divider in a valid state, and the filter discharged.
+    # levels instead: each divider in a valid state, both PFD flip-flops reset, and the filter discharged.
+    # The PFD's reset loop also has a balanced solution with every stage at mid-rail, about 1.8 mA.
     states = [f"v(xpll.{name}.feedback)=0" for name in TSPC_DIV2]
     states += [f"v(xpll.{name}.{node})={setup.vdd:g}" for name in TSPC_DIV3 for node in ("q1b", "q2b")]
+    states += [f"v(xpll.xpfd.{name})={setup.vdd:g}" for name in ("up_n", "dn_n")]
     states += ["v(vctrl)=0", f"v({FILTER_NODE})=0"]
     lines += ["* Held states", ".ic " + " ".join(states)]
     return "\n".join(lines) + "\n"
 
 
 def control():
-    """A short transient from the held states, with the current at its end."""
+    """A short transient from the held states, with the current averaged over its second half."""
     return f"""tran {STEP:g} {STOP:g}
-let disabled_supply_ua = -1e6 * i(vsupply)[length(i(vsupply)) - 1]
+let supply_ua = -1e6 * i(vsupply)
+meas tran disabled_supply_ua avg supply_ua from={STOP / 2:g} to={STOP:g}
 print disabled_supply_ua
 """
 

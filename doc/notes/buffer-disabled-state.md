@@ -13,3 +13,5 @@ The replica is gone (see the note on the divider's mismatch), and the first inve
 | fast | 70.3 | dynamic gmin stepping |
 
 The buffers and the divider draw next to nothing in these runs. The current that remains flows in the PFD's and the TSPC dividers' dynamic nodes as they leak away from their held levels, so it depends on the time since the clocks stopped (8.8 µA after 1 µs at typical). Those cells need a keeper or a defined state while disabled before a disabled current can be a bound rather than an estimate.
+
+The first version of the disabled-state run read the current at the last time point of a trap transient, where trap rang about the settled value by ±40 µA, and it printed negative currents. With gear the ringing is gone, but the operating point then kept the PFD's reset loop at its balanced solution, every stage near mid-rail and 1.8 mA in all. That solution is unstable, because a trap transient leaves it within 100 ns. The run now starts both PFD flip-flops reset, integrates with gear for 1 µs, and averages the current over the second half: 5.8, 10.7 and 35.6 µA at typical, slow and fast (hand runs of `python -m mazik.standby`, schematic).
