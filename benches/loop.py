@@ -22,15 +22,13 @@ def main():
     setup = spice.Setup(corner, folder)
     try:
         result = loop.run(setup, behavioural, plot=loop.plot_path(setup, behavioural))
-    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}")
-    if "settle_us" not in result.figures:
-        print("loop bench: the edge error did not stay under 50 ps before the step", file=sys.stderr)
-    if "step_settle_us" not in result.figures:
-        print("loop bench: the edge error did not stay under 50 ps after the step", file=sys.stderr)
+    if "settle_cycles" not in result.figures:
+        print(f"loop bench: the edge error had not settled after {loop.MAXIMUM_CYCLES} reference cycles", file=sys.stderr)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Closed-loop bench: lock from a preset phase and voltage error, then a small reference step."""
+"""Closed-loop bench: one transient from a preset vctrl offset and a 0.2 ns phase error, run until it settles."""
 
 import os
 import re
@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mazik import measure, spice
+from mazik.session import Session
 
 ROOT = spice.ROOT
 BEHAVIOURAL = ROOT / "models" / "behavioural"
@@ -28,23 +29,51 @@ BLOCKS = {
 CONNECTING = ["models/coil.sp", "netlist/vco.sp", "netlist/spine.sp", "netlist/pll.sp"]
 
 TARGET_HZ = 2.4e9
+DIVISION = 24
 REFERENCE_PERIOD = 10e-9
 EDGE = 100e-12
 MAXSTEP = 10.4e-12
-SETTLED = 50e-12
-PRESET = 0.05
-LEAD = 1e-9
-STEP = 0.2e-9
-WINDOW = 10
 
-# Run plan, with the step and stop times for the transistor loop and for a loop with behavioural blocks.
-# The behavioural loop runs at the plan's nominal gain and settles more slowly than the transistor loop.
-PUMP_ON = 50e-9
-OPEN_LOOP_STOP = PUMP_ON + 25e-9
-PLAN = {"schematic": (0.65e-6, 1.15e-6), "behavioural": (1.3e-6, 2.3e-6)}
+# Start
+# The reference leads a feedback edge by STEP, and vctrl starts PRESET on the slow side of lock, so both
+# ask for the same correction. The preset roughly supplies the charge that the phase correction delivers,
+# which keeps the response from overshooting far into the loop's slow tail.
+STEP = 0.2e-9
+PRESET = 0.010
+TUNE_STOP = 35e-9
+TUNE_FROM = 10e-9
+DIP_WINDOW = (1e-9, 6e-9)
+
+# The pump starts enabled and its PFD cleared. The pump's output cascodes take about 90 ns to come up
+# after an enable, so a pump enabled at the step would deliver its first charge late. The reference
+# rises with each of the first TRACK feedback edges, which holds the loop at its preset, and the step
+# comes on the next one.
+TRACK = 3
+AFTER_EDGE = 1.5e-9
+
+# Run length in reference cycles after the step.
+# The run has settled when WINDOW consecutive edge errors span less than SPAN. It ends there, and the
+# lock rows judge that window.
+WINDOW = 10
+SPAN = 10e-12
+CHUNK = 2
+MINIMUM_CYCLES = 20
+MAXIMUM_CYCLES = 100
+SETTLED = 50e-12
+
+# Ripple on vctrl, at the reference harmonics and at twice the oscillator frequency
+RIPPLE_HARMONICS = (1, 2, 3)
+
+# Admittance into vctrl, for the filter's values
+FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
+
+# Phase errors of the pump's charge sweep, the pump's own sign: positive when the feedback leads
+PUMP_ERRORS = (-0.2e-9, -0.1e-9, 0.0, 0.05e-9)
 
 # Filter node preset with vctrl, inside the filter instance
 FILTER_NODE = "xpll.xfilter.zero"
+VECTORS = ["ref_clk", "fb_clk", "fb", "vctrl", "filter", "supply"]
+SAVED = f"v(ref_clk) v(fb_clk) v(xpll.fb) v(vctrl) v({FILTER_NODE}) i(vsupply)"
 
 
 @dataclass
@@ -55,13 +84,22 @@ class LockPoint:
 
 
 @dataclass
+class OpenLoop:
+    feedback: np.ndarray
+    frequency: float
+    tuning: float
+    filter_end: float
+
+
+@dataclass
 class Result:
     figures: dict
     time: np.ndarray
     vctrl: np.ndarray
     reference_edges: np.ndarray
     errors: np.ndarray
-    step_at: float
+    predicted: np.ndarray
+    pump_on: float
 
 
 def parse_blocks(text):
@@ -108,25 +146,18 @@ def lock_point(setup, behavioural):
     return LockPoint(int(band), float(vctrl), float(gain))
 
 
-def window_centre(vdd):
-    return (0.45 + vdd - 0.3) / 2
-
-
 def reference_wave(pulses, vdd):
-    """PWL pulse train with 100 ps edges, each pulse given by the mid-points of its rising and falling edges."""
+    """PWL points with 100 ps edges, each pulse given by the mid-points of its rising and falling edges."""
     points = [(0.0, 0.0)]
     for rise, fall in pulses:
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    words = [f"{time:.9e} {level:g}" for time, level in points]
-    return "\n+ ".join(" ".join(words[k:k + 8]) for k in range(0, len(words), 8))
+    return " ".join(f"{time:.12e} {level:g}" for time, level in points)
 
 
-def deck(setup, behavioural, point, vctrl_start, reference_pulses, pump_on, stop, name):
-    """One transient of the whole loop. Returns the path of its data file."""
+def body(setup, behavioural, point, filter_start, vctrl_start, pump=False, pulses=()):
+    """The whole loop from preset voltages, with the pump off or on from the start, and the reference pulses."""
     vdd = setup.vdd
     bits = [vdd if point.band >> k & 1 else 0.0 for k in range(4)]
-    pump = f"pwl(0 0 {pump_on:.9e} 0 {pump_on + EDGE:.9e} {vdd})" if pump_on < stop else "dc 0"
-    reference = f"pwl({reference_wave(reference_pulses, vdd)})" if len(reference_pulses) else "dc 0"
 
     # Divider states
     # The TSPC stages keep their state on dynamic nodes with no DC path, and without a state the whole
@@ -136,13 +167,14 @@ def deck(setup, behavioural, point, vctrl_start, reference_pulses, pump_on, stop
         states += [f"v(xpll.{name}.feedback)=0" for name in ("xdiv2_first", "xdiv2_second", "xload_dummy")]
     if "tspc_div3" not in behavioural:
         states += [f"v(xpll.xdiv3.{name})={vdd}" for name in ("q1b", "q2b")]
-    divider_states = f".ic {' '.join(states)}" if states else ""
-    data = setup.folder / f"{name}.data"
-    body = f"""{includes(setup, behavioural)}
+    if pump and "pfd" not in behavioural:
+        states += [f"v(xpll.xpfd.{name})={vdd}" for name in ("up_n", "dn_n")]
+    initial_states = f".ic {' '.join(states)}" if states else ""
+    return f"""{includes(setup, behavioural)}
 .options method=trap klu
 
 vsupply vdd 0 {{vdd}}
-vreference reference_source 0 {reference}
+vreference reference_source 0 pwl({reference_wave(pulses, vdd)} 1 0)
 rreference reference_source ref_in 50
 
 * Controls through resistors
@@ -160,40 +192,48 @@ ven en_source 0 {{vdd}}
 ren en_source en 1k
 vbias_en bias_en_source 0 {{vdd}}
 rbias_en bias_en_source bias_en 1k
-vpump_en pump_en_source 0 {pump}
+vpump_en pump_en_source 0 {vdd if pump else 0}
 rpump_en pump_en_source pump_en 1k
 
 xpll ref_in clk_i clk_ib clk_q clk_qb band0 band1 band2 band3 park en ref_clk fb_clk div8 phase_wide vctrl
 + bias_en pump_en vdd 0 mazik_pll
 
-* Preset filter, and a kick that starts the tank
-.ic v(vctrl)={vctrl_start:.6f} v({FILTER_NODE})={vctrl_start:.6f} v(xpll.tank_p)=0.05 v(xpll.tank_n)=-0.05
-{divider_states}
-.save v(ref_clk) v(fb_clk) v(xpll.fb) v(vctrl) v({FILTER_NODE}) i(vsupply)
+* Preset filter, a kick that starts the tank, dividers and PFD
+.ic v(vctrl)={vctrl_start:.6f} v({FILTER_NODE})={filter_start:.6f} v(xpll.tank_p)=0.05 v(xpll.tank_n)=-0.05
+{initial_states}
+.save {SAVED}
 """
+
+
+def start(session, stop, until):
+    """Run the transient from zero to until, within a transient that could reach stop."""
     # XSPICE parts would cut trtol to 1 and double the step count, so they keep the analog default.
-    control = f"""set xtrtol=7
-set numdgt=12
-tran {MAXSTEP:g} {stop:.6e} 0 {MAXSTEP:g}
-set wr_singlescale
-set wr_vecnames
-wrdata {data.name} v(ref_clk) v(fb_clk) v(xpll.fb) v(vctrl) v({FILTER_NODE}) i(vsupply)
-"""
-    log = spice.run(setup, name, body, control)
-
+    session.command("set xtrtol=7\nset numdgt=12")
+    session.command(f"stop when time > {until:.6e}")
+    output = session.command(f"tran {MAXSTEP:g} {stop:.6e} 0 {MAXSTEP:g}")
     # When the operating point fails, ngspice falls back to a transient op that drops every .ic.
-    if "Transient op started" in log:
-        raise spice.SimulationError(f"{name}: no operating point, and the transient op ignores the vctrl preset")
-    return data
+    if "Transient op started" in output:
+        raise spice.SimulationError(f"{session.name}: no operating point, and the transient op ignores the vctrl preset")
 
 
-def read(path):
+def resume(session, until):
+    session.command(f"delete all\nstop when time > {until:.6e}\nresume")
+
+
+def snapshot(session, setup, names=VECTORS):
+    """The named vectors from the start of the transient to where it stands."""
+    path = setup.folder / f"{session.name}.data"
+    saved = " ".join(SAVED.split()[VECTORS.index(name)] for name in names)
+    session.command(f"set wr_singlescale\nset wr_vecnames\nwrdata {path.name} {saved}")
+    return read(path, names)
+
+
+def read(path, names=VECTORS):
     """Time and vectors from a deck's data file.
 
     XSPICE event iterations repeat a time point, sometimes 1e-19 s apart, and the event-free sample is the
     last one written, so every sample that a later one follows within 0.1 fs is dropped.
     """
-    names = ["ref_clk", "fb_clk", "fb", "vctrl", "filter", "supply"]
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
@@ -207,41 +247,63 @@ def read(path):
     return time[keep], {name: table[keep, k + 1] for k, name in enumerate(names)}
 
 
-def open_loop(setup, behavioural, point, vctrl_start, prefix):
-    """Feedback edges at the PFD input with the pump off, and the filter's C1 node at the pump's turn-on."""
-    path = deck(setup, behavioural, point, vctrl_start, [], OPEN_LOOP_STOP, OPEN_LOOP_STOP, f"{prefix}_open")
-    time, vectors = read(path)
+def check_preset(vectors, vctrl_start):
     held = vectors["filter"][0]
     if abs(held - vctrl_start) > 5e-3:
         raise spice.SimulationError(f"the C1 node started at {held:.3f} V, not at its preset {vctrl_start:.3f} V")
+
+
+def open_loop(setup, time, vectors, vctrl_start, since):
+    """Feedback edges at the PFD input with the pump off, and the frequency and mean vctrl after since."""
+    check_preset(vectors, vctrl_start)
     edges = measure.edges(time, vectors["fb"], setup.vdd / 2, "rise", minimum=3)
-    late = edges[edges > PUMP_ON / 2]
-    if len(late) < 3 or late[-1] < PUMP_ON:
-        raise spice.SimulationError(f"the feedback divider gave {len(late)} edges after {PUMP_ON / 2 * 1e9:.0f} ns")
+    late = edges[edges > since]
+    if len(late) < 3:
+        raise spice.SimulationError(f"the feedback divider gave {len(late)} edges after {since * 1e9:.0f} ns")
     cycles = np.diff(late)
     if np.any(np.abs(cycles / REFERENCE_PERIOD - 1) > 0.02):
         raise spice.SimulationError(f"feedback period {cycles.min() * 1e9:.3f} to {cycles.max() * 1e9:.3f} ns, not 10 ns")
-    inside = (time >= late[0]) & (time <= late[-1])
-    tuning = float(np.trapezoid(vectors["vctrl"][inside], time[inside]) / (late[-1] - late[0]))
-    frequency = 24 * (len(late) - 1) / (late[-1] - late[0])
-    return late, float(np.interp(PUMP_ON, time, vectors["filter"])), tuning, frequency
+    tuning = average(time, vectors["vctrl"], late[0], late[-1])
+    frequency = DIVISION * (len(late) - 1) / (late[-1] - late[0])
+    return OpenLoop(edges, frequency, tuning, float(vectors["filter"][-1]))
 
 
-def reference_plan(feedback, step, step_time, stop):
-    """Pump turn-on, reference pulses and step time, from the open-loop feedback edges.
+def reference_plan(applied, feedback, period, now, step, stop, track=TRACK):
+    """Reference pulses from now on, given those applied so far and the feedback edges seen so far.
 
-    The first reference pulse follows a feedback edge by 0.5 ns and clears the PFD, which has been held
-    with DN set by the free-running feedback. The pump turns on 4 ns before the next feedback edge, and
-    the periodic reference leads that edge by 1 ns.
+    Reference rise k goes with feedback edge k. The first track rises come with their feedback edges,
+    predicted from the last one seen and the period. From feedback edge track on, the reference is periodic
+    and leads that edge by step. Returns the pulses and the time of the step's reference rise.
     """
-    anchor = np.nonzero(feedback > PUMP_ON)[0][0]
-    pump_on = feedback[anchor] - 4e-9
-    pulses = [(feedback[anchor - 1] + 0.5e-9, feedback[anchor - 1] + 4.5e-9)]
-    rises = feedback[anchor] - LEAD + REFERENCE_PERIOD * np.arange(int((stop - feedback[anchor]) / REFERENCE_PERIOD) + 1)
-    step_at = rises[rises >= step_time][0] - REFERENCE_PERIOD / 2
-    rises = rises + np.where(rises > step_at, step, 0.0)
+    if len(feedback) == 0 or not period > 0:
+        raise spice.SimulationError("no feedback edge or period to place the reference on")
+    pulses = [pulse for pulse in applied if pulse[0] < now]
+    kept = len(pulses)
+    seen = len(feedback) - 1
+
+    def edge(k):
+        return feedback[k] if k <= seen else feedback[-1] + (k - seen) * period
+
+    for k in range(len(pulses), track):
+        pulses.append((edge(k), edge(k) + REFERENCE_PERIOD / 2))
+    step_at = edge(track) - step
+    rises = step_at + REFERENCE_PERIOD * np.arange(int((stop - step_at) / REFERENCE_PERIOD) + 1)
     pulses += [(rise, rise + REFERENCE_PERIOD / 2) for rise in rises if rise + REFERENCE_PERIOD / 2 + EDGE < stop]
-    return pump_on, pulses, step_at
+    if pulses[kept][0] < now + EDGE:
+        raise spice.SimulationError(f"the next reference rise falls before {now * 1e9:.2f} ns, where the run stands")
+    return pulses, step_at
+
+
+def settled_at(errors, window=WINDOW, span=SPAN):
+    """Index of the last edge of the first run of window errors spanning less than span, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("non-finite edge error")
+    for last in range(window - 1, len(errors)):
+        run = errors[last - window + 1:last + 1]
+        if run.max() - run.min() < span:
+            return last
+    return None
 
 
 def settle_time(reference_edges, errors, start, stop):
@@ -259,96 +321,288 @@ def average(time, values, start, stop):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def ripple(time, values, frequencies, start, stop):
+    """Peak amplitude of each frequency in a waveform between start and stop, after removing a straight line.
+
+    The window should hold a whole number of cycles of every frequency. The samples need not be evenly spaced.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values must be one-dimensional arrays of the same length")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
+        raise ValueError("non-finite values or time not increasing")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the record {time[0]:g} to {time[-1]:g}")
+    inner = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inner], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inner], [np.interp(stop, time, values)]))
+    if len(window) < 8:
+        raise ValueError(f"{len(window)} samples in the window")
+    slope, offset = np.polyfit(window - start, samples, 1)
+    samples = samples - offset - slope * (window - start)
+    amplitudes = []
+    for frequency in frequencies:
+        highest = 1 / (2 * np.max(np.diff(window)))
+        if not 0 < frequency < highest:
+            raise ValueError(f"{frequency:g} Hz lies outside 0 to {highest:g} Hz for these samples")
+        phasor = np.trapezoid(samples * np.exp(-2j * np.pi * frequency * (window - start)), window)
+        amplitudes.append(float(2 * abs(phasor) / (stop - start)))
+    return amplitudes
+
+
+def model_error(measured, predicted, step):
+    """Largest difference of two edge error responses at the same edges, as a share of the step in %."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.ndim != 1 or len(measured) == 0:
+        raise ValueError(f"responses of {measured.shape} and {predicted.shape} edges do not pair up")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("non-finite edge error")
+    if not step:
+        raise ValueError("zero step")
+    return float(np.max(np.abs(measured - predicted)) / abs(step) * 100)
+
+
+def vctrl_admittance(setup, behavioural, point, vctrl):
+    """Admittance into vctrl at each of FILTER_FREQUENCIES, with the filter, the idle pump and the resting oscillator.
+
+    The oscillator's tank rests at its DC point here, so the varactors' share is their capacitance at
+    rest, not their average over a cycle of the swing.
+    """
+    vdd = setup.vdd
+    bits = [vdd if point.band >> k & 1 else 0.0 for k in range(4)]
+    connecting = [name for name in ("models/coil.sp", "netlist/vco.sp") if "vco" not in behavioural]
+    lines = includes(setup, behavioural).split("\n")[:2] + [f'.include "{ROOT / name}"' for name in connecting]
+    lines += ["", "vsupply vdd 0 {vdd}",
+              "xbias vdd ib_vco ib_cp ib_div ib_buf vpark vdd 0 mazik_bias",
+              "xvco tank_p tank_n vctrl band0 band1 band2 band3 ib_vco vdd vdd 0 mazik_vco",
+              "xpump 0 vdd 0 vdd vctrl 0 vpark ib_cp vdd vdd 0 mazik_cp",
+              "xfilter vctrl vdd 0 mazik_lf",
+              "cwire_vctrl vctrl 0 20f",
+              "rdivider ib_div vdd 4k", "rbuffer ib_buf vdd 4k",
+              f"vvctrl vctrl 0 dc {vctrl:.6f} ac 1"]
+    lines += [f"vband{k} band{k} 0 {bits[k]}" for k in range(4)]
+    control = ["op"]
+    for number, frequency in enumerate(FILTER_FREQUENCIES):
+        control += [f"ac lin 1 {frequency:g} {frequency:g}",
+                    f"let admittance_real_{number} = -real(i(vvctrl))",
+                    f"let admittance_imag_{number} = -imag(i(vvctrl))",
+                    f"print admittance_real_{number} admittance_imag_{number}", "destroy all"]
+    found = spice.values(spice.run(setup, "vctrl_admittance", "\n".join(lines), "\n".join(control)))
+    names = [f"admittance_{part}_{number}" for number in range(len(FILTER_FREQUENCIES)) for part in ("real", "imag")]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError(f"vctrl_admittance: {', '.join(missing[:3])} not printed")
+    return np.array([found[f"admittance_real_{k}"] + 1j * found[f"admittance_imag_{k}"]
+                     for k in range(len(FILTER_FREQUENCIES))])
+
+
+def fit_filter(frequencies, admittance):
+    """R1, C1 and C2 in all, and a shunt conductance, fitted to the admittance into vctrl.
+
+    The node is C2 in parallel with R1 in series with C1. Every frequency counts with its relative error.
+    """
+    from scipy.optimize import least_squares
+
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.shape != admittance.shape or len(frequencies) < 4:
+        raise ValueError(f"{len(frequencies)} frequencies and {admittance.shape} admittances; at least 4 pairs")
+    if not (np.all(np.isfinite(admittance)) and np.all(frequencies > 0)):
+        raise ValueError("non-finite admittance or a frequency not above zero")
+    omega = 2 * np.pi * frequencies
+    capacitance = admittance.imag / omega
+    if capacitance[0] <= 0 or capacitance[-1] <= 0 or capacitance[0] <= capacitance[-1]:
+        raise ValueError("the admittance is not that of a filter with C1 larger than C2")
+
+    def shape(values):
+        r1, c1, c2, conductance = np.exp(values[:3]).tolist() + [values[3]]
+        return conductance + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+
+    def residual(values):
+        difference = (shape(values) - admittance) / np.abs(admittance)
+        return np.concatenate([difference.real, difference.imag])
+
+    c2 = capacitance[-1]
+    c1 = capacitance[0] - c2
+    high = admittance[-1].real
+    guess = [np.log(1 / high) if high > 0 else np.log(1e4), np.log(c1), np.log(c2), 0.0]
+    fit = least_squares(residual, guess, x_scale=[1, 1, 1, 1e-9])
+    worst = float(np.max(np.abs(residual(fit.x))))
+    if not fit.success or worst > 0.02:
+        raise ValueError(f"the filter fit misses the admittance by {worst * 100:.1f} %")
+    r1, c1, c2 = np.exp(fit.x[:3])
+    return {"r1": float(r1), "c1": float(c1), "c2": float(c2), "conductance": float(fit.x[3])}
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator run that has ended."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(setup, behavioural=(), plot=None):
     behavioural = list(behavioural)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_start = usage.ru_utime + usage.ru_stime
+    cpu_start = cpu_seconds()
     prefix = "loop_" + ("_".join(behavioural) if len(behavioural) < len(BLOCKS) else "behavioural") if behavioural else "loop"
+    figures = {}
+    threshold = setup.vdd / 2
 
     # Lock point at this corner
     point = lock_point(setup, behavioural)
+    figures["search_cpu_s"] = cpu_seconds() - cpu_start
 
     # Lock point in the loop itself.
     # The oscillator bench's load and time step differ from the loop's, which moves the lock by tens of mV,
-    # so a first open-loop run measures the loop's own frequency and the lock point is moved by the gain.
-    _, _, tuning, frequency = open_loop(setup, behavioural, point, point.vctrl, prefix + "_tune")
-    locked = tuning + (TARGET_HZ - frequency) / point.gain
-    toward_centre = 1.0 if window_centre(setup.vdd) >= locked else -1.0
+    # so a short open-loop run measures the loop's own frequency and the lock point is moved by the gain.
+    # The tank's start-up pulls vctrl below the C1 node through the varactors, and the closed-loop run
+    # presets vctrl higher by that dip, so that the oscillator does not drift while vctrl relaxes.
+    mark = cpu_seconds()
+    with Session(setup, prefix + "_tune", body(setup, behavioural, point, point.vctrl, point.vctrl)) as session:
+        start(session, TUNE_STOP, TUNE_STOP)
+        time, vectors = snapshot(session, setup)
+    tune = open_loop(setup, time, vectors, point.vctrl, TUNE_FROM)
+    locked = tune.tuning + (TARGET_HZ - tune.frequency) / point.gain
+    dip = average(time, vectors["filter"] - vectors["vctrl"], *DIP_WINDOW)
+    preset = locked - np.sign(point.gain) * PRESET
+    figures["tune_cpu_s"] = cpu_seconds() - mark
 
-    # Start slow, so the frequency error and the lagging feedback ask for the same correction
-    vctrl_start = locked - np.sign(point.gain) * PRESET
+    # One transient: the reference follows the feedback for the first edges, then steps ahead, and the
+    # loop runs until the edge error has settled
+    mark = cpu_seconds()
+    stop = (TRACK + MAXIMUM_CYCLES + 3) * REFERENCE_PERIOD
+    step = -np.sign(point.gain) * STEP
+    expected = DIVISION / (TARGET_HZ + point.gain * (preset - locked))
+    first = tune.feedback[0]
+    pulses = [(first, first + REFERENCE_PERIOD / 2)]
+    deck = body(setup, behavioural, point, preset, preset + dip, pump=True, pulses=pulses)
+    with Session(setup, prefix, deck) as session:
+        start(session, stop, first + AFTER_EDGE)
+        step_at = None
+        for _ in range(TRACK):
+            time, vectors = snapshot(session, setup, ["fb", "filter"])
+            feedback = measure.edges(time, vectors["fb"], threshold, "rise", minimum=1)
+            period = feedback[-1] - feedback[-2] if len(feedback) > 1 else expected
+            pulses, step_at = reference_plan(pulses, feedback, period, time[-1], step, stop)
+            session.command(f"alter @vreference[pwl] = [ {reference_wave(pulses, setup.vdd)} 1 0 ]")
+            if len(feedback) >= TRACK:
+                break
+            resume(session, feedback[-1] + period + AFTER_EDGE)
+        if len(feedback) < TRACK:
+            raise spice.SimulationError(f"{len(feedback)} feedback edges before the step, not {TRACK}")
+        start_frequency = DIVISION / period
 
-    # Open loop, to place the reference 1 ns ahead of a feedback edge.
-    # The tank's start-up and the idle pump's switches move the filter before the pump turns on, so the
-    # closed-loop preset takes out the drift seen here.
-    feedback, drifted, _, _ = open_loop(setup, behavioural, point, vctrl_start, prefix)
-    preset = vctrl_start - (drifted - vctrl_start)
+        # Step response, run in chunks until settled
+        rises = np.array([rise for rise, _ in pulses if rise >= step_at - 1e-12])
+        cycles = MINIMUM_CYCLES
+        for _ in range(MAXIMUM_CYCLES // CHUNK):
+            resume(session, rises[cycles - 1] + 0.6 * REFERENCE_PERIOD)
+            time, vectors = snapshot(session, setup, ["ref_clk", "fb_clk"])
+            reference_clock, errors = edge_errors(time, vectors, threshold, step_at - REFERENCE_PERIOD / 2)
+            settled = settled_at(errors[MINIMUM_CYCLES - WINDOW:])
+            if settled is not None or cycles >= MAXIMUM_CYCLES:
+                break
+            cycles = min(cycles + CHUNK, MAXIMUM_CYCLES)
+        time, vectors = snapshot(session, setup)
+        usage = session.command("rusage all")
+    figures["loop_cpu_s"] = cpu_seconds() - mark
+    check_preset(vectors, preset)
+    if points := re.search(r"Transient timepoints\s*=\s*(\d+)", usage):
+        figures["loop_time_points"] = int(points[1])
 
-    # A vctrl rise lowers the frequency, so the reference moves later when the centre is above the lock.
-    step = -toward_centre * STEP * np.sign(point.gain)
-    step_time, stop = PLAN["behavioural" if behavioural else "schematic"]
-    pump_on, pulses, step_at = reference_plan(feedback, step, step_time, stop)
-
-    # Closed loop
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop_start = usage.ru_utime + usage.ru_stime
-    path = deck(setup, behavioural, point, preset, pulses, pump_on, stop, prefix)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop_cpu = usage.ru_utime + usage.ru_stime - loop_start
-    time, vectors = read(path)
-    if abs(vectors["filter"][0] - preset) > 5e-3:
-        raise spice.SimulationError(f"the C1 node started at {vectors['filter'][0]:.3f} V, not at its preset {preset:.3f} V")
-
-    # Edge errors at the PFD's flip-flops
-    threshold = setup.vdd / 2
-    reference_clock = measure.edges(time, vectors["ref_clk"], threshold, "rise", minimum=WINDOW + 2)
-    feedback_clock = measure.edges(time, vectors["fb_clk"], threshold, "rise", minimum=WINDOW + 2)
-    reference_clock = reference_clock[reference_clock > pump_on]
-    if len(reference_clock) < len(pulses) - 2:
-        raise spice.SimulationError(f"{len(reference_clock)} reference clock edges for {len(pulses) - 1} reference pulses")
-    errors = measure.phase_error(reference_clock, feedback_clock, REFERENCE_PERIOD).errors
-
-    before = (reference_clock < step_at)
-    last = np.nonzero(before)[0][-WINDOW:]
-    lock_error = abs(measure.worst_abs(errors[last]))
+    # Lock window: the settled window, or the last one
+    end = len(errors) if settled is None else MINIMUM_CYCLES - WINDOW + settled + 1
+    reference_clock, errors = reference_clock[:end], errors[:end]
+    last = np.arange(end)[-WINDOW:]
     window_start = reference_clock[last[0]] - REFERENCE_PERIOD / 2
     window_stop = reference_clock[last[-1]] + REFERENCE_PERIOD / 2
-    power = measure.power(time, vectors["supply"], setup.vdd, window_start, window_stop)
-
-    figures = {
-        "lock_error_ps": lock_error * 1e12,
-        "power_mw": power * 1e3,
-        "vctrl_min_v": float(vectors["vctrl"][time > pump_on].min()),
-        "vctrl_max_v": float(vectors["vctrl"][time > pump_on].max()),
+    step_edge = reference_clock[0] - REFERENCE_PERIOD / 2
+    figures.update({
+        "lock_error_ps": abs(measure.worst_abs(errors[last])) * 1e12,
+        "locked_offset_ps": float(np.mean(errors[last])) * 1e12,
+        "power_mw": measure.power(time, vectors["supply"], setup.vdd, window_start, window_stop) * 1e3,
+        "vctrl_min_v": float(vectors["vctrl"][time > step_edge].min()),
+        "vctrl_max_v": float(vectors["vctrl"][time > step_edge].max()),
         "lock_band": point.band,
         "lock_vctrl_v": point.vctrl,
         "lock_gain_mhz_per_v": point.gain / 1e6,
         "loop_lock_vctrl_v": locked,
         "locked_vctrl_v": average(time, vectors["filter"], window_start, window_stop),
-        "start_vctrl_v": float(np.interp(pump_on, time, vectors["filter"])),
-        "step_ps": step * 1e12,
-    }
-    settle = settle_time(reference_clock, errors, pump_on, step_at)
-    step_settle = settle_time(reference_clock, errors, step_at, stop)
-    if settle is not None:
-        figures["settle_us"] = settle * 1e6
-    if step_settle is not None:
-        figures["step_settle_us"] = step_settle * 1e6
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["loop_cpu_s"] = loop_cpu
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime - cpu_start
+        "start_vctrl_v": float(np.interp(step_edge, time, vectors["filter"])),
+        "start_dip_mv": dip * 1e3,
+        "start_frequency_mhz": (start_frequency - TARGET_HZ) / 1e6,
+        "first_error_ps": float(errors[0]) * 1e12,
+        "run_cycles": end,
+    })
+    if settled is not None:
+        figures["settle_cycles"] = end
+    bound = settle_time(reference_clock, errors, step_edge, window_stop)
+    if bound is not None:
+        figures["settle_us"] = bound * 1e6
 
-    # Step response for the model comparison
-    after = reference_clock > step_at
-    response = np.column_stack([reference_clock[after] - step_at, errors[after],
-                                np.interp(reference_clock[after], time, vectors["vctrl"])])
-    np.savetxt(setup.folder / f"{prefix}_step.csv", response, delimiter=",",
-               header=f"time_s,edge_error_s,vctrl_v\nstep of {step:.3e} s at {step_at:.6e} s", comments="# ")
+    # Ripple on vctrl over the lock window
+    frequencies = [harmonic / REFERENCE_PERIOD for harmonic in RIPPLE_HARMONICS] + [2 * TARGET_HZ]
+    amplitudes = ripple(time, vectors["vctrl"], frequencies, window_start, window_start + WINDOW * REFERENCE_PERIOD)
+    for harmonic, amplitude in zip(RIPPLE_HARMONICS, amplitudes):
+        figures[f"vctrl_ripple_{harmonic * 100}mhz_mv"] = amplitude * 1e3
+    figures["vctrl_ripple_2f0_mv"] = amplitudes[-1] * 1e3
 
-    result = Result(figures, time, vectors["vctrl"], reference_clock, errors, step_at)
+    # Model from the same frequency offset and first edge error, about the pump's locked offset
+    mark = cpu_seconds()
+    parts = loop_parts(setup, behavioural, point, locked)
+    figures.update({"model_pump_slope_ua": parts["pump_slope"] * 1e6, "model_offset_ps": parts["offset"] * 1e12,
+                    "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12})
+    from mazik import model
+    measured = errors - parts["offset"]
+    vctrl_offset = (TARGET_HZ - start_frequency) / abs(point.gain)
+    predicted = model.preset_response(vctrl_offset, measured[0], parts["pump_slope"], abs(point.gain),
+                                      parts["r1"], parts["c1"], parts["c2"], cycles=len(errors))
+    figures["model_error_pct"] = model_error(measured, predicted, STEP)
+    figures["model_cpu_s"] = cpu_seconds() - mark
+    figures["cpu_s"] = cpu_seconds() - cpu_start
+
+    np.savetxt(setup.folder / f"{prefix}_response.csv",
+               np.column_stack([reference_clock - step_edge, errors, predicted + parts["offset"],
+                                np.interp(reference_clock, time, vectors["filter"])]),
+               delimiter=",", header="time_s,edge_error_s,model_error_s,c1_node_v", comments="# ")
+    result = Result(figures, time, vectors["vctrl"], reference_clock, errors, predicted + parts["offset"], step_edge)
     if plot:
         draw(result, plot, setup.corner, behavioural)
     return result
+
+
+def loop_parts(setup, behavioural, point, vctrl):
+    """Detector and pump slope, its locked edge offset, and the filter's R1, C1 and C2 in all, at this vctrl."""
+    admittance = vctrl_admittance(setup, behavioural, point, vctrl)
+    parts = fit_filter(FILTER_FREQUENCIES, admittance)
+    if "pfd" in behavioural or "cp" in behavioural:
+        parts["pump_slope"], parts["offset"] = behavioural_pump_current(), 0.0
+    else:
+        from mazik import pump
+        charges = pump.charge_sweep(setup, PUMP_ERRORS, vctrl, settle=1, name="loop_charge_sweep")
+        slope, charge = pump.line_fit(PUMP_ERRORS, charges)[:2]
+        # The sweep's error leads with the feedback; the loop's lags with it.
+        parts["pump_slope"], parts["offset"] = slope, charge / slope
+    if not parts["pump_slope"] > 0:
+        raise spice.SimulationError(f"pump slope {parts['pump_slope'] * 1e6:.1f} uA is not positive")
+    return parts
+
+
+def behavioural_pump_current():
+    text = (BEHAVIOURAL / "cp.sp").read_text()
+    return float(re.search(r"current=([-+0-9.eE]+)u", text)[1]) * 1e-6
+
+
+def edge_errors(time, vectors, threshold, pump_on):
+    """Reference clock edges after the pump's turn-on, and the feedback clock's error at each."""
+    reference_clock = measure.edges(time, vectors["ref_clk"], threshold, "rise", minimum=2)
+    feedback_clock = measure.edges(time, vectors["fb_clk"], threshold, "rise", minimum=2)
+    reference_clock = reference_clock[reference_clock > pump_on]
+    if len(reference_clock) == 0:
+        raise spice.SimulationError("no reference clock edge after the pump turned on")
+    errors = measure.phase_error(reference_clock, feedback_clock, REFERENCE_PERIOD).errors
+    return reference_clock, errors
 
 
 def draw(result, path, corner, behavioural):
@@ -360,16 +614,18 @@ def draw(result, path, corner, behavioural):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 6))
     keep = slice(None, None, max(1, len(result.time) // 20000))
-    upper.plot(result.time[keep] * 1e6, result.vctrl[keep])
+    upper.plot(result.time[keep] * 1e6, result.vctrl[keep], linewidth=0.5)
     upper.set_ylabel("vctrl (V)")
-    lower.plot(result.reference_edges * 1e6, result.errors * 1e12, ".-", markersize=2)
+    lower.plot(result.reference_edges * 1e6, result.errors * 1e12, ".-", markersize=3, label="transistors")
+    if np.all(np.isfinite(result.predicted)):
+        lower.plot(result.reference_edges * 1e6, result.predicted * 1e12, "-", label="model")
+        lower.legend(fontsize=8)
     lower.axhline(50, color="grey", linewidth=0.5)
     lower.axhline(-50, color="grey", linewidth=0.5)
-    lower.set_ylim(-1200, 1200)
     lower.set_ylabel("feedback minus reference (ps)")
     lower.set_xlabel("time (us)")
     for axis in (upper, lower):
-        axis.axvline(result.step_at * 1e6, color="grey", linestyle=":", linewidth=0.8)
+        axis.axvline(result.pump_on * 1e6, color="grey", linestyle=":", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
     if not behavioural:
         title = f"Closed loop at {corner}, schematic"

@@ -77,23 +77,126 @@ def test_average_over_window():
     assert loop.average(time, values, 0.0, 1e-6) == pytest.approx(2.0, rel=1e-2)
 
 
-def test_reference_plan_leads_feedback_and_steps_later():
-    feedback = 3e-9 + loop.REFERENCE_PERIOD * np.arange(20)
-    pump_on, pulses, step_at = loop.reference_plan(feedback, 0.2e-9, 0.1e-6, 0.2e-6)
-    anchor = feedback[feedback > loop.PUMP_ON][0]
-    assert pump_on == pytest.approx(anchor - 4e-9)
-    rises = np.array([rise for rise, _ in pulses[1:]])
-    before = rises[rises < step_at]
-    after = rises[rises > step_at]
-    # the reference leads the feedback by 1 ns before the step, and by 0.8 ns after it
-    assert np.allclose((anchor - before[0]), loop.LEAD)
-    assert np.diff(rises).min() >= loop.REFERENCE_PERIOD - 1e-15
-    assert after[0] - before[-1] == pytest.approx(loop.REFERENCE_PERIOD + 0.2e-9)
+def test_reference_plan_follows_then_leads_the_feedback():
+    feedback = np.array([1.7e-9])
+    applied = [(1.7e-9, 6.7e-9)]
+    pulses, step_at = loop.reference_plan(applied, feedback, 10.01e-9, 3.2e-9, 0.2e-9, 0.3e-6, track=4)
+    rises = np.array([rise for rise, _ in pulses])
+    # the applied pulse stays, the next three follow the predicted feedback edges
+    assert rises[0] == 1.7e-9
+    assert np.allclose(rises[1:4], 1.7e-9 + 10.01e-9 * np.arange(1, 4))
+    # the fifth leads its feedback edge by 0.2 ns, and the reference is periodic from there
+    assert step_at == pytest.approx(1.7e-9 + 4 * 10.01e-9 - 0.2e-9)
+    assert rises[4] == pytest.approx(step_at)
+    assert np.allclose(np.diff(rises[4:]), loop.REFERENCE_PERIOD)
+    assert rises[-1] + loop.REFERENCE_PERIOD / 2 < 0.3e-6
 
 
-def test_reference_plan_step_keeps_its_sign():
-    feedback = 3e-9 + loop.REFERENCE_PERIOD * np.arange(20)
-    _, pulses, step_at = loop.reference_plan(feedback, -0.2e-9, 0.1e-6, 0.2e-6)
-    rises = np.array([rise for rise, _ in pulses[1:]])
-    jump = rises[rises > step_at][0] - rises[rises < step_at][-1]
-    assert jump == pytest.approx(loop.REFERENCE_PERIOD - 0.2e-9)
+def test_reference_plan_keeps_past_pulses_and_the_step_sign():
+    feedback = np.array([1.7e-9, 11.72e-9, 21.74e-9])
+    applied = [(1.7e-9, 6.7e-9), (11.71e-9, 16.71e-9), (21.73e-9, 26.73e-9), (31.75e-9, 36.75e-9)]
+    pulses, step_at = loop.reference_plan(applied, feedback, 10.02e-9, 23.2e-9, -0.2e-9, 0.2e-6, track=4)
+    # pulses already applied before now stay as they were, later ones follow the new edges
+    assert pulses[:3] == applied[:3]
+    assert pulses[3][0] == pytest.approx(21.74e-9 + 10.02e-9)
+    assert step_at == pytest.approx(21.74e-9 + 2 * 10.02e-9 + 0.2e-9)
+
+
+def test_reference_plan_refuses_a_plan_behind_the_run():
+    feedback = np.array([1.7e-9, 11.72e-9])
+    with pytest.raises(spice.SimulationError):
+        loop.reference_plan([(1.7e-9, 6.7e-9)], feedback, 10.02e-9, 21.7e-9, 0.2e-9, 0.2e-6, track=4)
+    with pytest.raises(spice.SimulationError):
+        loop.reference_plan([], np.array([]), 10e-9, 0.0, 0.2e-9, 0.2e-6)
+
+
+def test_settled_at_first_quiet_window():
+    errors = np.array([200, 150, 100, 70, 50, 40, 30, 25, 21, 20, 19, 18, 18, 17, 17, 17, 16, 16, 16, 16, 16]) * 1e-12
+    # the ten errors ending at index 16 span 25 - 16 = 9 ps, the first window under 10 ps
+    assert loop.settled_at(errors, window=10, span=10e-12) == 16
+    assert loop.settled_at(-errors, window=10, span=10e-12) == 16
+
+
+def test_settled_at_none_while_ringing():
+    errors = 40e-12 * np.cos(np.arange(40) * 0.9)
+    assert loop.settled_at(errors, window=10, span=10e-12) is None
+    assert loop.settled_at(errors[:5], window=10, span=10e-12) is None
+    with pytest.raises(ValueError):
+        loop.settled_at(np.array([1e-12, np.nan] * 10))
+
+
+def test_ripple_recovers_known_tones_on_uneven_samples():
+    generator = np.random.default_rng(1)
+    time = np.sort(np.concatenate(([0.0, 100e-9], generator.uniform(0, 100e-9, 40000))))
+    values = (0.9 + 3e5 * time + 2e-3 * np.sin(2 * np.pi * 100e6 * time + 0.3)
+              + 0.5e-3 * np.cos(2 * np.pi * 300e6 * time) + 40e-3 * np.sin(2 * np.pi * 4.8e9 * time))
+    first, second, third, double = loop.ripple(time, values, [100e6, 200e6, 300e6, 4.8e9], 0.0, 100e-9)
+    assert first == pytest.approx(2e-3, rel=0.02)
+    assert second < 0.05e-3
+    assert third == pytest.approx(0.5e-3, rel=0.05)
+    assert double == pytest.approx(40e-3, rel=0.02)
+
+
+def test_ripple_refuses_bad_input():
+    time = np.linspace(0, 100e-9, 1001)
+    values = np.sin(2 * np.pi * 100e6 * time)
+    with pytest.raises(ValueError):
+        loop.ripple(time, values, [100e6], 0.0, 200e-9)
+    with pytest.raises(ValueError):
+        loop.ripple(time, values[:-1], [100e6], 0.0, 100e-9)
+    with pytest.raises(ValueError):
+        loop.ripple(time, np.where(time > 50e-9, np.nan, values), [100e6], 0.0, 100e-9)
+    with pytest.raises(ValueError):
+        loop.ripple(time, values, [10e9], 0.0, 100e-9)
+
+
+def test_model_error_is_the_largest_difference_in_either_order():
+    measured = np.array([200, 120, 60, 20, -5, -10, -6]) * 1e-12
+    predicted = np.array([200, 110, 50, 25, 0, -4, -6]) * 1e-12
+    # the largest difference is 10 ps, 5 % of a 0.2 ns step
+    assert loop.model_error(measured, predicted, 0.2e-9) == pytest.approx(5.0)
+    assert loop.model_error(predicted, measured, 0.2e-9) == pytest.approx(5.0)
+    assert loop.model_error(measured, predicted, -0.2e-9) == pytest.approx(5.0)
+    # a response twice as large is far off
+    assert loop.model_error(2 * measured, measured, 0.2e-9) == pytest.approx(100.0)
+
+
+def test_model_error_refuses_garbled_responses():
+    measured = np.array([200, 120, 60]) * 1e-12
+    with pytest.raises(ValueError):
+        loop.model_error(measured, measured[:2], 0.2e-9)
+    with pytest.raises(ValueError):
+        loop.model_error(measured, np.array([200e-12, np.nan, 60e-12]), 0.2e-9)
+    with pytest.raises(ValueError):
+        loop.model_error(np.array([]), np.array([]), 0.2e-9)
+    with pytest.raises(ValueError):
+        loop.model_error(measured, measured, 0.0)
+
+
+def filter_admittance(frequencies, r1, c1, c2, conductance=0.0):
+    omega = 2 * np.pi * np.asarray(frequencies)
+    return conductance + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+
+
+def test_fit_filter_recovers_known_values():
+    frequencies = np.array(loop.FILTER_FREQUENCIES)
+    values = loop.fit_filter(frequencies, filter_admittance(frequencies, 17e3, 30e-12, 2.3e-12, 2e-9))
+    assert values["r1"] == pytest.approx(17e3, rel=1e-3)
+    assert values["c1"] == pytest.approx(30e-12, rel=1e-3)
+    assert values["c2"] == pytest.approx(2.3e-12, rel=1e-3)
+    # R1 and C1 swapped in size still fit as they are
+    values = loop.fit_filter(frequencies, filter_admittance(frequencies, 8e3, 60e-12, 1.2e-12))
+    assert values["r1"] == pytest.approx(8e3, rel=1e-3) and values["c1"] == pytest.approx(60e-12, rel=1e-3)
+
+
+def test_fit_filter_refuses_garbled_admittance():
+    frequencies = np.array(loop.FILTER_FREQUENCIES)
+    good = filter_admittance(frequencies, 17e3, 30e-12, 2.3e-12)
+    with pytest.raises(ValueError):
+        loop.fit_filter(frequencies[:-1], good)
+    with pytest.raises(ValueError):
+        loop.fit_filter(frequencies, np.where(frequencies > 1e6, np.nan, good))
+    with pytest.raises(ValueError):
+        loop.fit_filter(frequencies, 1j * 2 * np.pi * frequencies * 5e-12)
+    with pytest.raises(ValueError):
+        loop.fit_filter(frequencies, good * np.where(frequencies == 1e5, 3.0, 1.0))

@@ -1,0 +1,363 @@
+"""PFD and pump: charge against phase error, spur from vctrl ripple, locked edge offset."""
+
+import math
+
+import numpy as np
+
+from mazik import measure, spice
+
+REFERENCE_PERIOD = 10e-9
+EDGE = 100e-12
+SOURCE_OHMS = 50
+FIRST_EDGE = 5e-9
+
+# Cycles run at each phase error before the measured one, so that the replica node repeats
+SETTLE_CYCLES = 2
+
+# The default trtol of 7 moved each cycle's charge by up to 2 fC as the largest step went from 10 to
+# 200 ps. With trtol 1 the charge holds within 0.15 fC from 10 ps to 1 ns, and 200 ps is 3.5 times
+# faster than 10 ps.
+SWEEP_OPTIONS = ".options method=trap trtol=1"
+SWEEP_MAXSTEP = 200e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def pwl(points):
+    words = [f"{time:.9e} {level:.6g}" for time, level in points]
+    return "pwl(" + "\n+ ".join(" ".join(words[k:k + 8]) for k in range(0, len(words), 8)) + ")"
+
+
+def clock_points(rises, vdd, period=REFERENCE_PERIOD):
+    """Half-period pulses with 100 ps edges, each rising edge's mid-point at the given time."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return points
+
+
+# Time points forced through each cycle's pump pulses
+TICK_START = 0.15e-9
+TICK_STOP = 1.2e-9
+TICK_STEP = 20e-12
+
+
+def tick_lines(reference_edges):
+    """A source on its own resistor whose corners force time points every 20 ps through each pump pulse.
+
+    Between pulses the step may grow to 200 ps, but the pulses themselves then fell between a few time
+    points, and the integrated charge moved by up to 1.5 fC from one cycle to the next.
+    """
+    points = [(0.0, 0.0)]
+    for edge in reference_edges:
+        for k, time in enumerate(np.arange(edge + TICK_START, edge + TICK_STOP, TICK_STEP)):
+            points.append((time, float(k % 2)))
+    return ["* Time points through the pump pulses", f"vtick tick 0 {pwl(points)}", "rtick tick 0 1meg"]
+
+
+def pfd_pump_lines(setup, vctrl_node="vctrl"):
+    """Bias, PFD and pump with the loads that they have in the PLL. The stimulus drives ref_source and fb_source."""
+    return [
+        "* Supply, bias enable and pump controls through resistors",
+        "vsupply vdd 0 {vdd}",
+        "vbias_en bias_en_source 0 {vdd}",
+        "rbias_en bias_en_source bias_en 1k",
+        "vpump_en pump_en_source 0 {vdd}",
+        "rpump_en pump_en_source pump_en 1k",
+        "vpark park_source 0 0",
+        "rpark park_source park 1k",
+        "",
+        "* Bias, with the oscillator tail's reference diode on ib_vco",
+        "xbias bias_en ib_vco ib_cp ib_div ib_buf vpark vdd 0 mazik_bias",
+        "xvco_reference ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4",
+        "",
+        "* Reference and feedback through a source resistance",
+        f"rref ref_source ref_in {SOURCE_OHMS}",
+        f"rfb fb_source fb {SOURCE_OHMS}",
+        "",
+        "* PFD and pump",
+        "xpfd ref_in fb up upb dn dnb ref_clk fb_clk phase_wide vdd 0 mazik_pfd",
+        f"xpump up upb dn dnb {vctrl_node} park vpark ib_cp pump_en vdd 0 mazik_cp",
+        "",
+        "* The logic's clock and flag inputs",
+        "xlogic_ref ref_clk 0 0 vdd vdd ref_logic sky130_fd_sc_hd__clkinv_8",
+        "xlogic_fb fb_clk 0 0 vdd vdd fb_logic sky130_fd_sc_hd__clkinv_8",
+        "xlogic_wide phase_wide 0 0 vdd vdd wide_logic sky130_fd_sc_hd__clkinv_8",
+        "",
+        "* Estimated wire loads, as in netlist/pll.sp",
+        "cwire_fb fb 0 10f",
+        "cwire_up up 0 5f",
+        "cwire_upb upb 0 5f",
+        "cwire_dn dn 0 5f",
+        "cwire_dnb dnb 0 5f",
+        "cwire_ib_cp ib_cp 0 20f",
+        "cwire_vpark vpark 0 10f",
+        "cwire_ib_vco ib_vco 0 20f",
+        "",
+        "* Both flip-flops start cleared",
+        ".ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd}",
+    ]
+
+
+def sweep_plan(errors_s, settle=SETTLE_CYCLES, period=REFERENCE_PERIOD):
+    """Reference and feedback rising edges, and the reference edge of each measured cycle.
+
+    Each error runs for settle + 1 cycles and the last one is measured. The first error runs four more
+    cycles, since the pump's replica node starts from its operating point.
+    """
+    references, feedbacks, measured = [], [], []
+    edge = FIRST_EDGE
+    for k, error in enumerate(errors_s):
+        for _ in range(settle + 1 + (4 if k == 0 else 0)):
+            references.append(edge)
+            feedbacks.append(edge - error)
+            edge += period
+        measured.append(references[-1])
+    return np.array(references), np.array(feedbacks), np.array(measured)
+
+
+def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_sweep", maxstep=SWEEP_MAXSTEP):
+    """Net charge (C) that one reference cycle delivers into vctrl at each phase error, vctrl held.
+
+    The phase error is the reference edge minus the feedback edge at the PFD's inputs, in seconds, so a
+    positive error is a leading feedback clock, which widens DN. DN sources current into vctrl, so the
+    charge rises with the error, and its slope over 2 pi is the PFD and pump gain in A/rad.
+    """
+    errors = np.asarray(errors_s, dtype=float).ravel()
+    if len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("charge_sweep needs finite phase errors")
+    if np.any(np.abs(errors) > REFERENCE_PERIOD / 4):
+        raise ValueError("charge_sweep takes phase errors within a quarter of the reference period")
+    vdd = setup.vdd
+    references, feedbacks, measured = sweep_plan(errors, settle)
+    stop = references[-1] + REFERENCE_PERIOD / 2 + EDGE
+
+    lines = [setup.includes(), SWEEP_OPTIONS, ""]
+    lines += [f"vref ref_source 0 {pwl(clock_points(references, vdd))}",
+              f"vfb fb_source 0 {pwl(clock_points(feedbacks, vdd))}", ""]
+    lines += pfd_pump_lines(setup) + [""] + tick_lines(np.minimum(references, feedbacks))
+    lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
+              ".save i(vhold)"]
+    control = [f"tran {min(maxstep, 10e-12):.3e} {stop:.9e} 0 {maxstep:.3e}"]
+    for k, edge in enumerate(measured):
+        control += [f"meas tran charge{k} integ i(vhold) from={edge - REFERENCE_PERIOD / 2:.9e} to={edge + REFERENCE_PERIOD / 2:.9e}"]
+    control += [f"print charge{k}" for k in range(len(measured))]
+    log = spice.run(setup, name, "\n".join(lines), "\n".join(control))
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"{name}: no operating point, so the flip-flops' preset was dropped")
+    found = spice.values(log)
+    missing = [f"charge{k}" for k in range(len(measured)) if f"charge{k}" not in found]
+    if missing:
+        raise BenchError(f"{name}: no value for {', '.join(missing[:4])}")
+    return np.array([found[f"charge{k}"] for k in range(len(measured))])
+
+
+def zero_charge_error(setup, vctrl, step=20e-12):
+    """Phase error (s) at which a cycle's net charge into vctrl is zero, from a secant through 0 and step.
+
+    In lock the filter's capacitors hold their charge from cycle to cycle, so this is the locked offset.
+    """
+    charges = charge_sweep(setup, [0.0, step], vctrl, settle=1, name="zero_charge")
+    slope = (charges[1] - charges[0]) / step
+    if not slope > 0:
+        raise BenchError(f"charge falls as the feedback clock leads ({slope * 1e6:.1f} uA)")
+    return -charges[0] / slope, charges[0], slope
+
+
+def line_fit(errors_s, charges):
+    """Slope (A) of charge against phase error by least squares, its offset (C) and the largest deviation (C)."""
+    errors = np.asarray(errors_s, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or len(errors) < 2:
+        raise ValueError("line_fit needs equal arrays of at least two points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("line_fit needs finite values")
+    if np.ptp(errors) == 0:
+        raise ValueError("line_fit needs at least two different phase errors")
+    slope, offset = np.polyfit(errors, charges, 1)
+    deviation = charges - (slope * errors + offset)
+    return float(slope), float(offset), float(deviation[np.argmax(np.abs(deviation))])
+
+
+# Spur from vctrl ripple
+
+def harmonics(time, values, fundamental, count, cycles=None, detrend=False):
+    """Complex peak amplitudes (A_n e^(j theta_n), cosine phase) of the first harmonics of a waveform.
+
+    The record is resampled uniformly over its last whole periods (all of them, or the last `cycles`),
+    and each harmonic is the Fourier coefficient of that window. With detrend, a steady drift, taken from
+    the means of the first and last period, is removed first, since a ramp has components at every harmonic.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 16:
+        raise ValueError("harmonics needs matching one-dimensional records of at least 16 samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("harmonics needs finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if fundamental <= 0 or count < 1:
+        raise ValueError("harmonics needs a positive fundamental and at least one harmonic")
+    period = 1.0 / fundamental
+    whole = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
+    if cycles is not None:
+        whole = min(whole, int(cycles))
+    if whole < 1:
+        raise ValueError("the record is shorter than one period of the fundamental")
+    start = time[-1] - whole * period
+    per_period = 256 * max(count, 4)
+    points = per_period * whole
+    grid = start + np.arange(points) * (whole * period / points)
+    sampled = np.interp(grid, time, values)
+    if detrend:
+        if whole < 2:
+            raise ValueError("removing a drift needs at least two periods")
+        means = sampled.reshape(whole, per_period).mean(axis=1)
+        slope = (means[-1] - means[0]) / ((whole - 1) * period)
+        sampled = sampled - slope * (grid - grid[0])
+    spectrum = np.fft.rfft(sampled) / points
+    # Phase referred to the window's start
+    return np.array([2 * spectrum[whole * n] for n in range(1, count + 1)])
+
+
+def sidebands(gain_hz_per_volt, ripple, reference_hz, points=4096):
+    """Spectrum of the oscillator's output phasor, relative to the carrier, at offsets of k f_ref.
+
+    vctrl's ripple c_n at n f_ref (complex peak amplitudes) moves the frequency by Kvco c_n, so the
+    phase carries beta_n = |Kvco c_n| / (n f_ref) at each harmonic. The output exp(j phi) over one
+    reference period is transformed directly, so the harmonics' sidebands add with their phases, and
+    for a lone first harmonic the line at f_ref is J1(beta_1)/J0(beta_1), about Kvco A1 / (2 f_ref).
+    Returns (offsets k, amplitude ratios) for k = -points/2 .. points/2 - 1 without the carrier.
+    """
+    ripple = np.asarray(ripple, dtype=complex).ravel()
+    if len(ripple) == 0 or not np.all(np.isfinite(ripple)):
+        raise ValueError("sidebands needs finite ripple amplitudes")
+    if not math.isfinite(gain_hz_per_volt) or gain_hz_per_volt == 0 or reference_hz <= 0:
+        raise ValueError("sidebands needs a non-zero oscillator gain and a positive reference frequency")
+    phase = np.linspace(0, 2 * math.pi, points, endpoint=False)
+    excess = np.zeros(points)
+    for n, amplitude in enumerate(ripple, start=1):
+        # Frequency Kvco |c| cos(n w t + theta) integrates to Kvco |c| / (n f_ref) sin(n w t + theta)
+        excess += gain_hz_per_volt * abs(amplitude) / (n * reference_hz) * np.sin(n * phase + np.angle(amplitude))
+    lines = np.fft.fft(np.exp(1j * excess)) / points
+    offsets = np.fft.fftfreq(points, 1.0 / points).astype(int)
+    carrier = abs(lines[0])
+    keep = offsets != 0
+    return offsets[keep], np.abs(lines[keep]) / carrier
+
+
+def spur_dbc(gain_hz_per_volt, ripple, reference_hz):
+    """The largest reference spur (dBc) at any multiple of f_ref, from vctrl's harmonics by narrowband FM."""
+    _, ratios = sidebands(gain_hz_per_volt, ripple, reference_hz)
+    largest = float(np.max(ratios))
+    return 20 * math.log10(largest) if largest > 0 else -math.inf
+
+
+# Closed loop through a behavioural oscillator
+
+OSCILLATOR_HZ = 2.4e9
+DIVISION = 24
+BITS = 4
+LOOP_MAXSTEP = 200e-12
+# tanh(35 sin) gives the divided clock edges of about 100 ps at 100 MHz
+EDGE_SHARPNESS = 35
+
+
+def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
+    """PFD, pump, filter and the bank's vctrl load, closed through a behavioural oscillator and divider.
+
+    The oscillator stands outside the blocks under test. Its frequency is 2.4 GHz + gain (vctrl - vlock),
+    and `advance` integrates how far (in ps) the divided clock's edges have moved ahead. The filter starts
+    at vlock, and the first feedback edge leads the reference edge by start_error.
+    """
+    vdd = setup.vdd
+    # Both clocks low at the operating point, since a flip-flop whose clock starts high can set at once
+    first = REFERENCE_PERIOD / 4
+    references = first + REFERENCE_PERIOD * np.arange(cycles)
+    stop = references[-1] + REFERENCE_PERIOD / 2
+    reference_hz = 1 / REFERENCE_PERIOD
+    # The reference has the divided clock's edge shape, so that both input buffers see the same edges
+    lines = [setup.includes(), SWEEP_OPTIONS, "",
+             f"bref ref_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
+             f" * (time - {first:.6e}))))", ""]
+    lines += pfd_pump_lines(setup) + [""] + tick_lines(references - 0.1e-9)
+    lines += ["", "* Filter, and the bank's varactors on vctrl with the tank at AC ground",
+              "xfilter vctrl vdd 0 mazik_lf",
+              "cwire_vctrl vctrl 0 20f"]
+    for bit in range(BITS):
+        lines.append(f"vband{bit} band{bit}_source 0 {vdd if band >> bit & 1 else 0:g}")
+        lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
+    lines += ["xbank 0 0 vctrl band0 band1 band2 band3 vdd 0 mazik_bank", "",
+              "* Behavioural oscillator and divider",
+              f"badvance 0 advance i = {1e12 * gain_hz_per_volt / OSCILLATOR_HZ:.9e} * (v(vctrl) - {vlock:.6f})",
+              "cadvance advance 0 1",
+              "radvance advance 0 1e12",
+              f"bfb fb_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
+              f" * (time + v(advance) * 1e-12 + {start_error - first:.6e}))))",
+              "",
+              f".ic v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f} v(advance)=0",
+              ".save v(ref_clk) v(fb_clk) v(vctrl) v(xfilter.zero) v(advance)"]
+    control = [f"tran {min(LOOP_MAXSTEP, 10e-12):.3e} {stop:.9e} 0 {LOOP_MAXSTEP:.3e}",
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata loop.data v(ref_clk) v(fb_clk) v(vctrl) v(xfilter.zero) v(advance)"]
+    return "\n".join(lines), "\n".join(control), references
+
+
+def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=24, name="loop"):
+    """Edge offsets (reference minus feedback at the flip-flops, one a cycle) and vctrl's record."""
+    body, control, references = loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles)
+    data = setup.folder / "loop.data"
+    if data.exists():
+        data.unlink()
+    log = spice.run(setup, name, body, control)
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"{name}: no operating point, so the presets were dropped")
+    time, columns = measure.read_wrdata(data, ["ref_clk", "fb_clk", "vctrl", "zero", "advance"], single_scale=True)
+    if time[-1] < references[-1]:
+        raise BenchError(f"{name}: the run stopped at {time[-1] * 1e9:.2f} ns")
+    half = setup.vdd / 2
+    offsets = edge_offsets(measure.edges(time, columns["ref_clk"], half, "rise"),
+                           measure.edges(time, columns["fb_clk"], half, "rise"))
+    return offsets, time, columns
+
+
+def edge_offsets(reference_edges, feedback_edges, period=REFERENCE_PERIOD):
+    """Reference edge minus its feedback edge for each reference edge, pairing edges within half a period."""
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if len(reference) == 0 or len(feedback) == 0:
+        raise ValueError("edge_offsets needs reference and feedback edges")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise ValueError("edge times do not increase")
+    offsets = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) >= period / 2:
+            raise ValueError(f"no feedback edge within half a period of the reference edge at {edge * 1e9:.3f} ns")
+        offsets.append(edge - nearest)
+    return np.array(offsets)
+
+
+# Lock point of the transistor oscillator
+
+def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
+    """Band, lock vctrl and gain (Hz/V) from the band search at park and one pair of transients near lock.
+
+    The band is searched as the logic does, at park. The lock vctrl is first guessed from the band's
+    frequency at park with a typical gain, and two transients 2 x step apart about the guess give the
+    gain and the vctrl that reaches the target. It costs five or six short oscillator transients.
+    """
+    from mazik import vco
+
+    band, park_frequencies = vco.search_band(setup, target_hz)
+    offset = (target_hz - park_frequencies[band]) / guess_gain
+    near, extra = vco.simulate(setup, [(band, ("park", offset - step)), (band, ("park", offset + step))], tag="lock_pair")
+    park = extra["vpark_v"]
+    gain = (near[1]["frequency"] - near[0]["frequency"]) / (2 * step)
+    if not gain < 0:
+        raise BenchError(f"oscillator gain near lock is {gain / 1e6:.1f} MHz/V, not negative")
+    vlock = park + offset + (target_hz - (near[0]["frequency"] + near[1]["frequency"]) / 2) / gain
+    return band, vlock, gain, park
