@@ -67,8 +67,8 @@ RIPPLE_HARMONICS = (1, 2, 3)
 # Admittance into vctrl, for the filter's values
 FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
 
-# Phase errors of the pump's charge sweep, the pump's own sign: positive when the feedback leads
-PUMP_ERRORS = (-0.2e-9, -0.1e-9, 0.0, 0.05e-9)
+# Phase errors of the pump's charge sweep, on the side of the step first
+PUMP_ERRORS = (0.2e-9, 0.1e-9, 0.0, -0.05e-9)
 
 # Filter node preset with vctrl, inside the filter instance
 FILTER_NODE = "xpll.xfilter.zero"
@@ -144,6 +144,10 @@ def lock_point(setup, behavioural):
     from mazik import vco
     band, vctrl, gain = vco.lock_point(setup, TARGET_HZ)
     return LockPoint(int(band), float(vctrl), float(gain))
+
+
+def window_centre(vdd):
+    return (0.45 + vdd - 0.3) / 2
 
 
 def reference_wave(pulses, vdd):
@@ -465,14 +469,18 @@ def run(setup, behavioural=(), plot=None):
     tune = open_loop(setup, time, vectors, point.vctrl, TUNE_FROM)
     locked = tune.tuning + (TARGET_HZ - tune.frequency) / point.gain
     dip = average(time, vectors["filter"] - vectors["vctrl"], *DIP_WINDOW)
-    preset = locked - np.sign(point.gain) * PRESET
+
+    # The response moves vctrl toward the window's centre. A fast start and a leading feedback edge
+    # both ask for the same correction, and with a negative gain that correction raises vctrl.
+    upward = 1.0 if window_centre(setup.vdd) >= locked else -1.0
+    preset = locked + np.sign(point.gain) * upward * PRESET
     figures["tune_cpu_s"] = cpu_seconds() - mark
 
     # One transient: the reference follows the feedback for the first edges, then steps ahead, and the
     # loop runs until the edge error has settled
     mark = cpu_seconds()
     stop = (TRACK + MAXIMUM_CYCLES + 3) * REFERENCE_PERIOD
-    step = -np.sign(point.gain) * STEP
+    lead = np.sign(point.gain) * upward * STEP
     expected = DIVISION / (TARGET_HZ + point.gain * (preset - locked))
     first = tune.feedback[0]
     pulses = [(first, first + REFERENCE_PERIOD / 2)]
@@ -484,7 +492,7 @@ def run(setup, behavioural=(), plot=None):
             time, vectors = snapshot(session, setup, ["fb", "filter"])
             feedback = measure.edges(time, vectors["fb"], threshold, "rise", minimum=1)
             period = feedback[-1] - feedback[-2] if len(feedback) > 1 else expected
-            pulses, step_at = reference_plan(pulses, feedback, period, time[-1], step, stop)
+            pulses, step_at = reference_plan(pulses, feedback, period, time[-1], lead, stop)
             session.command(f"alter @vreference[pwl] = [ {reference_wave(pulses, setup.vdd)} 1 0 ]")
             if len(feedback) >= TRACK:
                 break
@@ -492,6 +500,7 @@ def run(setup, behavioural=(), plot=None):
         if len(feedback) < TRACK:
             raise spice.SimulationError(f"{len(feedback)} feedback edges before the step, not {TRACK}")
         start_frequency = DIVISION / period
+        last_period = (feedback[-2], feedback[-1])
 
         # Step response, run in chunks until settled
         rises = np.array([rise for rise, _ in pulses if rise >= step_at - 1e-12])
@@ -529,10 +538,12 @@ def run(setup, behavioural=(), plot=None):
         "lock_gain_mhz_per_v": point.gain / 1e6,
         "loop_lock_vctrl_v": locked,
         "locked_vctrl_v": average(time, vectors["filter"], window_start, window_stop),
-        "start_vctrl_v": float(np.interp(step_edge, time, vectors["filter"])),
+        "start_vctrl_v": average(time, vectors["vctrl"], *last_period),
+        "start_filter_v": average(time, vectors["filter"], *last_period),
         "start_dip_mv": dip * 1e3,
         "start_frequency_mhz": (start_frequency - TARGET_HZ) / 1e6,
         "first_error_ps": float(errors[0]) * 1e12,
+        "lead_ps": lead * 1e12,
         "run_cycles": end,
     })
     if settled is not None:
@@ -548,16 +559,18 @@ def run(setup, behavioural=(), plot=None):
         figures[f"vctrl_ripple_{harmonic * 100}mhz_mv"] = amplitude * 1e3
     figures["vctrl_ripple_2f0_mv"] = amplitudes[-1] * 1e3
 
-    # Model from the same frequency offset and first edge error, about the pump's locked offset
+    # Model from the same state at the step, about the pump's locked offset.
+    # The oscillator's frequency over the last period before the step gives vctrl's offset from lock, and
+    # C1 starts from its own offset, because vctrl may still be settling onto C1 after the tank's start.
     mark = cpu_seconds()
-    parts = loop_parts(setup, behavioural, point, locked)
+    parts = loop_parts(setup, behavioural, point, locked, np.sign(lead))
     figures.update({"model_pump_slope_ua": parts["pump_slope"] * 1e6, "model_offset_ps": parts["offset"] * 1e12,
                     "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12})
-    from mazik import model
     measured = errors - parts["offset"]
     vctrl_offset = (TARGET_HZ - start_frequency) / abs(point.gain)
-    predicted = model.preset_response(vctrl_offset, measured[0], parts["pump_slope"], abs(point.gain),
-                                      parts["r1"], parts["c1"], parts["c2"], cycles=len(errors))
+    lock_vctrl = figures["start_vctrl_v"] - (start_frequency - TARGET_HZ) / point.gain
+    filter_offset = -np.sign(point.gain) * (figures["start_filter_v"] - lock_vctrl)
+    predicted = model_response(vctrl_offset, filter_offset, measured[0], parts, abs(point.gain), len(errors))
     figures["model_error_pct"] = model_error(measured, predicted, STEP)
     figures["model_cpu_s"] = cpu_seconds() - mark
     figures["cpu_s"] = cpu_seconds() - cpu_start
@@ -572,7 +585,26 @@ def run(setup, behavioural=(), plot=None):
     return result
 
 
-def loop_parts(setup, behavioural, point, vctrl):
+def model_response(vctrl_offset, filter_offset, first_error, parts, gain, cycles):
+    """Edge errors of the loop model from vctrl and C1 offsets and a first edge error, one a reference cycle.
+
+    This is the model's own preset response with C1 free to start away from vctrl. Offsets are in volts
+    that lower the frequency, gain is |df/dvctrl| and a positive error is a late feedback edge.
+    """
+    from mazik import model
+    state = model.Filter(parts["r1"], parts["c1"], parts["c2"], vctrl_offset, filter_offset)
+    first = model.REFERENCE_PERIOD + first_error
+    frequency = model.TARGET_HZ - gain * vctrl_offset
+    run = model.Run(lambda vctrl: model.TARGET_HZ - gain * vctrl, model.Pump.ideal(parts["pump_slope"]), state,
+                    feedback_phase=1.0 - first * frequency / model.DIVIDER)
+    run.until(cycles + 2)
+    errors = np.array(run.errors[:cycles])
+    if len(errors) < cycles:
+        raise model.ModelError("the model's response lost pulses")
+    return errors
+
+
+def loop_parts(setup, behavioural, point, vctrl, lead):
     """Detector and pump slope, its locked edge offset, and the filter's R1, C1 and C2 in all, at this vctrl."""
     admittance = vctrl_admittance(setup, behavioural, point, vctrl)
     parts = fit_filter(FILTER_FREQUENCIES, admittance)
@@ -580,8 +612,9 @@ def loop_parts(setup, behavioural, point, vctrl):
         parts["pump_slope"], parts["offset"] = behavioural_pump_current(), 0.0
     else:
         from mazik import pump
-        charges = pump.charge_sweep(setup, PUMP_ERRORS, vctrl, settle=1, name="loop_charge_sweep")
-        slope, charge = pump.line_fit(PUMP_ERRORS, charges)[:2]
+        errors = [-lead * error for error in PUMP_ERRORS]
+        charges = pump.charge_sweep(setup, errors, vctrl, settle=1, name="loop_charge_sweep")
+        slope, charge = pump.line_fit(errors, charges)[:2]
         # The sweep's error leads with the feedback; the loop's lags with it.
         parts["pump_slope"], parts["offset"] = slope, charge / slope
     if not parts["pump_slope"] > 0:

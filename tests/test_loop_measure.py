@@ -200,3 +200,14 @@ def test_fit_filter_refuses_garbled_admittance():
         loop.fit_filter(frequencies, 1j * 2 * np.pi * frequencies * 5e-12)
     with pytest.raises(ValueError):
         loop.fit_filter(frequencies, good * np.where(frequencies == 1e5, 3.0, 1.0))
+
+
+def test_model_response_matches_the_model_preset_response():
+    from mazik import model
+    parts = {"r1": 17e3, "c1": 30e-12, "c2": 2.3e-12, "pump_slope": 110e-6}
+    ours = loop.model_response(0.01, 0.01, 0.2e-9, parts, 100e6, 30)
+    theirs = model.preset_response(0.01, 0.2e-9, 110e-6, 100e6, 17e3, 30e-12, 2.3e-12, cycles=30)
+    assert np.allclose(ours, theirs, atol=1e-15)
+    # C1 held further from lock than vctrl needs more charge, so the error goes further
+    further = loop.model_response(0.01, 0.02, 0.2e-9, parts, 100e6, 30)
+    assert further[-1] > ours[-1]
