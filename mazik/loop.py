@@ -405,10 +405,10 @@ def vctrl_admittance(setup, behavioural, point, vctrl):
 def fit_filter(frequencies, admittance):
     """R1, C1 and C2 in all, and a shunt conductance, fitted to the admittance into vctrl.
 
-    The node is C2 in parallel with R1 in series with C1. Every frequency counts with its relative error.
+    The node is C2 in parallel with R1 in series with C1, so for a given R1 C1 the admittance is linear in
+    the conductance, C2 and C1. That time constant is searched on a log grid and refined by golden
+    sections. Every frequency counts with its relative error.
     """
-    from scipy.optimize import least_squares
-
     frequencies = np.asarray(frequencies, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if frequencies.shape != admittance.shape or len(frequencies) < 4:
@@ -419,25 +419,33 @@ def fit_filter(frequencies, admittance):
     capacitance = admittance.imag / omega
     if capacitance[0] <= 0 or capacitance[-1] <= 0 or capacitance[0] <= capacitance[-1]:
         raise ValueError("the admittance is not that of a filter with C1 larger than C2")
+    weight = 1 / np.abs(admittance)
 
-    def shape(values):
-        r1, c1, c2, conductance = np.exp(values[:3]).tolist() + [values[3]]
-        return conductance + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+    def solve(tau):
+        columns = np.column_stack([np.ones_like(omega), 1j * omega, 1j * omega / (1 + 1j * omega * tau)])
+        system = columns * weight[:, None]
+        target = admittance * weight
+        values = np.linalg.lstsq(np.vstack([system.real, system.imag]), np.concatenate([target.real, target.imag]),
+                                 rcond=None)[0]
+        residual = np.abs(columns @ values - admittance) * weight
+        return float(np.max(residual)), values
 
-    def residual(values):
-        difference = (shape(values) - admittance) / np.abs(admittance)
-        return np.concatenate([difference.real, difference.imag])
-
-    c2 = capacitance[-1]
-    c1 = capacitance[0] - c2
-    high = admittance[-1].real
-    guess = [np.log(1 / high) if high > 0 else np.log(1e4), np.log(c1), np.log(c2), 0.0]
-    fit = least_squares(residual, guess, x_scale=[1, 1, 1, 1e-9])
-    worst = float(np.max(np.abs(residual(fit.x))))
-    if not fit.success or worst > 0.02:
+    grid = np.logspace(-10, -4, 241)
+    errors = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[min(best + 1, len(grid) - 1)])
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(np.exp(left))[0] < solve(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    worst, (conductance, c2, c1) = solve(tau)
+    if worst > 0.02 or not (c1 > 0 and c2 > 0):
         raise ValueError(f"the filter fit misses the admittance by {worst * 100:.1f} %")
-    r1, c1, c2 = np.exp(fit.x[:3])
-    return {"r1": float(r1), "c1": float(c1), "c2": float(c2), "conductance": float(fit.x[3])}
+    return {"r1": tau / c1, "c1": float(c1), "c2": float(c2), "conductance": float(conductance)}
 
 
 def cpu_seconds():
@@ -474,13 +482,18 @@ def run(setup, behavioural=(), plot=None):
     # both ask for the same correction, and with a negative gain that correction raises vctrl.
     upward = 1.0 if window_centre(setup.vdd) >= locked else -1.0
     preset = locked + np.sign(point.gain) * upward * PRESET
+    lead = np.sign(point.gain) * upward * STEP
     figures["tune_cpu_s"] = cpu_seconds() - mark
+
+    # Loop parts for the model at the lock point
+    mark = cpu_seconds()
+    parts = loop_parts(setup, behavioural, point, locked, np.sign(lead))
+    figures["parts_cpu_s"] = cpu_seconds() - mark
 
     # One transient: the reference follows the feedback for the first edges, then steps ahead, and the
     # loop runs until the edge error has settled
     mark = cpu_seconds()
     stop = (TRACK + MAXIMUM_CYCLES + 3) * REFERENCE_PERIOD
-    lead = np.sign(point.gain) * upward * STEP
     expected = DIVISION / (TARGET_HZ + point.gain * (preset - locked))
     first = tune.feedback[0]
     pulses = [(first, first + REFERENCE_PERIOD / 2)]
@@ -563,7 +576,6 @@ def run(setup, behavioural=(), plot=None):
     # The oscillator's frequency over the last period before the step gives vctrl's offset from lock, and
     # C1 starts from its own offset, because vctrl may still be settling onto C1 after the tank's start.
     mark = cpu_seconds()
-    parts = loop_parts(setup, behavioural, point, locked, np.sign(lead))
     figures.update({"model_pump_slope_ua": parts["pump_slope"] * 1e6, "model_offset_ps": parts["offset"] * 1e12,
                     "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12})
     measured = errors - parts["offset"]
