@@ -50,6 +50,7 @@ DIP_WINDOW = (1e-9, 6e-9)
 # comes on the next one.
 TRACK = 3
 AFTER_EDGE = 1.5e-9
+CML_SWING = 0.4
 
 # Run length in reference cycles after the step.
 # The run has settled when WINDOW consecutive edge errors span less than SPAN. It ends there, and the
@@ -171,6 +172,8 @@ def body(setup, behavioural, point, filter_start, vctrl_start, pump=False, pulse
         states += [f"v(xpll.{name}.feedback)=0" for name in ("xdiv2_first", "xdiv2_second", "xload_dummy")]
     if "tspc_div3" not in behavioural:
         states += [f"v(xpll.xdiv3.{name})={vdd}" for name in ("q1b", "q2b")]
+    # The CML divider's latches are symmetric, so its outputs start from one state of its cycle.
+    states += [f"v(xpll.i_p)={vdd}", f"v(xpll.i_n)={vdd - CML_SWING:.3f}"]
     if pump and "pfd" not in behavioural:
         states += [f"v(xpll.xpfd.{name})={vdd}" for name in ("up_n", "dn_n")]
     initial_states = f".ic {' '.join(states)}" if states else ""
@@ -202,7 +205,7 @@ rpump_en pump_en_source pump_en 1k
 xpll ref_in clk_i clk_ib clk_q clk_qb band0 band1 band2 band3 park en ref_clk fb_clk div8 phase_wide vctrl
 + bias_en pump_en vdd 0 mazik_pll
 
-* Preset filter, a kick that starts the tank, dividers and PFD
+* Preset filter, a kick that starts the tank, divider and PFD states
 .ic v(vctrl)={vctrl_start:.6f} v({FILTER_NODE})={filter_start:.6f} v(xpll.tank_p)=0.05 v(xpll.tank_n)=-0.05
 {initial_states}
 .save {SAVED}

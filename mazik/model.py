@@ -209,7 +209,6 @@ class Loop:
     c1: float
     c2: float
     divider: int = DIVIDER
-    reference_hz: float = REFERENCE_HZ
 
     def __post_init__(self):
         values = (self.pump_slope, self.gain, self.r1, self.c1, self.c2)
@@ -312,8 +311,8 @@ class Filter:
 # Event-driven loop
 
 # Widest edge error that phase_wide lets pass, and the longest interval solved with one pump current.
-# phase_wide's delay line is 0.60 ns at fast and the detector's on-time adds about 0.2 ns to every
-# pulse, so 0.4 ns is the tightest threshold; lock qualification takes the tightest.
+# phase_wide's delay line is 0.60 ns at fast, and the detector's on-time adds about 0.2 ns to every
+# pulse. Lock qualification takes this tightest case, 0.4 ns of edge error.
 WIDE = 0.4e-9
 PUMP_INTERVAL = 0.25e-9
 NEWTON_STEPS = 8
@@ -365,9 +364,8 @@ class Run:
 
     Time 0 is reference edge 0, already past. The divided phase starts at feedback_phase (in
     feedback cycles, between -1 and 1), so its first edge comes about (1 - feedback_phase)
-    reference periods later. Each pulse's edge
-    error (feedback minus reference) is kept when the pulse ends, and a pulse wider than WIDE marks
-    its reference cycle as wide, as phase_wide does.
+    reference periods later. Each pulse's edge error (feedback minus reference) is kept when the
+    pulse ends, and a pulse wider than WIDE marks its reference cycle as wide, as phase_wide does.
     """
 
     def __init__(self, frequency, pump, state, feedback_phase=0.0, reference_shift=None):
@@ -533,23 +531,35 @@ def jitter_rms(offset_hz, phase_noise_dbc, frequency_hz=TARGET_HZ, band=JITTER_B
     return math.sqrt(2 * float(np.trapezoid(power, offset[inside]))) / (2 * math.pi * frequency_hz)
 
 
-def output_phase_noise(loop, offset_hz, pump_noise_a2_hz, oscillator_dbc, kelvin=300.0):
-    """Output L(f) in dBc/Hz from the pump's current noise, R1's thermal noise and the free oscillator.
+def output_phase_noise(loop, offset_hz, pump_a2_hz, resistor_v2_hz, oscillator_dbc):
+    """Output L(f) in dBc/Hz from the pump's current noise, R1's series noise and the free oscillator.
 
-    The pump's noise is referred to the reference through the detector gain and shaped by the
-    closed loop, R1's noise reaches vctrl through the filter's divider and is shaped like the
-    oscillator's own noise, by the error transfer.
+    R1's series noise voltage drives vctrl like a current vn/(R1 + 1/sC1), so it joins the pump's
+    noise, and both are referred to the reference through the detector gain and shaped by the
+    closed loop. The oscillator's own noise is shaped by the error transfer.
     """
     offset = np.asarray(offset_hz, dtype=float)
     s = 2j * np.pi * offset
     closed = np.array([loop.closed_loop(x) for x in s])
     error = np.array([loop.error(x) for x in s])
-    pump = np.asarray(pump_noise_a2_hz, dtype=float) / loop.detector_gain ** 2 * np.abs(closed) ** 2
-    divider = loop.c1 / (s * loop.r1 * loop.c1 * loop.c2 + loop.c1 + loop.c2)
-    resistor = 4 * BOLTZMANN * kelvin * loop.r1 * np.abs(divider * 2 * np.pi * loop.gain / s * error) ** 2
-    oscillator = 10 ** (np.asarray(oscillator_dbc, dtype=float) / 10) * np.abs(error) ** 2
+    resistor = np.asarray(resistor_v2_hz, dtype=float) * np.abs(1 / (loop.r1 + 1 / (s * loop.c1))) ** 2
+    current = np.asarray(pump_a2_hz, dtype=float) + resistor
     # One-sided phase spectra in rad^2/Hz, and L is half of each
-    return 10 * np.log10((pump + resistor) / 2 + oscillator)
+    loop_part = current / loop.detector_gain ** 2 * np.abs(closed) ** 2 / 2
+    oscillator = 10 ** (np.asarray(oscillator_dbc, dtype=float) / 10) * np.abs(error) ** 2
+    return 10 * np.log10(loop_part + oscillator)
+
+
+def supply_jitter_pp(loop, deviation_hz, tone_hz, frequency_hz=TARGET_HZ):
+    """Peak-to-peak jitter (s) for a supply tone that moves the free oscillator by deviation_hz (peak).
+
+    The free oscillator's phase swings by deviation/tone radians, and the loop passes it through
+    the error transfer at the tone.
+    """
+    if not (deviation_hz >= 0 and tone_hz > 0):
+        raise ModelError("supply jitter needs a deviation and a tone frequency")
+    phase = deviation_hz / tone_hz * abs(loop.error(2j * math.pi * tone_hz))
+    return 2 * phase / (2 * math.pi * frequency_hz)
 
 
 # Cold start
@@ -641,8 +651,7 @@ def placements(oscillator, points=12):
     """
     park_hz = oscillator.park_frequencies()
     upper = max(c for c in range(CODES) if park_hz[c] >= TARGET_HZ) if park_hz[0] >= TARGET_HZ else 0
-    lower = min(upper + 1, CODES - 1)
-    step = park_hz[upper] - park_hz[lower]
+    step = park_hz[upper] - park_hz[upper + 1] if upper + 1 < CODES else park_hz[upper - 1] - park_hz[upper]
     return [oscillator.shifted(TARGET_HZ + step * (k + 0.5) / points - park_hz[upper]) for k in range(points)]
 
 
@@ -665,7 +674,7 @@ def cold_start_sweep(oscillator, pump, parts, count_phases=4, release_phases=8, 
 
 # Filter and pump of the sweeps: the filter cell's values and C2 with the oscillator and pump ports
 # at typical, and the pump at the detector slope that the model bench measured at typical.
-SWEEP_FILTER = (17e3, 30e-12, 2.4e-12)
+SWEEP_FILTER = (20e3, 26e-12, 2.04e-12)
 SWEEP_PUMP_AMPS = 109e-6
 
 # Temperature ramp: typical process at the low supply, coil Q following the metal's temperature
@@ -724,35 +733,47 @@ def band_at(tables, code, temperature):
 
 
 def ramp_temperature(report=print, step=5):
-    """Calibrate at one end, ramp to the other end and back; lock holds while 2.4 GHz stays inside the band."""
+    """Calibrate at a temperature, then ramp; lock holds while 2.4 GHz stays inside the calibrated band.
+
+    Calibration at each end is followed by a ramp to the other end and back. For each calibration
+    temperature the range over which lock holds is also reported, walking out from it both ways.
+    """
     tables = {t: ramp_table(t) for t in RAMP_TEMPERATURES}
-    held = True
-    for start, end in ((RAMP_TEMPERATURES[0], RAMP_TEMPERATURES[-1]), (RAMP_TEMPERATURES[-1], RAMP_TEMPERATURES[0])):
-        parks = [band_at(tables, code, start).park_hz for code in range(CODES)]
-        code, _, _ = band_search(parks)
-        path = list(range(start, end, step if end > start else -step)) + [end]
-        path += path[-2::-1]
-        vctrl, margins, widths, lost = [], [], [], None
-        for temperature in path:
+    coldest, hottest = RAMP_TEMPERATURES[0], RAMP_TEMPERATURES[-1]
+
+    def walk(code, temperatures):
+        """vctrl, bandwidth and margin along the path, up to the first temperature without lock."""
+        points = []
+        for temperature in temperatures:
             band = band_at(tables, code, temperature)
-            point = band.vctrl_for(TARGET_HZ)
-            low, high = band.low_v, band.high_v
-            if point is None or not low <= point <= high:
-                lost = temperature
-                break
-            loop = Loop(SWEEP_PUMP_AMPS, abs(band.gain_at(point)), *SWEEP_FILTER)
-            vctrl.append(point)
-            margins.append(loop.phase_margin_deg())
-            widths.append(loop.bandwidth_hz())
-        if lost is None:
-            report(f"calibrated at {start} C (band {code}), ramped to {end} C and back at {RAMP_VDD} V: lock holds, "
-                   f"vctrl {min(vctrl):.3f} to {max(vctrl):.3f} V (at {start} C {vctrl[0]:.3f} V, at {end} C "
-                   f"{vctrl[len(vctrl) // 2]:.3f} V), bandwidth {min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f} MHz, "
-                   f"phase margin at least {min(margins):.1f} deg")
-        else:
-            held = False
-            report(f"calibrated at {start} C (band {code}), ramped toward {end} C at {RAMP_VDD} V: lock lost at "
-                   f"{lost} C, vctrl reached {vctrl[-1] if vctrl else float('nan'):.3f} V")
+            vctrl = band.vctrl_for(TARGET_HZ)
+            if vctrl is None:
+                return points, temperature
+            loop = Loop(SWEEP_PUMP_AMPS, abs(band.gain_at(vctrl)), *SWEEP_FILTER)
+            points.append((temperature, vctrl, loop.bandwidth_hz(), loop.phase_margin_deg()))
+        return points, None
+
+    held = True
+    for start in RAMP_TEMPERATURES:
+        code, _, _ = band_search([band_at(tables, c, start).park_hz for c in range(CODES)])
+        up, lost_up = walk(code, list(range(start, hottest, step)) + [hottest])
+        down, lost_down = walk(code, list(range(start, coldest, -step)) + [coldest])
+        low = down[-1][0] if down else start
+        high = up[-1][0] if up else start
+        points = up + down
+        report(f"calibrated at {start} C (band {code}, vctrl {points[0][1]:.3f} V): lock holds from {low} to {high} C, "
+               f"vctrl {min(p[1] for p in points):.3f} to {max(p[1] for p in points):.3f} V, bandwidth "
+               f"{min(p[2] for p in points) / 1e6:.2f} to {max(p[2] for p in points) / 1e6:.2f} MHz, phase margin "
+               f"at least {min(p[3] for p in points):.1f} deg")
+        if start in (coldest, hottest):
+            lost = lost_up if start == coldest else lost_down
+            edge = points[-1] if start == hottest else up[-1]
+            if lost is None:
+                report(f"  ramp from {start} C to the other end and back: lock holds")
+            else:
+                held = False
+                report(f"  ramp from {start} C to the other end: lock lost at {lost} C, where vctrl had reached "
+                       f"{edge[1]:.3f} V (window {tables[start].window_v[0]:.2f} to {tables[start].window_v[1]:.2f} V)")
     report(f"temperature_ramp_lock_held = {int(held)}")
     return held
 
