@@ -478,8 +478,12 @@ def run(setup, behavioural=(), plot=None):
         start(session, TUNE_STOP, TUNE_STOP)
         time, vectors = snapshot(session, setup)
     tune = open_loop(setup, time, vectors, point.vctrl, TUNE_FROM)
-    locked = tune.tuning + (TARGET_HZ - tune.frequency) / point.gain
     dip = average(time, vectors["filter"] - vectors["vctrl"], *DIP_WINDOW)
+
+    # Gain at the loop's own lock point, and that point again by the mean of both gains
+    locked = tune.tuning + (TARGET_HZ - tune.frequency) / point.gain
+    gain = lock_gain(setup, behavioural, point, locked)
+    locked = tune.tuning + (TARGET_HZ - tune.frequency) / ((point.gain + gain) / 2)
 
     # The response moves vctrl toward the window's centre. A fast start and a leading feedback edge
     # both ask for the same correction, and with a negative gain that correction raises vctrl.
@@ -552,6 +556,7 @@ def run(setup, behavioural=(), plot=None):
         "lock_band": point.band,
         "lock_vctrl_v": point.vctrl,
         "lock_gain_mhz_per_v": point.gain / 1e6,
+        "loop_gain_mhz_per_v": gain / 1e6,
         "loop_lock_vctrl_v": locked,
         "locked_vctrl_v": average(time, vectors["filter"], window_start, window_stop),
         "start_vctrl_v": average(time, vectors["vctrl"], *last_period),
@@ -576,16 +581,15 @@ def run(setup, behavioural=(), plot=None):
     figures["vctrl_ripple_2f0_mv"] = amplitudes[-1] * 1e3
 
     # Model from the same state at the step, about the pump's locked offset.
-    # The oscillator's frequency over the last period before the step gives vctrl's offset from lock, and
-    # C1 starts from its own offset, because vctrl may still be settling onto C1 after the tank's start.
+    # vctrl and C1 start from their own offsets from the C1 voltage where the loop settled, because vctrl
+    # may still be settling onto C1 after the tank's start.
     mark = cpu_seconds()
     figures.update({"model_pump_slope_ua": parts["pump_slope"] * 1e6, "model_offset_ps": parts["offset"] * 1e12,
                     "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12})
     measured = errors - parts["offset"]
-    vctrl_offset = (TARGET_HZ - start_frequency) / abs(point.gain)
-    lock_vctrl = figures["start_vctrl_v"] - (start_frequency - TARGET_HZ) / point.gain
-    filter_offset = -np.sign(point.gain) * (figures["start_filter_v"] - lock_vctrl)
-    predicted = model_response(vctrl_offset, filter_offset, measured[0], parts, abs(point.gain), len(errors))
+    vctrl_offset = -np.sign(gain) * (figures["start_vctrl_v"] - figures["locked_vctrl_v"])
+    filter_offset = -np.sign(gain) * (figures["start_filter_v"] - figures["locked_vctrl_v"])
+    predicted = model_response(vctrl_offset, filter_offset, measured[0], parts, abs(gain), len(errors))
     figures["model_error_pct"] = model_error(measured, predicted, STEP)
     figures["model_cpu_s"] = cpu_seconds() - mark
     figures["cpu_s"] = cpu_seconds() - cpu_start
@@ -598,6 +602,19 @@ def run(setup, behavioural=(), plot=None):
     if plot:
         draw(result, plot, setup.corner, behavioural)
     return result
+
+
+def lock_gain(setup, behavioural, point, vctrl):
+    """Oscillator gain (Hz/V) in the oscillator bench, a secant through vctrl in the lock band."""
+    if "vco" in behavioural:
+        return point.gain
+    from mazik import vco
+    points = [(point.band, vctrl - vco.GAIN_STEP), (point.band, vctrl + vco.GAIN_STEP)]
+    results, _ = vco.simulate(setup, points, tag="loop_gain")
+    gain = (results[1]["frequency"] - results[0]["frequency"]) / (2 * vco.GAIN_STEP)
+    if not gain < 0:
+        raise spice.SimulationError(f"oscillator gain {gain / 1e6:.1f} MHz/V at {vctrl:.3f} V is not negative")
+    return gain
 
 
 def model_response(vctrl_offset, filter_offset, first_error, parts, gain, cycles):
