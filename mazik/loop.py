@@ -35,11 +35,12 @@ EDGE = 100e-12
 MAXSTEP = 10.4e-12
 
 # Start
-# The reference leads a feedback edge by STEP, and vctrl starts PRESET on the slow side of lock, so both
-# ask for the same correction. The preset roughly supplies the charge that the phase correction delivers,
-# which keeps the response from overshooting far into the loop's slow tail.
+# The reference is STEP off a feedback edge and vctrl starts PRESET off lock, both asking for the same
+# correction, which moves vctrl toward the window's centre.
 STEP = 0.2e-9
 PRESET = 0.010
+
+# Open-loop tune run, and the window in which the tank's start pulls vctrl below the C1 node
 TUNE_STOP = 35e-9
 TUNE_FROM = 10e-9
 DIP_WINDOW = (1e-9, 6e-9)
@@ -50,6 +51,8 @@ DIP_WINDOW = (1e-9, 6e-9)
 # comes on the next one.
 TRACK = 3
 AFTER_EDGE = 1.5e-9
+
+# CML divider's output swing, for its starting state
 CML_SWING = 0.4
 
 # Run length in reference cycles after the step.
@@ -65,8 +68,11 @@ SETTLED = 50e-12
 # Ripple on vctrl, at the reference harmonics and at twice the oscillator frequency
 RIPPLE_HARMONICS = (1, 2, 3)
 
-# Admittance into vctrl, for the filter's values
+# Admittance into vctrl, for the filter's values.
+# At fast the idle pump adds a conductance that wanders by about a tenth of 1/R1 above 1 MHz, which the
+# fit does not hold, so it may miss by up to FIT_LIMIT.
 FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
+FIT_LIMIT = 0.05
 
 # Phase errors of the pump's charge sweep, on the side of the step first
 PUMP_ERRORS = (0.2e-9, 0.1e-9, 0.0, -0.05e-9)
@@ -89,7 +95,6 @@ class OpenLoop:
     feedback: np.ndarray
     frequency: float
     tuning: float
-    filter_end: float
 
 
 @dataclass
@@ -100,7 +105,7 @@ class Result:
     reference_edges: np.ndarray
     errors: np.ndarray
     predicted: np.ndarray
-    pump_on: float
+    step_edge: float
 
 
 def parse_blocks(text):
@@ -272,7 +277,7 @@ def open_loop(setup, time, vectors, vctrl_start, since):
         raise spice.SimulationError(f"feedback period {cycles.min() * 1e9:.3f} to {cycles.max() * 1e9:.3f} ns, not 10 ns")
     tuning = average(time, vectors["vctrl"], late[0], late[-1])
     frequency = DIVISION * (len(late) - 1) / (late[-1] - late[0])
-    return OpenLoop(edges, frequency, tuning, float(vectors["filter"][-1]))
+    return OpenLoop(edges, frequency, tuning)
 
 
 def reference_plan(applied, feedback, period, now, step, stop, track=TRACK):
@@ -446,9 +451,9 @@ def fit_filter(frequencies, admittance):
             low = left
     tau = float(np.exp((low + high) / 2))
     worst, (conductance, c2, c1) = solve(tau)
-    if worst > 0.02 or not (c1 > 0 and c2 > 0):
+    if worst > FIT_LIMIT or not (c1 > 0 and c2 > 0):
         raise ValueError(f"the filter fit misses the admittance by {worst * 100:.1f} %")
-    return {"r1": tau / c1, "c1": float(c1), "c2": float(c2), "conductance": float(conductance)}
+    return {"r1": tau / c1, "c1": float(c1), "c2": float(c2), "conductance": float(conductance), "misfit": worst}
 
 
 def cpu_seconds():
@@ -585,7 +590,8 @@ def run(setup, behavioural=(), plot=None):
     # may still be settling onto C1 after the tank's start.
     mark = cpu_seconds()
     figures.update({"model_pump_slope_ua": parts["pump_slope"] * 1e6, "model_offset_ps": parts["offset"] * 1e12,
-                    "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12})
+                    "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12,
+                    "model_filter_misfit_pct": parts["misfit"] * 100})
     measured = errors - parts["offset"]
     vctrl_offset = -np.sign(gain) * (figures["start_vctrl_v"] - figures["locked_vctrl_v"])
     filter_offset = -np.sign(gain) * (figures["start_filter_v"] - figures["locked_vctrl_v"])
@@ -659,11 +665,11 @@ def behavioural_pump_current():
     return float(re.search(r"current=([-+0-9.eE]+)u", text)[1]) * 1e-6
 
 
-def edge_errors(time, vectors, threshold, pump_on):
+def edge_errors(time, vectors, threshold, after):
     """Reference clock edges after the pump's turn-on, and the feedback clock's error at each."""
     reference_clock = measure.edges(time, vectors["ref_clk"], threshold, "rise", minimum=2)
     feedback_clock = measure.edges(time, vectors["fb_clk"], threshold, "rise", minimum=2)
-    reference_clock = reference_clock[reference_clock > pump_on]
+    reference_clock = reference_clock[reference_clock > after]
     if len(reference_clock) == 0:
         raise spice.SimulationError("no reference clock edge after the pump turned on")
     errors = measure.phase_error(reference_clock, feedback_clock, REFERENCE_PERIOD).errors
@@ -690,7 +696,7 @@ def draw(result, path, corner, behavioural):
     lower.set_ylabel("feedback minus reference (ps)")
     lower.set_xlabel("time (us)")
     for axis in (upper, lower):
-        axis.axvline(result.pump_on * 1e6, color="grey", linestyle=":", linewidth=0.8)
+        axis.axvline(result.step_edge * 1e6, color="grey", linestyle=":", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
     if not behavioural:
         title = f"Closed loop at {corner}, schematic"

@@ -1,7 +1,41 @@
-# Loop: the transistor loop bench ran longer than planned
+# Loop: the transistor loop bench ran too long
 
-The plan gives the loop bench 10 minutes a corner on one core. An early version of the bench took 12.5 minutes of CPU at typical under `signoff sim signoff/mazik.toml loop --corner typical`, 658 s of it in the closed-loop transient, for 1.55 µs of simulated time.
+The loop bench ran the whole transistor loop for 1.55 µs of simulated time in three runs (two open-loop runs of 75 ns and a closed loop of 1.15 µs with a 1 ns acquisition and a 0.2 ns reference step). It took 553 s of CPU at typical in the landing's sign-off run on this machine and 1,477 s alone on a slower machine of the same kind, where all three corners ran into the 25-minute time-out. Re-centring the loop to 2 MHz makes it settle more slowly, and the model comparison adds work to the same bench.
 
-The deck holds about 520 transistors, the largest shares in the PFD (125, most of them in the phase_wide sampler), the pump (88, with its replica amplifier and unit sources) and the four buffers with their spine inverters (164). With a 10.4 ps step limit, 40 steps a 2.4 GHz cycle, ngspice kept about 130 time points a second once the PFD and pump were switching. In a 60 ns trial, doubling the step limit saved only a fifth of the time, because each step then took more Newton iterations, and a looser reltol (2e-3) or vntol (1e-5) saved nothing.
+## Where the time goes
 
-The bench now runs 1.15 µs of closed loop after a short open-loop run, and took 553 s at typical, 522 s at slow and 578 s at fast in the sign-off run. That is inside the plan's 10 minutes with less than 10% to spare. Merging the pump's repeated unit transistors into multi-finger devices of the same area, and slimming the PFD's sampler, are the next steps if the margin is needed.
+Every run below is on this machine (8 cores shared by other simulations, load average 1 to 7), at typical, on the schematic. Because the CPU time of one time point rose by about 1.8 times between a quiet and a busy machine, the time points and Newton iterations are given beside each CPU time.
+
+The loop holds 443 transistors in the leaf cells (PFD 125, pump 88, four CML-to-CMOS buffers 84, bias 27, bank 25, divider 14, oscillator core 17, TSPC dividers 63) and four kit clkinv_8 cells, and ngspice solves 2,963 equations. The 10.4 ps step limit (40 steps of a 2.4 GHz cycle) sets the time points, about 97 a nanosecond whatever the loop does, and each takes about 4.1 Newton iterations. Loading the device models takes 73% of the analysis time, factoring 12% and solving 4%.
+
+With one block at a time behavioural, 150 ns of closed loop after a 75 ns open-loop run took the CPU times below. No block dominates, and a behavioural CML divider is slower than its transistors because its sources force shorter steps. The remaining blocks were not run this way.
+
+| Behavioural block | Closed loop (s) | Time points | Iterations |
+|---|---|---|---|
+| none | 78.0 | 14,575 | 59,879 |
+| bias | 69.1 | 14,575 | 59,952 |
+| vco | 72.3 | 14,575 | 60,033 |
+| cml_div2 | 94.8 | 16,881 | 67,539 |
+| cml2cmos | 72.3 | 17,664 | 66,636 |
+
+Solver settings were tried on 30 ns of the open loop (2,893 time points, 11,848 iterations and 22.5 to 24.1 s by default). A looser abstol changed nothing, reltol 3e-3 saved 3% of the iterations, and reltol 1e-2 with vntol 1e-4 and abstol 1e-9 saved 15%. Device bypass (bypass=1) cut the CPU time by 20%, but in the closed loop it moved the locked edge offset from -22 ps to +96 ps, a charge error, so it is not used. A 13 ps step limit cut the time points by 20% in the closed loop, but each took more iterations, the lock point moved by 29 mV and the ripple at 100 MHz doubled, with no clear saving on a busy machine, so the step stays at 10.4 ps. Each whole-loop operating point takes about 11 s (9,071 iterations), because direct Newton and both gmin-stepping methods fail before source stepping converges.
+
+## What changed
+
+| Step | CPU (s) | Loop time points |
+|---|---|---|
+| Landed bench, sign-off run, plan's filter | 553 | about 150,000 (estimated from 1.55 µs) |
+| One transient, pump enabled at the step with 10 cycles of reference following the feedback, 5-cycle checks, settle plus 10 held cycles | 456 (ended on a window error) | |
+| Pump on from the start, 4 followed edges, 5-cycle checks | 392 | 47,520 |
+| 35 ns tune run, 3 followed edges, 2-cycle checks, shorter charge sweep | 391 | 45,590 |
+| Step toward the window centre (vctrl rises), busier machine | 451 | 47,578 |
+
+The bench now runs one transient that serves the lock rows, the power row and the model comparison. It starts from the loop's own lock point, found by a 35 ns open-loop run, with vctrl 10 mV off lock and the reference 0.2 ns off the fourth feedback edge. It ends where ten consecutive edge errors span less than 10 ps, checked every two reference cycles after the first 20, and at 100 cycles at the most. The lock rows judge that last window. Between the checks the transient is stopped, read and resumed in one ngspice process (pipe mode), so nothing is simulated twice. The two open-loop runs of the old bench became one of 35 ns.
+
+At typical the step response needs 43 to 46 reference cycles to settle, about 0.45 µs, and the whole bench simulates about 0.5 µs of the loop, a third of the old bench. The model's response to the same start also takes about 45 cycles, so the length is the loop's own.
+
+No device was removed from the deck. The runs with behavioural blocks show that no single block carries more than a sixth of the CPU time, and every block stays in the closed loop as transistors.
+
+## Where it stands
+
+The sign-off runs of `signoff sim signoff/mazik.toml loop -j 1` on this machine took the CPU times in the table of the loop's results in doc/notes/loop-model-agreement.md. On a busy machine this is above the 6 minutes a corner aimed at here, and it is not known whether the slower machine is slower than this one when this one is busy. It stays far under the 30 minutes a corner above which the specification's two-run alternative would stand in, so the whole transistor loop is kept.
