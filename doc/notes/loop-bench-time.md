@@ -38,4 +38,12 @@ No device was removed from the deck. The runs with behavioural blocks show that 
 
 ## Where it stands
 
-The sign-off runs of `signoff sim signoff/mazik.toml loop -j 1` on this machine took the CPU times in the table of the loop's results in doc/notes/loop-model-agreement.md. On a busy machine this is above the 6 minutes a corner aimed at here, and it is not known whether the slower machine is slower than this one when this one is busy. It stays far under the 30 minutes a corner above which the specification's two-run alternative would stand in, so the whole transistor loop is kept.
+The sign-off runs below (`signoff sim signoff/mazik.toml loop --corner CORNER -j 1`, schematic, this machine with a load average of 5 to 7) give the bench's own CPU figures. The wall time of each run was within a few seconds of its CPU time.
+
+| Corner | Bench CPU (s) | Closed loop (s) | Time points | Cycles to settle | Search, tune and gain (s) | Pump sweep and filter (s) |
+|---|---|---|---|---|---|---|
+| typical | 428 | 340 | 39,734 | 38 | 60 | 28 |
+| slow | 388 | 315 | 43,813 | 42 | 49 | 24 |
+| fast | 426 | 332 | 38,057 | 36 | 62 | 32 |
+
+On this busy machine each time point cost 7.2 to 8.7 ms, against 5.3 ms when the machine was nearly idle, so the same bench would take about 290 s a corner on a quiet machine. That is near the 6 minutes a corner aimed at, and above it when the machine is busy. The loop's simulated time cannot shrink much further, because the response itself needs 36 to 42 reference cycles. Fewer devices or fewer iterations a time point are what is left, and both lie in the cells. The bench stays far under the 30 minutes a corner above which the specification's two-run alternative would stand in, so the whole transistor loop is kept.
