@@ -53,12 +53,28 @@ xbuffer_diode ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as
 xbuffer_off ib_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Park voltage
-* The replica has the varactor's length and runs 0.3 uA a square, where its VSG equals its own
-* threshold (1.00 V at tt 27 C, 0.85 V at 125 C, 1.09 V at -40 C), so park follows the
-* varactor's C-V centre. It runs 22 uA in all, which parks the 17 pF filter within 10 mV
-* 1.1 to 1.6 us after en.
-xpark_feed vpark core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xpark_replica vss vss vpark vpark sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+* The replica has the varactor's length, so park follows the varactor's threshold over process and
+* temperature. Under the tank's swing the oscillator's C-V centre moves less with temperature than the
+* threshold does, and a park on the threshold itself left under 25 MHz of reach below park when cold
+* and above park when hot. The replica therefore runs at 0.9 uA/um, where its VSG moves 1.69 mV/K
+* instead of 1.85 (tt), and park is 10/11 of it, which moves 1.54 mV/K: 0.96 V at typical, 0.84 V at
+* slow and 1.03 V at fast. The divider's 3.6 kOhm source parks the filter within 10 mV 1.2 to 2.0 us
+* after en, about 0.1 us later than a bare replica.
+xpark_feed park_replica core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=2 ad=33.64 as=33.64 pd=232.6 ps=232.6
+* 76 uA, 40 into the replica and 36 into the divider
+xpark_replica vss vss park_replica park_replica sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=8 ad=6.38 as=7.44 pd=46.1 ps=53.8
+xpark_upper park_replica vpark vss sky130_fd_pr__res_high_po w=1.38 l=10
+* 2.6 kOhm units, one above vpark and ten below
+xpark_lower1 vpark park_tap1 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower2 park_tap1 park_tap2 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower3 park_tap2 park_tap3 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower4 park_tap3 park_tap4 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower5 park_tap4 park_tap5 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower6 park_tap5 park_tap6 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower7 park_tap6 park_tap7 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower8 park_tap7 park_tap8 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower9 park_tap8 park_tap9 vss sky130_fd_pr__res_high_po w=1.38 l=10
+xpark_lower10 park_tap9 vss vss sky130_fd_pr__res_high_po w=1.38 l=10
 xpark_off vpark enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pump reference voltage

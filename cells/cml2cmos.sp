@@ -1,6 +1,14 @@
 * CML to CMOS buffer, sized for the clock spine
 .subckt mazik_cml2cmos in_p in_n out_p out_n ib_buf vdd vss
 
+* Bias detector
+* bias_present is high while ib_buf is up. The sense device copies the bias diode and overpowers a
+* 1 to 2 uA pull-up, so the detector draws nothing while the bias is off.
+xbias_sense_n bias_absent ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_sense_p bias_absent vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias_invert_p bias_present bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_invert_n bias_present bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * Differential stage
 * Tail 6 times the 50 uA reference, 0.3 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
 xtail tail ib_buf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -12,41 +20,51 @@ xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 
 * Coupling to the first inverters
-* The stage sits near vdd, so it is AC coupled and re-centred on a replica of the first inverter's threshold.
-* A fixed bias would leave each edge offset by the threshold's drift over the corners, and the duty cycle with it.
-* About 100 fF, ten times the first inverter's gate
-xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 20 kohm, 2 ns with the MIM
-xbias_p gate_p threshold vss sky130_fd_pr__res_high_po w=0.35 l=19
-xbias_n gate_n threshold vss sky130_fd_pr__res_high_po w=0.35 l=19
+* The stage sits near vdd, so it is AC coupled into the first inverters.
+* About 400 fF, ten times the first inverter's gate
+xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* Threshold replica
-* One finger of a first inverter with its input on its output, 24 uA
-xreplica_up threshold threshold vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xreplica_down threshold threshold vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* First inverters, each biased from its own output
+* The resistor holds the input's mean at the output's, so a threshold offset that moves the duty cycle
+* moves the bias back against it, and about a third of the offset is left. A shared threshold replica
+* left the whole difference between two small devices' thresholds on every edge.
+* Eight fingers, four times the first sizing, for matching under mismatch
+xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
+xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
+xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
+xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
+* 10 kohm, 4 ns with the coupling, which the loop shortens about four times
+xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+* Transmission gates, open while the bias is off
+xreturn_p_pass_n return_p bias_present first_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreturn_p_pass_p return_p bias_absent first_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreturn_n_pass_n return_n bias_present first_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreturn_n_pass_p return_n bias_absent first_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* First inverters
-* Two replica fingers, fan-out 3 into the second inverter (tables: inverter_delay, 71 ps at fan-out 4)
-xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Rest levels while the bias is off
+* gate_p to vss and gate_n to vdd, so out_p rests low and out_n high as the keepers hold them.
+* Each input carries both devices, one always off, so the two inputs see equal loads.
+xrest_p_down gate_p bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrest_p_dummy gate_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrest_n_up gate_n bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrest_n_dummy gate_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Second inverters
-* Fan-out 5 like the driver, so the two stages' rise and fall skews cancel over the corners
-xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Fan-out about 2.5 into the driver
+xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Output drivers
-* Drives the spine (225 fF through 25 ohm) in 87 ps rise and 77 ps fall (20 to 80 %) at typical
-* A p/n ratio of 2.8 centres the duty cycle over the corners
+* Drives the spine, 225 fF through 25 ohm
+* A p/n ratio of 1.9 centres the duty cycle between the slow and fast corners
 xdrive_p_up out_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
 xdrive_n_up out_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
 
 * Cross-coupled keepers
 * A third of the driver

@@ -10,9 +10,17 @@ xcouple_n clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xbias_p gate_p clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=9.2
 xbias_n gate_n clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=9.2
 
+* Bias detector
+* bias_absent is low while ib_div is up. The sense device copies the bias diode and overpowers a
+* 1 to 2 uA pull-up, so the detector draws nothing while the bias is off.
+xbias_sense_n bias_absent ib_div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_sense_p bias_absent vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Clock common mode
 * 1.19 V at 1.8 V, so the tail keeps 0.27 V at the clock crossing, 32 uA
-xdivider_top vdd clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=18
+* The switch opens the string while the bias is off, and clock_cm falls to vss with the tails.
+xdivider_switch divider_supply bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdivider_top divider_supply clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=18
 xdivider_bottom clock_cm vss vss sky130_fd_pr__res_high_po w=0.35 l=36
 xdecouple clock_cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -43,11 +51,10 @@ xslave_load_p vdd q_p vss sky130_fd_pr__res_high_po w=2.85 l=2.6
 xslave_load_n vdd q_n vss sky130_fd_pr__res_high_po w=2.85 l=2.6
 
 * Estimated wire loads
-* i_n carries 0.5 fF more than i_p, so a simulation leaves the balanced state through the clock kick, not round-off.
 cwire_gate_p gate_p vss 4f
 cwire_gate_n gate_n vss 4f
 cwire_i_p i_p vss 6f
-cwire_i_n i_n vss 6.5f
+cwire_i_n i_n vss 6f
 cwire_q_p q_p vss 6f
 cwire_q_n q_n vss 6f
 .ends mazik_cml_div2

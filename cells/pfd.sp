@@ -2,92 +2,107 @@
 .subckt mazik_pfd ref_in fb up upb dn dnb ref_clk fb_clk phase_wide vdd vss
 
 * Reference buffer
-* 1/0.5 um first stage keeps the input load near 3 fF
-xref1p ref_in_n ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref1n ref_in_n ref_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 4/2 um drives the flip-flop, the tap and a clkinv_8 in the logic (about 25 fF), FO4 71 ps (tables: inverter_delay)
-xref2p ref_clk ref_in_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2n ref_clk ref_in_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/1 um first stage, 5 fF of input load. At 1/0.5 um the two buffers' delays differed by 9 ps (1 sigma,
+* six seeds at slow), from the kit's mismatch of minimum devices.
+xref1p ref_in_n ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref1n ref_in_n ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8/4 um drives the flip-flop, the tap and a clkinv_8 in the logic (about 35 fF)
+xref2p ref_clk ref_in_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref2n ref_clk ref_in_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Feedback buffer, a copy of the reference buffer
-xfb1p fb_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfb1n fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfb2p fb_clk fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb2n fb_clk fb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb1p fb_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb1n fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb2p fb_clk fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfb2n fb_clk fb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * UP flip-flop
 * up_armed charges while ref_clk is low and reset is low. A reset with ref_clk still high
 * discharges it, so the flip-flop cannot set again until the next rising edge.
-* 1 um arming devices, sized with the 1.5 um set stack for a 50 ps set at typical (own transient)
-xup_armp1 up_pstack ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup_armp2 up_armed reset up_pstack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup_armn up_armed reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.5 um set stack and reset pull-up, against the 4/2 um core inverter load
-xup_setp up_n up_armed vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xup_setn1 up_n up_armed up_nstack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xup_setn2 up_nstack ref_clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Timing devices are three times the first design's widths. Under the kit's mismatch a 1/0.5 um
+* inverter's delay varies by 4.4% (1 sigma at slow), and the zero-charge offset at the flip-flops
+* varied by 8.2 ps. At three times the width it varies by 5.5 ps (six seeds at slow each).
+* 3 um arming devices, sized with the 4.5 um set stack for a 50 ps set at typical
+xup_armp1 up_pstack ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_armp2 up_armed reset up_pstack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_armn up_armed reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 4.5 um set stack and reset pull-up, against the 12/6 um core inverter load
+xup_setp up_n up_armed vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xup_setn1 up_n up_armed up_nstack vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xup_setn2 up_nstack ref_clk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * Weak keeper, L 0.5 um so that set and reset win by about 10 to 1
-xup_keepp up_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xup_keepn up_n up_core vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 4/2 um, fan-out about 4 into the output stage, the reset gate and the delay line
-xup_corep up_core up_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xup_coren up_core up_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_keepp up_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xup_keepn up_n up_core vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* 12/6 um, fan-out about 4 into the output stage, the reset gate and the delay line
+xup_corep up_core up_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xup_coren up_core up_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * UP outputs
-* up passes two inverters and upb an inverter after a pass gate. The 3/1.5 um inverter and
-* the 1/2 um pass gate were sized together so that up and upb cross within 3 ps at typical.
-xup_drivep up_core_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xup_driven up_core_n up_core vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xup_passn up_copy vdd up_core vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup_passp up_copy vss up_core vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 6/3 um drives 25 to 40 fF (a pump switch, a dummy and wiring, by gate area) to full swing inside the on-time
-xup_outp up up_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xup_outn up up_core_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xup_outbp upb up_copy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xup_outbn upb up_copy vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* up passes two inverters and upb an inverter after a pass gate. The 9/4.5 um inverter and
+* the 3/6 um pass gate are sized together so that both paths have the same delay.
+xup_drivep up_core_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xup_driven up_core_n up_core vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xup_passn up_copy vdd up_core vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_passp up_copy vss up_core vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Drivers skewed so that the pump's switch pairs never open together. The nfet switches on up and upb
+* conduct only above about 1.3 V, so a fast 42 um rise and a slow 4.5 um fall make the pair cross high.
+* With equal 18/9 um drivers both switches were off for about 30 ps at each edge, and the sink's node
+* recovered from vctrl at one edge and from the replica at the other, which left -1.9 fC a cycle at
+* zero phase error (doc/notes/pump-static-offset.md).
+xup_outp up up_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xup_outn up up_core_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xup_outbp upb up_copy vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xup_outbn upb up_copy vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * Pump load dummies
-* The pump loads up and upb with nfet switches (W 4 um) and dn and dnb with pfet_01v8_lvt switches
-* (W 8 um, L 0.35 um). Each output carries a dummy of the other kind, so that both sides see both.
-* The pfet dummy is 4 um because its channel is always at VDD. At 8 um the up edge lagged dn by 11 ps.
-xdummy_up vdd up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdummy_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pump loads up and upb with nfet switches (W 2 um) and dn and dnb with pfet_01v8_lvt switches
+* (W 6 um, L 0.35 um). Each output carries a dummy of the other kind, so that both sides see both.
+* The pfet dummy is half the switch's width because its channel is always at VDD.
+xdummy_up vdd up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdummy_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DN flip-flop, a copy of the UP flip-flop
-xdn_armp1 dn_pstack fb_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_armp2 dn_armed reset dn_pstack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_armn dn_armed reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_setp dn_n dn_armed vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdn_setn1 dn_n dn_armed dn_nstack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdn_setn2 dn_nstack fb_clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdn_keepp dn_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn_keepn dn_n dn_core vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn_corep dn_core dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn_coren dn_core dn_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn_armp1 dn_pstack fb_clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_armp2 dn_armed reset dn_pstack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_armn dn_armed reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_setp dn_n dn_armed vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xdn_setn1 dn_n dn_armed dn_nstack vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xdn_setn2 dn_nstack fb_clk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xdn_keepp dn_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdn_keepn dn_n dn_core vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdn_corep dn_core dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdn_coren dn_core dn_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* DN outputs, a copy of the UP outputs
-xdn_drivep dn_core_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_driven dn_core_n dn_core vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdn_passn dn_copy vdd dn_core vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_passp dn_copy vss dn_core vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_outp dn dn_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdn_outn dn dn_core_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_outbp dnb dn_copy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdn_outbn dnb dn_copy vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* DN outputs, a copy of the UP outputs with the driver skew reversed
+* The pfet switches on dn and dnb conduct only below about 0.75 V, so the pair must cross low.
+xdn_drivep dn_core_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdn_driven dn_core_n dn_core vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xdn_passn dn_copy vdd dn_core vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_passp dn_copy vss dn_core vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdn_outp dn dn_core_n vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xdn_outn dn dn_core_n vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xdn_outbp dnb dn_copy vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xdn_outbn dnb dn_copy vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
 * Pump load dummies, the pump's nfet switch size
-xdummy_dn vss dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdummy_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummy_dn vss dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Reset
-* The AND is a NAND and an inverter with no added delay. Full-swing pulses and the width gain near
-* zero phase error were checked at fast, where the pulses are shortest (benches/pfd_block.py).
-* 2 um series nfets and 1 um pfets, since the falling edge starts the reset
-xreset_nandpa reset_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_nandpb reset_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_nandna reset_n up_core reset_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_nandnb reset_stack dn_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 3/1.5 um drives the four arming gates (about 6 fF)
-xresetp reset reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xresetn reset reset_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* A NAND, a two-inverter delay and a driver. The delay lets both pump currents settle at their
+* full value before the reset at fast, where the pulses are shortest, and keeps the on-time under
+* 300 ps at slow (benches/pfd_block.py).
+* 6 um series nfets and 3 um pfets, since the falling edge starts the reset
+xreset_nandpa reset_n up_core vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_nandpb reset_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_nandna reset_n up_core reset_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreset_nandnb reset_stack dn_core vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Reset delay, two inverters tapered up to the driver
+xreset_delay1p reset_delay_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreset_delay1n reset_delay_n reset_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset_delay2p reset_delayed reset_delay_n vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xreset_delay2n reset_delayed reset_delay_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 9/4.5 um drives the four arming gates (about 18 fF)
+xresetp reset reset_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xresetn reset reset_delayed vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * UP delayed copy
 * Minimum inverter, to keep the slow stage's gates off up_core

@@ -68,10 +68,11 @@ SETTLED = 50e-12
 # Ripple on vctrl, at the reference harmonics and at twice the oscillator frequency
 RIPPLE_HARMONICS = (1, 2, 3)
 
-# Admittance into vctrl, for the filter's values.
-# At fast the idle pump adds a conductance that wanders by about a tenth of 1/R1 above 1 MHz, which the
-# fit does not hold, so it may miss by up to FIT_LIMIT.
-FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
+# Admittance into vctrl, for the filter's values, up to a few times the loop's bandwidth.
+# Above that the resting tank adds a series loss to the varactors' capacitance, and at fast the idle pump
+# adds a conductance that wanders by about a tenth of 1/R1, neither of which the fit holds, so it may
+# miss by up to FIT_LIMIT.
+FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 3e5, 1e6, 2e6, 3e6, 5e6, 1e7)
 FIT_LIMIT = 0.05
 
 # Phase errors of the pump's charge sweep, on the side of the step first
@@ -666,12 +667,12 @@ def behavioural_pump_current():
 
 
 def edge_errors(time, vectors, threshold, after):
-    """Reference clock edges after the pump's turn-on, and the feedback clock's error at each."""
+    """Reference clock edges after a time, and the feedback clock's error at each."""
     reference_clock = measure.edges(time, vectors["ref_clk"], threshold, "rise", minimum=2)
     feedback_clock = measure.edges(time, vectors["fb_clk"], threshold, "rise", minimum=2)
     reference_clock = reference_clock[reference_clock > after]
     if len(reference_clock) == 0:
-        raise spice.SimulationError("no reference clock edge after the pump turned on")
+        raise spice.SimulationError(f"no reference clock edge after {after * 1e9:.1f} ns")
     errors = measure.phase_error(reference_clock, feedback_clock, REFERENCE_PERIOD).errors
     return reference_clock, errors
 

@@ -146,34 +146,48 @@ class Oscillator:
         return [band.park_hz for band in self.bands]
 
 
-def oscillator_points(low, high):
+def oscillator_points(low, high, gain_points=True):
     """(code, vctrl) points of a table run; vctrl is a volt value or (park, offset) as the vco bench takes it."""
     from mazik import vco
+    offsets = (-GAIN_OFFSET, 0.0, GAIN_OFFSET) if gain_points else (0.0,)
     points = []
     for code in range(CODES):
-        points += [(code, low), (code, (vco.PARK, -GAIN_OFFSET)), (code, (vco.PARK, 0.0)),
-                   (code, (vco.PARK, GAIN_OFFSET)), (code, high)]
+        points += [(code, low)] + [(code, (vco.PARK, offset)) for offset in offsets] + [(code, high)]
     return points
 
 
-def measure_oscillator(setup, capacitance=False):
-    """Every code at both window ends, at park and 50 mV either side of park, in one ngspice run.
+def parabola_slope(low_v, park_v, high_v, low_hz, park_hz, high_hz):
+    """Slope at park of the parabola through the window ends and park."""
+    left, right = park_v - low_v, high_v - park_v
+    return ((park_hz - low_hz) / left * right + (high_hz - park_hz) / right * left) / (left + right)
 
-    With capacitance, the run also gives vctrl's capacitance at both window ends (band 0).
+
+def measure_oscillator(setup, capacitance=False, gain_points=True):
+    """Every code at both window ends and at park in one ngspice run.
+
+    With gain_points each code is also run 50 mV either side of park, for its gain there. Without
+    them the gain at park is the slope of the parabola through the three points, which saves 32
+    transients. With capacitance, the run also gives vctrl's capacitance at both window ends (band 0).
     """
     from mazik import vco
     low, high = vco.window(setup)
-    points = oscillator_points(low, high)
+    points = oscillator_points(low, high, gain_points)
     results, extra = vco.simulate(setup, points, tag="oscillator", capacitance=capacitance)
-    frequency = np.array([result["frequency"] for result in results]).reshape(CODES, 5)
+    frequency = np.array([result["frequency"] for result in results]).reshape(CODES, -1)
+    park = extra["vpark_v"]
+    if gain_points:
+        middle, gain = frequency[:, 2], (frequency[:, 3] - frequency[:, 1]) / (2 * GAIN_OFFSET)
+    else:
+        middle = frequency[:, 1]
+        gain = np.array([parabola_slope(low, park, high, f[0], f[1], f[2]) for f in frequency])
     table = {
         "corner": setup.corner,
-        "park_v": extra["vpark_v"],
+        "park_v": park,
         "window_v": [low, high],
-        "band_hz": frequency[:, 2].tolist(),
+        "band_hz": middle.tolist(),
         "band_low_hz": frequency[:, 0].tolist(),
-        "band_high_hz": frequency[:, 4].tolist(),
-        "gain_hz_per_v": ((frequency[:, 3] - frequency[:, 1]) / (2 * GAIN_OFFSET)).tolist(),
+        "band_high_hz": frequency[:, -1].tolist(),
+        "gain_hz_per_v": gain.tolist(),
     }
     return table, extra
 
@@ -636,7 +650,11 @@ def cold_start(oscillator, pump, parts, count_phase=0.5, release_phase=0.5, cach
     if code not in counts:
         counts[code], phase = count_in(park_hz[code], phase)
         time += TRIAL_TIME
-    retry = min(max(code + (1 if counts[code] > EXPECTED_COUNT else -1), 0), CODES - 1)
+    # The retry parks again and waits a trial's settling time before it releases.
+    retry = code + (1 if counts[code] >= EXPECTED_COUNT else -1)
+    if not 0 <= retry < CODES:
+        return ColdStart(math.inf, code, True, vctrl, code)
+    time += TRIAL_SETTLE * REFERENCE_PERIOD
     cycles, vctrl = attempt(retry)
     if cycles is None:
         return ColdStart(math.inf, retry, True, vctrl, code)

@@ -1,6 +1,7 @@
 """PFD and pump: charge against phase error, spur from vctrl ripple, locked edge offset."""
 
 import math
+import re
 
 import numpy as np
 
@@ -14,8 +15,8 @@ FIRST_EDGE = 5e-9
 # Cycles run at each phase error before the measured one, so that the replica node repeats
 SETTLE_CYCLES = 2
 
-# The default trtol of 7 moved each cycle's charge by up to 2 fC as the largest step went from 10 to
-# 200 ps. With trtol 1 the charge holds within 0.15 fC from 10 ps to 1 ns, and 200 ps is 3.5 times
+# The default trtol of 7 moved each cycle's charge by up to 5 fC as the largest step went from 10 ps to
+# 1 ns. With trtol 1 the charge holds within 0.15 fC over the same range, and 200 ps is 3.5 times
 # faster than 10 ps.
 SWEEP_OPTIONS = ".options method=trap trtol=1"
 SWEEP_MAXSTEP = 200e-12
@@ -102,16 +103,16 @@ def pfd_pump_lines(setup, vctrl_node="vctrl"):
     ]
 
 
-def sweep_plan(errors_s, settle=SETTLE_CYCLES, period=REFERENCE_PERIOD):
+def sweep_plan(errors_s, settle=SETTLE_CYCLES, period=REFERENCE_PERIOD, warm_up=2):
     """Reference and feedback rising edges, and the reference edge of each measured cycle.
 
-    Each error runs for settle + 1 cycles and the last one is measured. The first error runs four more
-    cycles, since the pump's replica node starts from its operating point.
+    Each error runs for settle + 1 cycles and the last one is measured. The first error runs warm_up
+    more cycles, since the pump's replica node starts from its operating point.
     """
     references, feedbacks, measured = [], [], []
     edge = FIRST_EDGE
     for k, error in enumerate(errors_s):
-        for _ in range(settle + 1 + (4 if k == 0 else 0)):
+        for _ in range(settle + 1 + (warm_up if k == 0 else 0)):
             references.append(edge)
             feedbacks.append(edge - error)
             edge += period
@@ -119,7 +120,7 @@ def sweep_plan(errors_s, settle=SETTLE_CYCLES, period=REFERENCE_PERIOD):
     return np.array(references), np.array(feedbacks), np.array(measured)
 
 
-def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_sweep", maxstep=SWEEP_MAXSTEP):
+def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_sweep", maxstep=SWEEP_MAXSTEP, warm_up=2):
     """Net charge (C) that one reference cycle delivers into vctrl at each phase error, vctrl held.
 
     The phase error is the reference edge minus the feedback edge at the PFD's inputs, in seconds, so a
@@ -132,7 +133,7 @@ def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_swee
     if np.any(np.abs(errors) > REFERENCE_PERIOD / 4):
         raise ValueError("charge_sweep takes phase errors within a quarter of the reference period")
     vdd = setup.vdd
-    references, feedbacks, measured = sweep_plan(errors, settle)
+    references, feedbacks, measured = sweep_plan(errors, settle, warm_up=warm_up)
     stop = references[-1] + REFERENCE_PERIOD / 2 + EDGE
 
     lines = [setup.includes(), SWEEP_OPTIONS, ""]
@@ -148,23 +149,46 @@ def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_swee
     log = spice.run(setup, name, "\n".join(lines), "\n".join(control))
     if "Transient op started" in log:
         raise spice.SimulationError(f"{name}: no operating point, so the flip-flops' preset was dropped")
+    return read_charges(log, len(measured), name)
+
+
+def read_charges(log, count, name="charge_sweep"):
+    """charge0 .. charge{count-1} from an ngspice log, refusing a measure that failed or is missing.
+
+    A failed measure may still be printed (as zero or as an earlier value), so its error line is looked
+    for as well.
+    """
+    failed = re.findall(r"(?im)^.*\bcharge(\d+)\b.*(?:fail|out of interval|error).*$", log)
+    if failed:
+        raise BenchError(f"{name}: measure charge{failed[0]} failed")
     found = spice.values(log)
-    missing = [f"charge{k}" for k in range(len(measured)) if f"charge{k}" not in found]
+    missing = [f"charge{k}" for k in range(count) if f"charge{k}" not in found]
     if missing:
         raise BenchError(f"{name}: no value for {', '.join(missing[:4])}")
-    return np.array([found[f"charge{k}"] for k in range(len(measured))])
+    return np.array([found[f"charge{k}"] for k in range(count)])
+
+
+def zero_crossing(step, charge_at_zero, charge_at_step):
+    """Phase error (s) where the secant through (0, q0) and (step, q1) crosses zero, and its slope (A)."""
+    values = (step, charge_at_zero, charge_at_step)
+    if not all(math.isfinite(value) for value in values) or step == 0:
+        raise ValueError("zero_crossing needs finite charges and a non-zero step")
+    slope = (charge_at_step - charge_at_zero) / step
+    if not slope > 0:
+        raise BenchError(f"charge does not rise as the feedback clock leads ({slope * 1e6:.1f} uA)")
+    return -charge_at_zero / slope, slope
 
 
 def zero_charge_error(setup, vctrl, step=20e-12):
     """Phase error (s) at which a cycle's net charge into vctrl is zero, from a secant through 0 and step.
 
     In lock the filter's capacitors hold their charge from cycle to cycle, so this is the locked offset.
+    Returns the error, the charge at zero error and the secant's slope. One cycle at each error is
+    enough: with three cycles of settling before each, the offset moved by 0.01 ps at typical.
     """
-    charges = charge_sweep(setup, [0.0, step], vctrl, settle=1, name="zero_charge")
-    slope = (charges[1] - charges[0]) / step
-    if not slope > 0:
-        raise BenchError(f"charge falls as the feedback clock leads ({slope * 1e6:.1f} uA)")
-    return -charges[0] / slope, charges[0], slope
+    charges = charge_sweep(setup, [0.0, step], vctrl, settle=0, name="zero_charge", warm_up=0)
+    error, slope = zero_crossing(step, charges[0], charges[1])
+    return error, charges[0], slope
 
 
 def line_fit(errors_s, charges):
@@ -283,7 +307,8 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     lines = [setup.includes(), SWEEP_OPTIONS, "",
              f"bref ref_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
              f" * (time - {first:.6e}))))", ""]
-    lines += pfd_pump_lines(setup) + [""] + tick_lines(references - 0.1e-9)
+    # The loop runs without forced time points: its edge offsets moved by under 0.5 ps without them.
+    lines += pfd_pump_lines(setup)
     lines += ["", "* Filter, and the bank's varactors on vctrl with the tank at AC ground",
               "xfilter vctrl vdd 0 mazik_lf",
               "cwire_vctrl vctrl 0 20f"]
@@ -306,7 +331,7 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     return "\n".join(lines), "\n".join(control), references
 
 
-def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=24, name="loop"):
+def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=6, name="loop"):
     """Edge offsets (reference minus feedback at the flip-flops, one a cycle) and vctrl's record."""
     body, control, references = loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles)
     data = setup.folder / "loop.data"
@@ -315,12 +340,16 @@ def closed_loop(setup, band, vlock, gain_hz_per_volt, start_error=0.0, cycles=24
     log = spice.run(setup, name, body, control)
     if "Transient op started" in log:
         raise spice.SimulationError(f"{name}: no operating point, so the presets were dropped")
-    time, columns = measure.read_wrdata(data, ["ref_clk", "fb_clk", "vctrl", "zero", "advance"], single_scale=True)
-    if time[-1] < references[-1]:
+    return read_loop(data, setup.vdd, references[-1], name)
+
+
+def read_loop(path, vdd, last_reference, name="loop"):
+    """Edge offsets and the record of a closed-loop run's data file, refusing a run that stopped early."""
+    time, columns = measure.read_wrdata(path, ["ref_clk", "fb_clk", "vctrl", "zero", "advance"], single_scale=True)
+    if time[-1] < last_reference:
         raise BenchError(f"{name}: the run stopped at {time[-1] * 1e9:.2f} ns")
-    half = setup.vdd / 2
-    offsets = edge_offsets(measure.edges(time, columns["ref_clk"], half, "rise"),
-                           measure.edges(time, columns["fb_clk"], half, "rise"))
+    offsets = edge_offsets(measure.edges(time, columns["ref_clk"], vdd / 2, "rise"),
+                           measure.edges(time, columns["fb_clk"], vdd / 2, "rise"))
     return offsets, time, columns
 
 
@@ -343,21 +372,85 @@ def edge_offsets(reference_edges, feedback_edges, period=REFERENCE_PERIOD):
 
 # Lock point of the transistor oscillator
 
-def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
-    """Band, lock vctrl and gain (Hz/V) from the band search at park and one pair of transients near lock.
+LOCK_STOP = 11.5e-9
+LOCK_STEP = 7e-12
+# Rising zero crossings of the tank's differential voltage that bound the frequency measurement.
+# The 12th comes after 4.4 ns even at 2.7 GHz, once the start-up kick has grown into a steady swing.
+LOCK_CROSSINGS = (12, 24)
 
-    The band is searched as the logic does, at park. The lock vctrl is first guessed from the band's
-    frequency at park with a typical gain, and two transients 2 x step apart about the guess give the
-    gain and the vctrl that reaches the target. It costs five or six short oscillator transients.
+
+def _band_lines(bits):
+    """alter lines for the band sources, each bit a number or a control variable such as '$keep3'."""
+    return [f"alter vband{bit} dc = {value}" for bit, value in enumerate(bits)]
+
+
+def _frequency_lines(name):
+    first, last = LOCK_CROSSINGS
+    return [f"tran {LOCK_STEP:.3e} {LOCK_STOP:.3e} 0 {LOCK_STEP:.3e}",
+            "let tank = v(tank_p) - v(tank_n)",
+            f"meas tran {name}_first when tank=0 rise={first}",
+            f"meas tran {name}_last when tank=0 rise={last}",
+            f"let {name} = {last - first} / ({name}_last - {name}_first)",
+            f"print {name}"]
+
+
+# The logic keeps a bit when the divided count over 256 reference cycles exceeds 764, half a band
+# step below 768, so the search ends on the band nearest the target at park.
+SEARCH_THRESHOLD_HZ = 764 / 256 * 8 * 100e6
+
+
+def lock_control(vdd, target_hz, step, guess_gain, threshold_hz):
+    """One ngspice control script: the band search at park, then a pair of transients about the
+    lock point guessed in the found band."""
+    lines = ["op", "let park_volts = v(vpark)", "print park_volts", "set park = $&park_volts", "destroy all",
+             "set band_frequency = 0"]
+
+    # Binary search, MSB first. The found code is the trial of its lowest set bit, so that trial's
+    # frequency is the code's own.
+    for bit in reversed(range(BITS)):
+        bits = [f"$keep{k}" if k > bit else (f"{vdd:g}" if k == bit else "0") for k in range(BITS)]
+        lines += _band_lines(bits) + ["alter vvctrl dc = $park"] + _frequency_lines(f"search{bit}")
+        lines += [f"if search{bit} > {threshold_hz:.6e}", f"set keep{bit} = {vdd:g}", f"set kept{bit} = 1",
+                  f"set band_frequency = $&search{bit}", "else", f"set keep{bit} = 0", f"set kept{bit} = 0", "end",
+                  "destroy all"]
+    lines += ["let band = $kept3 * 8 + $kept2 * 4 + $kept1 * 2 + $kept0", "print band"]
+    lines += _band_lines([f"$keep{bit}" for bit in range(BITS)])
+
+    # Code 0 is never a trial of its own
+    lines += ["if band = 0"] + _frequency_lines("frequency_zero") + ["set band_frequency = $&frequency_zero", "end"]
+    lines += ["let band_frequency = $band_frequency", "print band_frequency",
+              f"let guess = $park + ({target_hz:.6e} - band_frequency) / ({guess_gain:.6e})",
+              f"let below = guess - {step:g}", f"let above = guess + {step:g}",
+              "print guess", "set below = $&below", "set above = $&above", "destroy all"]
+    for name in ("below", "above"):
+        lines += [f"alter vvctrl dc = ${name}"] + _frequency_lines(f"frequency_{name}") + ["destroy all"]
+    return "\n".join(lines)
+
+
+def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
+    """Band, lock vctrl, gain (Hz/V) and park voltage of the transistor oscillator with its divider load.
+
+    The band is searched at park as the logic does (binary, MSB first, with its half-step threshold).
+    Two transients 2 x step apart about a lock point guessed with a typical gain give the gain and the
+    vctrl that reaches the target. All six short transients run in one ngspice process, since each
+    process spends about a second on the kit's models and the operating point.
     """
     from mazik import vco
 
-    band, park_frequencies = vco.search_band(setup, target_hz)
-    offset = (target_hz - park_frequencies[band]) / guess_gain
-    near, extra = vco.simulate(setup, [(band, ("park", offset - step)), (band, ("park", offset + step))], tag="lock_pair")
-    park = extra["vpark_v"]
-    gain = (near[1]["frequency"] - near[0]["frequency"]) / (2 * step)
+    control = lock_control(setup.vdd, target_hz, step, guess_gain, SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ)
+    log = spice.run(setup, "lock", vco.deck(setup), control)
+    found = spice.values(log)
+    names = ["park_volts", "band", "band_frequency", "guess", "frequency_below", "frequency_above"]
+    names += [f"search{bit}" for bit in range(BITS)]
+    missing = [name for name in names if name not in found]
+    failed = re.findall(r"(?im)^.*\bmeas\b.*\bfailed\b.*$", log)
+    if missing or failed:
+        raise BenchError(f"lock point: {'no ' + ', '.join(missing) if missing else failed[0].strip()}; see {setup.folder / 'lock.log'}")
+    frequencies = [found[name] for name in names[2:] if name.startswith("frequency") or name == "band_frequency"]
+    if not all(1.5e9 < value < 3.5e9 for value in frequencies):
+        raise BenchError(f"lock point: an oscillator frequency lies outside 1.5 to 3.5 GHz ({frequencies})")
+    gain = (found["frequency_above"] - found["frequency_below"]) / (2 * step)
     if not gain < 0:
         raise BenchError(f"oscillator gain near lock is {gain / 1e6:.1f} MHz/V, not negative")
-    vlock = park + offset + (target_hz - (near[0]["frequency"] + near[1]["frequency"]) / 2) / gain
-    return band, vlock, gain, park
+    vlock = found["guess"] + (target_hz - (found["frequency_below"] + found["frequency_above"]) / 2) / gain
+    return int(round(found["band"])), vlock, gain, found["park_volts"]

@@ -1,4 +1,4 @@
-"""Oscillator bench: tuning curves, band coverage, vctrl capacitance, start-up gain and the lock point."""
+"""Oscillator bench: tuning curves, band coverage, vctrl capacitance and ripple, start-up gain, device voltages and the lock point."""
 
 import math
 import re
@@ -6,12 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from mazik import measure, spice
+from mazik import measure, spice, stress
 
 CODES = list(range(16))
 BITS = 4
 WINDOW_LOW = 0.45
 WINDOW_HEADROOM = 0.3
+# Above 1.40 V the varactors' oxide would pass 1.95 V while a tank node swings 0.55 V below ground (fast)
+WINDOW_TOP = 1.40
 TARGET = 2.4e9
 PARK = "park"
 
@@ -28,9 +30,15 @@ CAP_FREQUENCY = 1e6
 PARK_OFFSETS = (-0.15, -0.05, 0.05, 0.15)
 GAIN_STEP = 0.03
 
+# Oscillator instance in the bench's deck
+INSTANCE = "xvco tank_p tank_n vctrl_pin band0 band1 band2 band3 ib_vco en vdd_vco 0 mazik_vco"
+STRESS_PARTS = ("xvco.xcore.", "xvco.xbank.")
+STRESS_LISTED = 4
+
 STAND_IN_NOTES = {
     "mazik_bias": "bias cell absent: ideal 400 uA sink on ib_vco, vpark from a pfet_01v8 replica at 10 uA",
     "mazik_cml_div2": "divider absent: a 60 fF MIM a side stands in for its input",
+    "mazik_lf": "filter absent: a 0.7 pF MIM stands in for its C2",
 }
 
 
@@ -39,7 +47,7 @@ class BenchError(RuntimeError):
 
 
 def window(setup):
-    return WINDOW_LOW, setup.vdd - WINDOW_HEADROOM
+    return WINDOW_LOW, min(setup.vdd - WINDOW_HEADROOM, WINDOW_TOP)
 
 
 def present(setup, name):
@@ -69,30 +77,45 @@ def _load_lines(setup, tank_p, tank_n):
             f"xload_n {tank_n} 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3"]
 
 
-def deck(setup):
-    """The oscillator with its bias and its load. Sources are stimulus behind kit resistors."""
+def core_and_bank(setup):
+    """The kit MOS devices of the core and the bank inside the bench's oscillator instance."""
+    texts = [setup.netlist.read_text()] + [(spice.ROOT / name).read_text() for name in ("models/coil.sp", "netlist/vco.sp")]
+    library = stress.subcircuits("\n".join(texts))
+    devices = [device for device in stress.flatten(library, INSTANCE) if device.name.startswith(STRESS_PARTS)]
+    if not devices:
+        raise BenchError("no core or bank devices found under the oscillator instance")
+    return devices
+
+
+def _filter_lines(setup):
+    if present(setup, "mazik_lf"):
+        return ["xfilter vctrl vdd 0 mazik_lf"]
+    return ["xvctrl_hold vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5"]
+
+
+def deck(setup, saved=()):
+    """The oscillator with its bias, its load and the loop filter. Sources are stimulus behind kit resistors."""
     lines = [setup.includes("models/coil.sp", "netlist/vco.sp"), ".options method=trap", "",
              "* Supply, the oscillator's through an ammeter",
              "vsupply vdd 0 {vdd}",
              "vsupply_vco vdd vdd_vco 0",
              "",
              "* Oscillator",
-             "xvco tank_p tank_n vctrl_pin band0 band1 band2 band3 ib_vco en vdd_vco 0 mazik_vco",
+             INSTANCE,
              "",
-             "* Control voltage behind 1.2 kOhm, with a MIM part of the filter's C2",
+             "* Control voltage behind 1.2 kOhm into the loop filter",
              "vvctrl vctrl_source 0 dc 1.0 ac 1",
-             "xvctrl_source vctrl_source vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=4",
-             "xvctrl_hold vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5",
-             "vvctrl_meter vctrl vctrl_pin 0",
-             "",
-             "* Band and enable"]
+             "xvctrl_source vctrl_source vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=4"]
+    lines += _filter_lines(setup) + ["vvctrl_meter vctrl vctrl_pin 0", "", "* Band and enable"]
     for bit in range(BITS):
         lines += [f"vband{bit} band{bit}_source 0 0",
                   f"xband{bit}_source band{bit}_source band{bit} 0 sky130_fd_pr__res_high_po w=1.41 l=4"]
     lines += ["ven en_source 0 {vdd}", "xen_source en_source en 0 sky130_fd_pr__res_high_po w=1.41 l=4", ""]
     lines += _bias_lines(setup) + [""] + _load_lines(setup, "tank_p", "tank_n")
-    lines += ["", "* Start-up kick", ".ic v(tank_p)=0.05 v(tank_n)=-0.05",
-              ".save v(tank_p) v(tank_n) i(vsupply_vco) v(vpark) v(vctrl_pin) i(vvctrl_meter)"]
+    save = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)", "v(vpark)", "v(vctrl)", "v(vctrl_pin)", "i(vvctrl_meter)"]
+    save += [f"v({node})" for node in saved if f"v({node})" not in save]
+    lines += ["", "* Start-up kick", ".ic v(tank_p)=0.05 v(tank_n)=-0.05", ""]
+    lines += [".save " + " ".join(save[k:k + 6]) for k in range(0, len(save), 6)]
     return "\n".join(lines)
 
 
@@ -107,14 +130,16 @@ def _vctrl_lines(voltage):
     return [f"alter vvctrl dc={voltage:.4f}"]
 
 
-def _control(setup, points, tag, capacitance):
+def _control(setup, points, tag, capacitance, saved):
     step = 1.0 / (STEPS_PER_CYCLE * HIGHEST)
     lines = ["op", "set park = $&v(vpark)", "let vpark_v = v(vpark)", "print vpark_v", "destroy all"]
     for number, (code, voltage) in enumerate(points):
         lines += _band_lines(setup, code) + _vctrl_lines(voltage)
         lines += [f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}",
-                  f"wrdata {tag}_{number:03d}.txt v(tank_p) v(tank_n) i(vsupply_vco)",
-                  "destroy all"]
+                  f"wrdata {tag}_{number:03d}.txt v(tank_p) v(tank_n) i(vsupply_vco) v(vctrl)"]
+        if saved:
+            lines += [f"wrdata {tag}_{number:03d}_nodes.txt " + " ".join(f"v({node})" for node in saved)]
+        lines += ["destroy all"]
     if capacitance:
         lines += _band_lines(setup, 0)
         for name, voltage in zip(("vctrl_cap_low", "vctrl_cap_high"), window(setup)):
@@ -125,9 +150,46 @@ def _control(setup, points, tag, capacitance):
     return "\n".join(lines)
 
 
-def oscillation(path):
-    """Frequency, differential peak and average supply current of one transient after start-up."""
-    time, columns = measure.read_wrdata(path, ["tank_p", "tank_n", "supply"])
+def tone(time, signal, frequency, minimum_periods=4, minimum_samples=8):
+    """Peak amplitude of the component of a signal at one frequency, over the last whole periods of the record.
+
+    A straight line fitted over the same span is taken out first, so that a slow drift of the signal
+    does not leak into the tone. The samples may be unevenly spaced, as ngspice writes them.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and signal must be one-dimensional arrays of the same length, at least 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if not frequency > 0:
+        raise ValueError("frequency must be positive")
+    period = 1.0 / frequency
+    periods = int(np.floor((time[-1] - time[0]) / period))
+    if periods < minimum_periods:
+        raise ValueError(f"{periods} whole periods of {frequency:.4g} Hz in the record, at least {minimum_periods} needed")
+    start = time[-1] - periods * period
+    inner = time > start
+    span = np.concatenate(([start], time[inner]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inner]))
+    if np.max(np.diff(span)) > period / minimum_samples:
+        raise ValueError(f"samples too sparse for {frequency:.4g} Hz")
+    values = values - np.polyval(np.polyfit(span - start, values, 1), span - start)
+    angle = 2 * np.pi * frequency * (span - start)
+    cosine = np.trapezoid(values * np.cos(angle), span)
+    sine = np.trapezoid(values * np.sin(angle), span)
+    return float(2 * np.hypot(cosine, sine) / (periods * period))
+
+
+def oscillation(path, devices=None):
+    """Frequency, differential peak, supply current and vctrl's ripple of one transient after start-up.
+
+    With the core and bank devices given, it also reads their node voltages from the companion file
+    and finds the largest device voltages over the same late part of the run.
+    """
+    time, columns = measure.read_wrdata(path, ["tank_p", "tank_n", "supply", "vctrl"])
     if time[-1] < STOP * 0.999:
         raise BenchError(f"{path}: transient stopped at {time[-1]:.3g} s")
     late = time >= SETTLE
@@ -137,20 +199,35 @@ def oscillation(path):
         raise BenchError(f"{path}: no oscillation (differential peak {peak:.3f} V)")
     edges = measure.edges(time[late], differential[late], 0.0, "rise", minimum=MINIMUM_CYCLES + 1)
     current = -measure.power(time, columns["supply"], 1.0, edges[0], edges[-1])
-    return {"frequency": measure.frequency(edges), "peak": peak, "current": current}
+    frequency = measure.frequency(edges)
+    vctrl = columns["vctrl"][late]
+    result = {"frequency": frequency, "peak": peak, "current": current,
+              "ripple_f0": tone(time[late], vctrl, frequency),
+              "ripple_2f0": tone(time[late], vctrl, 2 * frequency),
+              "ripple_pp": float(np.max(vctrl) - np.min(vctrl)),
+              "tank_low": float(min(np.min(columns["tank_p"][late]), np.min(columns["tank_n"][late])))}
+    if devices:
+        names = stress.nodes(devices)
+        node_path = Path(path).with_name(Path(path).stem + "_nodes.txt")
+        node_time, node_columns = measure.read_wrdata(node_path, names)
+        if len(node_time) != len(time) or node_time[-1] != time[-1]:
+            raise BenchError(f"{node_path}: its samples differ from {path}")
+        result["stress"] = stress.each({name: values[late] for name, values in node_columns.items()}, devices)
+    return result
 
 
-def simulate(setup, points, tag="tune", capacitance=False):
+def simulate(setup, points, tag="tune", capacitance=False, devices=None):
     """Oscillation at each (code, vctrl) point in one ngspice run, with vpark and, if asked, vctrl's capacitance."""
     for stale in setup.folder.glob(f"{tag}_*.txt"):
         stale.unlink()
-    log = spice.run(setup, tag, deck(setup), _control(setup, points, tag, capacitance))
+    saved = stress.nodes(devices) if devices else []
+    log = spice.run(setup, tag, deck(setup, saved), _control(setup, points, tag, capacitance, saved))
     found = spice.values(log)
     names = ["vpark_v"] + (["vctrl_cap_low", "vctrl_cap_high"] if capacitance else [])
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{tag}: {', '.join(missing)} not printed; see {setup.folder / tag}.log")
-    results = [oscillation(setup.folder / f"{tag}_{number:03d}.txt") for number in range(len(points))]
+    results = [oscillation(setup.folder / f"{tag}_{number:03d}.txt", devices) for number in range(len(points))]
     return results, {name: found[name] for name in names}
 
 
@@ -276,7 +353,7 @@ def tuning(setup):
     """Every band at both window ends and at park, and vctrl's capacitance at both ends."""
     low, high = window(setup)
     points = [(code, voltage) for code in CODES for voltage in (low, (PARK, 0.0), high)]
-    results, extra = simulate(setup, points, tag="tune", capacitance=True)
+    results, extra = simulate(setup, points, tag="tune", capacitance=True, devices=core_and_bank(setup))
     table = {}
     for (code, voltage), result in zip(points, results):
         key = "park" if isinstance(voltage, tuple) else ("low" if voltage == low else "high")
@@ -351,6 +428,28 @@ def plot_tuning(setup, path, count=8):
     return path
 
 
+def device_voltages(table):
+    """{figure: {device: (volts, band, vctrl)}}, each device's largest voltages over every band at both
+    window ends and at park."""
+    found = {}
+    for code, row in table.items():
+        for key, result in row.items():
+            for device, figures in result["stress"].items():
+                for figure, volts in figures.items():
+                    kept = found.setdefault(figure, {})
+                    if device not in kept or volts > kept[device][0]:
+                        kept[device] = (volts, code, key)
+    return found
+
+
+def vctrl_ripple(table):
+    """The largest vctrl ripple (peak at f0 and 2 f0, and peak to peak) over every band and vctrl."""
+    results = [result for row in table.values() for result in row.values()]
+    return {"ripple_f0": max(result["ripple_f0"] for result in results),
+            "ripple_2f0": max(result["ripple_2f0"] for result in results),
+            "ripple_pp": max(result["ripple_pp"] for result in results)}
+
+
 def bench(setup, report=print):
     """The sign-off vco bench: prints its figures as 'name = number' lines and returns them."""
     for note in stand_ins(setup):
@@ -386,6 +485,26 @@ def bench(setup, report=print):
         "startup_gain_min": small["startup_gain_min"],
         "bank_q_min": small["bank_q_min"],
         "peak_min_v": min(table[code][key]["peak"] for code in CODES for key in ("low", "park", "high")),
+    })
+    voltages = device_voltages(table)
+    largest = {}
+    report("largest device voltages over a cycle, at either window end or park")
+    report("figure     volts   device, band, vctrl")
+    for figure, kept in voltages.items():
+        ranked = sorted(kept.items(), key=lambda item: -item[1][0])
+        largest[figure] = ranked[0][1][0]
+        for device, (volts, code, key) in ranked[:STRESS_LISTED]:
+            report(f"{figure:8s} {volts:7.3f}   {device}, band {code}, {key}")
+    ripple = vctrl_ripple(table)
+    found.update({
+        "max_oxide_v": largest["oxide"],
+        "max_drain_v": largest["drain"],
+        "max_junction_v": largest["junction"],
+        "max_forward_v": largest["forward"],
+        "tank_low_v": min(result["tank_low"] for row in table.values() for result in row.values()),
+        "vctrl_ripple_f0_mv": ripple["ripple_f0"] * 1e3,
+        "vctrl_ripple_2f0_mv": ripple["ripple_2f0"] * 1e3,
+        "vctrl_ripple_pp_mv": ripple["ripple_pp"] * 1e3,
     })
     for name, value in found.items():
         report(f"{name} = {value:.6g}")

@@ -6,17 +6,25 @@ The loop bench ran the whole transistor loop for 1.55 µs of simulated time in t
 
 Every run below is on this machine (8 cores shared by other simulations, load average 1 to 7), at typical, on the schematic. Because the CPU time of one time point rose by about 1.8 times between a quiet and a busy machine, the time points and Newton iterations are given beside each CPU time.
 
-The loop holds 443 transistors in the leaf cells (PFD 125, pump 88, four CML-to-CMOS buffers 84, bias 27, bank 25, divider 14, oscillator core 17, TSPC dividers 63) and four kit clkinv_8 cells, and ngspice solves 2,963 equations. The 10.4 ps step limit (40 steps of a 2.4 GHz cycle) sets the time points, about 97 a nanosecond whatever the loop does, and each takes about 4.1 Newton iterations. Loading the device models takes 73% of the analysis time, factoring 12% and solving 4%.
+With the cells as they were for these runs, the loop held 443 transistors in the leaf cells (PFD 125, pump 88, four CML-to-CMOS buffers 84, bias 27, bank 25, divider 14, oscillator core 17, TSPC dividers 63) and four kit clkinv_8 cells, and ngspice solved 2,963 equations. The 10.4 ps step limit (40 steps of a 2.4 GHz cycle) sets the time points, about 97 a nanosecond whatever the loop does, and each takes about 4.1 Newton iterations. Loading the device models takes 73% of the analysis time, factoring 12% and solving 4%.
 
-With one block at a time behavioural, 150 ns of closed loop after a 75 ns open-loop run took the CPU times below. No block dominates, and a behavioural CML divider is slower than its transistors because its sources force shorter steps. The remaining blocks were not run this way.
+With one block at a time behavioural, 40 ns of the open loop (pump off) gave the figures below. The model load time follows the equations that a block brings, and the PFD is the largest share, about a quarter. No block dominates, and a behavioural CML divider or buffer needs more time points, because its sources force shorter steps. The same runs with 150 ns of closed loop for the first five rows gave 69 to 95 s against 78 s with every block as transistors.
 
-| Behavioural block | Closed loop (s) | Time points | Iterations |
-|---|---|---|---|
-| none | 78.0 | 14,575 | 59,879 |
-| bias | 69.1 | 14,575 | 59,952 |
-| vco | 72.3 | 14,575 | 60,033 |
-| cml_div2 | 94.8 | 16,881 | 67,539 |
-| cml2cmos | 72.3 | 17,664 | 66,636 |
+| Behavioural block | Equations | Time points | Iterations | Load time (s) |
+|---|---|---|---|---|
+| none | 2,966 | 3,854 | 15,757 | 20.0 |
+| bias | 2,823 | 3,854 | 15,738 | 18.0 |
+| vco | 2,734 | 3,854 | 15,767 | 19.6 |
+| cml_div2 | 2,889 | 4,469 | 17,822 | 22.5 |
+| cml2cmos | 2,514 | 4,523 | 17,050 | 18.7 |
+| tspc_div2 | 2,765 | 4,161 | 15,895 | 25.7 |
+| tspc_div3 | 2,834 | 3,876 | 15,793 | 21.9 |
+| pfd | 2,301 | 3,881 | 15,804 | 15.0 |
+| cp | 2,482 | 3,854 | 15,755 | 20.2 |
+| lf | 2,960 | 3,854 | 15,732 | 17.8 |
+| all | 574 | 5,311 | 18,539 | 3.1 |
+
+The load times were taken on a shared machine and scatter by about 15% from run to run, which the equations and iterations do not.
 
 Solver settings were tried on 30 ns of the open loop (2,893 time points, 11,848 iterations and 22.5 to 24.1 s by default). A looser abstol changed nothing, reltol 3e-3 saved 3% of the iterations, and reltol 1e-2 with vntol 1e-4 and abstol 1e-9 saved 15%. Device bypass (bypass=1) cut the CPU time by 20%, but in the closed loop it moved the locked edge offset from -22 ps to +96 ps, a charge error, so it is not used. A 13 ps step limit cut the time points by 20% in the closed loop, but each took more iterations, the lock point moved by 29 mV and the ripple at 100 MHz doubled, with no clear saving on a busy machine, so the step stays at 10.4 ps. Each whole-loop operating point takes about 11 s (9,071 iterations), because direct Newton and both gmin-stepping methods fail before source stepping converges.
 
@@ -30,11 +38,13 @@ Solver settings were tried on 30 ns of the open loop (2,893 time points, 11,848 
 | 35 ns tune run, 3 followed edges, 2-cycle checks, shorter charge sweep | 391 | 45,590 |
 | Step toward the window centre (vctrl rises), busier machine | 451 | 47,578 |
 
+These steps ran with the first re-centred filter (R1 17 kΩ, C1 30 pF, C2 2.3 pF in all) at typical, by `python3 benches/loop.py --corner typical`.
+
 The bench now runs one transient that serves the lock rows, the power row and the model comparison. It starts from the loop's own lock point, found by a 35 ns open-loop run, with vctrl 10 mV off lock and the reference 0.2 ns off the fourth feedback edge. It ends where ten consecutive edge errors span less than 10 ps, checked every two reference cycles after the first 20, and at 100 cycles at the most. The lock rows judge that last window. Between the checks the transient is stopped, read and resumed in one ngspice process (pipe mode), so nothing is simulated twice. The two open-loop runs of the old bench became one of 35 ns.
 
-At typical the step response needs 43 to 46 reference cycles to settle, about 0.45 µs, and the whole bench simulates about 0.5 µs of the loop, a third of the old bench. The model's response to the same start also takes about 45 cycles, so the length is the loop's own.
+With the final filter the step response needs 36 to 42 reference cycles to settle, and the bench simulates about 0.45 µs of the whole loop, under a third of the old bench. The model's response to the same start takes as long, so the length is the loop's own.
 
-No device was removed from the deck. The runs with behavioural blocks show that no single block carries more than a sixth of the CPU time, and every block stays in the closed loop as transistors.
+No device was removed from the deck. The runs with behavioural blocks show that no single block carries more than about a quarter of the model load time (the PFD), and every block stays in the closed loop as transistors.
 
 ## Where it stands
 

@@ -10,7 +10,7 @@ Benches share no results, so the loop bench measures at its own corner only what
 |---|---|
 | Oscillator gain | the oscillator bench at the loop's own lock point, a secant 60 mV wide in the lock band |
 | Detector and pump slope, locked offset | the pump's charge sweep at the lock point's vctrl, four edge errors from 0.2 ns on the step's side to 0.05 ns on the other, fitted by a straight line |
-| R1, C1, C2 in all | the admittance into vctrl from 1 kHz to 100 MHz, with the filter, the idle pump and the resting oscillator, fitted by C2 beside R1 and C1 in series |
+| R1, C1, C2 in all | the admittance into vctrl from 1 kHz to 10 MHz, with the filter, the idle pump and the resting oscillator, fitted by C2 beside R1 and C1 in series |
 | Start | vctrl's and C1's offsets from the C1 voltage where the loop settled, averaged over the last period before the step, and the first edge error |
 
 The model has no static phase error, so the measured errors are compared after removing the offset at which the charge sweep delivers no net charge. The row's figure is the largest difference over every reference cycle of the run, as a share of the 0.2 ns step.
@@ -31,5 +31,5 @@ At slow the same comparison missed by 20.4%. The frequency before the step impli
 
 At every corner the transistor loop settles a little further from zero than the charge sweep's zero-charge offset (-14.6 against -17.7 ps at typical, -32.3 against -15.1 ps at fast), and at fast it also responds faster than the model, which gives most of the 11.7%. The sweep drives the PFD from ideal edges with a held vctrl, while in the loop the feedback edge comes from the TSPC divider and vctrl carries the oscillator's ripple, and neither is in the model.
 
-All three runs use the filter of R1 20 kΩ, C1 26 pF and C2 2.0 pF in all. The slow run was made before the filter fit's limit was widened from 2% to 5% for the fast corner, and its fit missed by less than 2%.
+All three runs use the filter of R1 20 kΩ, C1 26 pF and C2 2.0 pF in all, with the other cells as they stood before the bank, bias, buffer, divider and PFD changes of the same day, and they fitted the admittance up to 100 MHz. With those later cells the resting tank adds a series loss to the varactors above about 10 MHz, and the fit up to 100 MHz missed by 26% at typical, so the fit now stops at 10 MHz, a few times the loop's bandwidth.
 
