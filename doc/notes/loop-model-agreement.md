@@ -28,8 +28,9 @@ At slow the same comparison missed by 20.4%. The frequency before the step impli
 | typical | 8.5 | 112.2 | -17.7 | 20.7 | 26.3 | 2.09 | `signoff sim signoff/mazik.toml loop --corner typical -j 1`, schematic |
 | slow | 6.4 | 87.7 | -17.1 | 24.4 | 29.2 | 2.32 | the same at slow |
 | fast | 11.7 | 141.2 | -15.1 | 17.5 | 23.3 | 2.04 | the same at fast |
+| typical, later cells | 5.0 | 105.2 | -3.2 | 19.3 | 25.0 | 2.54 | the same at typical, after the later cell changes |
 
 At every corner the transistor loop settles a little further from zero than the charge sweep's zero-charge offset (-14.6 against -17.7 ps at typical, -32.3 against -15.1 ps at fast), and at fast it also responds faster than the model, which gives most of the 11.7%. The sweep drives the PFD from ideal edges with a held vctrl, while in the loop the feedback edge comes from the TSPC divider and vctrl carries the oscillator's ripple, and neither is in the model.
 
-All three runs use the filter of R1 20 kΩ, C1 26 pF and C2 2.0 pF in all, with the other cells as they stood before the bank, bias, buffer, divider and PFD changes of the same day, and they fitted the admittance up to 100 MHz. With those later cells the resting tank adds a series loss to the varactors above about 10 MHz, and the fit up to 100 MHz missed by 26% at typical, so the fit now stops at 10 MHz, a few times the loop's bandwidth.
+All three runs use the filter of R1 20 kΩ, C1 26 pF and C2 2.0 pF in all, with the other cells as they stood before the bank, bias, buffer, divider and PFD changes, and they fitted the admittance up to 100 MHz. With those later cells the resting tank adds a series loss to the varactors above about 10 MHz, and the fit up to 100 MHz missed by 26% at typical, so the fit now stops at 10 MHz, a few times the loop's bandwidth.
 
