@@ -56,7 +56,8 @@ The sign-off runs below (`signoff sim signoff/mazik.toml loop --corner CORNER -j
 | slow | 388 | 315 | 43,813 | 42 | 49 | 24 |
 | fast | 426 | 332 | 38,057 | 36 | 62 | 32 |
 | typical, later cells | 550 | 449 | 43,748 | 42 | 77 | 25 |
+| fast, later cells | 555 | 433 | 40,264 | 38 | 82 | 40 |
 
-The first three rows ran with the cells before the bank, bias, buffer, divider and PFD changes, and the last with those changes, on a busier machine (10.3 ms a time point).
+The first three rows ran with the cells before the bank, bias, buffer, divider and PFD changes, and the last two with those changes, on a busier machine (10.3 and 10.8 ms a time point). The slow corner was not run with the later cells.
 
-On this busy machine each time point cost 7.2 to 10.3 ms, against 5.3 ms when the machine was nearly idle, so the same bench would take about 290 s a corner on a quiet machine. That is near the 6 minutes a corner aimed at, and above it when the machine is busy. The loop's simulated time cannot shrink much further, because the response itself needs 36 to 42 reference cycles. Fewer devices or fewer iterations a time point are what is left, and both lie in the cells. The bench stays far under the 30 minutes a corner above which the specification's two-run alternative would stand in, so the whole transistor loop is kept.
+On this busy machine each time point cost 7.2 to 10.8 ms, against 5.3 ms when the machine was nearly idle, so the same bench would take about 290 s a corner on a quiet machine. That is near the 6 minutes a corner aimed at, and above it when the machine is busy. The loop's simulated time cannot shrink much further, because the response itself needs 36 to 42 reference cycles. Fewer devices or fewer iterations a time point are what is left, and both lie in the cells. The bench stays far under the 30 minutes a corner above which the specification's two-run alternative would stand in, so the whole transistor loop is kept.

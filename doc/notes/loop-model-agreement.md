@@ -29,6 +29,7 @@ At slow the same comparison missed by 20.4%. The frequency before the step impli
 | slow | 6.4 | 87.7 | -17.1 | 24.4 | 29.2 | 2.32 | the same at slow |
 | fast | 11.7 | 141.2 | -15.1 | 17.5 | 23.3 | 2.04 | the same at fast |
 | typical, later cells | 5.0 | 105.2 | -3.2 | 19.3 | 25.0 | 2.54 | the same at typical, after the later cell changes |
+| fast, later cells | 7.9 | 135.2 | -3.8 | 16.8 | 23.0 | 2.48 | the same at fast, after the later cell changes |
 
 At every corner the transistor loop settles a little further from zero than the charge sweep's zero-charge offset (-14.6 against -17.7 ps at typical, -32.3 against -15.1 ps at fast), and at fast it also responds faster than the model, which gives most of the 11.7%. The sweep drives the PFD from ideal edges with a held vctrl, while in the loop the feedback edge comes from the TSPC divider and vctrl carries the oscillator's ripple, and neither is in the model.
 
