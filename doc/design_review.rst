@@ -87,3 +87,53 @@ Before design work the plan was read against the specification, and concrete cas
      - The oscillator watchdog expires 320 ns after enable, before a healthy oscillator answers (1 µs of bias, 0.3 µs of start-up, plus the divided toggle and synchroniser).
      - The 32-cycle watchdog starts when the 1.3 µs start-up wait has ended, and the logic bench's oscillator model carries the full start-up delay.
      - Logic bench case delayed_oscillator, and every cold start of the logic bench, whose oscillator model starts 1.3 µs after enable (exist).
+   * - 16
+     - high
+     - The measured loop gain was 1.88, 1.52 and 2.32 times the plan's at typical, slow and fast (oscillator about -100 MHz/V against -65, and a factor of about 1.2 from the PFD), so the closed-loop bandwidth was about 3.6, 3.0 and 4.3 MHz against 1.4 to 2.8 MHz.
+     - Icp stays at 100 µA and the filter's impedance is scaled (R1 20 kΩ from four of the pump's Rcp units, C1 26 pF, C2 2.0 pF in all). A first scaling to 17 kΩ, 30 pF and 2.3 pF left the bandwidth at 1.32 MHz at slow_passives_low, so it was scaled again by 1.18 (doc/notes/loop-recentring.md). The PFD's extra gain came from the reset NAND, which is slower when both flip-flops set together, so the later pulse was 7 to 8 ps narrower away from zero. The charge slope is now measured at each corner and the model uses it (doc/notes/pump-gain.md).
+     - Model bench rows bandwidth and phase_margin at every corner, and by hand at the four crossings (exist). Pump bench figures pump_gain_ua_per_rad and the charge sweep (exist). Loop bench row model_agreement (Loop bench row model_agreement at every corner (exists).).
+   * - 17
+     - high
+     - The PFD block bench showed about -2.3 fC a cycle at zero phase error and the fast loop settled with a steady -40 ps, about 23 ps of static phase error before mismatch.
+     - Measured source by source (doc/notes/pump-static-offset.md): path skew, dummies, current mismatch, the replica and injection each gave under 0.2 fC, while the PFD's own waveforms replayed into the pump gave -1.93 fC, because both switches of a pair were off together at the edges. The output drivers are now skewed so that each pair overlaps, the load dummies follow the pump's switches, and the PFD's timing devices were widened against mismatch (doc/notes/pfd-mismatch.md).
+     - Pump bench row static_phase_error with 20 seeds at every corner (exists). The loop bench's lock_error (exists).
+   * - 18
+     - medium
+     - The specification asks for a tri-state PFD with a reset delay, but the reset path had no added delay, so the on-time was the logic depth alone, shortest at fast.
+     - Two inverters between the reset NAND and the reset driver. The on-time is 219, 270 and 166 ps at typical, slow and fast, and both pump currents reach 95% of Icp before reset at fast (doc/notes/pfd-reset-delay.md). At the ss cold crossing the on-time is 307 ps, over the 300 ps budget, which is listed.
+     - Pump bench charge against phase error from -50 to +50 ps in 5 ps steps at each corner, with its slope and largest deviation from a line (exists).
+   * - 19
+     - medium
+     - vctrl carried a band of about 90 mV peak to peak before the pump was enabled, and its frequency was never measured.
+     - The band was at twice the oscillator frequency, coupled through the varactor wells. The wells now reach vctrl through 2.1 kΩ with 0.5 pF to ground inside the bank, which brought the ripple at 2f0 at fast from 77 mV to 3.0 mV peak (doc/notes/vco-vctrl-ripple.md).
+     - vco bench figures vctrl_ripple_2f0_mv and vctrl_ripple_f0_mv at every corner and crossing. Pump bench ripple at the first three reference harmonics and spur_dbc (exist). Loop bench figures for vctrl's ripple at 100, 200 and 300 MHz and at 4.8 GHz in the locked window (exist).
+   * - 20
+     - high
+     - Device voltages over the cycle exceeded the 1.8 V devices' rating of 1.95 V: at fast the varactor's oxide saw about 2.1 V, and an off bank switch's drain about 2.3 V.
+     - Off plates are held at half of vdd through a filtered divider, the window's top is the lower of vdd - 0.3 V and 1.40 V, the band lines are decoupled, and the varactors (118 µm) and fixed capacitor (0.17 pF) were resized to keep the band rows and the reach (doc/notes/vco-device-voltages.md). The largest oxide voltage is now 1.933 V at fast, and the tail's swing is not limited.
+     - vco bench figures max_oxide_v, max_drain_v, max_junction_v and max_forward_v, with the device named, at every corner, and at the four crossings in doc/corners.md (exist).
+   * - 21
+     - high
+     - The loop bench timed out at 25 minutes at all three corners on a second machine of the same kind.
+     - CPU was measured block by block (doc/notes/loop-bench-time.md). The device models' evaluation is most of it and no block dominates, so no device was removed. The bench now drives ngspice in pipe mode and runs one transient: the pump is on from the start, the reference steps 0.2 ns with vctrl 10 mV off lock so that both push toward the window centre, and the run ends when ten edge errors span less than 10 ps, checked every two reference cycles, with 100 cycles at most. The same transient serves the lock rows, power and the model comparison. The run went from about 150,000 to about 40,000 time points.
+     - The loop bench's CPU time at every corner, printed as a figure and stated with each sign-off run (exists). The whole transistor loop fits in its time, so the two-run alternative is not used.
+   * - 22
+     - medium
+     - The CML divider carried 0.5 fF more on i_n than on i_p so that a simulation left the balanced state, a systematic I/Q asymmetry in the product cell.
+     - The cell is symmetric, and the benches start it with a 1.5 fC kick drawn from i_n after the operating point.
+     - Divider bench rows iq_phase and iq_duty with 20 seeds at every corner (exist). iq_phase is not met at typical and slow, and is listed.
+   * - 23
+     - medium
+     - Corner crossings were not run, and one crossing left the highest band with less margin over 2.46 GHz than any sign-off corner.
+     - benches/crossings.py runs the shortest bench of a block at the four crossings of the specification's ranges, and make crossings writes doc/corners.md. The park replica's temperature coefficient was reduced so that the reach holds cold and hot.
+     - doc/corners.md holds hand runs on the schematic of the vco bench (least highest-band margin 13 MHz at slow_passives_low) and the model bench at the four crossings (exist). The pump and monitor benches were run by hand at slow_cold and fast_hot (doc/notes/pfd-reset-delay.md, doc/behavioural_loop.md). The divider and loop benches are not run at the crossings yet, and jitter and supply jitter missed at all four crossings in the model bench's hand runs on the earlier bank. Both are listed.
+   * - 24
+     - medium
+     - The output buffers biased their first inverters from an always-on threshold replica, so about 3 mA flowed while the PLL was disabled and the outputs sat at intermediate levels.
+     - The replica is gone. Each first inverter takes its bias from its own output through 10 kΩ and a switch, and a sensor on ib_buf opens the switches and pulls the inputs to opposite rails while the bias is off. The CML divider also switches off its clock common-mode string (doc/notes/buffer-disabled-state.md).
+     - The model bench prints disabled_supply_ua, the whole PLL's supply current while disabled, averaged over the second half of a 1 µs run from valid held states, at every corner (exists).
+   * - 25
+     - medium
+     - With the tank still, the CML divider free-runs, so div8 toggles and the oscillator watchdog passes a dead oscillator.
+     - The logic judges the oscillator by its count: every trial count must lie within 650 to 880 and differ from the previous trial's by at least 3, else cal_fail.
+     - Divider bench figure free_running_mhz on transistors (3608 MHz at typical, 0 at slow, 4366 MHz at fast, where div4 toggles too), and the logic bench cases free_divider and free_divider_fast (exist).
