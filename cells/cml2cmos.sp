@@ -10,33 +10,34 @@ xbias_invert_p bias_present bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.
 xbias_invert_n bias_present bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Differential stage
-* Tail 6 times the 50 uA reference, 0.3 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
-xtail tail ib_buf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 15 uA/um balanced, gm/ID 12 (tables: nfet_01v8 L=0.15), steers fully on the divider's 0.4 V
+* Tail 12 times the 50 uA reference, 0.6 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
+xtail tail ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* 30 uA/um balanced, steers fully on the divider's 0.4 V
 xpair_p stage_n in_p tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpair_n stage_p in_n tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1.8 kohm for a 0.54 V swing, about 30 ps on the stage node
-xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=1.41 l=6.45
-xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+* 900 ohm for a 0.54 V swing, half the first time constant on the stage node
+* The stage node's slope sets how far the first inverters' offsets move the edges.
+xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=2.82 l=6.45
+xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=2.82 l=6.45
 
 * Coupling to the first inverters
 * The stage sits near vdd, so it is AC coupled into the first inverters.
-* About 400 fF, ten times the first inverter's gate
-xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* About 800 fF, ten times the first inverter's gate
+xcouple_p stage_p gate_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * First inverters, each biased from its own output
 * The resistor holds the input's mean at the output's, so a threshold offset that moves the duty cycle
 * moves the bias back against it, and about a third of the offset is left. A shared threshold replica
 * left the whole difference between two small devices' thresholds on every edge.
-* Eight fingers, four times the first sizing, for matching under mismatch
-xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
-xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
-xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32
-xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=8 ad=1.74 as=1.74 pd=14.32 ps=14.32
-* 10 kohm, 4 ns with the coupling, which the loop shortens about four times
-xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=9.5
-xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+* Sixteen fingers, eight times the first sizing, for matching under mismatch
+xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=16 ad=10.44 as=10.44 pd=76.64 ps=76.64
+xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=28.64 ps=28.64
+xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=16 ad=10.44 as=10.44 pd=76.64 ps=76.64
+xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=28.64 ps=28.64
+* 5 kohm, 4 ns with the coupling, which the loop shortens about four times
+xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=4.75
+xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 * Transmission gates, open while the bias is off
 xreturn_p_pass_n return_p bias_present first_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreturn_p_pass_p return_p bias_absent first_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,11 +61,11 @@ xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 
 
 * Output drivers
 * Drives the spine, 225 fF through 25 ohm
-* A p/n ratio of 1.9 centres the duty cycle between the slow and fast corners
+* A p/n ratio of 1.54 centres the duty cycle between the slow and fast corners
 xdrive_p_up out_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xdrive_p_down out_p second_p vss vss sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 nf=3 ad=4.698 as=4.698 pd=33.93 ps=33.93
 xdrive_n_up out_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.15 nf=3 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xdrive_n_down out_n second_n vss vss sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 nf=3 ad=4.698 as=4.698 pd=33.93 ps=33.93
 
 * Cross-coupled keepers
 * A third of the driver

@@ -3,7 +3,7 @@
 
 * Clock coupling from the tank
 * The tank sits at 0 V DC and swings below ground, so only MIM plates touch it.
-* About 290 fF each, six times the clock gate load, so 88 % of the tank swing reaches the gates.
+* About 290 fF each, three times the clock gate load
 xcouple_p clk_p gate_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcouple_n clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 10 kohm, a 55 MHz high-pass with the MIM
@@ -25,30 +25,32 @@ xdivider_bottom clock_cm vss vss sky130_fd_pr__res_high_po w=0.35 l=36
 xdecouple clock_cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Master latch, tracks while clk_p is high
-* Tail 19 times the 50 uA reference, 0.95 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
-xmaster_tail master_tail ib_div vss vss sky130_fd_pr__nfet_01v8 w=38 l=0.5 nf=19 ad=11.02 as=11.02 pd=76.58 ps=76.58
+* Tail 38 times the 50 uA reference, 1.9 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
+* Twice the first current, so the pairs can double in width for matching at the same speed
+xmaster_tail master_tail ib_div vss vss sky130_fd_pr__nfet_01v8 w=76 l=0.5 nf=38 ad=22.04 as=22.04 pd=153.16 ps=153.16
 * Clock pair 26 uA/um each at the crossing, gm/ID 9.5 (tables: nfet_01v8 L=0.15)
-xmaster_track master_track gate_p master_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmaster_hold master_hold gate_n master_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Twice the first width for matching, which adds an estimated 30 fF to each side of the tank
+xmaster_track master_track gate_p master_tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xmaster_hold master_hold gate_n master_tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * Data and keep pairs 13 uA/um balanced, gm/ID 12.5 (tables: nfet_01v8 L=0.15), wide for matching
-xmaster_data_p i_n q_n master_track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmaster_data_n i_p q_p master_track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmaster_keep_p i_n i_p master_hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmaster_keep_n i_p i_n master_hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 450 ohm for a 0.4 V swing, keep loop gain 2.7 mS x 450 ohm = 1.2 at balance
-xmaster_load_p vdd i_p vss sky130_fd_pr__res_high_po w=2.85 l=2.6
-xmaster_load_n vdd i_n vss sky130_fd_pr__res_high_po w=2.85 l=2.6
+xmaster_data_p i_n q_n master_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xmaster_data_n i_p q_p master_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xmaster_keep_p i_n i_p master_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xmaster_keep_n i_p i_n master_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+* 225 ohm for a 0.4 V swing, keep loop gain 5.4 mS x 225 ohm = 1.2 at balance
+xmaster_load_p vdd i_p vss sky130_fd_pr__res_high_po w=5.7 l=2.6
+xmaster_load_n vdd i_n vss sky130_fd_pr__res_high_po w=5.7 l=2.6
 
 * Slave latch, tracks while clk_n is high, sized as the master
-xslave_tail slave_tail ib_div vss vss sky130_fd_pr__nfet_01v8 w=38 l=0.5 nf=19 ad=11.02 as=11.02 pd=76.58 ps=76.58
-xslave_track slave_track gate_n slave_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xslave_hold slave_hold gate_p slave_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xslave_data_p q_n i_p slave_track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xslave_data_n q_p i_n slave_track vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xslave_keep_p q_n q_p slave_hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xslave_keep_n q_p q_n slave_hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xslave_load_p vdd q_p vss sky130_fd_pr__res_high_po w=2.85 l=2.6
-xslave_load_n vdd q_n vss sky130_fd_pr__res_high_po w=2.85 l=2.6
+xslave_tail slave_tail ib_div vss vss sky130_fd_pr__nfet_01v8 w=76 l=0.5 nf=38 ad=22.04 as=22.04 pd=153.16 ps=153.16
+xslave_track slave_track gate_n slave_tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xslave_hold slave_hold gate_p slave_tail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xslave_data_p q_n i_p slave_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xslave_data_n q_p i_n slave_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xslave_keep_p q_n q_p slave_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xslave_keep_n q_p q_n slave_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xslave_load_p vdd q_p vss sky130_fd_pr__res_high_po w=5.7 l=2.6
+xslave_load_n vdd q_n vss sky130_fd_pr__res_high_po w=5.7 l=2.6
 
 * Estimated wire loads
 cwire_gate_p gate_p vss 4f

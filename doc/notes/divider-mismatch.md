@@ -40,3 +40,33 @@ The design is attempt 4 with 10 kΩ self-bias resistors, which settle within the
 | fast | -2.83 to 2.63 | 48.03 to 48.91 | 1.14 | 2.45 |
 
 The duty row is met at every corner, within the plan's ±2 %. The I/Q row is missed at typical and slow, and the best figures are those above. Splitting each typical sample's error into the part common to both edges (a delay difference between the I and Q paths) and the part of opposite sign (a duty difference) gives σ of 0.75° and 0.48°. The clk_ib to clk_qb pair is printed but not judged, and its spread is larger.
+
+## Area and current against the remaining spread
+
+The later attempts share the 20 fixed seeds of the design above, and each changes only device sizes, so the kit draws the same normalised mismatch for every device and the samples are paired from one attempt to the next. Each row is 20 samples at slow on the schematic (divider bench), with the I/Q error and the duty cycle as mean ± 3σ.
+
+| Attempt | Change | I/Q error at 3σ (°) | Duty at 3σ (%) |
+|---|---|---|---|
+| 8 | first inverters twice as wide (coupling 800 fF, self-bias 5 kΩ), second inverters twice, divider tails 1.9 mA with data and keep pairs twice as wide and 225 Ω loads | -3.25 to 3.68 | 52.54 to 53.34 |
+| 9 | as 8 with the second inverters back, stage pair and loads twice the area, keepers at twice the length and width | -3.77 to 4.08 | 51.88 to 52.74 |
+| 10 | as 9 with the second inverters, drivers and keepers twice as wide | -3.55 to 3.92 | 53.53 to 54.39 |
+| 11 | as 10 with the divider's clock pairs twice as wide | -3.31 to 3.55 | 53.68 to 54.54 |
+| 12 | as 11 with the stage pair four times the first width | -3.84 to 3.84 | 54.04 to 54.98 |
+| 13 | as 11 with the stage pair at its first width, stage tail 0.6 mA and 900 Ω loads | -3.18 to 3.12 | 53.07 to 53.88 |
+| 14 | buffers as the design above except the stage of 13, divider as 10 | -3.65 to 3.61 | 50.57 to 51.44 |
+| 15 | as 13 with the driver's nfet at 32.4 µm to re-centre the duty | -3.26 to 3.18 | 52.12 to 52.95 |
+| 16 | as 15 with the second inverters, drivers and keepers at their first sizes and the driver's nfet at 16.2 µm | -3.35 to 3.35 | 50.88 to 51.76 |
+
+Widening the CMOS stages alone did little (attempts 8 to 10). A probe of 12 samples of attempt 11, which takes the I and Q crossings at each stage of the chain, showed the largest steps at the stage node and at the first inverters, and wider first inverters load the stage node through the coupling. A wider stage pair made it worse (attempt 12), while doubling the stage's current at the same swing gave the largest single gain (attempt 13). The stage node's slope therefore limits, through the first inverters' offsets, and faster stage edges help more than area in the inverters. Attempt 15 met the row at typical (-2.97 to 2.91 °) and fast (-2.50 to 2.59 °) but drew about 7 mA more than the design above at typical, over the 8 mW left for the divider and buffers, so its drivers, second inverters and keepers went back to their first sizes in attempt 16.
+
+The design is attempt 16. Its 20-sample runs (divider bench, schematic) are:
+
+| Corner | I/Q error, mean ± 3σ (°) | Duty, mean ± 3σ (%) | Divider current (mA) | Buffer I current (mA) | Feedback buffer current (mA) |
+|---|---|---|---|---|---|
+| typical | -3.00 to 2.99 | 50.46 to 51.18 | 3.34 to 3.91 | 2.83 to 2.90 | 1.86 to 1.94 |
+| slow | -3.35 to 3.35 | 50.88 to 51.76 | 3.16 to 3.47 | 2.72 to 2.76 | 1.79 to 1.85 |
+| fast | -2.61 to 2.66 | 48.74 to 49.66 | 3.43 to 4.16 | 3.14 to 3.21 | 2.10 to 2.19 |
+
+The currents are the lowest and highest of the 20 samples. At typical the divider draws about 1.8 mA more than before and each of the four buffers about 0.6 mA more, about 4.3 mA or 7.7 mW in all. The duty row is met at every corner. The I/Q row is met at typical without margin and at fast, and missed at slow by 0.35°. Attempt 15 is the best figure at slow (-3.26 to 3.18 °) but does not fit the power left. Each sample took at most 20 s of CPU on this machine (slow).
+
+The divider's clock pairs are twice their first width, which adds an estimated 30 fF to each side of the tank through the coupling. The tank itself was not changed in the bench, and the VCO's bands were not run again with this load.
