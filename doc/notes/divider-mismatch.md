@@ -67,6 +67,14 @@ The design is attempt 16. Its 20-sample runs (divider bench, schematic) are:
 | slow | -3.35 to 3.35 | 50.88 to 51.76 | 3.16 to 3.47 | 2.72 to 2.76 | 1.79 to 1.85 |
 | fast | -2.61 to 2.66 | 48.74 to 49.66 | 3.43 to 4.16 | 3.14 to 3.21 | 2.10 to 2.19 |
 
-The currents are the lowest and highest of the 20 samples. At typical the divider draws about 1.8 mA more than before and each of the four buffers about 0.6 mA more, about 4.3 mA or 7.7 mW in all. The duty row is met at every corner. The I/Q row is met at typical without margin and at fast, and missed at slow by 0.35°. Attempt 15 is the best figure at slow (-3.26 to 3.18 °) but does not fit the power left. Each sample took at most 20 s of CPU on this machine (slow).
+The currents are the lowest and highest of the 20 samples. Without mismatch at typical (`benches/divider_block.py`, schematic) the currents are:
+
+| Block | Before (mA) | Now (mA) |
+|---|---|---|
+| CML divider | 1.83 | 3.61 |
+| buffer I, buffer Q (each) | 2.25 | 2.86 |
+| feedback buffer, Q dummy (each) | 1.27 | 1.90 |
+
+That is 4.24 mA or 7.6 mW more in all. The same run still divides from 0.5 to 10 GHz with a worst duty cycle of 50.59 %, and the disabled PLL draws 9.6 µA at typical (`python3 -m mazik.standby --corner typical`). The duty row is met at every corner. The I/Q row is met at typical without margin and at fast, and missed at slow by 0.35°. Attempt 15 is the best figure at slow (-3.26 to 3.18 °) but does not fit the power left. Each sample took at most 20 s of CPU on this machine (slow).
 
 The divider's clock pairs are twice their first width, which adds an estimated 30 fF to each side of the tank through the coupling. The tank itself was not changed in the bench, and the VCO's bands were not run again with this load.
