@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural blocks logic reset lint noise test pytest signoff pending clean monitor .PHONY: model oscillator-tables cold-start-sweep temperature-ramp
+.PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint noise model \
+        oscillator-tables cold-start-sweep temperature-ramp crossings test pytest signoff pending clean
 
 all: tables loop
 
@@ -28,9 +29,16 @@ monitor:
 	$(PYTHON) benches/monitor.py --corner $(CORNER)
 
 # PFD, pump and filter closed through a behavioural oscillator, with the charge sweep
-.PHONY: pump
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER)
+
+# Divider and buffers: the divider bench at one corner (no mismatch in a hand run), and the
+# supply current of the whole PLL while disabled
+divider:
+	$(PYTHON) benches/divider.py --corner $(CORNER)
+
+standby:
+	$(PYTHON) -m mazik.standby --corner $(CORNER)
 
 # Block benches used for sizing
 blocks:
@@ -66,7 +74,6 @@ temperature-ramp:
 	$(PYTHON) -m mazik.model temperature-ramp
 
 # Block benches at the corner crossings, by hand and outside CI, recorded in doc/corners.md
-.PHONY: crossings
 crossings:
 	$(PYTHON) benches/crossings.py
 
@@ -85,13 +92,3 @@ pending:
 
 clean:
 	rm -rf build
-
-# Divider and buffers: the divider bench at one corner (no mismatch in a hand run), and the
-# supply current of the whole PLL while disabled
-.PHONY: divider standby
-
-divider:
-	$(PYTHON) benches/divider.py --corner $(CORNER)
-
-standby:
-	$(PYTHON) -m mazik.standby --corner $(CORNER)
