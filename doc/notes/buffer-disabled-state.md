@@ -4,7 +4,7 @@ The CML-to-CMOS buffers biased their first inverters from an always-on threshold
 
 The replica is gone (see the note on the divider's mismatch), and the first inverters now take their bias from their own outputs through 20 kΩ. Each buffer senses its bias as the pump does: a copy of the bias diode on ib_buf pulls bias_absent low against a 1 to 2 µA pull-up. While the bias is off, transmission gates open the feedback resistors, gate_p is pulled to vss and gate_n to vdd, so out_p rests low and out_n high, which is the state the keepers hold. Each input carries both pull devices, one always off, so the two inputs see equal loads. The divider senses ib_div the same way and opens its common-mode string with a pfet, so clock_cm falls to vss with the tails. No port changed.
 
-`mazik/standby.py` runs the whole PLL (`netlist/pll.sp`) with every enable, band bit and park low and the reference held low through 1 kΩ. A plain operating point of that deck is not well posed. With the clocks stopped and the pump off, the TSPC dividers' dynamic nodes (the feedback node of each divide-by-two while its clock is low, the inverted state nodes of the divide-by-three) and vctrl have no DC path. The operating point leaves them wherever leakage balances, often mid-rail, and the inverters after them conduct. At fast it gave 78.5 µA in one version of the netlist and, after ngspice fell back to its transient operating point, 918 µA in the next, almost all of it in the TSPC dividers and the pump's output devices. The helper therefore holds those nodes at valid levels by `.ic` (each divider in a valid state, the filter discharged), runs 100 ns from there, and returns the supply current at the end.
+`mazik/standby.py` runs the whole PLL (`netlist/pll.sp`) with every enable, band bit and park low and the reference held low through 1 kΩ. A plain operating point of that deck is not well posed. With the clocks stopped and the pump off, the TSPC dividers' dynamic nodes (the feedback node of each divide-by-two while its clock is low, the inverted state nodes of the divide-by-three) and vctrl have no DC path. The operating point leaves them wherever leakage balances, often mid-rail, and the inverters after them conduct. At fast it gave 78.5 µA in one version of the netlist and, after ngspice fell back to its transient operating point, 918 µA in the next, almost all of it in the TSPC dividers and the pump's output devices. The run therefore holds those nodes at valid levels by `.ic` (each divider in a valid state, the filter discharged) and starts a short transient from there.
 
 | Corner | Supply current 100 ns after the held states (µA) | Operating point |
 |---|---|---|
