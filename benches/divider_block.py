@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from mazik import measure, spice  # noqa: E402
+from mazik import divider, measure, spice  # noqa: E402
 
 FREQUENCY = 2.4e9
 AMPLITUDE = 0.75
@@ -44,23 +44,7 @@ vtank_n source_n 0 sin(0 {-amplitude} {frequency})
 rsource_p source_p tank_p {SOURCE_OHMS}
 rsource_n source_n tank_n {SOURCE_OHMS}
 
-* Divider
-xdivider tank_p tank_n i_p i_n q_p q_n ib_div vdd_divider 0 mazik_cml_div2
-
-* Buffers to the spine
-xbuffer_i i_p i_n clk_i clk_ib ib_buf vdd_buffer_i 0 mazik_cml2cmos
-xbuffer_q q_p q_n clk_q clk_qb ib_buf vdd_buffer_q 0 mazik_cml2cmos
-xspine_i clk_i vdd_spine 0 mazik_spine
-xspine_ib clk_ib vdd_spine 0 mazik_spine
-xspine_q clk_q vdd_spine 0 mazik_spine
-xspine_qb clk_qb vdd_spine 0 mazik_spine
-
-* Feedback buffer on I and its dummy on Q, each into the first TSPC stage
-xbuffer_feedback i_p i_n feedback_p feedback_n ib_buf vdd_buffer_feedback 0 mazik_cml2cmos
-xbuffer_dummy q_p q_n dummy_p dummy_n ib_buf vdd_buffer_dummy 0 mazik_cml2cmos
-xload_feedback feedback_p div4 div4b vdd_loads 0 mazik_tspc_div2
-xload_dummy dummy_p dummy_out dummy_outb vdd_loads 0 mazik_tspc_div2
-
+{divider.LOADS}
 * Estimated wire loads
 cwire_tank_p tank_p 0 10f
 cwire_tank_n tank_n 0 10f

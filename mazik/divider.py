@@ -35,6 +35,26 @@ FREE_MINIMUM_EDGES = 3
 FREE_MINIMUM_RAIL_SWING = 0.1
 
 
+# Divider, buffers and their loads, as in the PLL netlist
+LOADS = """* Divider
+xdivider tank_p tank_n i_p i_n q_p q_n ib_div vdd_divider 0 mazik_cml_div2
+
+* Buffers to the spine
+xbuffer_i i_p i_n clk_i clk_ib ib_buf vdd_buffer_i 0 mazik_cml2cmos
+xbuffer_q q_p q_n clk_q clk_qb ib_buf vdd_buffer_q 0 mazik_cml2cmos
+xspine_i clk_i vdd_spine 0 mazik_spine
+xspine_ib clk_ib vdd_spine 0 mazik_spine
+xspine_q clk_q vdd_spine 0 mazik_spine
+xspine_qb clk_qb vdd_spine 0 mazik_spine
+
+* Feedback buffer on I and its dummy on Q, each into the first TSPC stage
+xbuffer_feedback i_p i_n feedback_p feedback_n ib_buf vdd_buffer_feedback 0 mazik_cml2cmos
+xbuffer_dummy q_p q_n dummy_p dummy_n ib_buf vdd_buffer_dummy 0 mazik_cml2cmos
+xload_feedback feedback_p div4 div4b vdd_loads 0 mazik_tspc_div2
+xload_dummy dummy_p dummy_out dummy_outb vdd_loads 0 mazik_tspc_div2
+"""
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -66,23 +86,7 @@ xcoil tank_p tank_n 0 0 mazik_coil
 * 2.1 pF, with the coil's substrate and the divider's input it tunes the tank to 2.4 GHz
 xtank_cap tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* Divider
-xdivider tank_p tank_n i_p i_n q_p q_n ib_div vdd_divider 0 mazik_cml_div2
-
-* Buffers to the spine
-xbuffer_i i_p i_n clk_i clk_ib ib_buf vdd_buffer_i 0 mazik_cml2cmos
-xbuffer_q q_p q_n clk_q clk_qb ib_buf vdd_buffer_q 0 mazik_cml2cmos
-xspine_i clk_i vdd_spine 0 mazik_spine
-xspine_ib clk_ib vdd_spine 0 mazik_spine
-xspine_q clk_q vdd_spine 0 mazik_spine
-xspine_qb clk_qb vdd_spine 0 mazik_spine
-
-* Feedback buffer on I and its dummy on Q, each into the first TSPC stage
-xbuffer_feedback i_p i_n feedback_p feedback_n ib_buf vdd_buffer_feedback 0 mazik_cml2cmos
-xbuffer_dummy q_p q_n dummy_p dummy_n ib_buf vdd_buffer_dummy 0 mazik_cml2cmos
-xload_feedback feedback_p div4 div4b vdd_loads 0 mazik_tspc_div2
-xload_dummy dummy_p dummy_out dummy_outb vdd_loads 0 mazik_tspc_div2
-
+{LOADS}
 * Estimated wire loads, as in the PLL netlist
 cwire_tank_p tank_p 0 25f
 cwire_tank_n tank_n 0 25f
