@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import resource
 import sys
 import time
 from pathlib import Path
@@ -35,11 +34,6 @@ FILTER_FREQUENCY = 1e6
 class BenchError(RuntimeError):
     pass
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def required(found, names, where):
@@ -186,7 +180,7 @@ def lock_figures(setup, table):
 
 
 def run(setup, report=print):
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     for note in vco.stand_ins(setup):
         report(f"stand-in: {note}")
 
@@ -201,7 +195,7 @@ def run(setup, report=print):
     lock_vctrl, gain = details["vctrl"], details["gain"]
     low, high = oscillator.window_v
     oscillator_cap = float(np.interp(lock_vctrl, [low, high], [extra["vctrl_cap_low"], extra["vctrl_cap_high"]]))
-    oscillator_seconds = cpu_seconds() - start
+    oscillator_seconds = spice.cpu_seconds() - start
 
     # Filter and pump
     r1, c1, c2_mim = measure_filter(setup)
@@ -210,15 +204,15 @@ def run(setup, report=print):
     c2 = c2_mim + oscillator_cap + port_cap + VCTRL_WIRE
     icp = (pump.current(lock_vctrl, 1) - pump.current(lock_vctrl, -1)) / 2
     slope, offset, deviation = detector_slope(setup, lock_vctrl)
-    blocks_seconds = cpu_seconds() - start
+    blocks_seconds = spice.cpu_seconds() - start
 
     # Linear loop at the lock point
     loop = model.Loop(slope, abs(gain), r1, c1, c2)
 
     # Noise budget
-    noise_start = cpu_seconds()
+    noise_start = spice.cpu_seconds()
     noise = noise_figures(setup, loop, code, lock_vctrl)
-    noise_seconds = cpu_seconds() - noise_start
+    noise_seconds = spice.cpu_seconds() - noise_start
 
     # Cold start
     # The pump's currents are scaled by the measured slope over Icp, so that a pulse delivers the
@@ -281,7 +275,7 @@ def run(setup, report=print):
         "oscillator_cpu_s": oscillator_seconds,
         "blocks_cpu_s": blocks_seconds - oscillator_seconds,
         "noise_cpu_s": noise_seconds,
-        "cpu_s": cpu_seconds() - start,
+        "cpu_s": spice.cpu_seconds() - start,
     }
     for name, value in figures.items():
         report(f"{name} = {value:.6g}")

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -19,10 +18,6 @@ COUNT_MARGIN = 2
 # with its release and five windows, and the stopped reference.
 LONGEST_REFERENCES = 4000 + (2 + QUIET_WINDOWS + 5) * WINDOW + 800 + 200
 
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(setup, report=print):
@@ -83,7 +78,7 @@ def main(arguments=None):
     except (spice.SimulationError, cosim.CosimError, vco.BenchError, ValueError, OSError) as error:
         print(f"monitor bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"bench_cpu_seconds = {cpu_seconds():.1f}")
+    print(f"bench_cpu_seconds = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -40,11 +39,6 @@ def measured_on_time(setup):
     return zero[0]["on_time"]
 
 
-def cpu():
-    """CPU seconds of this process and of the ngspice runs it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -58,20 +52,20 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     setup = spice.Setup(options.corner, folder=options.folder or spice.ROOT / "build" / "noise" / options.corner)
-    started = cpu()
+    started = spice.cpu_seconds()
     try:
         on_time = options.on_time if options.on_time else measured_on_time(setup)
         print(f"PFD on-time at zero offset: {on_time * 1e12:.1f} ps")
         code, vctrl, gain = vco.lock_point(setup)
         print(f"lock point: band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.1f} MHz/V")
-        marks = [cpu()]
+        marks = [spice.cpu_seconds()]
         oscillator = noise.oscillator_noise(setup, code, vctrl)
-        marks.append(cpu())
+        marks.append(spice.cpu_seconds())
         pump = noise.pump_noise(setup, vctrl, on_time * noise.REFERENCE)
         resistor = noise.resistor_noise(setup, vctrl)
-        marks.append(cpu())
+        marks.append(spice.cpu_seconds())
         deviation = noise.pushing(setup, code, vctrl)
-        marks.append(cpu())
+        marks.append(spice.cpu_seconds())
     except (spice.SimulationError, noise.NoiseError, vco.BenchError, pfd_block.BenchError, ValueError) as error:
         print(f"noise run failed: {error}", file=sys.stderr)
         return 1
@@ -116,7 +110,7 @@ def main(arguments=None):
         "oscillator_cpu_s": marks[1] - marks[0],
         "pump_filter_cpu_s": marks[2] - marks[1],
         "pushing_cpu_s": marks[3] - marks[2],
-        "total_cpu_s": cpu() - started,
+        "total_cpu_s": spice.cpu_seconds() - started,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -20,11 +19,6 @@ PRINTED_HARMONICS = 3
 SWEEP = np.round(np.arange(-50, 51, 5)) * 1e-12
 NEAR_ZERO = 10e-12
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def sweep_name(error):
@@ -46,7 +40,7 @@ def main():
     try:
         band, vlock, gain, park = pump.lock_estimate(setup)
         figures.update(band=band, vlock_v=vlock, park_v=park, gain_mhz_per_v=gain / 1e6)
-        figures["lock_cpu_s"] = cpu_seconds()
+        figures["lock_cpu_s"] = spice.cpu_seconds()
 
         start, charge_zero, slope = pump.zero_charge_error(setup, vlock)
         figures["zero_charge_error_ps"] = start * 1e12
@@ -67,7 +61,7 @@ def main():
         figures["vctrl_mean_v"] = float(np.mean(columns["vctrl"][time > time[-1] - AVERAGED_CYCLES * pump.REFERENCE_PERIOD]))
         figures["spur_dbc"] = pump.spur_dbc(gain, ripple, reference_hz)
         figures["spur_first_harmonic_dbc"] = pump.spur_dbc(gain, ripple[:1], reference_hz)
-        figures["loop_cpu_s"] = cpu_seconds() - figures["lock_cpu_s"]
+        figures["loop_cpu_s"] = spice.cpu_seconds() - figures["lock_cpu_s"]
 
         if sweep:
             charges = pump.charge_sweep(setup, SWEEP, vlock)
@@ -87,7 +81,7 @@ def main():
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,6 +1,5 @@
 """Divider bench: the CML divider and its buffers on the spine loads, driven through the tank."""
 
-import resource
 
 import numpy as np
 
@@ -237,24 +236,18 @@ def free_running(setup):
     return found
 
 
-def cpu_seconds():
-    """CPU time of this process and the ngspice runs it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def bench(setup, free=None):
     """Print the sample's figures, and the free-running rate in the first sample or a run with no mismatch."""
-    began = cpu_seconds()
+    began = spice.cpu_seconds()
     found = figures(setup)
-    found["cpu_seconds"] = cpu_seconds() - began
+    found["cpu_seconds"] = spice.cpu_seconds() - began
     if free is None:
         free = setup.seed in ("", "1")
     if free:
-        began = cpu_seconds()
+        began = spice.cpu_seconds()
         found.update(free_running(setup))
-        found["free_running_cpu_seconds"] = cpu_seconds() - began
+        found["free_running_cpu_seconds"] = spice.cpu_seconds() - began
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return found

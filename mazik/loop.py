@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -457,29 +456,24 @@ def fit_filter(frequencies, admittance):
     return {"r1": tau / c1, "c1": float(c1), "c2": float(c2), "conductance": float(conductance), "misfit": worst}
 
 
-def cpu_seconds():
-    """CPU time of this process and of every simulator run that has ended."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def run(setup, behavioural=(), plot=None):
     behavioural = list(behavioural)
-    cpu_start = cpu_seconds()
+    cpu_start = spice.cpu_seconds()
     prefix = "loop_" + ("_".join(behavioural) if len(behavioural) < len(BLOCKS) else "behavioural") if behavioural else "loop"
     figures = {}
     threshold = setup.vdd / 2
 
     # Lock point at this corner
     point = lock_point(setup, behavioural)
-    figures["search_cpu_s"] = cpu_seconds() - cpu_start
+    figures["search_cpu_s"] = spice.cpu_seconds() - cpu_start
 
     # Lock point in the loop itself.
     # The oscillator bench's load and time step differ from the loop's, which moves the lock by tens of mV,
     # so a short open-loop run measures the loop's own frequency and the lock point is moved by the gain.
     # The tank's start-up pulls vctrl below the C1 node through the varactors, and the closed-loop run
     # presets vctrl higher by that dip, so that the oscillator does not drift while vctrl relaxes.
-    mark = cpu_seconds()
+    mark = spice.cpu_seconds()
     with Session(setup, prefix + "_tune", body(setup, behavioural, point, point.vctrl, point.vctrl)) as session:
         start(session, TUNE_STOP, TUNE_STOP)
         time, vectors = snapshot(session, setup)
@@ -496,16 +490,16 @@ def run(setup, behavioural=(), plot=None):
     upward = 1.0 if window_centre(setup.vdd) >= locked else -1.0
     preset = locked + np.sign(point.gain) * upward * PRESET
     lead = np.sign(point.gain) * upward * STEP
-    figures["tune_cpu_s"] = cpu_seconds() - mark
+    figures["tune_cpu_s"] = spice.cpu_seconds() - mark
 
     # Loop parts for the model at the lock point
-    mark = cpu_seconds()
+    mark = spice.cpu_seconds()
     parts = loop_parts(setup, behavioural, point, locked, np.sign(lead))
-    figures["parts_cpu_s"] = cpu_seconds() - mark
+    figures["parts_cpu_s"] = spice.cpu_seconds() - mark
 
     # One transient: the reference follows the feedback for the first edges, then steps ahead, and the
     # loop runs until the edge error has settled
-    mark = cpu_seconds()
+    mark = spice.cpu_seconds()
     stop = (TRACK + MAXIMUM_CYCLES + 3) * REFERENCE_PERIOD
     expected = DIVISION / (TARGET_HZ + point.gain * (preset - locked))
     first = tune.feedback[0]
@@ -541,7 +535,7 @@ def run(setup, behavioural=(), plot=None):
             cycles = min(cycles + CHUNK, MAXIMUM_CYCLES)
         time, vectors = snapshot(session, setup)
         usage = session.command("rusage all")
-    figures["loop_cpu_s"] = cpu_seconds() - mark
+    figures["loop_cpu_s"] = spice.cpu_seconds() - mark
     check_preset(vectors, preset)
     if points := re.search(r"Transient timepoints\s*=\s*(\d+)", usage):
         figures["loop_time_points"] = int(points[1])
@@ -589,7 +583,7 @@ def run(setup, behavioural=(), plot=None):
     # Model from the same state at the step, about the pump's locked offset.
     # vctrl and C1 start from their own offsets from the C1 voltage where the loop settled, because vctrl
     # may still be settling onto C1 after the tank's start.
-    mark = cpu_seconds()
+    mark = spice.cpu_seconds()
     figures.update({"model_pump_slope_ua": parts["pump_slope"] * 1e6, "model_offset_ps": parts["offset"] * 1e12,
                     "model_r1_kohm": parts["r1"] / 1e3, "model_c1_pf": parts["c1"] * 1e12, "model_c2_pf": parts["c2"] * 1e12,
                     "model_filter_misfit_pct": parts["misfit"] * 100})
@@ -598,8 +592,8 @@ def run(setup, behavioural=(), plot=None):
     filter_offset = -np.sign(gain) * (figures["start_filter_v"] - figures["locked_vctrl_v"])
     predicted = model_response(vctrl_offset, filter_offset, measured[0], parts, abs(gain), len(errors))
     figures["model_error_pct"] = model_error(measured, predicted, STEP)
-    figures["model_cpu_s"] = cpu_seconds() - mark
-    figures["cpu_s"] = cpu_seconds() - cpu_start
+    figures["model_cpu_s"] = spice.cpu_seconds() - mark
+    figures["cpu_s"] = spice.cpu_seconds() - cpu_start
 
     np.savetxt(setup.folder / f"{prefix}_response.csv",
                np.column_stack([reference_clock - step_edge, errors, predicted + parts["offset"],

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -129,3 +130,9 @@ def values(text):
         if match := VALUE.match(line):
             found[match[1].lower()] = float(match[2])
     return found
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
