@@ -114,13 +114,4 @@ xinvert3_p hold3 band3 plate_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xinvert3_n hold3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband3_hold band3 vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 
-* Wires
-cwire_tank_p tank_p vss 10f
-* estimated wire load
-cwire_tank_n tank_n vss 10f
-* estimated wire load
-cwire_vctrl vctrl vss 5f
-* estimated wire load
-cwire_plate_level plate_level vss 10f
-* estimated wire load, four inverters
 .ends mazik_bank
