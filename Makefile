@@ -92,3 +92,9 @@ pending:
 
 clean:
 	rm -rf build
+
+# Bank layout (GDS is never committed)
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/bank.py build/layout/bank.gds

@@ -1,0 +1,592 @@
+"""Layout of mazik_bank: varactors, fixed MIM and the 4-bit switched MIM array, drawn with gdstk."""
+import sys
+from pathlib import Path
+
+import gdstk
+
+# Layer table (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
+    "poly": (66, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+
+# Cut sizes, spacings and the metal below and above each
+CUTS = {
+    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
+    "via2": (0.20, 0.20), "via3": (0.20, 0.20),
+}
+STACK = [("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+# Enclosure of each cut by the layer below and above, the larger one-direction values used all round
+ENCLOSE = {"mcon": (0.0, 0.06), "via": (0.085, 0.085), "via2": (0.085, 0.065), "via3": (0.09, 0.065)}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# Bank composition
+BITS = 4
+UNITS = [1, 2, 4, 8]                 # MIM units a side for each bit
+DUMMY = -1
+SLICE_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, DUMMY]   # bottom to top
+
+UNIT_W = 6.7                         # MIM unit, um a side
+SWITCH_W, SWITCH_NF, SWITCH_L = 40.0, 8, 0.15
+# 118 um in 22 fingers is 5.3636 um, off the grid; 5.365 um fingers give 118.03 um, within LVS's 1 %.
+VARACTOR_FINGER, VARACTOR_NF, VARACTOR_L = 5.365, 22, 0.5
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    layer_number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def label(cell, layer, text, x, y):
+    layer_number, texttype = LABELS[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+
+def cuts(cell, cut, x0, y0, x1, y1, margin=0.0):
+    """Fill a box, shrunk by margin, with the largest centred array of cuts."""
+    size, space = CUTS[cut]
+    x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
+    nx = int((x1 - x0 + space + 1e-9) // (size + space))
+    ny = int((y1 - y0 + space + 1e-9) // (size + space))
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for {cut} in {x1 - x0:.3f} x {y1 - y0:.3f}")
+    sx = snap(x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2)
+    sy = snap(y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = sx + i * (size + space), sy + j * (size + space)
+            rect(cell, cut, cx, cy, cx + size, cy + size)
+    return nx * ny
+
+
+def via_stack(cell, bottom, top, x0, y0, x1, y1):
+    """Cuts and metal from one metal up to another over one box."""
+    lo, hi = METALS.index(bottom), METALS.index(top)
+    for below, cut, above in STACK[lo:hi]:
+        rect(cell, below, x0, y0, x1, y1)
+        rect(cell, above, x0, y0, x1, y1)
+        cuts(cell, cut, x0, y0, x1, y1, margin=max(ENCLOSE[cut]))
+
+
+# Devices
+
+def mos(cell, kind, x0, y0, finger, length, nf):
+    """Multi-finger MOS with horizontal gates over a diffusion finger wide, regions stacked upwards.
+
+    Every source and drain region gets licons, an li strip, mcons and a met1 strip over the
+    diffusion. Returns the y span of each region's met1 strip and of each gate.
+    """
+    end, inner = 0.29, 0.28          # contacted region at the ends and between gates
+    height = 2 * end + nf * length + (nf - 1) * inner
+    rect(cell, "diff", x0, y0, x0 + finger, y0 + height)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x0 + finger + 0.125, y0 + height + 0.125)
+    regions, gates = [], []
+    y = y0
+    for i in range(nf + 1):
+        span = end if i in (0, nf) else inner
+        # licon 0.06 from the diffusion's end, 0.055 from a gate
+        c0 = y + (0.06 if i == 0 else 0.055)
+        c1 = c0 + 0.17
+        cuts(cell, "licon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
+        rect(cell, "li", x0 - 0.05, c0, x0 + finger + 0.05, c1)
+        cuts(cell, "mcon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
+        rect(cell, "met1", x0, c0 - 0.03, x0 + finger, c1 + 0.03)
+        regions.append((snap(c0 - 0.03), snap(c1 + 0.03)))
+        y += span
+        if i < nf:
+            rect(cell, "poly", x0 - 0.13, y, x0 + finger + 0.13, y + length)
+            gates.append((snap(y), snap(y + length)))
+            y += length
+    return {"regions": regions, "gates": gates, "height": snap(height)}
+
+
+def poly_contact(cell, x0, y0, x1, y1):
+    """Poly pad with licons, npc, li and mcons, met1 on top."""
+    rect(cell, "poly", x0, y0, x1, y1)
+    cuts(cell, "licon", x0, y0, x1, y1, margin=0.08)
+    rect(cell, "npc", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    rect(cell, "li", x0, y0, x1, y1)
+    cuts(cell, "mcon", x0, y0, x1, y1, margin=0.0)
+    rect(cell, "met1", x0 - 0.06, y0 - 0.06, x1 + 0.06, y1 + 0.06)
+
+
+def tap(cell, kind, x0, y0, x1, y1, metal=True):
+    """Substrate (p) or well (n) tap with li, met1 on top where asked."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(cell, "licon", x0, y0, x1, y1, margin=0.06)
+    rect(cell, "li", x0, y0, x1, y1)
+    if metal:
+        cuts(cell, "mcon", x0, y0, x1, y1, margin=0.06)
+        rect(cell, "met1", x0, y0, x1, y1)
+
+
+def mim(cell, x, y, w, l):
+    """sky130_fd_pr__cap_mim_m3_1 of w x l um, the met3 bottom plate's lower-left corner at (x, y)."""
+    plate = rect(cell, "met3", x, y, x + w + 0.28, y + l + 0.28)
+    top = rect(cell, "capm", x + 0.14, y + 0.14, x + 0.14 + w, y + 0.14 + l)
+    rect(cell, "met4", *top)
+    cuts(cell, "via3", *top, margin=0.14)
+    return {"top": ("met4", top), "bottom": ("met3", plate), "size": (snap(w + 0.28), snap(l + 0.28))}
+
+
+RES_PITCH = 1.0      # precision resistor segments, centre to centre at w = 0.35
+RES_HEAD = 2.08      # poly beyond the resistor marker at each end, holding the 2.0 um contact
+
+
+def poly_resistor(cell, x, y, w, l, segments):
+    """sky130_fd_pr__res_high_po of width w and body length l as vertical segments in series on li.
+
+    (x, y) is the lower-left corner of the rpm implant. Terminal a is the top of the first segment.
+    """
+    if segments < 1:
+        raise ValueError("a resistor needs at least one segment")
+    piece = snap(l / segments)
+    if abs(piece * segments - l) > 1e-6:
+        raise ValueError(f"body length {l} does not split into {segments} pieces on the grid")
+    pitch = max(RES_PITCH, w + 0.65)
+    px0, py0 = x + 0.2, y + 0.2
+    py1 = py0 + piece + 2 * RES_HEAD
+    heads = []
+    for i in range(segments):
+        sx = px0 + i * pitch
+        rect(cell, "poly", sx, py0, sx + w, py1)
+        rect(cell, "polyres", sx, py0 + RES_HEAD, sx + w, py1 - RES_HEAD)
+        pair = []
+        for c0 in (py0 + 0.08, py1 - 0.08 - 2.0):
+            # slot licons 0.19 x 2.0, as many across the width as fit
+            n = max(1, int((w - 0.16 + 0.17) // 0.36))
+            span = n * 0.19 + (n - 1) * 0.17
+            cx = sx + (w - span) / 2
+            for k in range(n):
+                rect(cell, "licon", cx + k * 0.36, c0, cx + k * 0.36 + 0.19, c0 + 2.0)
+            pair.append(rect(cell, "li", sx, c0, sx + w, c0 + 2.0))
+        heads.append(pair)               # (bottom, top)
+    # join in series on li, bottom then top
+    for i in range(segments - 1):
+        end = 0 if i % 2 == 0 else 1
+        a, b = heads[i][end], heads[i + 1][end]
+        rect(cell, "li", a[0], a[1], b[2], a[3])
+    x1 = px0 + (segments - 1) * pitch + w
+    rect(cell, "rpm", x, y, x1 + 0.2, py1 + 0.2)
+    rect(cell, "psdm", px0 - 0.11, py0 - 0.11, x1 + 0.11, py1 + 0.11)
+    rect(cell, "npc", px0 - 0.095, py0 - 0.095, x1 + 0.095, py1 + 0.095)
+    last = heads[-1][1] if segments % 2 == 0 else heads[-1][0]
+    return {"a": ("li", heads[0][1]), "b": ("li", last),
+            "size": (snap(x1 + 0.2 - x), snap(py1 + 0.2 - y))}
+
+
+# Composition helpers
+
+def bit_units(order=SLICE_ORDER, bits=BITS):
+    """Units each bit gets a side, from the slice order; the dummy slice is left out."""
+    counts = [0] * bits
+    for b in order:
+        if b == DUMMY:
+            continue
+        if not 0 <= b < bits:
+            raise ValueError(f"slice bit {b} outside 0..{bits - 1}")
+        counts[b] += 1
+    return counts
+
+
+def check_order(order=SLICE_ORDER, units=UNITS):
+    """Refuse a slice order that does not give each bit its units or its centroid at the centre."""
+    counts = bit_units(order, len(units))
+    if counts != list(units):
+        raise ValueError(f"slice order gives units {counts}, the bank needs {list(units)}")
+    centre = centroid_centre(order)
+    for b in range(len(units)):
+        if abs(bit_centroid(order, b) - centre) > 1e-9:
+            raise ValueError(f"bit {b} centroid {bit_centroid(order, b)} is off the centre {centre}")
+    return counts
+
+
+def bit_centroid(order, bit):
+    places = [i for i, b in enumerate(order) if b == bit]
+    if not places:
+        raise ValueError(f"bit {bit} has no slice")
+    return sum(places) / len(places)
+
+
+def centroid_centre(order):
+    """Centre of the active slices, which the dummies at the ends do not move."""
+    active = [i for i, b in enumerate(order) if b != DUMMY]
+    return (active[0] + active[-1]) / 2
+
+
+# Floorplan, um. The tank axis is x = 0; the side cell is the tank_p side and is reflected for tank_n.
+SLICE_PITCH = 8.4
+PLATE = snap(UNIT_W + 0.28)
+PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
+SPINE = (16.5, 21.5)                  # tank spine, met4
+LANE_X = [4.8 + k for k in range(BITS)]   # lane centre of bit k, met2
+LANE_W = 0.5
+BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met2
+BAND_W = 0.4
+COLLECT = (3.2, 3.9)                  # switch drain/source collector
+SWITCH_FINGER = snap(SWITCH_W / SWITCH_NF)
+SWITCH_H = snap(2 * 0.29 + SWITCH_NF * SWITCH_L + (SWITCH_NF - 1) * 0.28)
+ARRAY_H = len(SLICE_ORDER) * SLICE_PITCH
+LANE_TOP = ARRAY_H - 2 * SLICE_PITCH + 7.0
+
+# strip below the array
+JOG_Y = [-2.0 - 0.8 * (BITS - 1 - k) for k in range(BITS)]   # innermost lane jogs lowest
+RES_TOP = -5.6
+HOLD_L, HOLD_SEG = 78.0, 3
+LEVEL_L, LEVEL_SEG = 156.0, 6
+RES_H = snap(HOLD_L / HOLD_SEG + 2 * RES_HEAD + 0.4)
+RES_Y = RES_TOP - RES_H
+HOLD_X = [-20.0 + 3.0 * (BITS - 1 - k) for k in range(BITS)]   # lower-left x of hold resistor k, p side
+HOLD_LINE_Y = [-38.0 - 0.8 * b for b in range(BITS)]
+INVERTER_X = [-4.5 + 3.0 * b for b in range(BITS)]
+BAND_STRIP_X = [x + 0.9 for x in INVERTER_X]
+BAND_JOG_Y = [-36.6, -37.2, -37.2, -36.6]
+
+# top region
+VARACTOR_Y = ARRAY_H + 2.2
+VARACTOR_X = 8.635                    # inner edge of the varactor diffusion
+VARACTOR_H = snap(2 * 0.29 + VARACTOR_NF * VARACTOR_L + (VARACTOR_NF - 1) * 0.28)
+
+
+def slice_y(s):
+    return s * SLICE_PITCH
+
+
+def draw_side(side):
+    """The tank_p half: MIM column, straps, lanes, spine, hold resistors and the varactor."""
+    plate_y0 = (SLICE_PITCH - PLATE) / 2
+    for s, bit in enumerate(SLICE_ORDER):
+        ys = slice_y(s)
+        unit = mim(side, -PLATE_IN - PLATE, ys + plate_y0, UNIT_W, UNIT_W)
+        top = unit["top"][1]
+        yd = ys + (SLICE_PITCH - (SWITCH_H + 0.75)) / 2 + 0.75
+        # strap from the plate to the switch collector
+        rect(side, "met3", -PLATE_IN, yd + 0.2, -COLLECT[0], yd + SWITCH_H - 0.2)
+        via_stack(side, "met1", "met3", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H)
+        if bit == DUMMY:
+            # both plates on vss: top plate dropped onto the strap, collector onto a substrate tap
+            rect(side, "met4", top[0], top[1], -PLATE_IN + 1.6, top[3])
+            cuts(side, "via3", -PLATE_IN + 0.5, yd + 0.3, -PLATE_IN + 1.5, yd + SWITCH_H - 0.3)
+            tap(side, "p", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, metal=False)
+            cuts(side, "mcon", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, margin=0.06)
+            rect(side, "met1", -COLLECT[1], yd, -COLLECT[0], ARRAY_H + 0.7)
+            continue
+        # top plate to the spine
+        rect(side, "met4", -SPINE[0], top[1], top[0] + 0.5, top[3])
+        # plate onto its bit's lane
+        lx = -LANE_X[bit]
+        cuts(side, "via2", lx - LANE_W / 2, yd + 0.3, lx + LANE_W / 2, yd + SWITCH_H - 0.3, margin=0.085)
+    # lanes
+    for k in range(BITS):
+        lx = -LANE_X[k]
+        rect(side, "met2", lx - LANE_W / 2, JOG_Y[k] - 0.2, lx + LANE_W / 2, LANE_TOP)
+    # spine
+    rect(side, "met4", -SPINE[1], plate_y0, -SPINE[0], VARACTOR_Y + VARACTOR_H + 0.3)
+    # substrate taps beside the array
+    tap(side, "p", -23.0, -1.0, -22.4, ARRAY_H + 0.7)
+
+    draw_hold_resistors(side)
+    draw_varactor(side)
+
+
+def draw_hold_resistors(side):
+    for k in range(BITS):
+        r = poly_resistor(side, HOLD_X[k], RES_Y, 0.35, HOLD_L, HOLD_SEG)
+        a, b = r["a"][1], r["b"][1]
+        # lane to terminal a: via onto a met1 jog, down to the head
+        lx = -LANE_X[k]
+        y = JOG_Y[k]
+        cuts(side, "via", lx - 0.2, y - 0.2, lx + 0.2, y + 0.2)
+        rect(side, "met1", a[0] - 0.06, y - 0.2, lx + 0.2, y + 0.2)
+        rect(side, "met1", a[0] - 0.06, a[1] + 0.5, a[2] + 0.06, y)
+        cuts(side, "mcon", a[0], a[1] + 0.6, a[2], a[3])
+        # terminal b down to its hold line on met2
+        hy = HOLD_LINE_Y[k]
+        rect(side, "met1", b[0] - 0.06, b[1], b[2] + 0.06, b[1] + 1.0)
+        cuts(side, "mcon", b[0], b[1], b[2], b[1] + 1.0)
+        cuts(side, "via", b[0] - 0.05, b[1] + 0.05, b[2] + 0.05, b[1] + 0.45)
+        rect(side, "met2", b[0] - 0.06, hy - 0.2, b[2] + 0.06, b[1] + 0.5)
+        cuts(side, "via", b[0] - 0.05, hy - 0.2, b[2] + 0.05, hy + 0.2)
+    # one implant region over the group
+    x0, x1 = HOLD_X[BITS - 1], HOLD_X[0] + r["size"][0]
+    rect(side, "rpm", x0, RES_Y, x1, RES_Y + r["size"][1])
+    rect(side, "psdm", x0 + 0.09, RES_Y + 0.09, x1 - 0.09, RES_Y + r["size"][1] - 0.09)
+    rect(side, "npc", x0 + 0.105, RES_Y + 0.105, x1 - 0.105, RES_Y + r["size"][1] - 0.105)
+
+
+def draw_varactor(side):
+    x0 = -VARACTOR_X - VARACTOR_FINGER
+    y0 = VARACTOR_Y
+    dev = mos(side, "p", x0, y0, VARACTOR_FINGER, VARACTOR_L, VARACTOR_NF)
+    h = dev["height"]
+    # gate bar at the outer end, up to the spine on met4
+    bar = (x0 - 0.8, x0 - 0.3)
+    rect(side, "poly", bar[0], y0, x0 - 0.13, y0 + h)
+    for g0, g1 in dev["gates"]:
+        rect(side, "poly", bar[0], g0, x0, g1)
+    cuts(side, "licon", bar[0], y0 + 0.1, bar[1], y0 + h - 0.1, margin=0.165)
+    rect(side, "npc", bar[0] - 0.1, y0, bar[1] + 0.1, y0 + h)
+    rect(side, "li", bar[0], y0 + 0.1, bar[1], y0 + h - 0.1)
+    cuts(side, "mcon", bar[0] + 0.085, y0 + 0.2, bar[1] - 0.085, y0 + h - 0.2)
+    via_stack(side, "met1", "met4", bar[0], y0, bar[1], y0 + h)
+    rect(side, "met4", -SPINE[1], y0, bar[1], y0 + h)
+    # sources, drains and body to the collector
+    for r0, r1 in dev["regions"]:
+        rect(side, "met1", x0, r0, -7.2, r1)
+    rect(side, "met1", -8.3, y0, -6.9, y0 + h)
+    tap(side, "n", -7.5, y0, -7.0, y0 + h)
+
+
+def draw_switch(cell, ys):
+    """Switch of one slice on the axis: drains (plate_p) to the left, sources (plate_n) to the right."""
+    x0 = -SWITCH_FINGER / 2
+    yd = ys + (SLICE_PITCH - (SWITCH_H + 0.75)) / 2 + 0.75
+    dev = mos(cell, "n", x0, yd, SWITCH_FINGER, SWITCH_L, SWITCH_NF)
+    for i, (r0, r1) in enumerate(dev["regions"]):
+        if i % 2 == 0:
+            rect(cell, "met1", -COLLECT[0], r0, x0 + SWITCH_FINGER, r1)
+        else:
+            rect(cell, "met1", x0, r0, COLLECT[0], r1)
+    # gate ring below and at both ends
+    ge = x0 - 0.13
+    rect(cell, "poly", ge - 0.3, yd - 0.75, ge, dev["gates"][-1][1])
+    rect(cell, "poly", -ge, yd - 0.75, -ge + 0.3, dev["gates"][-1][1])
+    rect(cell, "poly", ge - 0.3, yd - 0.75, -ge + 0.3, yd - 0.35)
+    return yd
+
+
+def draw_array_axis(cell):
+    for s, bit in enumerate(SLICE_ORDER):
+        ys = slice_y(s)
+        if bit == DUMMY:
+            continue
+        yd = draw_switch(cell, ys)
+        # gate contact under its band line
+        bx = BAND_X[bit]
+        poly_contact(cell, bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35)
+        cuts(cell, "via", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35, margin=0.0)
+        # substrate tap above the switch
+        tap(cell, "p", -2.5, ys + 7.0, 2.5, ys + 7.4, metal=False)
+    for b in range(BITS):
+        rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, LANE_TOP)
+    # substrate taps below and above the array, vss on met1
+    tap(cell, "p", -23.0, -1.0, 23.0, -0.6)
+    tap(cell, "p", -23.0, ARRAY_H + 0.3, 23.0, ARRAY_H + 0.7)
+    label(cell, "met1", "vss", 0.0, -0.8)
+
+
+def draw_strip(cell):
+    """Level resistors, inverters, hold lines and the hold capacitors below the array."""
+    # level resistors, reflected so that their terminals face the inverters
+    level = gdstk.Cell("mazik_bank_level")
+    top_r = poly_resistor(level, -6.5, 0.0, 0.35, LEVEL_L, LEVEL_SEG)
+    bottom_r = poly_resistor(level, 0.75, 0.0, 0.35, LEVEL_L, LEVEL_SEG)
+    h = top_r["size"][1]
+    rect(level, "rpm", -6.5, 0.0, 0.75 + bottom_r["size"][0], h)
+    rect(level, "psdm", -6.5 + 0.09, 0.09, 0.75 + bottom_r["size"][0] - 0.09, h - 0.09)
+    rect(level, "npc", -6.5 + 0.105, 0.105, 0.75 + bottom_r["size"][0] - 0.105, h - 0.105)
+    # plate_level joins the two on li
+    pa, pb = top_r["b"][1], bottom_r["a"][1]
+    rect(level, "li", pa[0], pa[1], pb[2], pa[1] + 0.5)
+    cell.add(gdstk.Reference(level, (0, snap(RES_Y + h)), x_reflection=True))
+
+    def flip(box):
+        return (box[0], snap(RES_Y + h - box[3]), box[2], snap(RES_Y + h - box[1]))
+
+    vdd_head, level_head, vss_head = flip(top_r["a"][1]), flip(pa), flip(bottom_r["b"][1])
+
+    # hold lines, across the axis between the two hold resistors of each bit
+    for b in range(BITS):
+        xr = HOLD_X[b] + 0.2 + (HOLD_SEG - 1) * RES_PITCH - 0.06
+        rect(cell, "met1", xr, HOLD_LINE_Y[b] - 0.2, -xr, HOLD_LINE_Y[b] + 0.2)
+
+    # inverters
+    yp = -42.2
+    yn = yp - 0.73 - 1.2
+    for b in range(BITS):
+        xc = INVERTER_X[b]
+        p = mos(cell, "p", xc - 0.5, yp, 1.0, 0.15, 1)
+        n = mos(cell, "n", xc - 0.25, yn, 0.5, 0.15, 1)
+        # gates joined on the right, contact between the devices
+        rect(cell, "poly", xc + 0.25, n["gates"][0][0], xc + 0.75, n["gates"][0][1])
+        rect(cell, "poly", xc + 0.5, p["gates"][0][0], xc + 0.75, p["gates"][0][1])
+        rect(cell, "poly", xc + 0.75, n["gates"][0][0], xc + 1.05, p["gates"][0][1])
+        gy = yn + 0.73 + 0.4
+        poly_contact(cell, xc + 0.7, gy, xc + 1.1, gy + 0.4)
+        cuts(cell, "via", xc + 0.7, gy, xc + 1.1, gy + 0.4)
+        # drains joined on li at the left, up to the hold line on met2
+        dn, dp = n["regions"][1], p["regions"][0]
+        rect(cell, "li", xc - 0.9, dn[0] + 0.03, xc - 0.25, dn[1] - 0.03)
+        rect(cell, "li", xc - 0.9, dp[0] + 0.03, xc - 0.5, dp[1] - 0.03)
+        rect(cell, "li", xc - 0.9, dn[0] + 0.03, xc - 0.6, dp[1] - 0.03)
+        rx = xc - 0.75
+        rect(cell, "met1", rx - 0.2, gy - 0.1, rx + 0.2, gy + 0.5)
+        cuts(cell, "mcon", rx - 0.15, gy, rx + 0.15, gy + 0.4)
+        cuts(cell, "via", rx - 0.2, gy - 0.1, rx + 0.2, gy + 0.5)
+        rect(cell, "met2", rx - 0.2, gy - 0.1, rx + 0.2, HOLD_LINE_Y[b] + 0.2)
+        cuts(cell, "via", rx - 0.2, HOLD_LINE_Y[b] - 0.2, rx + 0.2, HOLD_LINE_Y[b] + 0.2)
+        # pfet source up to plate_level
+        sp = p["regions"][1]
+        rect(cell, "met1", xc - 0.3, sp[0], xc + 0.3, -40.9)
+        # nfet source down to the substrate tap
+        sn = n["regions"][0]
+        rect(cell, "li", xc - 0.25, yn - 1.0, xc + 0.25, sn[1] - 0.03)
+    # band line jogs from the array's pitch to the inverters'
+    for b in range(BITS):
+        y = BAND_JOG_Y[b]
+        rect(cell, "met2", min(BAND_X[b], BAND_STRIP_X[b]) - 0.2, y - 0.2, max(BAND_X[b], BAND_STRIP_X[b]) + 0.2, y + 0.2)
+    # plate_level line, vdd well and tap, vss tap
+    rect(cell, "met1", -8.0, -41.3, 6.0, -40.9)
+    rect(cell, "li", -0.2, level_head[3], 0.2, -41.1)
+    rect(cell, "li", -0.2, -41.3, 0.2, -40.9)
+    cuts(cell, "mcon", -0.2, -41.3, 0.2, -40.9)
+    rect(cell, "nwell", -7.4, yp - 0.6, 6.0, yp + 0.73 + 0.5)
+    tap(cell, "n", -7.0, yp, -6.5, yp + 0.73, metal=False)
+    rect(cell, "li", vdd_head[0], vdd_head[1], vdd_head[2], yp + 0.4)
+    rect(cell, "li", -7.0, yp + 0.2, vdd_head[2], yp + 0.5)
+    cuts(cell, "mcon", vdd_head[0], vdd_head[1] - 0.0, vdd_head[2], vdd_head[1] + 1.0)
+    rect(cell, "met1", vdd_head[0] - 0.06, vdd_head[1], vdd_head[2] + 0.06, vdd_head[1] + 1.0)
+    label(cell, "met1", "vdd", (vdd_head[0] + vdd_head[2]) / 2, vdd_head[1] + 0.5)
+    tap(cell, "p", -23.0, yn - 1.2, 23.0, yn - 0.8)
+    rect(cell, "li", vss_head[0], yn - 1.2, vss_head[2], vss_head[3])
+    return yn - 1.2
+
+
+def mim_top_island(cell, top, x, y):
+    """Met4 from a MIM's top plate to a met3 island at (x, y), with the cuts down to met2."""
+    via_stack(cell, "met2", "met4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    cx = min(max(x, top[0] + 0.5), top[2] - 0.5)
+    rect(cell, "met4", cx - 0.5, min(y - 0.4, top[1]), cx + 0.5, max(y + 0.4, top[3]))
+    rect(cell, "met4", min(cx - 0.5, x - 0.4), y - 0.4, max(cx + 0.5, x + 0.4), y + 0.4)
+
+
+def mim_vss(cell, plate, y0):
+    """Tab off a bottom plate down to a substrate tap and the vss line at y0."""
+    x = (plate[0] + plate[2]) / 2
+    rect(cell, "met3", x - 0.5, y0, x + 0.5, plate[1] + 0.1)
+    via_stack(cell, "met1", "met3", x - 0.5, y0, x + 0.5, y0 + 1.0)
+    tap(cell, "p", x - 0.5, y0, x + 0.5, y0 + 1.0)
+
+
+def draw_hold_mims(cell, top_y):
+    row1 = top_y - 2.8
+    level = mim(cell, -23.08, row1 - 22.28, 22.0, 22.0)
+    band3 = mim(cell, 0.8, row1 - 22.18, 21.9, 21.9)
+    vss1 = row1 - 22.28 - 1.0
+    mim_vss(cell, level["bottom"][1], vss1)
+    mim_vss(cell, band3["bottom"][1], vss1)
+    rect(cell, "met1", -23.0, vss1, 23.0, vss1 + 1.0)
+    iy = row1 + 1.8
+    mim_top_island(cell, level["top"][1], -7.6, iy)
+    rect(cell, "met2", -8.0, iy - 0.4, -7.2, -40.9)
+    cuts(cell, "via", -8.0, -41.3, -7.2, -40.9)
+    mim_top_island(cell, band3["top"][1], BAND_STRIP_X[3], iy)
+    row2 = row1 - 22.28 - 5.5
+    iy2 = row2 + 1.8
+    vss2 = row2 - 15.68 - 1.0
+    rect(cell, "met1", -23.0, vss2, 23.0, vss2 + 1.0)
+    # vss columns at both edges
+    rect(cell, "met1", -23.0, vss2, -22.4, -0.6)
+    rect(cell, "met1", 22.4, vss2, 23.0, -0.6)
+    x = -18.9
+    for b, w in ((0, 7.6), (1, 10.9), (2, 15.4)):
+        m = mim(cell, x, row2 - w - 0.28, w, w)
+        mim_vss(cell, m["bottom"][1], vss2)
+        mim_top_island(cell, m["top"][1], BAND_STRIP_X[b], iy2)
+        x += w + 0.28 + 1.5
+    for b in range(BITS):
+        end = iy if b == 3 else iy2
+        rect(cell, "met2", BAND_STRIP_X[b] - 0.2, end, BAND_STRIP_X[b] + 0.2, BAND_JOG_Y[b] + 0.2)
+
+
+def draw_top(cell):
+    """Varactor well, fixed MIM, well-hold MIM and the isolation resistor on the axis."""
+    y0, h = VARACTOR_Y, VARACTOR_H
+    rect(cell, "nwell", -VARACTOR_X - VARACTOR_FINGER - 1.2, y0 - 0.6, VARACTOR_X + VARACTOR_FINGER + 1.2, y0 + h + 0.6)
+    # varactor_well across the axis
+    bar_y = y0 + h + 1.0
+    rect(cell, "met1", -8.3, y0, -6.9, bar_y + 0.5)
+    rect(cell, "met1", 6.9, y0, 8.3, bar_y + 0.5)
+    rect(cell, "met1", -8.3, bar_y, 9.4, bar_y + 0.5)
+    # fixed capacitor, top plate to tank_p, bottom plate to tank_n
+    fy = y0 + (h - 9.28) / 2
+    fixed = mim(cell, -4.64, fy, 9.0, 9.0)
+    top = fixed["top"][1]
+    rect(cell, "met4", -SPINE[1], top[1] + 2.0, top[0] + 0.5, top[3] - 2.0)
+    rect(cell, "met3", 4.64, fy + 2.0, 6.6, fy + 7.28)
+    cuts(cell, "via3", 5.2, fy + 2.1, 6.5, fy + 7.18, margin=0.09)
+    rect(cell, "met4", 5.1, fy + 2.0, SPINE[1], fy + 7.28)
+    # well-hold capacitor, top plate on varactor_well, bottom plate on vss
+    island_y = bar_y + 2.0
+    hold = mim(cell, -7.89, island_y + 1.8, 15.5, 15.5)
+    mim_top_island(cell, hold["top"][1], -3.0, island_y)
+    rect(cell, "met2", -3.4, bar_y, -2.6, island_y)
+    cuts(cell, "via", -3.4, bar_y, -2.6, bar_y + 0.5)
+    plate = hold["bottom"][1]
+    rect(cell, "met3", plate[0] - 1.0, plate[1] + 3.0, plate[0] + 0.1, plate[1] + 4.0)
+    via_stack(cell, "met1", "met3", plate[0] - 1.0, plate[1] + 3.0, plate[0], plate[1] + 4.0)
+    tap(cell, "p", plate[0] - 1.0, plate[1] + 3.0, plate[0], plate[1] + 4.0)
+    # vss down the left edge to the tap row above the array
+    rect(cell, "met1", -23.0, plate[1] + 3.0, plate[0], plate[1] + 4.0)
+    rect(cell, "met1", -23.0, ARRAY_H + 0.3, -22.4, plate[1] + 4.0)
+    # isolation resistor above, vctrl at the top centre
+    ry = plate[3] + 1.5
+    iso = poly_resistor(cell, -0.905, ry, 1.41, 8.0, 1)
+    a, b = iso["a"][1], iso["b"][1]
+    cuts(cell, "mcon", a[0], a[1], a[2], a[3], margin=0.06)
+    rect(cell, "met1", a[0], a[1], a[2], a[3])
+    label(cell, "met1", "vctrl", (a[0] + a[2]) / 2, (a[1] + a[3]) / 2)
+    cuts(cell, "mcon", b[0], b[1], b[2], b[3], margin=0.06)
+    rect(cell, "met1", b[0], b[1], b[2], b[3])
+    cuts(cell, "via", b[0], b[1], b[2], b[3], margin=0.1)
+    rect(cell, "met2", 8.8, bar_y, 9.4, b[3])
+    rect(cell, "met2", b[0], b[1], 9.4, b[3])
+    cuts(cell, "via", 8.8, bar_y, 9.4, bar_y + 0.5)
+
+
+def build(check=True):
+    if check:
+        check_order()
+    lib = gdstk.Library("mazik_bank", unit=1e-6, precision=1e-9)
+    side = gdstk.Cell("mazik_bank_side")
+    draw_side(side)
+    top = gdstk.Cell("mazik_bank")
+    top.add(gdstk.Reference(side))
+    top.add(gdstk.Reference(side, rotation=3.141592653589793, x_reflection=True))
+    draw_array_axis(top)
+    bottom = draw_strip(top)
+    draw_hold_mims(top, bottom)
+    draw_top(top)
+    # ports on the spines and band lines
+    label(top, "met4", "tank_p", -(SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
+    label(top, "met4", "tank_n", (SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
+    for b in range(BITS):
+        label(top, "met2", f"band{b}", BAND_X[b], LANE_TOP - 0.5)
+    lib.add(top, *top.dependencies(True))
+    return lib
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: bank.py OUT.gds")
+    out = Path(argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(str(out))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
