@@ -55,9 +55,14 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
 
 
-def cuts(cell, cut, x0, y0, x1, y1, margin=0.0):
-    """Fill a box, shrunk by margin, with the largest centred array of cuts."""
+def cuts(cell, cut, x0, y0, x1, y1, margin=None):
+    """Fill a box, shrunk by margin, with the largest centred array of cuts.
+
+    Vias keep their metals' enclosure from the box's edge unless told otherwise.
+    """
     size, space = CUTS[cut]
+    if margin is None:
+        margin = max(ENCLOSE[cut]) if cut in ENCLOSE and cut != "mcon" else 0.0
     x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
     nx = int((x1 - x0 + space + 1e-9) // (size + space))
     ny = int((y1 - y0 + space + 1e-9) // (size + space))
@@ -127,7 +132,7 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
     """Substrate (p) or well (n) tap with li, met1 on top where asked."""
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    cuts(cell, "licon", x0, y0, x1, y1, margin=0.06)
+    cuts(cell, "licon", x0, y0, x1, y1, margin=0.12)
     rect(cell, "li", x0, y0, x1, y1)
     if metal:
         cuts(cell, "mcon", x0, y0, x1, y1, margin=0.06)
@@ -283,7 +288,7 @@ def draw_side(side):
             cuts(side, "via3", -PLATE_IN + 0.5, yd + 0.3, -PLATE_IN + 1.5, yd + SWITCH_H - 0.3)
             tap(side, "p", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, metal=False)
             cuts(side, "mcon", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, margin=0.06)
-            rect(side, "met1", -COLLECT[1], yd, -COLLECT[0], ARRAY_H + 0.7)
+            rect(side, "met1", -COLLECT[1], yd, -COLLECT[0], ARRAY_H + 0.75)
             continue
         # top plate to the spine
         rect(side, "met4", -SPINE[0], top[1], top[0] + 0.5, top[3])
@@ -297,7 +302,9 @@ def draw_side(side):
     # spine
     rect(side, "met4", -SPINE[1], plate_y0, -SPINE[0], VARACTOR_Y + VARACTOR_H + 0.3)
     # substrate taps beside the array
-    tap(side, "p", -23.0, -1.0, -22.4, ARRAY_H + 0.7)
+    tap(side, "p", -23.0, -0.25, -22.4, ARRAY_H)
+    rect(side, "met1", -23.0, -1.0, -22.4, ARRAY_H + 0.75)
+    rect(side, "psdm", -23.125, -1.125, -22.275, ARRAY_H + 0.875)
 
     draw_hold_resistors(side)
     draw_varactor(side)
@@ -380,12 +387,12 @@ def draw_array_axis(cell):
         poly_contact(cell, bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35)
         cuts(cell, "via", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35, margin=0.0)
         # substrate tap above the switch
-        tap(cell, "p", -2.5, ys + 7.0, 2.5, ys + 7.4, metal=False)
+        tap(cell, "p", -2.5, ys + 7.0, 2.5, ys + 7.45, metal=False)
     for b in range(BITS):
         rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, LANE_TOP)
     # substrate taps below and above the array, vss on met1
-    tap(cell, "p", -23.0, -1.0, 23.0, -0.6)
-    tap(cell, "p", -23.0, ARRAY_H + 0.3, 23.0, ARRAY_H + 0.7)
+    tap(cell, "p", -23.0, -1.0, 23.0, -0.55)
+    tap(cell, "p", -23.0, ARRAY_H + 0.3, 23.0, ARRAY_H + 0.75)
     label(cell, "met1", "vss", 0.0, -0.8)
 
 
@@ -461,7 +468,7 @@ def draw_strip(cell):
     cuts(cell, "mcon", vdd_head[0], vdd_head[1] - 0.0, vdd_head[2], vdd_head[1] + 1.0)
     rect(cell, "met1", vdd_head[0] - 0.06, vdd_head[1], vdd_head[2] + 0.06, vdd_head[1] + 1.0)
     label(cell, "met1", "vdd", (vdd_head[0] + vdd_head[2]) / 2, vdd_head[1] + 0.5)
-    tap(cell, "p", -23.0, yn - 1.2, 23.0, yn - 0.8)
+    tap(cell, "p", -23.0, yn - 1.2, 23.0, yn - 0.75)
     rect(cell, "li", vss_head[0], yn - 1.2, vss_head[2], vss_head[3])
     return yn - 1.2
 
