@@ -12,6 +12,7 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44),
 }
+LAYERS.update({"licon1": LAYERS["licon"], "li1": LAYERS["li"]})
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 GRID = 0.005
@@ -139,59 +140,169 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
         rect(cell, "met1", x0, y0, x1, y1)
 
 
+# Passives
+# Geometry is kept in integer nanometres on the 5 nm grid and written in um.
+NM_GRID = 5
+
+# MIM capacitor
+PLATE_SURROUND = 140    # capm.3
+PLATE_SPACE = 1200      # capm.2b; Magic's capm.11 asks 1.34 um from capm to unrelated met3, the same edge
+PLATE_JOIN = 400        # strip of bottom plate below the capm for wires and a via2 or via3 (capm.5, capm.8)
+CAPM_MIN = 1000         # capm.1
+CUT = 200               # via3.1_a
+CUT_SPACE = 200         # via3.2
+CUT_INSET = 140         # capm.4
+MET4_OVER_CUT = 65      # m4.3
+
+# High-resistance poly resistor
+HEAD = 2160             # contact head, a 2.0 um licon slot (licon.1c) with 0.08 um of poly at each end
+SLOT_WIDTH = 190        # licon.1b
+SLOT_LENGTH = 2000      # licon.1c
+SLOT_BORDER = 80        # li.5, and POLYRES ends at the slot
+SLOT_SPACE = 520        # as the kit's Magic generator spaces the slots of a wide head
+SEGMENT_SPACE = 480     # the kit generator's body spacing (poly.9); both decks ask only 0.21 um (poly.2)
+RPM_OVER_POLY = 200     # as Magic writes RPM around the resistor
+PSDM_OVER_POLY = 110    # as Magic writes PSDM around the resistor
+NPC_OVER_POLY = 95      # as Magic writes NPC around the resistor
+RPM_SPACE = 840         # rpm.2
+MAGIC_END = 160         # Magic extracts l as the body between the heads plus 0.16 um
+RESISTOR_WIDTHS = (350, 690, 1410)    # the kit's widths whose heads take lengthwise slots
+
+# Segments for the bank's resistors, chosen for footprints near square
+# Each piece brings its own pair of heads. In the kit's typical models the 78 um resistor reads 87.3 kOhm in
+# 12 pieces against 76.7 kOhm in one, and the 156 um one 166.9 kOhm in 16 against 152.5 kOhm.
+SEGMENTS = {(0.35, 78): 12, (0.35, 156): 16, (1.41, 8): 1}
+
+
+def nm(value):
+    """A length in um as integer nanometres, which must lie on the grid."""
+    result = round(value * 1000)
+    if abs(result - value * 1000) > 0.01 or result % NM_GRID:
+        raise ValueError(f"{value} um is off the {NM_GRID} nm grid")
+    return result
+
+
+def um(box):
+    return tuple(value / 1000 for value in box)
+
+
+def rectangle(cell, layer, box):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000), layer=number, datatype=datatype))
+
+
+def grow(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def via3_cuts(start, span):
+    """Via3 cuts that fit in span from start, centred: (first offset, count)."""
+    count = (span - 2 * CUT_INSET - CUT) // (CUT + CUT_SPACE) + 1
+    used = CUT + (count - 1) * (CUT + CUT_SPACE)
+    return start + (span - used) // 2 // NM_GRID * NM_GRID, count
+
+
 def mim(cell, x, y, w, l):
-    """sky130_fd_pr__cap_mim_m3_1 of w x l um, the met3 bottom plate's lower-left corner at (x, y)."""
-    plate = rect(cell, "met3", x, y, x + w + 0.28, y + l + 0.28)
-    top = rect(cell, "capm", x + 0.14, y + 0.14, x + 0.14 + w, y + 0.14 + l)
-    rect(cell, "met4", *top)
-    cuts(cell, "via3", *top, margin=0.14)
-    return {"top": ("met4", top), "bottom": ("met3", plate), "size": (snap(w + 0.28), snap(l + 0.28))}
+    """Draw a sky130_fd_pr__cap_mim_m3_1 with a capm of w x l um, its met3 bottom plate's lower-left corner at (x, y).
 
+    The bottom plate surrounds the capm and reaches 0.4 um further below it, where wires join it. A full via3 array
+    ties the top plate to met4. The size includes the 1.2 um that the next bottom plate keeps to the right and above.
+    """
+    left, bottom, width, length = nm(x), nm(y), nm(w), nm(l)
+    if min(width, length) < CAPM_MIN:
+        raise ValueError(f"capm of {w} x {l} um is under {CAPM_MIN / 1000} um")
+    plate = (left, bottom, left + width + 2 * PLATE_SURROUND, bottom + PLATE_JOIN + length + 2 * PLATE_SURROUND)
+    capm = (left + PLATE_SURROUND, bottom + PLATE_JOIN + PLATE_SURROUND, plate[2] - PLATE_SURROUND, plate[3] - PLATE_SURROUND)
+    rectangle(cell, "met3", plate)
+    rectangle(cell, "capm", capm)
 
-RES_PITCH = 1.0      # precision resistor segments, centre to centre at w = 0.35
-RES_HEAD = 2.08      # poly beyond the resistor marker at each end, holding the 2.0 um contact
+    # Top plate contacts
+    first_x, columns = via3_cuts(capm[0], width)
+    first_y, rows = via3_cuts(capm[1], length)
+    pitch = CUT + CUT_SPACE
+    for column in range(columns):
+        for row in range(rows):
+            cut_x, cut_y = first_x + column * pitch, first_y + row * pitch
+            rectangle(cell, "via3", (cut_x, cut_y, cut_x + CUT, cut_y + CUT))
+    top = grow((first_x, first_y, first_x + CUT + (columns - 1) * pitch, first_y + CUT + (rows - 1) * pitch), MET4_OVER_CUT)
+    rectangle(cell, "met4", top)
+
+    join = (plate[0], plate[1], plate[2], plate[1] + PLATE_JOIN)
+    size = (plate[2] - plate[0] + PLATE_SPACE, plate[3] - plate[1] + PLATE_SPACE)
+    return {"top": ("met4", um(top)), "bottom": ("met3", um(join)), "size": um(size)}
 
 
 def poly_resistor(cell, x, y, w, l, segments):
-    """sky130_fd_pr__res_high_po of width w and body length l as vertical segments in series on li.
+    """Draw a sky130_fd_pr__res_high_po of width w and body length l um as straight vertical segments in series.
 
-    (x, y) is the lower-left corner of the rpm implant. Terminal a is the top of the first segment.
+    Neighbouring segments are joined on li1 across their heads, at the top and the bottom in turn. The lower-left
+    corner of the RPM is at (x, y), and the size includes the RPM spacing that a neighbour keeps to the right and above.
     """
+    left, bottom, width, total = nm(x), nm(y), nm(w), nm(l)
+    if width not in RESISTOR_WIDTHS:
+        raise ValueError(f"width {w} um is none of the kit's {[value / 1000 for value in RESISTOR_WIDTHS]}")
     if segments < 1:
-        raise ValueError("a resistor needs at least one segment")
-    piece = snap(l / segments)
-    if abs(piece * segments - l) > 1e-6:
-        raise ValueError(f"body length {l} does not split into {segments} pieces on the grid")
-    pitch = max(RES_PITCH, w + 0.65)
-    px0, py0 = x + 0.2, y + 0.2
-    py1 = py0 + piece + 2 * RES_HEAD
+        raise ValueError("a resistor needs one segment at least")
+
+    # Segment lengths
+    # Magic extracts each segment as its body plus 0.16 um, so the POLYRES marker, which reaches 0.08 um into each
+    # head, is drawn at the segment's length, and the segments add up to l within the 5 nm grid.
+    share = total // segments // NM_GRID * NM_GRID
+    longer = (total - share * segments) // NM_GRID
+    lengths = [share + NM_GRID * (index < longer) for index in range(segments)]
+    if min(lengths) - MAGIC_END < width:
+        raise ValueError(f"{segments} segments of {l} um leave bodies shorter than {w} um")
+
+    pitch = width + SEGMENT_SPACE
+    base = bottom + RPM_OVER_POLY
     heads = []
-    for i in range(segments):
-        sx = px0 + i * pitch
-        rect(cell, "poly", sx, py0, sx + w, py1)
-        rect(cell, "polyres", sx, py0 + RES_HEAD, sx + w, py1 - RES_HEAD)
-        pair = []
-        for c0 in (py0 + 0.08, py1 - 0.08 - 2.0):
-            # slot licons 0.19 x 2.0, as many across the width as fit
-            n = max(1, int((w - 0.16 + 0.17) // 0.36))
-            span = n * 0.19 + (n - 1) * 0.17
-            cx = sx + (w - span) / 2
-            for k in range(n):
-                rect(cell, "licon", cx + k * 0.36, c0, cx + k * 0.36 + 0.19, c0 + 2.0)
-            pair.append(rect(cell, "li", sx, c0, sx + w, c0 + 2.0))
-        heads.append(pair)               # (bottom, top)
-    # join in series on li, bottom then top
-    for i in range(segments - 1):
-        end = 0 if i % 2 == 0 else 1
-        a, b = heads[i][end], heads[i + 1][end]
-        rect(cell, "li", a[0], a[1], b[2], a[3])
-    x1 = px0 + (segments - 1) * pitch + w
-    rect(cell, "rpm", x, y, x1 + 0.2, py1 + 0.2)
-    rect(cell, "psdm", px0 - 0.11, py0 - 0.11, x1 + 0.11, py1 + 0.11)
-    rect(cell, "npc", px0 - 0.095, py0 - 0.095, x1 + 0.095, py1 + 0.095)
-    last = heads[-1][1] if segments % 2 == 0 else heads[-1][0]
-    return {"a": ("li", heads[0][1]), "b": ("li", last),
-            "size": (snap(x1 + 0.2 - x), snap(py1 + 0.2 - y))}
+    for index, length in enumerate(lengths):
+        body = length - MAGIC_END
+        start = left + RPM_OVER_POLY + index * pitch
+        poly = (start, base, start + width, base + 2 * HEAD + body)
+        rectangle(cell, "poly", poly)
+        rectangle(cell, "polyres", (start, base + HEAD - SLOT_BORDER, start + width, base + HEAD + body + SLOT_BORDER))
+        lower = (start, base, start + width, base + HEAD)
+        upper = (start, poly[3] - HEAD, start + width, poly[3])
+        for head in (lower, upper):
+            _slots(cell, head)
+            rectangle(cell, "li1", head)
+        heads.append((lower, upper))
+
+    # Series joins on li1
+    for index in range(segments - 1):
+        side = 1 if index % 2 == 0 else 0
+        first, second = heads[index][side], heads[index + 1][side]
+        rectangle(cell, "li1", (first[0], min(first[1], second[1]), second[2], max(first[3], second[3])))
+
+    span = (left + RPM_OVER_POLY, base, left + RPM_OVER_POLY + segments * pitch - SEGMENT_SPACE,
+            base + 2 * HEAD + max(lengths) - MAGIC_END)
+    rectangle(cell, "psdm", grow(span, PSDM_OVER_POLY))
+    rectangle(cell, "npc", grow(span, NPC_OVER_POLY))
+    rpm = grow(span, RPM_OVER_POLY)
+    rectangle(cell, "rpm", rpm)
+    size = (rpm[2] - rpm[0] + RPM_SPACE, rpm[3] - rpm[1] + RPM_SPACE)
+    return {"a": ("li1", um(heads[0][0])), "b": ("li1", um(heads[-1][segments % 2])), "size": um(size)}
+
+
+def _slots(cell, head):
+    """Licon slots of a resistor head, spaced as the kit's generator spaces them."""
+    across = head[2] - head[0]
+    count = max(1, (across - 2 * SLOT_BORDER + SLOT_SPACE) // (SLOT_WIDTH + SLOT_SPACE))
+    used = count * SLOT_WIDTH + (count - 1) * SLOT_SPACE
+    start = head[0] + (across - used) // 2 // NM_GRID * NM_GRID
+    for index in range(count):
+        slot = start + index * (SLOT_WIDTH + SLOT_SPACE)
+        rectangle(cell, "licon1", (slot, head[1] + SLOT_BORDER, slot + SLOT_WIDTH, head[1] + SLOT_BORDER + SLOT_LENGTH))
+
+
+def implants(cell, x0, y0, x1, y1):
+    """One rpm, psdm and npc over a group of resistors, which closes the gaps between them."""
+    rect(cell, "rpm", x0, y0, x1, y1)
+    inset = (RPM_OVER_POLY - PSDM_OVER_POLY) / 1000
+    rect(cell, "psdm", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+    inset = (RPM_OVER_POLY - NPC_OVER_POLY) / 1000
+    rect(cell, "npc", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
 
 # Composition helpers
@@ -234,8 +345,9 @@ def centroid_centre(order):
 
 
 # Floorplan, um. The tank axis is x = 0; the side cell is the tank_p side and is reflected for tank_n.
-SLICE_PITCH = 8.4
+SLICE_PITCH = 8.6
 PLATE = snap(UNIT_W + 0.28)
+PLATE_H = snap(UNIT_W + 0.68)             # the passives' plate reaches 0.4 um below the capm
 PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
 SPINE = (16.5, 21.5)                  # tank spine, met4
 LANE_X = [4.8 + k for k in range(BITS)]   # lane centre of bit k, met2
@@ -253,7 +365,7 @@ JOG_Y = [-2.0 - 0.8 * (BITS - 1 - k) for k in range(BITS)]   # innermost lane jo
 RES_TOP = -5.6
 HOLD_L, HOLD_SEG = 78.0, 3
 LEVEL_L, LEVEL_SEG = 156.0, 6
-RES_H = snap(HOLD_L / HOLD_SEG + 2 * RES_HEAD + 0.4)
+RES_H = snap(HOLD_L / HOLD_SEG + (2 * HEAD - MAGIC_END + 2 * RPM_OVER_POLY) / 1000)
 RES_Y = RES_TOP - RES_H
 HOLD_X = [-20.0 + 3.0 * (BITS - 1 - k) for k in range(BITS)]   # lower-left x of hold resistor k, p side
 HOLD_LINE_Y = [-38.0 - 0.8 * b for b in range(BITS)]
@@ -273,7 +385,7 @@ def slice_y(s):
 
 def draw_side(side):
     """The tank_p half: MIM column, straps, lanes, spine, hold resistors and the varactor."""
-    plate_y0 = (SLICE_PITCH - PLATE) / 2
+    plate_y0 = (SLICE_PITCH - PLATE_H) / 2
     for s, bit in enumerate(SLICE_ORDER):
         ys = slice_y(s)
         unit = mim(side, -PLATE_IN - PLATE, ys + plate_y0, UNIT_W, UNIT_W)
@@ -313,7 +425,8 @@ def draw_side(side):
 def draw_hold_resistors(side):
     for k in range(BITS):
         r = poly_resistor(side, HOLD_X[k], RES_Y, 0.35, HOLD_L, HOLD_SEG)
-        a, b = r["a"][1], r["b"][1]
+        # an odd count of pieces puts b at the top, towards the lanes
+        b, a = r["a"][1], r["b"][1]
         # lane to terminal a: via onto a met1 jog, down to the head
         lx = -LANE_X[k]
         y = JOG_Y[k]
@@ -329,10 +442,8 @@ def draw_hold_resistors(side):
         rect(side, "met2", b[0] - 0.06, hy - 0.2, b[2] + 0.06, b[1] + 0.5)
         cuts(side, "via", b[0] - 0.05, hy - 0.2, b[2] + 0.05, hy + 0.2)
     # one implant region over the group
-    x0, x1 = HOLD_X[BITS - 1], HOLD_X[0] + r["size"][0]
-    rect(side, "rpm", x0, RES_Y, x1, RES_Y + r["size"][1])
-    rect(side, "psdm", x0 + 0.09, RES_Y + 0.09, x1 - 0.09, RES_Y + r["size"][1] - 0.09)
-    rect(side, "npc", x0 + 0.105, RES_Y + 0.105, x1 - 0.105, RES_Y + r["size"][1] - 0.105)
+    x0, x1 = HOLD_X[BITS - 1], HOLD_X[0] + r["size"][0] - RPM_SPACE / 1000
+    implants(side, x0, RES_Y, x1, RES_Y + RES_H)
 
 
 def draw_varactor(side):
@@ -398,27 +509,19 @@ def draw_array_axis(cell):
 
 def draw_strip(cell):
     """Level resistors, inverters, hold lines and the hold capacitors below the array."""
-    # level resistors, reflected so that their terminals face the inverters
-    level = gdstk.Cell("mazik_bank_level")
-    top_r = poly_resistor(level, -6.5, 0.0, 0.35, LEVEL_L, LEVEL_SEG)
-    bottom_r = poly_resistor(level, 0.75, 0.0, 0.35, LEVEL_L, LEVEL_SEG)
-    h = top_r["size"][1]
-    rect(level, "rpm", -6.5, 0.0, 0.75 + bottom_r["size"][0], h)
-    rect(level, "psdm", -6.5 + 0.09, 0.09, 0.75 + bottom_r["size"][0] - 0.09, h - 0.09)
-    rect(level, "npc", -6.5 + 0.105, 0.105, 0.75 + bottom_r["size"][0] - 0.105, h - 0.105)
+    # level resistors; an even count of pieces puts both terminals at the bottom, towards the inverters
+    top_r = poly_resistor(cell, -6.5, RES_Y, 0.35, LEVEL_L, LEVEL_SEG)
+    bottom_r = poly_resistor(cell, 1.6, RES_Y, 0.35, LEVEL_L, LEVEL_SEG)
+    implants(cell, -6.5, RES_Y, 1.6 + bottom_r["size"][0] - RPM_SPACE / 1000, RES_Y + RES_H)
+    vdd_head, level_head = top_r["a"][1], top_r["b"][1]
+    vss_head = bottom_r["b"][1]
     # plate_level joins the two on li
-    pa, pb = top_r["b"][1], bottom_r["a"][1]
-    rect(level, "li", pa[0], pa[1], pb[2], pa[1] + 0.5)
-    cell.add(gdstk.Reference(level, (0, snap(RES_Y + h)), x_reflection=True))
-
-    def flip(box):
-        return (box[0], snap(RES_Y + h - box[3]), box[2], snap(RES_Y + h - box[1]))
-
-    vdd_head, level_head, vss_head = flip(top_r["a"][1]), flip(pa), flip(bottom_r["b"][1])
+    other = bottom_r["a"][1]
+    rect(cell, "li", level_head[0], level_head[1], other[2], level_head[1] + 0.5)
 
     # hold lines, across the axis between the two hold resistors of each bit
     for b in range(BITS):
-        xr = HOLD_X[b] + 0.2 + (HOLD_SEG - 1) * RES_PITCH - 0.06
+        xr = HOLD_X[b] + RPM_OVER_POLY / 1000 - 0.06
         rect(cell, "met1", xr, HOLD_LINE_Y[b] - 0.2, -xr, HOLD_LINE_Y[b] + 0.2)
 
     # inverters
@@ -458,7 +561,7 @@ def draw_strip(cell):
         rect(cell, "met2", min(BAND_X[b], BAND_STRIP_X[b]) - 0.2, y - 0.2, max(BAND_X[b], BAND_STRIP_X[b]) + 0.2, y + 0.2)
     # plate_level line, vdd well and tap, vss tap
     rect(cell, "met1", -8.0, -41.3, 6.0, -40.9)
-    rect(cell, "li", -0.2, level_head[3], 0.2, -41.1)
+    rect(cell, "li", -0.2, level_head[1] + 0.5, 0.2, -41.1)
     rect(cell, "li", -0.2, -41.3, 0.2, -40.9)
     cuts(cell, "mcon", -0.2, -41.3, 0.2, -40.9)
     rect(cell, "nwell", -7.4, yp - 0.6, 6.0, yp + 0.73 + 0.5)
@@ -491,9 +594,9 @@ def mim_vss(cell, plate, y0):
 
 def draw_hold_mims(cell, top_y):
     row1 = top_y - 2.8
-    level = mim(cell, -23.08, row1 - 22.28, 22.0, 22.0)
-    band3 = mim(cell, 0.8, row1 - 22.18, 21.9, 21.9)
-    vss1 = row1 - 22.28 - 1.0
+    level = mim(cell, -23.08, row1 - 22.68, 22.0, 22.0)
+    band3 = mim(cell, 0.8, row1 - 22.58, 21.9, 21.9)
+    vss1 = row1 - 22.68 - 1.0
     mim_vss(cell, level["bottom"][1], vss1)
     mim_vss(cell, band3["bottom"][1], vss1)
     rect(cell, "met1", -23.0, vss1, 23.0, vss1 + 1.0)
@@ -502,16 +605,16 @@ def draw_hold_mims(cell, top_y):
     rect(cell, "met2", -8.0, iy - 0.4, -7.2, -40.9)
     cuts(cell, "via", -8.0, -41.3, -7.2, -40.9)
     mim_top_island(cell, band3["top"][1], BAND_STRIP_X[3], iy)
-    row2 = row1 - 22.28 - 5.5
+    row2 = row1 - 22.68 - 5.5
     iy2 = row2 + 1.8
-    vss2 = row2 - 15.68 - 1.0
+    vss2 = row2 - 15.4 - 0.68 - 1.0
     rect(cell, "met1", -23.0, vss2, 23.0, vss2 + 1.0)
     # vss columns at both edges
     rect(cell, "met1", -23.0, vss2, -22.4, -0.6)
     rect(cell, "met1", 22.4, vss2, 23.0, -0.6)
     x = -18.9
     for b, w in ((0, 7.6), (1, 10.9), (2, 15.4)):
-        m = mim(cell, x, row2 - w - 0.28, w, w)
+        m = mim(cell, x, row2 - w - 0.68, w, w)
         mim_vss(cell, m["bottom"][1], vss2)
         mim_top_island(cell, m["top"][1], BAND_STRIP_X[b], iy2)
         x += w + 0.28 + 1.5
@@ -530,7 +633,7 @@ def draw_top(cell):
     rect(cell, "met1", 6.9, y0, 8.3, bar_y + 0.5)
     rect(cell, "met1", -8.3, bar_y, 9.4, bar_y + 0.5)
     # fixed capacitor, top plate to tank_p, bottom plate to tank_n
-    fy = y0 + (h - 9.28) / 2
+    fy = y0 + (h - 9.68) / 2
     fixed = mim(cell, -4.64, fy, 9.0, 9.0)
     top = fixed["top"][1]
     rect(cell, "met4", -SPINE[1], top[1] + 2.0, top[0] + 0.5, top[3] - 2.0)
@@ -551,9 +654,10 @@ def draw_top(cell):
     rect(cell, "met1", -23.0, plate[1] + 3.0, plate[0], plate[1] + 4.0)
     rect(cell, "met1", -23.0, ARRAY_H + 0.3, -22.4, plate[1] + 4.0)
     # isolation resistor above, vctrl at the top centre
-    ry = plate[3] + 1.5
+    ry = plate[1] + 15.5 + 0.68 + 1.5
     iso = poly_resistor(cell, -0.905, ry, 1.41, 8.0, 1)
-    a, b = iso["a"][1], iso["b"][1]
+    # terminal a is the bottom head, towards the varactor well
+    b, a = iso["a"][1], iso["b"][1]
     cuts(cell, "mcon", a[0], a[1], a[2], a[3], margin=0.06)
     rect(cell, "met1", a[0], a[1], a[2], a[3])
     label(cell, "met1", "vctrl", (a[0] + a[2]) / 2, (a[1] + a[3]) / 2)
