@@ -1,4 +1,5 @@
 """Layout of mazik_bank: varactors, fixed MIM and the 4-bit switched MIM array, drawn with gdstk."""
+import math
 import sys
 from pathlib import Path
 
@@ -675,13 +676,20 @@ def build(check=True):
     lib = gdstk.Library("mazik_bank", unit=1e-6, precision=1e-9)
     side = gdstk.Cell("mazik_bank_side")
     draw_side(side)
+    axis = gdstk.Cell("mazik_bank_axis")
+    draw_array_axis(axis)
+    bottom = draw_strip(axis)
+    draw_hold_mims(axis, bottom)
+    draw_top(axis)
     top = gdstk.Cell("mazik_bank")
     top.add(gdstk.Reference(side))
-    top.add(gdstk.Reference(side, rotation=3.141592653589793, x_reflection=True))
-    draw_array_axis(top)
-    bottom = draw_strip(top)
-    draw_hold_mims(top, bottom)
-    draw_top(top)
+    # the tank_n side is the tank_p side reflected about the axis
+    top.add(gdstk.Reference(side, rotation=math.pi, x_reflection=True))
+    top.add(gdstk.Reference(axis))
+    # port labels belong in the top cell
+    ports = list(axis.labels)
+    axis.remove(*ports)
+    top.add(*ports)
     # ports on the spines and band lines
     label(top, "met4", "tank_p", -(SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
     label(top, "met4", "tank_n", (SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
