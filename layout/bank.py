@@ -401,7 +401,7 @@ def draw_side(side):
             cuts(side, "via3", -PLATE_IN + 0.5, yd + 0.3, -PLATE_IN + 1.5, yd + SWITCH_H - 0.3)
             tap(side, "p", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, metal=False)
             cuts(side, "mcon", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, margin=0.06)
-            rect(side, "met1", -COLLECT[1], yd, -COLLECT[0], ARRAY_H + 0.75)
+            rect(side, "met1", -22.4, yd + 1.0, -COLLECT[0], yd + SWITCH_H - 1.0)
             continue
         # top plate to the spine
         rect(side, "met4", -SPINE[0], top[1], top[0] + 0.5, top[3])
