@@ -352,14 +352,13 @@ PLATE_H = snap(UNIT_W + 0.68)             # the passives' plate reaches 0.4 um b
 PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
 SPINE = (16.5, 21.5)                  # tank spine, met4
 LANE_X = [4.8 + k for k in range(BITS)]   # lane centre of bit k, met2
-LANE_W = 0.5
+LANE_W = 0.2                          # bias only, no tank current; narrow to keep the bits apart
 BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met2
 BAND_W = 0.4
 COLLECT = (3.2, 3.9)                  # switch drain/source collector
 SWITCH_FINGER = snap(SWITCH_W / SWITCH_NF)
 SWITCH_H = snap(2 * 0.29 + SWITCH_NF * SWITCH_L + (SWITCH_NF - 1) * 0.28)
 ARRAY_H = len(SLICE_ORDER) * SLICE_PITCH
-LANE_TOP = ARRAY_H - 2 * SLICE_PITCH + 7.0
 
 # strip below the array
 JOG_Y = [-2.0 - 0.8 * (BITS - 1 - k) for k in range(BITS)]   # innermost lane jogs lowest
@@ -382,6 +381,11 @@ VARACTOR_H = snap(2 * 0.29 + VARACTOR_NF * VARACTOR_L + (VARACTOR_NF - 1) * 0.28
 
 def slice_y(s):
     return s * SLICE_PITCH
+
+
+def top_slice(bit):
+    """Highest slice of a bit, where its lanes and band line end."""
+    return max(i for i, b in enumerate(SLICE_ORDER) if b == bit)
 
 
 def draw_side(side):
@@ -407,11 +411,13 @@ def draw_side(side):
         rect(side, "met4", -SPINE[0], top[1], top[0] + 0.5, top[3])
         # plate onto its bit's lane
         lx = -LANE_X[bit]
-        cuts(side, "via2", lx - LANE_W / 2, yd + 0.3, lx + LANE_W / 2, yd + SWITCH_H - 0.3, margin=0.085)
+        rect(side, "met2", lx - 0.2, yd + 0.3, lx + 0.2, yd + SWITCH_H - 0.3)
+        cuts(side, "via2", lx - 0.2, yd + 0.3, lx + 0.2, yd + SWITCH_H - 0.3, margin=0.085)
     # lanes
     for k in range(BITS):
         lx = -LANE_X[k]
-        rect(side, "met2", lx - LANE_W / 2, JOG_Y[k] - 0.2, lx + LANE_W / 2, LANE_TOP)
+        rect(side, "met2", lx - LANE_W / 2, JOG_Y[k], lx + LANE_W / 2, slice_y(top_slice(k)) + 7.0)
+        rect(side, "met2", lx - 0.2, JOG_Y[k] - 0.2, lx + 0.2, JOG_Y[k] + 0.2)
     # spine
     rect(side, "met4", -SPINE[1], plate_y0, -SPINE[0], VARACTOR_Y + VARACTOR_H + 0.3)
     # substrate taps beside the array
@@ -501,7 +507,7 @@ def draw_array_axis(cell):
         # substrate tap above the switch
         tap(cell, "p", -2.5, ys + 7.0, 2.5, ys + 7.45, metal=False)
     for b in range(BITS):
-        rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, LANE_TOP)
+        rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, slice_y(top_slice(b)) + 3.0)
     # substrate taps below and above the array, vss on met1
     tap(cell, "p", -23.0, -1.0, 23.0, -0.55)
     tap(cell, "p", -23.0, ARRAY_H + 0.3, 23.0, ARRAY_H + 0.75)
@@ -694,7 +700,7 @@ def build(check=True):
     label(top, "met4", "tank_p", -(SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
     label(top, "met4", "tank_n", (SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
     for b in range(BITS):
-        label(top, "met2", f"band{b}", BAND_X[b], LANE_TOP - 0.5)
+        label(top, "met2", f"band{b}", BAND_X[b], 1.0)
     lib.add(top, *top.dependencies(True))
     return lib
 
