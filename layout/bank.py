@@ -90,11 +90,12 @@ def via_stack(cell, bottom, top, x0, y0, x1, y1):
 
 # Devices
 
-def mos(cell, kind, x0, y0, finger, length, nf):
+def mos(cell, kind, x0, y0, finger, length, nf, strip=0.03):
     """Multi-finger MOS with horizontal gates over a diffusion finger wide, regions stacked upwards.
 
     Every source and drain region gets licons, an li strip, mcons and a met1 strip over the
-    diffusion. Returns the y span of each region's met1 strip and of each gate.
+    diffusion, reaching strip beyond the mcons. Returns the y span of each region's met1 strip and
+    of each gate.
     """
     end, inner = 0.29, 0.28          # contacted region at the ends and between gates
     height = 2 * end + nf * length + (nf - 1) * inner
@@ -110,8 +111,8 @@ def mos(cell, kind, x0, y0, finger, length, nf):
         cuts(cell, "licon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
         rect(cell, "li", x0 - 0.05, c0, x0 + finger + 0.05, c1)
         cuts(cell, "mcon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
-        rect(cell, "met1", x0, c0 - 0.03, x0 + finger, c1 + 0.03)
-        regions.append((snap(c0 - 0.03), snap(c1 + 0.03)))
+        rect(cell, "met1", x0, c0 - strip, x0 + finger, c1 + strip)
+        regions.append((snap(c0 - strip), snap(c1 + strip)))
         y += span
         if i < nf:
             rect(cell, "poly", x0 - 0.13, y, x0 + finger + 0.13, y + length)
@@ -374,9 +375,11 @@ BAND_STRIP_X = [x + 0.9 for x in INVERTER_X]
 BAND_JOG_Y = [-36.6, -37.2, -37.2, -36.6]
 
 # top region
-VARACTOR_Y = ARRAY_H + 2.2
+VARACTOR_Y = ARRAY_H + 3.6
 VARACTOR_X = 8.635                    # inner edge of the varactor diffusion
 VARACTOR_H = snap(2 * 0.29 + VARACTOR_NF * VARACTOR_L + (VARACTOR_NF - 1) * 0.28)
+VARACTOR_STRAPS = 5                   # met2 straps over the sources and drains
+VARACTOR_BAR = 2.5                    # met2 bars joining both varactors, from the device's edge
 
 
 def slice_y(s):
@@ -453,27 +456,48 @@ def draw_hold_resistors(side):
     implants(side, x0, RES_Y, x1, RES_Y + RES_H)
 
 
+def gate_bar(cell, x0, x1, y0, y1):
+    """Poly bar along a varactor's finger ends, contacted all along and stacked up to met4."""
+    cuts(cell, "licon", x0, y0 + 0.1, x1, y1 - 0.1, margin=0.165)
+    rect(cell, "npc", x0 - 0.1, y0, x1 + 0.1, y1)
+    rect(cell, "li", x0, y0 + 0.1, x1, y1 - 0.1)
+    cuts(cell, "mcon", x0 + 0.085, y0 + 0.2, x1 - 0.085, y1 - 0.2)
+    via_stack(cell, "met1", "met4", x0, y0, x1, y1)
+
+
 def draw_varactor(side):
+    """Varactor of the tank_p side, its gate fingers contacted at both ends.
+
+    Poly of 48 Ohm/sq over 5.4 um fingers fed from one end would put about 8 Ohm in series with the
+    varactor, a Q near 20 at 2.4 GHz. Fed from both ends it is about 2 Ohm. The sources and drains
+    leave on met2 straps across the fingers, to bars above and below the device.
+    """
     x0 = -VARACTOR_X - VARACTOR_FINGER
+    x1 = -VARACTOR_X
     y0 = VARACTOR_Y
-    dev = mos(side, "p", x0, y0, VARACTOR_FINGER, VARACTOR_L, VARACTOR_NF)
+    dev = mos(side, "p", x0, y0, VARACTOR_FINGER, VARACTOR_L, VARACTOR_NF, strip=0.06)
     h = dev["height"]
-    # gate bar at the outer end, up to the spine on met4
-    bar = (x0 - 0.8, x0 - 0.3)
-    rect(side, "poly", bar[0], y0, x0 - 0.13, y0 + h)
+    # gate bars at both ends, under one met4 sheet from the spine
+    outer, inner = (x0 - 0.8, x0 - 0.3), (x1 + 0.3, x1 + 0.8)
+    rect(side, "poly", outer[0], y0, x0 - 0.13, y0 + h)
+    rect(side, "poly", x1 + 0.13, y0, inner[1], y0 + h)
     for g0, g1 in dev["gates"]:
-        rect(side, "poly", bar[0], g0, x0, g1)
-    cuts(side, "licon", bar[0], y0 + 0.1, bar[1], y0 + h - 0.1, margin=0.165)
-    rect(side, "npc", bar[0] - 0.1, y0, bar[1] + 0.1, y0 + h)
-    rect(side, "li", bar[0], y0 + 0.1, bar[1], y0 + h - 0.1)
-    cuts(side, "mcon", bar[0] + 0.085, y0 + 0.2, bar[1] - 0.085, y0 + h - 0.2)
-    via_stack(side, "met1", "met4", bar[0], y0, bar[1], y0 + h)
-    rect(side, "met4", -SPINE[1], y0, bar[1], y0 + h)
-    # sources, drains and body to the collector
-    for r0, r1 in dev["regions"]:
-        rect(side, "met1", x0, r0, -7.2, r1)
-    rect(side, "met1", -8.3, y0, -6.9, y0 + h)
-    tap(side, "n", -7.5, y0, -7.0, y0 + h)
+        rect(side, "poly", outer[0], g0, inner[1], g1)
+    gate_bar(side, outer[0], outer[1], y0, y0 + h)
+    gate_bar(side, inner[0], inner[1], y0, y0 + h)
+    rect(side, "met4", -SPINE[1], y0, inner[1], y0 + h)
+    # sources and drains on met2 straps
+    pitch = (VARACTOR_FINGER - 0.32) / (VARACTOR_STRAPS - 1)
+    for k in range(VARACTOR_STRAPS):
+        sx = snap(x0 + k * pitch)
+        rect(side, "met2", sx, y0 - VARACTOR_BAR, sx + 0.32, y0 + h + VARACTOR_BAR)
+        for r0, r1 in dev["regions"]:
+            cuts(side, "via", sx, r0 + 0.07, sx + 0.32, r1 - 0.07, margin=0.0)
+    # body tap, joined to the bars
+    tap(side, "n", x1 + 1.3, y0, x1 + 1.8, y0 + h)
+    rect(side, "met1", x1 + 1.3, y0 - VARACTOR_BAR, x1 + 1.8, y0 + h + VARACTOR_BAR)
+    for yb in (y0 - VARACTOR_BAR, y0 + h + 0.5):
+        cuts(side, "via", x1 + 1.3, yb, x1 + 1.8, yb + VARACTOR_BAR - 0.5)
 
 
 def draw_switch(cell, ys):
@@ -634,25 +658,24 @@ def draw_top(cell):
     """Varactor well, fixed MIM, well-hold MIM and the isolation resistor on the axis."""
     y0, h = VARACTOR_Y, VARACTOR_H
     rect(cell, "nwell", -VARACTOR_X - VARACTOR_FINGER - 1.2, y0 - 0.6, VARACTOR_X + VARACTOR_FINGER + 1.2, y0 + h + 0.6)
-    # varactor_well across the axis
-    bar_y = y0 + h + 1.0
-    rect(cell, "met1", -8.3, y0, -6.9, bar_y + 0.5)
-    rect(cell, "met1", 6.9, y0, 8.3, bar_y + 0.5)
-    rect(cell, "met1", -8.3, bar_y, 9.4, bar_y + 0.5)
+    # varactor_well across the axis, above and below the varactors
+    xv = VARACTOR_X + VARACTOR_FINGER
+    rect(cell, "met2", -xv, y0 - VARACTOR_BAR, xv, y0 - 0.5)
+    rect(cell, "met2", -xv, y0 + h + 0.5, xv, y0 + h + VARACTOR_BAR)
+    bar_y = y0 + h + VARACTOR_BAR - 0.5
     # fixed capacitor, top plate to tank_p, bottom plate to tank_n
     fy = y0 + (h - 9.68) / 2
     fixed = mim(cell, -4.64, fy, 9.0, 9.0)
     top = fixed["top"][1]
     rect(cell, "met4", -SPINE[1], top[1] + 2.0, top[0] + 0.5, top[3] - 2.0)
-    rect(cell, "met3", 4.64, fy + 2.0, 6.6, fy + 7.28)
-    cuts(cell, "via3", 5.2, fy + 2.1, 6.5, fy + 7.18, margin=0.09)
-    rect(cell, "met4", 5.1, fy + 2.0, SPINE[1], fy + 7.28)
+    rect(cell, "met3", 4.64, fy + 2.0, 6.4, fy + 7.28)
+    cuts(cell, "via3", 5.1, fy + 2.1, 6.3, fy + 7.18, margin=0.09)
+    rect(cell, "met4", 5.0, fy + 2.0, SPINE[1], fy + 7.28)
     # well-hold capacitor, top plate on varactor_well, bottom plate on vss
     island_y = bar_y + 2.0
     hold = mim(cell, -7.89, island_y + 1.8, 15.5, 15.5)
     mim_top_island(cell, hold["top"][1], -3.0, island_y)
     rect(cell, "met2", -3.4, bar_y, -2.6, island_y)
-    cuts(cell, "via", -3.4, bar_y, -2.6, bar_y + 0.5)
     plate = hold["bottom"][1]
     rect(cell, "met3", plate[0] - 1.0, plate[1] + 3.0, plate[0] + 0.1, plate[1] + 4.0)
     via_stack(cell, "met1", "met3", plate[0] - 1.0, plate[1] + 3.0, plate[0], plate[1] + 4.0)
@@ -673,7 +696,6 @@ def draw_top(cell):
     cuts(cell, "via", b[0], b[1], b[2], b[3], margin=0.1)
     rect(cell, "met2", 8.8, bar_y, 9.4, b[3])
     rect(cell, "met2", b[0], b[1], 9.4, b[3])
-    cuts(cell, "via", 8.8, bar_y, 9.4, bar_y + 0.5)
 
 
 def build(check=True):
