@@ -35,7 +35,7 @@ DUMMY = -1
 SLICE_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, DUMMY]   # bottom to top
 
 UNIT_W = 6.7                         # MIM unit, um a side
-SWITCH_W, SWITCH_NF, SWITCH_L = 40.0, 8, 0.15
+SWITCH_W, SWITCH_NF, SWITCH_L = 40.0, 8, 0.15      # drawn as two strips of nf/2
 # 118 um in 22 fingers is 5.3636 um, off the grid; 5.365 um fingers give 118.03 um, within LVS's 1 %.
 VARACTOR_FINGER, VARACTOR_NF, VARACTOR_L = 5.365, 22, 0.5
 
@@ -358,7 +358,10 @@ BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met2
 BAND_W = 0.4
 COLLECT = (3.2, 3.9)                  # switch drain/source collector
 SWITCH_FINGER = snap(SWITCH_W / SWITCH_NF)
-SWITCH_H = snap(2 * 0.29 + SWITCH_NF * SWITCH_L + (SWITCH_NF - 1) * 0.28)
+SWITCH_HALF = SWITCH_NF // 2
+SWITCH_STRIP = snap(2 * 0.29 + SWITCH_HALF * SWITCH_L + (SWITCH_HALF - 1) * 0.28)
+SWITCH_GAP = 0.35
+SWITCH_H = snap(2 * SWITCH_STRIP + SWITCH_GAP)
 ARRAY_H = len(SLICE_ORDER) * SLICE_PITCH
 
 # strip below the array
@@ -501,19 +504,26 @@ def draw_varactor(side):
 
 
 def draw_switch(cell, ys):
-    """Switch of one slice on the axis: drains (plate_p) to the left, sources (plate_n) to the right."""
+    """Switch of one slice on the axis: drains (plate_p) to the left, sources (plate_n) to the right.
+
+    Two strips of half the fingers, the upper one starting with a source, give each plate five
+    of the ten diffusion regions, so both plates see the same junction.
+    """
     x0 = -SWITCH_FINGER / 2
     yd = ys + (SLICE_PITCH - (SWITCH_H + 0.75)) / 2 + 0.75
-    dev = mos(cell, "n", x0, yd, SWITCH_FINGER, SWITCH_L, SWITCH_NF)
-    for i, (r0, r1) in enumerate(dev["regions"]):
-        if i % 2 == 0:
-            rect(cell, "met1", -COLLECT[0], r0, x0 + SWITCH_FINGER, r1)
-        else:
-            rect(cell, "met1", x0, r0, COLLECT[0], r1)
+    lower = mos(cell, "n", x0, yd, SWITCH_FINGER, SWITCH_L, SWITCH_HALF)
+    upper = mos(cell, "n", x0, yd + SWITCH_STRIP + SWITCH_GAP, SWITCH_FINGER, SWITCH_L, SWITCH_HALF)
+    rect(cell, "nsdm", x0 - 0.125, yd - 0.125, x0 + SWITCH_FINGER + 0.125, yd + SWITCH_H + 0.125)
+    for first, dev in ((0, lower), (1, upper)):
+        for i, (r0, r1) in enumerate(dev["regions"]):
+            if i % 2 == first:
+                rect(cell, "met1", -COLLECT[0], r0, x0 + SWITCH_FINGER, r1)
+            else:
+                rect(cell, "met1", x0, r0, COLLECT[0], r1)
     # gate ring below and at both ends
     ge = x0 - 0.13
-    rect(cell, "poly", ge - 0.3, yd - 0.75, ge, dev["gates"][-1][1])
-    rect(cell, "poly", -ge, yd - 0.75, -ge + 0.3, dev["gates"][-1][1])
+    rect(cell, "poly", ge - 0.3, yd - 0.75, ge, upper["gates"][-1][1])
+    rect(cell, "poly", -ge, yd - 0.75, -ge + 0.3, upper["gates"][-1][1])
     rect(cell, "poly", ge - 0.3, yd - 0.75, -ge + 0.3, yd - 0.35)
     return yd
 
@@ -529,7 +539,7 @@ def draw_array_axis(cell):
         poly_contact(cell, bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35)
         cuts(cell, "via", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35, margin=0.0)
         # substrate tap above the switch
-        tap(cell, "p", -2.5, ys + 7.0, 2.5, ys + 7.45, metal=False)
+        tap(cell, "p", -2.5, ys + 7.3, 2.5, ys + 7.75, metal=False)
     for b in range(BITS):
         rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, slice_y(top_slice(b)) + 3.0)
     # substrate taps below and above the array, vss on met1
