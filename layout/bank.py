@@ -472,7 +472,7 @@ def draw_varactor(side):
     """Varactor of the tank_p side, its gate fingers contacted at both ends.
 
     Poly of 48 Ohm/sq over 5.4 um fingers fed from one end would put about 8 Ohm in series with the
-    varactor, a Q near 20 at 2.4 GHz. Fed from both ends it is about 2 Ohm. The sources and drains
+    varactor, a Q near 20 at 2.4 GHz at its largest capacitance. Fed from both ends it is about 2 Ohm. The sources and drains
     leave on met2 straps across the fingers, to bars above and below the device.
     """
     x0 = -VARACTOR_X - VARACTOR_FINGER
