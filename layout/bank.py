@@ -349,7 +349,7 @@ def centroid_centre(order):
 # Floorplan, um. The tank axis is x = 0; the side cell is the tank_p side and is reflected for tank_n.
 SLICE_PITCH = 8.6
 PLATE = snap(UNIT_W + 0.28)
-PLATE_H = snap(UNIT_W + 0.68)             # the passives' plate reaches 0.4 um below the capm
+PLATE_H = snap(UNIT_W + 0.68)           # the bottom plate reaches 0.4 um below the capm
 PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
 SPINE = (16.5, 21.5)                  # tank spine, met4
 LANE_X = [4.8 + k for k in range(BITS)]   # lane centre of bit k, met2
@@ -729,8 +729,10 @@ def build(check=True):
     axis.remove(*ports)
     top.add(*ports)
     # ports on the spines and band lines
-    label(top, "met4", "tank_p", -(SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
-    label(top, "met4", "tank_n", (SPINE[0] + SPINE[1]) / 2, ARRAY_H / 2)
+    # tank ports at the spines' top ends, beside the varactors
+    port_y = VARACTOR_Y + VARACTOR_H / 2
+    label(top, "met4", "tank_p", -(SPINE[0] + SPINE[1]) / 2, port_y)
+    label(top, "met4", "tank_n", (SPINE[0] + SPINE[1]) / 2, port_y)
     for b in range(BITS):
         label(top, "met2", f"band{b}", BAND_X[b], 1.0)
     lib.add(top, *top.dependencies(True))

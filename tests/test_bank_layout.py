@@ -73,6 +73,23 @@ def test_resistor_width_and_cut_room_refused():
         bank.cuts(cell, "via2", 0, 0, 0.3, 0.3)
 
 
+def test_cut_array_known_count():
+    cell = gdstk.Cell("scratch")
+    # 1.0 x 0.6 um less 0.09 um each side holds two via3 across and one up
+    assert bank.cuts(cell, "via3", 0, 0, 1.0, 0.6) == 2
+    xs = sorted({round(p.points[:, 0].min(), 3) for p in cell.polygons})
+    ys = sorted({round(p.points[:, 1].min(), 3) for p in cell.polygons})
+    assert xs == [0.2, 0.6] and ys == [0.2]
+
+
+def test_switch_strips_give_both_plates_five_regions():
+    cell = gdstk.Cell("scratch")
+    bank.draw_switch(cell, 0.0)
+    drains = [p for p in cell.polygons if (p.layer, p.datatype) == bank.LAYERS["met1"] and p.points[:, 0].min() < -3.0]
+    sources = [p for p in cell.polygons if (p.layer, p.datatype) == bank.LAYERS["met1"] and p.points[:, 0].max() > 3.0]
+    assert len(drains) == len(sources) == 5
+
+
 def layer_difference(top, side_names):
     """Area by layer where the tank_n half differs from the tank_p half reflected about x = 0.
 
