@@ -496,7 +496,8 @@ def draw_varactor(side):
         rect(side, "met2", sx, y0 - VARACTOR_BAR, sx + 0.32, y0 + h + VARACTOR_BAR)
         for r0, r1 in dev["regions"]:
             cuts(side, "via", sx, r0 + 0.07, sx + 0.32, r1 - 0.07, margin=0.0)
-    # body tap, joined to the bars
+    # body taps at both ends, the inner one joined to the bars
+    tap(side, "n", x0 - 1.6, y0, x0 - 1.1, y0 + h, metal=False)
     tap(side, "n", x1 + 1.3, y0, x1 + 1.8, y0 + h)
     rect(side, "met1", x1 + 1.3, y0 - VARACTOR_BAR, x1 + 1.8, y0 + h + VARACTOR_BAR)
     for yb in (y0 - VARACTOR_BAR, y0 + h + 0.5):
@@ -607,6 +608,8 @@ def draw_strip(cell):
     cuts(cell, "mcon", -0.2, -41.3, 0.2, -40.9)
     rect(cell, "nwell", -7.4, yp - 0.6, 6.0, yp + 0.73 + 0.5)
     tap(cell, "n", -7.0, yp, -6.5, yp + 0.73, metal=False)
+    # a second well tap between the middle inverters keeps every pfet within 5 um of one
+    tap(cell, "n", -0.25, yp, 0.25, yp + 0.6, metal=False)
     rect(cell, "li", vdd_head[0], vdd_head[1], vdd_head[2], yp + 0.4)
     rect(cell, "li", -7.0, yp + 0.2, vdd_head[2], yp + 0.5)
     cuts(cell, "mcon", vdd_head[0], vdd_head[1] - 0.0, vdd_head[2], vdd_head[1] + 1.0)
@@ -667,7 +670,7 @@ def draw_hold_mims(cell, top_y):
 def draw_top(cell):
     """Varactor well, fixed MIM, well-hold MIM and the isolation resistor on the axis."""
     y0, h = VARACTOR_Y, VARACTOR_H
-    rect(cell, "nwell", -VARACTOR_X - VARACTOR_FINGER - 1.2, y0 - 0.6, VARACTOR_X + VARACTOR_FINGER + 1.2, y0 + h + 0.6)
+    rect(cell, "nwell", -VARACTOR_X - VARACTOR_FINGER - 2.0, y0 - 0.6, VARACTOR_X + VARACTOR_FINGER + 2.0, y0 + h + 0.6)
     # varactor_well across the axis, above and below the varactors
     xv = VARACTOR_X + VARACTOR_FINGER
     rect(cell, "met2", -xv, y0 - VARACTOR_BAR, xv, y0 - 0.5)
