@@ -34,20 +34,20 @@ vss is one met1 network: tap rows above and below the array and under the invert
 
 ## Parasitics
 
-`signoff extract signoff/bank.toml mazik_bank` (Magic, capacitance only, on the drawn cell) reports 971.1 fF of wiring capacitance in all, the figure mazik_bank.wiring_fF of `signoff run signoff/bank.toml --only pex`. The tank and plate nets carry the following, in fF.
+`signoff extract signoff/bank.toml mazik_bank` (Magic, capacitance only, on the drawn cell) reports 978.0 fF of wiring capacitance in all, the figure mazik_bank.wiring_fF of `signoff run signoff/bank.toml --only pex`. The tank and plate nets carry the following, in fF.
 
 | Net | Total | Largest parts |
 |---|---|---|
-| tank_p | 133.4 | plate3_p 37.1, varactor_well 29.4, vss 26.0, plate2_p 18.6 |
-| tank_n | 135.1 | plate3_n 37.1, varactor_well 31.3, vss 25.8, plate2_n 18.6 |
+| tank_p | 134.5 | plate3_p 37.1, varactor_well 31.8, vss 24.7, plate2_p 18.6 |
+| tank_n | 136.1 | plate3_n 37.1, varactor_well 33.7, vss 24.5, plate2_n 18.6 |
 | vctrl | 0.8 | vss 0.8 |
-| varactor_well | 152.5 | vss 91.7, tank_n 31.3, tank_p 29.4 |
+| varactor_well | 162.1 | vss 96.6, tank_n 33.7, tank_p 31.8 |
 | plate0_p, plate0_n | 29.1, 29.1 | the other plate 7.6, vss 4.8 and 5.0, tank 4.6 |
 | plate1_p, plate1_n | 52.9, 53.0 | the other plate 15.3, tank 9.3, vss 7.7 and 8.1 |
 | plate2_p, plate2_n | 92.3, 92.4 | the other plate 30.6, tank 18.6, plate3 13.6 |
 | plate3_p, plate3_n | 164.4, 164.6 | the other plate 61.1, tank 37.1, vss 28.3 and 29.8 |
 
-Per unit this is about 7.6 fF across the switch (its interleaved drain and source strips), 4.6 fF from each plate to its tank node (the edges of the MIM's plates), and 3.5 to 5 fF from each plate to vss. The coupling across the switch and to vss adds to the off switch's junction, so an off unit switches somewhat less than the schematic's 37 fF. The tank-to-varactor_well part is the met4 sheet and gate bars over the varactor's met2 straps, fixed capacitance beside the varactor. varactor_well's capacitance to vss adds to the well-hold capacitor's 0.5 pF.
+Per unit this is about 7.6 fF across the switch (its interleaved drain and source strips), 4.6 fF from each plate to its tank node (the edges of the MIM's plates), and 3.5 to 5 fF from each plate to vss. The coupling across the switch and to vss adds to the off switch's junction, so an off unit switches somewhat less than the schematic's 37 fF. The tank-to-varactor_well part is the met4 sheet and gate bars over the varactor's met2 straps, fixed capacitance beside the varactor. varactor_well's capacitance to vss adds to the well-hold capacitor's 0.5 pF. tank_n carries 1.6 fF more than tank_p, from the fixed MIM, whose bottom plate reaches tank_n through a via3 array and a met4 bar.
 
 ## Sign-off
 
@@ -55,7 +55,7 @@ Per unit this is about 7.6 fF across the switch (its interleaved drain and sourc
 |---|---|---|
 | drc | `signoff run signoff/bank.toml --only drc -j 1` | no error in Magic's full rules or in the kit's KLayout deck |
 | lvs | `signoff run signoff/bank.toml --only lvs -j 1` | 73 devices and 9 ports match `cells/bank.sp` |
-| pex | `signoff run signoff/bank.toml --only pex -j 1` | 971.1 fF of wiring, no resistors |
+| pex | `signoff run signoff/bank.toml --only pex -j 1` | 978.0 fF of wiring, no resistors |
 | faults | `signoff run signoff/bank.toml --only faults -j 1` | bank_msb_lsb_size fails LVS |
 
-The three checks together took 12.6 s of CPU on this machine. Antenna rules are not run, and the bank's Q is not judged here.
+The three checks together took about 13 s of CPU on this machine. Antenna rules are not run, and the bank's Q is not judged here.
