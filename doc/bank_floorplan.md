@@ -17,7 +17,7 @@ Each slice is, from the outer edge inwards, the tank spine (met4, 5 µm wide), o
 
 The switch (w = 40, l = 0.15, eight fingers) is drawn as two strips of four fingers, the lower starting with a drain and the upper with a source. Each plate thus gets five of the ten diffusion regions, and the extraction gives plate3_p and plate3_n the same capacitance within 0.2 fF. The drains (plate_p) leave to the left and the sources (plate_n) to the right on met1. A poly ring ties the gates, and its contact sits under the bit's band line, one of four met2 lines on the axis.
 
-The varactor fingers are 5.365 µm (22 fingers make 118.03 µm, within LVS's 1 % of 118 µm) because 118/22 µm is off the 5 nm grid. Poly of 48 Ω/sq fed from one end of a finger would put about 8 Ω in series with each varactor, a Q near 20 at 2.4 GHz at its largest capacitance, so each finger is contacted at both ends, and both gate bars rise to one met4 sheet that joins the spine. The sources and drains leave on five met2 straps across the fingers to met2 bars above and below the varactors, which join the two varactors and the well's taps.
+The varactor fingers are 5.365 µm (22 fingers make 118.03 µm, within LVS's 1 % of 118 µm) because 118/22 µm is off the 5 nm grid. Poly of 48 Ω/sq fed from one end of a finger would put about 8 Ω in series with each varactor, a Q near 20 at 2.4 GHz at its largest capacitance, so each finger is contacted at both ends, and both gate bars rise to one met4 sheet that joins the spine. The sources and drains leave on five met2 straps across the fingers to met2 bars above and below the varactors, which join the two varactors and the well's taps. The well has a tap column at each end of each varactor.
 
 The strip below the array has the eight hold resistors (three pieces of 26 µm each, p side left and n side right), the two level resistors (six pieces each) on the axis, the hold lines on met1 across the axis, the four inverters in one vdd n-well, and the hold capacitors in two rows. The plate lanes reach the hold resistors through met1 jogs, the innermost lane jogging lowest so that no jog crosses another's drop.
 
