@@ -1,13 +1,15 @@
 """Bank layout helpers: unit counts, common centroid, mirror symmetry and refused inputs."""
+import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-import bank  # noqa: E402
+# loaded under its own name, apart from any bench called bank
+_spec = importlib.util.spec_from_file_location("bank_layout", Path(__file__).resolve().parents[1] / "layout" / "bank.py")
+bank = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bank)
 
 
 def test_units_per_bit():
