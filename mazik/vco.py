@@ -15,6 +15,7 @@ WINDOW_HEADROOM = 0.3
 # Above 1.40 V the varactors' oxide would pass 1.95 V while a tank node swings 0.55 V below ground (fast)
 WINDOW_TOP = 1.40
 TARGET = 2.4e9
+WINDOW_ENDS = ("low", "high")
 PARK = "park"
 
 # Transient settings
@@ -231,13 +232,73 @@ def simulate(setup, points, tag="tune", capacitance=False, devices=None):
     return results, {name: found[name] for name in names}
 
 
+def bank_alone_lines(setup):
+    """The bank alone, its tank nodes held by AC sources at 0 V, the coil's centre tap, 1 V apart.
+
+    vctrl and the band lines come from sources behind 1.2 kOhm kit resistors, as in the oscillator's deck.
+    """
+    lines = ["* Bank alone, tank nodes at the centre tap's level",
+             "vbank_p bank_p 0 dc 0 ac 0.5", "vbank_n bank_n 0 dc 0 ac 0.5 180",
+             "vbank_vctrl bank_vctrl_source 0 1",
+             "xbank_vctrl_source bank_vctrl_source bank_vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=4"]
+    for bit in range(BITS):
+        lines += [f"vbank_band{bit} bank_band{bit}_source 0 0",
+                  f"xbank_band{bit}_source bank_band{bit}_source bank_band{bit} 0 sky130_fd_pr__res_high_po w=1.41 l=4"]
+    lines += ["xbank_alone bank_p bank_n bank_vctrl bank_band0 bank_band1 bank_band2 bank_band3 vdd 0 mazik_bank"]
+    return lines
+
+
+def bank_alone_control(setup, frequency=TARGET):
+    """Control lines printing the bank's differential conductance and susceptance at every code and both window ends."""
+    control = []
+    for code in CODES:
+        control += [f"alter vbank_band{bit} dc={setup.vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
+        for end, voltage in zip(WINDOW_ENDS, window(setup)):
+            names = (f"bank_g_{code}_{end}", f"bank_b_{code}_{end}")
+            control += [f"alter vbank_vctrl dc={voltage:.4f}", f"ac lin 1 {frequency:g} {frequency:g}",
+                        "let bank_admittance = (i(vbank_n) - i(vbank_p)) / 2",
+                        f"let {names[0]} = real(bank_admittance)", f"let {names[1]} = imag(bank_admittance)",
+                        f"print {names[0]}", f"print {names[1]}", "destroy all"]
+    return control
+
+
+def bank_admittances(found):
+    """{(code, end): differential admittance} from the printed values of bank_alone_control."""
+    admittances, missing = {}, []
+    for code in CODES:
+        for end in WINDOW_ENDS:
+            names = (f"bank_g_{code}_{end}", f"bank_b_{code}_{end}")
+            if all(name in found for name in names):
+                admittances[code, end] = complex(found[names[0]], found[names[1]])
+            else:
+                missing += [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"bank admittance not printed: {', '.join(missing[:4])}")
+    return admittances
+
+
+def bank_quality(admittances, frequency=TARGET):
+    """Q of each point (susceptance over conductance), the least Q with its point, and each differential capacitance."""
+    if not admittances:
+        raise BenchError("no bank admittance")
+    quality, capacitance = {}, {}
+    for point, admittance in admittances.items():
+        if not (math.isfinite(admittance.real) and math.isfinite(admittance.imag)):
+            raise BenchError(f"bank admittance at code {point[0]}, {point[1]} end is not finite")
+        if admittance.real <= 0:
+            raise BenchError(f"the bank shows no loss at code {point[0]}, {point[1]} end")
+        quality[point] = admittance.imag / admittance.real
+        capacitance[point] = admittance.imag / (2 * math.pi * frequency)
+    least = min(quality, key=quality.get)
+    return {"quality": quality, "q_min": quality[least], "q_min_point": least, "capacitance": capacitance}
+
+
 def small_signal(setup, cases):
     """Start-up gain for each (name, code, vctrl, frequency) case, and the bank's least Q at 2.4 GHz.
 
     The start-up gain is the core's negative conductance over the loss of the bank, coil and load, at the
     DC point. The bank's Q is taken alone at every code and both window ends.
     """
-    low, high = window(setup)
     body = [setup.includes("models/coil.sp"), "", "vsupply vdd 0 {vdd}", "ven en 0 {vdd}", ""]
     body += _bias_lines(setup)
     body += ["", "* Core alone, tank held at 0 V",
@@ -250,10 +311,7 @@ def small_signal(setup, cases):
              "xcoil rest_p rest_n 0 0 mazik_coil",
              "cwire_p rest_p 0 15f", "cwire_n rest_n 0 15f"]
     body += _load_lines(setup, "rest_p", "rest_n")
-    body += ["", "* Bank alone",
-             "vbank_p bank_p 0 dc 0 ac 0.5", "vbank_n bank_n 0 dc 0 ac 0.5 180", "vbank_vctrl bank_vctrl 0 1"]
-    body += [f"vbank_band{bit} bank_band{bit} 0 0" for bit in range(BITS)]
-    body += ["xbank_alone bank_p bank_n bank_vctrl bank_band0 bank_band1 bank_band2 bank_band3 vdd 0 mazik_bank"]
+    body += [""] + bank_alone_lines(setup)
 
     control, names = [], []
     for name, code, voltage, frequency in cases:
@@ -263,23 +321,13 @@ def small_signal(setup, cases):
                     "let rest_conductance = real((i(vrest_n) - i(vrest_p)) / 2)",
                     f"let {name} = -core_conductance / rest_conductance", f"print {name}", "destroy all"]
         names.append(name)
-    quality = []
-    for code in CODES:
-        control += [f"alter vbank_band{bit} dc={setup.vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
-        for end, voltage in zip(("low", "high"), (low, high)):
-            quality.append(f"bank_q_{code}_{end}")
-            control += [f"alter vbank_vctrl dc={voltage:.4f}", f"ac lin 1 {TARGET:g} {TARGET:g}",
-                        "let bank_admittance = (i(vbank_n) - i(vbank_p)) / 2",
-                        f"let {quality[-1]} = imag(bank_admittance) / real(bank_admittance)",
-                        f"print {quality[-1]}", "destroy all"]
+    control += bank_alone_control(setup)
     found = spice.values(spice.run(setup, "small_signal", "\n".join(body), "\n".join(control)))
-    missing = [name for name in names + quality if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"small_signal: {', '.join(missing[:3])} not printed")
-    if any(found[name] <= 0 for name in quality):
-        raise BenchError("small_signal: the bank shows no loss")
     result = {name: found[name] for name in names}
-    result["bank_q_min"] = min(found[name] for name in quality)
+    result["bank_q_min"] = bank_quality(bank_admittances(found))["q_min"]
     return result
 
 
