@@ -92,3 +92,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# Drawn bank: extraction for hand runs on the extracted bank, and the layout plot
+.PHONY: extract layout-plot
+
+extract: layout
+	signoff extract signoff/bank.toml mazik_bank
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py --gds build/layout/bank.gds --out doc/bank_layout.png

@@ -42,10 +42,13 @@ def main(arguments=None):
     parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical",
                         help="corner of a hand run; a sign-off run takes its own")
     parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/hand/CORNER)")
+    parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
+                        help="bank of a hand run: its schematic, or the netlist that make extract writes")
     options = parser.parse_args(arguments)
 
     try:
-        bench(spice.Setup(options.corner, folder=options.folder))
+        bench(spice.Setup(options.corner, folder=options.folder,
+                          extracted=("bank",) if options.bank == "extracted" else ()))
     except (spice.SimulationError, vco.BenchError, OSError, ValueError) as error:
         print(f"bank bench failed: {error}", file=sys.stderr)
         return 1

@@ -14,10 +14,11 @@ from mazik import spice  # noqa: E402
 ROOT = spice.ROOT
 DOCUMENT = ROOT / "doc" / "corners.md"
 
-# Hand-run command of each block's shortest bench; {corner} and {folder} are filled in
+# Hand-run command of each block's shortest bench; {corner}, {folder} and {bank} are filled in
 BENCHES = {
-    "vco": ["benches/vco.py", "--corner", "{corner}", "--folder", "{folder}"],
+    "vco": ["benches/vco.py", "--corner", "{corner}", "--folder", "{folder}", "--bank", "{bank}"],
 }
+SOURCES = {"extracted": "the extracted bank and the schematic of every other cell", "schematic": "the schematic"}
 
 
 def begin_marker(bench):
@@ -28,10 +29,10 @@ def end_marker(bench):
     return f"<!-- {bench} crossings: end -->"
 
 
-def run(bench, corner, folder):
+def run(bench, corner, folder, bank="extracted"):
     """One hand run. Returns (figures in printed order, exit status, CPU seconds, last error line)."""
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable] + [word.format(corner=corner, folder=folder) for word in BENCHES[bench]]
+    command = [sys.executable] + [word.format(corner=corner, folder=folder, bank=bank) for word in BENCHES[bench]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -45,14 +46,14 @@ def run(bench, corner, folder):
     return figures, done.returncode, seconds, errors[-1] if errors else ""
 
 
-def section(bench, corners, results):
+def section(bench, corners, results, bank="extracted"):
     """Markdown table of one bench's figures, a column a crossing, with each run's status and CPU time."""
     names = []
     for figures, *_ in results.values():
         names += [name for name in figures if name not in names]
-    command = "python " + " ".join(BENCHES[bench]).format(corner="CORNER", folder="FOLDER")
+    command = "python " + " ".join(BENCHES[bench]).format(corner="CORNER", folder="FOLDER", bank=bank)
     lines = [begin_marker(bench), "",
-             f"Hand runs of `{command}` on the schematic, one a crossing, made by `make crossings`.", "",
+             f"Hand runs of `{command}` on {SOURCES[bank]}, one a crossing, made by `make crossings`.", "",
              "| Figure | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]
     status = ["passed" if results[corner][1] == 0 else f"failed (exit {results[corner][1]})" for corner in corners]
@@ -83,6 +84,8 @@ def main(arguments=None):
     parser.add_argument("--bench", action="append", choices=list(BENCHES), help="bench to run (default all)")
     parser.add_argument("--corner", action="append", choices=list(spice.CORNERS),
                         help="corner to run (default every crossing)")
+    parser.add_argument("--bank", choices=list(SOURCES), default="extracted",
+                        help="bank of the runs: the netlist that make extract writes, or its schematic")
     parser.add_argument("--document", type=Path, default=DOCUMENT)
     options = parser.parse_args(arguments)
     benches = options.bench or list(BENCHES)
@@ -94,12 +97,12 @@ def main(arguments=None):
         results = {}
         for corner in corners:
             folder = ROOT / "build" / "crossings" / bench / corner
-            results[corner] = run(bench, corner, folder)
+            results[corner] = run(bench, corner, folder, options.bank)
             figures, status, seconds, message = results[corner]
             print(f"{bench} at {corner}: exit {status}, {len(figures)} figures, {seconds:.0f} s of CPU"
                   + (f", {message}" if status else ""))
             failed += status != 0
-        text = place(text, bench, section(bench, corners, results))
+        text = place(text, bench, section(bench, corners, results, options.bank))
         options.document.write_text(text)
     return 1 if failed else 0
 

@@ -17,11 +17,16 @@ def main(arguments=None):
                         help="corner of a hand run; a sign-off run takes its own")
     parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/hand/CORNER)")
     parser.add_argument("--plot", type=Path, help="also write the tuning curves to this PNG")
+    parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
+                        help="bank of a hand run: its schematic, or the netlist that make extract writes")
     options = parser.parse_args(arguments)
 
     start = time.monotonic()
-    setup = spice.Setup(options.corner, folder=options.folder)
     try:
+        setup = spice.Setup(options.corner, folder=options.folder,
+                            extracted=("bank",) if options.bank == "extracted" else ())
+        if setup.extracted:
+            print(f"bank from {spice.EXTRACTED['bank'][1]}")
         vco.bench(setup)
         if options.plot:
             print(f"tuning curves written to {vco.plot_tuning(setup, options.plot)}")

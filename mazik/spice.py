@@ -12,6 +12,9 @@ CELLS = ["bias", "vco_core", "bank", "cml_div2", "cml2cmos", "tspc_div2", "tspc_
 KIT_CELLS = ["sky130_fd_sc_hd__clkinv_8"]
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
+# Drawn cells: the netlist that `make extract` writes, and the layout it must be newer than
+EXTRACTED = {"bank": ("mazik_bank", ROOT / "build" / "extracted" / "mazik_bank.spice", ROOT / "build" / "layout" / "bank.gds")}
+
 # Sign-off corners, repeated here for hand runs only
 CORNERS = {
     "typical": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom", "coil_q": 10},
@@ -37,10 +40,18 @@ class SimulationError(RuntimeError):
     pass
 
 
-class Setup:
-    """Where a run takes its models and cells: the sign-off run's files, or files built here for a hand run."""
+class ExtractionError(SimulationError):
+    pass
 
-    def __init__(self, corner=None, folder=None):
+
+class Setup:
+    """Where a run takes its models and cells: the sign-off run's files, or files built here for a hand run.
+
+    A hand run takes each cell named in extracted (a key of EXTRACTED) from its extracted netlist in place
+    of its schematic. A sign-off run takes whatever signoff gives it.
+    """
+
+    def __init__(self, corner=None, folder=None, extracted=()):
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ.get("SIGNOFF_CORNER", "typical")
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -49,6 +60,7 @@ class Setup:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.seed = os.environ.get("SIGNOFF_SEED", "")
+            self.extracted = ()
         else:
             self.corner = corner or "typical"
             settings = CORNERS[self.corner]
@@ -57,7 +69,8 @@ class Setup:
             self.header = self.folder / "header.spice"
             self.netlist = self.folder / "cells.spice"
             self.header.write_text(hand_header(settings))
-            self.netlist.write_text(hand_netlist())
+            self.netlist.write_text(hand_netlist(extracted=extracted))
+            self.extracted = tuple(extracted)
             self.vdd, self.temp, self.seed = settings["vdd"], settings["temp"], ""
         self.folder.mkdir(parents=True, exist_ok=True)
 
@@ -89,11 +102,44 @@ def hand_header(settings):
     return "\n".join(lines) + "\n"
 
 
-def hand_netlist(skip=()):
-    """Every leaf cell but those skipped, and the kit cells that the levels above use."""
+def extracted_netlist(name, table=None):
+    """The extracted netlist of a drawn cell, refused when it is missing, older than its layout or not the cell."""
+    subcircuit, path, layout = (table or EXTRACTED)[name]
+    schematic = ROOT / "cells" / f"{name}.sp"
+    if not path.exists():
+        raise ExtractionError(f"{path} is missing; run make extract")
+    if not layout.exists():
+        raise ExtractionError(f"{layout} is missing, so {path} cannot be checked against it; run make extract")
+    if path.stat().st_mtime < layout.stat().st_mtime:
+        raise ExtractionError(f"{path} is older than {layout}; run make extract")
+    text = path.read_text()
+    ports = _ports(text, subcircuit)
+    if ports is None or not re.search(r"(?im)^\.ends\b", text):
+        raise ExtractionError(f"{path} holds no subcircuit {subcircuit}")
+    if ports != _ports(schematic.read_text(), subcircuit):
+        raise ExtractionError(f"{path}: the ports of {subcircuit} differ from {schematic}")
+    return text
+
+
+def _ports(text, subcircuit):
+    """The port names of a subcircuit, with continuation lines joined, or None when it is absent."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{subcircuit}\s+(.*)$", text)
+    return None if match is None else [word.lower() for word in match[1].split() if "=" not in word]
+
+
+def hand_netlist(skip=(), extracted=()):
+    """Every leaf cell but those skipped, those named in extracted from their extracted netlists, and the
+    kit cells that the levels above use."""
+    unknown = [name for name in extracted if name not in EXTRACTED]
+    if unknown:
+        raise ExtractionError(f"no extracted netlist is known for {', '.join(unknown)}")
     parts = []
     for name in CELLS:
         if name in skip:
+            continue
+        if name in extracted:
+            parts.append(extracted_netlist(name))
             continue
         path = ROOT / "cells" / f"{name}.sp"
         if not path.exists():

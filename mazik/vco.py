@@ -465,7 +465,8 @@ def plot_tuning(setup, path, count=8):
     axes.axhspan(2.34, 2.46, color="grey", alpha=0.12, label="2.34 to 2.46 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator tuning, schematic, {setup.corner} corner (vco bench)")
+    source = "extracted bank" if getattr(setup, "extracted", ()) else "schematic"
+    axes.set_title(f"Oscillator tuning, {source}, {setup.corner} corner (vco bench)")
     axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axes.grid(alpha=0.3)
     path = Path(path)

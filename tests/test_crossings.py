@@ -37,3 +37,10 @@ def test_place_appends_a_new_bench():
 def test_place_refuses_a_block_without_its_end():
     with pytest.raises(ValueError, match="end marker"):
         crossings.place(crossings.begin_marker("vco") + "\ntable\n", "vco", "new")
+
+
+def test_section_names_the_bank_it_ran_on():
+    extracted = crossings.section("vco", ["slow_cold", "fast_hot"], RESULTS)
+    assert "--bank extracted` on the extracted bank and the schematic of every other cell," in extracted
+    schematic = crossings.section("vco", ["slow_cold", "fast_hot"], RESULTS, bank="schematic")
+    assert "--bank schematic` on the schematic," in schematic

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners tie the process to the supply, the temperature and the passives: slow is ss at 1.71 V and 125 °C with the resistors and capacitors high, and fast is ff at 1.89 V and -40 °C with them low. The specification's ranges also allow the crossings below, so each block's shortest bench is run once at each of them, by hand and outside CI, with `make crossings`. Every figure on this page comes from such a hand run on the schematic. The coil's Q follows the metal's temperature, as it does at the sign-off corners.
+The sign-off corners tie the process to the supply, the temperature and the passives: slow is ss at 1.71 V and 125 °C with the resistors and capacitors high, and fast is ff at 1.89 V and -40 °C with them low. The specification's ranges also allow the crossings below, so each block's shortest bench is run once at each of them, by hand and outside CI, with `make crossings`. A table written by `make crossings` names the netlists it ran on, and every other figure on this page comes from a hand run on the schematic. The coil's Q follows the metal's temperature, as it does at the sign-off corners.
 
 | Crossing | Process | Supply (V) | Temperature (°C) | Resistors and capacitors | Coil Q |
 |---|---|---|---|---|---|
