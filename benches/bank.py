@@ -12,7 +12,7 @@ from mazik import spice, vco  # noqa: E402
 
 def deck(setup):
     return "\n".join([setup.includes(), ".options method=trap", "", "vsupply vdd 0 {vdd}", ""]
-                     + vco.bank_alone_lines(setup))
+                     + vco.bank_alone_lines())
 
 
 def bench(setup, report=print):

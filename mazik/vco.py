@@ -232,7 +232,7 @@ def simulate(setup, points, tag="tune", capacitance=False, devices=None):
     return results, {name: found[name] for name in names}
 
 
-def bank_alone_lines(setup):
+def bank_alone_lines():
     """The bank alone, its tank nodes held by AC sources at 0 V, the coil's centre tap, 1 V apart.
 
     vctrl and the band lines come from sources behind 1.2 kOhm kit resistors, as in the oscillator's deck.
@@ -311,7 +311,7 @@ def small_signal(setup, cases):
              "xcoil rest_p rest_n 0 0 mazik_coil",
              "cwire_p rest_p 0 15f", "cwire_n rest_n 0 15f"]
     body += _load_lines(setup, "rest_p", "rest_n")
-    body += [""] + bank_alone_lines(setup)
+    body += [""] + bank_alone_lines()
 
     control, names = [], []
     for name, code, voltage, frequency in cases:
