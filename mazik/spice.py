@@ -64,7 +64,7 @@ class Setup:
         else:
             self.corner = corner or "typical"
             settings = CORNERS[self.corner]
-            self.folder = Path(folder or ROOT / "build" / "hand" / self.corner)
+            self.folder = Path(folder or ROOT / "build" / "hand" / self.corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.netlist = self.folder / "cells.spice"
