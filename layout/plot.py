@@ -33,8 +33,10 @@ LAYERS = [
 LABELS = {(layer, datatype) for layer in range(67, 73) for datatype in (5, 16)}
 FILL_ALPHA = 0.35
 MAXIMUM_INCHES = 9.0
-DPI = 110
-COLOURS = 96
+DPI = 150
+LABEL_SPACE = 0.08
+LABEL_STEP = 10
+COLOURS = 256
 
 
 class PlotError(RuntimeError):
@@ -74,11 +76,11 @@ def ports(cell):
     return [(text, x, y) for text, (x, y) in sorted(seen.items())]
 
 
-def scale_length(width):
-    """The largest of 1, 2 or 5 times a power of ten that is at most a fifth of the width."""
-    if not width > 0:
-        raise PlotError("the cell has no width")
-    target = width / 5
+def scale_length(width, height):
+    """The largest of 1, 2 or 5 times a power of ten within the width and a fifth of the longer side."""
+    if not (width > 0 and height > 0):
+        raise PlotError("the cell has no area")
+    target = min(width, max(width, height) / 5)
     power = 10.0 ** math.floor(math.log10(target))
     return max(step * power for step in (1, 2, 5) if step * power <= target * (1 + 1e-9))
 
@@ -100,11 +102,16 @@ def plot(gds, out, cell_name=None, title=None):
             axes.add_collection(PolyCollection(found[name], facecolors=colour, edgecolors=colour,
                                                alpha=FILL_ALPHA, linewidths=0.3))
             handles.append(Patch(facecolor=colour, edgecolor=colour, alpha=0.6, label=name))
+    placed = []
     for text, x, y in ports(cell):
+        # Labels close together are stacked upwards with a leader line
+        crowd = sum(1 for px, py in placed if abs(px - x) < LABEL_SPACE * width and abs(py - y) < LABEL_SPACE * height)
+        placed.append((x, y))
         axes.plot(x, y, marker="o", markersize=2.5, color="black")
-        axes.annotate(text, (x, y), xytext=(3, 3), textcoords="offset points", fontsize=7,
+        axes.annotate(text, (x, y), xytext=(4, 3 + LABEL_STEP * crowd), textcoords="offset points", fontsize=7,
+                      arrowprops={"arrowstyle": "-", "linewidth": 0.5} if crowd else None,
                       bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
-    bar = scale_length(width)
+    bar = scale_length(width, height)
     margin = 0.04 * max(width, height)
     axes.plot([left, left + bar], [bottom - margin] * 2, color="black", linewidth=2.5, solid_capstyle="butt")
     axes.text(left + bar / 2, bottom - 1.6 * margin, f"{bar:g} um", ha="center", va="top", fontsize=8)

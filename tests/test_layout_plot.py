@@ -48,12 +48,15 @@ def test_ports_are_the_top_cell_metal_labels_once_each(tmp_path):
 
 
 def test_scale_length():
-    assert plot.scale_length(93) == pytest.approx(10)
-    assert plot.scale_length(100) == pytest.approx(20)
-    assert plot.scale_length(260) == pytest.approx(50)
-    assert plot.scale_length(4) == pytest.approx(0.5)
+    assert plot.scale_length(93, 40) == pytest.approx(10)
+    assert plot.scale_length(100, 100) == pytest.approx(20)
+    assert plot.scale_length(4, 2) == pytest.approx(0.5)
+    # a tall cell takes a fifth of its height, within its width, in either orientation
+    assert plot.scale_length(46, 281) == pytest.approx(20)
+    assert plot.scale_length(281, 46) == pytest.approx(50)
+    assert plot.scale_length(30, 400) == pytest.approx(20)
     with pytest.raises(plot.PlotError):
-        plot.scale_length(0)
+        plot.scale_length(0, 10)
 
 
 def test_missing_or_empty_layout_fails(tmp_path, capsys):
