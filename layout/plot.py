@@ -34,8 +34,10 @@ LABELS = {(layer, datatype) for layer in range(67, 73) for datatype in (5, 16)}
 FILL_ALPHA = 0.35
 MAXIMUM_INCHES = 9.0
 DPI = 150
-LABEL_SPACE = 0.08
+# Label boxes in points, for the font size used
+LABEL_HEIGHT = 9
 LABEL_STEP = 10
+CHARACTER_WIDTH = 4.5
 COLOURS = 256
 
 
@@ -76,6 +78,25 @@ def ports(cell):
     return [(text, x, y) for text, (x, y) in sorted(seen.items())]
 
 
+def label_offsets(anchors):
+    """Upward offset in points of each (text, x, y) label, anchors in points, so that no two label boxes overlap.
+
+    Each label starts 3 points above its anchor and moves up a step at a time past the boxes placed before it.
+    """
+    boxes, offsets = [], []
+    for text, x, y in anchors:
+        width = CHARACTER_WIDTH * len(text) + 4
+        offset = 3
+        for _ in range(len(boxes) + 1):
+            if not any(x + 4 < left + size and left < x + 4 + width and y + offset < low + LABEL_HEIGHT
+                       and low < y + offset + LABEL_HEIGHT for left, low, size in boxes):
+                break
+            offset += LABEL_STEP
+        boxes.append((x + 4, y + offset, width))
+        offsets.append(offset)
+    return offsets
+
+
 def scale_length(width, height):
     """The largest of 1, 2 or 5 times a power of ten within the width and a fifth of the longer side."""
     if not (width > 0 and height > 0):
@@ -102,22 +123,20 @@ def plot(gds, out, cell_name=None, title=None):
             axes.add_collection(PolyCollection(found[name], facecolors=colour, edgecolors=colour,
                                                alpha=FILL_ALPHA, linewidths=0.3))
             handles.append(Patch(facecolor=colour, edgecolor=colour, alpha=0.6, label=name))
-    placed = []
-    for text, x, y in ports(cell):
-        # Labels close together are stacked upwards with a leader line
-        crowd = sum(1 for px, py in placed if abs(px - x) < LABEL_SPACE * width and abs(py - y) < LABEL_SPACE * height)
-        placed.append((x, y))
-        axes.plot(x, y, marker="o", markersize=2.5, color="black")
-        axes.annotate(text, (x, y), xytext=(4, 3 + LABEL_STEP * crowd), textcoords="offset points", fontsize=7,
-                      arrowprops={"arrowstyle": "-", "linewidth": 0.5} if crowd else None,
-                      bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
     bar = scale_length(width, height)
     margin = 0.04 * max(width, height)
-    axes.plot([left, left + bar], [bottom - margin] * 2, color="black", linewidth=2.5, solid_capstyle="butt")
-    axes.text(left + bar / 2, bottom - 1.6 * margin, f"{bar:g} um", ha="center", va="top", fontsize=8)
     axes.set_xlim(left - margin, right + margin)
     axes.set_ylim(bottom - 3 * margin, top + margin)
     axes.set_aspect("equal")
+    labels = ports(cell)
+    anchors = [(text, *(axes.transData.transform((x, y)) * 72 / figure.dpi)) for text, x, y in labels]
+    for (text, x, y), offset in zip(labels, label_offsets(anchors)):
+        axes.plot(x, y, marker="o", markersize=2.5, color="black")
+        axes.annotate(text, (x, y), xytext=(4, offset), textcoords="offset points", fontsize=7,
+                      arrowprops={"arrowstyle": "-", "linewidth": 0.5} if offset > LABEL_STEP else None,
+                      bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+    axes.plot([left, left + bar], [bottom - margin] * 2, color="black", linewidth=2.5, solid_capstyle="butt")
+    axes.text(left + bar / 2, bottom - 1.6 * margin, f"{bar:g} um", ha="center", va="top", fontsize=8)
     axes.axis("off")
     axes.set_title(title or f"{cell.name}, {width:.1f} x {height:.1f} um", fontsize=9)
     axes.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)

@@ -68,3 +68,14 @@ def test_missing_or_empty_layout_fails(tmp_path, capsys):
     with pytest.raises(plot.PlotError, match="no cell mazik_other"):
         plot.plot(tmp_path / "empty.gds", tmp_path / "out.png", cell_name="mazik_other")
     assert not (tmp_path / "out.png").exists()
+
+
+def test_label_offsets_stack_only_labels_that_meet():
+    apart = plot.label_offsets([("vdd", 0, 0), ("vss", 200, 0)])
+    assert apart == [3, 3]
+    same = plot.label_offsets([("band0", 0, 0), ("band1", 1, 0), ("band2", 2, 0)])
+    assert same == [3, 3 + plot.LABEL_STEP, 3 + 2 * plot.LABEL_STEP]
+    # a lower anchor placed after the stack clears every box above it, or fits below them
+    below = plot.label_offsets([("band0", 0, 10), ("band1", 0, 10), ("vss", 0, 5)])
+    assert 5 + below[2] >= 10 + 3 + plot.LABEL_STEP + plot.LABEL_HEIGHT
+    assert plot.label_offsets([("band0", 0, 10), ("vss", 0, -20)]) == [3, 3]
