@@ -64,8 +64,8 @@ noise:
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-oscillator-tables:
-	for corner in typical slow fast; do $(PYTHON) -m mazik.model tables --corner $$corner || exit 1; done
+oscillator-tables: extract
+	for corner in typical slow fast; do $(PYTHON) -m mazik.model tables --corner $$corner --bank extracted || exit 1; done
 
 cold-start-sweep:
 	$(PYTHON) -m mazik.model cold-start-sweep

@@ -18,9 +18,8 @@ xwell_hold varactor_well vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * 0.5 pF, part of the loop filter's C2
 
 * Fixed capacitance
-xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* 0.17 pF differential, centres the bands between fast (lowest band) and the hot crossings at 1.71 V
-* with the passives low (highest band)
+xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=4.25 l=9
+* 0.08 pF differential, trimmed on the extracted bank for about 40 MHz over the highest band's limit at slow
 
 * Off-plate level, half of vdd
 * A supply ripple on the off plates moves their junction capacitance, so the level is filtered

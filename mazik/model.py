@@ -192,12 +192,17 @@ def measure_oscillator(setup, capacitance=False, gain_points=True):
     return table, extra
 
 
-def write_table(corner, folder=None):
+BANKS = {"schematic": "schematic cells", "extracted": "the extracted bank and the schematic of every other cell"}
+
+
+def write_table(corner, folder=None, bank="schematic"):
     from mazik import spice
-    setup = spice.Setup(corner, folder=folder or ROOT / "build" / "hand" / f"oscillator_{corner}")
+    setup = spice.Setup(corner, folder=folder or ROOT / "build" / "hand" / f"oscillator_{corner}",
+                        extracted=("bank",) if bank == "extracted" else ())
+    option = " --bank extracted" if bank == "extracted" else ""
     table = {
-        "generator": f"python -m mazik.model tables --corner {corner}",
-        "run": "vco bench deck (mazik.vco.simulate), schematic cells, every code at the window ends, "
+        "generator": f"python -m mazik.model tables --corner {corner}{option}",
+        "run": f"vco bench deck (mazik.vco.simulate), {BANKS[bank]}, every code at the window ends, "
                "at park and 50 mV either side of park; gain from the two park offsets",
     }
     table.update(measure_oscillator(setup)[0])
@@ -801,12 +806,14 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     tables = commands.add_parser("tables", help="measure the oscillator's bands at one corner (hand run)")
     tables.add_argument("--corner", required=True)
+    tables.add_argument("--bank", choices=list(BANKS), default="schematic",
+                        help="the bank's schematic, or the netlist that make extract writes")
     commands.add_parser("cold-start-sweep", help="cold start on the committed tables, 2.4 GHz between bands")
     commands.add_parser("temperature-ramp", help="calibrate at each end of the temperature range and ramp")
     options = parser.parse_args(arguments)
 
     if options.command == "tables":
-        print(f"wrote {write_table(options.corner)}")
+        print(f"wrote {write_table(options.corner, bank=options.bank)}")
     elif options.command == "cold-start-sweep":
         return 0 if sweep_cold_start() <= 25e-6 else 1
     elif options.command == "temperature-ramp":
