@@ -82,7 +82,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -101,7 +101,8 @@ layout:
 	$(PYTHON) layout/bank.py build/layout/bank.gds
 
 extract: layout
-	signoff extract signoff/bank.toml mazik_bank
+	signoff extract layout/extract.toml mazik_bank
+	$(PYTHON) layout/fingers.py build/extracted/mazik_bank.spice build/extracted/mazik_bank_fingers.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py --gds build/layout/bank.gds --out doc/bank_layout.png

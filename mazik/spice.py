@@ -13,7 +13,7 @@ KIT_CELLS = ["sky130_fd_sc_hd__clkinv_8"]
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # Drawn cells: the netlist that `make extract` writes, and the layout it must be newer than
-EXTRACTED = {"bank": ("mazik_bank", ROOT / "build" / "extracted" / "mazik_bank.spice", ROOT / "build" / "layout" / "bank.gds")}
+EXTRACTED = {"bank": ("mazik_bank", ROOT / "build" / "extracted" / "mazik_bank_fingers.spice", ROOT / "build" / "layout" / "bank.gds")}
 
 # Sign-off corners, repeated here for hand runs only
 CORNERS = {
