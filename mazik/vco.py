@@ -233,7 +233,7 @@ def simulate(setup, points, tag="tune", capacitance=False, devices=None):
 
 
 def bank_alone_lines():
-    """The bank alone, its tank nodes held by AC sources at 0 V, the coil's centre tap, 1 V apart.
+    """The bank alone, its tank nodes held at 0 V, the coil's centre tap, by AC sources 1 V apart in antiphase.
 
     vctrl and the band lines come from sources behind 1.2 kOhm kit resistors, as in the oscillator's deck.
     """

@@ -1,6 +1,6 @@
 # Bank Q: one varactor of 22 fingers against 22 one-finger varactors
 
-The bank bench gives a least Q of 80.9 at typical on the schematic (code 14, vctrl 0.45 V) and 95.6 on the extracted draft of the bank (layout commit e8a357a, before LVS was clean). Most of that difference comes from how the varactors are described, not from the drawing. The schematic has each varactor as one pfet_01v8 with nf = 22, and Magic extracts every finger as its own device of w = 5.365 um.
+The bank bench gives a least Q of 80.9 at typical on the schematic (code 14, vctrl 0.45 V) and 96.2 on the extracted drawing of layout commit 478aa63 (code 15, vctrl 0.45 V), which passes LVS. Most of that difference comes from how the varactors are described, not from the drawing. The schematic has each varactor as one pfet_01v8 with nf = 22, and Magic extracts every finger as its own device of w = 5.365 um.
 
 A hand copy of the bank bench's deck at typical, with each schematic varactor replaced by 22 one-finger devices of the same total junction area, gives these differential admittances at 2.4 GHz.
 
