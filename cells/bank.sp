@@ -36,9 +36,9 @@ xlevel_hold plate_level vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * An off bit holds its plates at plate_level, half of vdd, through the resistors. They carry about 0.8 of
 * the tank's swing, so they stay between 0.5 and 1.4 V, which keeps the switch junctions reverse-biased
 * and the switch's gate and drain within the devices' rating. An on bit holds them at vss.
-xunit0_0_p tank_p plate0_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit0_0_p plate0_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 * 94 fF, 2 fF/um2 on (w + 0.15)(l + 0.15)
-xunit0_0_n tank_n plate0_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit0_0_n plate0_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch0_0 plate0_p band0 plate0_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 * 28 Ohm at slow, unit Q 60
 xhold0_p plate0_p hold0 vss sky130_fd_pr__res_high_po w=0.35 l=78
@@ -52,11 +52,11 @@ xband0_hold band0 vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 * band line bounced to 1.94 V at fast behind the 1.2 kOhm of the bench's driver.
 
 * Bit 1, 2 units a side
-xunit1_0_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit1_0_n tank_n plate1_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit1_0_p plate1_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit1_0_n plate1_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch1_0 plate1_p band1 plate1_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit1_1_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit1_1_n tank_n plate1_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit1_1_p plate1_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit1_1_n plate1_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch1_1 plate1_p band1 plate1_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 xhold1_p plate1_p hold1 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xhold1_n plate1_n hold1 vss sky130_fd_pr__res_high_po w=0.35 l=78
@@ -65,17 +65,17 @@ xinvert1_n hold1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xband1_hold band1 vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
 * Bit 2, 4 units a side
-xunit2_0_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit2_0_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_0_p plate2_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_0_n plate2_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch2_0 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit2_1_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit2_1_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_1_p plate2_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_1_n plate2_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch2_1 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit2_2_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit2_2_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_2_p plate2_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_2_n plate2_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch2_2 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit2_3_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit2_3_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_3_p plate2_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit2_3_n plate2_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch2_3 plate2_p band2 plate2_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 xhold2_p plate2_p hold2 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xhold2_n plate2_n hold2 vss sky130_fd_pr__res_high_po w=0.35 l=78
@@ -84,29 +84,29 @@ xinvert2_n hold2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xband2_hold band2 vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 
 * Bit 3, 8 units a side
-xunit3_0_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_0_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_0_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_0_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_0 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_1_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_1_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_1_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_1_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_1 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_2_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_2_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_2_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_2_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_2 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_3_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_3_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_3_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_3_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_3 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_4_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_4_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_4_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_4_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_4 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_5_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_5_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_5_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_5_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_5 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_6_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_6_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_6_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_6_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_6 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xunit3_7_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xunit3_7_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_7_p plate3_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xunit3_7_n plate3_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch3_7 plate3_p band3 plate3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 xhold3_p plate3_p hold3 vss sky130_fd_pr__res_high_po w=0.35 l=78
 xhold3_n plate3_n hold3 vss sky130_fd_pr__res_high_po w=0.35 l=78

@@ -1,5 +1,6 @@
 """Layout of mazik_bank: varactors, fixed MIM and the 4-bit switched MIM array, drawn with gdstk."""
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -90,11 +91,11 @@ def via_stack(cell, bottom, top, x0, y0, x1, y1):
 
 # Devices
 
-def mos(cell, kind, x0, y0, finger, length, nf, strip=0.03):
+def mos(cell, kind, x0, y0, finger, length, nf, strip=0.03, metal=True):
     """Multi-finger MOS with horizontal gates over a diffusion finger wide, regions stacked upwards.
 
-    Every source and drain region gets licons, an li strip, mcons and a met1 strip over the
-    diffusion, reaching strip beyond the mcons. Returns the y span of each region's met1 strip and
+    Every source and drain region gets licons, an li strip and, unless metal is false, mcons and a
+    met1 strip over the diffusion, reaching strip beyond the mcons. Returns the y span of each region's met1 strip and
     of each gate.
     """
     end, inner = 0.29, 0.28          # contacted region at the ends and between gates
@@ -110,8 +111,9 @@ def mos(cell, kind, x0, y0, finger, length, nf, strip=0.03):
         c1 = c0 + 0.17
         cuts(cell, "licon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
         rect(cell, "li", x0 - 0.05, c0, x0 + finger + 0.05, c1)
-        cuts(cell, "mcon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
-        rect(cell, "met1", x0, c0 - strip, x0 + finger, c1 + strip)
+        if metal:
+            cuts(cell, "mcon", x0 + 0.06, c0, x0 + finger - 0.06, c1)
+            rect(cell, "met1", x0, c0 - strip, x0 + finger, c1 + strip)
         regions.append((snap(c0 - strip), snap(c1 + strip)))
         y += span
         if i < nf:
@@ -352,15 +354,18 @@ PLATE = snap(UNIT_W + 0.28)
 PLATE_H = snap(UNIT_W + 0.68)           # the bottom plate reaches 0.4 um below the capm
 PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
 SPINE = (16.5, 21.5)                  # tank spine, met4
-LANE_X = [4.8 + k for k in range(BITS)]   # lane centre of bit k, met2
+LANE_X = [4.7 + 0.95 * k for k in range(BITS)]   # lane centre of bit k, met2; its met3 pad keeps 1.34 um from the capm
 LANE_W = 0.2                          # bias only, no tank current; narrow to keep the bits apart
 BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met2
 BAND_W = 0.4
-COLLECT = (3.2, 3.9)                  # switch drain/source collector
+COLLECT = (3.2, 4.1)                  # switch drain/source collector, two via3 across
 SWITCH_FINGER = snap(SWITCH_W / SWITCH_NF)
 SWITCH_HALF = SWITCH_NF // 2
 SWITCH_STRIP = snap(2 * 0.29 + SWITCH_HALF * SWITCH_L + (SWITCH_HALF - 1) * 0.28)
 SWITCH_GAP = 0.35
+# Each met1 strip stops short of the far end of its finger, where li alone carries the last of the
+# current; the drain and source strips then run side by side over less of the finger.
+SWITCH_REACH = float(os.environ.get("SWITCH_REACH", "1.5"))
 SWITCH_H = snap(2 * SWITCH_STRIP + SWITCH_GAP)
 ARRAY_H = len(SLICE_ORDER) * SLICE_PITCH
 
@@ -402,10 +407,10 @@ def draw_side(side):
         unit = mim(side, -PLATE_IN - PLATE, ys + plate_y0, UNIT_W, UNIT_W)
         top = unit["top"][1]
         yd = ys + (SLICE_PITCH - (SWITCH_H + 0.75)) / 2 + 0.75
-        # strap from the plate to the switch collector
-        rect(side, "met3", -PLATE_IN, yd + 0.2, -COLLECT[0], yd + SWITCH_H - 0.2)
-        via_stack(side, "met1", "met3", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H)
         if bit == DUMMY:
+            # strap from the plate to the switch collector
+            rect(side, "met3", -PLATE_IN, yd + 0.2, -COLLECT[0], yd + SWITCH_H - 0.2)
+            via_stack(side, "met1", "met3", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H)
             # both plates on vss: top plate dropped onto the strap, collector onto a substrate tap
             rect(side, "met4", top[0], top[1], -PLATE_IN + 1.6, top[3])
             cuts(side, "via3", -PLATE_IN + 0.5, yd + 0.3, -PLATE_IN + 1.5, yd + SWITCH_H - 0.3)
@@ -413,12 +418,17 @@ def draw_side(side):
             cuts(side, "mcon", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H, margin=0.06)
             rect(side, "met1", -22.4, yd + 1.0, -COLLECT[0], yd + SWITCH_H - 1.0)
             continue
-        # top plate to the spine
-        rect(side, "met4", -SPINE[0], top[1], top[0] + 0.5, top[3])
+        # The top plate faces the switch and the bottom plate the spine, so the bottom plate's
+        # capacitance to the substrate loads the tank and not the plate.
+        plate = unit["bottom"][1]
+        rect(side, "met3", -SPINE[1] + 0.2, plate[1], plate[0] + 0.1, plate[1] + PLATE_H)
+        cuts(side, "via3", -SPINE[1] + 0.2, plate[1], -SPINE[0] - 0.2, plate[1] + PLATE_H)
+        # strap on met4 from the top plate to the switch collector
+        rect(side, "met4", top[2] - 0.5, yd + 0.2, -COLLECT[0], yd + SWITCH_H - 0.2)
+        via_stack(side, "met1", "met4", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H)
         # plate onto its bit's lane
         lx = -LANE_X[bit]
-        rect(side, "met2", lx - 0.2, yd + 0.3, lx + 0.2, yd + SWITCH_H - 0.3)
-        cuts(side, "via2", lx - 0.2, yd + 0.3, lx + 0.2, yd + SWITCH_H - 0.3, margin=0.085)
+        via_stack(side, "met2", "met4", lx - 0.2, yd + 0.3, lx + 0.2, yd + SWITCH_H - 0.3)
     # lanes
     for k in range(BITS):
         lx = -LANE_X[k]
@@ -512,15 +522,17 @@ def draw_switch(cell, ys):
     """
     x0 = -SWITCH_FINGER / 2
     yd = ys + (SLICE_PITCH - (SWITCH_H + 0.75)) / 2 + 0.75
-    lower = mos(cell, "n", x0, yd, SWITCH_FINGER, SWITCH_L, SWITCH_HALF)
-    upper = mos(cell, "n", x0, yd + SWITCH_STRIP + SWITCH_GAP, SWITCH_FINGER, SWITCH_L, SWITCH_HALF)
+    lower = mos(cell, "n", x0, yd, SWITCH_FINGER, SWITCH_L, SWITCH_HALF, metal=False)
+    upper = mos(cell, "n", x0, yd + SWITCH_STRIP + SWITCH_GAP, SWITCH_FINGER, SWITCH_L, SWITCH_HALF, metal=False)
     rect(cell, "nsdm", x0 - 0.125, yd - 0.125, x0 + SWITCH_FINGER + 0.125, yd + SWITCH_H + 0.125)
     for first, dev in ((0, lower), (1, upper)):
         for i, (r0, r1) in enumerate(dev["regions"]):
             if i % 2 == first:
-                rect(cell, "met1", -COLLECT[0], r0, x0 + SWITCH_FINGER, r1)
+                rect(cell, "met1", -COLLECT[0], r0, SWITCH_REACH, r1)
+                cuts(cell, "mcon", x0 + 0.06, r0 + 0.03, SWITCH_REACH - 0.06, r1 - 0.03)
             else:
-                rect(cell, "met1", x0, r0, COLLECT[0], r1)
+                rect(cell, "met1", -SWITCH_REACH, r0, COLLECT[0], r1)
+                cuts(cell, "mcon", -SWITCH_REACH + 0.06, r0 + 0.03, -x0 - 0.06, r1 - 0.03)
     # gate ring below and at both ends
     ge = x0 - 0.13
     rect(cell, "poly", ge - 0.3, yd - 0.75, ge, upper["gates"][-1][1])
