@@ -1,6 +1,5 @@
 """Layout of mazik_bank: varactors, fixed MIM and the 4-bit switched MIM array, drawn with gdstk."""
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -354,7 +353,7 @@ PLATE = snap(UNIT_W + 0.28)
 PLATE_H = snap(UNIT_W + 0.68)           # the bottom plate reaches 0.4 um below the capm
 PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
 SPINE = (16.5, 21.5)                  # tank spine, met4
-LANE_X = [4.7 + 0.95 * k for k in range(BITS)]   # lane centre of bit k, met2; its met3 pad keeps 1.34 um from the capm
+LANE_X = [4.6 + k for k in range(BITS)]   # lane centre of bit k, met2; its met3 pad keeps 1.34 um from the capm
 LANE_W = 0.2                          # bias only, no tank current; narrow to keep the bits apart
 BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met2
 BAND_W = 0.4
@@ -365,7 +364,7 @@ SWITCH_STRIP = snap(2 * 0.29 + SWITCH_HALF * SWITCH_L + (SWITCH_HALF - 1) * 0.28
 SWITCH_GAP = 0.35
 # Each met1 strip stops short of the far end of its finger, where li alone carries the last of the
 # current; the drain and source strips then run side by side over less of the finger.
-SWITCH_REACH = float(os.environ.get("SWITCH_REACH", "1.5"))
+SWITCH_REACH = 1.5
 SWITCH_H = snap(2 * SWITCH_STRIP + SWITCH_GAP)
 ARRAY_H = len(SLICE_ORDER) * SLICE_PITCH
 
@@ -426,9 +425,10 @@ def draw_side(side):
         # strap on met4 from the top plate to the switch collector
         rect(side, "met4", top[2] - 0.5, yd + 0.2, -COLLECT[0], yd + SWITCH_H - 0.2)
         via_stack(side, "met1", "met4", -COLLECT[1], yd, -COLLECT[0], yd + SWITCH_H)
-        # plate onto its bit's lane
-        lx = -LANE_X[bit]
-        via_stack(side, "met2", "met4", lx - 0.2, yd + 0.3, lx + 0.2, yd + SWITCH_H - 0.3)
+        # plate onto its bit's lane, one cut of each, since the lane carries only the bias;
+        # 0.7 um tall for the met3 pad's minimum area
+        lx, ly = -LANE_X[bit], yd + SWITCH_H / 2
+        via_stack(side, "met2", "met4", lx - 0.2, ly - 0.35, lx + 0.2, ly + 0.35)
     # lanes
     for k in range(BITS):
         lx = -LANE_X[k]
@@ -551,8 +551,8 @@ def draw_array_axis(cell):
         bx = BAND_X[bit]
         poly_contact(cell, bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35)
         cuts(cell, "via", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35, margin=0.0)
-        # substrate tap above the switch
-        tap(cell, "p", -2.5, ys + 7.3, 2.5, ys + 7.75, metal=False)
+        # substrate tap midway between this switch and the next
+        tap(cell, "p", -2.5, ys + 8.1, 2.5, ys + 8.55, metal=False)
     for b in range(BITS):
         rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, slice_y(top_slice(b)) + 3.0)
     # substrate taps below and above the array, vss on met1
