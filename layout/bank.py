@@ -355,7 +355,7 @@ PLATE_IN = 9.0                        # inner edge of the MIM bottom plates
 SPINE = (16.5, 21.5)                  # tank spine, met4
 LANE_X = [4.6 + k for k in range(BITS)]   # lane centre of bit k, met2; its met3 pad keeps 1.34 um from the capm
 LANE_W = 0.2                          # bias only, no tank current; narrow to keep the bits apart
-BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met2
+BAND_X = [-1.5 + b for b in range(BITS)]  # band lines in the array, met3
 BAND_W = 0.4
 COLLECT = (3.2, 4.1)                  # switch drain/source collector, two via3 across
 SWITCH_FINGER = snap(SWITCH_W / SWITCH_NF)
@@ -551,10 +551,16 @@ def draw_array_axis(cell):
         bx = BAND_X[bit]
         poly_contact(cell, bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35)
         cuts(cell, "via", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35, margin=0.0)
+        rect(cell, "met2", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35)
+        cuts(cell, "via2", bx - 0.2, yd - 0.75, bx + 0.2, yd - 0.35, margin=0.085)
         # substrate tap midway between this switch and the next
         tap(cell, "p", -2.5, ys + 8.1, 2.5, ys + 8.55, metal=False)
+    # band lines on met3 over the array, farther than met2 from the switches' met1 strips
     for b in range(BITS):
-        rect(cell, "met2", BAND_X[b] - BAND_W / 2, BAND_JOG_Y[b] - 0.2, BAND_X[b] + BAND_W / 2, slice_y(top_slice(b)) + 3.0)
+        x0, x1 = BAND_X[b] - BAND_W / 2, BAND_X[b] + BAND_W / 2
+        rect(cell, "met2", x0, BAND_JOG_Y[b] - 0.2, x1, 0.4)
+        cuts(cell, "via2", x0, -0.1, x1, 0.4)
+        rect(cell, "met3", x0, -0.1, x1, slice_y(top_slice(b)) + 3.0)
     # substrate taps below and above the array, vss on met1
     tap(cell, "p", -23.0, -1.0, 23.0, -0.55)
     tap(cell, "p", -23.0, ARRAY_H + 0.3, 23.0, ARRAY_H + 0.75)
@@ -749,7 +755,7 @@ def build(check=True):
     label(top, "met4", "tank_p", -(SPINE[0] + SPINE[1]) / 2, port_y)
     label(top, "met4", "tank_n", (SPINE[0] + SPINE[1]) / 2, port_y)
     for b in range(BITS):
-        label(top, "met2", f"band{b}", BAND_X[b], 1.0)
+        label(top, "met3", f"band{b}", BAND_X[b], 1.0)
     lib.add(top, *top.dependencies(True))
     return lib
 
