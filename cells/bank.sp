@@ -38,6 +38,8 @@ xlevel_hold plate_level vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * and the switch's gate and drain within the devices' rating. An on bit holds them at vss.
 xunit0_0_p plate0_p tank_p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 * 94 fF, 2 fF/um2 on (w + 0.15)(l + 0.15)
+* The top plate is the plate's and the bottom plate the tank's, so the bottom plate's capacitance to
+* the substrate loads the tank and not the off plate.
 xunit0_0_n plate0_n tank_n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 xswitch0_0 plate0_p band0 plate0_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 * 28 Ohm at slow, unit Q 60
