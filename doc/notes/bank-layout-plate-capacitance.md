@@ -6,13 +6,14 @@ An extraction of one slice cut out of the bank showed where it came from. Nearly
 
 The unit is now turned round. The bottom plate joins the spine through a via3 array under it, and the top plate reaches the switch on a met4 strap, so the bottom plate's capacitance to the substrate loads the tank, where the fixed MIM trims it. The lanes take their plate through a single via stack, the band lines run on met3 over the switches, and the substrate taps sit midway between the switches. Each met1 strip over the switch stops 1 µm short of its finger's far end. Per unit the extraction now gives 6.2 fF across the switch, 2.5 to 2.6 fF to vss, 1.9 fF to the other plates and 1.3 to 1.4 fF to the band lines, 17.1 fF in all against 20.6 fF. The tank nodes each carry about 21 fF more to vss.
 
-The coupling across the switch stays above the 3 fF aimed at. Three ways were tried on the one-slice extraction.
+The coupling across the switch stays above the 3 fF aimed at. The met1 strips' length was tried at four settings beside the earlier one on the one-slice extraction.
 
 | Attempt | Across the switch | Added resistance a side |
 |---|---|---|
+| met1 strips over the whole finger, as before | 7.6 fF | none |
 | met1 strips stopping 0.5 µm short of the far end | 6.8 fF | 0.03 Ω |
 | met1 strips stopping 1 µm short (drawn) | 6.1 fF | 0.2 Ω |
 | met1 strips stopping 1.5 µm short | 5.3 fF | 0.7 Ω |
 | met1 strips over half of each finger | 3.8 fF | 3.4 Ω |
 
-The resistances are estimates from li at 12.8 Ω/sq and met1 at 0.125 Ω/sq with the current entering evenly along each region, weighted by the regions' shares of a side's current. li alone over the fingers, with the collectors outside the diffusion, would add about 27 Ω a side against the switch's 16 Ω on resistance (an operating point of the switch alone at typical, 1.8 V on the gate), and was not drawn. A 1 µm gap between the switch's two strips in place of 0.35 µm saved 0.3 fF and was not kept. Collecting each net on met2 bars across the fingers, with met1 only in short pieces under them, could bring the figure near 3 fF at about today's resistance, but it needs the band lines moved off the switch, and it was not drawn.
+The resistances are estimates from li at 12.8 Ω/sq and met1 at 0.125 Ω/sq with the current entering evenly along each region, weighted by the regions' shares of a side's current. li alone over the fingers, with the collectors outside the diffusion, would add about 27 Ω a side against the switch's 16 Ω on resistance (an operating point of the switch alone at typical, 1.8 V on the gate), and was not drawn. A 1 µm gap between the switch's two strips in place of 0.35 µm saved 0.3 fF and was not kept. A sketch that collects each net on met2 bars across the fingers, with short met1 pieces in four zones under them, gave 4.4 fF on the same one-slice extraction, because the bars couple in their turn. It also needs the band lines moved off the switch, and it was not drawn.
