@@ -82,7 +82,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -93,8 +93,15 @@ pending:
 clean:
 	rm -rf build
 
-# Bank layout (GDS is never committed)
-.PHONY: layout
+# Drawn bank: the GDS (never committed), its extraction for hand runs, and the layout plot
+.PHONY: layout extract layout-plot
+
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/bank.py build/layout/bank.gds
+
+extract: layout
+	signoff extract signoff/bank.toml mazik_bank
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py --gds build/layout/bank.gds --out doc/bank_layout.png
