@@ -4,7 +4,7 @@ On the extracted bank the span between the fast corner's lowest band and the slo
 
 An extraction of one slice cut out of the bank showed where it came from. Nearly all of the coupling across the switch lay over the fingers, 5.8 fF between the interleaved met1 strips, which ran the whole 5 µm finger, and 1.8 fF between the li strips. Of each plate's 3.4 fF to vss, about 1.9 fF came from the MIM's bottom plate, which faced the switch, and 0.5 fF from its met3 strap. The bottom plates and straps on met3 also sat one level above the lanes of the other bits.
 
-The unit is now turned round. The bottom plate joins the spine through a via3 array under it, and the top plate reaches the switch on a met4 strap, so the bottom plate's capacitance to the substrate loads the tank, where the fixed MIM trims it. The lanes take their plate through a single via stack, the band lines run on met3 over the switches, and the substrate taps sit midway between the switches. Each met1 strip over the switch stops 1 µm short of its finger's far end. Per unit the extraction now gives 6.2 fF across the switch, 2.5 to 2.6 fF to vss, 1.9 fF to the other plates and 1.3 to 1.4 fF to the band lines, 17.1 fF in all against 20.6 fF. The tank nodes each carry about 21 fF more to vss.
+The unit is now turned round. The bottom plate joins the spine through a via3 array under it, and the top plate reaches the switch on a met4 strap, so the bottom plate's capacitance to the substrate loads the tank, where the fixed MIM trims it. The lanes take their plate through a single via stack, the band lines run on met3 over the switches, and the substrate taps sit midway between the switches. Each met1 strip over the switch stops 1 µm short of its finger's far end. Per unit the extraction now gives 6.2 fF across the switch, 2.5 to 2.6 fF to vss, 1.9 fF to the other plates and 1.3 to 1.4 fF to the band lines, 17.1 fF in all against 20.6 fF. The tank nodes each carry about 21 fF more to vss. The bank bench on the extracted bank at typical (`signoff sim signoff/bank.toml bank`) gives a differential capacitance at the window's low end of 493.3 fF at code 0 and 1023.4 fF at code 15, against 499.7 fF and 1010.0 fF for the earlier drawing, so the switched range grew by 20 fF to 530 fF. The schematic's is 546 fF.
 
 The coupling across the switch stays above the 3 fF aimed at. The met1 strips' length was tried at four settings beside the earlier one on the one-slice extraction.
 
