@@ -4,7 +4,18 @@ On the extracted bank the span between the fast corner's lowest band and the slo
 
 An extraction of one slice cut out of the bank showed where it came from. Nearly all of the coupling across the switch lay over the fingers, 5.8 fF between the interleaved met1 strips, which ran the whole 5 µm finger, and 1.8 fF between the li strips. Of each plate's 3.4 fF to vss, about 1.9 fF came from the MIM's bottom plate, which faced the switch, and 0.5 fF from its met3 strap. The bottom plates and straps on met3 also sat one level above the lanes of the other bits.
 
-The unit is now turned round. The bottom plate joins the spine through a via3 array under it, and the top plate reaches the switch on a met4 strap, so the bottom plate's capacitance to the substrate loads the tank, where the fixed MIM trims it. The lanes take their plate through a single via stack, the band lines run on met3 over the switches, and the substrate taps sit midway between the switches. Each met1 strip over the switch stops 1 µm short of its finger's far end. Per unit the extraction now gives 6.2 fF across the switch, 2.5 to 2.6 fF to vss, 1.9 fF to the other plates and 1.3 to 1.4 fF to the band lines, 17.1 fF in all against 20.6 fF. The tank nodes each carry about 21 fF more to vss. The bank bench on the extracted bank at typical (`signoff sim signoff/bank.toml bank`) gives a differential capacitance at the window's low end of 493.3 fF at code 0 and 1023.4 fF at code 15, against 499.7 fF and 1010.0 fF for the earlier drawing, so the switched range grew by 20 fF to 530 fF. The schematic's is 546 fF.
+The unit is now turned round. The bottom plate joins the spine through a via3 array under it, and the top plate reaches the switch on a met4 strap, so the bottom plate's capacitance to the substrate loads the tank, where the fixed MIM trims it. The lanes take their plate through a single via stack, the band lines run on met3 over the switches, and the substrate taps sit midway between the switches. Each met1 strip over the switch stops 1 µm short of its finger's far end. Per unit the extraction now gives 6.2 fF across the switch, 2.5 to 2.6 fF to vss, 1.9 fF to the other plates and 1.3 to 1.4 fF to the band lines, 17.1 fF in all against 20.6 fF. The tank nodes each carry about 21 fF more to vss. The bank bench on the extracted bank at typical (`signoff sim signoff/bank.toml bank`) gives a differential capacitance at the window's low end of 493.3 fF at code 0 and 1023.4 fF at code 15, against 499.7 fF and 1010.0 fF for the earlier drawing, so the switched range grew by 20 fF to 530 fF. The schematic's is 546 fF (the same bench by hand on the schematic, `benches/bank.py`).
+
+The vco bench on the extracted bank (`signoff sim signoff/mazik.toml vco --samples 0`) gives the following, before the fixed MIM is trimmed for the tank's added capacitance to vss.
+
+| Corner | Lowest band (GHz) | Highest band (GHz) | CPU time |
+|---|---|---|---|
+| fast, earlier drawing | 2.2837 | 2.6177 | |
+| fast, this drawing | 2.2733 | 2.6118 | 315 s |
+| slow, earlier drawing | 2.0772 | 2.4487 | |
+| slow, this drawing | 2.0689 | 2.4433 | 255 s |
+
+The span from the fast corner's lowest band to the slow corner's highest band grows from 165.0 MHz to 170.0 MHz, against 185.8 MHz on the schematic. The highest band at slow stays below the specification's 2.46 GHz until the fixed MIM is trimmed. The earlier drawing's figures are those quoted for it before this change and were not rerun here.
 
 The coupling across the switch stays above the 3 fF aimed at. The met1 strips' length was tried at four settings beside the earlier one on the one-slice extraction.
 
