@@ -94,8 +94,8 @@ def mos(cell, kind, x0, y0, finger, length, nf, strip=0.03, metal=True):
     """Multi-finger MOS with horizontal gates over a diffusion finger wide, regions stacked upwards.
 
     Every source and drain region gets licons, an li strip and, unless metal is false, mcons and a
-    met1 strip over the diffusion, reaching strip beyond the mcons. Returns the y span of each region's met1 strip and
-    of each gate.
+    met1 strip over the diffusion, reaching strip beyond the mcons. Returns the y span of each
+    region's met1 strip, drawn or not, and of each gate.
     """
     end, inner = 0.29, 0.28          # contacted region at the ends and between gates
     height = 2 * end + nf * length + (nf - 1) * inner
@@ -362,8 +362,9 @@ SWITCH_FINGER = snap(SWITCH_W / SWITCH_NF)
 SWITCH_HALF = SWITCH_NF // 2
 SWITCH_STRIP = snap(2 * 0.29 + SWITCH_HALF * SWITCH_L + (SWITCH_HALF - 1) * 0.28)
 SWITCH_GAP = 0.35
-# Each met1 strip stops short of the far end of its finger, where li alone carries the last of the
-# current; the drain and source strips then run side by side over less of the finger.
+# Each met1 strip ends 1 um short of its finger's far end, where li alone carries the last fifth of
+# the region's current. Drain and source strips then run side by side over 3 of the 5 um, which
+# costs about 0.2 Ohm a side.
 SWITCH_REACH = 1.5
 SWITCH_H = snap(2 * SWITCH_STRIP + SWITCH_GAP)
 ARRAY_H = len(SLICE_ORDER) * SLICE_PITCH
