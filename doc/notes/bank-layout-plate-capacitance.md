@@ -1,6 +1,6 @@
 # Bank layout: plate capacitance
 
-On the extracted bank the span between the fast corner's lowest band and the slow corner's highest band was about 20 MHz narrower than on the schematic. Per unit the extraction gave 7.6 fF across the switch, 3.5 to 3.7 fF from each plate to vss, 2.7 fF to the other bits' plates and 1.9 fF to the band lines (signoff extract signoff/bank.toml mazik_bank). All of it adds to the off switch's junction of about 25 fF, so an off unit switched less than drawn.
+On the extracted bank the span between the fast corner's lowest band and the slow corner's highest band was 20 to 27 MHz narrower than on the schematic. Per unit the extraction gave 7.6 fF across the switch, 3.5 to 3.7 fF from each plate to vss, 2.7 fF to the other bits' plates and 1.9 fF to the band lines (signoff extract signoff/bank.toml mazik_bank). All of it adds to the off switch's junction of about 25 fF, so an off unit switched less than drawn.
 
 An extraction of one slice cut out of the bank showed where it came from. Nearly all of the coupling across the switch lay over the fingers, 5.8 fF between the interleaved met1 strips, which ran the whole 5 µm finger, and 1.8 fF between the li strips. Of each plate's 3.4 fF to vss, about 1.9 fF came from the MIM's bottom plate, which faced the switch, and 0.5 fF from its met3 strap. The bottom plates and straps on met3 also sat one level above the lanes of the other bits.
 
@@ -10,12 +10,12 @@ The vco bench on the extracted bank (`signoff sim signoff/mazik.toml vco --sampl
 
 | Corner | Lowest band (GHz) | Highest band (GHz) | CPU time |
 |---|---|---|---|
-| fast, earlier drawing | 2.2837 | 2.6177 | |
+| fast, earlier drawing | 2.2801 | 2.6082 | 281 s |
 | fast, this drawing | 2.2733 | 2.6118 | 315 s |
-| slow, earlier drawing | 2.0772 | 2.4487 | |
+| slow, earlier drawing | 2.0743 | 2.4390 | 273 s |
 | slow, this drawing | 2.0689 | 2.4433 | 255 s |
 
-The span from the fast corner's lowest band to the slow corner's highest band grows from 165.0 MHz to 170.0 MHz, against 185.8 MHz on the schematic. The highest band at slow stays below the specification's 2.46 GHz until the fixed MIM is trimmed. The earlier drawing's figures are those quoted for it before this change and were not rerun here.
+The span from the fast corner's lowest band to the slow corner's highest band grows from 158.9 MHz to 170.0 MHz, against about 186 MHz on the schematic in earlier runs of the same bench, which were not repeated here. The highest band at slow stays below the specification's 2.46 GHz until the fixed MIM is trimmed.
 
 The coupling across the switch stays above the 3 fF aimed at. The met1 strips' length was tried at four settings beside the earlier one on the one-slice extraction.
 
