@@ -18,7 +18,7 @@ xwell_hold varactor_well vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * 0.5 pF, part of the loop filter's C2
 
 * Fixed capacitance
-xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=4.6 l=9
+xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=9
 * 0.09 pF differential, the trim. Sized on the extracted bank so that the highest band clears 2.46 GHz
 * at slow by about 40 MHz.
 

@@ -697,7 +697,7 @@ def draw_top(cell):
     bar_y = y0 + h + VARACTOR_BAR - 0.5
     # fixed capacitor, top plate to tank_p, bottom plate to tank_n
     fy = y0 + (h - 9.68) / 2
-    fixed = mim(cell, -0.24, fy, 4.6, 9.0)
+    fixed = mim(cell, 0.76, fy, 3.6, 9.0)
     top = fixed["top"][1]
     rect(cell, "met4", -SPINE[1], top[1] + 2.0, top[0] + 0.5, top[3] - 2.0)
     rect(cell, "met3", 4.64, fy + 2.0, 6.4, fy + 7.28)

@@ -9,7 +9,7 @@ From top to bottom the cell holds four regions.
 | Region | Height | Contents |
 |---|---|---|
 | Control | 34 µm | isolation resistor with vctrl at the top centre, well-hold MIM (15.5 µm) below it |
-| Varactors | 24 µm | the two varactors in one n-well on varactor_well, the fixed MIM (4.6 by 9 µm) between them |
+| Varactors | 24 µm | the two varactors in one n-well on varactor_well, the fixed MIM (3.6 by 9 µm) between them |
 | Switched array | 138 µm | 16 slices at 8.6 µm pitch, tank spines at both outer edges |
 | Strip | 93 µm | hold and level resistors, the four inverters, the band-hold and level-hold MIMs |
 

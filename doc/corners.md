@@ -29,40 +29,40 @@ The highest band has its least margin at slow_passives_low (13 MHz). There the r
 
 <!-- vco crossings: written by benches/crossings.py -->
 
-Hand runs of `python benches/vco.py --corner CORNER --folder FOLDER` on the schematic, one a crossing, made by `make crossings`.
+Hand runs of `python benches/vco.py --corner CORNER --folder FOLDER --bank extracted` on the extracted bank and the schematic of every other cell, one a crossing, made by `make crossings`.
 
 | Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
 | bench run | passed | passed | passed | passed |
-| CPU time (s) | 112 | 108 | 95 | 124 |
-| band_low_ghz | 2.16437 | 2.21363 | 2.21643 | 2.16377 |
-| band_high_ghz | 2.64087 | 2.48099 | 2.47305 | 2.6574 |
-| overlap_pct | 233.191 | 314.511 | 329.618 | 232.205 |
+| CPU time (s) | 120 | 88 | 90 | 107 |
+| band_low_ghz | 2.17401 | 2.21296 | 2.21629 | 2.17217 |
+| band_high_ghz | 2.64777 | 2.47178 | 2.4688 | 2.65601 |
+| overlap_pct | 221.489 | 303.194 | 310.23 | 231.384 |
 | reversed_steps | 0 | 0 | 0 | 0 |
-| reach_below_mhz | 32.971 | 27.2227 | 25.6429 | 35.5913 |
-| reach_above_mhz | 38.6539 | 26.0367 | 27.0782 | 37.6034 |
-| gain_mhz_per_v | -144.241 | -85.3617 | -81.2324 | -147.858 |
-| vctrl_cap_low_ff | 835.017 | 777.799 | 764.258 | 832.161 |
-| vctrl_cap_high_ff | 1461.46 | 1343.36 | 1337.03 | 1469.63 |
+| reach_below_mhz | 32.7188 | 27.1254 | 25.5787 | 34.8255 |
+| reach_above_mhz | 40.0664 | 26.2018 | 27.1976 | 39.6513 |
+| gain_mhz_per_v | -146.757 | -85.3286 | -81.4482 | -151.39 |
+| vctrl_cap_low_ff | 992.206 | 935.103 | 921.57 | 989.343 |
+| vctrl_cap_high_ff | 1618.26 | 1500.46 | 1494.14 | 1626.41 |
 | vpark_v | 1.03809 | 0.835696 | 0.877714 | 1.00717 |
-| core_current_ma | 3.38943 | 5.91329 | 6.50108 | 3.21284 |
-| lock_band | 6 | 3 | 3 | 7 |
-| lock_vctrl_v | 1.06764 | 0.900939 | 0.863509 | 0.921505 |
-| lock_gain_mhz_per_v | -140.807 | -82.3657 | -81.7187 | -148.942 |
-| lock_offset_v | 0.0295507 | 0.065243 | -0.014205 | -0.0856651 |
-| startup_gain | 3.70557 | 3.24288 | 3.44902 | 3.53409 |
-| startup_gain_min | 2.99574 | 2.71553 | 2.91521 | 2.90456 |
-| bank_q_min | 75.1131 | 70.9745 | 72.1971 | 98.7022 |
-| peak_min_v | 0.616997 | 0.828869 | 0.911911 | 0.592566 |
-| max_oxide_v | 1.78251 | 1.85179 | 1.88739 | 1.92916 |
-| max_drain_v | 1.51662 | 1.45612 | 1.54481 | 1.45977 |
-| max_junction_v | 1.71227 | 1.71149 | 1.71222 | 1.89143 |
-| max_forward_v | 0.05796 | 0.0300088 | 0.0339982 | 0.0525542 |
-| tank_low_v | -0.414627 | -0.490883 | -0.52764 | -0.418715 |
-| vctrl_ripple_f0_mv | 0.00824276 | 0.0110683 | 0.0127902 | 0.00511315 |
-| vctrl_ripple_2f0_mv | 1.06109 | 1.76679 | 1.92326 | 1.15296 |
-| vctrl_ripple_pp_mv | 5.33947 | 6.68431 | 7.45308 | 5.174 |
-| bench_seconds | 111.1 | 107.5 | 94.4 | 123.6 |
+| core_current_ma | 3.38915 | 5.913 | 6.50075 | 3.21258 |
+| lock_band | 6 | 3 | 3 | 6 |
+| lock_vctrl_v | 1.1034 | 0.807648 | 0.814722 | 1.08676 |
+| lock_gain_mhz_per_v | -136.066 | -86.0407 | -82.124 | -136.986 |
+| lock_offset_v | 0.0653039 | -0.0280484 | -0.0629916 | 0.0795949 |
+| startup_gain | 3.69783 | 3.21782 | 3.42703 | 3.59498 |
+| startup_gain_min | 3.01422 | 2.70922 | 2.91007 | 2.92292 |
+| bank_q_min | 67.2159 | 62.9243 | 64.1957 | 85.4833 |
+| peak_min_v | 0.62009 | 0.825792 | 0.909828 | 0.593438 |
+| max_oxide_v | 1.77654 | 1.84691 | 1.88223 | 1.94038 |
+| max_drain_v | 1.51665 | 1.45609 | 1.54478 | 1.45967 |
+| max_junction_v | 1.71208 | 1.71165 | 1.71204 | 1.89166 |
+| max_forward_v | 0.0661175 | 0.0371886 | 0.0397713 | 0.0661928 |
+| tank_low_v | -0.39116 | -0.482636 | -0.514686 | -0.397385 |
+| vctrl_ripple_f0_mv | 0.00514722 | 0.00757925 | 0.0088044 | 0.00492787 |
+| vctrl_ripple_2f0_mv | 0.359722 | 0.683499 | 0.699818 | 0.437516 |
+| vctrl_ripple_pp_mv | 4.42902 | 4.72247 | 5.27859 | 4.1444 |
+| bench_seconds | 119.6 | 87.6 | 89.4 | 105.8 |
 
 <!-- vco crossings: end -->
 
