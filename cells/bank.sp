@@ -19,8 +19,8 @@ xwell_hold varactor_well vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * Fixed capacitance
 xfixed tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=9
-* 0.09 pF differential, the trim. Sized on the extracted bank so that the highest band clears 2.46 GHz
-* at slow by about 40 MHz.
+* 0.07 pF differential, the trim. On the extracted bank it holds the highest band 9 MHz over 2.46 GHz at
+* the hot crossings with the passives low (55 MHz at slow) and the lowest band 19 MHz under 2.34 GHz at fast.
 
 * Off-plate level, half of vdd
 * A supply ripple on the off plates moves their junction capacitance, so the level is filtered
