@@ -13,19 +13,22 @@ The sign-off corners tie the process to the supply, the temperature and the pass
 
 The vco bench runs every band at both window ends and at park, the lock point, the start-up gain, the bank's Q, the largest device voltages over a cycle and vctrl's ripple. The window runs from 0.45 V to the lower of vdd - 0.3 V and 1.40 V.
 
-Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices.
+Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices. The figures come from `make crossings` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm (see the design note on the fixed MIM's trim), and the schematic's figures before the trim, with the fixed MIM at 9 by 9 µm, follow in brackets.
 
 | Figure | Limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|
-| Lowest band (GHz) | at most 2.34 | 2.164 | 2.214 | 2.216 | 2.164 |
-| Highest band (GHz) | at least 2.46 | 2.641 | 2.481 | 2.473 | 2.657 |
-| Least overlap (% of a step) | at least 30 | 233 | 315 | 330 | 232 |
-| Reach below and above park (MHz) | at least 25 each | 33.0, 38.7 | 27.2, 26.0 | 25.6, 27.1 | 35.6, 37.6 |
-| Start-up gain at park, lock band | at least 2.5 | 3.71 | 3.24 | 3.45 | 3.53 |
-| Bank's least Q | at least 30 | 75 | 71 | 72 | 99 |
-| Largest oxide and drain-source voltage (V) | at most 1.95 | 1.78, 1.52 | 1.85, 1.46 | 1.89, 1.54 | 1.93, 1.46 |
+| Lowest band (GHz) | at most 2.34 | 2.174 (2.164) | 2.213 (2.214) | 2.216 (2.216) | 2.172 (2.164) |
+| Highest band (GHz) | at least 2.46 | 2.648 (2.641) | 2.472 (2.481) | 2.469 (2.473) | 2.656 (2.657) |
+| Least overlap (% of a step) | at least 30 | 221 (233) | 303 (315) | 310 (330) | 231 (232) |
+| Reach below and above park (MHz) | at least 25 each | 32.7, 40.1 (33.0, 38.7) | 27.1, 26.2 (27.2, 26.0) | 25.6, 27.2 (25.6, 27.1) | 34.8, 39.7 (35.6, 37.6) |
+| Start-up gain at park, lock band | at least 2.5 | 3.70 (3.71) | 3.22 (3.24) | 3.43 (3.45) | 3.59 (3.53) |
+| Bank's least Q | at least 30 | 67 (75) | 63 (71) | 64 (72) | 85 (99) |
+| Largest oxide and drain-source voltage (V) | at most 1.95 | 1.78, 1.52 (1.78, 1.52) | 1.85, 1.46 (1.85, 1.46) | 1.88, 1.54 (1.89, 1.54) | 1.94, 1.46 (1.93, 1.46) |
+| vctrl ripple at 2 f0 (mV peak) | | 0.36 (1.06) | 0.68 (1.77) | 0.70 (1.92) | 0.44 (1.15) |
 
-The highest band has its least margin at slow_passives_low (13 MHz). There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. That margin has to cover the drawn bank's capacitance, and the bank's fixed capacitor is the trim for it. The gain at park reaches -144 and -148 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
+The highest band has its least margin at slow_passives_low, 8.8 MHz on the extracted bank against 13 MHz on the schematic, and 11.8 MHz at fast_hot. There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. The drawn wiring does not follow the capacitors' corner as the larger MIM did, so the hot crossings with the passives low now sit 43 to 46 MHz under slow, against 22 to 30 MHz on the schematic, and they set the trim. The gain at park reaches -147 and -151 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
+
+Against the schematic, the bank's least Q fell by 8 to 14 at every crossing, and the largest oxide voltage at fast_passives_high rose from 1.929 to 1.940 V, 10 mV under the rating. vctrl's capacitance grew by about 157 fF at every crossing, from the varactor well's wiring, which holds about 97 fF to vss and 32 fF to each tank node in the extraction, and the ripple at 2 f0 fell to between a third and two fifths of the schematic's. The schematic's crossings were run before the latest changes to the vco bench and the cells, so part of that fall may not come from the extraction. The largest forward bias rose from 30 to 58 mV to 37 to 66 mV, still far from a junction's turn-on.
 
 <!-- vco crossings: written by benches/crossings.py -->
 
