@@ -13,56 +13,59 @@ The sign-off corners tie the process to the supply, the temperature and the pass
 
 The vco bench runs every band at both window ends and at park, the lock point, the start-up gain, the bank's Q, the largest device voltages over a cycle and vctrl's ripple. The window runs from 0.45 V to the lower of vdd - 0.3 V and 1.40 V.
 
-Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices.
+Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices. The figures come from `make crossings` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm (see the design note on the fixed MIM's trim), and the schematic's figures before the trim, with the fixed MIM at 9 by 9 µm, follow in brackets.
 
 | Figure | Limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|
-| Lowest band (GHz) | at most 2.34 | 2.164 | 2.214 | 2.216 | 2.164 |
-| Highest band (GHz) | at least 2.46 | 2.641 | 2.481 | 2.473 | 2.657 |
-| Least overlap (% of a step) | at least 30 | 233 | 315 | 330 | 232 |
-| Reach below and above park (MHz) | at least 25 each | 33.0, 38.7 | 27.2, 26.0 | 25.6, 27.1 | 35.6, 37.6 |
-| Start-up gain at park, lock band | at least 2.5 | 3.71 | 3.24 | 3.45 | 3.53 |
-| Bank's least Q | at least 30 | 75 | 71 | 72 | 99 |
-| Largest oxide and drain-source voltage (V) | at most 1.95 | 1.78, 1.52 | 1.85, 1.46 | 1.89, 1.54 | 1.93, 1.46 |
+| Lowest band (GHz) | at most 2.34 | 2.174 (2.164) | 2.213 (2.214) | 2.216 (2.216) | 2.172 (2.164) |
+| Highest band (GHz) | at least 2.46 | 2.648 (2.641) | 2.472 (2.481) | 2.469 (2.473) | 2.656 (2.657) |
+| Least overlap (% of a step) | at least 30 | 221 (233) | 303 (315) | 310 (330) | 231 (232) |
+| Reach below and above park (MHz) | at least 25 each | 32.7, 40.1 (33.0, 38.7) | 27.1, 26.2 (27.2, 26.0) | 25.6, 27.2 (25.6, 27.1) | 34.8, 39.7 (35.6, 37.6) |
+| Start-up gain at park, lock band | at least 2.5 | 3.70 (3.71) | 3.22 (3.24) | 3.43 (3.45) | 3.59 (3.53) |
+| Bank's least Q | at least 30 | 67 (75) | 63 (71) | 64 (72) | 85 (99) |
+| Largest oxide and drain-source voltage (V) | at most 1.95 | 1.78, 1.52 (1.78, 1.52) | 1.85, 1.46 (1.85, 1.46) | 1.88, 1.54 (1.89, 1.54) | 1.94, 1.46 (1.93, 1.46) |
+| vctrl ripple at 2 f0 (mV peak) | | 0.36 (1.06) | 0.68 (1.77) | 0.70 (1.92) | 0.44 (1.15) |
 
-The highest band has its least margin at slow_passives_low (13 MHz). There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. That margin has to cover the drawn bank's capacitance, and the bank's fixed capacitor is the trim for it. The gain at park reaches -144 and -148 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
+The highest band has its least margin at slow_passives_low, 8.8 MHz on the extracted bank against 13 MHz on the schematic, and 11.8 MHz at fast_hot. There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. The drawn wiring does not follow the capacitors' corner as the larger MIM did, so the hot crossings with the passives low now sit 43 to 46 MHz under slow, against 22 to 30 MHz on the schematic, and they set the trim. The gain at park reaches -147 and -151 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
+
+Against the schematic, the bank's least Q fell by 8 to 14 at every crossing, and the largest oxide voltage at fast_passives_high rose from 1.929 to 1.940 V, 10 mV under the rating. vctrl's capacitance grew by about 157 fF at every crossing, from the varactor well's wiring, which holds about 97 fF to vss and 32 fF to each tank node in the extraction, and the ripple at 2 f0 fell to between a third and two fifths of the schematic's. The schematic's crossings were run before the latest changes to the vco bench and the cells, so part of that fall may not come from the extraction. The largest forward bias rose from 30 to 58 mV to 37 to 66 mV, still far from a junction's turn-on.
 
 <!-- vco crossings: written by benches/crossings.py -->
 
-Hand runs of `python benches/vco.py --corner CORNER --folder FOLDER` on the schematic, one a crossing, made by `make crossings`.
+Hand runs of `python benches/vco.py --corner CORNER --folder FOLDER --bank extracted` on the extracted bank and the schematic of every other cell, one a crossing, made by `make crossings`.
 
 | Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
 | bench run | passed | passed | passed | passed |
-| CPU time (s) | 112 | 108 | 95 | 124 |
-| band_low_ghz | 2.16437 | 2.21363 | 2.21643 | 2.16377 |
-| band_high_ghz | 2.64087 | 2.48099 | 2.47305 | 2.6574 |
-| overlap_pct | 233.191 | 314.511 | 329.618 | 232.205 |
+| CPU time (s) | 120 | 88 | 90 | 107 |
+| band_low_ghz | 2.17401 | 2.21296 | 2.21629 | 2.17217 |
+| band_high_ghz | 2.64777 | 2.47178 | 2.4688 | 2.65601 |
+| overlap_pct | 221.489 | 303.194 | 310.23 | 231.384 |
 | reversed_steps | 0 | 0 | 0 | 0 |
-| reach_below_mhz | 32.971 | 27.2227 | 25.6429 | 35.5913 |
-| reach_above_mhz | 38.6539 | 26.0367 | 27.0782 | 37.6034 |
-| gain_mhz_per_v | -144.241 | -85.3617 | -81.2324 | -147.858 |
-| vctrl_cap_low_ff | 835.017 | 777.799 | 764.258 | 832.161 |
-| vctrl_cap_high_ff | 1461.46 | 1343.36 | 1337.03 | 1469.63 |
+| reach_below_mhz | 32.7188 | 27.1254 | 25.5787 | 34.8255 |
+| reach_above_mhz | 40.0664 | 26.2018 | 27.1976 | 39.6513 |
+| gain_mhz_per_v | -146.757 | -85.3286 | -81.4482 | -151.39 |
+| vctrl_cap_low_ff | 992.206 | 935.103 | 921.57 | 989.343 |
+| vctrl_cap_high_ff | 1618.26 | 1500.46 | 1494.14 | 1626.41 |
 | vpark_v | 1.03809 | 0.835696 | 0.877714 | 1.00717 |
-| core_current_ma | 3.38943 | 5.91329 | 6.50108 | 3.21284 |
-| lock_band | 6 | 3 | 3 | 7 |
-| lock_vctrl_v | 1.06764 | 0.900939 | 0.863509 | 0.921505 |
-| lock_gain_mhz_per_v | -140.807 | -82.3657 | -81.7187 | -148.942 |
-| lock_offset_v | 0.0295507 | 0.065243 | -0.014205 | -0.0856651 |
-| startup_gain | 3.70557 | 3.24288 | 3.44902 | 3.53409 |
-| startup_gain_min | 2.99574 | 2.71553 | 2.91521 | 2.90456 |
-| bank_q_min | 75.1131 | 70.9745 | 72.1971 | 98.7022 |
-| peak_min_v | 0.616997 | 0.828869 | 0.911911 | 0.592566 |
-| max_oxide_v | 1.78251 | 1.85179 | 1.88739 | 1.92916 |
-| max_drain_v | 1.51662 | 1.45612 | 1.54481 | 1.45977 |
-| max_junction_v | 1.71227 | 1.71149 | 1.71222 | 1.89143 |
-| max_forward_v | 0.05796 | 0.0300088 | 0.0339982 | 0.0525542 |
-| tank_low_v | -0.414627 | -0.490883 | -0.52764 | -0.418715 |
-| vctrl_ripple_f0_mv | 0.00824276 | 0.0110683 | 0.0127902 | 0.00511315 |
-| vctrl_ripple_2f0_mv | 1.06109 | 1.76679 | 1.92326 | 1.15296 |
-| vctrl_ripple_pp_mv | 5.33947 | 6.68431 | 7.45308 | 5.174 |
-| bench_seconds | 111.1 | 107.5 | 94.4 | 123.6 |
+| core_current_ma | 3.38915 | 5.913 | 6.50075 | 3.21258 |
+| lock_band | 6 | 3 | 3 | 6 |
+| lock_vctrl_v | 1.1034 | 0.807648 | 0.814722 | 1.08676 |
+| lock_gain_mhz_per_v | -136.066 | -86.0407 | -82.124 | -136.986 |
+| lock_offset_v | 0.0653039 | -0.0280484 | -0.0629916 | 0.0795949 |
+| startup_gain | 3.69783 | 3.21782 | 3.42703 | 3.59498 |
+| startup_gain_min | 3.01422 | 2.70922 | 2.91007 | 2.92292 |
+| bank_q_min | 67.2159 | 62.9243 | 64.1957 | 85.4833 |
+| peak_min_v | 0.62009 | 0.825792 | 0.909828 | 0.593438 |
+| max_oxide_v | 1.77654 | 1.84691 | 1.88223 | 1.94038 |
+| max_drain_v | 1.51665 | 1.45609 | 1.54478 | 1.45967 |
+| max_junction_v | 1.71208 | 1.71165 | 1.71204 | 1.89166 |
+| max_forward_v | 0.0661175 | 0.0371886 | 0.0397713 | 0.0661928 |
+| tank_low_v | -0.39116 | -0.482636 | -0.514686 | -0.397385 |
+| vctrl_ripple_f0_mv | 0.00514722 | 0.00757925 | 0.0088044 | 0.00492787 |
+| vctrl_ripple_2f0_mv | 0.359722 | 0.683499 | 0.699818 | 0.437516 |
+| vctrl_ripple_pp_mv | 4.42902 | 4.72247 | 5.27859 | 4.1444 |
+| bench_seconds | 119.6 | 87.6 | 89.4 | 105.8 |
 
 <!-- vco crossings: end -->
 
