@@ -13,7 +13,7 @@ The sign-off corners tie the process to the supply, the temperature and the pass
 
 The vco bench runs every band at both window ends and at park, the lock point, the start-up gain, the bank's Q, the largest device voltages over a cycle and vctrl's ripple. The window runs from 0.45 V to the lower of vdd - 0.3 V and 1.40 V.
 
-Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices. The figures come from `make crossings` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm (see the design note on the fixed MIM's trim), and the schematic's figures before the trim, with the fixed MIM at 9 by 9 µm, follow in brackets.
+Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices. The figures come from `make crossings` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm (see the design note on the fixed MIM's trim). The figures in brackets are the schematic's, with the fixed MIM at 9 by 9 µm, from an earlier `make crossings` run on older cells.
 
 | Figure | Limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|
@@ -26,9 +26,9 @@ Every band oscillates at every crossing, and the specification's band rows hold 
 | Largest oxide and drain-source voltage (V) | at most 1.95 | 1.78, 1.52 (1.78, 1.52) | 1.85, 1.46 (1.85, 1.46) | 1.88, 1.54 (1.89, 1.54) | 1.94, 1.46 (1.93, 1.46) |
 | vctrl ripple at 2 f0 (mV peak) | | 0.36 (1.06) | 0.68 (1.77) | 0.70 (1.92) | 0.44 (1.15) |
 
-The highest band has its least margin at slow_passives_low, 8.8 MHz on the extracted bank against 13 MHz on the schematic, and 11.8 MHz at fast_hot. There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. The drawn wiring does not follow the capacitors' corner as the larger MIM did, so the hot crossings with the passives low now sit 43 to 46 MHz under slow, against 22 to 30 MHz on the schematic, and they set the trim. The gain at park reaches -147 and -151 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
+The highest band has its least margin at slow_passives_low, 8.8 MHz on the extracted bank, and 11.8 MHz at fast_hot. There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. These two crossings set the trim. The earlier schematic run gave 13 MHz at slow_passives_low, but a hand run of the vco bench on today's schematic there (`benches/vco.py --corner slow_passives_low`, MIM at 9 by 9 µm) gives 2.4685 GHz, 8.5 MHz of margin, a bank Q of 72, 1.886 V of oxide and 0.85 mV of ripple at 2 f0. The gain at park reaches -147 and -151 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
 
-Against the schematic, the bank's least Q fell by 8 to 14 at every crossing, and the largest oxide voltage at fast_passives_high rose from 1.929 to 1.940 V, 10 mV under the rating. vctrl's capacitance grew by about 157 fF at every crossing, from the varactor well's wiring, which holds about 97 fF to vss and 32 fF to each tank node in the extraction, and the ripple at 2 f0 fell to between a third and two fifths of the schematic's. The schematic's crossings were run before the latest changes to the vco bench and the cells, so part of that fall may not come from the extraction. The largest forward bias rose from 30 to 58 mV to 37 to 66 mV, still far from a junction's turn-on.
+Against the schematic, the bank's least Q fell by 8 to 14 at every crossing, and the largest oxide voltage at fast_passives_high rose from 1.929 to 1.940 V, 10 mV under the rating. vctrl's capacitance grew by about 157 fF at every crossing, from the varactor well's wiring, which holds about 97 fF to vss and 32 fF to each tank node in the extraction. The ripple at 2 f0 is 0.70 mV at slow_passives_low against 0.85 mV in today's schematic run there, and the larger fall against the bracketed figures comes mostly from the older cells. The largest forward bias rose from 30 to 58 mV to 37 to 66 mV, still far from a junction's turn-on.
 
 <!-- vco crossings: written by benches/crossings.py -->
 
