@@ -31,3 +31,15 @@ Hand runs of `python benches/vco.py --corner CORNER` on the schematic. The cross
 | tank_low_v, after | -0.532 | -0.399 | -0.589 |
 
 The largest drain-source voltage is a diode-connected device's VSG (cascode_diode). The largest junction voltage belongs to a device between vdd and vss, which sees the supply, and the largest forward bias is the 60 mV that an on switch's plates dip below its grounded body.
+
+## On the extracted bank
+
+`signoff sim signoff/mazik.toml vco` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm. The largest oxide voltage at fast rose by about 13 mV against the schematic's 1.933 V, and is 3 mV under the rating. The corner crossings page has the same figures at the four crossings.
+
+| Figure (V) | typical | slow | fast |
+|---|---|---|---|
+| max_oxide_v | 1.871 | 1.767 | 1.947 |
+| max_drain_v | 1.505 | 1.436 | 1.550 |
+| max_junction_v | 1.803 | 1.712 | 1.893 |
+| max_forward_v | 0.070 | 0.047 | 0.079 |
+| tank_low_v | -0.509 | -0.383 | -0.566 |

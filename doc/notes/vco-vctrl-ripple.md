@@ -14,3 +14,13 @@ The wells now reach vctrl through 2.1 kΩ of res_high_po, with 0.5 pF of MIM fro
 | vctrl_ripple_pp_mv, after | 7.9 | 4.1 | 10.3 |
 
 These are hand runs of `python benches/vco.py --corner CORNER` on the schematic. The peak-to-peak figure includes vctrl's slow settling after the DC point, so it is larger than twice the tone. The ripple at the reference's harmonics comes from the pump and is measured in its own bench.
+
+## On the extracted bank
+
+`signoff sim signoff/mazik.toml vco` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm. The ripple at 2 f0 is about a fifth lower than the schematic's latest sign-off figures (0.78, 0.31 and 1.34 mV), and the extraction adds about 97 fF from varactor_well to vss beside the 0.5 pF well-hold capacitor.
+
+| Figure (mV) | typical | slow | fast |
+|---|---|---|---|
+| vctrl_ripple_2f0_mv | 0.630 | 0.249 | 1.110 |
+| vctrl_ripple_f0_mv | 0.007 | 0.003 | 0.011 |
+| vctrl_ripple_pp_mv | 6.0 | 3.2 | 7.2 |
