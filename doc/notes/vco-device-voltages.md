@@ -34,7 +34,7 @@ The largest drain-source voltage is a diode-connected device's VSG (cascode_diod
 
 ## On the extracted bank
 
-`signoff sim signoff/mazik.toml vco` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm. The largest oxide voltage at fast rose by about 13 mV against the schematic's 1.933 V, and is 3 mV under the rating. The corner crossings page has the same figures at the four crossings.
+`signoff sim signoff/mazik.toml vco` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm. The largest oxide voltage at fast rose by about 14 mV against the schematic's 1.933 V, and is 3 mV under the rating. The corner crossings page has the same figures at the four crossings.
 
 | Figure (V) | typical | slow | fast |
 |---|---|---|---|
