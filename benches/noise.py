@@ -20,6 +20,7 @@ PUMP_AMPS = 100e-6
 FILTER = (32e3, 16e-12, 1.2e-12)
 DIVISION = 24
 JITTER_BAND = (10e3, 50e6)
+TAIL_LISTED = 8
 
 
 def provisional_loop(offsets, gain, resistor, zero_capacitor, pole_capacitor):
@@ -49,9 +50,12 @@ def main(arguments=None):
     parser.add_argument("--plot", type=Path, help="write the phase noise by source to this PNG")
     parser.add_argument("--filter", type=float, nargs=3, default=FILTER, metavar=("R1", "C1", "C2"),
                         help="the provisional loop's filter in ohms and farads, C2 in all (default: the plan's)")
+    parser.add_argument("--extracted", nargs="*", default=[], choices=list(spice.EXTRACTED),
+                        help="cells taken from their extracted netlists (default: none, the schematic)")
     options = parser.parse_args(arguments)
 
-    setup = spice.Setup(options.corner, folder=options.folder or spice.ROOT / "build" / "noise" / options.corner)
+    folder = options.folder or spice.ROOT / "build" / "noise" / "_".join([options.corner, *options.extracted])
+    setup = spice.Setup(options.corner, folder=folder, extracted=options.extracted)
     started = spice.cpu_seconds()
     try:
         on_time = options.on_time if options.on_time else measured_on_time(setup)
@@ -114,11 +118,18 @@ def main(arguments=None):
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("tail path by generator, share of the tail density at 100 kHz and 1 MHz:")
+    shares = {key: [np.interp(math.log(f), np.log(source.frequency), source.density)
+                    / oscillator.tail_density.at(f) for f in (1e5, 1e6)]
+              for key, source in oscillator.tail_sources.items()}
+    for key, (low, high) in sorted(shares.items(), key=lambda item: -item[1][0])[:TAIL_LISTED]:
+        print(f"  {key}: {low:.3f} {high:.3f}")
     print("All figures are estimates: ngspice has no periodic noise analysis (oscillator from the ISF and .noise).")
 
     if options.plot:
         title = (f"Phase noise at 2.4 GHz by source, an estimate from the ISF and .noise\n"
-                 f"schematic, {setup.corner} corner, benches/noise.py\n"
+                 f"{'extracted ' + ', '.join(setup.extracted) if setup.extracted else 'schematic'}, "
+                 f"{setup.corner} corner, benches/noise.py\n"
                  f"provisional loop: R1 {r1 / 1e3:.0f} kOhm, C1 {c1 * 1e12:.0f} pF, C2 {c2 * 1e12:.1f} pF, "
                  f"Icp 100 uA, {gain / 1e6:.0f} MHz/V")
         print(f"plot written to {noise.plot_phase_noise(offsets, sources, options.plot, title, free_running)}")

@@ -90,7 +90,8 @@ class OscillatorNoise:
     the measured static sensitivity). isf_phase and isf give the normalised impulse sensitivity function Γ
     at the kick phases (radians from the rising zero crossing of tank_p - tank_n). point_phase and white give
     the tank's differential short-circuit current noise near the carrier at the frozen bias points (A²/Hz).
-    tail_density is the tail path's baseband noise referred to the ib_vco current (A²/Hz), and
+    tail_density is the tail path's baseband noise referred to the ib_vco current (A²/Hz), tail_sources the
+    same by generator, and
     tail_sensitivity the frequency's slope against that current (Hz/A). The result is an estimate.
     """
 
@@ -114,6 +115,7 @@ class OscillatorNoise:
     point_phase: np.ndarray
     white: np.ndarray
     tail_density: "Spectrum"
+    tail_sources: dict
     tail_sensitivity: float
 
     def __call__(self, offset):
@@ -468,18 +470,25 @@ def frozen_noise(setup, code, vctrl, tank_p, tank_n, carrier):
     return FrozenNoise(frequency, white, flicker, tail, gain)
 
 
-def referred_density(frequency, tail, gain):
-    """The tail path's generators referred to the ib_vco current, a Spectrum in A²/Hz.
+def referred_sources(frequency, tail, gain):
+    """Each generator of the tail path referred to the ib_vco current, {generator: Spectrum in A²/Hz}.
 
-    Each generator's density at the output over the squared gain from ib_vco, averaged over the points
-    where the pair has switched (gain above half its largest), summed over the generators.
+    A generator's density at the output over the squared gain from ib_vco, averaged over the points where
+    the pair has switched (gain above half its largest).
     """
     gain = np.asarray(gain, float)
     switched = np.abs(gain) >= 0.5 * np.max(np.abs(gain))
     if np.count_nonzero(switched) < 2 or np.max(np.abs(gain)) <= 0:
         raise NoiseError("the tail current does not reach the tank")
-    density = sum(np.mean(np.asarray(value)[switched] / gain[switched, None] ** 2, axis=0) for value in tail.values())
-    return Spectrum(np.asarray(frequency, float), density)
+    frequency = np.asarray(frequency, float)
+    return {key: Spectrum(frequency, np.mean(np.asarray(value)[switched] / gain[switched, None] ** 2, axis=0))
+            for key, value in tail.items()}
+
+
+def referred_density(frequency, tail, gain):
+    """The tail path's generators referred to the ib_vco current and summed, a Spectrum in A²/Hz."""
+    sources = referred_sources(frequency, tail, gain)
+    return Spectrum(np.asarray(frequency, float), sum(source.density for source in sources.values()))
 
 
 def tail_sensitivity(setup, code, vctrl, step=TAIL_STEP):
@@ -611,7 +620,8 @@ def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
     h = isf_at(coefficients, phase)
     offsets = np.asarray(offsets, float)
     _, carrier_part, direct_part = leeson(offsets, h, frozen.white, frozen.frequency, frozen.flicker)
-    tail_density = referred_density(frozen.frequency, frozen.tail, frozen.tail_gain)
+    tail_sources = referred_sources(frozen.frequency, frozen.tail, frozen.tail_gain)
+    tail_density = Spectrum(np.asarray(frozen.frequency, float), sum(s.density for s in tail_sources.values()))
     slope = tail_sensitivity(setup, code, vctrl)
     tail_part = tail_phase_noise(offsets, slope, tail_density)
 
@@ -627,7 +637,8 @@ def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
         flicker_corner=flicker_corner(offsets, carrier_part + direct_part + tail_part),
         kick_charge=KICK_CHARGE, nonlinearity=nonlinearity,
         isf_phase=response.phase, isf=per_charge * q_max, isf_coefficients=coefficients * q_max,
-        point_phase=phase, white=frozen.white, tail_density=tail_density, tail_sensitivity=slope)
+        point_phase=phase, white=frozen.white, tail_density=tail_density, tail_sources=tail_sources,
+        tail_sensitivity=slope)
 
 
 # Charge pump

@@ -270,6 +270,19 @@ def test_tail_density_referred_through_the_switched_gain():
         noise.referred_density(frequency, tail, np.zeros(10))
 
 
+def test_tail_sources_split_by_generator():
+    gain = np.array([0.0, 4.0, 5.0, 5.0, 4.0, 0.01, -4.0, -5.0, -5.0, -4.0])
+    frequency = np.array([1e3, 1e4])
+    source = np.array([2e-20, 2e-21])
+    tail = {"a.1overf": np.outer(gain ** 2, source), "b.id": np.outer(gain ** 2, 3 * source)}
+    sources = noise.referred_sources(frequency, tail, gain)
+    assert sorted(sources) == ["a.1overf", "b.id"]
+    assert np.allclose(sources["a.1overf"].density, source)
+    assert np.allclose(sources["b.id"].density, 3 * source)
+    with pytest.raises(noise.NoiseError):
+        noise.referred_sources(frequency, tail, np.zeros(10))
+
+
 def test_leaf_generators_leave_out_device_totals():
     vectors = {name: np.ones(2) for name in [
         "frequency", "onoise_spectrum", "onoise.m.x1.mfet", "onoise.m.x1.mfet.id", "onoise.m.x1.mfet.1overf",
