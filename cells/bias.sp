@@ -11,10 +11,9 @@ xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 * gm/ID 9.5, vdsat 0.18 V (tables: pfet_01v8, L = 2), long for the mirror's supply rejection
 xcore_mirror core_n_gate core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcore_p_diode core_p_gate core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* gm/ID 15, VGS 0.67 V (tables: nfet_01v8, L = 2). Their flicker set the oscillator's close-in noise,
-* so both have four times the gate area of a 5/1 diode at the same W/L.
-xcore_n_diode core_n_gate core_n_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_n_wide core_p_gate core_n_gate core_source vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gm/ID 14, VGS 0.70 V (tables: nfet_01v8, L = 1)
+xcore_n_diode core_n_gate core_n_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcore_n_wide core_p_gate core_n_gate core_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Rs, 7.5 kOhm
 xcore_resistor core_source vss vss sky130_fd_pr__res_high_po w=1.41 l=31
 
@@ -27,7 +26,7 @@ xstart_lift vdd start core_n_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 
 xstart_pull core_p_gate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1.0 to 2.0 uA over the corners
 xstart_bias start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_sense start core_n_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xstart_sense start core_n_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xstart_clear start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Power-down clamps
@@ -35,13 +34,10 @@ xcore_p_off core_p_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xcore_n_off core_n_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Oscillator tail reference
-* Sinks 400 uA from vco_core's diode, 10 times its own 40 uA diode. It has its own leg
-* so that its 1.7 pF of gate stays off core_n_gate and the core starts quickly. The diode's flicker
-* reaches the tail with a gain of 100, so it runs at four times the core's current for a quarter of
-* the relative noise.
-xvco_feed vco_gate core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=57.2 l=2 ad=16.588 as=16.588 pd=114.98 ps=114.98
-* gm/ID 14, VGS 0.69 V at 2 uA/um (tables: nfet_01v8, L = 1)
-xvco_diode vco_gate vco_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Sinks 400 uA from vco_core's diode, 40 times its own 10 uA diode. It has its own leg
+* so that its 1.7 pF of gate stays off core_n_gate and the core starts quickly.
+xvco_feed vco_gate core_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=14.3 l=2 ad=4.147 as=4.147 pd=29.18 ps=29.18
+xvco_diode vco_gate vco_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvco_off vco_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * gm/ID 14 at 400 uA, vdsat 0.12 V against 0.66 V at the vco_core port
 xvco_sink ib_vco vco_gate vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
