@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Rows 16 to 25 come from a review of the first transistor loop as built, with its sign-off run repeated on a second machine. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
+Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Rows 16 to 25 come from a review of the first transistor loop as built, with its sign-off run repeated on a second machine. Rows 19, 20 and 23 were run again once the bank was drawn, on its extraction. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +106,12 @@ Before design work the plan was read against the specification, and concrete cas
      - medium
      - vctrl carried a band of about 90 mV peak to peak before the pump was enabled, and its frequency was never measured.
      - The band was at twice the oscillator frequency, coupled through the varactor wells. The wells now reach vctrl through 2.1 kΩ with 0.5 pF to ground inside the bank, which brought the ripple at 2f0 at fast from 77 mV to 3.0 mV peak (doc/notes/vco-vctrl-ripple.md).
-     - vco bench figures vctrl_ripple_2f0_mv and vctrl_ripple_f0_mv at every corner and crossing. Pump bench ripple at the first three reference harmonics and spur_dbc (exist). Loop bench figures for vctrl's ripple at 100, 200 and 300 MHz and at 4.8 GHz in the locked window (exist).
+     - vco bench figures vctrl_ripple_2f0_mv and vctrl_ripple_f0_mv at every corner and crossing. Pump bench ripple at the first three reference harmonics and spur_dbc (exist). Loop bench figures for vctrl's ripple at 100, 200 and 300 MHz and at 4.8 GHz in the locked window (exist). On the extracted bank the vco bench gives 0.63, 0.25 and 1.11 mV at 2f0 at typical, slow and fast, and 0.36 to 0.70 mV at the crossings (doc/notes/vco-vctrl-ripple.md).
    * - 20
      - high
      - Device voltages over the cycle exceeded the 1.8 V devices' rating of 1.95 V: at fast the varactor's oxide saw about 2.1 V, and an off bank switch's drain about 2.3 V.
      - Off plates are held at half of vdd through a filtered divider, the window's top is the lower of vdd - 0.3 V and 1.40 V, the band lines are decoupled, and the varactors (118 µm) and fixed capacitor (0.17 pF) were resized to keep the band rows and the reach (doc/notes/vco-device-voltages.md). The largest oxide voltage is now 1.933 V at fast, and the tail's swing is not limited.
-     - vco bench figures max_oxide_v, max_drain_v, max_junction_v and max_forward_v, with the device named, at every corner, and at the four crossings in doc/corners.md (exist).
+     - vco bench figures max_oxide_v, max_drain_v, max_junction_v and max_forward_v, with the device named, at every corner, and at the four crossings in doc/corners.md (exist). On the extracted bank the largest oxide voltage is 1.947 V at fast (bit 0's switch when on) and 1.940 V at fast_passives_high (doc/notes/vco-device-voltages.md).
    * - 21
      - high
      - The loop bench timed out at 25 minutes at all three corners on a second machine of the same kind.
@@ -126,7 +126,7 @@ Before design work the plan was read against the specification, and concrete cas
      - medium
      - Corner crossings were not run, and one crossing left the highest band with less margin over 2.46 GHz than any sign-off corner.
      - benches/crossings.py runs the shortest bench of a block at the four crossings of the specification's ranges, and make crossings writes doc/corners.md. The park replica's temperature coefficient was reduced so that the reach holds cold and hot.
-     - doc/corners.md holds hand runs on the schematic of the vco bench (least highest-band margin 13 MHz at slow_passives_low) and the model bench at the four crossings (exist). The pump and monitor benches were run by hand at slow_cold and fast_hot (doc/notes/pfd-reset-delay.md, doc/behavioural_loop.md). The divider and loop benches are not run at the crossings yet, and jitter and supply jitter missed at all four crossings in the model bench's hand runs on the earlier bank. Both are listed.
+     - doc/corners.md holds hand runs of the vco bench on the extracted bank, with the fixed MIM trimmed so that the least highest-band margin is 8.8 MHz at slow_passives_low (8.5 MHz on the schematic of the same cells, doc/notes/bank-extracted-trim.md), and hand runs on the schematic and the model bench at the four crossings (exist). The pump and monitor benches were run by hand at slow_cold and fast_hot (doc/notes/pfd-reset-delay.md, doc/behavioural_loop.md). The divider and loop benches are not run at the crossings yet, and jitter and supply jitter missed at all four crossings in the model bench's hand runs on the earlier bank. Both are listed.
    * - 24
      - medium
      - The output buffers biased their first inverters from an always-on threshold replica, so about 3 mA flowed while the PLL was disabled and the outputs sat at intermediate levels.

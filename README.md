@@ -14,63 +14,72 @@ fb ------> [pfd: buffer]             ^ park   ^ band[3:0]                       
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet, and the jitter, supply jitter, lock time, bandwidth and phase margin rows come from the loop model fed by block simulations at the same corner. The loop bench's figures come from `signoff sim signoff/mazik.toml loop --corner typical,slow,fast` on this design, and every other figure from one whole `signoff run signoff/mazik.toml` run just before, on the same 8-core machine. Between the two, the loop bench's filter fit was narrowed to 5 MHz, because at slow it missed the admittance by more than its own bound and the bench stopped. Mismatch rows give the range of three sigma about the mean over 20 fixed seeds.
+The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every bench that holds the bank simulates its capacitance-only extraction, with each transistor's fingers merged into one device. Every other cell is its schematic. The figures below come from `signoff sim signoff/mazik.toml BENCH --corner typical,slow,fast` of each bench on the extracted bank, on an 8-core machine with other runs beside them. The jitter, supply jitter, lock time, bandwidth and phase margin rows come from the loop model fed by block simulations at the same corner. Mismatch rows give the range of three sigma about the mean over 20 fixed seeds. The divider holds no part of the bank, and its figures come from the previous whole sign-off run on the schematic, confirmed at typical on the current cells.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | ≤ 2.34 | 2.223 | 2.102 | 2.315 | vco, schematic |
-| Highest band frequency (GHz) | ≥ 2.46 | 2.605 | 2.500 | 2.683 | vco, schematic |
-| Least adjacent band overlap (% of a step) | ≥ 30 | 267 | 198 | 313 | vco, schematic |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 (stretch 1.2) | 0.28 | 1.49 | 1.41 | model, from the ISF and .noise |
-| Reference spur (dBc) | ≤ -42 (stretch -45) | -102.3 | -99.1 | -97.7 | pump, schematic with the fitted oscillator gain |
-| Supply jitter, 10 mV at 10 MHz (ps pk-pk) | ≤ 4 | 0.58 | 0.73 | 1.16 | model, from a pushing transient |
-| Static phase error (ps) | ±25 | -10.7 to 15.5 | -21.4 to 17.0 | -7.5 to 14.6 | pump, schematic, 20 seeds |
+| Lowest band frequency (GHz) | ≤ 2.34 | 2.234 | 2.117 | 2.321 | vco, extracted bank |
+| Highest band frequency (GHz) | ≥ 2.46 | 2.610 | 2.515 | 2.678 | vco, extracted bank |
+| Least adjacent band overlap (% of a step) | ≥ 30 | 259 | 191 | 302 | vco, extracted bank |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 (stretch 1.2) | 0.44 | **1.74, missed** | **1.68, missed** | model, from the ISF and .noise, extracted bank |
+| Reference spur (dBc) | ≤ -42 (stretch -45) | -111.1 | -117.9 | -96.5 | pump, extracted bank with the fitted oscillator gain |
+| Supply jitter, 10 mV at 10 MHz (ps pk-pk) | ≤ 4 | 0.51 | 0.98 | 1.27 | model, from a pushing transient, extracted bank |
+| Static phase error (ps) | ±25 | -10.9 to 17.4 | -20.9 to 18.2 | -7.5 to 14.6 | pump, extracted bank, 20 seeds |
 | I/Q phase error (°) | ±3 | -2.54 to 2.55 | -2.84 to 2.76 | -2.31 to 2.41 | divider, schematic, 20 seeds |
 | Duty cycle (%) | 47 to 53 | 50.4 to 51.2 | 50.8 to 51.9 | 48.7 to 49.7 | divider, schematic, 20 seeds |
-| Cold-start lock (µs) | ≤ 25 | 15.2 | 15.5 | 15.0 | model |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.8 | 2.06 | 1.79 | 2.31 | model |
-| Phase margin (°) | ≥ 45 | 55.6 | 55.2 | 55.6 | model |
-| Lock error over the last 10 reference cycles (ps) | ≤ 50 | 12.6 | 40.0 | 14.0 | loop, schematic |
-| Model against transistors after a 0.2 ns step (% of the step) | ≤ 20 | 2.8 | 12.9 | 7.8 | loop, model and schematic |
-| Supply power, outputs on the spine (mW) | ≤ 36 at typical | 32.8 | 30.0 | 37.3 | loop, schematic |
+| Cold-start lock (µs) | ≤ 25 | 15.2 | 15.6 | 15.0 | model, extracted bank |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.8 | 2.12 | 1.95 | 2.31 | model, extracted bank |
+| Phase margin (°) | ≥ 45 | 55.0 | 53.9 | 54.6 | model, extracted bank |
+| Lock error over the last 10 reference cycles (ps) | ≤ 50 | 11.9 | 39.2 | 15.0 | loop, extracted bank |
+| Model against transistors after a 0.2 ns step (% of the step) | ≤ 20 | 5.6 | 11.6 | 8.0 | loop, model and extracted bank |
+| Supply power, outputs on the spine (mW) | ≤ 36 at typical | 32.8 | 30.0 | 37.3 | loop, extracted bank |
 | Monitor flags a band that cannot reach 2.4 GHz | ≥ 1 | 1 | 1 | 1 | monitor, behavioural loop with the logic in d_cosim |
 | Monitor flags a stopped reference | ≥ 1 | 1 | 1 | 1 | monitor, behavioural loop |
 | Monitor flags on a locked loop | 0 | 0 | 0 | 0 | monitor, behavioural loop |
-| Failed checks of the logic bench | 0 | 0 of 261 | | | logic, Verilator |
+| Failed checks of the logic bench | 0 | 0 of 261 | | | logic, Verilator, oscillator tables of the extracted bank |
 | Unknown outputs after reset | 0 | 0 | | | reset, Icarus |
 
-The loop bench stops on the first ten edge errors that span less than 10 ps. At slow that falls on the overshoot of the step response, so its lock error of 40 ps is the overshoot's peak, not a static offset. The static phase error is the pump bench's row. Power is judged at typical, and at fast it is 37.3 mW, over the 36 mW that the specification states for typical.
+The bank alone is signed off by `signoff run signoff/bank.toml`: no DRC error in Magic's full rules or the kit's KLayout deck, LVS matching `cells/bank.sp`, and a least Q at 2.4 GHz over every code at both ends of the vctrl window of 72.8, 49.8 and 81.7 at typical, slow and fast (row at least 30, bank bench on the extracted bank). The cell is 46.25 by 288.2 µm.
 
-The flow rows (setup and hold slack at the library's slow and fast corners, routing violations) are not measured, because the OpenROAD flow of the control logic is not built yet. They stand in signoff/pending with the other parts still to come. The jitter row is met at slow with 0.01 ps to spare, and the stretch row of 1.2 ps is missed at slow and fast. At slow and fast the oscillator's close-in noise is larger, because flicker noise of the bias cell reaches the tail with a steeper slope there (doc/noise.md).
+The jitter row is missed at slow and fast on the extracted bank. On the schematic it was 1.28 ps at slow and 1.43 ps at fast. Flicker noise of the bias cell's beta multiplier reaches the oscillator's tail, and the extracted bank raises the oscillator's slope against its tail current from about 59 to 80 kHz/µA at slow. The trim of the fixed MIM does not mend it, and the first change to the bias cell made it worse (doc/notes/jitter-extracted-bank.md, doc/notes/noise-slow-extracted-jitter.md). The row stands in signoff/pending with its figures. The stretch row of 1.2 ps is missed at slow and fast.
+
+The loop bench stops on the first ten edge errors that span less than 10 ps. At slow that falls on the overshoot of the step response, so its lock error of 39 ps is the overshoot's peak, not a static offset. The static phase error is the pump bench's row. Power is judged at typical, and at fast it is 37.3 mW, over the 36 mW that the specification states for typical.
+
+The flow rows (setup and hold slack at the library's slow and fast corners, routing violations) are not measured, because the OpenROAD flow of the control logic is not built yet. They stand in signoff/pending with the other parts still to come.
+
+The fixed MIM between the tank nodes is the trim of the drawn bank (3.6 by 9 µm). It keeps the highest band 55 MHz over 2.46 GHz at slow and 8.8 MHz over it at the hot crossing with the passives low, the least margin of the four crossings, and the lowest band 19 MHz under 2.34 GHz at fast (doc/notes/bank-extracted-trim.md, doc/corners.md).
 
 Other figures of the same runs:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Oscillator gain at park (MHz/V) | -108.0 | -108.0 | -109.2 | vco |
-| Largest gate-oxide voltage over a cycle (V), rating 1.95 | 1.88 | 1.77 | 1.94 | vco |
-| vctrl ripple at twice the oscillator frequency (mV peak) | 0.78 | 0.31 | 1.34 | vco |
-| PFD and pump charge slope (µA) | 104.0 | 82.0 | 131.1 | model |
-| PFD on-time in lock (ps) | 215 | 266 | 163 | model |
-| Whole PLL disabled, supply current (µA) | 5.8 | 11.0 | 35.6 | model |
+| Oscillator gain at park (MHz/V) | -107.5 | -107.9 | -109.8 | vco, extracted bank |
+| Start-up gain at the lock point | 3.78 | 2.54 | 4.80 | vco, extracted bank |
+| Largest gate-oxide voltage over a cycle (V), rating 1.95 | 1.871 | 1.767 | 1.947 | vco, extracted bank |
+| vctrl ripple at twice the oscillator frequency (mV peak) | 0.63 | 0.25 | 1.11 | vco, extracted bank |
 | Divider free-running rate with the tank still (MHz) | 4274 | 0 | 5155 | divider, no mismatch |
 
-The whole sign-off run took 17 minutes for the benches and 9 minutes for the three planted faults, all of which were caught. CPU time of each bench run on that machine, with every core busy:
+CPU time of each bench run on that machine, with other runs beside them:
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| vco (wall) | 128 s | 119 s | 160 s |
-| model | 347 s | 325 s | 359 s |
-| loop | 489 s | 502 s | 513 s |
-| monitor | 229 s | 213 s | 230 s |
-| pump, nominal run with the charge sweep | 126 s | 136 s | 143 s |
-| pump, largest of 20 samples | 28 s | 21 s | 29 s |
-| divider, largest of 20 samples | 19 s | 16 s | 23 s |
-| logic (Verilator build and run), reset | 30 s, 0.1 s | | |
+| vco | 88 s | 95 s | 109 s |
+| model | 237 s | 251 s | 273 s |
+| loop | 362 s | 417 s | 438 s |
+| monitor | 250 s | 209 s | 279 s |
+| pump, nominal run with the charge sweep | 91 s | 96 s | 99 s |
+| pump, largest of 20 samples | 28 s | 28 s | 34 s |
+| bank (bank.toml) | 1.2 to 1.7 s | | |
+| divider, largest of 20 samples | 18 s | | |
+| logic (Verilator build and run) | 21 s | | |
+
+![Bank layout](doc/bank_layout.png)
+
+The bank's layout, drawn by `make layout-plot` from the built GDS, shows the control resistor and well-hold MIM at the top, the two varactors with the fixed MIM between them beside the tank ports, the switched array of 16 slices in a common-centroid order with the tank spines at both edges, and the hold resistors, inverters and hold capacitors below.
 
 ![Lock transient at typical](doc/lock_typical.png)
 
-The lock transient above is the loop bench's run at typical on the schematic. The pump is on from the start, the reference rises with the first feedback edges, and then steps 0.2 ns with vctrl 10 mV off its lock point, both toward the window's centre. The run ends once ten edge errors span less than 10 ps, and the model is compared with the same transient (doc/notes/loop-bench-time.md, doc/notes/loop-model-agreement.md).
+The lock transient above is the loop bench's run at typical on the schematic, before the bank was drawn. The pump is on from the start, the reference rises with the first feedback edges, and then steps 0.2 ns with vctrl 10 mV off its lock point, both toward the window's centre. The run ends once ten edge errors span less than 10 ps, and the model is compared with the same transient (doc/notes/loop-bench-time.md, doc/notes/loop-model-agreement.md).
 
 ![Tuning curves at typical](doc/vco_tuning.png)
 
@@ -81,17 +90,18 @@ The tuning curves come from a hand run of `benches/vco.py --corner typical --plo
 | Command | What it does |
 |---|---|
 | `make` | builds the gm/ID and delay tables from the kit's models and runs the closed loop on transistors at typical, writing the lock transient plot to build/plots/ |
-| `make test` | runs the pytest suites, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the pytest suites, draws and extracts the bank, then runs `signoff run` whole on every configuration in signoff/ (signoff/mazik.toml and signoff/bank.toml), then prints signoff/pending |
 
-Each bench also runs by hand at one corner, for example `make vco CORNER=slow`, and likewise `model`, `loop`, `pump`, `divider`, `monitor`, `logic`, `reset`, `noise` and `standby`. `make loop-behavioural` runs the loop with every block behavioural and `make blocks` the block benches used for sizing. Outside CI, `make crossings`, `make cold-start-sweep` and `make temperature-ramp` run the sweeps whose results are recorded in doc/corners.md, and `make oscillator-tables` remakes the oscillator tables in tests/cases that the logic bench reads. `.ci/run` installs the Python packages into build/venv and calls `make test`.
+Each bench also runs by hand at one corner, for example `make vco CORNER=slow`, and likewise `model`, `loop`, `pump`, `divider`, `monitor`, `logic`, `reset`, `noise` and `standby`. `make loop-behavioural` runs the loop with every block behavioural and `make blocks` the block benches used for sizing. Outside CI, `make crossings`, `make cold-start-sweep` and `make temperature-ramp` run the sweeps whose results are recorded in doc/corners.md, and `make oscillator-tables` remakes the oscillator tables in tests/cases that the logic bench reads, from the extracted bank. `make layout` draws the bank into build/layout/bank.gds, `make extract` extracts it for hand runs and sign-off, and `make layout-plot` draws doc/bank_layout.png. `.ci/run` installs the Python packages into build/venv and calls `make test`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 (with XSPICE, d_cosim and its vlnggen script), Verilator, Icarus Verilog, OpenVAF and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 (with XSPICE, d_cosim and its vlnggen script), Verilator, Icarus Verilog, OpenVAF, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | cells/ | one leaf subcircuit a file, with the reason for each size beside the device |
+| layout/ | the bank's gdstk drawing, the merge of its extracted fingers, its extraction set-up and its plot |
 | netlist/ | the oscillator, the whole PLL and the clock spine load, which only connect leaves |
 | rtl/ | the control logic in SystemVerilog |
 | models/ | the coil's pi model, the behavioural blocks, and the behavioural loop of the monitor bench (Verilog-A oscillator, XSPICE parts, d_cosim top) |
