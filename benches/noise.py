@@ -119,8 +119,7 @@ def main(arguments=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("tail path by generator, share of the tail density at 100 kHz and 1 MHz:")
-    shares = {key: [np.interp(math.log(f), np.log(source.frequency), source.density)
-                    / oscillator.tail_density.at(f) for f in (1e5, 1e6)]
+    shares = {key: [source.at(f) / oscillator.tail_density.at(f) for f in (1e5, 1e6)]
               for key, source in oscillator.tail_sources.items()}
     for key, (low, high) in sorted(shares.items(), key=lambda item: -item[1][0])[:TAIL_LISTED]:
         print(f"  {key}: {low:.3f} {high:.3f}")

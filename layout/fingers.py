@@ -46,7 +46,7 @@ def merge(text):
         raise NetlistError("the netlist holds no complete subcircuit")
     if re.search(r"(?m)^\+", text):
         raise NetlistError("continuation lines are not read")
-    groups, order, lines = {}, [], []
+    groups, lines = {}, []
     for line in text.split("\n"):
         device = parse_device(line)
         if device is None or device[2] not in TRANSISTORS:
@@ -60,7 +60,6 @@ def merge(text):
         key = finger_key(nodes, model, parameters)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             lines.append(key)
         groups[key].append((name, nodes, parameters))
     out = []

@@ -485,10 +485,15 @@ def referred_sources(frequency, tail, gain):
             for key, value in tail.items()}
 
 
+def summed(sources):
+    """The sum of spectra on one frequency grid, {generator: Spectrum} to a Spectrum."""
+    spectra = list(sources.values())
+    return Spectrum(spectra[0].frequency, sum(spectrum.density for spectrum in spectra))
+
+
 def referred_density(frequency, tail, gain):
     """The tail path's generators referred to the ib_vco current and summed, a Spectrum in A²/Hz."""
-    sources = referred_sources(frequency, tail, gain)
-    return Spectrum(np.asarray(frequency, float), sum(source.density for source in sources.values()))
+    return summed(referred_sources(frequency, tail, gain))
 
 
 def tail_sensitivity(setup, code, vctrl, step=TAIL_STEP):
@@ -621,7 +626,7 @@ def oscillator_noise(setup, code, vctrl, offsets=OFFSETS):
     offsets = np.asarray(offsets, float)
     _, carrier_part, direct_part = leeson(offsets, h, frozen.white, frozen.frequency, frozen.flicker)
     tail_sources = referred_sources(frozen.frequency, frozen.tail, frozen.tail_gain)
-    tail_density = Spectrum(np.asarray(frozen.frequency, float), sum(s.density for s in tail_sources.values()))
+    tail_density = summed(tail_sources)
     slope = tail_sensitivity(setup, code, vctrl)
     tail_part = tail_phase_noise(offsets, slope, tail_density)
 
