@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint noise model \
+.PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint flow noise model \
         oscillator-tables cold-start-sweep temperature-ramp crossings test pytest signoff pending clean
 
 all: tables loop
@@ -55,6 +55,10 @@ reset:
 
 lint:
 	verilator --lint-only -Wall --top-module mazik_ctrl rtl/*.sv
+
+# Control logic through the OpenROAD flow, timed at the slow and fast library corners
+flow:
+	$(PYTHON) flow/run.py --work build/flow
 
 # Noise budget sources and supply pushing at one corner, with the phase noise plot
 noise:

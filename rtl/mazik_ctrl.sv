@@ -60,6 +60,7 @@ module mazik_ctrl (
     logic [7:0]  div8_johnson;
     logic [7:0]  ref_div8_johnson;
     logic [3:0]  ref_div8_state;
+    logic [3:0]  ref_div8_decoded;
     logic [3:0]  ref_div8_last;
     logic [11:0] ref_div8_count;
     logic        locked;
@@ -163,13 +164,17 @@ module mazik_ctrl (
             ref_div8_state = 4'd0 - ref_div8_state;
     end
 
+    // The decoded state is registered before the accumulator, because the decode and
+    // the 12-bit add in one reference cycle miss 10 ns at the slow library corner.
     always_ff @(posedge ref_clk or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
-            ref_div8_last  <= '0;
-            ref_div8_count <= '0;
+            ref_div8_decoded <= '0;
+            ref_div8_last    <= '0;
+            ref_div8_count   <= '0;
         end else begin
-            ref_div8_last  <= ref_div8_state;
-            ref_div8_count <= ref_div8_count + {8'd0, ref_div8_state - ref_div8_last};
+            ref_div8_decoded <= ref_div8_state;
+            ref_div8_last    <= ref_div8_decoded;
+            ref_div8_count   <= ref_div8_count + {8'd0, ref_div8_decoded - ref_div8_last};
         end
     end
 

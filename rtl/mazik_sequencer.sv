@@ -91,7 +91,16 @@ module mazik_sequencer (
     logic [11:0] stored_count;
     logic        watchdog_active;
 
-    assign count      = div8_count - count_start;
+    // The window's count is registered, and a trial is judged one cycle after its 256
+    // cycles, because the subtraction and the decisions together miss 10 ns at the
+    // slow library corner.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            count <= '0;
+        else
+            count <= div8_count - count_start;
+    end
+
     assign count_step = count > previous_count ? count - previous_count : previous_count - count;
     assign keep       = count > THRESHOLD;
     assign count_bad  = count < COUNT_MIN || count > COUNT_MAX
@@ -219,7 +228,7 @@ module mazik_sequencer (
                     end
 
                     COUNT: begin
-                        if (timer == 10'(COUNT_CYCLES - 1)) begin
+                        if (timer == 10'(COUNT_CYCLES)) begin
                             timer        <= '0;
                             search_count <= count;
                             if (purpose == RECOUNT) begin

@@ -48,13 +48,13 @@ presetn resets every domain asynchronously, and each domain releases its own res
 | ref_clk | pclk | band, SEARCH_COUNT, MON_COUNT | toggle handshake |
 | fb_clk | pclk | ref_lost | two-flop synchroniser |
 
-No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period (3.3 ns). The reference domain decodes the state and adds its advance each cycle to a 12-bit count. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
+No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period. The constraints hold it under 2.78 ns, the period of a free-running divider at 360 MHz (flow/constraint.sdc). The reference domain decodes the state into a register and adds its advance to a 12-bit count one cycle later, because the decode and the add together do not fit one reference cycle at the slow library corner. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
 
 A handshake copies its source into a holding register only when the last transfer has been acknowledged and the source differs from the last copy. The target loads the holding register when it sees the synchronised request change, so the data is stable by then. A burst of writes therefore ends with the last value in the target.
 
 ## Sequence
 
-Setting CTRL.enable raises bias_en at once and osc_en 1 µs later, with or without a reference. The sequencer waits for the synchronised osc_en and then 30 reference cycles for the oscillator to start, so at least 1.3 µs pass from enable. It then waits for the first change of the div8 count, and the oscillator watchdog runs from here on. Each trial of the search sets one band bit, MSB first, waits 16 reference cycles for the bank to settle and counts div8 over 256 reference cycles.
+Setting CTRL.enable raises bias_en at once and osc_en 1 µs later, with or without a reference. The sequencer waits for the synchronised osc_en and then 30 reference cycles for the oscillator to start, so at least 1.3 µs pass from enable. It then waits for the first change of the div8 count, and the oscillator watchdog runs from here on. Each trial of the search sets one band bit, MSB first, waits 16 reference cycles for the bank to settle and counts div8 over 256 reference cycles. The count is registered, so a trial is judged one cycle after its 256 cycles.
 
 | State | Outputs | Leaves when | Next |
 |---|---|---|---|
