@@ -4,7 +4,8 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint noise model \
-        oscillator-tables cold-start-sweep temperature-ramp crossings test pytest signoff pending clean
+        oscillator-tables cold-start-sweep temperature-ramp crossings datasheet datasheet-runs test pytest signoff \
+        pending clean
 
 all: tables loop
 
@@ -76,6 +77,18 @@ temperature-ramp:
 # Block benches at the corner crossings, by hand and outside CI, recorded in doc/corners.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# Datasheet: every bench at its corners into build/sim, then the figures and tables from those runs.
+# signoff sim exits 1 on a missed row, so one run's exit status must not stop the others. The collect step
+# fails on any run that left no figures or not every row.
+DATASHEET_JOBS ?= 2
+
+datasheet-runs: extract
+	$(PYTHON) doc/datasheet.py commands | xargs -d '\n' -P $(DATASHEET_JOBS) -I{} sh -c '{} || echo "ended with a missed row or a failure: {}"'
+
+datasheet:
+	$(PYTHON) doc/datasheet.py collect
+	$(PYTHON) doc/datasheet.py fill
 
 test: pytest signoff pending
 
