@@ -119,10 +119,16 @@ def main(arguments=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("tail path by generator, share of the tail density at 100 kHz and 1 MHz:")
+    # A generator with a zero or negative density point has no log-log reading, so it is named apart
+    readable = {key: source for key, source in oscillator.tail_sources.items() if np.all(source.density > 0)}
     shares = {key: [source.at(f) / oscillator.tail_density.at(f) for f in (1e5, 1e6)]
-              for key, source in oscillator.tail_sources.items()}
+              for key, source in readable.items()}
     for key, (low, high) in sorted(shares.items(), key=lambda item: -item[1][0])[:TAIL_LISTED]:
         print(f"  {key}: {low:.3f} {high:.3f}")
+    unread = sorted(set(oscillator.tail_sources) - set(readable))
+    if unread:
+        print(f"  {len(unread)} generators not positive at every point (gate currents and gate resistance), "
+              "left out of the shares")
     print("All figures are estimates: ngspice has no periodic noise analysis (oscillator from the ISF and .noise).")
 
     if options.plot:

@@ -14,7 +14,7 @@ fb ------> [pfd: buffer]             ^ park   ^ band[3:0]                       
 
 ## Results
 
-The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every bench that holds the bank simulates its capacitance-only extraction, with each transistor's fingers merged into one device. Every other cell is its schematic. The figures below come from `signoff sim signoff/mazik.toml BENCH --corner typical,slow,fast` of each bench on the extracted bank, on an 8-core machine with other runs beside them. The jitter, supply jitter, lock time, bandwidth and phase margin rows come from the loop model fed by block simulations at the same corner. Mismatch rows give the range of three sigma about the mean over 20 fixed seeds. The divider holds no part of the bank, and its figures come from the previous whole sign-off run on the schematic, confirmed at typical on the current cells.
+The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every bench that holds the bank simulates its capacitance-only extraction, with each transistor's fingers merged into one device. Every other cell is its schematic. The figures below come from `signoff sim signoff/mazik.toml BENCH --corner C -j 1` of each bench at typical, slow and fast, the runs that doc/datasheet.md records and names, on an 8-core machine with other runs beside them. The jitter, supply jitter, lock time, bandwidth and phase margin rows come from the loop model fed by block simulations at the same corner. Mismatch rows give the range of three sigma about the mean over 20 fixed seeds. The flow rows come from OpenROAD and OpenSTA on the routed control logic.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -38,6 +38,9 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 | Monitor flags on a locked loop | 0 | 0 | 0 | 0 | monitor, behavioural loop |
 | Failed checks of the logic bench | 0 | 0 of 261 | | | logic, Verilator, oscillator tables of the extracted bank |
 | Unknown outputs after reset | 0 | 0 | | | reset, Icarus |
+| Setup slack at the slow and fast library corners, 5% derate (ns) | ≥ 0 | | 0.62 | 1.99 | flow, OpenSTA on the routed netlist |
+| Hold slack at the slow and fast library corners, 5% derate (ns) | ≥ 0 | | 0.28 | 0.12 | flow, OpenSTA on the routed netlist |
+| Routing violations after detailed routing | 0 | 0 | | | flow, OpenROAD |
 
 The bank alone is signed off by `signoff run signoff/bank.toml`: no DRC error in Magic's full rules or the kit's KLayout deck, LVS matching `cells/bank.sp`, and a least Q at 2.4 GHz over every code at both ends of the vctrl window of 72.8, 49.8 and 81.7 at typical, slow and fast (row at least 30, bank bench on the extracted bank). The cell is 46.25 by 288.2 µm.
 
@@ -45,7 +48,7 @@ The jitter row is missed at slow and fast on the extracted bank. On the schemati
 
 The loop bench stops on the first ten edge errors that span less than 10 ps. At slow that falls on the overshoot of the step response, so its lock error of 39 ps is the overshoot's peak, not a static offset. The static phase error is the pump bench's row. Power is judged at typical, and at fast it is 37.3 mW, over the 36 mW that the specification states for typical.
 
-The flow rows (setup and hold slack at the library's slow and fast corners, routing violations) are not measured, because the OpenROAD flow of the control logic is not built yet. They stand in signoff/pending with the other parts still to come.
+The control logic goes through the stock OpenROAD flow for sky130hd by `flow/run.py` (doc/flow.md). It repairs at the slow and fast library corners, and OpenSTA then times the routed netlist at each corner with that corner alone loaded. The slack columns above are the slow and fast library corners, not the analog corners.
 
 The fixed MIM between the tank nodes is the trim of the drawn bank (3.6 by 9 µm). It keeps the highest band 55 MHz over 2.46 GHz at slow and 8.8 MHz over it at the hot crossing with the passives low, the least margin of the four crossings, and the lowest band 19 MHz under 2.34 GHz at fast (doc/notes/bank-extracted-trim.md, doc/corners.md).
 
@@ -83,7 +86,7 @@ The lock transient above is the loop bench's run at typical on the schematic, be
 
 ![Tuning curves at typical](doc/vco_tuning.png)
 
-The tuning curves come from a hand run of `benches/vco.py --corner typical --plot` on the final cells (schematic). The phase noise by source, an estimate, is in doc/noise.md, and the control logic, its registers and its bench are described in doc/control.md. The behavioural loop of the monitor bench is described in doc/behavioural_loop.md and the loop model in doc/model.md. Hand runs at the crossings of the specification's ranges are in doc/corners.md.
+The tuning curves come from a hand run of `benches/vco.py --corner typical --plot` on the final cells (schematic). The phase noise by source, an estimate, is in doc/noise.md, and the control logic, its registers and its bench are described in doc/control.md. The behavioural loop of the monitor bench is described in doc/behavioural_loop.md and the loop model in doc/model.md. Hand runs at the crossings of the specification's ranges are in doc/corners.md. doc/datasheet.md gives every row at every corner with its margin, its run and its source.
 
 ## Building and testing
 
@@ -92,9 +95,9 @@ The tuning curves come from a hand run of `benches/vco.py --corner typical --plo
 | `make` | builds the gm/ID and delay tables from the kit's models and runs the closed loop on transistors at typical, writing the lock transient plot to build/plots/ |
 | `make test` | runs the pytest suites, draws and extracts the bank, then runs `signoff run` whole on every configuration in signoff/ (signoff/mazik.toml and signoff/bank.toml), then prints signoff/pending |
 
-Each bench also runs by hand at one corner, for example `make vco CORNER=slow`, and likewise `model`, `loop`, `pump`, `divider`, `monitor`, `logic`, `reset`, `noise` and `standby`. `make loop-behavioural` runs the loop with every block behavioural and `make blocks` the block benches used for sizing. Outside CI, `make crossings`, `make cold-start-sweep` and `make temperature-ramp` run the sweeps whose results are recorded in doc/corners.md, and `make oscillator-tables` remakes the oscillator tables in tests/cases that the logic bench reads, from the extracted bank. `make layout` draws the bank into build/layout/bank.gds, `make extract` extracts it for hand runs and sign-off, and `make layout-plot` draws doc/bank_layout.png. `.ci/run` installs the Python packages into build/venv and calls `make test`.
+Each bench also runs by hand at one corner, for example `make vco CORNER=slow`, and likewise `model`, `loop`, `pump`, `divider`, `monitor`, `logic`, `reset`, `noise` and `standby`. `make loop-behavioural` runs the loop with every block behavioural and `make blocks` the block benches used for sizing. Outside CI, `make crossings`, `make cold-start-sweep` and `make temperature-ramp` run the sweeps whose results are recorded in doc/corners.md, and `make oscillator-tables` remakes the oscillator tables in tests/cases that the logic bench reads, from the extracted bank. `make layout` draws the bank into build/layout/bank.gds, `make extract` extracts it for hand runs and sign-off, and `make layout-plot` draws doc/bank_layout.png. `make flow` runs the control logic through the OpenROAD flow in build/flow, `make datasheet-runs` makes the recorded runs and `make datasheet` fills doc/datasheet.md from them. `.ci/run` installs the Python packages into build/venv and calls `make test`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 (with XSPICE, d_cosim and its vlnggen script), Verilator, Icarus Verilog, OpenVAF, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 (with XSPICE, d_cosim and its vlnggen script), Verilator, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, OpenROAD with OpenSTA, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
 
 ## Repository
 
@@ -104,9 +107,10 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 | layout/ | the bank's gdstk drawing, the merge of its extracted fingers, its extraction set-up and its plot |
 | netlist/ | the oscillator, the whole PLL and the clock spine load, which only connect leaves |
 | rtl/ | the control logic in SystemVerilog |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the control logic |
 | models/ | the coil's pi model, the behavioural blocks, and the behavioural loop of the monitor bench (Verilog-A oscillator, XSPICE parts, d_cosim top) |
 | benches/ | the sign-off benches (vco, model, pump, divider, loop, monitor, logic, reset), the block benches used for sizing and the crossings script |
 | mazik/ | Python: run helpers, tables, measurements, the loop model and noise budget, and the bench code |
 | tests/ | pytest suites, the oscillator tables in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits copies and the pending list |
-| doc/ | design review table, control logic, model, noise and behavioural loop descriptions, corner crossings, design notes and plots |
+| doc/ | datasheet and its generator, design review table, flow, control logic, model, noise and behavioural loop descriptions, corner crossings, design notes and plots |
