@@ -181,8 +181,7 @@ def lock_figures(setup, table):
 
 def run(setup, report=print):
     start = spice.cpu_seconds()
-    for note in vco.stand_ins(setup):
-        report(f"stand-in: {note}")
+    vco.check_cells(setup)
 
     # Oscillator
     # The lock point search measures the lock band's gain at park. Every band's curve has about the

@@ -36,14 +36,16 @@ INSTANCE = "xvco tank_p tank_n vctrl_pin band0 band1 band2 band3 ib_vco en vdd_v
 STRESS_PARTS = ("xvco.xcore.", "xvco.xbank.")
 STRESS_LISTED = 4
 
-STAND_IN_NOTES = {
-    "mazik_bias": "bias cell absent: ideal 400 uA sink on ib_vco, vpark from a pfet_01v8 replica at 10 uA",
-    "mazik_cml_div2": "divider absent: a 60 fF MIM a side stands in for its input",
-    "mazik_lf": "filter absent: a 0.7 pF MIM stands in for its C2",
-}
+# Cells that the deck simulates, each subcircuit with its schematic's file in cells/
+CELLS = {"mazik_bias": "bias", "mazik_vco_core": "vco_core", "mazik_bank": "bank", "mazik_cml_div2": "cml_div2",
+         "mazik_lf": "lf"}
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class MissingCell(BenchError):
     pass
 
 
@@ -51,31 +53,25 @@ def window(setup):
     return WINDOW_LOW, min(setup.vdd - WINDOW_HEADROOM, WINDOW_TOP)
 
 
-def present(setup, name):
-    return re.search(rf"(?im)^\.subckt\s+{name}\s", setup.netlist.read_text()) is not None
+def missing_cells(setup):
+    text = setup.netlist.read_text()
+    return [name for name in CELLS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
 
 
-def stand_ins(setup):
-    return [note for name, note in STAND_IN_NOTES.items() if not present(setup, name)]
+def check_cells(setup):
+    """Refuse a cell netlist that lacks a cell of the deck. No ideal part stands in for a missing cell."""
+    missing = missing_cells(setup)
+    if missing:
+        raise MissingCell(f"the cell netlist {setup.netlist} lacks {', '.join(missing)}, "
+                          f"and the oscillator deck simulates {', '.join(CELLS)}")
 
 
-def _bias_lines(setup):
-    if present(setup, "mazik_bias"):
-        return ["* Bias", "xbias en ib_vco ib_cp ib_div ib_buf vpark vdd 0 mazik_bias"]
-    return ["* Bias stand-in",
-            "isink_vco ib_vco 0 dc 400u",
-            "ipark vdd vpark dc 10u",
-            "xpark_replica 0 0 vpark vpark sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32",
-            "idivider vdd ib_div dc 50u",
-            "xdivider_reference ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+def _bias_lines():
+    return ["* Bias", "xbias en ib_vco ib_cp ib_div ib_buf vpark vdd 0 mazik_bias"]
 
 
-def _load_lines(setup, tank_p, tank_n):
-    if present(setup, "mazik_cml_div2"):
-        return ["* Load", f"xdivider {tank_p} {tank_n} i_p i_n q_p q_n ib_div vdd 0 mazik_cml_div2"]
-    return ["* Load stand-in",
-            f"xload_p {tank_p} 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3",
-            f"xload_n {tank_n} 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3"]
+def _load_lines(tank_p, tank_n):
+    return ["* Load", f"xdivider {tank_p} {tank_n} i_p i_n q_p q_n ib_div vdd 0 mazik_cml_div2"]
 
 
 def core_and_bank(setup):
@@ -88,14 +84,9 @@ def core_and_bank(setup):
     return devices
 
 
-def _filter_lines(setup):
-    if present(setup, "mazik_lf"):
-        return ["xfilter vctrl vdd 0 mazik_lf"]
-    return ["xvctrl_hold vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5"]
-
-
 def deck(setup, saved=()):
     """The oscillator with its bias, its load and the loop filter. Sources are stimulus behind kit resistors."""
+    check_cells(setup)
     lines = [setup.includes("models/coil.sp", "netlist/vco.sp"), ".options method=trap", "",
              "* Supply, the oscillator's through an ammeter",
              "vsupply vdd 0 {vdd}",
@@ -107,12 +98,12 @@ def deck(setup, saved=()):
              "* Control voltage behind 1.2 kOhm into the loop filter",
              "vvctrl vctrl_source 0 dc 1.0 ac 1",
              "xvctrl_source vctrl_source vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=4"]
-    lines += _filter_lines(setup) + ["vvctrl_meter vctrl vctrl_pin 0", "", "* Band and enable"]
+    lines += ["xfilter vctrl vdd 0 mazik_lf", "vvctrl_meter vctrl vctrl_pin 0", "", "* Band and enable"]
     for bit in range(BITS):
         lines += [f"vband{bit} band{bit}_source 0 0",
                   f"xband{bit}_source band{bit}_source band{bit} 0 sky130_fd_pr__res_high_po w=1.41 l=4"]
     lines += ["ven en_source 0 {vdd}", "xen_source en_source en 0 sky130_fd_pr__res_high_po w=1.41 l=4", ""]
-    lines += _bias_lines(setup) + [""] + _load_lines(setup, "tank_p", "tank_n")
+    lines += _bias_lines() + [""] + _load_lines("tank_p", "tank_n")
     save = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)", "v(vpark)", "v(vctrl)", "v(vctrl_pin)", "i(vvctrl_meter)"]
     save += [f"v({node})" for node in saved if f"v({node})" not in save]
     lines += ["", "* Start-up kick", ".ic v(tank_p)=0.05 v(tank_n)=-0.05", ""]
@@ -299,8 +290,9 @@ def small_signal(setup, cases):
     The start-up gain is the core's negative conductance over the loss of the bank, coil and load, at the
     DC point. The bank's Q is taken alone at every code and both window ends.
     """
+    check_cells(setup)
     body = [setup.includes("models/coil.sp"), "", "vsupply vdd 0 {vdd}", "ven en 0 {vdd}", ""]
-    body += _bias_lines(setup)
+    body += _bias_lines()
     body += ["", "* Core alone, tank held at 0 V",
              "vcore_p core_p 0 dc 0 ac 0.5", "vcore_n core_n 0 dc 0 ac 0.5 180",
              "xcore core_p core_n ib_vco en vdd 0 mazik_vco_core", "",
@@ -310,7 +302,7 @@ def small_signal(setup, cases):
     body += ["xbank rest_p rest_n vctrl band0 band1 band2 band3 vdd 0 mazik_bank",
              "xcoil rest_p rest_n 0 0 mazik_coil",
              "cwire_p rest_p 0 15f", "cwire_n rest_n 0 15f"]
-    body += _load_lines(setup, "rest_p", "rest_n")
+    body += _load_lines("rest_p", "rest_n")
     body += [""] + bank_alone_lines()
 
     control, names = [], []
@@ -501,8 +493,7 @@ def vctrl_ripple(table):
 
 def bench(setup, report=print):
     """The sign-off vco bench: prints its figures as 'name = number' lines and returns them."""
-    for note in stand_ins(setup):
-        report(f"stand-in: {note}")
+    check_cells(setup)
     table, extra = tuning(setup)
     found = figures(table)
     park_frequencies = {code: table[code]["park"]["frequency"] for code in CODES}
