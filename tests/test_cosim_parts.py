@@ -7,14 +7,14 @@ import pytest
 
 from mazik import cosim
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 PERIOD = 10e-9
 CYCLES = 12
 
 
 def run_parts(tmp_path, feedback_lead):
     """Reference and feedback at 100 MHz with the feedback leading by the given time, and a 300 MHz clock."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, and these parts run only in ngspice")
     delay = 2e-9
     deck = f"""* phase detector and divider
 .include "{cosim.MODELS / 'loop.sp'}"
