@@ -136,6 +136,9 @@ def main(arguments=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         corner_tables = {corner: tables.load(options.tables / f"oscillator_{corner}.json") for corner in CORNERS}
+        for corner, table in corner_tables.items():
+            if table.corner != corner:
+                raise tables.TableError(f"oscillator_{corner}.json holds the {table.corner} corner")
         binary = build(folder)
         checks = failures = 0
         for name, case, table, codes in cases(corner_tables):

@@ -196,7 +196,7 @@ BANKS = {"schematic": "schematic cells", "extracted": "the extracted bank and th
 
 
 def write_table(corner, folder=None, bank="schematic"):
-    from mazik import spice
+    from mazik import oscillator_table, spice
     setup = spice.Setup(corner, folder=folder or ROOT / "build" / "hand" / f"oscillator_{corner}",
                         extracted=("bank",) if bank == "extracted" else ())
     option = " --bank extracted" if bank == "extracted" else ""
@@ -204,6 +204,7 @@ def write_table(corner, folder=None, bank="schematic"):
         "generator": f"python -m mazik.model tables --corner {corner}{option}",
         "run": f"vco bench deck (mazik.vco.simulate), {BANKS[bank]}, every code at the window ends, "
                "at park and 50 mV either side of park; gain from the two park offsets",
+        "inputs": oscillator_table.input_record(corner),
     }
     table.update(measure_oscillator(setup)[0])
     Oscillator.from_table(table)

@@ -1,9 +1,13 @@
 """Oscillator band tables from the model's fits, and the tables of the logic bench's cases."""
 
+import ast
+import hashlib
 import json
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 BANDS = 16
 REFERENCE_HZ = 100e6
@@ -15,6 +19,15 @@ THRESHOLD = 764
 TARGET_COUNT = 768
 
 FIELDS = ("band_hz", "band_low_hz", "band_high_hz", "gain_hz_per_v")
+
+# Inputs of a table besides the deck's cells: connecting netlist, coil, the bank's drawing and extraction,
+# the deck's code, and the table code and its constants in the model
+INPUT_FILES = ("netlist/vco.sp", "models/coil.sp", "layout/bank.py", "layout/fingers.py", "layout/extract.toml",
+               "mazik/vco.py")
+TABLE_CODE = "mazik/model.py"
+TABLE_NAMES = ("CODES", "GAIN_OFFSET", "BANKS", "oscillator_points", "parabola_slope", "measure_oscillator",
+               "write_table")
+REMAKE = "make oscillator-tables"
 
 
 class TableError(ValueError):
@@ -85,7 +98,74 @@ def parse(data, source="table"):
                  columns["band_high_hz"], columns["gain_hz_per_v"])
 
 
-def load(path):
+def _sha256(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def _table_code(root):
+    """The source of each table function and constant in the model, by name."""
+    path = root / TABLE_CODE
+    text = path.read_text()
+    found = {}
+    for node in ast.parse(text).body:
+        if isinstance(node, (ast.FunctionDef, ast.ClassDef)):
+            names = [node.name]
+        elif isinstance(node, ast.Assign):
+            names = [target.id for target in node.targets if isinstance(target, ast.Name)]
+        else:
+            continue
+        for name in names:
+            if name in TABLE_NAMES:
+                found[name] = ast.get_source_segment(text, node)
+    absent = [name for name in TABLE_NAMES if name not in found]
+    if absent:
+        raise TableError(f"{path} has no {', '.join(absent)}")
+    return found
+
+
+def input_record(corner, root=ROOT):
+    """SHA-256 of each input that makes a table at a corner, and one digest over them all.
+
+    The writer stores this record in the table and the reader recomputes it, so a table made before a
+    change to any of its inputs is refused.
+    """
+    from mazik import spice, vco
+    root = Path(root)
+    if corner not in spice.CORNERS:
+        raise TableError(f"no corner {corner!r}")
+    files = [f"cells/{name}.sp" for name in vco.CELLS.values()] + list(INPUT_FILES)
+    inputs = {}
+    for name in files:
+        path = root / name
+        if not path.is_file():
+            raise TableError(f"{path}: input of the oscillator tables is missing")
+        inputs[name] = _sha256(path.read_bytes())
+    for name, source in _table_code(root).items():
+        inputs[f"{TABLE_CODE}:{name}"] = _sha256(source.encode())
+    inputs[f"corner {corner}"] = _sha256(json.dumps(spice.CORNERS[corner], sort_keys=True).encode())
+    digest = _sha256("".join(f"{name} {value}\n" for name, value in sorted(inputs.items())).encode())
+    return {"digest": digest, "files": inputs}
+
+
+def check_inputs(data, source="table", root=ROOT):
+    """Refuse a table whose recorded inputs differ from today's, naming each input that changed."""
+    recorded = data.get("inputs")
+    if not isinstance(recorded, dict) or not isinstance(recorded.get("files"), dict) or "digest" not in recorded:
+        raise TableError(f"{source}: no record of the inputs that made it; remake it with {REMAKE}")
+    current = input_record(str(data["corner"]), root)
+    if recorded["digest"] == current["digest"] and recorded["files"] == current["files"]:
+        return
+    names = sorted(set(recorded["files"]) | set(current["files"]))
+    changed = [name for name in names if recorded["files"].get(name) != current["files"].get(name)]
+    if changed:
+        reason = f"{', '.join(changed)} changed since it was made"
+    else:
+        reason = "its recorded digest does not match its recorded inputs"
+    raise TableError(f"{source}: {reason}; remake the tables with {REMAKE}")
+
+
+def load(path, root=ROOT):
+    """A committed table, checked for its fields and for the inputs that made it."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table")
@@ -93,7 +173,9 @@ def load(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise TableError(f"{path}: not JSON ({error})") from None
-    return parse(data, str(path))
+    table = parse(data, str(path))
+    check_inputs(data, str(path), root)
+    return table
 
 
 def with_bands(table, park_hz, broken=()):

@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -134,6 +135,94 @@ def test_missing_or_truncated_file_refused(tmp_path):
     (tmp_path / "cut.json").write_text(text[: len(text) // 2])
     with pytest.raises(tables.TableError):
         tables.load(tmp_path / "cut.json")
+
+
+# Inputs that made a table
+
+COPIED = ("cells", "netlist", "models", "layout", "mazik")
+
+
+def copy_inputs(tmp_path):
+    root = tmp_path / "copy"
+    for name in COPIED:
+        shutil.copytree(ROOT / name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return root
+
+
+def table_from(root, folder, corner="typical"):
+    """A table of the committed numbers, recorded as made from the inputs under root."""
+    data = json.loads((CASES / f"oscillator_{corner}.json").read_text())
+    data["inputs"] = tables.input_record(corner, root)
+    path = folder / f"oscillator_{corner}.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def test_table_of_unchanged_inputs_read(tmp_path):
+    root = copy_inputs(tmp_path)
+    assert tables.load(table_from(root, tmp_path), root).corner == "typical"
+
+
+@pytest.mark.parametrize("name", ["cells/vco_core.sp", "cells/bank.sp", "cells/bias.sp", "netlist/vco.sp",
+                                  "models/coil.sp", "layout/fingers.py", "layout/extract.toml", "mazik/vco.py"])
+def test_changed_input_refused_naming_table_and_input(tmp_path, name):
+    root = copy_inputs(tmp_path)
+    path = table_from(root, tmp_path)
+    with open(root / name, "a") as file:
+        file.write("\n# changed\n" if name.endswith((".py", ".toml")) else "\n* changed\n")
+    with pytest.raises(tables.TableError) as refused:
+        tables.load(path, root)
+    assert str(path) in str(refused.value)
+    assert f"{name} changed" in str(refused.value)
+
+
+def test_changed_table_code_refused(tmp_path):
+    root = copy_inputs(tmp_path)
+    path = table_from(root, tmp_path)
+    model = root / "mazik" / "model.py"
+    model.write_text(model.read_text().replace("GAIN_OFFSET = 0.05", "GAIN_OFFSET = 0.04"))
+    with pytest.raises(tables.TableError, match="mazik/model.py:GAIN_OFFSET changed"):
+        tables.load(path, root)
+
+
+def test_change_outside_the_inputs_accepted(tmp_path):
+    # The pump cell and the loop transfer take no part in the oscillator deck
+    root = copy_inputs(tmp_path)
+    path = table_from(root, tmp_path)
+    with open(root / "cells" / "cp.sp", "a") as file:
+        file.write("\n* changed\n")
+    model = root / "mazik" / "model.py"
+    model.write_text(model.read_text().replace("def zero_hz(self):", "def zero_hz(self):\n        # changed"))
+    assert tables.load(path, root).corner == "typical"
+
+
+def test_table_without_record_or_with_a_wrong_digest_refused(tmp_path):
+    root = copy_inputs(tmp_path)
+    path = table_from(root, tmp_path)
+    data = json.loads(path.read_text())
+    data["inputs"]["digest"] = "0" * 64
+    path.write_text(json.dumps(data))
+    with pytest.raises(tables.TableError, match="digest"):
+        tables.load(path, root)
+    del data["inputs"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(tables.TableError, match="no record of the inputs"):
+        tables.load(path, root)
+
+
+def test_logic_bench_fails_on_a_stale_table(tmp_path, capsys):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for corner in logic.CORNERS:
+        table_from(ROOT, folder, corner)
+    path = folder / "oscillator_slow.json"
+    data = json.loads(path.read_text())
+    data["inputs"]["files"]["cells/vco_core.sp"] = "0" * 64
+    path.write_text(json.dumps(data))
+    assert logic.main(["--tables", str(folder), "--folder", str(tmp_path / "run")]) == 1
+    refused = capsys.readouterr().err
+    assert str(path) in refused and "cells/vco_core.sp changed" in refused
+    assert not (tmp_path / "run" / "obj").exists()
 
 
 # Output of the logic testbench

@@ -128,7 +128,7 @@ A sticky bit is set by its event and cleared by writing 1 to it. An event in the
 
 ## Verification
 
-The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a SystemVerilog testbench in Verilator and runs each case from reset. The testbench closes the band search and lock loops around an oscillator whose bands come from the model's fits at each corner (`tests/cases/oscillator_CORNER.json`). The oscillator starts only after its full start-up delay (1 µs of bias after bias_en and 0.3 µs after osc_en). While parked it runs at its band's park frequency. Once released, its phase error and frequency error follow a critically damped loop that settles in about 2 µs, held inside the band's tuning range, so a band that cannot reach 2.4 GHz keeps phase_wide high. phase_wide rises 0.5 ns after a reference edge when the phase error exceeds 1 ns.
+The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a SystemVerilog testbench in Verilator and runs each case from reset. The testbench closes the band search and lock loops around an oscillator whose bands come from the model's fits at each corner (`tests/cases/oscillator_CORNER.json`). Each table records the SHA-256 of every input that made it, which are the cells that the oscillator deck simulates, `netlist/vco.sp`, the coil model, the bank's drawing and extraction scripts, `mazik/vco.py`, the model's table code and the corner's settings. The bench refuses a table whose inputs have changed since and names the changed input, and `make oscillator-tables` remakes the three tables from the extracted bank. The oscillator starts only after its full start-up delay (1 µs of bias after bias_en and 0.3 µs after osc_en). While parked it runs at its band's park frequency. Once released, its phase error and frequency error follow a critically damped loop that settles in about 2 µs, held inside the band's tuning range, so a band that cannot reach 2.4 GHz keeps phase_wide high. phase_wide rises 0.5 ns after a reference edge when the phase error exceeds 1 ns.
 
 | Case | What it checks | Design review row |
 |---|---|---|
