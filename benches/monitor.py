@@ -21,10 +21,13 @@ LONGEST_REFERENCES = 4000 + (2 + QUIET_WINDOWS + 5) * WINDOW + 800 + 200
 
 
 def run(setup, report=print):
+    marks = [spice.cpu_seconds()]
     table = cosim.oscillator_table(setup)
     (setup.folder / "oscillator_table.json").write_text(json.dumps(table, indent=1) + "\n")
     fit = cosim.fit_oscillator(cosim.table_points(table))
+    marks.append(spice.cpu_seconds())
     pump = cosim.pump_sweep(setup)
+    marks.append(spice.cpu_seconds())
     low, high = vco.window(setup)
 
     # A band whose whole range lies outside the monitor's accepted counts
@@ -38,14 +41,18 @@ def run(setup, report=print):
     logic = cosim.build_logic(setup.folder, {"QUIET_WINDOWS": QUIET_WINDOWS, "WRONG_BAND": wrong_band,
                                              "WINDOW": WINDOW, "COUNT_LOW": WINDOW - COUNT_MARGIN,
                                              "COUNT_HIGH": WINDOW + COUNT_MARGIN})
+    marks.append(spice.cpu_seconds())
     loop = cosim.LoopSetup(fit, pump, table["park_v"], sum(table["vctrl_cap_f"]) / 2, setup.vdd, osdi, logic,
                            setup.includes("models/cosim/loop.sp"))
     for stale in ("events.vcd", "vctrl.txt"):
         (setup.folder / stale).unlink(missing_ok=True)
     stop = cosim.RESET_AT + LONGEST_REFERENCES / cosim.REFERENCE_HZ
     body, control = cosim.deck(loop, stop)
-    spice.run(setup, "monitor", body, control)
+    log = spice.run(setup, "monitor", body, control)
+    if f"Override trtol to {cosim.TRUNCATION_TOLERANCE}" not in log:
+        raise cosim.CosimError("ngspice did not take the loop's truncation tolerance; see monitor.log")
     found = cosim.monitor_figures(cosim.read_vcd(setup.folder / "events.vcd"))
+    marks.append(spice.cpu_seconds())
 
     found.update({
         "wrong_band": wrong_band,
@@ -54,6 +61,10 @@ def run(setup, report=print):
         "park_v": table["park_v"],
         "pump_up_ua": float(cosim.np.interp(table["park_v"], pump.vctrl, pump.up)) * 1e6,
         "pump_dn_ua": float(cosim.np.interp(table["park_v"], pump.vctrl, pump.dn)) * 1e6,
+        "oscillator_cpu_s": marks[1] - marks[0],
+        "pump_cpu_s": marks[2] - marks[1],
+        "build_cpu_s": marks[3] - marks[2],
+        "loop_cpu_s": marks[4] - marks[3],
     })
     for name, value in found.items():
         report(f"{name} = {value:.6g}")

@@ -10,13 +10,16 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from mazik import spice
+from mazik import measure, spice
 
 ROOT = spice.ROOT
 MODELS = ROOT / "models" / "cosim"
 OSCILLATOR_SOURCE = MODELS / "oscillator.va"
 LOGIC_TOP = "mazik_cosim"
 LOGIC_BENCH = [MODELS / "mazik_cosim.sv", MODELS / "monitor_sequencer.sv"]
+# The C++ of the logic and Verilator's library are compiled unoptimised, which halves the build,
+# while the loop's time goes to the analog solver.
+LOGIC_COMPILE = ["-MAKEFLAGS", "OPT_FAST=-O0", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
 
 BITS = 4
 DIVISION = 8
@@ -179,7 +182,7 @@ def build_logic(folder, parameters, sources=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    arguments = ["--top-module", LOGIC_TOP, "-Wno-fatal", "--x-assign", "0", "--x-initial", "0"]
+    arguments = ["--top-module", LOGIC_TOP, "-Wno-fatal", "--x-assign", "0", "--x-initial", "0"] + LOGIC_COMPILE
     arguments += [f"-G{name}={value}" for name, value in parameters.items()]
     arguments += [str(path) for path in (sources or logic_sources())]
     ngspice = shutil.which("ngspice")
@@ -210,6 +213,7 @@ RECORDED = (["stage2", "stage1", "stage0"] + [f"status{k}" for k in range(len(ST
 EDGE = 100e-12
 RESET_AT = 50e-9
 MAX_STEP = 200e-12
+TRUNCATION_TOLERANCE = 7
 
 
 @dataclass
@@ -272,8 +276,11 @@ def deck(loop, stop_time, record="events.vcd", trace="vctrl.txt"):
         "abridge_done [done] [done_v] bridge",
         f".ic v(vctrl)={loop.vpark:.4f} v(xfilter.zero)={loop.vpark:.4f}",
     ]
+    # XSPICE cuts trtol to 1 once any A device is present, which nearly doubled the time points; xtrtol
+    # restores the analog default.
     control = [
         f"pre_osdi {loop.osdi}",
+        f"set xtrtol={TRUNCATION_TOLERANCE}",
         "stop when v(done_v) > " + half,
         f"tran 10n {stop_time:.6g} 0 {MAX_STEP:g}",
         "let stop_time = time[length(time) - 1]", "print stop_time",
@@ -288,55 +295,122 @@ def deck(loop, stop_time, record="events.vcd", trace="vctrl.txt"):
 # Transistor measurements at the run's corner
 
 GAIN_OFFSET = 0.05
+# Pump table step, and the ramp that measures it, 18 us each way
 PUMP_STEP = 0.05
+PUMP_HOLD = 1e-6
+PUMP_RAMP = 18e-6
+PUMP_MAX_STEP = 50e-9
+# The fit has one term a bank bit, so none, each bit alone and all set it.
+FIT_CODES = (0, 1, 2, 4, 8, 15)
+# Oscillator transients at 50 steps a cycle of 2.8 GHz, frequency over the last 5 ns
+OSCILLATOR_STOP = 10e-9
+OSCILLATOR_SETTLE = 5e-9
+MINIMUM_CYCLES = 10
 
 
-def oscillator_table(setup):
-    """Every code at the window ends, at park and 50 mV either side, with vctrl's capacitance, in one run.
+def oscillator_points(setup):
+    """(code, vctrl) of the fit: each fit code at both window ends, at park and 50 mV either side.
 
-    The points and keys are those of the loop model's oscillator table, so both fit the same measurement.
+    vctrl is a number in volts, or (offset,) from the bias's vpark inside the run.
     """
     from mazik import vco
     low, high = vco.window(setup)
-    offsets = (-GAIN_OFFSET, 0.0, GAIN_OFFSET)
-    points = []
-    for code in range(1 << BITS):
-        points += [(code, low)] + [(code, (vco.PARK, offset)) for offset in offsets] + [(code, high)]
-    results, extra = vco.simulate(setup, points, tag="oscillator", capacitance=True)
-    frequency = np.array([result["frequency"] for result in results]).reshape(1 << BITS, 5)
+    return [(code, vctrl) for code in FIT_CODES
+            for vctrl in (low, (-GAIN_OFFSET,), (0.0,), (GAIN_OFFSET,), high)]
+
+
+def oscillator_control(setup, points, tag="oscillator"):
+    """Control lines: vpark, a transient at each point, then vctrl's capacitance at both window ends."""
+    from mazik import vco
+    step = 1.0 / (vco.STEPS_PER_CYCLE * vco.HIGHEST)
+
+    def vctrl_lines(vctrl):
+        if isinstance(vctrl, tuple):
+            return [f"let vctrl_value = $park + {vctrl[0]:.4f}", "alter vvctrl dc=$&vctrl_value"]
+        return [f"alter vvctrl dc={vctrl:.4f}"]
+
+    def band_lines(code):
+        return [f"alter vband{bit} dc={setup.vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
+
+    lines = ["op", "set park = $&v(vpark)", "let vpark_v = v(vpark)", "print vpark_v", "destroy all"]
+    for number, (code, vctrl) in enumerate(points):
+        lines += band_lines(code) + vctrl_lines(vctrl)
+        lines += [f"tran {step:.4g} {OSCILLATOR_STOP:.4g} 0 {step:.4g}",
+                  f"wrdata {tag}_{number:03d}.txt v(tank_p) v(tank_n)", "destroy all"]
+    lines += band_lines(0)
+    for name, vctrl in zip(("vctrl_cap_low", "vctrl_cap_high"), vco.window(setup)):
+        lines += vctrl_lines(vctrl)
+        lines += [f"ac lin 1 {vco.CAP_FREQUENCY:g} {vco.CAP_FREQUENCY:g}",
+                  f"let {name} = imag(i(vvctrl_meter)) / (2 * pi * {vco.CAP_FREQUENCY:g} * real(v(vctrl_pin)))",
+                  f"print {name}", "destroy all"]
+    return "\n".join(lines)
+
+
+def oscillation_frequency(path):
+    """Frequency of one oscillator transient from its rising zero crossings after start-up."""
+    from mazik import vco
+    time, columns = measure.read_wrdata(path, ["tank_p", "tank_n"])
+    if time[-1] < OSCILLATOR_STOP * 0.999:
+        raise CosimError(f"{path}: transient stopped at {time[-1]:.3g} s")
+    late = time >= OSCILLATOR_SETTLE
+    differential = columns["tank_p"][late] - columns["tank_n"][late]
+    peak = float(np.max(differential) - np.min(differential)) / 2
+    if peak < vco.MINIMUM_SWING:
+        raise CosimError(f"{path}: no oscillation (differential peak {peak:.3f} V)")
+    try:
+        edges = measure.edges(time[late], differential, 0.0, "rise", minimum=MINIMUM_CYCLES + 1)
+    except ValueError as error:
+        raise CosimError(f"{path}: {error}") from error
+    return measure.frequency(edges)
+
+
+def oscillator_table(setup, tag="oscillator"):
+    """The oscillator at each fit point, vpark and vctrl's capacitance at both window ends, in one run."""
+    from mazik import vco
+    points = oscillator_points(setup)
+    for stale in setup.folder.glob(f"{tag}_*.txt"):
+        stale.unlink()
+    log = spice.run(setup, tag, vco.deck(setup), oscillator_control(setup, points, tag))
+    found = spice.values(log)
+    missing = [name for name in ("vpark_v", "vctrl_cap_low", "vctrl_cap_high") if name not in found]
+    if missing:
+        raise CosimError(f"{tag}: {', '.join(missing)} not printed; see {setup.folder / tag}.log")
+    park = found["vpark_v"]
+    rows = []
+    for number, (code, vctrl) in enumerate(points):
+        voltage = park + vctrl[0] if isinstance(vctrl, tuple) else vctrl
+        rows.append([code, voltage, oscillation_frequency(setup.folder / f"{tag}_{number:03d}.txt")])
     return {
         "corner": setup.corner,
-        "park_v": extra["vpark_v"],
-        "window_v": [low, high],
-        "band_hz": frequency[:, 2].tolist(),
-        "band_low_hz": frequency[:, 0].tolist(),
-        "band_high_hz": frequency[:, 4].tolist(),
-        "gain_hz_per_v": ((frequency[:, 3] - frequency[:, 1]) / (2 * GAIN_OFFSET)).tolist(),
-        "vctrl_cap_f": [extra["vctrl_cap_low"], extra["vctrl_cap_high"]],
+        "park_v": park,
+        "window_v": list(vco.window(setup)),
+        "points": rows,
+        "vctrl_cap_f": [found["vctrl_cap_low"], found["vctrl_cap_high"]],
     }
 
 
 def table_points(table):
-    """(code, vctrl, frequency) points of an oscillator table; the park offsets come back from the gain."""
+    """(code, vctrl, frequency) points of an oscillator table, checked for size and for every fit code."""
     try:
-        park = float(table["park_v"])
-        low, high = (float(value) for value in table["window_v"])
-        columns = [table[name] for name in ("band_low_hz", "band_hz", "band_high_hz", "gain_hz_per_v")]
+        points = [(int(code), float(vctrl), float(frequency)) for code, vctrl, frequency in table["points"]]
     except (KeyError, TypeError, ValueError) as error:
         raise CosimError(f"oscillator table is incomplete: {error}") from error
-    if any(len(column) != 1 << BITS for column in columns):
-        raise CosimError(f"oscillator table needs {1 << BITS} values in each band column")
-    points = []
-    for code, (f_low, f_park, f_high, gain) in enumerate(zip(*columns)):
-        points += [(code, low, f_low), (code, park, f_park), (code, high, f_high)]
-        points += [(code, park - GAIN_OFFSET, f_park - GAIN_OFFSET * gain),
-                   (code, park + GAIN_OFFSET, f_park + GAIN_OFFSET * gain)]
+    missing = sorted(set(FIT_CODES) - {code for code, _, _ in points})
+    if missing:
+        raise CosimError(f"oscillator table lacks codes {', '.join(map(str, missing))}")
     return points
 
 
 def pump_sweep(setup):
-    """The transistor pump's UP and DN currents against a held vctrl from rail to rail, with the bias cell."""
+    """The transistor pump's UP and DN currents against vctrl from rail to rail, with the bias cell.
+
+    vctrl is ramped slowly up and back down, and the two branches are averaged at each step of the
+    table, so that the output's capacitive current and the pump's lag cancel.
+    """
     low, high = 0.0, setup.vdd
+    ramp = (f"pwl(0 {low:.4g} {PUMP_HOLD:g} {low:.4g} {PUMP_HOLD + PUMP_RAMP:g} {high:.4g} "
+            f"{3 * PUMP_HOLD + PUMP_RAMP:g} {high:.4g} {3 * PUMP_HOLD + 2 * PUMP_RAMP:g} {low:.4g} "
+            f"{4 * PUMP_HOLD + 2 * PUMP_RAMP:g} {low:.4g})")
     body = [
         setup.includes(), "",
         "vsupply vdd 0 {vdd}",
@@ -352,30 +426,50 @@ def pump_sweep(setup):
     ]
     for name in ("up", "upb", "dn", "dnb", "park", "pump_en"):
         body += [f"v{name} {name}_source 0 0", f"r{name} {name}_source {name} 100"]
-    body += ["xpump up upb dn dnb vctrl park vpark ib_cp pump_en vdd 0 mazik_cp", "vhold vctrl 0 1.0"]
+    body += ["xpump up upb dn dnb vctrl park vpark ib_cp pump_en vdd 0 mazik_cp", f"vhold vctrl 0 {ramp}"]
+    stop = 4 * PUMP_HOLD + 2 * PUMP_RAMP
     control = ["alter vpump_en dc={:.4g}".format(setup.vdd)]
     for direction, (up, dn) in (("up", (setup.vdd, 0)), ("dn", (0, setup.vdd))):
         control += [f"alter vup dc={up:.4g}", f"alter vupb dc={setup.vdd - up:.4g}",
                     f"alter vdn dc={dn:.4g}", f"alter vdnb dc={setup.vdd - dn:.4g}",
-                    f"dc vhold {low:.4g} {high:.4g} {PUMP_STEP:g}",
-                    f"wrdata pump_{direction}.txt i(vhold)", "destroy all"]
+                    f"tran {PUMP_MAX_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}",
+                    f"wrdata pump_{direction}.txt v(vctrl) i(vhold)", "destroy all"]
     for stale in setup.folder.glob("pump_*.txt"):
         stale.unlink()
     spice.run(setup, "pump", "\n".join(body), "\n".join(control))
-    columns = {}
+    vctrl = np.linspace(low, high, int(round((high - low) / PUMP_STEP)) + 1)
+    currents = {}
     for direction in ("up", "dn"):
         path = setup.folder / f"pump_{direction}.txt"
         if not path.exists():
             raise CosimError(f"{path} was not written")
-        data = np.loadtxt(path)
-        if data.ndim != 2 or data.shape[1] < 2:
-            raise CosimError(f"{path} holds no sweep")
-        columns[direction] = data
-    vctrl = columns["up"][:, 0]
-    if len(vctrl) != len(columns["dn"]) or not np.allclose(vctrl, columns["dn"][:, 0]):
-        raise CosimError("the UP and DN sweeps differ in vctrl")
+        try:
+            time, columns = measure.read_wrdata(path, ["vctrl", "current"])
+        except ValueError as error:
+            raise CosimError(str(error)) from error
+        currents[direction] = ramp_average(time, columns["vctrl"], columns["current"], vctrl,
+                                           (PUMP_HOLD, PUMP_HOLD + PUMP_RAMP),
+                                           (3 * PUMP_HOLD + PUMP_RAMP, 3 * PUMP_HOLD + 2 * PUMP_RAMP))
     # i(vhold) flows from vctrl into the holding source, so a sinking UP reads negative
-    return fit_pump(vctrl, -columns["up"][:, 1], columns["dn"][:, 1])
+    return fit_pump(vctrl, -currents["up"], currents["dn"])
+
+
+def ramp_average(time, voltage, current, grid, rising, falling):
+    """Current at each grid voltage, the mean of a rising and a falling ramp of the voltage.
+
+    rising and falling are the (start, end) times of the two ramps, which must each span the grid.
+    """
+    branches = []
+    for (start, end), sign in ((rising, 1), (falling, -1)):
+        inside = (time >= start * (1 - 1e-9)) & (time <= end * (1 + 1e-9))
+        volts, amps = voltage[inside], current[inside]
+        if len(volts) < len(grid) or np.any(sign * np.diff(volts) <= 0):
+            raise CosimError("a pump ramp is too short or does not move one way")
+        if volts.min() > grid[0] + 1e-6 or volts.max() < grid[-1] - 1e-6:
+            raise CosimError(f"a pump ramp spans {volts.min():.3f} to {volts.max():.3f} V, short of the table")
+        order = np.argsort(volts)
+        branches.append(np.interp(grid, volts[order], amps[order]))
+    return (branches[0] + branches[1]) / 2
 
 
 # Recorded events

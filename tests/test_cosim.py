@@ -11,19 +11,11 @@ PARK = 0.98
 
 
 def known_table(fit=KNOWN):
-    """An oscillator table in the loop model's format, made from a known fit."""
-    codes = np.arange(16)
+    """An oscillator table as the monitor bench writes it, made from a known fit."""
     offset = cosim.GAIN_OFFSET
-    return {
-        "corner": "typical",
-        "park_v": PARK,
-        "window_v": list(WINDOW),
-        "band_hz": fit.frequency(codes, PARK).tolist(),
-        "band_low_hz": fit.frequency(codes, WINDOW[0]).tolist(),
-        "band_high_hz": fit.frequency(codes, WINDOW[1]).tolist(),
-        "gain_hz_per_v": ((fit.frequency(codes, PARK + offset) - fit.frequency(codes, PARK - offset))
-                          / (2 * offset)).tolist(),
-    }
+    points = [[code, vctrl, float(fit.frequency(code, vctrl))] for code in cosim.FIT_CODES
+              for vctrl in (WINDOW[0], PARK - offset, PARK, PARK + offset, WINDOW[1])]
+    return {"corner": "typical", "park_v": PARK, "window_v": list(WINDOW), "points": points}
 
 
 # Oscillator fit
@@ -51,6 +43,13 @@ def test_fit_from_table_keeps_band_order_and_gain_sign():
     assert gain == pytest.approx(truth, rel=0.05)
 
 
+def test_fit_on_six_codes_follows_every_band():
+    fit = cosim.fit_oscillator(cosim.table_points(known_table()))
+    codes = np.arange(16)
+    for vctrl in (WINDOW[0], PARK, WINDOW[1]):
+        assert np.max(np.abs(fit.frequency(codes, vctrl) / KNOWN.frequency(codes, vctrl) - 1)) < 1e-4
+
+
 def test_fit_follows_a_doubled_bank():
     doubled = cosim.OscillatorFit(KNOWN.f0, tuple(2 * value for value in KNOWN.bank), KNOWN.span, KNOWN.centre,
                                   KNOWN.width)
@@ -70,15 +69,41 @@ def test_fit_refuses_garbled_points():
         cosim.fit_oscillator([(code, vctrl, f) for code, vctrl, f in good if code < 8])
 
 
-def test_table_refuses_missing_column():
+def test_table_refuses_missing_or_garbled_points():
     table = known_table()
-    del table["band_high_hz"]
+    del table["points"]
     with pytest.raises(cosim.CosimError):
         cosim.table_points(table)
     table = known_table()
-    table["band_hz"] = table["band_hz"][:15]
+    table["points"] = [point for point in table["points"] if point[0] != 15]
     with pytest.raises(cosim.CosimError):
         cosim.table_points(table)
+    table = known_table()
+    table["points"][3] = table["points"][3][:2]
+    with pytest.raises(cosim.CosimError):
+        cosim.table_points(table)
+
+
+def write_tank(path, frequency, stop=cosim.OSCILLATOR_STOP, amplitude=0.5):
+    """A wrdata file of the two tank nodes in antiphase."""
+    time = np.arange(0, stop * (1 + 1e-9), 1 / (50 * 2.8e9))
+    tank = amplitude * np.sin(2 * np.pi * frequency * time)
+    path.write_text("\n".join(f"{t:.10e} {v:.10e} {t:.10e} {-v:.10e}" for t, v in zip(time, tank)) + "\n")
+    return path
+
+
+def test_oscillation_frequency_recovers_a_known_tone(tmp_path):
+    path = write_tank(tmp_path / "oscillator_000.txt", 2.41e9)
+    assert cosim.oscillation_frequency(path) == pytest.approx(2.41e9, rel=1e-5)
+
+
+def test_oscillation_frequency_refuses_short_or_still_runs(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.oscillation_frequency(write_tank(tmp_path / "short.txt", 2.41e9, stop=0.8 * cosim.OSCILLATOR_STOP))
+    with pytest.raises(cosim.CosimError):
+        cosim.oscillation_frequency(write_tank(tmp_path / "still.txt", 2.41e9, amplitude=0.05))
+    with pytest.raises(cosim.CosimError):
+        cosim.oscillation_frequency(write_tank(tmp_path / "slow.txt", 1.5e9))
 
 
 def test_far_band_picks_the_farther_end():
@@ -121,6 +146,34 @@ def test_pump_fit_refuses_wrong_sign_and_garbled_sweeps():
         cosim.fit_pump(vctrl, current[:-1], current)
     with pytest.raises(cosim.CosimError):
         cosim.fit_pump(vctrl, np.where(vctrl > 1, np.nan, current), current)
+
+
+def ramp_record(stop_ramp=1.0, capacitance=0.2e-12):
+    """A pump ramp up and back down, its current a known curve plus the output's capacitive current."""
+    hold, ramp = 1e-6, 18e-6
+    time = np.linspace(0, 4 * hold + 2 * ramp, 4001)
+    voltage = np.interp(time, [0, hold, hold + ramp, 3 * hold + ramp, 3 * hold + 2 * ramp, 4 * hold + 2 * ramp],
+                        [0, 0, 1.8 * stop_ramp, 1.8 * stop_ramp, 0, 0])
+    current = 100e-6 * np.tanh(voltage / 0.1) * np.tanh((1.8 - voltage) / 0.1) + capacitance * np.gradient(voltage, time)
+    return time, voltage, current, (hold, hold + ramp), (3 * hold + ramp, 3 * hold + 2 * ramp)
+
+
+def test_ramp_average_cancels_the_capacitive_current():
+    time, voltage, current, rising, falling = ramp_record()
+    grid = np.linspace(0, 1.8, 37)
+    found = cosim.ramp_average(time, voltage, current, grid, rising, falling)
+    truth = 100e-6 * np.tanh(grid / 0.1) * np.tanh((1.8 - grid) / 0.1)
+    assert np.max(np.abs(found - truth)) < 0.2e-6
+    assert np.max(np.abs(found - truth)[(grid > 0.4) & (grid < 1.4)]) < 1e-9
+
+
+def test_ramp_average_refuses_a_ramp_short_of_the_table():
+    time, voltage, current, rising, falling = ramp_record(stop_ramp=0.9)
+    with pytest.raises(cosim.CosimError):
+        cosim.ramp_average(time, voltage, current, np.linspace(0, 1.8, 37), rising, falling)
+    time, voltage, current, rising, falling = ramp_record()
+    with pytest.raises(cosim.CosimError):
+        cosim.ramp_average(time, voltage, current, np.linspace(0, 1.8, 37), falling, rising)
 
 
 # Event file and monitor figures

@@ -106,3 +106,14 @@ def test_every_xspice_delay_is_set():
     assert text.count(".model") >= 15
     assert models_without_delays(text) == []
     assert models_without_delays(".model slow d_and(rise_delay=1e-12)") == ["slow.fall_delay"]
+
+
+def test_loop_keeps_the_analog_truncation_tolerance():
+    fit = cosim.OscillatorFit(2.6e9, (0.008, 0.016, 0.033, 0.066), 0.02, 0.95, 0.45, 1.1)
+    pump = cosim.fit_pump([0.0, 0.6, 1.2, 1.8], [0.0, 1e-4, 1e-4, 1e-4], [1e-4, 1e-4, 1e-4, 0.0])
+    loop = cosim.LoopSetup(fit, pump, 0.98, 0.5e-12, 1.8, "oscillator.osdi", "mazik_cosim.so", "")
+    _, control = cosim.deck(loop, 150e-6)
+    lines = control.splitlines()
+    setting = lines.index(f"set xtrtol={cosim.TRUNCATION_TOLERANCE}")
+    assert setting < next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    assert f"{cosim.MAX_STEP:g}" in next(line for line in lines if line.startswith("tran "))
