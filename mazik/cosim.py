@@ -302,10 +302,11 @@ PUMP_RAMP = 18e-6
 PUMP_MAX_STEP = 50e-9
 # The fit has one term a bank bit, so none, each bit alone and all set it.
 FIT_CODES = (0, 1, 2, 4, 8, 15)
-# Oscillator transients at 50 steps a cycle of 2.8 GHz, frequency over the last 5 ns
+# Oscillator transients at 50 steps a cycle of 2.8 GHz, frequency over the last 5 ns, which hold
+# 10 cycles of the lowest band at slow
 OSCILLATOR_STOP = 10e-9
 OSCILLATOR_SETTLE = 5e-9
-MINIMUM_CYCLES = 10
+MINIMUM_CYCLES = 8
 
 
 def oscillator_points(setup):
