@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""PFD, pump and filter at the locked vctrl, closed through a behavioural oscillator."""
+"""PFD, pump and filter at the locked vctrl: the static offset with vctrl held, and the loop closed through a
+behavioural oscillator for the spur.
+
+A mismatch sample prints only the static offset and what it rests on: its lock vctrl is guessed from its
+own band search at park, and its closed loop and charge sweep, which no sampled row reads, are left out.
+"""
 
 import argparse
 import math
@@ -30,38 +35,50 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical", help="hand-run corner; sign-off sets its own")
     parser.add_argument("--sweep", choices=["auto", "yes", "no"], default="auto",
-                        help="charge against phase error (auto: only when no mismatch sample is asked)")
+                        help="charge against phase error (auto: only in a hand run, since no sign-off row reads it)")
     arguments = parser.parse_args()
 
     setup = spice.Setup(arguments.corner, spice.ROOT / "build" / "pump" / arguments.corner)
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     sampled = bool(os.environ.get("SIGNOFF_SEED", "").strip("0 "))
-    sweep = arguments.sweep == "yes" or (arguments.sweep == "auto" and not sampled)
+    sweep = arguments.sweep == "yes" or (arguments.sweep == "auto" and not signoff)
     figures = {}
     try:
-        band, vlock, gain, park = pump.lock_estimate(setup)
-        figures.update(band=band, vlock_v=vlock, park_v=park, gain_mhz_per_v=gain / 1e6)
+        if sampled:
+            band, vlock, park = pump.lock_guess(setup)
+            gain = None
+            figures.update(band=band, vlock_v=vlock, park_v=park)
+        else:
+            band, vlock, gain, park = pump.lock_estimate(setup)
+            figures.update(band=band, vlock_v=vlock, park_v=park, gain_mhz_per_v=gain / 1e6)
         figures["lock_cpu_s"] = spice.cpu_seconds()
 
-        start, charge_zero, slope = pump.zero_charge_error(setup, vlock)
-        figures["zero_charge_error_ps"] = start * 1e12
-        figures["charge_at_zero_fc"] = charge_zero * 1e15
-        figures["secant_gain_ua_per_rad"] = slope / (2 * math.pi) * 1e6
+        # The static offset: where a cycle's net charge into the held vctrl is zero, at the flip-flops
+        locked = pump.locked_offset(setup, vlock)
+        figures["static_phase_error_ps"] = locked.offset * 1e12
+        figures["zero_charge_error_ps"] = locked.error * 1e12
+        figures["charge_at_zero_fc"] = locked.charge_at_zero * 1e15
+        figures["secant_gain_ua_per_rad"] = locked.slope / (2 * math.pi) * 1e6
+        figures["locked_cpu_s"] = spice.cpu_seconds() - figures["lock_cpu_s"]
 
-        # The loop starts at the zero-charge offset, so that its last cycles are settled
-        offsets, time, columns = pump.closed_loop(setup, band, vlock, gain, start_error=start, cycles=LOOP_CYCLES)
-        last = offsets[-AVERAGED_CYCLES:]
-        figures["static_phase_error_ps"] = float(np.mean(last)) * 1e12
-        figures["static_phase_drift_ps"] = float(np.mean(offsets[-2:]) - np.mean(offsets[:2])) * 1e12
-        figures["edge_spread_ps"] = float(np.ptp(last)) * 1e12
+        if not sampled:
+            # The loop starts at the zero-charge error at its inputs, so that its last cycles are settled
+            mark = spice.cpu_seconds()
+            offsets, time, columns = pump.closed_loop(setup, band, vlock, gain, start_error=locked.error,
+                                                      cycles=LOOP_CYCLES)
+            last = offsets[-AVERAGED_CYCLES:]
+            figures["loop_phase_error_ps"] = float(np.mean(last)) * 1e12
+            figures["loop_phase_drift_ps"] = float(np.mean(offsets[-2:]) - np.mean(offsets[:2])) * 1e12
+            figures["loop_edge_spread_ps"] = float(np.ptp(last)) * 1e12
 
-        reference_hz = 1 / pump.REFERENCE_PERIOD
-        ripple = pump.harmonics(time, columns["vctrl"], reference_hz, HARMONICS, cycles=AVERAGED_CYCLES, detrend=True)
-        for n in range(PRINTED_HARMONICS):
-            figures[f"ripple_h{n + 1}_uv"] = abs(ripple[n]) * 1e6
-        figures["vctrl_mean_v"] = float(np.mean(columns["vctrl"][time > time[-1] - AVERAGED_CYCLES * pump.REFERENCE_PERIOD]))
-        figures["spur_dbc"] = pump.spur_dbc(gain, ripple, reference_hz)
-        figures["spur_first_harmonic_dbc"] = pump.spur_dbc(gain, ripple[:1], reference_hz)
-        figures["loop_cpu_s"] = spice.cpu_seconds() - figures["lock_cpu_s"]
+            reference_hz = 1 / pump.REFERENCE_PERIOD
+            ripple = pump.harmonics(time, columns["vctrl"], reference_hz, HARMONICS, cycles=AVERAGED_CYCLES, detrend=True)
+            for n in range(PRINTED_HARMONICS):
+                figures[f"ripple_h{n + 1}_uv"] = abs(ripple[n]) * 1e6
+            figures["vctrl_mean_v"] = float(np.mean(columns["vctrl"][time > time[-1] - AVERAGED_CYCLES * pump.REFERENCE_PERIOD]))
+            figures["spur_dbc"] = pump.spur_dbc(gain, ripple, reference_hz)
+            figures["spur_first_harmonic_dbc"] = pump.spur_dbc(gain, ripple[:1], reference_hz)
+            figures["loop_cpu_s"] = spice.cpu_seconds() - mark
 
         if sweep:
             charges = pump.charge_sweep(setup, SWEEP, vlock)

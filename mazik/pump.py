@@ -2,6 +2,7 @@
 
 import math
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -46,15 +47,16 @@ TICK_STOP = 1.2e-9
 TICK_STEP = 20e-12
 
 
-def tick_lines(reference_edges):
+def tick_lines(reference_edges, start=TICK_START):
     """A source on its own resistor whose corners force time points every 20 ps through each pump pulse.
 
     Between pulses the step may grow to 200 ps, but the pulses themselves then fell between a few time
-    points, and the integrated charge moved by up to 1.5 fC from one cycle to the next.
+    points, and the integrated charge moved by up to 1.5 fC from one cycle to the next. The points start
+    `start` after each edge.
     """
     points = [(0.0, 0.0)]
     for edge in reference_edges:
-        for k, time in enumerate(np.arange(edge + TICK_START, edge + TICK_STOP, TICK_STEP)):
+        for k, time in enumerate(np.arange(edge + start, edge + TICK_STOP, TICK_STEP)):
             points.append((time, float(k % 2)))
     return ["* Time points through the pump pulses", f"vtick tick 0 {pwl(points)}", "rtick tick 0 1meg"]
 
@@ -290,6 +292,15 @@ LOOP_MAXSTEP = 200e-12
 EDGE_SHARPNESS = 35
 
 
+def tanh_clock(name, node, vdd, argument):
+    """A B source with the behavioural divider's edges: vdd/2 (1 + tanh(35 sin(2 pi f_ref (argument)))).
+
+    argument is an expression in seconds; each rising edge falls where it is a whole reference period.
+    """
+    return (f"{name} {node} 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {1 / REFERENCE_PERIOD:.6e}"
+            f" * ({argument}))))")
+
+
 def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     """PFD, pump, filter and the bank's vctrl load, closed through a behavioural oscillator and divider.
 
@@ -302,11 +313,8 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
     first = REFERENCE_PERIOD / 4
     references = first + REFERENCE_PERIOD * np.arange(cycles)
     stop = references[-1] + REFERENCE_PERIOD / 2
-    reference_hz = 1 / REFERENCE_PERIOD
     # The reference has the divided clock's edge shape, so that both input buffers see the same edges
-    lines = [setup.includes(), SWEEP_OPTIONS, "",
-             f"bref ref_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
-             f" * (time - {first:.6e}))))", ""]
+    lines = [setup.includes(), SWEEP_OPTIONS, "", tanh_clock("bref", "ref_source", vdd, f"time - {first:.6e}"), ""]
     # The loop runs without forced time points: its edge offsets moved by under 0.5 ps without them.
     lines += pfd_pump_lines(setup)
     lines += ["", "* Filter, and the bank's varactors on vctrl with the tank at AC ground",
@@ -320,8 +328,7 @@ def loop_deck(setup, band, vlock, gain_hz_per_volt, start_error, cycles):
               f"badvance 0 advance i = {1e12 * gain_hz_per_volt / OSCILLATOR_HZ:.9e} * (v(vctrl) - {vlock:.6f})",
               "cadvance advance 0 1",
               "radvance advance 0 1e12",
-              f"bfb fb_source 0 v = {vdd / 2:.6f} * (1 + tanh({EDGE_SHARPNESS} * sin(2 * pi * {reference_hz:.6e}"
-              f" * (time + v(advance) * 1e-12 + {start_error - first:.6e}))))",
+              tanh_clock("bfb", "fb_source", vdd, f"time + v(advance) * 1e-12 + {start_error - first:.6e}"),
               "",
               f".ic v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f} v(advance)=0",
               ".save v(ref_clk) v(fb_clk) v(vctrl) v(xfilter.zero) v(advance)"]
@@ -370,6 +377,82 @@ def edge_offsets(reference_edges, feedback_edges, period=REFERENCE_PERIOD):
     return np.array(offsets)
 
 
+# Locked offset with vctrl held
+
+# The flip-flops' clocks switch about 0.1 ns after the inputs' edges, so the forced time points start
+# before them and the edges at the flip-flops are resolved as finely as the pump's pulses
+LOCKED_TICK_START = 0.05e-9
+LOCKED_STEP = 20e-12
+
+
+class LockedOffset(NamedTuple):
+    offset: float          # s, reference minus feedback edge at the flip-flops where a cycle's net charge is zero
+    error: float           # s, the same at the PFD's inputs, where the closed loop starts
+    charge_at_zero: float  # C, a cycle's net charge at zero error at the inputs
+    slope: float           # A, the secant's slope of charge against error
+    flip_flop_offsets: tuple  # s, offset at the flip-flops in the cycle at zero error and the one at the step
+
+
+def locked_deck(setup, vctrl, step=LOCKED_STEP):
+    """PFD, pump and filter with vctrl held, clocked as in the closed loop: one cycle at zero error, one at step.
+
+    Both clocks have the behavioural divider's tanh edges of loop_deck, and start low at the operating
+    point with the first reference edge a quarter period in. The feedback clock moves `step` earlier in
+    the middle of the first cycle's high phase, where the tanh is flat.
+    """
+    vdd = setup.vdd
+    first = REFERENCE_PERIOD / 4
+    switch = first + REFERENCE_PERIOD / 4
+    references = first + REFERENCE_PERIOD * np.arange(2)
+    lines = [setup.includes(), SWEEP_OPTIONS, "",
+             tanh_clock("bref", "ref_source", vdd, f"time - {first:.6e}"),
+             tanh_clock("bfb", "fb_source", vdd, f"time + (time > {switch:.6e} ? {step:.6e} : 0) - {first:.6e}"), ""]
+    lines += pfd_pump_lines(setup) + [""] + tick_lines(references - np.array([0.0, step]), start=LOCKED_TICK_START)
+    lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
+              ".save i(vhold) v(ref_clk) v(fb_clk)"]
+    stop = references[-1] + 3 * REFERENCE_PERIOD / 4 + EDGE
+    control = [f"tran {10e-12:.3e} {stop:.9e} 0 {SWEEP_MAXSTEP:.3e}"]
+    for k, edge in enumerate(references):
+        start = edge - REFERENCE_PERIOD / 4
+        control += [f"meas tran charge{k} integ i(vhold) from={start:.9e} to={start + REFERENCE_PERIOD:.9e}",
+                    f"meas tran ref_edge{k} when v(ref_clk)={vdd / 2:.6f} rise=1 td={start:.9e}",
+                    f"meas tran fb_edge{k} when v(fb_clk)={vdd / 2:.6f} rise=1 td={start:.9e}"]
+    control += [f"print charge{k} ref_edge{k} fb_edge{k}" for k in range(2)]
+    return "\n".join(lines), "\n".join(control)
+
+
+def locked_offset(setup, vctrl, step=LOCKED_STEP, name="locked"):
+    """Offset at the flip-flops at which a reference cycle's net charge into a held vctrl is zero.
+
+    In lock the filter's capacitors hold their charge from cycle to cycle, so this is the closed loop's
+    static offset, measured where the loop measures it (ref_clk minus fb_clk), without running the loop.
+    The zero-charge error at the inputs comes from the secant through 0 and step, and the offset at the
+    flip-flops from the line through the two cycles' offsets there.
+    """
+    body, control = locked_deck(setup, vctrl, step)
+    log = spice.run(setup, name, body, control)
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"{name}: no operating point, so the flip-flops' preset was dropped")
+    return read_locked(log, step, name)
+
+
+def read_locked(log, step, name="locked"):
+    """The LockedOffset of a locked_deck run's log, refusing a failed or missing measure."""
+    failed = re.findall(r"(?im)^.*\b((?:charge|ref_edge|fb_edge)\d)\b.*(?:fail|out of interval|error).*$", log)
+    if failed:
+        raise BenchError(f"{name}: measure {failed[0]} failed")
+    found = spice.values(log)
+    wanted = [f"{kind}{k}" for k in range(2) for kind in ("charge", "ref_edge", "fb_edge")]
+    missing = [word for word in wanted if word not in found]
+    if missing:
+        raise BenchError(f"{name}: no value for {', '.join(missing)}")
+    charges = [found[f"charge{k}"] for k in range(2)]
+    offsets = tuple(found[f"ref_edge{k}"] - found[f"fb_edge{k}"] for k in range(2))
+    error, slope = zero_crossing(step, charges[0], charges[1])
+    offset = offsets[0] + (offsets[1] - offsets[0]) * error / step
+    return LockedOffset(offset, error, charges[0], slope, offsets)
+
+
 # Lock point of the transistor oscillator
 
 LOCK_STOP = 11.5e-9
@@ -377,6 +460,11 @@ LOCK_STEP = 7e-12
 # Rising zero crossings of the tank's differential voltage that bound the frequency measurement.
 # The 12th comes after 4.4 ns even at 2.7 GHz, once the start-up kick has grown into a steady swing.
 LOCK_CROSSINGS = (12, 24)
+# A mismatch sample's band search counts earlier and stops sooner. At typical, band 8 at park read
+# 0.6 MHz higher from the 8th to the 16th crossing than from the 12th to the 24th, with the swing settled
+# by the 8th; the 16th still comes before 7.7 ns down to 2.09 GHz, as the 24th before 11.5 ns.
+GUESS_CROSSINGS = (8, 16)
+GUESS_STOP = 7.7e-9
 
 
 def _band_lines(bits):
@@ -384,9 +472,9 @@ def _band_lines(bits):
     return [f"alter vband{bit} dc = {value}" for bit, value in enumerate(bits)]
 
 
-def _frequency_lines(name):
-    first, last = LOCK_CROSSINGS
-    return [f"tran {LOCK_STEP:.3e} {LOCK_STOP:.3e} 0 {LOCK_STEP:.3e}",
+def _frequency_lines(name, crossings=LOCK_CROSSINGS, stop=LOCK_STOP):
+    first, last = crossings
+    return [f"tran {LOCK_STEP:.3e} {stop:.3e} 0 {LOCK_STEP:.3e}",
             "let tank = v(tank_p) - v(tank_n)",
             f"meas tran {name}_first when tank=0 rise={first}",
             f"meas tran {name}_last when tank=0 rise={last}",
@@ -399,9 +487,10 @@ def _frequency_lines(name):
 SEARCH_THRESHOLD_HZ = 764 / 256 * 8 * 100e6
 
 
-def lock_control(vdd, target_hz, step, guess_gain, threshold_hz):
-    """One ngspice control script: the band search at park, then a pair of transients about the
-    lock point guessed in the found band."""
+def lock_control(vdd, target_hz, step, guess_gain, threshold_hz, near=True, crossings=LOCK_CROSSINGS, stop=LOCK_STOP):
+    """One ngspice control script: the band search at park, then (with near) a pair of transients about
+    the lock point guessed in the found band. Each transient runs to stop and counts between the given
+    rising crossings."""
     lines = ["op", "let park_volts = v(vpark)", "print park_volts", "set park = $&park_volts", "destroy all",
              "set band_frequency = 0"]
 
@@ -409,7 +498,7 @@ def lock_control(vdd, target_hz, step, guess_gain, threshold_hz):
     # frequency is the code's own.
     for bit in reversed(range(BITS)):
         bits = [f"$keep{k}" if k > bit else (f"{vdd:g}" if k == bit else "0") for k in range(BITS)]
-        lines += _band_lines(bits) + ["alter vvctrl dc = $park"] + _frequency_lines(f"search{bit}")
+        lines += _band_lines(bits) + ["alter vvctrl dc = $park"] + _frequency_lines(f"search{bit}", crossings, stop)
         lines += [f"if search{bit} > {threshold_hz:.6e}", f"set keep{bit} = {vdd:g}", f"set kept{bit} = 1",
                   f"set band_frequency = $&search{bit}", "else", f"set keep{bit} = 0", f"set kept{bit} = 0", "end",
                   "destroy all"]
@@ -417,13 +506,13 @@ def lock_control(vdd, target_hz, step, guess_gain, threshold_hz):
     lines += _band_lines([f"$keep{bit}" for bit in range(BITS)])
 
     # Code 0 is never a trial of its own
-    lines += ["if band = 0"] + _frequency_lines("frequency_zero") + ["set band_frequency = $&frequency_zero", "end"]
+    lines += ["if band = 0"] + _frequency_lines("frequency_zero", crossings, stop) + ["set band_frequency = $&frequency_zero", "end"]
     lines += ["let band_frequency = $band_frequency", "print band_frequency",
               f"let guess = $park + ({target_hz:.6e} - band_frequency) / ({guess_gain:.6e})",
               f"let below = guess - {step:g}", f"let above = guess + {step:g}",
               "print guess", "set below = $&below", "set above = $&above", "destroy all"]
-    for name in ("below", "above"):
-        lines += [f"alter vvctrl dc = ${name}"] + _frequency_lines(f"frequency_{name}") + ["destroy all"]
+    for name in ("below", "above") if near else ():
+        lines += [f"alter vvctrl dc = ${name}"] + _frequency_lines(f"frequency_{name}", crossings, stop) + ["destroy all"]
     return "\n".join(lines)
 
 
@@ -435,12 +524,35 @@ def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
     vctrl that reaches the target. All six short transients run in one ngspice process, since each
     process spends about a second on the kit's models and the operating point.
     """
+    found = _lock_search(setup, target_hz, step, guess_gain, near=True)
+    gain = (found["frequency_above"] - found["frequency_below"]) / (2 * step)
+    if not gain < 0:
+        raise BenchError(f"oscillator gain near lock is {gain / 1e6:.1f} MHz/V, not negative")
+    vlock = found["guess"] + (target_hz - (found["frequency_below"] + found["frequency_above"]) / 2) / gain
+    return int(round(found["band"])), vlock, gain, found["park_volts"]
+
+
+def lock_guess(setup, target_hz=OSCILLATOR_HZ, guess_gain=-100e6, crossings=GUESS_CROSSINGS, stop=GUESS_STOP):
+    """Band, lock vctrl guessed from the band's frequency at park, and park voltage, for a mismatch sample.
+
+    The band search is lock_estimate's, on the transistor oscillator with its divider load, with shorter
+    transients and without the two about the lock point: the guess takes the typical gain from park to
+    the target. Nominal runs at the three corners put it 2 to 9 mV from lock_estimate's lock point, where
+    the static offset moved by 0.06 to 0.27 ps per 10 mV at typical (four seeds, 0.86 to 0.96 V).
+    """
+    found = _lock_search(setup, target_hz, 0.03, guess_gain, False, crossings, stop)
+    return int(round(found["band"])), found["guess"], found["park_volts"]
+
+
+def _lock_search(setup, target_hz, step, guess_gain, near, crossings=LOCK_CROSSINGS, stop=LOCK_STOP):
+    """The values that lock_control prints, checked, from one ngspice run of the oscillator deck."""
     from mazik import vco
 
-    control = lock_control(setup.vdd, target_hz, step, guess_gain, SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ)
+    threshold = SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ
+    control = lock_control(setup.vdd, target_hz, step, guess_gain, threshold, near, crossings, stop)
     log = spice.run(setup, "lock", vco.deck(setup), control)
     found = spice.values(log)
-    names = ["park_volts", "band", "band_frequency", "guess", "frequency_below", "frequency_above"]
+    names = ["park_volts", "band", "band_frequency", "guess"] + ["frequency_below", "frequency_above"] * near
     names += [f"search{bit}" for bit in range(BITS)]
     missing = [name for name in names if name not in found]
     failed = re.findall(r"(?im)^.*\bmeas\b.*\bfailed\b.*$", log)
@@ -449,8 +561,4 @@ def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
     frequencies = [found[name] for name in names[2:] if name.startswith("frequency") or name == "band_frequency"]
     if not all(1.5e9 < value < 3.5e9 for value in frequencies):
         raise BenchError(f"lock point: an oscillator frequency lies outside 1.5 to 3.5 GHz ({frequencies})")
-    gain = (found["frequency_above"] - found["frequency_below"]) / (2 * step)
-    if not gain < 0:
-        raise BenchError(f"oscillator gain near lock is {gain / 1e6:.1f} MHz/V, not negative")
-    vlock = found["guess"] + (target_hz - (found["frequency_below"] + found["frequency_above"]) / 2) / gain
-    return int(round(found["band"])), vlock, gain, found["park_volts"]
+    return found

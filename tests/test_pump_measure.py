@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -92,13 +93,44 @@ def test_spur_takes_the_largest_line_in_either_order():
     assert second == pytest.approx(20 * math.log10(abs(GAIN) * 1e-3 / (4 * REFERENCE_HZ)), abs=0.1)
 
 
-def test_spur_adds_harmonics_with_their_phases():
-    # Two harmonics whose sidebands meet at -f_ref add or cancel there with their phases
-    # Ripple of 0.5 V gives beta of 0.5 and 0.25 rad, where the second-order products are 10% of the lines
+def jacobi_anger_line(k, betas, phases):
+    """Line k of exp(j sum_n beta_n sin(n x + phase_n)) over its carrier, from the Jacobi-Anger expansion.
+
+    exp(j beta sin(y)) = sum_m J_m(beta) exp(j m y), so with two harmonics the line at k collects
+    J_m1(beta_1) J_m2(beta_2) exp(j (m1 phase_1 + m2 phase_2)) over every m1 + 2 m2 = k.
+    """
+    from scipy.special import jv
+
+    def line(order):
+        return sum(jv(order - 2 * m, betas[0]) * jv(m, betas[1]) * np.exp(1j * ((order - 2 * m) * phases[0] + m * phases[1]))
+                   for m in range(-20, 21))
+
+    return abs(line(k)) / abs(line(0))
+
+
+@pytest.mark.parametrize("second_phase", [0.0, np.pi])
+def test_spur_adds_harmonics_with_their_phases(second_phase):
+    # Ripple of 0.5 V at f_ref and 2 f_ref with Kvco = -100 MHz/V gives beta = Kvco A_n / (n f_ref) of
+    # -0.5 and -0.25 rad, where the products of the two harmonics are an eighth of the lines, so the
+    # lines at +-f_ref depend on the harmonics' relative phase
+    betas = [GAIN * 0.5 / REFERENCE_HZ, GAIN * 0.5 / (2 * REFERENCE_HZ)]
+    offsets, ratios = pump.sidebands(GAIN, [0.5, 0.5 * np.exp(1j * second_phase)], REFERENCE_HZ)
+    for k in (-2, -1, 1, 2, 3):
+        expected = jacobi_anger_line(k, betas, [0.0, second_phase])
+        assert ratios[list(offsets).index(k)] == pytest.approx(expected, rel=1e-9)
+
+
+def test_spur_of_two_harmonics_by_hand():
+    # To the first order in the second harmonic, the lines at -f_ref are
+    # (J1(0.5) J0(0.25) -+ J1(0.5) J1(0.25)) / (J0(0.5) J0(0.25)), with J0(0.5) = 0.938470,
+    # J1(0.5) = 0.242268, J0(0.25) = 0.984436 and J1(0.25) = 0.124026: 0.208449 / 0.923864 = 0.2256
+    # with the harmonics in phase and 0.268545 / 0.923864 = 0.2907 in opposition. The terms of the next
+    # order move both by under 0.001.
     offsets, aligned = pump.sidebands(GAIN, [0.5, 0.5], REFERENCE_HZ)
-    _, opposed = pump.sidebands(GAIN, [0.5, 0.5 * np.exp(1j * np.pi)], REFERENCE_HZ)
+    _, opposed = pump.sidebands(GAIN, [0.5, -0.5], REFERENCE_HZ)
     line = list(offsets).index(-1)
-    assert aligned[line] != pytest.approx(opposed[line], rel=0.05)
+    assert aligned[line] == pytest.approx(0.2256, abs=0.001)
+    assert opposed[line] == pytest.approx(0.2907, abs=0.001)
 
 
 @pytest.mark.parametrize("gain, amplitudes", [(0.0, [1e-3]), (GAIN, []), (GAIN, [np.nan]), (float("nan"), [1e-3])])
@@ -205,3 +237,87 @@ def test_read_charges_refuses_missing_or_failed_measures():
     failed = " meas tran charge1 integ i(vhold) from=1.5e-08 to=2.5e-08 failed!\ncharge0 = -1.5e-15\ncharge1 = 0\n"
     with pytest.raises(pump.BenchError, match="failed"):
         pump.read_charges(failed, 2)
+
+
+# Locked offset with vctrl held
+
+def locked_log(charges, references, feedbacks):
+    lines = []
+    for k, (charge, reference, feedback) in enumerate(zip(charges, references, feedbacks)):
+        lines += [f"charge{k} = {charge:.6e}", f"ref_edge{k} = {reference:.10e}", f"fb_edge{k} = {feedback:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_locked_takes_the_offset_at_zero_charge():
+    # Zero charge halfway through the 20 ps step; the flip-flops see 3.0 ps at zero error and 23.2 ps at
+    # the step, so 3.0 + (23.2 - 3.0) / 2 = 13.1 ps where the charge is zero
+    log = locked_log([-1.1e-15, 1.1e-15], [2.61e-9, 12.61e-9], [2.607e-9, 12.5868e-9])
+    locked = pump.read_locked(log, 20e-12)
+    assert locked.error == pytest.approx(10e-12)
+    assert locked.slope == pytest.approx(110e-6)
+    assert locked.charge_at_zero == pytest.approx(-1.1e-15)
+    assert locked.flip_flop_offsets == pytest.approx((3.0e-12, 23.2e-12), abs=1e-16)
+    assert locked.offset == pytest.approx(13.1e-12, abs=1e-16)
+
+
+def test_read_locked_extrapolates_below_zero_error():
+    # Zero charge at -5 ps, a quarter step below zero: 1.0 - 20 / 4 = -4.0 ps at the flip-flops
+    log = locked_log([0.55e-15, 2.75e-15], [2.61e-9, 12.61e-9], [2.609e-9, 12.589e-9])
+    locked = pump.read_locked(log, 20e-12)
+    assert locked.error == pytest.approx(-5e-12)
+    assert locked.offset == pytest.approx(-4.0e-12, abs=1e-16)
+
+
+def test_read_locked_refuses_missing_or_failed_measures():
+    log = locked_log([-1.1e-15, 1.1e-15], [2.61e-9, 12.61e-9], [2.607e-9, 12.5868e-9])
+    with pytest.raises(pump.BenchError, match="fb_edge1"):
+        pump.read_locked(log.replace("fb_edge1", "other"), 20e-12)
+    with pytest.raises(pump.BenchError, match="failed"):
+        pump.read_locked(" meas tran ref_edge0 when v(ref_clk)=0.9 rise=1 td=0 failed!\n" + log, 20e-12)
+    with pytest.raises(pump.BenchError, match="does not rise"):
+        pump.read_locked(locked_log([1.1e-15, -1.1e-15], [2.61e-9, 12.61e-9], [2.607e-9, 12.5868e-9]), 20e-12)
+
+
+class FakeSetup:
+    vdd = 1.8
+
+    def includes(self, *files):
+        return "* includes"
+
+
+def tanh_clock_value(line, time):
+    """Evaluate a tanh_clock line's expression in Python at one time."""
+    expression = line.split(" v = ", 1)[1].replace("tanh", "np.tanh").replace("sin", "np.sin").replace("pi", "np.pi")
+    expression = re.sub(r"\(time > ([-+.\de]+) \? ([-+.\de]+) : 0\)", r"(\2 if time > \1 else 0)", expression)
+    return eval(expression, {"np": np, "time": time})
+
+
+def test_locked_deck_moves_the_feedback_edge_by_the_step():
+    body, control = pump.locked_deck(FakeSetup(), 0.95, step=20e-12)
+    reference = next(line for line in body.split("\n") if line.startswith("bref "))
+    feedback = next(line for line in body.split("\n") if line.startswith("bfb "))
+    # Both low at the operating point, rising edges through vdd/2 at 2.5 ns together and at 12.5 ns
+    # with the feedback 20 ps ahead
+    for line in (reference, feedback):
+        assert tanh_clock_value(line, 0.0) < 1e-6
+    assert tanh_clock_value(reference, 2.5e-9) == pytest.approx(0.9)
+    assert tanh_clock_value(feedback, 2.5e-9) == pytest.approx(0.9)
+    assert tanh_clock_value(reference, 12.5e-9) == pytest.approx(0.9)
+    assert tanh_clock_value(feedback, 12.48e-9) == pytest.approx(0.9)
+    # The step falls where the feedback clock is flat at vdd
+    assert tanh_clock_value(feedback, 5e-9 - 1e-15) == pytest.approx(1.8, abs=1e-9)
+    assert tanh_clock_value(feedback, 5e-9 + 1e-15) == pytest.approx(1.8, abs=1e-9)
+    # One reference period of charge about each reference edge
+    windows = re.findall(r"charge(\d) integ i\(vhold\) from=(\S+) to=(\S+)", control)
+    assert [float(edge) for _, start, stop in windows for edge in (start, stop)] == pytest.approx([0.0, 10e-9, 10e-9, 20e-9])
+
+
+def test_lock_control_leaves_the_near_transients_out():
+    full = pump.lock_control(1.8, 2.4e9, 0.03, -100e6, 2.3875e9)
+    guess = pump.lock_control(1.8, 2.4e9, 0.03, -100e6, 2.3875e9, near=False, crossings=(8, 16), stop=7.7e-9)
+    # Four search trials and the one for code 0; the full script adds one below and one above the guess
+    assert full.count("\ntran ") == 7
+    assert guess.count("\ntran ") == 5
+    assert "frequency_below" not in guess and "frequency_above" not in guess
+    assert "rise=8" in guess and "rise=16" in guess and "7.700e-09" in guess
+    assert "let search3 = 8 / (search3_last - search3_first)" in guess

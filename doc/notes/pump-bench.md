@@ -1,15 +1,68 @@
 # Pump bench: how it measures, and what went wrong on the way
 
-The pump bench (`benches/pump.py`) runs the PFD, the pump and the filter on transistors at the locked vctrl, closed through a behavioural oscillator that stands for the oscillator and divider outside the blocks under test. Every run, and so every mismatch sample, measures its own lock point and gain, since benches share no results.
+The pump bench (`benches/pump.py`) runs the PFD, the pump and the filter on transistors at the locked vctrl. The static offset is found with vctrl held, and the spur in a loop closed through a behavioural oscillator that stands for the oscillator and divider outside the blocks under test. Every run, and so every mismatch sample, finds its own lock point, since benches share no results.
 
-| Step | What runs | CPU at fast on this machine |
+| Step | What runs | Runs | CPU at typical |
+|---|---|---|---|
+| Lock point | one ngspice run of the oscillator with its bias and divider load, with the band search at park at the logic's threshold (a count above 764) and then two transients 60 mV apart about the guessed lock point | nominal | 6 to 7 s |
+| Lock guess | the same band search with shorter transients (8th to 16th crossing, 7.7 ns), and the lock point guessed from the band's frequency at park with -100 MHz/V | samples | 2.9 to 4.4 s |
+| Locked offset | PFD, pump and filter with vctrl held at the lock point and clocked with the loop's tanh edges, one reference cycle at 0 and one at 20 ps of phase error | all | 3.1 to 4.6 s |
+| Closed loop | PFD, pump, filter and the bank's varactors on vctrl, started at the zero-charge error at the inputs, four reference cycles | nominal | 5 s |
+| Charge sweep | -50 to +50 ps in 5 ps steps, three cycles each, vctrl held, in a hand run or with `--sweep yes` only, since no sign-off row reads it | hand runs | 60 s |
+
+The CPU times are from the runs in the table further down, two at a time on the faster machine.
+
+The static phase error is the offset between the edges at the flip-flops (ref_clk minus fb_clk) at which a reference cycle's net charge into the held vctrl is zero. The secant through the two cycles' charges gives the zero-charge error at the inputs, and the line through the two cycles' offsets at the flip-flops gives the offset there. In lock the filter's capacitors keep their charge from cycle to cycle, so this is where the closed loop settles. The nominal run prints the loop's own figure beside it (`loop_phase_error_ps`, the mean over its last three cycles), with the drift from the first two cycles to the last two as a check that the loop started settled. The spur comes from vctrl's first ten reference harmonics over the loop's last three cycles, with a steady drift removed, by narrowband FM at the measured gain. A mismatch sample runs only the lock guess and the locked offset, in about 7 s of CPU against 16 s before. The nominal run takes 15 s against 76 s.
+
+## The samples' shorter run
+
+The row's 20 samples a corner took most of the bench's CPU, and in each sample the lock point and the closed loop took most of the time. A sample's static offset rests on the PFD, pump, bias and filter mismatch at the locked vctrl, and on the oscillator only through the lock point's vctrl.
+
+With vctrl held at 0.86, 0.91 and 0.96 V the zero-charge error moved by 0.06 to 0.27 ps per 10 mV (typical, nominal and seeds 5, 9 and 11), and the samples' lock points spread by 12 mV (1 sigma). The lock guess lies 2 to 9 mV from the full lock point in the nominal runs (0.9130 against 0.9109 V at typical, 0.8540 against 0.8498 V at slow, 1.0614 against 1.0525 V at fast). The samples therefore leave out the two transients about the lock point and the last eight crossings of each search transient. At typical band 8 at park read 0.6 MHz higher over the 8th to the 16th crossing than over the 12th to the 24th, and the swing has settled by the 8th.
+
+The closed loop only finds the zero-charge offset again. To check the held run against it, the loop was run for six cycles from the zero-charge error with time points forced every 20 ps through each cycle's edges and pulses, at each seed's old lock point (seeds 2, 4, 11 and 15 at typical). Its last three cycles averaged 6.63, 8.00, -0.60 and 1.86 ps and moved by under 0.02 ps a cycle. The samples' held runs below give 6.95, 8.03, -1.04 and 1.92 ps, within 0.44 ps of it. The loop as the bench ran it, without those time points, had given 7.15, 8.67, -0.74 and 2.19 ps, within 0.67 ps, and its offsets moved by up to 0.56 ps from one cycle to the next. The held run's time points start 50 ps after each input edge, before the flip-flops' clocks switch about 110 ps after it at typical, so that their edges are resolved as finely as the pulses.
+
+The same 20 seeds at typical before and after, from `signoff sim signoff/mazik.toml pump --corner typical -j 2 --out build/sim/pump_old` and `build/sim/pump_new` (extracted bank, the other cells from their schematics):
+
+| Seed | Before: loop (ps) | After: held (ps) | After - before (ps) | Lock vctrl before (V) | Lock vctrl after (V) |
+|---|---|---|---|---|---|
+| 1 | 6.27 | 6.30 | +0.03 | 0.9118 | 0.9145 |
+| 2 | 7.15 | 6.95 | -0.20 | 0.9052 | 0.9078 |
+| 3 | -0.86 | -0.81 | +0.05 | 0.9039 | 0.9067 |
+| 4 | 8.67 | 8.03 | -0.63 | 0.9006 | 0.9005 |
+| 5 | 11.52 | 11.85 | +0.33 | 0.9049 | 0.9074 |
+| 6 | 4.70 | 4.60 | -0.10 | 0.9121 | 0.9147 |
+| 7 | 4.37 | 4.06 | -0.31 | 0.8950 | 0.8931 |
+| 8 | -2.27 | -2.20 | +0.07 | 0.8942 | 0.8925 |
+| 9 | 14.37 | 14.62 | +0.25 | 0.8917 | 0.8899 |
+| 10 | 0.36 | 0.21 | -0.14 | 0.9085 | 0.9108 |
+| 11 | -0.74 | -1.04 | -0.30 | 0.9063 | 0.9089 |
+| 12 | 6.78 | 6.56 | -0.22 | 0.9129 | 0.9151 |
+| 13 | -1.22 | -1.07 | +0.15 | 0.9048 | 0.9075 |
+| 14 | 1.95 | 1.96 | +0.01 | 0.9110 | 0.9130 |
+| 15 | 2.19 | 1.92 | -0.27 | 0.9007 | 0.9009 |
+| 16 | -0.74 | -0.63 | +0.12 | 0.8607 | 0.8674 |
+| 17 | 1.55 | 1.52 | -0.03 | 0.8960 | 0.8993 |
+| 18 | 3.52 | 3.19 | -0.33 | 0.9030 | 0.9034 |
+| 19 | -2.97 | -3.04 | -0.08 | 0.8976 | 0.8961 |
+| 20 | 0.04 | 0.29 | +0.25 | 0.9107 | 0.9130 |
+| mean ± 3 sigma | -10.94 to 17.40 | -11.02 to 17.35 | | | |
+
+Over the 20 seeds the difference is -0.07 ps on average (0.24 ps sigma, at most 0.63 ps), inside the old loop's own cycle-to-cycle scatter.
+
+## The planted pump_mirror fault
+
+The fault builds the pump's output mirrors 1:1, so the pump delivers 20 µA. The static phase error row then misses at slow, so the fault is aimed at this row, whose 60 samples took 394 s of CPU against 717 s for the model bench at three corners in the baseline sign-off on the same machine. The model bench's bandwidth fails as well (0.49 to 0.64 MHz). Mean and three sigma of the 20 seeds, from `signoff sim signoff/mazik.toml pump --corner NAME -j 2` on a patched copy (extracted bank, the other cells from their schematics):
+
+| Corner | Without the fault (ps) | With the fault (ps) |
 |---|---|---|
-| Lock point | one ngspice run of the oscillator with its bias and divider load: the band search at park with the logic's threshold (a count above 764), then two transients 60 mV apart about the guessed lock point | 7 to 11 s |
-| Zero-charge offset | PFD and pump with vctrl held at the lock point, one reference cycle at 0 and one at 20 ps of phase error, and the secant's zero | 4 s |
-| Closed loop | PFD, pump, filter and the bank's varactors on vctrl, started at the zero-charge offset, four reference cycles | 6 s |
-| Charge sweep | -50 to +50 ps in 5 ps steps, three cycles each, vctrl held; only when no mismatch sample is asked | 60 s |
+| typical | -11.02 to 17.35 | -20.77 to 12.87 |
+| slow | -20.91 to 18.32 | -32.52 to 18.34 |
+| fast | -8.00 to 14.92 | -21.40 to 19.71 |
 
-The static phase error is the mean edge offset (ref_clk minus fb_clk) over the loop's last three cycles, and the bench prints its drift from the first two cycles to the last two as a check that the loop started settled. The spur comes from vctrl's first ten reference harmonics over the same three cycles, with a steady drift removed, by narrowband FM at the measured gain. With five loop cycles, a sample's whole run took 17 to 33 s of CPU in the 20-sample runs, two samples at a time on a shared machine. With four, hand runs without mismatch took 18.7 s at ss cold and 24.7 s at ff hot.
+At slow the mean moves from -1.3 to -7.1 ps and the sigma grows from 6.5 to 8.5 ps. The bench as it was before the samples were shortened gave -31.77 to 17.26 ps there with the fault.
+
+## Faults of the bench itself
 
 Three faults of the bench itself were found and mended:
 
