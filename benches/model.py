@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from mazik import model, spice, standby, vco  # noqa: E402
+from mazik import model, spice, vco  # noqa: E402
 
 # Wire on vctrl in netlist/pll.sp, outside the oscillator, pump and filter
 VCTRL_WIRE = 20e-15
@@ -22,9 +22,9 @@ VCTRL_WIRE = 20e-15
 JITTER_OFFSETS = np.logspace(4, np.log10(50e6), 300)
 SUPPLY_TONE = 10e6
 
-# On-time run: coincident edges, the last of which is measured
-ON_TIME_CYCLES = 4
+# Time points through the pulses of the cycle with coincident edges, where the on-time is read
 ON_TIME_STEP = 10e-12
+ON_TIME_SPAN = (0.0, 1.2e-9)
 
 # Phase errors of the detector and pump sweep (reference edge minus feedback edge)
 DETECTOR_ERRORS = [-0.3e-9, -0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9, 0.3e-9]
@@ -89,14 +89,35 @@ def measure_pump(setup):
     return model.Pump(volts, source, sink, setup.vdd), port
 
 
-def detector_slope(setup, vctrl):
-    """Slope of net charge a cycle against the phase error (A), through the bias, PFD and pump at vctrl."""
-    from mazik import pump
-    charges = pump.charge_sweep(setup, DETECTOR_ERRORS, vctrl, name="model_charge")
+def detector(setup, vctrl):
+    """Charge against phase error through the bias, PFD and pump at vctrl, and the on-time of UP and DN.
+
+    The on-time is the overlap of UP and DN in the sweep's measured cycle with coincident edges, read on
+    time points every ON_TIME_STEP through its pulses. Returns the slope of net charge a cycle against the
+    phase error (A), its offset and largest deviation from the line, and the on-time (s).
+    """
+    from mazik import measure, pump
+    _, _, measured = pump.sweep_plan(DETECTOR_ERRORS, pump.SETTLE_CYCLES)
+    edge = measured[DETECTOR_ERRORS.index(0.0)]
+    start, stop = edge + ON_TIME_SPAN[0], edge + ON_TIME_SPAN[1]
+    ticks = [(0.0, 0.0)] + [(time, float(k % 2)) for k, time in enumerate(np.arange(start, stop, ON_TIME_STEP))]
+    lines = ["", "* Time points through the pulses at coincident edges",
+             f"vtick_on_time tick_on_time 0 {pump.pwl(ticks)}", "rtick_on_time tick_on_time 0 1meg",
+             ".save v(up) v(dn)"]
+    data = setup.folder / "model_charge_pulses.txt"
+    data.unlink(missing_ok=True)
+    charges = pump.charge_sweep(setup, DETECTOR_ERRORS, vctrl, name="model_charge", extra_lines=lines,
+                                extra_control=["wrdata model_charge_pulses.txt v(up) v(dn)"])
     slope, offset, deviation = pump.line_fit(DETECTOR_ERRORS, charges)
     if not slope > 0:
         raise BenchError(f"charge falls with the phase error ({slope * 1e6:.1f} uA)")
-    return slope, offset, deviation
+    time, columns = measure.read_wrdata(data, ["up", "dn"])
+    half = model.REFERENCE_PERIOD / 2
+    cycle = (time > edge - half) & (time < edge + half)
+    both_on = overlap(time[cycle], columns["up"][cycle], columns["dn"][cycle], setup.vdd / 2, edge - half)
+    if not both_on > 0:
+        raise BenchError(f"UP and DN do not overlap at zero phase error ({both_on * 1e12:.1f} ps)")
+    return slope, offset, deviation, both_on
 
 
 # Noise sources
@@ -118,34 +139,12 @@ def overlap(time, up, dn, threshold, start):
     return min(widths[0][1], widths[1][1]) - max(widths[0][0], widths[1][0])
 
 
-def on_time(setup, vctrl):
-    """Overlap of UP and DN with coincident reference and feedback edges, through the bias, PFD and pump."""
-    from mazik import measure, pump
-    references = model.REFERENCE_PERIOD * (np.arange(ON_TIME_CYCLES) + 0.5)
-    stop = references[-1] + model.REFERENCE_PERIOD / 2
-    lines = [setup.includes(), ".options method=trap", ""]
-    lines += [f"vref ref_source 0 {pump.pwl(pump.clock_points(references, setup.vdd))}",
-              f"vfb fb_source 0 {pump.pwl(pump.clock_points(references, setup.vdd))}", ""]
-    lines += pump.pfd_pump_lines(setup)
-    lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
-              ".save v(up) v(dn)"]
-    data = setup.folder / "model_on_time.txt"
-    data.unlink(missing_ok=True)
-    control = [f"tran {ON_TIME_STEP:.3e} {stop:.9e} 0 {ON_TIME_STEP:.3e}", "wrdata model_on_time.txt v(up) v(dn)"]
-    spice.run(setup, "model_on_time", "\n".join(lines), "\n".join(control))
-    time, columns = measure.read_wrdata(data, ["up", "dn"])
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"on-time run stopped at {time[-1]:.3e} s")
-    value = overlap(time, columns["up"], columns["dn"], setup.vdd / 2, references[-2])
-    if not value > 0:
-        raise BenchError(f"UP and DN do not overlap at zero phase error ({value * 1e12:.1f} ps)")
-    return value
+def noise_figures(setup, loop, code, vctrl, both_on):
+    """Integrated jitter and supply jitter of the loop from the noise sources at the lock point (estimates).
 
-
-def noise_figures(setup, loop, code, vctrl):
-    """Integrated jitter and supply jitter of the loop from the noise sources at the lock point (estimates)."""
+    both_on is the on-time of UP and DN in lock, which sets the pump's noise.
+    """
     from mazik import noise
-    both_on = on_time(setup, vctrl)
     oscillator = noise.oscillator_noise(setup, code, vctrl)
     pump = noise.pump_noise(setup, vctrl, both_on * model.REFERENCE_HZ)
     resistor = noise.resistor_noise(setup, vctrl)
@@ -170,14 +169,46 @@ def noise_figures(setup, loop, code, vctrl):
     }
 
 
+# Oscillator
+
+def oscillator_parks(setup):
+    """Every code at park, and vctrl's capacitance at both window ends (band 0), in one run."""
+    points = [(code, (vco.PARK, 0.0)) for code in range(model.CODES)]
+    results, extra = vco.simulate(setup, points, tag="oscillator", capacitance=True)
+    return [result["frequency"] for result in results], extra
+
+
+def oscillator_curves(setup, codes, tag, lock_code=None):
+    """Each code at both window ends, and the lock code at each of vco.PARK_OFFSETS from park, in one run.
+
+    Returns {code: (f at the low end, f at the high end)} and {offset: f} of the lock code.
+    """
+    low, high = vco.window(setup)
+    points = [(code, voltage) for code in codes for voltage in (low, high)]
+    if lock_code is not None:
+        points += [(lock_code, (vco.PARK, offset)) for offset in vco.PARK_OFFSETS]
+    results, _ = vco.simulate(setup, points, tag=tag)
+    frequencies = [result["frequency"] for result in results]
+    ends = {code: (frequencies[2 * k], frequencies[2 * k + 1]) for k, code in enumerate(codes)}
+    return ends, dict(zip(vco.PARK_OFFSETS, frequencies[2 * len(codes):]))
+
+
+def oscillator_table(setup, parks, park_v, ends, shape=1.0):
+    """Table of every band at park, with the window ends and gain of the bands in ends.
+
+    The gain at park is the slope of the parabola through the window ends and park, scaled by shape.
+    """
+    low, high = vco.window(setup)
+    gains = {code: shape * model.parabola_slope(low, park_v, high, f_low, parks[code], f_high)
+             for code, (f_low, f_high) in ends.items()}
+    codes = range(model.CODES)
+    return {"corner": setup.corner, "park_v": park_v, "window_v": [low, high], "band_hz": list(parks),
+            "band_low_hz": [ends[code][0] if code in ends else None for code in codes],
+            "band_high_hz": [ends[code][1] if code in ends else None for code in codes],
+            "gain_hz_per_v": [gains.get(code) for code in codes]}
+
+
 # Bench
-
-def lock_figures(setup, table):
-    """Band that the search picks at park, its vctrl for 2.4 GHz and the gain there."""
-    code, counts, _ = model.band_search(table["band_hz"])
-    details = vco.lock_details(setup, model.TARGET_HZ, {code: table["band_hz"][code]})
-    return code, counts, details
-
 
 def run(setup, report=print):
     start = spice.cpu_seconds()
@@ -185,12 +216,18 @@ def run(setup, report=print):
         report(f"stand-in: {note}")
 
     # Oscillator
-    # The lock point search measures the lock band's gain at park. Every band's curve has about the
-    # same shape, so the other bands' parabola slopes are scaled by the lock band's ratio.
-    table, extra = model.measure_oscillator(setup, capacitance=True, gain_points=False)
-    code, counts, details = lock_figures(setup, table)
-    shape = details["gain_park"] / table["gain_hz_per_v"][code]
-    table["gain_hz_per_v"] = [shape * gain for gain in table["gain_hz_per_v"]]
+    # Every band runs at park for the band search. The cold start needs the curve of each band that its
+    # searches select, and the loop the lock band's gain at park and at the lock point. Every band's
+    # curve has about the same shape, so the other bands' parabola slopes are scaled by the lock band's
+    # ratio. A band that a retry reaches is measured when the cold start asks for it.
+    parks, extra = oscillator_parks(setup)
+    park_v = extra["vpark_v"]
+    code, counts, _ = model.band_search(parks)
+    searched = model.searched_codes(model.Oscillator.from_table(oscillator_table(setup, parks, park_v, {})))
+    ends, around = oscillator_curves(setup, sorted(searched | {code}), "oscillator_curves", code)
+    details = vco.lock_near(setup, code, park_v, {0.0: parks[code], **around})
+    shape = details["gain_park"] / oscillator_table(setup, parks, park_v, ends)["gain_hz_per_v"][code]
+    table = oscillator_table(setup, parks, park_v, ends, shape)
     oscillator = model.Oscillator.from_table(table)
     lock_vctrl, gain = details["vctrl"], details["gain"]
     low, high = oscillator.window_v
@@ -203,7 +240,7 @@ def run(setup, report=print):
     port_cap = float(np.interp(lock_vctrl, pump.volts, port))
     c2 = c2_mim + oscillator_cap + port_cap + VCTRL_WIRE
     icp = (pump.current(lock_vctrl, 1) - pump.current(lock_vctrl, -1)) / 2
-    slope, offset, deviation = detector_slope(setup, lock_vctrl)
+    slope, offset, deviation, both_on = detector(setup, lock_vctrl)
     blocks_seconds = spice.cpu_seconds() - start
 
     # Linear loop at the lock point
@@ -211,18 +248,28 @@ def run(setup, report=print):
 
     # Noise budget
     noise_start = spice.cpu_seconds()
-    noise = noise_figures(setup, loop, code, lock_vctrl)
+    noise = noise_figures(setup, loop, code, lock_vctrl, both_on)
     noise_seconds = spice.cpu_seconds() - noise_start
 
     # Cold start
     # The pump's currents are scaled by the measured slope over Icp, so that a pulse delivers the
     # charge that the detector and pump deliver together.
+    cold_start = spice.cpu_seconds()
     ratio = slope / icp
     pulses = model.Pump(pump.volts, [ratio * x for x in pump.source], [ratio * x for x in pump.sink], setup.vdd)
-    worst, results = model.cold_start_sweep(oscillator, pulses, (r1, c1, c2))
-
-    # Whole PLL disabled
-    disabled = standby.disabled_current(setup)
+    while True:
+        try:
+            worst, results = model.cold_start_sweep(oscillator, pulses, (r1, c1, c2))
+            break
+        except model.MissingBand as missing:
+            if missing.code in ends:
+                raise
+            report(f"band {missing.code}, reached by a retry, is measured at the window ends")
+            more, _ = oscillator_curves(setup, [missing.code], f"oscillator_retry{missing.code:02d}")
+            ends.update(more)
+            table = oscillator_table(setup, parks, park_v, ends, shape)
+            oscillator = model.Oscillator.from_table(table)
+    cold_start_seconds = spice.cpu_seconds() - cold_start
     retried = sum(1 for item in results if item[3].retried)
     failed = sum(1 for item in results if not np.isfinite(item[3].lock_time))
 
@@ -230,8 +277,12 @@ def run(setup, report=print):
     report("band   f(window low)   f(park)   f(window high)   gain at park (MHz/V)   search count")
     for k, band in enumerate(oscillator.bands):
         count = f"{counts[k]:d}" if k in counts else ""
+        if isinstance(band, model.ParkBand):
+            report(f"{k:4d}   {'':13s}   {band.park_hz / 1e9:7.4f}   {'':14s}   {'':20s}   {count}")
+            continue
         report(f"{k:4d}   {band.low_hz / 1e9:13.4f}   {band.park_hz / 1e9:7.4f}   {band.high_hz / 1e9:14.4f}"
                f"   {band.gain / 1e6:20.1f}   {count}")
+    report("bands measured at park alone leave their window ends blank: no band search of the cold start selects them")
     report(f"charge against phase error at {lock_vctrl:.3f} V: offset {offset * 1e15:.2f} fC, largest deviation "
            f"from the line {deviation * 1e15:.2f} fC")
     report(f"cold start: {len(results)} cases, {retried} with a retry, {failed} without lock; worst is "
@@ -269,12 +320,13 @@ def run(setup, report=print):
         "tail_sensitivity_khz_per_ua": noise["tail_sensitivity_khz_per_ua"],
         "pfd_on_time_ps": noise["pfd_on_time_ps"],
         "pushing_khz": noise["pushing_khz"],
-        "disabled_supply_ua": disabled * 1e6,
         "cold_start_lock_vctrl_min_v": min(item[3].vctrl for item in results),
         "cold_start_lock_vctrl_max_v": max(item[3].vctrl for item in results),
+        "bands_with_curves": len(ends),
         "oscillator_cpu_s": oscillator_seconds,
         "blocks_cpu_s": blocks_seconds - oscillator_seconds,
         "noise_cpu_s": noise_seconds,
+        "cold_start_cpu_s": cold_start_seconds,
         "cpu_s": spice.cpu_seconds() - start,
     }
     for name, value in figures.items():
@@ -297,7 +349,7 @@ def main(arguments=None):
     setup = spice.Setup(options.corner, folder=folder)
     try:
         run(setup)
-    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError, standby.BenchError,
+    except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError,
             ValueError, RuntimeError, FileNotFoundError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -27,6 +27,14 @@ class ModelError(ValueError):
     pass
 
 
+class MissingBand(ModelError):
+    """A run reached a band that was measured at park alone."""
+
+    def __init__(self, code):
+        super().__init__(f"band {code} was measured at park alone, and its curve is needed")
+        self.code = code
+
+
 # Oscillator fit
 
 @dataclass
@@ -103,6 +111,34 @@ class Band:
                 high = middle
         return (low + high) / 2
 
+    def shifted(self, offset_hz):
+        return Band(self.low_v, self.park_v, self.high_v, self.low_hz + offset_hz, self.park_hz + offset_hz,
+                    self.high_hz + offset_hz, self.gain)
+
+
+@dataclass
+class ParkBand:
+    """A band measured at park alone. The band search reads its park frequency, and anything that
+    needs its curve raises MissingBand, so that a bench can measure the curve and run again."""
+    code: int
+    park_hz: float
+
+    def __post_init__(self):
+        if not math.isfinite(self.park_hz):
+            raise ModelError("a band value is not a finite number")
+
+    def frequency(self, vctrl):
+        raise MissingBand(self.code)
+
+    def gain_at(self, vctrl):
+        raise MissingBand(self.code)
+
+    def vctrl_for(self, frequency_hz):
+        raise MissingBand(self.code)
+
+    def shifted(self, offset_hz):
+        return ParkBand(self.code, self.park_hz + offset_hz)
+
 
 @dataclass
 class Oscillator:
@@ -114,6 +150,7 @@ class Oscillator:
 
     @classmethod
     def from_table(cls, table):
+        """The bands of a table. A band whose window ends and gain are all None was measured at park alone."""
         required = ("corner", "park_v", "window_v", "band_hz", "band_low_hz", "band_high_hz", "gain_hz_per_v")
         missing = [name for name in required if name not in table]
         if missing:
@@ -123,8 +160,16 @@ class Oscillator:
             raise ModelError(f"oscillator table needs {CODES} values in each band column")
         low, high = (float(value) for value in table["window_v"])
         park = float(table["park_v"])
-        bands = [Band(low, park, high, float(f_low), float(f_park), float(f_high), float(gain))
-                 for f_park, f_low, f_high, gain in zip(*columns)]
+        bands = []
+        for code, (f_park, f_low, f_high, gain) in enumerate(zip(*columns)):
+            if f_park is None:
+                raise ModelError(f"band {code} has no park frequency")
+            if f_low is None and f_high is None and gain is None:
+                bands.append(ParkBand(code, float(f_park)))
+            elif None in (f_low, f_high, gain):
+                raise ModelError(f"band {code} lacks a window end or its gain")
+            else:
+                bands.append(Band(low, park, high, float(f_low), float(f_park), float(f_high), float(gain)))
         return cls(table["corner"], park, (low, high), bands)
 
     @classmethod
@@ -138,9 +183,7 @@ class Oscillator:
 
     def shifted(self, offset_hz):
         """The same bands moved by a fixed frequency, to place the target anywhere between two bands."""
-        bands = [Band(b.low_v, b.park_v, b.high_v, b.low_hz + offset_hz, b.park_hz + offset_hz,
-                      b.high_hz + offset_hz, b.gain) for b in self.bands]
-        return Oscillator(self.corner, self.park_v, self.window_v, bands)
+        return Oscillator(self.corner, self.park_v, self.window_v, [band.shifted(offset_hz) for band in self.bands])
 
     def park_frequencies(self):
         return [band.park_hz for band in self.bands]
@@ -678,12 +721,32 @@ def placements(oscillator, points=12):
     return [oscillator.shifted(TARGET_HZ + step * (k + 0.5) / points - park_hz[upper]) for k in range(points)]
 
 
-def cold_start_sweep(oscillator, pump, parts, count_phases=4, release_phases=8, placed=12):
+# Cases of the cold start sweep: count phases and release phases, and the placements of 2.4 GHz
+SWEEP_COUNT_PHASES = 4
+SWEEP_RELEASE_PHASES = 8
+SWEEP_PLACED = 12
+
+
+def sweep_cases(oscillator, placed=SWEEP_PLACED):
+    """The corner's bands, then the same bands with 2.4 GHz placed between them."""
+    return [("measured", oscillator)] + [(f"placed {k}", o) for k, o in enumerate(placements(oscillator, placed))]
+
+
+def searched_codes(oscillator, count_phases=SWEEP_COUNT_PHASES, placed=SWEEP_PLACED):
+    """Every band that the search selects in the cold start sweep. It reads the bands at park alone."""
+    codes = set()
+    for _, case in sweep_cases(oscillator, placed):
+        for i in range(count_phases):
+            codes.add(band_search(case.park_frequencies(), (i + 0.5) / count_phases)[0])
+    return codes
+
+
+def cold_start_sweep(oscillator, pump, parts, count_phases=SWEEP_COUNT_PHASES, release_phases=SWEEP_RELEASE_PHASES,
+                     placed=SWEEP_PLACED):
     """Worst cold start over the count phase and the phase at release, on the corner's bands and
     with 2.4 GHz placed between bands. Returns the worst ColdStart and every result."""
-    cases = [("measured", oscillator)] + [(f"placed {k}", o) for k, o in enumerate(placements(oscillator, placed))]
     results = []
-    for name, case in cases:
+    for name, case in sweep_cases(oscillator, placed):
         cache = {}
         for i in range(count_phases):
             for j in range(release_phases):

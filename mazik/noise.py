@@ -46,7 +46,9 @@ FILTER_SWEEP = (1e3, 1e9)
 # Supply pushing
 PUSH_AMPLITUDE = 10e-3
 PUSH_TONE = 10e6
-PUSH_CYCLES = 3
+PUSH_CYCLES = 2
+# Two carrier cycles past the last tone cycle, so that the crossings span whole cycles of the tone
+PUSH_TAIL = 2 / TARGET
 PUSH_SETTLE = 20e-9
 PUSH_START = 15e-9
 PUSH_DIP_WINDOW = 5e-9
@@ -838,7 +840,7 @@ def pushing_run(setup, code, vctrl, amplitude=PUSH_AMPLITUDE, tone=PUSH_TONE):
     name = "pushing"
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    stop = PUSH_SETTLE + PUSH_CYCLES / tone
+    stop = PUSH_SETTLE + PUSH_CYCLES / tone + PUSH_TAIL
     supply = f"dc {{vdd}} sin({{vdd}} {amplitude:g} {tone:g})"
     lines = oscillator_lines(setup, code, supply) + locked_lines(vctrl - dip)
     lines += [f".ic v(xfilter.zero)={vctrl:.5f}", ".options method=trap", ".save v(tank_p) v(tank_n) v(vctrl)"]

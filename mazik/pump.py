@@ -120,12 +120,14 @@ def sweep_plan(errors_s, settle=SETTLE_CYCLES, period=REFERENCE_PERIOD, warm_up=
     return np.array(references), np.array(feedbacks), np.array(measured)
 
 
-def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_sweep", maxstep=SWEEP_MAXSTEP, warm_up=2):
+def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_sweep", maxstep=SWEEP_MAXSTEP, warm_up=2,
+                 extra_lines=(), extra_control=()):
     """Net charge (C) that one reference cycle delivers into vctrl at each phase error, vctrl held.
 
     The phase error is the reference edge minus the feedback edge at the PFD's inputs, in seconds, so a
     positive error is a leading feedback clock, which widens DN. DN sources current into vctrl, so the
-    charge rises with the error, and its slope over 2 pi is the PFD and pump gain in A/rad.
+    charge rises with the error, and its slope over 2 pi is the PFD and pump gain in A/rad. A caller may
+    add its own lines to the deck and commands after the transient, to read more from the same run.
     """
     errors = np.asarray(errors_s, dtype=float).ravel()
     if len(errors) == 0 or not np.all(np.isfinite(errors)):
@@ -141,11 +143,11 @@ def charge_sweep(setup, errors_s, vctrl, settle=SETTLE_CYCLES, name="charge_swee
               f"vfb fb_source 0 {pwl(clock_points(feedbacks, vdd))}", ""]
     lines += pfd_pump_lines(setup) + [""] + tick_lines(np.minimum(references, feedbacks))
     lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
-              ".save i(vhold)"]
+              ".save i(vhold)"] + list(extra_lines)
     control = [f"tran {min(maxstep, 10e-12):.3e} {stop:.9e} 0 {maxstep:.3e}"]
     for k, edge in enumerate(measured):
         control += [f"meas tran charge{k} integ i(vhold) from={edge - REFERENCE_PERIOD / 2:.9e} to={edge + REFERENCE_PERIOD / 2:.9e}"]
-    control += [f"print charge{k}" for k in range(len(measured))]
+    control += [f"print charge{k}" for k in range(len(measured))] + list(extra_control)
     log = spice.run(setup, name, "\n".join(lines), "\n".join(control))
     if "Transient op started" in log:
         raise spice.SimulationError(f"{name}: no operating point, so the flip-flops' preset was dropped")

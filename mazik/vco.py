@@ -373,11 +373,23 @@ def lock_details(setup, target_hz=TARGET, park_frequencies=None):
         code, park_frequencies = search_band(setup, target_hz)
     offsets = (0.0,) + PARK_OFFSETS
     around, extra = simulate(setup, [(code, (PARK, offset)) for offset in offsets], tag="lock_park")
-    park = extra["vpark_v"]
     frequencies = {offset: result["frequency"] for offset, result in zip(offsets, around)}
+    details = lock_near(setup, code, extra["vpark_v"], frequencies, target_hz)
+    details["park_frequencies"] = park_frequencies
+    return details
+
+
+def lock_near(setup, code, park, frequencies, target_hz=TARGET):
+    """The vctrl that reaches the target in band `code`, and the gain there and at park.
+
+    frequencies holds f at park and at each of PARK_OFFSETS from it ({offset: Hz}). A guess from
+    them is refined by three transients around it.
+    """
+    offsets = (0.0,) + PARK_OFFSETS
     inner = PARK_OFFSETS[1:3]
     gain_park = (frequencies[inner[1]] - frequencies[inner[0]]) / (inner[1] - inner[0])
-    guess = falling_crossing([park + offset for offset in offsets], list(frequencies.values()), target_hz)
+    guess = falling_crossing([park + offset for offset in offsets], [frequencies[offset] for offset in offsets],
+                             target_hz)
     low, high = window(setup)
     guess = min(max(guess, low + GAIN_STEP), high - GAIN_STEP)
     near, _ = simulate(setup, [(code, guess + offset) for offset in (-GAIN_STEP, 0.0, GAIN_STEP)], tag="lock_near")
@@ -387,8 +399,7 @@ def lock_details(setup, target_hz=TARGET, park_frequencies=None):
         raise BenchError(f"gain at the lock point is {gain / 1e6:.1f} MHz/V, not negative")
     vctrl = guess + (target_hz - near_frequencies[1]) / gain
     return {"code": code, "vctrl": vctrl, "gain": gain, "gain_park": gain_park, "park": park,
-            "frequency_park": frequencies[0.0], "park_frequencies": park_frequencies,
-            "inside": low <= vctrl <= high}
+            "frequency_park": frequencies[0.0], "inside": low <= vctrl <= high}
 
 
 def lock_point(setup, target_hz=TARGET):

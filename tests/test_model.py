@@ -339,3 +339,71 @@ def test_on_time_overlap():
         bench.overlap(time, up, np.zeros_like(time), 0.9, 10e-9)
     with pytest.raises(ValueError):
         bench.overlap(time, up, pulses(time, [(15.0e-9, 40e-9)]), 0.9, 10e-9)
+
+
+# Bands measured at park alone
+
+def park_only(oscillator, keep):
+    """The oscillator's table with the window ends and gain of every band outside keep left out."""
+    table = {"corner": oscillator.corner, "park_v": oscillator.park_v, "window_v": list(oscillator.window_v),
+             "band_hz": oscillator.park_frequencies()}
+    for name, attribute in (("band_low_hz", "low_hz"), ("band_high_hz", "high_hz"), ("gain_hz_per_v", "gain")):
+        table[name] = [getattr(band, attribute) if code in keep else None for code, band in enumerate(oscillator.bands)]
+    return model.Oscillator.from_table(table)
+
+
+def test_table_reads_a_band_at_park_alone():
+    parks = [2.56e9 - 22e6 * k for k in range(16)]
+    table = table_of(parks)
+    table["band_low_hz"][3] = table["band_high_hz"][3] = table["gain_hz_per_v"][3] = None
+    oscillator = model.Oscillator.from_table(table)
+    assert isinstance(oscillator.bands[3], model.ParkBand)
+    assert oscillator.park_frequencies() == pytest.approx(parks)
+    assert oscillator.shifted(1e6).park_frequencies()[3] == pytest.approx(parks[3] + 1e6)
+    with pytest.raises(model.MissingBand) as missing:
+        oscillator.bands[3].frequency(1.0)
+    assert missing.value.code == 3
+    # A band with one end but not the other is refused
+    table["band_low_hz"][3] = parks[3] + 40e6
+    with pytest.raises(ModelError):
+        model.Oscillator.from_table(table)
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_searched_bands_carry_the_whole_cold_start_sweep(corner):
+    oscillator = model.Oscillator.load(model.CASES / f"oscillator_{corner}.json")
+    searched = model.searched_codes(oscillator)
+    assert 1 <= len(searched) <= 4
+    parts, pump = (20e3, 26e-12, 2.04e-12), model.Pump.ideal(109e-6)
+    worst, results = model.cold_start_sweep(oscillator, pump, parts)
+    assert {item[3].search_code for item in results} == searched
+    partial_worst, partial = model.cold_start_sweep(park_only(oscillator, searched), pump, parts)
+    assert [item[3] for item in partial] == [item[3] for item in results]
+    assert partial_worst[3].lock_time == worst[3].lock_time
+
+
+def test_cold_start_asks_for_a_band_that_a_retry_reaches():
+    # As in the retry that locks: band 7 misses 2.4 GHz and the retry goes to band 8
+    parks = [2.421e9 + 35e6 * (7 - k) for k in range(16)]
+    oscillator = narrow_oscillator(parks, 20e6)
+    assert model.band_search(parks)[0] == 7
+    with pytest.raises(model.MissingBand) as missing:
+        model.cold_start(park_only(oscillator, {7}), model.Pump.ideal(100e-6), (17e3, 30e-12, 2.3e-12))
+    assert missing.value.code == 8
+    result = model.cold_start(park_only(oscillator, {7, 8}), model.Pump.ideal(100e-6), (17e3, 30e-12, 2.3e-12))
+    assert result.retried and result.code == 8 and math.isfinite(result.lock_time)
+
+
+def test_bench_table_of_bands_at_park():
+    bench = load_bench()
+
+    class Setup:
+        corner, vdd = "typical", 1.8
+
+    parks = [2.56e9 - 22e6 * k for k in range(16)]
+    table = bench.oscillator_table(Setup, parks, 1.0, {7: (parks[7] + 40e6, parks[7] - 40e6)}, shape=1.5)
+    oscillator = model.Oscillator.from_table(table)
+    assert [code for code, band in enumerate(oscillator.bands) if isinstance(band, model.Band)] == [7]
+    low, high = table["window_v"]
+    slope = model.parabola_slope(low, 1.0, high, parks[7] + 40e6, parks[7], parks[7] - 40e6)
+    assert oscillator.bands[7].gain == pytest.approx(1.5 * slope)

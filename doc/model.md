@@ -30,13 +30,15 @@ Each band's f(vctrl) is a monotonic cubic Hermite fit through its frequencies at
 
 | Step | Runs |
 |---|---|
-| Oscillator | every band at both window ends and at park, and vctrl's capacitance (vco bench deck); the lock point of the searched band (vco bench's lock point search) |
+| Oscillator | every band at park, and vctrl's capacitance at both window ends (vco bench deck); then the window ends of each band that a search of the cold start sweep selects, with the lock band 50 and 150 mV either side of park; then three runs around the lock point (vco bench's lock point search) |
 | Filter | one AC point of the lf cell, which gives R1, C1 and the MIM part of C2 |
 | Pump | source and sink current at the window ends and at park, and its port's capacitance (pump block bench's static run) |
-| PFD and pump | net charge against phase error from -0.3 to 0.3 ns at the lock vctrl (`mazik.pump.charge_sweep`); the on-time at zero error |
+| PFD and pump | net charge against phase error from -0.3 to 0.3 ns at the lock vctrl (`mazik.pump.charge_sweep`), and in the same run the on-time at zero error, on time points 10 ps apart through that cycle's pulses |
 | Noise | the sources of `mazik/noise.py` at the lock point |
 
 The pump's currents in the cold start are scaled by S over Icp, so a pulse carries the charge that the PFD and pump deliver together.
+
+The cold start reads only the park frequencies of the bands that its searches pass through, and the whole curve of each band that a search selects. Those are the bands that the bench measures at the window ends. If a retry reaches a band measured at park alone, the model raises MissingBand, and the bench measures that band's window ends and runs the sweep again, so no lock time rests on a band that was not simulated. The whole PLL's supply current while disabled is not a row, and it is run by hand with `make standby CORNER=C` (doc/notes/buffer-disabled-state.md).
 
 ## Results
 

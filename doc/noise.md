@@ -20,7 +20,7 @@ The pump's output current noise comes from `.noise` with vctrl held at the lock 
 
 ## Supply pushing
 
-A 10 mV, 10 MHz sine rides on the common supply of the oscillator, its bias and divider, and the idle pump and filter on vctrl. The zero crossings over three cycles of the tone are fitted with a drift polynomial and a sine at the tone, which gives the peak frequency deviation. A 15 ns run without the tone first measures how far vctrl dips as the oscillation starts, and the main run starts vctrl above its lock value by as much, because the dip's recovery through R1 would otherwise swamp the tone.
+A 10 mV, 10 MHz sine rides on the common supply of the oscillator, its bias and divider, and the idle pump and filter on vctrl. The zero crossings over two cycles of the tone are fitted with a drift polynomial and a sine at the tone, which gives the peak frequency deviation. A 15 ns run without the tone first measures how far vctrl dips as the oscillation starts, and the main run starts vctrl above its lock value by as much, because the dip's recovery through R1 would otherwise swamp the tone.
 
 ## Interface
 

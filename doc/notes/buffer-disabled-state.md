@@ -15,3 +15,5 @@ The replica is gone (see the note on the divider's mismatch), and the first inve
 The buffers and the divider draw next to nothing in these runs. The current that remains flows in the PFD's and the TSPC dividers' dynamic nodes as they leak away from their held levels, so it depends on the time since the clocks stopped (8.8 µA after 1 µs at typical). Those cells need a keeper or a defined state while disabled before a disabled current can be a bound rather than an estimate.
 
 The first version of the disabled-state run read the current at the last time point of a trap transient, where trap rang about the settled value by ±40 µA, and it printed negative currents. With gear the ringing is gone, but the operating point then kept the PFD's reset loop at its balanced solution, every stage near mid-rail and 1.8 mA in all. That solution is unstable, because a trap transient leaves it within 100 ns. The run now starts both PFD flip-flops reset, integrates with gear for 1 µs, and averages the current over the second half: 5.8, 10.7 and 35.6 µA at typical, slow and fast (hand runs of `python -m mazik.standby`, schematic).
+
+The figure is no row, and its run costs 6 to 12 s of CPU, so it left the model bench, which ran it at every corner and in every fault and crossing run. `make standby CORNER=C` runs it by hand on the schematic. The model bench's last runs with it, on the extracted bank at commit 5e706fb (`signoff run signoff/mazik.toml`), gave 5.67, 10.87 and 35.38 µA at typical, slow and fast.

@@ -1,0 +1,33 @@
+# Model bench CPU time
+
+The model bench runs eight times in CI: at the three sign-off corners, in the planted fault pump_mirror at the same three, and at the two crossings of signoff/crossings.toml. It took 237, 251 and 273 s of CPU at typical, slow and fast on this machine (1,790 s for the three on a slower machine of this kind), and on a 2-core machine the whole CI would not end inside its 120 minutes.
+
+## Where the time went
+
+Each ngspice run's time, from the run folder of `signoff sim signoff/mazik.toml model --corner typical -j 1` before the change, with its count of time points. Loading the kit's models costs about 0.15 s a run, so the runs themselves, not their count, set the time.
+
+| Run | CPU (s) | Time points | Rows that need it |
+|---|---|---|---|
+| Oscillator: 16 bands at both window ends and at park | 63 | 48 x 2,248 | lock_time |
+| Lock point: park and four offsets, then three around the lock point | 11 | 8 x 2,248 | bandwidth, phase margin, jitter |
+| Pump static currents | 3.4 | operating points | lock_time |
+| Charge against phase error | 24 | 9,097 | all six |
+| On-time at coincident edges | 9.6 | 4,053 | jitter |
+| Impulse sensitivity, 32 kicks | 48 | 76,110 | jitter |
+| Frozen .noise, tail slope (two runs) | 1.6, 12 | 9,607 each | jitter |
+| Pump .noise on and off, R1 .noise | 2.2 | | jitter |
+| Pushing: start-up dip, then 3 cycles of the tone | 3.3, 55 | 1,808, 38,410 | supply jitter |
+| Whole PLL disabled | 6.1 | 1,015 | none |
+| Cold start sweep, 416 cases (Python) | 1.4 | | lock_time |
+
+## What changed
+
+The cold start reads the park frequencies of every band, since its placements of 2.4 GHz scan them all, but the whole curve only of the bands that its searches select. The bench now runs every band at park, then the window ends of the selected bands alone (two at each corner so far), with the lock band's park offsets in the same run. The park point of the lock band is the one of the first run, which gives the same frequency to the last digit. A band that a retry reaches is measured when the model asks for it (MissingBand), so no lock time rests on a band that was not simulated. Oscillator and lock point went from 56 transients to 27.
+
+The on-time is read in the charge sweep's cycle with coincident edges, with time points forced every 10 ps through that cycle's pulses as in the old on-time run, so its own run is gone. Its figure moved from 216.3 to 215.5 ps at typical, and the charge slope by 0.013%.
+
+The pushing run fits two cycles of the tone in place of three. Fits of the old runs' records cut to two cycles moved the deviation by -1.1, -0.2 and +0.7% at typical, slow and fast, and their standard error fell (0.18 to 0.12 kHz at typical), because the drift polynomial fits a shorter record better.
+
+The whole PLL's disabled current is no row, so it left the bench for `make standby CORNER=C` (doc/notes/buffer-disabled-state.md).
+
+The impulse sensitivity run, the tail slope runs, the time steps, the kick count and spacing, the charge sweep's settings and the frozen points are unchanged. Fits of the old impulse sensitivity record with each kick's window cut from 10 to 7 cycles lowered Γ_rms by 1 to 2%, so the kick spacing is not longer than the figure needs. The tail slope kept moving by 0.5 to 1% as its record was cut, so its length stays too.
