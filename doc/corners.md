@@ -87,6 +87,30 @@ Bandwidth, phase margin and lock time hold at every crossing. Jitter and supply 
 
 The pushing run was repeated alone at slow and at slow_passives_low with hand-built headers, and gave 48.3 and 714.7 kHz, the same as in the bench runs, so the hand runs of the crossings are not the cause. At slow_passives_low the tank's differential amplitude is 1.00 V against 0.75 V at slow, while vctrl's ripple at 10 MHz is 0.98 mV against 0.64 mV, which accounts for about 100 kHz. Most of the pushing therefore reaches the tank through the core and its tail rather than through vctrl. These rows are not met at the crossings and are listed. The design note on jitter at the crossings has the details.
 
+### Crossings in sign-off
+
+signoff/crossings.toml runs the vco and model benches at slow_cold and slow_passives_low, on the extracted bank and the schematic of every other cell. The figures below come from `signoff sim signoff/crossings.toml BENCH --corner CROSSING -j 1` on the cells of this revision, with the CPU time of each run on this machine.
+
+| Figure | slow_cold | slow_passives_low | Bench |
+|---|---|---|---|
+| Lowest band (GHz), limit at most 2.34 | 2.174 | 2.216 | vco |
+| Highest band (GHz), limit at least 2.46 | 2.648 | 2.469 | vco |
+| Least band overlap (%), limit at least 30 | 221.5 | 310.2 | vco |
+| Start-up gain, limit at least 2.5 | 3.70 | 3.43 | vco |
+| Jitter, estimate (ps rms), limit 1.5 | **7.42, missed** | **10.76, missed** | model |
+| Supply jitter, estimate (ps pk-pk), limit 4 | **9.53, missed** | **9.37, missed** | model |
+| Cold-start lock (µs), limit 25 | 15.18 | 15.17 | model |
+| Bandwidth (MHz), limit 1.4 to 2.8 | 2.44 | 1.60 | model |
+| Phase margin (°), limit at least 45 | 50.8 | 54.8 | model |
+| Free-running phase noise at 1 MHz (dBc/Hz) | -83.2 | -82.1 | model |
+| Slope against the tail current (kHz/µA) | 457.7 | -358.3 | model |
+| Pushing, 10 mV at 10 MHz (kHz) | 689.8 | 682.4 | model |
+| Tank amplitude at the lock point (V) | 0.722 | 0.994 | model |
+| PFD on-time (ps) | 299.8 | 266.6 | model |
+| CPU time of the vco run, the model run (s) | 94, 164 | 79, 161 | |
+
+Both benches run through at both crossings. Jitter and supply jitter are missed there, as in the hand runs above. The oscillator's pushing is about ten times that at slow (71 kHz), and the magnitude of its slope against the tail current four to six times (80 kHz/µA at slow).
+
 ## Cold start
 
 `make cold-start-sweep` runs the cold start on the oscillator tables in tests/cases (vco bench deck, schematic, typical, slow and fast), with the filter above, C2 at 2.04 pF and a pump of 109 µA, the charge slope measured at typical. Each corner takes its own bands and 24 placements of 2.4 GHz between the two bands around it, with 8 phases of the div8 count and 16 phases at release, 3200 cases a corner.

@@ -10,7 +10,7 @@ Each ngspice run's time, from the run folder of `signoff sim signoff/mazik.toml 
 |---|---|---|---|
 | Oscillator: 16 bands at both window ends and at park | 63 | 48 x 2,248 | lock_time |
 | Lock point: park and four offsets, then three around the lock point | 11 | 8 x 2,248 | bandwidth, phase margin, jitter |
-| Pump static currents | 3.4 | operating points | lock_time |
+| Pump static currents | 3.4 | operating points | lock_time, bandwidth and phase margin (port capacitance) |
 | Charge against phase error | 24 | 9,097 | all six |
 | On-time at coincident edges | 9.6 | 4,053 | jitter |
 | Impulse sensitivity, 32 kicks | 48 | 76,110 | jitter |
@@ -22,7 +22,7 @@ Each ngspice run's time, from the run folder of `signoff sim signoff/mazik.toml 
 
 ## What changed
 
-The cold start reads the park frequencies of every band, since its placements of 2.4 GHz scan them all, but the whole curve only of the bands that its searches select. The bench now runs every band at park, then the window ends of the selected bands alone (two at each corner so far), with the lock band's park offsets in the same run. The park point of the lock band is the one of the first run, which gives the same frequency to the last digit. A band that a retry reaches is measured when the model asks for it (MissingBand), so no lock time rests on a band that was not simulated. Oscillator and lock point went from 56 transients to 27.
+The cold start reads the park frequencies of every band, since its placements of 2.4 GHz scan them all, but the whole curve only of the bands that its searches select. The bench now runs every band at park, then the window ends of the selected bands alone (two at each corner so far), with the lock band's park offsets in the same run (two bands at every corner and crossing run so far). The park point of the lock band is the one of the first run, which gives the same frequency to the last digit. A band that a retry reaches is measured when the model asks for it (MissingBand), so no lock time rests on a band that was not simulated. Oscillator and lock point went from 56 transients to 27.
 
 The on-time is read in the charge sweep's cycle with coincident edges, with time points forced every 10 ps through that cycle's pulses as in the old on-time run, so its own run is gone. Its figure moved from 216.3 to 215.5 ps at typical, and the charge slope by 0.013%.
 
@@ -31,3 +31,15 @@ The pushing run fits two cycles of the tone in place of three. Fits of the old r
 The whole PLL's disabled current is no row, so it left the bench for `make standby CORNER=C` (doc/notes/buffer-disabled-state.md).
 
 The impulse sensitivity run, the tail slope runs, the time steps, the kick count and spacing, the charge sweep's settings and the frozen points are unchanged. Fits of the old impulse sensitivity record with each kick's window cut from 10 to 7 cycles lowered Γ_rms by 1 to 2%, so the kick spacing is not longer than the figure needs. The tail slope kept moving by 0.5 to 1% as its record was cut, so its length stays too.
+
+## Result
+
+`signoff sim signoff/mazik.toml model --corner C -j 1 --out build/sim/model_C_new` on this machine, against the same bench before the change (typical by `--out build/sim/model_typical_old` on the previous revision, slow and fast from the sign-off run of the previous revision). Each is the bench's own cpu_s, with the model on the extracted bank and the schematic of every other cell.
+
+| Corner | CPU before (s) | CPU after (s) | Jitter (ps) | Supply jitter (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (µs) | On-time (ps) | Pushing (kHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 231 | 165 | 0.4390 to 0.4389 | 0.5087 to 0.5032 | 2.1238 to 2.1235 | 54.952 to 54.953 | 15.20, same | 216.3 to 215.5 | 36.82 to 36.43 |
+| slow | 238 | 152 | 1.7355 to 1.7352 | 0.9762 to 0.9738 | 1.9490 to 1.9493 | 53.865 to 53.863 | 15.63, same | 267.7 to 266.7 | 71.38 to 71.21 |
+| fast | 253 | 168 | 1.6826 to 1.6832 | 1.2666 to 1.2758 | 2.3071 to 2.3058 | 54.603 to 54.604 | 15.02, same | 162.9 to 161.4 | 90.65 to 91.32 |
+
+The oscillator part fell from 74 to 35 to 39 s and the noise part from 122 to 127 s to 88 to 97 s, while the charge sweep grew by 2 s with its on-time points. What remains is set by the figures: the impulse sensitivity run (43 s at typical), the pushing run (35 s), the charge sweep (27 s), the 16 park runs (21 s), whose frequencies the placements of the cold start all read, and the tail slope (12 s). The planted fault pump_mirror at slow took 161 s and still missed bandwidth (0.489 MHz).
