@@ -9,7 +9,7 @@ Each ngspice run's time, from the run folder of `signoff sim signoff/mazik.toml 
 | Run | CPU (s) | Time points | Rows that need it |
 |---|---|---|---|
 | Oscillator: 16 bands at both window ends and at park | 63 | 48 x 2,248 | lock_time |
-| Lock point: park and four offsets, then three around the lock point | 11 | 8 x 2,248 | bandwidth, phase margin, jitter |
+| Lock point: park and four offsets, then three around the lock point | 11 | 8 x 2,248 | all six |
 | Pump static currents | 3.4 | operating points | lock_time, bandwidth and phase margin (port capacitance) |
 | Charge against phase error | 24 | 9,097 | all six |
 | On-time at coincident edges | 9.6 | 4,053 | jitter |
@@ -22,15 +22,15 @@ Each ngspice run's time, from the run folder of `signoff sim signoff/mazik.toml 
 
 ## What changed
 
-The cold start reads the park frequencies of every band, since its placements of 2.4 GHz scan them all, but the whole curve only of the bands that its searches select. The bench now runs every band at park, then the window ends of the selected bands alone (two at each corner so far), with the lock band's park offsets in the same run (two bands at every corner and crossing run so far). The park point of the lock band is the one of the first run, which gives the same frequency to the last digit. A band that a retry reaches is measured when the model asks for it (MissingBand), so no lock time rests on a band that was not simulated. Oscillator and lock point went from 56 transients to 27.
+The cold start reads the park frequencies of every band, since its placements of 2.4 GHz scan them all, but the whole curve only of the bands that its searches select. The bench now runs every band at park, then the window ends of the selected bands alone, with the lock band's park offsets in the same run (two bands at every corner and crossing run so far). The park point of the lock band is the one of the first run, which gives the same frequency to the last digit. A band that a retry reaches is measured when the model asks for it (MissingBand), so no lock time rests on a band that was not simulated. Oscillator and lock point went from 56 transients to 27.
 
 The on-time is read in the charge sweep's cycle with coincident edges, with time points forced every 10 ps through that cycle's pulses as in the old on-time run, so its own run is gone. Its figure moved from 216.3 to 215.5 ps at typical, and the charge slope by 0.013%.
 
-The pushing run fits two cycles of the tone in place of three. Fits of the old runs' records cut to two cycles moved the deviation by -1.1, -0.2 and +0.7% at typical, slow and fast, and their standard error fell (0.18 to 0.12 kHz at typical), because the drift polynomial fits a shorter record better.
+The pushing run fits two cycles of the tone in place of three. Fits of the old runs' records cut to two cycles moved the deviation by -1.1, -0.2 and +0.7% at typical, slow and fast, and their standard error fell (0.18 to 0.12 kHz at typical).
 
 The whole PLL's disabled current is no row, so it left the bench for `make standby CORNER=C` (doc/notes/buffer-disabled-state.md).
 
-The impulse sensitivity run, the tail slope runs, the time steps, the kick count and spacing, the charge sweep's settings and the frozen points are unchanged. Fits of the old impulse sensitivity record with each kick's window cut from 10 to 7 cycles lowered Γ_rms by 1 to 2%, so the kick spacing is not longer than the figure needs. The tail slope kept moving by 0.5 to 1% as its record was cut, so its length stays too.
+The impulse sensitivity run, the tail slope runs, the time steps, the kick count and spacing, the charge sweep's settings and the frozen points are unchanged. Fits of the old impulse sensitivity record with each kick's window cut from 10 to 7 cycles lowered Γ_rms by 1 to 2%, so the kick spacing is not longer than the figure needs. The tail slope moved by 0.6 and 1.2% at typical as its record was cut from 40 to 35 and 30 ns, so its length stays too.
 
 ## Result
 
