@@ -208,6 +208,26 @@ def oscillator_table(setup, parks, park_v, ends, shape=1.0):
             "gain_hz_per_v": [gains.get(code) for code in codes]}
 
 
+def cold_start_sweep(setup, parks, park_v, ends, shape, pump, parts, report=print):
+    """The model's cold start sweep, measuring the window ends of any band that a retry reaches.
+
+    ends ({code: (f low, f high)}) gains each band measured here. Returns the worst ColdStart, every
+    result, and the table and oscillator that the sweep ran on.
+    """
+    while True:
+        table = oscillator_table(setup, parks, park_v, ends, shape)
+        oscillator = model.Oscillator.from_table(table)
+        try:
+            worst, results = model.cold_start_sweep(oscillator, pump, parts)
+            return worst, results, table, oscillator
+        except model.MissingBand as missing:
+            if missing.code in ends:
+                raise
+            report(f"band {missing.code}, reached by a retry, is measured at the window ends")
+            more, _ = oscillator_curves(setup, [missing.code], f"oscillator_retry{missing.code:02d}")
+            ends.update(more)
+
+
 # Bench
 
 def run(setup, report=print):
@@ -257,18 +277,8 @@ def run(setup, report=print):
     cold_start = spice.cpu_seconds()
     ratio = slope / icp
     pulses = model.Pump(pump.volts, [ratio * x for x in pump.source], [ratio * x for x in pump.sink], setup.vdd)
-    while True:
-        try:
-            worst, results = model.cold_start_sweep(oscillator, pulses, (r1, c1, c2))
-            break
-        except model.MissingBand as missing:
-            if missing.code in ends:
-                raise
-            report(f"band {missing.code}, reached by a retry, is measured at the window ends")
-            more, _ = oscillator_curves(setup, [missing.code], f"oscillator_retry{missing.code:02d}")
-            ends.update(more)
-            table = oscillator_table(setup, parks, park_v, ends, shape)
-            oscillator = model.Oscillator.from_table(table)
+    worst, results, table, oscillator = cold_start_sweep(setup, parks, park_v, ends, shape, pulses, (r1, c1, c2),
+                                                         report)
     cold_start_seconds = spice.cpu_seconds() - cold_start
     retried = sum(1 for item in results if item[3].retried)
     failed = sum(1 for item in results if not np.isfinite(item[3].lock_time))

@@ -407,3 +407,28 @@ def test_bench_table_of_bands_at_park():
     low, high = table["window_v"]
     slope = model.parabola_slope(low, 1.0, high, parks[7] + 40e6, parks[7], parks[7] - 40e6)
     assert oscillator.bands[7].gain == pytest.approx(1.5 * slope)
+
+
+def test_bench_measures_a_band_that_a_retry_reaches(monkeypatch):
+    # Band 7 misses 2.4 GHz and its retry goes to band 8, which the bench then measures
+    bench = load_bench()
+
+    class Setup:
+        corner, vdd = "typical", 1.8
+
+    parks = [2.421e9 + 35e6 * (7 - k) for k in range(16)]
+    every = {code: (park + 20e6, park - 20e6) for code, park in enumerate(parks)}
+    asked = []
+
+    def curves(setup, codes, tag, lock_code=None):
+        asked.extend(codes)
+        return {code: every[code] for code in codes}, {}
+
+    monkeypatch.setattr(bench, "oscillator_curves", curves)
+    pump, parts, notes = model.Pump.ideal(100e-6), (17e3, 30e-12, 2.3e-12), []
+    ends = {7: every[7]}
+    worst, results, table, oscillator = bench.cold_start_sweep(Setup, parks, 1.0, ends, 1.0, pump, parts, notes.append)
+    assert 8 in asked and set(ends) == {7} | set(asked)
+    assert any("band 8" in note for note in notes)
+    full = model.Oscillator.from_table(bench.oscillator_table(Setup, parks, 1.0, every))
+    assert [item[3] for item in results] == [item[3] for item in model.cold_start_sweep(full, pump, parts)[1]]
