@@ -27,9 +27,18 @@ MINIMUM_CYCLES = 20
 MINIMUM_SWING = 0.2
 CAP_FREQUENCY = 1e6
 
+# Runs of the vco bench stopped at their measurement
+# From 3 ns on, every tuning point's frequency lies within 0.6 MHz of its value from 5 ns on at
+# typical, slow and fast. A run that has not shown 20 cycles by LOWEST's stop time fails.
+SHORT_SETTLE = 3e-9
+LOWEST = 1.8e9
+RESUMES = 4
+
 # Lock point
 PARK_OFFSETS = (-0.15, -0.05, 0.05, 0.15)
 GAIN_STEP = 0.03
+# The vco bench takes the gain at park alone about park, and reaches the lock point from those points
+GAIN_OFFSETS = (-0.05, 0.05)
 
 # Oscillator instance in the bench's deck
 INSTANCE = "xvco tank_p tank_n vctrl_pin band0 band1 band2 band3 ib_vco en vdd_vco 0 mazik_vco"
@@ -45,6 +54,15 @@ STAND_IN_NOTES = {
 
 class BenchError(RuntimeError):
     pass
+
+
+def time_step():
+    return 1.0 / (STEPS_PER_CYCLE * HIGHEST)
+
+
+def longest_stop(settle):
+    """Stop time that holds MINIMUM_CYCLES whole cycles after settling at LOWEST."""
+    return settle + (MINIMUM_CYCLES + 1) / LOWEST + 2 * time_step()
 
 
 def window(setup):
@@ -131,24 +149,37 @@ def _vctrl_lines(voltage):
     return [f"alter vvctrl dc={voltage:.4f}"]
 
 
+WAVEFORMS = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)", "v(vctrl)"]
+
+
+def waveform_vectors(saved):
+    """The vectors that each transient writes: the tank, the oscillator's supply, vctrl and the saved nodes."""
+    return WAVEFORMS + [f"v({node})" for node in saved if f"v({node})" not in WAVEFORMS]
+
+
 def _control(setup, points, tag, capacitance, saved):
-    step = 1.0 / (STEPS_PER_CYCLE * HIGHEST)
-    lines = ["op", "set park = $&v(vpark)", "let vpark_v = v(vpark)", "print vpark_v", "destroy all"]
+    step = time_step()
+    # One file a point from the end of settling: time, then one column a vector
+    lines = ["set wr_singlescale", "set wr_vecnames",
+             "op", "set park = $&v(vpark)", "let vpark_v = v(vpark)", "print vpark_v", "destroy all"]
+    vectors = " ".join(waveform_vectors(saved))
     for number, (code, voltage) in enumerate(points):
         lines += _band_lines(setup, code) + _vctrl_lines(voltage)
-        lines += [f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}",
-                  f"wrdata {tag}_{number:03d}.txt v(tank_p) v(tank_n) i(vsupply_vco) v(vctrl)"]
-        if saved:
-            lines += [f"wrdata {tag}_{number:03d}_nodes.txt " + " ".join(f"v({node})" for node in saved)]
-        lines += ["destroy all"]
+        lines += [f"tran {step:.4g} {STOP:.4g} {SETTLE:.4g} {step:.4g}", f"wrdata {tag}_{number:03d}.txt {vectors}",
+                  "destroy all"]
     if capacitance:
-        lines += _band_lines(setup, 0)
-        for name, voltage in zip(("vctrl_cap_low", "vctrl_cap_high"), window(setup)):
-            lines += _vctrl_lines(voltage)
-            lines += [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-                      f"let {name} = imag(i(vvctrl_meter)) / (2 * pi * {CAP_FREQUENCY:g} * real(v(vctrl_pin)))",
-                      f"print {name}", "destroy all"]
+        lines += _capacitance_lines(setup)
     return "\n".join(lines)
+
+
+def _capacitance_lines(setup):
+    lines = _band_lines(setup, 0)
+    for name, voltage in zip(("vctrl_cap_low", "vctrl_cap_high"), window(setup)):
+        lines += _vctrl_lines(voltage)
+        lines += [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                  f"let {name} = imag(i(vvctrl_meter)) / (2 * pi * {CAP_FREQUENCY:g} * real(v(vctrl_pin)))",
+                  f"print {name}", "destroy all"]
+    return lines
 
 
 def tone(time, signal, frequency, minimum_periods=4, minimum_samples=8):
@@ -184,36 +215,36 @@ def tone(time, signal, frequency, minimum_periods=4, minimum_samples=8):
     return float(2 * np.hypot(cosine, sine) / (periods * period))
 
 
-def oscillation(path, devices=None):
-    """Frequency, differential peak, supply current and vctrl's ripple of one transient after start-up.
+def oscillation(path, devices=None, settle=SETTLE, stop=STOP):
+    """Frequency, differential peak, supply current and vctrl's ripple of one transient.
 
-    With the core and bank devices given, it also reads their node voltages from the companion file
-    and finds the largest device voltages over the same late part of the run.
+    The frequency and the supply current come from the whole cycles after settle. The swing, vctrl's
+    ripple and, with the core and bank devices given, their largest device voltages come from SETTLE
+    on, when the start-up's excess swing and vctrl's dip have died away. The file holds the run from
+    settle to at least stop.
     """
-    time, columns = measure.read_wrdata(path, ["tank_p", "tank_n", "supply", "vctrl"])
-    if time[-1] < STOP * 0.999:
+    vectors = waveform_vectors(stress.nodes(devices) if devices else [])
+    time, columns = measure.read_wrdata(path, vectors, single_scale=True)
+    if time[-1] < stop * 0.999:
         raise BenchError(f"{path}: transient stopped at {time[-1]:.3g} s")
-    late = time >= SETTLE
-    differential = columns["tank_p"] - columns["tank_n"]
-    peak = float(np.max(differential[late]) - np.min(differential[late])) / 2
+    late = time >= settle
+    steady = time >= max(settle, SETTLE)
+    differential = columns["v(tank_p)"] - columns["v(tank_n)"]
+    peak = float(np.max(differential[steady]) - np.min(differential[steady])) / 2
     if peak < MINIMUM_SWING:
         raise BenchError(f"{path}: no oscillation (differential peak {peak:.3f} V)")
     edges = measure.edges(time[late], differential[late], 0.0, "rise", minimum=MINIMUM_CYCLES + 1)
-    current = -measure.power(time, columns["supply"], 1.0, edges[0], edges[-1])
+    current = -measure.power(time, columns["i(vsupply_vco)"], 1.0, edges[0], edges[-1])
     frequency = measure.frequency(edges)
-    vctrl = columns["vctrl"][late]
+    vctrl = columns["v(vctrl)"][steady]
     result = {"frequency": frequency, "peak": peak, "current": current,
-              "ripple_f0": tone(time[late], vctrl, frequency),
-              "ripple_2f0": tone(time[late], vctrl, 2 * frequency),
+              "ripple_f0": tone(time[steady], vctrl, frequency),
+              "ripple_2f0": tone(time[steady], vctrl, 2 * frequency),
               "ripple_pp": float(np.max(vctrl) - np.min(vctrl)),
-              "tank_low": float(min(np.min(columns["tank_p"][late]), np.min(columns["tank_n"][late])))}
+              "tank_low": float(min(np.min(columns["v(tank_p)"][steady]), np.min(columns["v(tank_n)"][steady])))}
     if devices:
-        names = stress.nodes(devices)
-        node_path = Path(path).with_name(Path(path).stem + "_nodes.txt")
-        node_time, node_columns = measure.read_wrdata(node_path, names)
-        if len(node_time) != len(time) or node_time[-1] != time[-1]:
-            raise BenchError(f"{node_path}: its samples differ from {path}")
-        result["stress"] = stress.each({name: values[late] for name, values in node_columns.items()}, devices)
+        result["stress"] = stress.each({name: columns[f"v({name})"][steady] for name in stress.nodes(devices)},
+                                       devices)
     return result
 
 
@@ -230,6 +261,79 @@ def simulate(setup, points, tag="tune", capacitance=False, devices=None):
         raise BenchError(f"{tag}: {', '.join(missing)} not printed; see {setup.folder / tag}.log")
     results = [oscillation(setup.folder / f"{tag}_{number:03d}.txt", devices) for number in range(len(points))]
     return results, {name: found[name] for name in names}
+
+
+class Session:
+    """The oscillator's deck in one ngspice session, whose transients stop when their cycles are in.
+
+    Each point's transient first runs to where a guess of its frequency puts MINIMUM_CYCLES whole cycles
+    after SHORT_SETTLE, and is resumed just past the last of them where it falls short. A guess at or
+    under the point's frequency needs no resume. The kit's models load once for every point.
+    """
+
+    def __init__(self, setup, tag, devices=None):
+        from mazik import session
+
+        self.setup, self.tag, self.devices = setup, tag, devices
+        self.count = 0
+        for stale in setup.folder.glob(f"{tag}_*.txt"):
+            stale.unlink()
+        self.session = session.Session(setup, tag, deck(setup, stress.nodes(devices) if devices else []))
+        self.session.command("set wr_singlescale\nset wr_vecnames")
+        found = spice.values(self.session.command(
+            "op\nlet vpark_v = v(vpark)\nprint vpark_v\nset park = $&vpark_v\ndestroy all"))
+        if "vpark_v" not in found:
+            raise BenchError(f"{tag}: vpark_v not printed; see {setup.folder / tag}.log")
+        self.park = found["vpark_v"]
+
+    def point(self, code, voltage, guess_hz, with_devices=True):
+        """Oscillation at one (code, vctrl) point, its run stopped once MINIMUM_CYCLES cycles are in."""
+        step, settle = time_step(), SHORT_SETTLE
+        longest = longest_stop(settle)
+        devices = self.devices if with_devices else None
+        path = self.setup.folder / f"{self.tag}_{self.count:03d}.txt"
+        check = self.setup.folder / f"{self.tag}_check.txt"
+        self.count += 1
+        until = min(settle + (MINIMUM_CYCLES + 1) / guess_hz + 2 * step, longest)
+        self.session.command("\n".join(_band_lines(self.setup, code) + _vctrl_lines(voltage)))
+        self.session.command(f"delete all\nstop when time > {until:.6e}")
+        self.session.command(f"tran {step:.4g} {longest:.6e} {settle:.4g} {step:.4g}")
+        for _ in range(RESUMES):
+            if until >= longest:
+                break
+            self.session.command(f"wrdata {check.name} v(tank_p) v(tank_n)")
+            time, columns = measure.read_wrdata(check, ["tank_p", "tank_n"], single_scale=True)
+            edges = measure.edges(time, columns["tank_p"] - columns["tank_n"], 0.0, "rise", minimum=0)
+            if len(edges) >= MINIMUM_CYCLES + 1:
+                break
+            # The rest of the cycles at the period so far; with fewer than two edges, the longest run
+            until = longest
+            if len(edges) >= 2:
+                period = (edges[-1] - edges[0]) / (len(edges) - 1)
+                until = min(edges[-1] + (MINIMUM_CYCLES + 1 - len(edges)) * period + 2 * step, longest)
+            stop = f"stop when time > {until:.6e}\n" if until < longest else ""
+            self.session.command(f"delete all\n{stop}resume")
+        vectors = waveform_vectors(stress.nodes(devices) if devices else [])
+        self.session.command(f"wrdata {path.name} {' '.join(vectors)}\ndelete all\ndestroy all")
+        return oscillation(path, devices, settle, until)
+
+    def capacitance(self):
+        """vctrl's capacitance at both window ends (band 0)."""
+        found = spice.values(self.session.command("\n".join(_capacitance_lines(self.setup))))
+        names = ("vctrl_cap_low", "vctrl_cap_high")
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise BenchError(f"{self.tag}: {', '.join(missing)} not printed; see {self.setup.folder / self.tag}.log")
+        return {name: found[name] for name in names}
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def bank_alone_lines():
@@ -365,22 +469,35 @@ def search_band(setup, target_hz=TARGET):
     return min(candidates, key=lambda c: abs(park[c] - target_hz)), park
 
 
-def lock_details(setup, target_hz=TARGET, park_frequencies=None):
-    """Band nearest the target at park, the vctrl that reaches the target, and the gain there and at park."""
+def lock_details(setup, target_hz=TARGET, park_frequencies=None, park_results=None, offsets=PARK_OFFSETS,
+                 runner=None):
+    """Band nearest the target at park, the vctrl that reaches the target, and the gain there and at park.
+
+    park_results ({code: result}) may hold the chosen band's run at park, which is then not repeated.
+    The offsets from park must hold GAIN_OFFSETS, which give the gain at park. The lock point is first
+    guessed from the points at park and the offsets, then found from three points about the guess.
+    runner(points, tag) runs oscillator points as simulate() does, which it is by default.
+    """
+    run = runner or (lambda points, tag: simulate(setup, points, tag=tag))
     if park_frequencies:
         code = min(park_frequencies, key=lambda c: abs(park_frequencies[c] - target_hz))
     else:
         code, park_frequencies = search_band(setup, target_hz)
-    offsets = (0.0,) + PARK_OFFSETS
-    around, extra = simulate(setup, [(code, (PARK, offset)) for offset in offsets], tag="lock_park")
+    if not set(GAIN_OFFSETS) <= set(offsets):
+        raise ValueError(f"park offsets {offsets} lack {GAIN_OFFSETS}")
+    at_park = (park_results or {}).get(code)
+    offsets = tuple(offsets) if at_park else (0.0,) + tuple(offsets)
+    around, extra = run([(code, (PARK, offset)) for offset in offsets], "lock_park")
     park = extra["vpark_v"]
     frequencies = {offset: result["frequency"] for offset, result in zip(offsets, around)}
-    inner = PARK_OFFSETS[1:3]
-    gain_park = (frequencies[inner[1]] - frequencies[inner[0]]) / (inner[1] - inner[0])
-    guess = falling_crossing([park + offset for offset in offsets], list(frequencies.values()), target_hz)
+    if at_park:
+        frequencies[0.0] = at_park["frequency"]
+    below, above = GAIN_OFFSETS
+    gain_park = (frequencies[above] - frequencies[below]) / (above - below)
+    guess = falling_crossing([park + offset for offset in frequencies], list(frequencies.values()), target_hz)
     low, high = window(setup)
     guess = min(max(guess, low + GAIN_STEP), high - GAIN_STEP)
-    near, _ = simulate(setup, [(code, guess + offset) for offset in (-GAIN_STEP, 0.0, GAIN_STEP)], tag="lock_near")
+    near, _ = run([(code, guess + offset) for offset in (-GAIN_STEP, 0.0, GAIN_STEP)], "lock_near")
     near_frequencies = [result["frequency"] for result in near]
     gain = (near_frequencies[2] - near_frequencies[0]) / (2 * GAIN_STEP)
     if gain >= 0:
@@ -397,16 +514,23 @@ def lock_point(setup, target_hz=TARGET):
     return details["code"], details["vctrl"], details["gain"]
 
 
-def tuning(setup):
-    """Every band at both window ends and at park, and vctrl's capacitance at both ends."""
+def tuning(setup, run):
+    """Every band at both window ends and at park, and vctrl's capacitance at both ends, in a Session.
+
+    The bands run from the highest code down and each from the window's top down, so that in a bank
+    whose frequency falls with code and vctrl each point's guess is the frequency of one at or below it.
+    """
     low, high = window(setup)
-    points = [(code, voltage) for code in CODES for voltage in (low, (PARK, 0.0), high)]
-    results, extra = simulate(setup, points, tag="tune", capacitance=True, devices=core_and_bank(setup))
     table = {}
-    for (code, voltage), result in zip(points, results):
-        key = "park" if isinstance(voltage, tuple) else ("low" if voltage == low else "high")
-        table.setdefault(code, {})[key] = result
-    return table, extra
+    guess = HIGHEST
+    for code in reversed(CODES):
+        for key, voltage in (("high", high), ("park", (PARK, 0.0)), ("low", low)):
+            table.setdefault(code, {})[key] = run.point(code, voltage, guess)
+            guess = table[code][key]["frequency"]
+        guess = table[code]["high"]["frequency"]
+    extra = run.capacitance()
+    extra["vpark_v"] = run.park
+    return {code: table[code] for code in CODES}, extra
 
 
 def figures(table):
@@ -503,10 +627,19 @@ def bench(setup, report=print):
     """The sign-off vco bench: prints its figures as 'name = number' lines and returns them."""
     for note in stand_ins(setup):
         report(f"stand-in: {note}")
-    table, extra = tuning(setup)
+    with Session(setup, "tune", core_and_bank(setup)) as run:
+        table, extra = tuning(setup, run)
+        park_frequencies = {code: table[code]["park"]["frequency"] for code in CODES}
+
+        # Lock point in the same session; the lock band's frequency at the window's top is under all of them
+        def lock_runner(points, tag):
+            guess = table[points[0][0]]["high"]["frequency"]
+            results = [run.point(code, voltage, guess, with_devices=False) for code, voltage in points]
+            return results, {"vpark_v": run.park}
+
+        lock = lock_details(setup, TARGET, park_frequencies, {code: table[code]["park"] for code in CODES},
+                            GAIN_OFFSETS, lock_runner)
     found = figures(table)
-    park_frequencies = {code: table[code]["park"]["frequency"] for code in CODES}
-    lock = lock_details(setup, TARGET, park_frequencies)
     low, high = window(setup)
     lowest = table[CODES[-1]]["high"]["frequency"]
     small = small_signal(setup, [("startup_gain", lock["code"], lock["park"], lock["frequency_park"]),
