@@ -54,14 +54,19 @@ AFTER_EDGE = 1.5e-9
 # CML divider's output swing, for its starting state
 CML_SWING = 0.4
 
-# Run length in reference cycles after the step.
-# The run has settled when WINDOW consecutive edge errors span less than SPAN. It ends there, and the
-# lock rows judge that window.
+# Lock judgement, in reference cycles after the step.
+# The run has settled when WINDOW consecutive edge errors span less than SPAN. The flat top of an
+# overshoot passes that too, so the lock rows judge the JUDGED errors after a settled window, and only
+# when a straight line through them moves by less than DRIFT and the errors did not turn round between
+# the two windows. A refused window slides on with the run, and a run with no judged window by
+# MAXIMUM_CYCLES fails. After its overshoot the transistor loop returns to its offset with a time
+# constant of about 9 cycles at every corner, so a judged window moving by under DRIFT has about 3 ps
+# left to go. That takes 69 to 80 cycles, and MAXIMUM_CYCLES leaves 10 more.
 WINDOW = 10
 SPAN = 10e-12
-CHUNK = 2
-MINIMUM_CYCLES = 20
-MAXIMUM_CYCLES = 100
+JUDGED = 10
+DRIFT = 3e-12
+MAXIMUM_CYCLES = 90
 SETTLED = 50e-12
 
 # Ripple on vctrl, at the reference harmonics and at twice the oscillator frequency
@@ -106,6 +111,11 @@ class Result:
     errors: np.ndarray
     predicted: np.ndarray
     step_edge: float
+    judged: tuple = ()
+
+
+class NotLocked(spice.SimulationError):
+    pass
 
 
 def parse_blocks(text):
@@ -126,7 +136,7 @@ def includes(setup, behavioural):
         return setup.includes(*connecting)
 
     replaced = {cell for block in behavioural for cell in BLOCKS[block]}
-    parts = [spice.hand_netlist(skip=replaced)] + [(BEHAVIOURAL / f"{block}.sp").read_text() for block in behavioural]
+    parts = [spice.hand_netlist(skip=replaced, extracted=[name for name in setup.extracted if name not in replaced])] + [(BEHAVIOURAL / f"{block}.sp").read_text() for block in behavioural]
     netlist = setup.folder / "loop_cells.spice"
     netlist.write_text("\n".join(parts) + "\n")
 
@@ -241,15 +251,20 @@ def snapshot(session, setup, names=VECTORS):
 
 
 def read(path, names=VECTORS):
-    """Time and vectors from a deck's data file.
-
-    XSPICE event iterations repeat a time point, sometimes 1e-19 s apart, and the event-free sample is the
-    last one written, so every sample that a later one follows within 0.1 fs is dropped.
-    """
+    """Time and vectors from a deck's data file."""
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise spice.SimulationError(f"{path}: unreadable data ({error})") from None
+    return clean(table, names, path)
+
+
+def clean(table, names, path):
+    """Time and vectors from a table of time and one column a name.
+
+    XSPICE event iterations repeat a time point, sometimes 1e-19 s apart, and the event-free sample is the
+    last one written, so every sample that a later one follows within 0.1 fs is dropped.
+    """
     if table.shape[1] != len(names) + 1 or len(table) < 2 or not np.all(np.isfinite(table)):
         raise spice.SimulationError(f"{path}: {table.shape} table, not {len(names) + 1} finite columns")
     time = table[:, 0]
@@ -257,6 +272,40 @@ def read(path, names=VECTORS):
         raise spice.SimulationError(f"{path}: time runs backwards")
     keep = np.append(np.diff(time) > 1e-16, True)
     return time[keep], {name: table[keep, k + 1] for k, name in enumerate(names)}
+
+
+class Reader:
+    """The named vectors of a stopped transient from its start, of which ngspice writes only the samples
+    added since the last read.
+
+    A vector cut from the transient's plot keeps that plot's scale, so the new samples are copied into a
+    plot of their own, written, and the plot destroyed.
+    """
+
+    def __init__(self, session, setup, names):
+        self.session = session
+        self.names = names
+        self.path = setup.folder / f"{session.name}_part.data"
+        self.saved = [SAVED.split()[VECTORS.index(name)] for name in names]
+        self.plot = session.command("echo plot=$curplot").split("plot=")[-1].split()[0]
+        self.table = np.empty((0, len(names) + 1))
+
+    def read(self):
+        first = len(self.table)
+        cuts = [f"let loop_part_{k} = {vector}[{first},loop_part_last]" for k, vector in enumerate(["time"] + self.saved)]
+        copies = [f"let {name} = {self.plot}.loop_part_{k + 1}" for k, name in enumerate(self.names)]
+        self.session.command("\n".join(["let loop_part_last = length(time) - 1", *cuts, "setplot new",
+                                         f"let time = {self.plot}.loop_part_0", *copies, "setscale time",
+                                         "set wr_singlescale", "set wr_vecnames", f"wrdata {self.path.name} {' '.join(self.names)}",
+                                         "destroy $curplot", f"setplot {self.plot}"]))
+        try:
+            part = np.loadtxt(self.path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise spice.SimulationError(f"{self.path}: unreadable data ({error})") from None
+        if part.shape[1] != self.table.shape[1]:
+            raise spice.SimulationError(f"{self.path}: {part.shape} table, not {self.table.shape[1]} columns")
+        self.table = np.vstack([self.table, part])
+        return clean(self.table, self.names, self.path)
 
 
 def check_preset(vectors, vctrl_start):
@@ -306,16 +355,55 @@ def reference_plan(applied, feedback, period, now, step, stop, track=TRACK):
     return pulses, step_at
 
 
-def settled_at(errors, window=WINDOW, span=SPAN):
-    """Index of the last edge of the first run of window errors spanning less than span, or None."""
+@dataclass
+class Lock:
+    """Judgement of an edge error sequence: the judged errors lie at start up to stop, when locked."""
+    locked: bool
+    reason: str
+    start: int = 0
+    stop: int = 0
+    error: float = float("nan")
+    offset: float = float("nan")
+    drift: float = float("nan")
+
+
+def drift(errors):
+    """Change of a least-squares straight line through errors one cycle apart, from the first to the last."""
     errors = np.asarray(errors, dtype=float)
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("non-finite edge error")
-    for last in range(window - 1, len(errors)):
-        run = errors[last - window + 1:last + 1]
-        if run.max() - run.min() < span:
-            return last
-    return None
+    cycles = np.arange(len(errors))
+    return float(np.polyfit(cycles, errors, 1)[0] * cycles[-1])
+
+
+def judge_lock(errors, window=WINDOW, span=SPAN, judged=JUDGED, bound=DRIFT):
+    """Lock over the first judged errors that follow a settled window, stay settled and no longer move.
+
+    A window has settled when its errors span less than span. The judged errors right after it must span
+    less than span too, and a straight line through them must move by less than bound. A line through the
+    settled window that moves by bound or more the other way means that the errors turned round between
+    the two, on an overshoot's top, and refuses them as well. The lock error is the judged errors' worst
+    absolute value.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("edge errors must be a finite sequence")
+    if len(errors) < window + judged:
+        return Lock(False, f"{len(errors)} edge errors, fewer than the {window + judged} that a judgement needs")
+    refused = None
+    for start in range(window, len(errors) - judged + 1):
+        settled, values = errors[start - window:start], errors[start:start + judged]
+        if np.ptp(settled) >= span or np.ptp(values) >= span:
+            continue
+        moved, before = drift(values), drift(settled)
+        if abs(moved) < bound and not (moved * before < 0 and abs(before) >= bound):
+            return Lock(True, "locked", start, start + judged, float(np.max(np.abs(values))), float(np.mean(values)), moved)
+        refused = (start, moved, before)
+    if refused:
+        start, moved, before = refused
+        return Lock(False, f"the errors settled, but went on moving: the last judged window, from cycle {start}, "
+                           f"drifted by {moved * 1e12:.1f} ps after {before * 1e12:.1f} ps over the settled window")
+    least = min(np.ptp(errors[k:k + window]) for k in range(len(errors) - window + 1))
+    return Lock(False, f"no two windows of {window} and {judged} edge errors in a row each spanned less than "
+                       f"{span * 1e12:.0f} ps (the least span of {window} was {least * 1e12:.1f} ps)")
 
 
 def settle_time(reference_edges, errors, start, stop):
@@ -457,7 +545,8 @@ def fit_filter(frequencies, admittance):
 
 
 
-def run(setup, behavioural=(), plot=None):
+def run(setup, behavioural=(), plot=None, hold=None):
+    """The closed-loop bench. With hold, the step response runs that many reference cycles before it is judged."""
     behavioural = list(behavioural)
     cpu_start = spice.cpu_seconds()
     prefix = "loop_" + ("_".join(behavioural) if len(behavioural) < len(BLOCKS) else "behavioural") if behavioural else "loop"
@@ -500,7 +589,7 @@ def run(setup, behavioural=(), plot=None):
     # One transient: the reference follows the feedback for the first edges, then steps ahead, and the
     # loop runs until the edge error has settled
     mark = spice.cpu_seconds()
-    stop = (TRACK + MAXIMUM_CYCLES + 3) * REFERENCE_PERIOD
+    stop = (TRACK + max(MAXIMUM_CYCLES, hold or 0) + 3) * REFERENCE_PERIOD
     expected = DIVISION / (TARGET_HZ + point.gain * (preset - locked))
     first = tune.feedback[0]
     pulses = [(first, first + REFERENCE_PERIOD / 2)]
@@ -522,34 +611,39 @@ def run(setup, behavioural=(), plot=None):
         start_frequency = DIVISION / period
         last_period = (feedback[-2], feedback[-1])
 
-        # Step response, run in chunks until settled
+        # Step response, one reference cycle at a time until lock is judged
         rises = np.array([rise for rise, _ in pulses if rise >= step_at - 1e-12])
-        cycles = MINIMUM_CYCLES
-        for _ in range(MAXIMUM_CYCLES // CHUNK):
+        reader = Reader(session, setup, ["ref_clk", "fb_clk"])
+        for cycles in range(hold or WINDOW + JUDGED, (hold or MAXIMUM_CYCLES) + 1):
             resume(session, rises[cycles - 1] + 0.6 * REFERENCE_PERIOD)
-            time, vectors = snapshot(session, setup, ["ref_clk", "fb_clk"])
+            time, vectors = reader.read()
             reference_clock, errors = edge_errors(time, vectors, threshold, step_at - REFERENCE_PERIOD / 2)
-            settled = settled_at(errors[MINIMUM_CYCLES - WINDOW:])
-            if settled is not None or cycles >= MAXIMUM_CYCLES:
+            lock = judge_lock(errors)
+            if lock.locked and not hold:
                 break
-            cycles = min(cycles + CHUNK, MAXIMUM_CYCLES)
         time, vectors = snapshot(session, setup)
         usage = session.command("rusage all")
     figures["loop_cpu_s"] = spice.cpu_seconds() - mark
     check_preset(vectors, preset)
     if points := re.search(r"Transient timepoints\s*=\s*(\d+)", usage):
         figures["loop_time_points"] = int(points[1])
-
-    # Lock window: the settled window, or the last one
-    end = len(errors) if settled is None else MINIMUM_CYCLES - WINDOW + settled + 1
-    reference_clock, errors = reference_clock[:end], errors[:end]
-    last = np.arange(end)[-WINDOW:]
-    window_start = reference_clock[last[0]] - REFERENCE_PERIOD / 2
-    window_stop = reference_clock[last[-1]] + REFERENCE_PERIOD / 2
     step_edge = reference_clock[0] - REFERENCE_PERIOD / 2
+    if not lock.locked:
+        result = Result(figures, time, vectors["vctrl"], reference_clock, errors, np.full(len(errors), np.nan), step_edge)
+        write_response(setup.folder / f"{prefix}_response.csv", result, vectors["filter"])
+        if plot:
+            draw(result, plot, setup, behavioural)
+        raise NotLocked(f"no lock after {len(errors)} reference cycles: {lock.reason}")
+
+    # Run up to the judged window's end
+    reference_clock, errors = reference_clock[:lock.stop], errors[:lock.stop]
+    judged = np.arange(lock.start, lock.stop)
+    window_start = reference_clock[judged[0]] - REFERENCE_PERIOD / 2
+    window_stop = reference_clock[judged[-1]] + REFERENCE_PERIOD / 2
     figures.update({
-        "lock_error_ps": abs(measure.worst_abs(errors[last])) * 1e12,
-        "locked_offset_ps": float(np.mean(errors[last])) * 1e12,
+        "lock_error_ps": lock.error * 1e12,
+        "locked_offset_ps": lock.offset * 1e12,
+        "lock_drift_ps": lock.drift * 1e12,
         "power_mw": measure.power(time, vectors["supply"], setup.vdd, window_start, window_stop) * 1e3,
         "vctrl_min_v": float(vectors["vctrl"][time > step_edge].min()),
         "vctrl_max_v": float(vectors["vctrl"][time > step_edge].max()),
@@ -565,17 +659,16 @@ def run(setup, behavioural=(), plot=None):
         "start_frequency_mhz": (start_frequency - TARGET_HZ) / 1e6,
         "first_error_ps": float(errors[0]) * 1e12,
         "lead_ps": lead * 1e12,
-        "run_cycles": end,
+        "settle_cycles": lock.start,
+        "run_cycles": lock.stop,
     })
-    if settled is not None:
-        figures["settle_cycles"] = end
     bound = settle_time(reference_clock, errors, step_edge, window_stop)
     if bound is not None:
         figures["settle_us"] = bound * 1e6
 
     # Ripple on vctrl over the lock window
     frequencies = [harmonic / REFERENCE_PERIOD for harmonic in RIPPLE_HARMONICS] + [2 * TARGET_HZ]
-    amplitudes = ripple(time, vectors["vctrl"], frequencies, window_start, window_start + WINDOW * REFERENCE_PERIOD)
+    amplitudes = ripple(time, vectors["vctrl"], frequencies, window_start, window_start + JUDGED * REFERENCE_PERIOD)
     for harmonic, amplitude in zip(RIPPLE_HARMONICS, amplitudes):
         figures[f"vctrl_ripple_{harmonic * 100}mhz_mv"] = amplitude * 1e3
     figures["vctrl_ripple_2f0_mv"] = amplitudes[-1] * 1e3
@@ -595,14 +688,19 @@ def run(setup, behavioural=(), plot=None):
     figures["model_cpu_s"] = spice.cpu_seconds() - mark
     figures["cpu_s"] = spice.cpu_seconds() - cpu_start
 
-    np.savetxt(setup.folder / f"{prefix}_response.csv",
-               np.column_stack([reference_clock - step_edge, errors, predicted + parts["offset"],
-                                np.interp(reference_clock, time, vectors["filter"])]),
-               delimiter=",", header="time_s,edge_error_s,model_error_s,c1_node_v", comments="# ")
-    result = Result(figures, time, vectors["vctrl"], reference_clock, errors, predicted + parts["offset"], step_edge)
+    result = Result(figures, time, vectors["vctrl"], reference_clock, errors, predicted + parts["offset"], step_edge,
+                    (window_start, window_stop))
+    write_response(setup.folder / f"{prefix}_response.csv", result, vectors["filter"])
     if plot:
-        draw(result, plot, setup.corner, behavioural)
+        draw(result, plot, setup, behavioural)
     return result
+
+
+def write_response(path, result, filter_node):
+    """Edge errors of the transistors and the model at each reference edge, and the C1 node there."""
+    np.savetxt(path, np.column_stack([result.reference_edges - result.step_edge, result.errors, result.predicted,
+                                      np.interp(result.reference_edges, result.time, filter_node)]),
+               delimiter=",", header="time_s,edge_error_s,model_error_s,c1_node_v", comments="# ")
 
 
 def lock_gain(setup, behavioural, point, vctrl):
@@ -671,7 +769,22 @@ def edge_errors(time, vectors, threshold, after):
     return reference_clock, errors
 
 
-def draw(result, path, corner, behavioural):
+def source(setup, behavioural=()):
+    """Where the run's cells come from: the extracted bank, marked as such in a sign-off netlist or named in a
+    hand run, and the schematic of every other cell."""
+    drawn = list(setup.extracted)
+    if not drawn and Path(setup.netlist).exists():
+        text = Path(setup.netlist).read_text()
+        drawn = [name for name, (subcircuit, _, _) in spice.EXTRACTED.items()
+                 if re.search(rf"(?im)^\*\s*{subcircuit}\b.*\bextracted\b", text)]
+    drawn = [name for name in drawn if not any(name in BLOCKS[block] for block in behavioural)]
+    if len(behavioural) == len(BLOCKS):
+        return "behavioural blocks"
+    text = f"extracted {' and '.join(drawn)} and schematic" if drawn else "schematic"
+    return text + (f" with behavioural {', '.join(behavioural)}" if behavioural else "")
+
+
+def draw(result, path, setup, behavioural):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -682,24 +795,22 @@ def draw(result, path, corner, behavioural):
     keep = slice(None, None, max(1, len(result.time) // 20000))
     upper.plot(result.time[keep] * 1e6, result.vctrl[keep], linewidth=0.5)
     upper.set_ylabel("vctrl (V)")
-    lower.plot(result.reference_edges * 1e6, result.errors * 1e12, ".-", markersize=3, label="transistors")
+    simulated = "behavioural blocks" if len(behavioural) == len(BLOCKS) else "transistors"
+    lower.plot(result.reference_edges * 1e6, result.errors * 1e12, ".-", markersize=3, label=simulated)
     if np.all(np.isfinite(result.predicted)):
         lower.plot(result.reference_edges * 1e6, result.predicted * 1e12, "-", label="model")
-        lower.legend(fontsize=8)
     lower.axhline(50, color="grey", linewidth=0.5)
     lower.axhline(-50, color="grey", linewidth=0.5)
     lower.set_ylabel("feedback minus reference (ps)")
     lower.set_xlabel("time (us)")
     for axis in (upper, lower):
         axis.axvline(result.step_edge * 1e6, color="grey", linestyle=":", linewidth=0.8)
+        if result.judged:
+            axis.axvspan(result.judged[0] * 1e6, result.judged[1] * 1e6, color="grey", alpha=0.15, linewidth=0,
+                         label="judged cycles" if axis is lower else None)
         axis.grid(True, linewidth=0.3)
-    if not behavioural:
-        title = f"Closed loop at {corner}, schematic"
-    elif len(behavioural) == len(BLOCKS):
-        title = f"Closed loop at {corner}, behavioural blocks"
-    else:
-        title = f"Closed loop at {corner}, schematic with behavioural {', '.join(behavioural)}"
-    upper.set_title(title, fontsize=10)
+    lower.legend(fontsize=8)
+    upper.set_title(f"Closed loop at {setup.corner}, {source(setup, behavioural)}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
     pyplot.close(figure)

@@ -1,4 +1,4 @@
-"""Loop bench data reading, settling, averages and the reference plan."""
+"""Loop bench data reading, lock judgement, averages, the reference plan and the model response."""
 
 import numpy as np
 import pytest
@@ -110,19 +110,69 @@ def test_reference_plan_refuses_a_plan_behind_the_run():
         loop.reference_plan([], np.array([]), 10e-9, 0.0, 0.2e-9, 0.2e-6)
 
 
-def test_settled_at_first_quiet_window():
-    errors = np.array([200, 150, 100, 70, 50, 40, 30, 25, 21, 20, 19, 18, 18, 17, 17, 17, 16, 16, 16, 16, 16]) * 1e-12
-    # the ten errors ending at index 16 span 25 - 16 = 9 ps, the first window under 10 ps
-    assert loop.settled_at(errors, window=10, span=10e-12) == 16
-    assert loop.settled_at(-errors, window=10, span=10e-12) == 16
+def overshoot():
+    """A step response that rises from -190 ps, overshoots to 39.6 ps with a flat top, and settles at 15 ps."""
+    cycles = np.arange(80)
+    return (15 - 205 * np.exp(-cycles / 13) * np.cos(2 * np.pi * cycles / 62)) * 1e-12
 
 
-def test_settled_at_none_while_ringing():
-    errors = 40e-12 * np.cos(np.arange(40) * 0.9)
-    assert loop.settled_at(errors, window=10, span=10e-12) is None
-    assert loop.settled_at(errors[:5], window=10, span=10e-12) is None
+def first_quiet_window(errors, window=10, span=10e-12):
+    """The old criterion: the first window of errors spanning less than span."""
+    for last in range(window - 1, len(errors)):
+        if np.ptp(errors[last - window + 1:last + 1]) < span:
+            return errors[last - window + 1:last + 1]
+    return None
+
+
+def test_judge_lock_passes_an_overshoot_that_settles_and_gives_its_settled_error():
+    errors = overshoot()
+    # the old criterion stopped on the overshoot's top and judged its peak
+    assert np.max(errors) == pytest.approx(39.6e-12, abs=0.1e-12)
+    assert np.max(np.abs(first_quiet_window(errors))) == pytest.approx(39.6e-12, abs=0.1e-12)
+    lock = loop.judge_lock(errors)
+    assert lock.locked
+    assert lock.start > np.argmax(errors) + loop.WINDOW and lock.stop == lock.start + loop.JUDGED
+    assert lock.error == pytest.approx(np.max(np.abs(errors[lock.start:lock.stop])))
+    assert 12e-12 < lock.error < 16e-12
+    assert lock.offset == pytest.approx(15e-12, abs=3e-12)
+    assert abs(lock.drift) < loop.DRIFT
+    # the same response the other way up, and cut short before its judged window ends
+    assert loop.judge_lock(-errors).start == lock.start
+    assert not loop.judge_lock(errors[:lock.stop - 1]).locked
+
+
+@pytest.mark.parametrize("period", [2, 3, 4, 6, 8, 10, 14, 20, 30, 40, 50, 60, 80, 100])
+def test_judge_lock_refuses_a_loop_hunting_40_ps(period):
+    cycles = np.arange(loop.MAXIMUM_CYCLES)
+    for phase in np.linspace(0, 2 * np.pi, 8, endpoint=False):
+        errors = 40e-12 * np.cos(2 * np.pi * cycles / period + phase)
+        if np.ptp(errors) < 70e-12:
+            continue  # a phase at which the samples miss the hunt's peaks
+        lock = loop.judge_lock(errors)
+        assert not lock.locked, f"a hunt of {period} cycles at phase {phase:.2f} passed"
+        assert lock.reason
+
+
+def test_judge_lock_refuses_a_hunt_after_the_step():
+    errors = overshoot()
+    cycles = np.arange(len(errors))
+    hunting = np.where(cycles < 30, errors, -12e-12 + 40e-12 * np.sin(2 * np.pi * (cycles - 30) / 24))
+    assert not loop.judge_lock(hunting).locked
+
+
+def test_judge_lock_refuses_a_slow_drift_and_garbled_input():
+    # quiet to 10 ps, but still moving by 0.5 ps a cycle
+    errors = (30 - 0.5 * np.arange(60)) * 1e-12
+    lock = loop.judge_lock(errors)
+    assert not lock.locked and "drifted" in lock.reason
+    assert not loop.judge_lock(np.full(loop.WINDOW + loop.JUDGED - 1, 5e-12)).locked
     with pytest.raises(ValueError):
-        loop.settled_at(np.array([1e-12, np.nan] * 10))
+        loop.judge_lock(np.array([1e-12, np.nan] * 20))
+
+
+def test_drift_of_a_straight_line():
+    assert loop.drift(np.arange(10) * 0.5e-12) == pytest.approx(4.5e-12)
+    assert loop.drift(np.full(10, 7e-12)) == pytest.approx(0.0, abs=1e-24)
 
 
 def test_ripple_recovers_known_tones_on_uneven_samples():
@@ -202,12 +252,72 @@ def test_fit_filter_refuses_garbled_admittance():
         loop.fit_filter(frequencies, good * np.where(frequencies == 1e5, 3.0, 1.0))
 
 
-def test_model_response_matches_the_model_preset_response():
-    from mazik import model
+def test_model_response_drifts_by_the_frequency_offset_with_a_negligible_pump():
+    # With 1 pA of pump the frequency stays at f0 - gain * offset, so each feedback edge comes
+    # N / f - T later than the last: 24 / 2.399 GHz - 10 ns = 4.1684 ps a cycle.
+    parts = {"r1": 17e3, "c1": 30e-12, "c2": 2.3e-12, "pump_slope": 1e-12}
+    errors = loop.model_response(0.01, 0.01, 50e-12, parts, 100e6, 10)
+    step = 24 / (2.4e9 - 100e6 * 0.01) - 10e-9
+    assert step == pytest.approx(4.1684e-12, rel=1e-4)
+    assert np.allclose(errors, 50e-12 + step * np.arange(10), rtol=0, atol=1e-17)
+
+
+def test_model_response_delivers_the_charge_that_the_filter_offsets_hold():
+    # Each edge error e drives the pump for |e|, so the pump slope times the sum of the errors is the charge
+    # taken from the filter, which must bring C1 and C2 back from their offsets:
+    # 30 pF x 20 mV + 2.3 pF x 10 mV = 0.623 pC. The error itself ends at zero.
     parts = {"r1": 17e3, "c1": 30e-12, "c2": 2.3e-12, "pump_slope": 110e-6}
-    ours = loop.model_response(0.01, 0.01, 0.2e-9, parts, 100e6, 30)
-    theirs = model.preset_response(0.01, 0.2e-9, 110e-6, 100e6, 17e3, 30e-12, 2.3e-12, cycles=30)
-    assert np.allclose(ours, theirs, atol=1e-15)
-    # C1 held further from lock than vctrl needs more charge, so the error goes further
-    further = loop.model_response(0.01, 0.02, 0.2e-9, parts, 100e6, 30)
-    assert further[-1] > ours[-1]
+    errors = loop.model_response(0.01, 0.02, 0.2e-9, parts, 100e6, 400)
+    assert errors[0] == pytest.approx(0.2e-9, rel=1e-9)
+    assert 110e-6 * np.sum(errors) == pytest.approx(0.623e-12, rel=1e-4)
+    assert abs(errors[-1]) < 1e-15
+    # C1 held further from lock than vctrl needs the charge of its larger offset
+    nearer = loop.model_response(0.01, 0.01, 0.2e-9, parts, 100e6, 400)
+    assert 110e-6 * np.sum(nearer) == pytest.approx(0.323e-12, rel=1e-4)
+
+
+class Run:
+    def __init__(self, netlist, extracted=()):
+        self.netlist, self.extracted = netlist, extracted
+
+
+def test_source_is_read_from_the_run_netlist(tmp_path):
+    marked = tmp_path / "marked.spice"
+    marked.write_text("* The cells of bench loop\n* mazik_bank, extracted by the project\n* mazik_bank\n"
+                      ".subckt mazik_bank tank_p tank_n vctrl band0 band1 band2 band3 vdd vss\n.ends\n")
+    plain = tmp_path / "plain.spice"
+    plain.write_text("* mazik_bank\n.subckt mazik_bank tank_p tank_n vctrl band0 band1 band2 band3 vdd vss\n.ends\n")
+    assert loop.source(Run(marked)) == "extracted bank and schematic"
+    assert loop.source(Run(plain)) == "schematic"
+    # a hand run names its extracted cells itself
+    assert loop.source(Run(tmp_path / "absent.spice", ("bank",))) == "extracted bank and schematic"
+    # a behavioural oscillator takes the bank's place
+    assert loop.source(Run(marked), ["vco"]) == "schematic with behavioural vco"
+    assert loop.source(Run(marked), ["cp", "lf"]) == "extracted bank and schematic with behavioural cp, lf"
+    assert loop.source(Run(marked), list(loop.BLOCKS)) == "behavioural blocks"
+
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_reader_returns_what_a_whole_snapshot_does(tmp_path):
+    from mazik.session import Session
+    setup = Folder(tmp_path)
+    deck = ("vref ref_clk 0 pulse(0 1.8 1n 0.1n 0.1n 4.9n 10n)\nvfb fb_source 0 sin(0.9 0.9 99e6)\n"
+            "rfb fb_source fb_clk 1k\ncfb fb_clk 0 0.2p\n.save v(ref_clk) v(fb_clk)")
+    with Session(setup, "reader", deck) as session:
+        loop.start(session, 100e-9, 12e-9)
+        reader = loop.Reader(session, setup, ["ref_clk", "fb_clk"])
+        for stop in (12e-9, 33e-9, 61e-9):
+            if stop > 12e-9:
+                loop.resume(session, stop)
+            time, vectors = reader.read()
+            whole_time, whole = loop.snapshot(session, setup, ["ref_clk", "fb_clk"])
+            assert time[-1] > stop
+            assert np.array_equal(time, whole_time)
+            assert np.array_equal(vectors["ref_clk"], whole["ref_clk"])
+            assert np.array_equal(vectors["fb_clk"], whole["fb_clk"])
+        # the last read wrote only the samples after the second stop
+        assert len(np.loadtxt(reader.path, skiprows=1, ndmin=2)) < len(time) / 2

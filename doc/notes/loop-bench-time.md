@@ -40,7 +40,7 @@ Solver settings were tried on 30 ns of the open loop (2,893 time points, 11,848 
 
 These steps ran with the first re-centred filter (R1 17 kΩ, C1 30 pF, C2 2.3 pF in all) at typical, by `python3 benches/loop.py --corner typical`.
 
-The bench now runs one transient that serves the lock rows, the power row and the model comparison. It starts from the loop's own lock point, found by a 35 ns open-loop run, with vctrl 10 mV off lock and the reference 0.2 ns off the fourth feedback edge. It ends where ten consecutive edge errors span less than 10 ps, checked every two reference cycles after the first 20, and at 100 cycles at the most. The lock rows judge that last window. Between the checks the transient is stopped, read and resumed in one ngspice process (pipe mode), so nothing is simulated twice. The two open-loop runs of the old bench became one of 35 ns.
+The bench now runs one transient that serves the lock rows, the power row and the model comparison. It starts from the loop's own lock point, found by a 35 ns open-loop run, with vctrl 10 mV off lock and the reference 0.2 ns off the fourth feedback edge. It first ended where ten consecutive edge errors spanned less than 10 ps, checked every two reference cycles after the first 20, and at 100 cycles at the most, and the lock rows judged that window. That window fell on the overshoot's top, and the bench now runs on until a judged window after it has stopped moving (doc/notes/loop-lock-criterion.md). Between the checks the transient is stopped, read and resumed in one ngspice process (pipe mode), so nothing is simulated twice. The two open-loop runs of the old bench became one of 35 ns.
 
 With the final filter the step response needs 36 to 42 reference cycles to settle, and the bench simulates about 0.45 µs of the whole loop, under a third of the old bench. The model's response to the same start takes as long, so the length is the loop's own.
 

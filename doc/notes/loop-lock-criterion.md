@@ -1,0 +1,23 @@
+# Loop: the lock rows judged the top of the overshoot
+
+The loop bench stopped at the first ten edge errors that spanned less than 10 ps and judged lock over them. The transistor loop overshoots at the end of its step response, and ten errors on the flat top of that overshoot span less than 10 ps too, so the bench stopped there at every corner. At slow the lock error of 39.2 ps was the overshoot's peak, not the locked error. When nothing settled within 100 cycles the bench printed the last ten errors and exited 0, so a loop hunting ±40 ps would have met lock_typical and lock_corners.
+
+## The response after the overshoot
+
+Hand runs of the bench on the extracted bank, held open to 85 reference cycles after the step (what `python3 benches/loop.py --corner C --bank extracted --cycles 85` runs), show the whole return.
+
+| Corner | Overshoot top (ps, cycle) | Old stop (cycles) and lock error (ps) | Mean of cycles 76 to 85 (ps) | New stop (cycles) and lock error (ps) | Drift over the judged cycles (ps) |
+|---|---|---|---|---|---|
+| typical | 11.9, 42 | 42, 11.9 | 0.0 | 69, 4.4 | -2.9 |
+| slow | 39.1, 41 | 42, 39.1 | 10.3 | 80, 13.2 | -2.9 |
+| fast | 14.9, 39 | 39, 14.9 | 0.8 | 72, 4.2 | -2.8 |
+
+After the top the error returns to its offset with a time constant of about 9 reference cycles at every corner. The model, started from the same state, overshoots far less, which is most of model_agreement's figure at slow.
+
+## Fix
+
+The lock judgement is a function of the edge error sequence alone (`judge_lock` in mazik/loop.py). A window of 10 errors has settled when they span less than 10 ps. The 10 errors right after it are judged, and only when they span less than 10 ps as well, a straight line through them moves by less than 3 ps, and the errors did not turn round between the two windows (a line through the settled window moving by 3 ps or more the other way). A refused window slides on with the run, one reference cycle at a time. A run with no judged window after 90 cycles fails the bench with the reason, and the bench exits non-zero.
+
+A 5 ps bound would have judged the top again at typical (cycles 45 to 54, 11.7 ps) and at fast (cycles 42 to 51, 14.3 ps), and 4 ps stops only 3 to 7 cycles sooner than 3 ps, so the bound is 3 ps. With the 9-cycle time constant a judged window moving by under 3 ps has about 3 ps left to go, and it is judged on the overshoot's side of the offset. The lock error is still the worst absolute error over the judged 10 cycles.
+
+pytest feeds the function synthetic sequences (tests/test_loop_measure.py). Hunts of ±40 ps with periods of 2 to 100 cycles fail, and a response that overshoots to 39.6 ps and settles at 15 ps passes with the error of its settled window.
