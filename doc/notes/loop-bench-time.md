@@ -61,3 +61,15 @@ The sign-off runs below (`signoff sim signoff/mazik.toml loop --corner CORNER -j
 The first three rows ran with the cells before the bank, bias, buffer, divider and PFD changes, and the last two with those changes, on a busier machine (10.3 and 10.8 ms a time point). The slow corner was not run with the later cells.
 
 On this busy machine each time point cost 7.2 to 10.8 ms, against 5.3 ms when the machine was nearly idle, so the same bench would take about 290 s a corner on a quiet machine. That is near the 6 minutes a corner aimed at, and above it when the machine is busy. The loop's simulated time cannot shrink much further, because the response itself needs 36 to 42 reference cycles. Fewer devices or fewer iterations a time point are what is left, and both lie in the cells. The bench stays far under the 30 minutes a corner above which the specification's two-run alternative would stand in, so the whole transistor loop is kept.
+
+## Lock judged after the overshoot
+
+The lock judgement of doc/notes/loop-lock-criterion.md runs the step response on through the overshoot's return, checked every reference cycle. Each check now writes only the samples added since the last one, and ngspice's analysis took all but about 2 s of each run's elapsed time, the netlist's parsing included, so the checks cost nothing beside the time points. The rows need every step: the search, the tune run and the gain place the preset, and the charge sweep and the admittance feed the model comparison. The time points follow the simulated time at the 10.4 ps step limit, so the longer run costs in proportion.
+
+| Corner | Cycles before and after | Loop time points before and after | Bench CPU before and after (s) |
+|---|---|---|---|
+| typical | 42, 69 | 43,730, 70,217 | 327, 404 |
+| slow | 42, 80 | 43,646, 80,805 | 298, 427 |
+| fast | 39, 72 | 42,305, 73,813 | 337, 514 |
+
+Before is the earlier bench in a whole sign-off run (`signoff run signoff/mazik.toml`) on this machine, and after is `signoff sim signoff/mazik.toml loop --corner C -j 1 --out build/sim/loop_C` of each corner, two runs at a time, both on the extracted bank. A time point cost 5.6 to 6.4 ms before and 4.7 to 6.0 ms after, with the machine's load.

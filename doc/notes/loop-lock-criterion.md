@@ -21,3 +21,13 @@ The lock judgement is a function of the edge error sequence alone (`judge_lock` 
 A 5 ps bound would have judged the top again at typical (cycles 45 to 54, 11.7 ps) and at fast (cycles 42 to 51, 14.3 ps), and 4 ps stops only 3 to 7 cycles sooner than 3 ps, so the bound is 3 ps. With the 9-cycle time constant a judged window moving by under 3 ps has about 3 ps left to go, and it is judged on the overshoot's side of the offset. The lock error is still the worst absolute error over the judged 10 cycles.
 
 pytest feeds the function synthetic sequences (tests/test_loop_measure.py). Hunts of ±40 ps with periods of 2 to 100 cycles fail, and a response that overshoots to 39.6 ps and settles at 15 ps passes with the error of its settled window.
+
+## Results
+
+| Corner | lock_error_ps before, after | model_error_pct before, after | power_mw before, after | Judged cycles |
+|---|---|---|---|---|
+| typical | 11.94, 4.44 | 5.60, 7.36 | 32.77, 32.77 | 60 to 69 |
+| slow | 39.22, 13.23 | 11.57, 6.25 | 29.97, 29.97 | 71 to 80 |
+| fast | 14.96, 4.19 | 8.02, 4.42 | 37.31, 37.31 | 63 to 72 |
+
+Before is the earlier bench in a whole sign-off run on this machine and after is `signoff sim signoff/mazik.toml loop --corner C -j 1 --out build/sim/loop_C`, both on the extracted bank and the schematic of every other cell. The model comparison now covers the overshoot's return as well, and its start offsets are taken from the C1 voltage of a window that has settled, which is 6.5 mV lower than the old window's at slow.
