@@ -12,7 +12,7 @@ Hand runs of the bench on the extracted bank, held open to 85 reference cycles a
 | slow | 39.1, 41 | 42, 39.1 | 10.3 | 80, 13.2 | -2.9 |
 | fast | 14.9, 39 | 39, 14.9 | 0.8 | 72, 4.2 | -2.8 |
 
-After the top the error returns to its offset with a time constant of about 9 reference cycles at every corner. The model, started from the same state, overshoots far less, which is most of model_agreement's figure at slow.
+After the top the error returns to its offset with a time constant of about 9 reference cycles at every corner. The model, started from the same state, overshoots less (26.7 against 39.1 ps at slow in the sign-off run below), and that difference is model_agreement's figure at slow and fast.
 
 ## Fix
 
@@ -30,4 +30,4 @@ pytest feeds the function synthetic sequences (tests/test_loop_measure.py). Hunt
 | slow | 39.22, 13.23 | 11.57, 6.25 | 29.97, 29.97 | 71 to 80 |
 | fast | 14.96, 4.19 | 8.02, 4.42 | 37.31, 37.31 | 63 to 72 |
 
-Before is the earlier bench in a whole sign-off run on this machine and after is `signoff sim signoff/mazik.toml loop --corner C -j 1 --out build/sim/loop_C`, both on the extracted bank and the schematic of every other cell. The model comparison now covers the overshoot's return as well, and its start offsets are taken from the C1 voltage of a window that has settled, which is 6.5 mV lower than the old window's at slow.
+Before is the earlier bench in a whole sign-off run on this machine and after is `signoff sim signoff/mazik.toml loop --corner C -j 1 --out build/sim/loop_C`, both on the extracted bank and the schematic of every other cell. The model comparison now covers the overshoot's return as well, and its start offsets are taken from the C1 voltage of a window that has settled, which is 2.3 mV lower than the old window's at slow.
