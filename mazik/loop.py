@@ -136,7 +136,8 @@ def includes(setup, behavioural):
         return setup.includes(*connecting)
 
     replaced = {cell for block in behavioural for cell in BLOCKS[block]}
-    parts = [spice.hand_netlist(skip=replaced, extracted=[name for name in setup.extracted if name not in replaced])] + [(BEHAVIOURAL / f"{block}.sp").read_text() for block in behavioural]
+    drawn = [name for name in setup.extracted if name not in replaced]
+    parts = [spice.hand_netlist(skip=replaced, extracted=drawn)] + [(BEHAVIOURAL / f"{block}.sp").read_text() for block in behavioural]
     netlist = setup.folder / "loop_cells.spice"
     netlist.write_text("\n".join(parts) + "\n")
 
