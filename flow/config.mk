@@ -18,7 +18,17 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+
+# Placement
+# Padded cells fill 55% of the core, so they spread evenly over all of it.
+# Cells that abut make pin access check each pair of neighbours' access
+# patterns, which cost half its time, and crowd met1 between the rails.
+export PLACE_DENSITY = 0.56
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing with half of met1 held back for pin access
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # Adders as cells rather than ripple chains
 export SYNTH_ARGS = -noabc

@@ -17,6 +17,10 @@ FIGURE_LINE = re.compile(r"^figure (\w+) (-?\d+(?:\.\d+)?)$")
 PHYSICAL_ONLY = ("sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8 "
                  "sky130_fd_sc_hd__tapvpwrvgnd_1")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+DESIGN_AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.$", re.M)
+DIE_AREA = re.compile(r"^Die area:\s+\( 0 0 \) \( (\d+) (\d+) \)$", re.M)
+CELL_TYPE = re.compile(r"^  (\S.*?)\s{2,}(\d+)\s+[\d.]+$", re.M)
+STEP_CPU = re.compile(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+)", re.M)
 
 # Routed netlist with the antenna diodes, which the flow's own netlist leaves out but its SPEF names
 NETLIST_SCRIPT = """\
@@ -68,6 +72,45 @@ def route_violations(work):
     if not counts:
         fail(f"no violation count in {log}")
     return int(counts[-1])
+
+
+def design_figures(work):
+    """Cells without fill and taps, area, utilisation and die of the finished design."""
+    logs = work / "logs/sky130hd" / DESIGN / "base"
+    report, route = logs / "6_report.log", logs / "5_2_route.log"
+    for needed in (report, route):
+        if not needed.is_file():
+            fail(f"missing {needed}")
+    text = report.read_text()
+    areas = DESIGN_AREA.findall(text)
+    counts = dict(CELL_TYPE.findall(text.split("Cell type report:", 1)[-1].split("Total", 1)[0]))
+    die = DIE_AREA.search(route.read_text())
+    if not areas or not counts or not die:
+        fail(f"no design area, cell type report or die area in {report} and {route}")
+    cells = sum(int(count) for kind, count in counts.items() if kind not in ("Fill cell", "Tap cell"))
+    return {"cells": cells, "area_um2": float(areas[-1][0]), "utilisation_percent": float(areas[-1][1]),
+            "die_um": (int(die[1]) / 1000, int(die[2]) / 1000)}
+
+
+def step_cpu(work):
+    """User and system CPU of each flow step, from the line that ORFS ends each log with."""
+    steps = []
+    for log in sorted((work / "logs/sky130hd" / DESIGN / "base").glob("*.log")):
+        match = STEP_CPU.search(log.read_text())
+        if not match:
+            fail(f"no CPU time in {log}")
+        steps.append((log.stem, float(match[2]), float(match[3]), match[1]))
+    if not steps:
+        fail(f"no step logs under {work / 'logs'}")
+    return steps
+
+
+def write_cpu(work, steps):
+    lines = [f"{'step':<24} {'user (s)':>9} {'sys (s)':>8} {'elapsed':>9}"]
+    lines += [f"{name:<24} {user:9.1f} {system:8.1f} {elapsed:>9}" for name, user, system, elapsed in steps]
+    lines.append(f"{'total':<24} {sum(s[1] for s in steps):9.1f} {sum(s[2] for s in steps):8.1f}")
+    (work / "cpu.txt").write_text("\n".join(lines) + "\n")
+    return lines
 
 
 def parse_sta(text):
@@ -133,12 +176,20 @@ def main():
     work = args.work.resolve()
     if not args.skip_flow:
         run_flow(work, args.cores)
+    # CPU of each step, also in cpu.txt beside the logs
+    for line in write_cpu(work, step_cpu(work)):
+        print(f"cpu {line}")
     netlist = write_netlist(work)
     for corner in CORNERS:
         figures = time_corner(work, netlist, corner)
         print(f"setup_slack_{corner}_ns = {figures['setup_slack']}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack']}")
     print(f"route_violations = {route_violations(work)}")
+    design = design_figures(work)
+    print(f"design {design['cells']} cells without fill and taps, {design['area_um2']:.0f} um2 of cells at "
+          f"{design['utilisation_percent']:.0f}% utilisation, die {design['die_um'][0]} by {design['die_um'][1]} um")
+    # Flow, netlist and OpenSTA together
+    print(f"cpu whole script {os.times().children_user:.1f} s user")
 
 
 if __name__ == "__main__":

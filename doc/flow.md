@@ -1,12 +1,13 @@
 # Control logic flow
 
-The control logic `mazik_ctrl` goes through the stock OpenROAD flow for sky130hd by one script, `flow/run.py`. Synthesis reads the SystemVerilog in `rtl/` with read_slang. The flow repairs at two library corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns. The script then writes the routed netlist with its antenna diodes, and OpenSTA times it against the flow's SPEF at each corner with that corner's Liberty alone. It prints the worst setup and hold slack at each corner and the violation count of the last detailed routing pass. A missing log, netlist or report, a fault found by check_setup, or any OpenSTA line it does not expect stops the script with an error. `make flow` runs it in build/flow, and the sign-off runs it as the bench flow.
+The control logic `mazik_ctrl` goes through the stock OpenROAD flow for sky130hd by one script, `flow/run.py`. Synthesis reads the SystemVerilog in `rtl/` with read_slang. The flow repairs at two library corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns. The script then writes the routed netlist with its antenna diodes, and OpenSTA times it against the flow's SPEF at each corner with that corner's Liberty alone. It prints the worst setup and hold slack at each corner, the violation count of the last detailed routing pass, the cells, area and die of the finished design, and the user and system CPU of each flow step from the end of its log (also written to cpu.txt in the work folder). A missing log, netlist or report, a fault found by check_setup, or any OpenSTA line it does not expect stops the script with an error. `make flow` runs it in build/flow, and the sign-off runs it as the bench flow.
 
 | File | Holds |
 |---|---|
-| flow/config.mk | design, platform, corners, margins, floorplan density |
+| flow/config.mk | design, platform, corners, margins, floorplan, placement density and padding |
+| flow/fastroute.tcl | global routing layers and their adjustments |
 | flow/constraint.sdc | clocks, derate, crossings, port budgets |
-| flow/run.py | the flow, the routed netlist, OpenSTA at each corner, the routing count |
+| flow/run.py | the flow, the routed netlist, OpenSTA at each corner, the routing count, the CPU of each step |
 
 ## Constraints
 
@@ -21,14 +22,41 @@ Every delay is derated by 5%, early by 0.95 and late by 1.05. fb_clk and div8 ar
 
 The clocks are asynchronous. Every crossing goes through a two-flop synchroniser or a toggle handshake, so no crossing has a hold check, and its data delay is held under one period of the capturing clock, without clock latency. A handshake loads its data two synchroniser stages after the request, so this bounds the skew among its bits well inside that time. The Johnson state from div8 to ref_clk is held under one div8 period, so a sample sees at most one bit in flight. presetn is asynchronous and is released in each domain by that domain's own synchroniser. The APB ports have 30% of the bus period outside, the outputs to the analog side 20% of their clock's period, and phase_wide, which enters a synchroniser, only its setup to ref_clk.
 
+## Placement and routing
+
+The core is sized for 35% utilisation, which gives a die of 307.16 µm square. Every cell is padded by two sites on each side in global placement and one in detailed placement, so no two cells abut, and the padded cells fill 55% of the core. The placement density of 0.56 spreads them evenly over all of it. Global routing holds back half of met1 and 0.2 of the other layers (flow/fastroute.tcl), against 0.2 on every layer in the platform's file.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORE_UTILIZATION | 35 | die of 307.16 µm, as before |
+| PLACE_DENSITY | 0.56 | the padded cells fill 55% of the core, so they spread over all of it |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT | 2 | padded cells leave room for the detailed placer's gaps |
+| CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | no two cells abut |
+| met1 adjustment in global routing | 0.5 | pin access takes met1 tracks that global routing does not see |
+
+With a density of 0.55 and no padding, the cells covered about two thirds of the core in abutting runs. Pin access then checked the access patterns of each pair of neighbours, and each of its three runs (once in global routing, once before detailed routing and once more after antenna diodes) took about 125 s of CPU. Every sky130hd pin is on li1 and lands on met1, so abutting cells crowd met1 between the rails, and the first detailed routing pass ended with 1,562 violations, 1,290 of them on met1. Routing needed eight passes and an antenna repair, and took 779 s of the flow's 1,033 s. With the padding each pin access run takes about 60 s, and the first pass ends with about 900 violations and converges in five passes. A second detailed routing seed gave the same route, and runs at 34% utilisation, a slightly different placement, kept the same gains, so they do not rest on one seed. Whether an antenna diode is needed after routing depends on the route, and when it is, pin access and a short reroute add about 90 s. doc/notes/flow-route-cpu.md has the runs that separate the settings.
+
 ## Results
 
-The figures below come from `python3 flow/run.py --cores 2` on the RTL of this commit (2,774 cells after synthesis, 37,700 µm² of cells at 41% utilisation), in 9.6 minutes on this machine.
+The figures below come from `signoff sim signoff/mazik.toml flow --out build/sim/flow -j 2` on the RTL of this commit (2,774 cells after synthesis), on this machine with other work beside it. The earlier settings (density 0.55, no padding, the platform's layer adjustment) were rerun on the same machine just before, with the same figures as the last CI run, whose CPU times stand in brackets. Both runs used four threads.
 
-| Figure | Slow | Fast | Limit |
+| Figure | Earlier settings | These settings | Limit |
 |---|---|---|---|
-| Worst setup slack (ns) | 0.62 | 1.99 | at least 0 |
-| Worst hold slack (ns) | 0.28 | 0.12 | at least 0 |
-| Routing violations after detailed routing | 0 | | 0 |
+| Worst setup slack at slow (ns) | 0.62 | 0.84 | at least 0 |
+| Worst setup slack at fast (ns) | 1.99 | 1.99 | at least 0 |
+| Worst hold slack at slow (ns) | 0.28 | 0.30 | at least 0 |
+| Worst hold slack at fast (ns) | 0.12 | 0.10 | at least 0 |
+| Routing violations after detailed routing | 0 | 0 | 0 |
+| Cells without fill and taps | 2,985 | 3,002 | |
+| Area of cells (µm²) and utilisation | 37,699, 41% | 37,606, 41% | |
+| Die (µm) | 307.16 square | 307.16 square | |
+| Violations after the first detailed routing pass | 1,562 | 892 | |
+| Detailed routing passes | 8, and 4 after two antenna diodes | 5 | |
+| User CPU of the flow's steps (s) | 965 (1,033) | 327 | |
+| of which global placement (s) | 22 (54) | 12 | |
+| of which global routing (s) | 157 (143) | 75 | |
+| of which detailed routing (s) | 732 (779) | 191 | |
+| User CPU of the whole script (s) | not measured | 343 | |
+| Wall time (minutes) | 6.3 | 2.7 | |
 
 The first run missed setup at the slow corner by 0.32 ns, in the reference domain's decode of the Johnson state, which fed its 12-bit count in the same cycle. A second run, with the decode registered, missed nothing but met setup by only 0.05 ns, from the sequencer's subtraction of the window start into its trial decisions. The window's count is now registered as well, and each trial is judged one cycle after its 256 cycles. Both changes are in the logic bench and the monitor bench, which passed after them.
