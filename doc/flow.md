@@ -59,4 +59,6 @@ The figures below come from `signoff sim signoff/mazik.toml flow --out build/sim
 | User CPU of the whole script (s) | not measured | 343 | |
 | Wall time (minutes) | 6.3 | 2.7 | |
 
+The same route, run again by `flow/run.py --cores 2` and once inside the comparison of the settings, took 401 and 374 s of flow CPU, so the CPU of one run scatters by about 20% with the machine's load while the route and the slack stay the same to the last digit.
+
 The first run missed setup at the slow corner by 0.32 ns, in the reference domain's decode of the Johnson state, which fed its 12-bit count in the same cycle. A second run, with the decode registered, missed nothing but met setup by only 0.05 ns, from the sequencer's subtraction of the window start into its trial decisions. The window's count is now registered as well, and each trial is judged one cycle after its 256 cycles. Both changes are in the logic bench and the monitor bench, which passed after them.
