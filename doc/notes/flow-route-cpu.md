@@ -38,7 +38,7 @@ Each run is the whole flow with four threads, `make` of ORFS with a variant of f
 
 Spreading the cells without padding (density 0.42) cut the violations and the passes, but pin access stayed at 110 s. Padding by one site on each side in detailed placement leaves no two cells abutting, which halved every pin access run, and it spread the cells over the whole core. A profile of pin access on the padded design found no time in `genInstRowPattern`, since each of the 3,002 cells is a group of its own (1,962 groups before), and the checks within each cell took about the same time as before (23 s). Holding back half of met1 in global routing cut the first pass's violations by 10 to 15% in both pairs of runs with and without it, and the detailed routing passes by 12 to 39 s. The antenna diode that the padding-only run needed after routing cost it 92 s (pin access again and a short reroute). Whether a net breaks the antenna rule after detailed routing depends on the route, so the runs without it owe part of their lead to that.
 
-The last three rows with a density of 0.56 are one route, to the violation, measured three times: 327, 374 and 401 s. The CPU of the same work thus scatters by about 20% with the machine's load, more than the met1 adjustment's gain, whose evidence is the violation counts. At a density of 0.60 the padded cells leave part of the core empty, and the flow took 471 s, still under half of the CI run.
+The three runs with padding, the met1 adjustment, 35% utilisation and a density of 0.56 made one route, the same to the last violation, and measured it at 327, 374 and 401 s. The CPU of the same work thus scatters by about 20% with the machine's load, more than the met1 adjustment's gain, whose evidence is the violation counts. At a density of 0.60 the padded cells leave part of the core empty, and the flow took 471 s, still under half of the CI run.
 
 Every run met setup and hold at both corners, with the least hold slack 0.091 ns at the fast corner (utilisation 34%) and the least setup slack 0.67 ns at the slow corner (density 0.42), and ended with 0 violations.
 
