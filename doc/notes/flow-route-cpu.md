@@ -21,7 +21,7 @@ Global placement (54 s) ran five routability passes, because 1% of its tiles sta
 
 ## Runs
 
-Each run is the whole flow with four threads, `make` of ORFS with a variant of flow/config.mk on this machine with other work beside it, then `flow/run.py --skip-flow` on its folder, except the last, which is the bench itself (`signoff sim signoff/mazik.toml flow --out build/sim/flow -j 2`). Settings not named are those of the CI run. The rerun of the CI run's settings gave the same route and slack as the CI run, and its CPU moved by up to 10% a step with the machine's load, except global placement (22 against 54 s). The detailed routing seed (OR_SEED 2 against 1) gave the same route to the last violation, so it is not a source of spread here.
+Each run is the whole flow on this machine with other work beside it. Most are `make` of ORFS with four threads and a variant of flow/config.mk, then `flow/run.py --skip-flow` on its folder. The row through signoff sim is the bench itself (`signoff sim signoff/mazik.toml flow --out build/sim/flow -j 2`, four threads), and one row is `flow/run.py` with two threads. Settings not named are those of the CI run. The rerun of the CI run's settings gave the same route and slack as the CI run, and its CPU moved by up to 10% a step with the machine's load, except global placement (22 against 54 s). The detailed routing seed (OR_SEED 2 against 1) gave the same route to the last violation, so it is not a source of spread here.
 
 | Settings | Flow CPU (s) | 3_3_place_gp | 5_1_grt | 5_2_route | Pin access in 5_2_route | First pass violations | Antenna diodes after routing |
 |---|---|---|---|---|---|---|---|
