@@ -34,7 +34,7 @@ The core is sized for 35% utilisation, which gives a die of 307.16 µm square. E
 | CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | no two cells abut |
 | met1 adjustment in global routing | 0.5 | pin access takes met1 tracks that global routing does not see |
 
-With a density of 0.55 and no padding, the cells covered about two thirds of the core in abutting runs. Pin access then checked the access patterns of each pair of neighbours, and each of its three runs (once in global routing, once before detailed routing and once more after antenna diodes) took about 125 s of CPU. Every sky130hd pin is on li1 and lands on met1, so abutting cells crowd met1 between the rails, and the first detailed routing pass ended with 1,562 violations, 1,290 of them on met1. Routing needed eight passes and an antenna repair, and took 779 s of the flow's 1,033 s. With the padding each pin access run takes about 60 s, and the first pass ends with about 900 violations and converges in five passes. A second detailed routing seed gave the same route, and runs at 34% utilisation, a slightly different placement, kept the same gains, so they do not rest on one seed. Whether an antenna diode is needed after routing depends on the route, and when it is, pin access and a short reroute add about 90 s. doc/notes/flow-route-cpu.md has the runs that separate the settings.
+With a density of 0.55 and no padding, the cells covered about two thirds of the core in abutting runs. Pin access then checked the access patterns of each pair of neighbours, and each of its three runs (once in global routing, once before detailed routing and once more after antenna diodes) took about 125 s of CPU. Every sky130hd pin is on li1 and lands on met1, so abutting cells crowd met1 between the rails, and the first detailed routing pass ended with 1,562 violations, 1,290 of them on met1. Routing needed eight passes and an antenna repair, and took 779 s of the flow's 1,033 s. With the padding each pin access run takes 60 to 70 s, and the first pass ends with about 900 violations and converges in five passes. A second detailed routing seed gave the same route, and runs at 34% utilisation, a slightly different placement, kept the same gains, so they do not rest on one seed. Whether an antenna diode is needed after routing depends on the route, and when it is, pin access and a short reroute add about 90 s. doc/notes/flow-route-cpu.md has the runs that separate the settings.
 
 ## Results
 
