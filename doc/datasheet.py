@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/mazik.toml", "signoff/bank.toml")
+CONFIGS = ("signoff/mazik.toml", "signoff/bank.toml", "signoff/crossings.toml")
 RUNS = "build/sim"
 FIGURES = "doc/datasheet_figures.csv"
 DATASHEET = "doc/datasheet.md"
