@@ -1,5 +1,6 @@
 """Divider bench: the CML divider and its buffers on the spine loads, driven through the tank."""
 
+import re
 
 import numpy as np
 
@@ -18,8 +19,9 @@ SOURCE_AMPLITUDE = 0.8
 
 # Transient
 # 100 steps an input cycle agree with 200 within 0.001 degree and 0.001 %, and 50 within 0.003 degree
-# and 0.005 %, at typical. The AC couplings leave 0.03 degree and 0.02 % after 10 ns and under a tenth
-# of that after 12 ns.
+# and 0.005 %, at typical. The buffers' self-bias starts at each first inverter's trip point and settles
+# to its switching mean with about 3.6 ns, so 12 ns leaves up to 0.05 degree and 0.13 % at slow against
+# 24 ns (doc/notes/divider-bench-time.md).
 STEPS_PER_CYCLE = 80
 SETTLE = 12e-9
 MEASURE_CYCLES = 6
@@ -58,12 +60,29 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(setup, amplitude):
+def nominal_header(setup):
+    """A copy of the run's header with the kit's mismatch switched off, for the free-running run.
+
+    A sign-off sample's header sets MC_MM_SWITCH to 1, and a hand run's header comes from the kit's
+    corner sections, which set it to 0.
+    """
+    text, count = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\s*$", r"\g<1>0", setup.header.read_text())
+    if setup.seed and count != 1:
+        raise BenchError(f"{setup.header}: {count} lines set MC_MM_SWITCH to 1, one was expected in a sample's header")
+    path = setup.folder / "header_nominal.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(setup, amplitude, header=None):
     """Divider, buffers and loads as in the PLL netlist, on the real bias, clocked through the tank."""
     supplies = "\n".join(f"vdd_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES)
     wave = f"sin(0 {amplitude} {FREQUENCY:g})" if amplitude else "dc 0"
     inverse = f"sin(0 {-amplitude} {FREQUENCY:g})" if amplitude else "dc 0"
-    return setup.includes("models/coil.sp", "netlist/spine.sp") + f"""
+    includes = setup.includes("models/coil.sp", "netlist/spine.sp")
+    if header is not None:
+        includes = includes.replace(f'.include "{setup.header}"', f'.include "{header}"', 1)
+    return includes + f"""
 .options method=trap
 
 * Supplies, one a block
@@ -114,15 +133,22 @@ def vectors():
             + [f"i(vdd_{supply})" for supply in SUPPLIES])
 
 
-def simulate(setup, name, amplitude, stop, step):
+def saved(names):
+    """The save list of the vectors read back: node voltages as they are, supply currents as branches."""
+    return " ".join(f"{name[2:-1]}#branch" if name.startswith("i(") else name for name in names)
+
+
+def simulate(setup, name, amplitude, stop, step, start=0.0, header=None):
+    """Transient of the deck, keeping only the vectors read back from start on."""
     stop = float(f"{stop:.6g}")
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     names = vectors()
-    control = f"""tran {step:.4g} {stop:.6g} 0 {step:.4g}
+    control = f"""save {saved(names)}
+tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}
 wrdata {data.name} {' '.join(names)}
 """
-    log = spice.run(setup, name, deck(setup, amplitude), control)
+    log = spice.run(setup, name, deck(setup, amplitude, header), control)
     if "Transient op started" in log:
         raise spice.SimulationError(f"{name}: no operating point, and the transient op ignores the unbalanced start")
     scale, columns = measure.read_wrdata(data, names)
@@ -192,8 +218,8 @@ def figures(setup):
     """I/Q error, duty cycle, swings and currents at the corner and the sample's mismatch."""
     stop = SETTLE + MEASURE_CYCLES * OUTPUT_PERIOD + OUTPUT_PERIOD / 2
     step = 1 / (FREQUENCY * STEPS_PER_CYCLE)
-    scale, columns = simulate(setup, "divider", SOURCE_AMPLITUDE, stop, step)
     start = stop - MEASURE_CYCLES * OUTPUT_PERIOD - OUTPUT_PERIOD / 2
+    scale, columns = simulate(setup, "divider", SOURCE_AMPLITUDE, stop, step, start=start - step)
     threshold = setup.vdd / 2
 
     edges = {node: clock_edges(scale, columns[f"v({node})"], threshold, start, MEASURE_CYCLES - 1) for node in OUTPUTS}
@@ -218,9 +244,10 @@ def figures(setup):
 
 
 def free_running(setup):
-    """The divider's output rate with the tank held still at its DC level, 0 when it does not toggle."""
-    scale, columns = simulate(setup, "divider_free", 0.0, FREE_STOP, FREE_STEP)
+    """The divider's output rate with the tank held still at its DC level and no mismatch, 0 when it does not toggle."""
     start = FREE_STOP - FREE_WINDOW
+    scale, columns = simulate(setup, "divider_free", 0.0, FREE_STOP, FREE_STEP, start=start - FREE_STEP,
+                              header=nominal_header(setup))
     kept = scale >= start
     found = {}
     difference = columns["v(i_p)"] - columns["v(i_n)"]

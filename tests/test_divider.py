@@ -159,3 +159,35 @@ def test_toggle_rate_refuses_garbled_input():
         divider.toggle_rate(scale, signal[:-1], 15e-9, 0.005, 3)
     with pytest.raises(ValueError):
         divider.toggle_rate(scale, np.zeros(len(scale)), 40e-9, 0.005, 3)
+
+
+# Free-running run without mismatch
+
+class Header:
+    def __init__(self, folder, text, seed):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.header.write_text(text)
+        self.seed = seed
+
+
+def test_nominal_header_switches_the_sample_mismatch_off(tmp_path):
+    setup = Header(tmp_path, ".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n", "3")
+    text = divider.nominal_header(setup).read_text()
+    assert ".param MC_MM_SWITCH=0\n" in text
+    assert ".option seed=3" in text
+    assert setup.header.read_text().startswith(".param MC_MM_SWITCH=1")
+
+
+def test_nominal_header_refuses_a_sample_header_without_the_switch(tmp_path):
+    with pytest.raises(divider.BenchError):
+        divider.nominal_header(Header(tmp_path, ".option seed=3\n", "3"))
+
+
+def test_nominal_header_keeps_a_hand_run_header(tmp_path):
+    text = ".param MC_MM_SWITCH=0\n.temp 27\n"
+    assert divider.nominal_header(Header(tmp_path, text, "")).read_text() == text
+
+
+def test_saved_names_take_supply_currents_as_branches():
+    assert divider.saved(["v(clk_i)", "i(vdd_divider)"]) == "v(clk_i) vdd_divider#branch"
