@@ -4,8 +4,8 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint flow noise model \
-        oscillator-tables cold-start-sweep temperature-ramp crossings datasheet datasheet-runs test pytest signoff \
-        pending clean
+        oscillator-tables cold-start-sweep temperature-ramp crossings divider-second-draw datasheet datasheet-runs test \
+        pytest signoff pending clean
 
 all: tables loop
 
@@ -81,6 +81,15 @@ temperature-ramp:
 # Block benches at the corner crossings, by hand and outside CI, recorded in doc/corners.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# Divider bench on a second draw of 20 mismatch seeds at every corner, outside CI, recorded in doc/corners.md.
+# signoff sim exits 1 on a missed row, and the run's tables in build/divider-seed-$(DIVIDER_SEED)/spec hold the figures.
+DIVIDER_SEED := 31
+DIVIDER_JOBS ?= 2
+
+divider-second-draw:
+	signoff sim signoff/mazik.toml divider --seed $(DIVIDER_SEED) --corner typical,slow,fast -j $(DIVIDER_JOBS) \
+		--out build/divider-seed-$(DIVIDER_SEED)
 
 # Datasheet: every bench at its corners into build/sim, then the figures and tables from those runs.
 # signoff sim exits 1 on a missed row, so one run's exit status must not stop the others. The collect step

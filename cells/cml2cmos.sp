@@ -10,15 +10,15 @@ xbias_invert_p bias_present bias_absent vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.
 xbias_invert_n bias_present bias_absent vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Differential stage
-* Tail 12 times the 50 uA reference, 0.6 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
-xtail tail ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=49.16 ps=49.16
-* 30 uA/um balanced, steers fully on the divider's 0.4 V
-xpair_p stage_n in_p tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_n stage_p in_n tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 900 ohm for a 0.54 V swing, half the first time constant on the stage node
+* Tail 16 times the 50 uA reference, 0.8 mA at 25 uA/um, gm/ID 6 (tables: nfet_01v8 L=0.5)
+xtail tail ib_buf vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
+* 33 uA/um balanced, steers fully on the divider's 0.4 V
+xpair_p stage_n in_p tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xpair_n stage_p in_n tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* 675 ohm for a 0.54 V swing at 0.8 mA
 * The stage node's slope sets how far the first inverters' offsets move the edges.
-xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=2.82 l=6.45
-xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=2.82 l=6.45
+xload_p vdd stage_p vss sky130_fd_pr__res_high_po w=2.82 l=4.78
+xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=2.82 l=4.78
 
 * Coupling to the first inverters
 * The stage sits near vdd, so it is AC coupled into the first inverters.
@@ -30,12 +30,13 @@ xcouple_n stage_n gate_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The resistor holds the input's mean at the output's, so a threshold offset that moves the duty cycle
 * moves the bias back against it, and about a third of the offset is left. A shared threshold replica
 * left the whole difference between two small devices' thresholds on every edge.
-* Sixteen fingers, eight times the first sizing, for matching under mismatch
-xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=16 ad=10.44 as=10.44 pd=76.64 ps=76.64
-xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=28.64 ps=28.64
-xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=16 ad=10.44 as=10.44 pd=76.64 ps=76.64
-xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=28.64 ps=28.64
-* 5 kohm, 4 ns with the coupling, which the loop shortens about four times
+* Sixteen fingers. An offset of the nfet moves the falling edges of the spine outputs on the stage node's
+* slope, so the nfet is as wide as the pfet, and both stay at 24 um to keep the stage node light.
+xfirst_p_up first_p gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=16 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xfirst_p_down first_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=16 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xfirst_n_up first_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=16 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xfirst_n_down first_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=16 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* 5 kohm, 4 ns with the coupling, and the gate's mean settles with about that time constant
 xreturn_p gate_p return_p vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 xreturn_n gate_n return_n vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 * Transmission gates, open while the bias is off
@@ -53,11 +54,12 @@ xrest_n_up gate_n bias_present vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xrest_n_dummy gate_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Second inverters
-* Fan-out about 2.5 into the driver
-xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Their drive moves the rising edges of the spine outputs, so they are large for their load.
+* Fan-out about 1.2 into the driver
+xsecond_p_up second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xsecond_p_down second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsecond_n_up second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xsecond_n_down second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * Output drivers
 * Drives the spine, 225 fF through 25 ohm

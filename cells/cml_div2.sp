@@ -3,10 +3,12 @@
 
 * Clock coupling from the tank
 * The tank sits at 0 V DC and swings below ground, so only MIM plates touch it.
-* About 290 fF each, three times the clock gate load
-xcouple_p clk_p gate_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcouple_n clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 10 kohm, a 55 MHz high-pass with the MIM
+* About 450 fF each, six times the clock gate load
+* 15 um rather than 12 um steepens the clock crossing under the clock pairs' offsets, for about 4 fF
+* more on each side of the tank
+xcouple_p clk_p gate_p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcouple_n clk_n gate_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 10 kohm, a 35 MHz high-pass with the MIM
 xbias_p gate_p clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=9.2
 xbias_n gate_n clock_cm vss sky130_fd_pr__res_high_po w=0.35 l=9.2
 
@@ -38,8 +40,9 @@ xmaster_data_n i_p q_p master_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1
 xmaster_keep_p i_n i_p master_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xmaster_keep_n i_p i_n master_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * 225 ohm for a 0.4 V swing, keep loop gain 5.4 mS x 225 ohm = 1.2 at balance
-xmaster_load_p vdd i_p vss sky130_fd_pr__res_high_po w=5.7 l=2.6
-xmaster_load_n vdd i_n vss sky130_fd_pr__res_high_po w=5.7 l=2.6
+* Four times the area of a 5.7 by 2.6 um resistor at the same resistance, for matching
+xmaster_load_p vdd i_p vss sky130_fd_pr__res_high_po w=11.4 l=5.45
+xmaster_load_n vdd i_n vss sky130_fd_pr__res_high_po w=11.4 l=5.45
 
 * Slave latch, tracks while clk_n is high, sized as the master
 xslave_tail slave_tail ib_div vss vss sky130_fd_pr__nfet_01v8 w=76 l=0.5 nf=38 ad=22.04 as=22.04 pd=153.16 ps=153.16
@@ -49,8 +52,8 @@ xslave_data_p q_n i_p slave_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 
 xslave_data_n q_p i_n slave_track vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xslave_keep_p q_n q_p slave_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xslave_keep_n q_p q_n slave_hold vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
-xslave_load_p vdd q_p vss sky130_fd_pr__res_high_po w=5.7 l=2.6
-xslave_load_n vdd q_n vss sky130_fd_pr__res_high_po w=5.7 l=2.6
+xslave_load_p vdd q_p vss sky130_fd_pr__res_high_po w=11.4 l=5.45
+xslave_load_n vdd q_n vss sky130_fd_pr__res_high_po w=11.4 l=5.45
 
 * Estimated wire loads
 cwire_gate_p gate_p vss 4f

@@ -80,3 +80,5 @@ That is 4.24 mA or 7.6 mW more in all. The same run still divides from 0.5 to 10
 The divider's clock pairs are twice their first width, which adds an estimated 30 fF to each side of the tank through the coupling. The tank itself was not changed in the bench, and the VCO's bands were not run again with this load.
 
 The whole sign-off run that followed (`signoff run signoff/mazik.toml`, its own 20 seeds, schematic) judged the same design met at every corner: -2.54 to 2.55 ° at typical, -2.84 to 2.76 ° at slow and -2.31 to 2.41 ° at fast. The 20-sample runs above came from `signoff sim`, which drew other seeds. Two draws of 20 samples therefore put the slow corner's three sigma at 2.84 ° and 3.35 °, so the row is met in sign-off with little margin, and a larger draw would judge it better than either. In that run the vco bench, with the wider clock pairs loading the tank, still met every band row (band_high 2.500 GHz at slow).
+
+A second fixed draw of 20 seeds later put attempt 16 at -3.07 to 3.00° at slow. The sizes that hold both draws within ±2.5° are in the note on the divider's I/Q margin.
