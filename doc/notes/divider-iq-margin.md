@@ -52,6 +52,6 @@ The design is attempt 23. Its runs on both draws (divider bench, schematic) are:
 
 Both draws hold within ±2.5° at every corner, the slow corner of the second draw by 0.01°. The duty cycle stays within 48.5 to 50.9 %, inside the plan's ±2 %.
 
-Without mismatch at typical (`python3 benches/divider_block.py --corner typical`, schematic) the divider draws 3.62 mA, buffers I and Q 3.23 mA each and the feedback buffer and its dummy 2.26 mA each, 14.59 mA in all against 13.13 mA before. In the typical runs of the divider bench the divider and buffers draw 1.49 mA more than attempt 16 on the same seeds, about 2.7 mW, about 35.5 mW for the PLL at typical. The loop bench at typical (`signoff sim signoff/mazik.toml loop --corner typical -j 1`, extracted bank) gives 35.43 mW against the 36 mW row (32.8 mW before), with a lock error of 13.1 ps and a model agreement of 5.7 %. At fast the divider and buffers draw 1.50 mA more, so the 37.3 mW there becomes about 40.1 mW. The same run divides from 0.5 to 10 GHz with a duty cycle of 49.68 %.
+Without mismatch at typical (`python3 benches/divider_block.py --corner typical`, schematic) the divider draws 3.62 mA, buffers I and Q 3.23 mA each and the feedback buffer and its dummy 2.26 mA each, 14.59 mA in all against 13.13 mA before, and it divides from 0.5 to 10 GHz with a duty cycle of 49.68 %. In the typical runs of the divider bench the divider and buffers draw 1.49 mA more than attempt 16 on the same seeds, about 2.7 mW. The loop bench at typical (`signoff sim signoff/mazik.toml loop --corner typical -j 1`, extracted bank) gives 35.43 mW against the 36 mW row (32.8 mW before), with a lock error of 13.1 ps and a model agreement of 5.7 %. At fast the divider and buffers draw 1.50 mA more, so the 37.3 mW there becomes about 40.1 mW.
 
 The larger clock couplings load the tank. The vco bench at slow on the extracted bank (`signoff sim signoff/mazik.toml vco --corner slow -j 1`) gives the highest band at 2.5136 GHz against 2.5150 GHz with the earlier cells, the lowest at 2.1154 against 2.1166 GHz, the least overlap at 190.6 % against 190.7 % and a start-up gain of 2.530 against 2.536. The highest band's 8.8 MHz over 2.46 GHz at the hot crossing with the passives low should fall by about the same 1.4 MHz, and the oscillator tables in tests/cases come from the earlier load.
