@@ -33,6 +33,7 @@ def main(arguments=None):
     except (spice.SimulationError, vco.BenchError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"bench_seconds = {time.monotonic() - start:.1f}")
     return 0
 
