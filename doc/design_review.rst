@@ -76,7 +76,7 @@ Before design work the plan was read against the specification, and concrete cas
      - high
      - The 3 µs lock timeout is shorter than acquisition plus qualification (2 µs and 1.28 µs), so a good band can be dropped for a worse neighbour and end in cal_fail.
      - The timeout is 6 µs, which still fits one retry in 25 µs, and the cold-start bench sweeps the phase at release.
-     - Logic bench case slow_acquisition (3.25 µs to lock with no retry), and make cold-start-sweep over 16 release phases (exist).
+     - Logic bench case slow_acquisition (3.21 µs to lock with no retry), and make cold-start-sweep over 16 release phases (exist).
    * - 14
      - high
      - The retry takes its direction from the last count, which belongs to the last trial code. When the last bit was dropped, the selected code is the other one, so the retry moves away from 2.4 GHz (code 6 selected at 2.418 GHz, retry to code 5 at 2.440 GHz instead of code 7 at 2.396 GHz).

@@ -441,7 +441,7 @@ module logic_tb;
         case (case_name)
             // Half a cycle of phase error at release and a slower loop
             "slow_acquisition": begin
-                loop_omega = 1.5e6;
+                loop_omega = 1.3e6;
                 release_error = 0.45;
                 reset_and_start(ENABLE | IRQ_ENABLE);
                 expect_lock(case_name, 25.0);

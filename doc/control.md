@@ -137,7 +137,7 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | below_band_half_step | code 6 at 2.422 GHz and code 7 at 2.3995 GHz, code 7 chosen | 12 |
 | retry_direction | code 6 selected after code 7 was dropped, and code 6 cannot tune, so the retry must go to 7 | 12, 14 |
 | retry_recount | every bit dropped and code 0 cannot tune, so code 0 is counted and the retry goes to 1 | 14 |
-| slow_acquisition | half a cycle of phase error at release and a slower loop, 3.3 µs to lock with no retry | 13 |
+| slow_acquisition | half a cycle of phase error at release and a slower loop, 3.2 µs to lock with no retry | 13 |
 | delayed_oscillator | oscillator 0.2 µs later than its budget, calibration still succeeds | 15 |
 | dead_oscillator | cal_fail and irq within 2.5 µs, loop parked | 9 |
 | free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz whatever the code, cal_fail within 8 µs | 25 |
