@@ -44,13 +44,13 @@ def main():
     sweep = arguments.sweep == "yes" or (arguments.sweep == "auto" and not signoff)
     figures = {}
     try:
-        if sampled:
-            band, vlock, park = pump.lock_guess(setup)
-            gain = None
-            figures.update(band=band, vlock_v=vlock, park_v=park)
-        else:
-            band, vlock, gain, park = pump.lock_estimate(setup)
-            figures.update(band=band, vlock_v=vlock, park_v=park, gain_mhz_per_v=gain / 1e6)
+        lock = pump.lock_guess(setup) if sampled else pump.lock_estimate(setup)
+        band, vlock, gain = lock.band, lock.vctrl, lock.gain
+        figures.update(band=band, vlock_v=vlock, park_v=lock.park)
+        if gain is not None:
+            figures["gain_mhz_per_v"] = gain / 1e6
+        figures["search_ns"] = lock.simulated * 1e9
+        figures["search_early_error_mhz"] = lock.early_error / 1e6
         figures["lock_cpu_s"] = spice.cpu_seconds()
 
         # The static offset: where a cycle's net charge into the held vctrl is zero, at the flip-flops

@@ -468,54 +468,143 @@ LOCK_CROSSINGS = (12, 24)
 GUESS_CROSSINGS = (8, 16)
 GUESS_STOP = 7.7e-9
 
-
-def _band_lines(bits):
-    """alter lines for the band sources, each bit a number or a control variable such as '$keep3'."""
-    return [f"alter vband{bit} dc = {value}" for bit, value in enumerate(bits)]
-
-
-def _frequency_lines(name, crossings=LOCK_CROSSINGS, stop=LOCK_STOP):
-    first, last = crossings
-    return [f"tran {LOCK_STEP:.3e} {stop:.3e} 0 {LOCK_STEP:.3e}",
-            "let tank = v(tank_p) - v(tank_n)",
-            f"meas tran {name}_first when tank=0 rise={first}",
-            f"meas tran {name}_last when tank=0 rise={last}",
-            f"let {name} = {last - first} / ({name}_last - {name}_first)",
-            f"print {name}"]
-
+# A search trial that reads more than EARLY_MARGIN_HZ under the threshold over the 3rd to 9th crossing is
+# refused there, since its later crossings cannot bring it over. Every other trial runs to its last
+# crossing and is judged there as before. vctrl recovers from the start-up's dip meanwhile, so the early
+# reading lies above the full one (0.4 MHz for the 8th to 16th crossing and 2.9 MHz for the 12th to
+# 24th, band 8 at typical). The bench fails where a trial that ran on read more than half the margin low.
+EARLY_CROSSINGS = (3, 9)
+EARLY_MARGIN_HZ = 10e6
+# First stop of a transient, where the wanted crossing would fall at 2.7 GHz; then resumed at its own period
+FASTEST_HZ = 2.7e9
 
 # The logic keeps a bit when the divided count over 256 reference cycles exceeds 764, half a band
 # step below 768, so the search ends on the band nearest the target at park.
 SEARCH_THRESHOLD_HZ = 764 / 256 * 8 * 100e6
 
 
-def lock_control(vdd, target_hz, step, guess_gain, threshold_hz, near=True, crossings=LOCK_CROSSINGS, stop=LOCK_STOP):
-    """One ngspice control script: the band search at park, then (with near) a pair of transients about
-    the lock point guessed in the found band. Each transient runs to stop and counts between the given
-    rising crossings."""
-    lines = ["op", "let park_volts = v(vpark)", "print park_volts", "set park = $&park_volts", "destroy all",
-             "set band_frequency = 0"]
+class Search:
+    """The oscillator deck in one ngspice session. Each trial is a transient from the operating point that
+    stops once its last counted crossing of the tank is in."""
 
-    # Binary search, MSB first. The found code is the trial of its lowest set bit, so that trial's
-    # frequency is the code's own.
+    def __init__(self, setup, name="lock"):
+        from mazik import session, vco
+
+        self.setup, self.name = setup, name
+        self.check = setup.folder / f"{name}_check.txt"
+        self.session = session.Session(setup, name, vco.deck(setup))
+        self.session.command("set wr_singlescale\nset wr_vecnames")
+        found = spice.values(self.session.command("op\nlet park_volts = v(vpark)\nprint park_volts\ndestroy all"))
+        if "park_volts" not in found:
+            raise BenchError(f"{name}: park_volts not printed; see {self.session.log}")
+        self.park = found["park_volts"]
+        self.simulated = 0.0
+        self.early_errors = []
+
+    def trial(self, code, vctrl, crossings, stop, threshold=None):
+        """Frequency (Hz) between the given rising crossings with the band and vctrl set, from the operating point.
+
+        With a threshold the trial first runs to EARLY_CROSSINGS, and ends there with that reading when it
+        lies more than EARLY_MARGIN_HZ under the threshold.
+        """
+        bits = [f"alter vband{bit} dc = {self.setup.vdd if code >> bit & 1 else 0:g}" for bit in range(BITS)]
+        self.session.command("\n".join(bits + [f"alter vvctrl dc = {vctrl:.10g}"]))
+        first, last = crossings
+        early = None
+        if threshold is not None and EARLY_CROSSINGS[1] < last:
+            edges = self._run_to(EARLY_CROSSINGS[1], stop, start=True)
+            early = count_frequency(edges, EARLY_CROSSINGS)
+            if early < threshold - EARLY_MARGIN_HZ:
+                self._end()
+                return early
+        edges = self._run_to(last, stop, start=early is None)
+        frequency = count_frequency(edges, crossings)
+        if early is not None:
+            self.early_errors.append(early - frequency)
+            if frequency - early > EARLY_MARGIN_HZ / 2:
+                raise BenchError(f"{self.name}: band {code} read {early / 1e6:.2f} MHz over crossings {EARLY_CROSSINGS} "
+                                 f"and {frequency / 1e6:.2f} MHz over {crossings}, more than half the early margin low")
+        self._end()
+        return frequency
+
+    def _run_to(self, crossing, stop, start):
+        """Edges of the tank once the given rising crossing is in, starting the transient or resuming it."""
+        step = LOCK_STEP
+        until = min((crossing + 1) / FASTEST_HZ, stop)
+        while True:
+            self.session.command("delete all" + (f"\nstop when time > {until:.6e}" if until < stop else ""))
+            self.session.command(f"tran {step:.3e} {stop:.3e} 0 {step:.3e}" if start else "resume")
+            start = False
+            self.session.command(f"wrdata {self.check.name} v(tank_p) v(tank_n)")
+            time, columns = measure.read_wrdata(self.check, ["tank_p", "tank_n"], single_scale=True)
+            edges = measure.edges(time, columns["tank_p"] - columns["tank_n"], 0.0, "rise", minimum=0)
+            if len(edges) >= crossing:
+                self.last_time = time[-1]
+                return edges
+            if until >= stop:
+                raise BenchError(f"{self.name}: {len(edges)} rising crossings of the tank by {stop * 1e9:.2f} ns, "
+                                 f"not {crossing}; see {self.session.log}")
+            period = (edges[-1] - edges[0]) / (len(edges) - 1) if len(edges) >= 2 else 1 / FASTEST_HZ
+            until = min(max(edges[-1] if len(edges) else 0.0, time[-1]) + (crossing - len(edges)) * period + 2 * step,
+                        stop)
+            until = max(until, time[-1] + 2 * step)
+
+    def _end(self):
+        self.simulated += self.last_time
+        self.session.command("delete all\ndestroy all")
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def count_frequency(edges, crossings):
+    """Frequency (Hz) from the first to the last of the given rising crossings, counted from 1."""
+    first, last = crossings
+    if len(edges) < last or not 1 <= first < last:
+        raise BenchError(f"{len(edges)} rising crossings, and crossings {first} to {last} are counted")
+    return (last - first) / (edges[last - 1] - edges[first - 1])
+
+
+def band_search(search, threshold, crossings, stop):
+    """The logic's binary search at park, MSB first: (code, its frequency at park, each trial's frequency).
+
+    The found code is the trial of its lowest set bit, so that trial's frequency is the code's own.
+    Code 0 is never a trial of its own and runs last when it is found.
+    """
+    code, frequency, trials = 0, None, {}
     for bit in reversed(range(BITS)):
-        bits = [f"$keep{k}" if k > bit else (f"{vdd:g}" if k == bit else "0") for k in range(BITS)]
-        lines += _band_lines(bits) + ["alter vvctrl dc = $park"] + _frequency_lines(f"search{bit}", crossings, stop)
-        lines += [f"if search{bit} > {threshold_hz:.6e}", f"set keep{bit} = {vdd:g}", f"set kept{bit} = 1",
-                  f"set band_frequency = $&search{bit}", "else", f"set keep{bit} = 0", f"set kept{bit} = 0", "end",
-                  "destroy all"]
-    lines += ["let band = $kept3 * 8 + $kept2 * 4 + $kept1 * 2 + $kept0", "print band"]
-    lines += _band_lines([f"$keep{bit}" for bit in range(BITS)])
+        trial = code | 1 << bit
+        trials[trial] = search.trial(trial, search.park, crossings, stop, threshold)
+        if trials[trial] > threshold:
+            code, frequency = trial, trials[trial]
+    if code == 0:
+        frequency = trials[0] = search.trial(0, search.park, crossings, stop)
+    return code, frequency, trials
 
-    # Code 0 is never a trial of its own
-    lines += ["if band = 0"] + _frequency_lines("frequency_zero", crossings, stop) + ["set band_frequency = $&frequency_zero", "end"]
-    lines += ["let band_frequency = $band_frequency", "print band_frequency",
-              f"let guess = $park + ({target_hz:.6e} - band_frequency) / ({guess_gain:.6e})",
-              f"let below = guess - {step:g}", f"let above = guess + {step:g}",
-              "print guess", "set below = $&below", "set above = $&above", "destroy all"]
-    for name in ("below", "above") if near else ():
-        lines += [f"alter vvctrl dc = ${name}"] + _frequency_lines(f"frequency_{name}", crossings, stop) + ["destroy all"]
-    return "\n".join(lines)
+
+class LockPoint(NamedTuple):
+    band: int
+    vctrl: float          # V, the lock point, or its guess in a mismatch sample
+    gain: float           # Hz/V at the lock point, or None where it is guessed
+    park: float           # V
+    simulated: float      # s, the oscillator transients' total length
+    early_error: float    # Hz, the early reading less the full one, least over the trials that ran on, or 0
+
+
+def _lock_point(search, code, vctrl, gain):
+    errors = search.early_errors
+    return LockPoint(code, vctrl, gain, search.park, search.simulated, min(errors) if errors else 0.0)
+
+
+def _checked(frequencies):
+    if not all(1.5e9 < value < 3.5e9 for value in frequencies):
+        raise BenchError(f"lock point: an oscillator frequency lies outside 1.5 to 3.5 GHz ({list(frequencies)})")
 
 
 def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
@@ -523,15 +612,21 @@ def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
 
     The band is searched at park as the logic does (binary, MSB first, with its half-step threshold).
     Two transients 2 x step apart about a lock point guessed with a typical gain give the gain and the
-    vctrl that reaches the target. All six short transients run in one ngspice process, since each
-    process spends about a second on the kit's models and the operating point.
+    vctrl that reaches the target. Every transient runs in one ngspice session, since each process
+    spends about a second on the kit's models and the operating point.
     """
-    found = _lock_search(setup, target_hz, step, guess_gain, near=True)
-    gain = (found["frequency_above"] - found["frequency_below"]) / (2 * step)
+    threshold = SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ
+    with Search(setup) as search:
+        code, frequency, _ = band_search(search, threshold, LOCK_CROSSINGS, LOCK_STOP)
+        guess = search.park + (target_hz - frequency) / guess_gain
+        below = search.trial(code, guess - step, LOCK_CROSSINGS, LOCK_STOP)
+        above = search.trial(code, guess + step, LOCK_CROSSINGS, LOCK_STOP)
+    _checked([frequency, below, above])
+    gain = (above - below) / (2 * step)
     if not gain < 0:
         raise BenchError(f"oscillator gain near lock is {gain / 1e6:.1f} MHz/V, not negative")
-    vlock = found["guess"] + (target_hz - (found["frequency_below"] + found["frequency_above"]) / 2) / gain
-    return int(round(found["band"])), vlock, gain, found["park_volts"]
+    vlock = guess + (target_hz - (below + above) / 2) / gain
+    return _lock_point(search, code, vlock, gain)
 
 
 def lock_guess(setup, target_hz=OSCILLATOR_HZ, guess_gain=-100e6, crossings=GUESS_CROSSINGS, stop=GUESS_STOP):
@@ -542,25 +637,8 @@ def lock_guess(setup, target_hz=OSCILLATOR_HZ, guess_gain=-100e6, crossings=GUES
     the target. Nominal runs at the three corners put it 2 to 9 mV from lock_estimate's lock point, where
     the static offset moved by 0.06 to 0.27 ps per 10 mV at typical (four seeds, 0.86 to 0.96 V).
     """
-    found = _lock_search(setup, target_hz, 0.03, guess_gain, False, crossings, stop)
-    return int(round(found["band"])), found["guess"], found["park_volts"]
-
-
-def _lock_search(setup, target_hz, step, guess_gain, near, crossings=LOCK_CROSSINGS, stop=LOCK_STOP):
-    """The values that lock_control prints, checked, from one ngspice run of the oscillator deck."""
-    from mazik import vco
-
     threshold = SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ
-    control = lock_control(setup.vdd, target_hz, step, guess_gain, threshold, near, crossings, stop)
-    log = spice.run(setup, "lock", vco.deck(setup), control)
-    found = spice.values(log)
-    names = ["park_volts", "band", "band_frequency", "guess"] + ["frequency_below", "frequency_above"] * near
-    names += [f"search{bit}" for bit in range(BITS)]
-    missing = [name for name in names if name not in found]
-    failed = re.findall(r"(?im)^.*\bmeas\b.*\bfailed\b.*$", log)
-    if missing or failed:
-        raise BenchError(f"lock point: {'no ' + ', '.join(missing) if missing else failed[0].strip()}; see {setup.folder / 'lock.log'}")
-    frequencies = [found[name] for name in names[2:] if name.startswith("frequency") or name == "band_frequency"]
-    if not all(1.5e9 < value < 3.5e9 for value in frequencies):
-        raise BenchError(f"lock point: an oscillator frequency lies outside 1.5 to 3.5 GHz ({frequencies})")
-    return found
+    with Search(setup) as search:
+        code, frequency, _ = band_search(search, threshold, crossings, stop)
+    _checked([frequency])
+    return _lock_point(search, code, search.park + (target_hz - frequency) / guess_gain, None)

@@ -312,12 +312,33 @@ def test_locked_deck_moves_the_feedback_edge_by_the_step():
     assert [float(edge) for _, start, stop in windows for edge in (start, stop)] == pytest.approx([0.0, 10e-9, 10e-9, 20e-9])
 
 
-def test_lock_control_leaves_the_near_transients_out():
-    full = pump.lock_control(1.8, 2.4e9, 0.03, -100e6, 2.3875e9)
-    guess = pump.lock_control(1.8, 2.4e9, 0.03, -100e6, 2.3875e9, near=False, crossings=(8, 16), stop=7.7e-9)
-    # Four search trials and the one for code 0; the full script adds one below and one above the guess
-    assert full.count("\ntran ") == 7
-    assert guess.count("\ntran ") == 5
-    assert "frequency_below" not in guess and "frequency_above" not in guess
-    assert "rise=8" in guess and "rise=16" in guess and "7.700e-09" in guess
-    assert "let search3 = 8 / (search3_last - search3_first)" in guess
+def test_count_frequency_between_crossings():
+    edges = 0.2e-9 + np.arange(20) / 2.4e9
+    assert pump.count_frequency(edges, (8, 16)) == pytest.approx(2.4e9)
+    with pytest.raises(pump.BenchError):
+        pump.count_frequency(edges[:15], (8, 16))
+
+
+class FakeSearch:
+    """Trial frequencies from a band table: 25 MHz a code down from 2.6 GHz at code 0."""
+
+    park = 0.95
+
+    def __init__(self, start=2.6e9):
+        self.start, self.trials = start, []
+
+    def trial(self, code, vctrl, crossings, stop, threshold=None):
+        self.trials.append((code, threshold is not None))
+        return self.start - 25e6 * code
+
+
+@pytest.mark.parametrize("start, code", [(2.6e9, 8), (2.5875e9, 7), (2.3e9, 0), (2.8e9, 15)])
+def test_band_search_keeps_bits_msb_first(start, code):
+    search = FakeSearch(start)
+    found, frequency, trials = pump.band_search(search, 2.3875e9, (8, 16), 7.7e-9)
+    assert found == code
+    assert frequency == pytest.approx(start - 25e6 * code)
+    # Four trials with the threshold, and code 0 once more without it when it is found
+    assert [trial for trial, _ in search.trials][:4][0] == 8
+    assert sum(judged for _, judged in search.trials) == 4
+    assert len(search.trials) == (5 if code == 0 else 4)
