@@ -498,7 +498,7 @@ class Search:
         if "park_volts" not in found:
             raise BenchError(f"{name}: park_volts not printed; see {self.session.log}")
         self.park = found["park_volts"]
-        self.simulated = 0.0
+        self.simulated = self.last_time = 0.0
         self.early_errors = []
 
     def trial(self, code, vctrl, crossings, stop, threshold=None):
@@ -510,14 +510,14 @@ class Search:
         bits = [f"alter vband{bit} dc = {self.setup.vdd if code >> bit & 1 else 0:g}" for bit in range(BITS)]
         self.session.command("\n".join(bits + [f"alter vvctrl dc = {vctrl:.10g}"]))
         first, last = crossings
-        early = None
+        early, edges = None, ()
         if threshold is not None and EARLY_CROSSINGS[1] < last:
             edges = self._run_to(EARLY_CROSSINGS[1], stop, start=True)
             early = count_frequency(edges, EARLY_CROSSINGS)
             if early < threshold - EARLY_MARGIN_HZ:
                 self._end()
                 return early
-        edges = self._run_to(last, stop, start=early is None)
+        edges = self._run_to(last, stop, start=early is None, edges=edges)
         frequency = count_frequency(edges, crossings)
         if early is not None:
             self.early_errors.append(early - frequency)
@@ -527,10 +527,14 @@ class Search:
         self._end()
         return frequency
 
-    def _run_to(self, crossing, stop, start):
-        """Edges of the tank once the given rising crossing is in, starting the transient or resuming it."""
+    def _run_to(self, crossing, stop, start, edges=()):
+        """Edges of the tank once the given rising crossing is in, starting the transient or resuming it.
+
+        The first stop falls where the crossing would come at FASTEST_HZ, or at the period of the edges
+        already found, and each later one at the period so far.
+        """
         step = LOCK_STEP
-        until = min((crossing + 1) / FASTEST_HZ, stop)
+        until = self._until(crossing, edges, self.last_time if len(edges) else 0.0, stop)
         while True:
             self.session.command("delete all" + (f"\nstop when time > {until:.6e}" if until < stop else ""))
             self.session.command(f"tran {step:.3e} {stop:.3e} 0 {step:.3e}" if start else "resume")
@@ -538,16 +542,23 @@ class Search:
             self.session.command(f"wrdata {self.check.name} v(tank_p) v(tank_n)")
             time, columns = measure.read_wrdata(self.check, ["tank_p", "tank_n"], single_scale=True)
             edges = measure.edges(time, columns["tank_p"] - columns["tank_n"], 0.0, "rise", minimum=0)
+            self.last_time = time[-1]
             if len(edges) >= crossing:
-                self.last_time = time[-1]
                 return edges
             if until >= stop:
                 raise BenchError(f"{self.name}: {len(edges)} rising crossings of the tank by {stop * 1e9:.2f} ns, "
                                  f"not {crossing}; see {self.session.log}")
-            period = (edges[-1] - edges[0]) / (len(edges) - 1) if len(edges) >= 2 else 1 / FASTEST_HZ
-            until = min(max(edges[-1] if len(edges) else 0.0, time[-1]) + (crossing - len(edges)) * period + 2 * step,
-                        stop)
-            until = max(until, time[-1] + 2 * step)
+            until = self._until(crossing, edges, time[-1], stop)
+
+    @staticmethod
+    def _until(crossing, edges, now, stop):
+        """Where the given crossing should be in, two steps past it, from the edges so far."""
+        if len(edges) >= 2:
+            period = (edges[-1] - edges[0]) / (len(edges) - 1)
+            until = edges[-1] + (crossing - len(edges)) * period + 2 * LOCK_STEP
+        else:
+            until = (crossing + 1) / FASTEST_HZ
+        return min(max(until, now + 2 * LOCK_STEP), stop)
 
     def _end(self):
         self.simulated += self.last_time
