@@ -471,8 +471,8 @@ GUESS_STOP = 7.7e-9
 # A search trial that reads more than EARLY_MARGIN_HZ under the threshold over the 3rd to 9th crossing is
 # refused there, since its later crossings cannot bring it over. Every other trial runs to its last
 # crossing and is judged there as before. vctrl recovers from the start-up's dip meanwhile, so the early
-# reading lies above the full one (0.4 MHz for the 8th to 16th crossing and 2.9 MHz for the 12th to
-# 24th, band 8 at typical). The bench fails where a trial that ran on read more than half the margin low.
+# reading mostly lies above the full one, from 1.6 MHz under to 5.0 MHz over it in the trials that ran on
+# (20 samples at each corner). The bench fails where a trial that ran on read more than half the margin low.
 EARLY_CROSSINGS = (3, 9)
 EARLY_MARGIN_HZ = 10e6
 # First stop of a transient, where the wanted crossing would fall at 2.7 GHz; then resumed at its own period

@@ -4,15 +4,15 @@ The pump bench (`benches/pump.py`) runs the PFD, the pump and the filter on tran
 
 | Step | What runs | Runs | CPU at typical |
 |---|---|---|---|
-| Lock point | one ngspice run of the oscillator with its bias and divider load, with the band search at park at the logic's threshold (a count above 764) and then two transients 60 mV apart about the guessed lock point | nominal | 6 to 7 s |
-| Lock guess | the same band search with shorter transients (8th to 16th crossing, 7.7 ns), and the lock point guessed from the band's frequency at park with -100 MHz/V | samples | 2.9 to 4.4 s |
-| Locked offset | PFD, pump and filter with vctrl held at the lock point and clocked with the loop's tanh edges, one reference cycle at 0 and one at 20 ps of phase error | all | 3.1 to 4.6 s |
+| Lock point | one ngspice session of the oscillator with its bias and divider load, with the band search at park at the logic's threshold (a count above 764) and then two transients 60 mV apart about the guessed lock point, each transient stopped at its 24th crossing | nominal | 4.3 s |
+| Lock guess | the same band search counted from the 8th to the 16th crossing, each trial stopped there, or at its 9th crossing where it reads more than 10 MHz under the threshold, and the lock point guessed from the band's frequency at park with -100 MHz/V | samples | 1.9 to 2.3 s |
+| Locked offset | PFD, pump and filter with vctrl held at the lock point and clocked with the loop's tanh edges, one reference cycle at 0 and one at 20 ps of phase error | all | 3.0 to 3.6 s |
 | Closed loop | PFD, pump, filter and the bank's varactors on vctrl, started at the zero-charge error at the inputs, four reference cycles | nominal | 5 s |
 | Charge sweep | -50 to +50 ps in 5 ps steps, three cycles each, vctrl held, in a hand run or with `--sweep yes` only, since no sign-off row reads it | hand runs | 60 s |
 
-The CPU times are from the runs in the table further down, two at a time on the faster machine.
+The CPU times are from the runs of the section on the band search's early refusal, two at a time on the faster machine with other runs beside them.
 
-The static phase error is the offset between the edges at the flip-flops (ref_clk minus fb_clk) at which a reference cycle's net charge into the held vctrl is zero. The secant through the two cycles' charges gives the zero-charge error at the inputs, and the line through the two cycles' offsets at the flip-flops gives the offset there. In lock the filter's capacitors keep their charge from cycle to cycle, so this is where the closed loop settles. The nominal run prints the loop's own figure beside it (`loop_phase_error_ps`, the mean over its last three cycles), with the drift from the first two cycles to the last two as a check that the loop started settled. The spur comes from vctrl's first ten reference harmonics over the loop's last three cycles, with a steady drift removed, by narrowband FM at the measured gain. A mismatch sample runs only the lock guess and the locked offset, in about 7 s of CPU against 16 s before. The nominal run takes 15 s against 76 s.
+The static phase error is the offset between the edges at the flip-flops (ref_clk minus fb_clk) at which a reference cycle's net charge into the held vctrl is zero. The secant through the two cycles' charges gives the zero-charge error at the inputs, and the line through the two cycles' offsets at the flip-flops gives the offset there. In lock the filter's capacitors keep their charge from cycle to cycle, so this is where the closed loop settles. The nominal run prints the loop's own figure beside it (`loop_phase_error_ps`, the mean over its last three cycles), with the drift from the first two cycles to the last two as a check that the loop started settled. The spur comes from vctrl's first ten reference harmonics over the loop's last three cycles, with a steady drift removed, by narrowband FM at the measured gain. A mismatch sample runs only the lock guess and the locked offset, in about 5.4 s of CPU at typical against 16 s at first. The nominal run takes 12 s against 76 s.
 
 ## The samples' shorter run
 
@@ -49,6 +49,50 @@ The same 20 seeds at typical before and after, from `signoff sim signoff/mazik.t
 | mean ± 3 sigma | -10.94 to 17.40 | -11.02 to 17.35 | | | |
 
 Over the 20 seeds the difference is -0.07 ps on average (0.24 ps sigma, at most 0.63 ps), inside the old loop's own cycle-to-cycle scatter.
+
+## Where a sample's time goes, and the band search's early refusal
+
+A sample runs two ngspice decks. Counted at typical with seed 5, the oscillator deck loads in 0.4 s and its band search ran four transients of 7.7 ns at the 7 ps step, 1,108 time points each at 3.1 Newton iterations a point, 2.7 s in all. The held deck loads in 0.7 to 1.1 s, its operating point needs about 1,000 iterations of gmin stepping (0.7 s), and its 20 ns transient takes 838 time points (67 of them rejected) and 1.7 s, most of them in the 1.2 ns after each reference edge, where the forced points and the pulses' edges lie. Python takes about 0.3 s. The held deck's points, its step and its operating point are what the offset rests on, so only the search was made cheaper.
+
+The search now runs in one ngspice session (`mazik.pump.Search`), and each trial stops as soon as its 16th rising crossing is in, instead of at 7.7 ns. A trial that reads more than 10 MHz under the logic's threshold over its 3rd to 9th crossing is refused there, since the later crossings cannot bring it over. Every other trial runs on to its 16th crossing and is judged there as before, so the band and the band's frequency come from the same window as before. vctrl recovers from the start-up's dip during the trial, so the early reading mostly lies above the full one. Over the trials that ran on it lay between 1.6 MHz under and 5.0 MHz over the full one (60 samples at three corners), and the bench fails where a trial that ran on read more than 5 MHz low. Seed 5 at typical now runs 17.6 ns of oscillator transient with 2,555 time points, against 30.8 ns and 4,432.
+
+The old bench and this one, the same 20 seeds at typical, from `signoff sim signoff/mazik.toml pump --corner typical -j 2 --out build/sim/pump_old` and `build/sim/pump_new` (extracted bank, the other cells from their schematics):
+
+| Seed | Before (ps) | After (ps) | After - before (ps) | Lock vctrl before (V) | Lock vctrl after (V) | Search after (ns) | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 6.30 | 6.29 | -0.00 | 0.9145 | 0.9146 | 20.5 | 8.1 | 5.8 |
+| 2 | 6.95 | 6.95 | -0.01 | 0.9078 | 0.9079 | 17.6 | 6.1 | 5.3 |
+| 3 | -0.81 | -0.81 | +0.00 | 0.9067 | 0.9068 | 17.6 | 6.2 | 5.3 |
+| 4 | 8.03 | 8.10 | +0.07 | 0.9005 | 0.9005 | 20.4 | 6.3 | 6.0 |
+| 5 | 11.85 | 11.85 | +0.00 | 0.9074 | 0.9075 | 17.6 | 6.1 | 5.1 |
+| 6 | 4.60 | 4.61 | +0.00 | 0.9147 | 0.9148 | 20.5 | 6.4 | 5.6 |
+| 7 | 4.06 | 4.06 | +0.00 | 0.8931 | 0.8932 | 20.4 | 6.4 | 5.4 |
+| 8 | -2.20 | -2.20 | +0.00 | 0.8925 | 0.8926 | 20.4 | 6.2 | 5.2 |
+| 9 | 14.62 | 14.60 | -0.03 | 0.8899 | 0.8899 | 20.4 | 6.3 | 5.3 |
+| 10 | 0.21 | 0.21 | +0.00 | 0.9108 | 0.9109 | 17.6 | 6.5 | 5.1 |
+| 11 | -1.04 | -1.01 | +0.03 | 0.9089 | 0.9090 | 17.6 | 6.1 | 5.5 |
+| 12 | 6.56 | 6.56 | +0.00 | 0.9151 | 0.9151 | 20.4 | 6.3 | 5.4 |
+| 13 | -1.07 | -1.07 | -0.00 | 0.9075 | 0.9075 | 17.6 | 6.3 | 5.2 |
+| 14 | 1.96 | 1.96 | +0.00 | 0.9130 | 0.9131 | 20.5 | 6.4 | 5.4 |
+| 15 | 1.92 | 1.92 | +0.00 | 0.9009 | 0.9009 | 20.4 | 6.3 | 5.4 |
+| 16 | -0.63 | -0.63 | +0.00 | 0.8674 | 0.8674 | 17.6 | 6.7 | 5.3 |
+| 17 | 1.52 | 1.52 | +0.00 | 0.8993 | 0.8994 | 17.6 | 6.5 | 5.2 |
+| 18 | 3.19 | 3.19 | -0.00 | 0.9034 | 0.9034 | 20.4 | 6.6 | 5.5 |
+| 19 | -3.04 | -3.04 | -0.00 | 0.8961 | 0.8962 | 20.4 | 6.6 | 5.7 |
+| 20 | 0.29 | 0.30 | +0.01 | 0.9130 | 0.9131 | 17.6 | 6.5 | 5.3 |
+| mean ± 3 sigma | -11.02 to 17.35 | -11.01 to 17.35 | | | | | | |
+
+The band's frequency now comes from crossing times that Python interpolates in the written record, where ngspice's `meas` found them before, and the lock guesses moved by -0.03 to 0.13 mV. At slow and fast the old and new benches were run the same way (`--corner slow|fast -j 2`, to build/sim/pump_old_slow, pump_new_slow, pump_old_fast and pump_new_fast):
+
+| Corner | Row before (ps) | Row after (ps) | Largest change of a seed (ps) | Search after (ns) | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|---|
+| typical | -11.02 to 17.35 | -11.01 to 17.35 | 0.07 | 17.6 to 20.5 | 146.7 | 123.4 |
+| slow | -20.91 to 18.32 | -20.92 to 18.32 | 0.02 | 20.3 to 23.2 | 142.4 | 137.7 |
+| fast | -8.00 to 14.92 | -8.00 to 14.92 | 0.01 | 23.0 | 167.4 | 159.1 |
+
+The CPU is user and system time of the whole command, 21 runs a corner, with a load average of about 5 from other runs, and it scatters by about 10% from run to run. The band at slow (3) and fast (12) keeps two trials above the threshold, which run to the 16th crossing, and one trial under it comes within the margin, so the search saves less there than at typical (band 8). A sample's mean CPU went from 6.45 to 5.40 s at typical, 6.23 to 6.12 s at slow and 7.39 to 7.03 s at fast. The held deck's load and operating point (about 1.6 s) and its transient (1.7 s) are now most of a sample.
+
+The nominal run's spur moved from -111.8 to -111.7 dBc at typical, -115.2 to -114.1 dBc at slow and -97.0 to -97.1 dBc at fast. Its closed loop has no forced time points, and the same loop deck with only the oscillator gain changed in its fifth digit gave -111.9 and -109.7 dBc at typical, so this is the loop's own numerical scatter, far under the row's limit of -42 dBc.
 
 ## The planted pump_mirror fault
 
