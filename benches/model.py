@@ -175,8 +175,9 @@ def oscillator_parks(session):
     """Every code at park, and vctrl's capacitance at both window ends (band 0), in a vco.Session.
 
     The codes run from 15 down, so that each guess is the frequency of a band at or below it. These runs
-    settle for vco.SHORT_SETTLE alone, as in the vco bench, which reads each frequency 0.3 to 0.5 MHz
-    higher in vctrl's start-up dip. Only the band search and the cold start's placements read them.
+    settle for vco.SHORT_SETTLE alone, as in the vco bench, which reads each frequency 0.2 to 0.5 MHz
+    higher in vctrl's start-up dip. The band search and the cold start read them, while the lock point
+    and the gains come from runs that settle for vco.SETTLE.
     """
     parks, guess = {}, vco.HIGHEST
     for code in reversed(range(model.CODES)):

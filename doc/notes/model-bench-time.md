@@ -43,3 +43,31 @@ The impulse sensitivity run, the tail slope runs, the time steps, the kick count
 | fast | 253 | 168 | 1.6826 to 1.6832 | 1.2666 to 1.2758 | 2.3071 to 2.3058 | 54.603 to 54.604 | 15.02, same | 162.9 to 161.4 | 90.65 to 91.32 |
 
 The oscillator part fell from 74 to 35 to 39 s and the noise part from 122 to 127 s to 88 to 97 s, while the charge sweep grew by 2 s with its on-time points. What remains is set by the figures: the impulse sensitivity run (43 s at typical), the pushing run (35 s), the charge sweep (27 s), the 16 park runs (21 s), whose frequencies the placements of the cold start all read, and the tail slope (12 s). The planted fault pump_mirror at slow took 161 s and still missed bandwidth (0.489 MHz).
+
+## Second pass: the oscillator's runs stop at their cycles
+
+The oscillator's 27 transients now run in one `mazik.vco.Session`, as in the vco bench, and each stops once 20 whole cycles are in after settling, where each ran 16 ns before. The 16 runs at park settle for 3 ns, as in the vco bench, which reads their frequencies 0.2 to 0.5 MHz higher in vctrl's start-up dip. The band search and the cold start read them, and the lock band's parabola passes through its park point. The lock band's window ends, its four park offsets and the three runs about the lock point still settle for 5 ns, since at 3 ns the lock point rose by 3.4 mV at typical and moved jitter by +3.1% and supply jitter by -3.0%. The simulated oscillator time fell from 432 to 341 ns at typical and its CPU from 37 to 29 s.
+
+At slow, 8 of the 416 cold start cases (2.4 GHz placed 6, count phase 0) now pick band 3, whose park lies 0.65 MHz over 2.4 GHz, where they picked band 4, and all 8 lock. The worst case is the same one at each corner.
+
+`signoff sim signoff/mazik.toml model --corner C -j 1 --out build/sim/model_C_new`, against the same command on the previous revision (`model_C_old`), on this machine with the extracted bank and the schematic of every other cell. The CPU time is the bench's cpu_s with other simulations running beside it, and it scatters by 10 to 15% from run to run. At fast the parts that did not change took 13 s more than before.
+
+| Corner | CPU (s) | Oscillator CPU (s) | Jitter (ps) | Supply jitter (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (µs) | Lock vctrl (V) | Pushing (kHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 169 to 156 | 37.2 to 29.3 | 0.4389 to 0.4416 | 0.5032 to 0.4946 | 2.1235 to 2.1235 | 54.953 to 54.950 | 15.20 to 15.18 | 0.9075 to 0.9081 | 36.43 to 35.80 |
+| slow | 158 to 152 | 36.5 to 29.3 | 1.7352 to 1.7375 | 0.9738 to 0.9756 | 1.9493 to 1.9484 | 53.863 to 53.866 | 15.63 to 15.61 | 0.8472 to 0.8476 | 71.21 to 71.34 |
+| fast | 159 to 170 | 38.4 to 32.8 | 1.6832 to 1.6861 | 1.2758 to 1.2774 | 2.3058 to 2.3053 | 54.604 to 54.601 | 15.02 to 15.00 | 1.0487 to 1.0494 | 91.32 to 91.44 |
+
+The lock point rises by 0.4 to 0.7 mV because 20 cycles from 5 ns hold less of vctrl's slow settling than the 26 of the fixed runs, and the pushing moves by up to 1.7% with it, about as much as it moves when its fit starts 5 ns earlier in the same record.
+
+Leads that were measured and left out:
+
+| Lead | Saving | What it moved |
+|---|---|---|
+| Every oscillator run settled for 3 ns | 9 s at typical | lock point +3.4 mV, jitter +3.1%, supply jitter -3.0%, pushing -3.0% |
+| Impulse sensitivity settled for 10 ns, not 20 | 4,800 of 76,110 time points, about 3 s | the first kick's ± pair differed by 6.6% in place of 3%, as the frequency still drifted by 60 kHz a ns at 10 ns (6 kHz a ns at 20 ns) |
+| Pushing fitted from 15 ns, not 20 (the old runs' records) | 5 of 221 ns, under 1 s | -0.9, -0.4 and -0.1% at typical, slow and fast, up to 3 standard errors |
+
+The tail slope's two runs keep a start-up each, since their common start-up drift cancels in their difference.
+
+The charge sweep's 9,357 time points are those of trtol 1 at 200 ps, which holds each cycle's charge within 0.15 fC. 6,700 of them fall in the 1.25 ns of each cycle's pump pulses and 1,300 at the clocks' falling edges, so none can go without a looser tolerance. The bench's rows now rest on the impulse sensitivity run, the pushing run, the charge sweep and the tail slope, about 120 s of its 150 to 170 s, and these keep their time steps, kick count and spacing, records and settling.
