@@ -171,46 +171,38 @@ def noise_figures(setup, loop, code, vctrl, both_on):
 
 # Oscillator
 
-def oscillator_parks(session):
-    """Every code at park, and vctrl's capacitance at both window ends (band 0), in a vco.Session.
+def oscillator_parks(setup):
+    """Every code at park, and vctrl's capacitance at both window ends (band 0), in one vco.Session.
 
-    The codes run from 15 down, so that each guess is the frequency of a band at or below it. These runs
-    settle for vco.SHORT_SETTLE alone, as in the vco bench, which reads each frequency 0.2 to 0.5 MHz
-    higher in vctrl's start-up dip. The band search and the cold start read them, while the lock point
-    and the gains come from runs that settle for vco.SETTLE.
+    Each run stops once vco.MINIMUM_CYCLES cycles after vco.SHORT_SETTLE are in, as in the vco bench,
+    which reads each frequency 0.1 to 0.5 MHz higher in vctrl's start-up dip than a fixed run does. The
+    band search and the cold start read them. The window ends, the park offsets and the lock point come
+    from fixed runs. The codes run from 15 down, so that each guess is the frequency of a band at or
+    below it.
     """
     parks, guess = {}, vco.HIGHEST
-    for code in reversed(range(model.CODES)):
-        parks[code] = session.point(code, (vco.PARK, 0.0), guess, settle=vco.SHORT_SETTLE)["frequency"]
-        guess = parks[code]
-    return [parks[code] for code in range(model.CODES)], session.capacitance()
+    with vco.Session(setup, "oscillator") as session:
+        for code in reversed(range(model.CODES)):
+            parks[code] = session.point(code, (vco.PARK, 0.0), guess)["frequency"]
+            guess = parks[code]
+        extra = session.capacitance()
+        extra["vpark_v"] = session.park
+    return [parks[code] for code in range(model.CODES)], extra
 
 
-def oscillator_curves(session, parks, codes, lock_code=None):
-    """Each code at both window ends, and the lock code at each of vco.PARK_OFFSETS from park, in a vco.Session.
+def oscillator_curves(setup, codes, tag, lock_code=None):
+    """Each code at both window ends, and the lock code at each of vco.PARK_OFFSETS from park, in one run.
 
-    Each band runs from the window's top down, so that each guess but the first is the frequency of a
-    point at or below it. Returns {code: (f at the low end, f at the high end)} and {offset: f} of the
-    lock code.
+    Returns {code: (f at the low end, f at the high end)} and {offset: f} of the lock code.
     """
-    low, high = vco.window(session.setup)
-    ends, around = {}, {}
-    for code in codes:
-        offsets = sorted(vco.PARK_OFFSETS, reverse=True) if code == lock_code else []
-        f_high = session.point(code, high, parks[code])["frequency"]
-        guess = f_high
-        for offset in offsets:
-            around[offset] = session.point(code, (vco.PARK, offset), guess)["frequency"]
-            guess = around[offset]
-        f_low = session.point(code, low, guess)["frequency"]
-        ends[code] = (f_low, f_high)
-    return ends, {offset: around[offset] for offset in vco.PARK_OFFSETS if offset in around}
-
-
-def band_curves(setup, parks, code):
-    """The window ends of one band in a session of its own, {code: (f low, f high)}."""
-    with vco.Session(setup, f"oscillator_retry{code:02d}", settle=vco.SETTLE) as session:
-        return oscillator_curves(session, parks, [code])[0]
+    low, high = vco.window(setup)
+    points = [(code, voltage) for code in codes for voltage in (low, high)]
+    if lock_code is not None:
+        points += [(lock_code, (vco.PARK, offset)) for offset in vco.PARK_OFFSETS]
+    results, _ = vco.simulate(setup, points, tag=tag)
+    frequencies = [result["frequency"] for result in results]
+    ends = {code: (frequencies[2 * k], frequencies[2 * k + 1]) for k, code in enumerate(codes)}
+    return ends, dict(zip(vco.PARK_OFFSETS, frequencies[2 * len(codes):]))
 
 
 def oscillator_table(setup, parks, park_v, ends, shape=1.0):
@@ -244,7 +236,8 @@ def cold_start_sweep(setup, parks, park_v, ends, shape, pump, parts, report=prin
             if missing.code in ends:
                 raise
             report(f"band {missing.code}, reached by a retry, is measured at the window ends")
-            ends.update(band_curves(setup, parks, missing.code))
+            more, _ = oscillator_curves(setup, [missing.code], f"oscillator_retry{missing.code:02d}")
+            ends.update(more)
 
 
 # Bench
@@ -258,20 +251,12 @@ def run(setup, report=print):
     # searches select, and the loop the lock band's gain at park and at the lock point. Every band's
     # curve has about the same shape, so the other bands' parabola slopes are scaled by the lock band's
     # ratio. A band that a retry reaches is measured when the cold start asks for it.
-    # Each transient stops once vco.MINIMUM_CYCLES cycles after settling are in. The lock band's points
-    # settle for vco.SETTLE, since the vco bench's shorter settling would move the lock point up by 3 mV.
-    with vco.Session(setup, "oscillator", settle=vco.SETTLE) as session:
-        parks, extra = oscillator_parks(session)
-        park_v = session.park
-        code, counts, _ = model.band_search(parks)
-        searched = model.searched_codes(model.Oscillator.from_table(oscillator_table(setup, parks, park_v, {})))
-        ends, around = oscillator_curves(session, parks, sorted(searched | {code}), code)
-
-        def lock_runner(points, tag):
-            results = [session.point(band, voltage, ends[band][1]) for band, voltage in points]
-            return results, {"vpark_v": park_v}
-
-        details = vco.lock_near(setup, code, park_v, {0.0: parks[code], **around}, runner=lock_runner)
+    parks, extra = oscillator_parks(setup)
+    park_v = extra["vpark_v"]
+    code, counts, _ = model.band_search(parks)
+    searched = model.searched_codes(model.Oscillator.from_table(oscillator_table(setup, parks, park_v, {})))
+    ends, around = oscillator_curves(setup, sorted(searched | {code}), "oscillator_curves", code)
+    details = vco.lock_near(setup, code, park_v, {0.0: parks[code], **around})
     shape = details["gain_park"] / oscillator_table(setup, parks, park_v, ends)["gain_hz_per_v"][code]
     table = oscillator_table(setup, parks, park_v, ends, shape)
     oscillator = model.Oscillator.from_table(table)

@@ -258,17 +258,14 @@ class Session:
     """The oscillator's deck in one ngspice session, whose transients stop when their cycles are in.
 
     Each point's transient first runs to where a guess of its frequency puts MINIMUM_CYCLES whole cycles
-    after settling (SHORT_SETTLE unless the caller gives another for the session or the point), and is
-    resumed just past the last of them where it falls short. A guess at or under the point's frequency needs no resume. The kit's
-    models load once for every point.
+    after SHORT_SETTLE, and is resumed just past the last of them where it falls short. A guess at or
+    under the point's frequency needs no resume. The kit's models load once for every point.
     """
 
-    settle = SHORT_SETTLE
-
-    def __init__(self, setup, tag, devices=None, settle=SHORT_SETTLE):
+    def __init__(self, setup, tag, devices=None):
         from mazik import session
 
-        self.setup, self.tag, self.devices, self.settle = setup, tag, devices, settle
+        self.setup, self.tag, self.devices = setup, tag, devices
         self.count = 0
         for stale in setup.folder.glob(f"{tag}_*.txt"):
             stale.unlink()
@@ -280,9 +277,9 @@ class Session:
             raise BenchError(f"{tag}: vpark_v not printed; see {setup.folder / tag}.log")
         self.park = found["vpark_v"]
 
-    def point(self, code, voltage, guess_hz, with_devices=True, settle=None):
+    def point(self, code, voltage, guess_hz, with_devices=True):
         """Oscillation at one (code, vctrl) point, its run stopped once MINIMUM_CYCLES cycles are in."""
-        step, settle = time_step(), settle or self.settle
+        step, settle = time_step(), SHORT_SETTLE
         longest = longest_stop(settle)
         devices = self.devices if with_devices else None
         path = self.setup.folder / f"{self.tag}_{self.count:03d}.txt"

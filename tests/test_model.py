@@ -420,11 +420,11 @@ def test_bench_measures_a_band_that_a_retry_reaches(monkeypatch):
     every = {code: (park + 20e6, park - 20e6) for code, park in enumerate(parks)}
     asked = []
 
-    def curves(setup, parks, code):
-        asked.append(code)
-        return {code: every[code]}
+    def curves(setup, codes, tag, lock_code=None):
+        asked.extend(codes)
+        return {code: every[code] for code in codes}, {}
 
-    monkeypatch.setattr(bench, "band_curves", curves)
+    monkeypatch.setattr(bench, "oscillator_curves", curves)
     pump, parts, notes = model.Pump.ideal(100e-6), (17e3, 30e-12, 2.3e-12), []
     ends = {7: every[7]}
     worst, results, table, oscillator = bench.cold_start_sweep(Setup, parks, 1.0, ends, 1.0, pump, parts, notes.append)

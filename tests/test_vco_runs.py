@@ -86,14 +86,6 @@ def test_guess_over_the_frequency_is_resumed_to_the_last_cycle(tmp_path):
     assert run.session.now <= vco.SHORT_SETTLE + 21 / F0 + 3 * vco.time_step()
 
 
-def test_a_longer_settling_records_its_cycles_after_it(tmp_path):
-    run = fake_session(tmp_path, F0)
-    result = run.point(0, 0.45, vco.HIGHEST, with_devices=False, settle=vco.SETTLE)
-    assert result["frequency"] == pytest.approx(F0, rel=1e-5)
-    assert vco.SETTLE + 20 / F0 <= run.session.now <= vco.SETTLE + 21 / F0 + 3 * vco.time_step()
-    assert run.session.start == vco.SETTLE
-
-
 def test_frequency_under_the_lowest_fails(tmp_path):
     run = fake_session(tmp_path, 0.9 * vco.LOWEST)
     with pytest.raises(ValueError, match="edges"):

@@ -44,30 +44,35 @@ The impulse sensitivity run, the tail slope runs, the time steps, the kick count
 
 The oscillator part fell from 74 to 35 to 39 s and the noise part from 122 to 127 s to 88 to 97 s, while the charge sweep grew by 2 s with its on-time points. What remains is set by the figures: the impulse sensitivity run (43 s at typical), the pushing run (35 s), the charge sweep (27 s), the 16 park runs (21 s), whose frequencies the placements of the cold start all read, and the tail slope (12 s). The planted fault pump_mirror at slow took 161 s and still missed bandwidth (0.489 MHz).
 
-## Second pass: the oscillator's runs stop at their cycles
+## Second pass: the park runs stop at their cycles
 
-The oscillator's 27 transients now run in one `mazik.vco.Session`, as in the vco bench, and each stops once 20 whole cycles are in after settling, where each ran 16 ns before. The 16 runs at park settle for 3 ns, as in the vco bench, which reads their frequencies 0.2 to 0.5 MHz higher in vctrl's start-up dip. The band search and the cold start read them, and the lock band's parabola passes through its park point. The lock band's window ends, its four park offsets and the three runs about the lock point still settle for 5 ns, since at 3 ns the lock point rose by 3.4 mV at typical and moved jitter by +3.1% and supply jitter by -3.0%. The simulated oscillator time fell from 432 to 341 ns at typical and its CPU from 37 to 29 s.
+The 16 runs at park now share one `mazik.vco.Session`, as in the vco bench, and each stops once 20 whole cycles after 3 ns are in, where each ran 16 ns. Their frequencies read 0.1 to 0.5 MHz higher in vctrl's start-up dip, and only the band search and the cold start read them. The lock band's window ends and park offsets, the window ends of the other selected bands and the three runs about the lock point stay the fixed 16 ns runs of `mazik.vco.simulate()`. With these too in the session and settled for 5 ns, the lock point rose by 0.4 to 0.7 mV, as 20 cycles hold less of vctrl's slow settling than the 26 of a fixed run, and pushing moved by 1.7% at typical. Settled for 3 ns, it rose by 3.4 mV at typical. So they stay as they were. The simulated oscillator time fell from 432 to 365 ns at typical.
 
-At slow, 8 of the 416 cold start cases (2.4 GHz placed 6, count phase 0) now pick band 3, whose park lies 0.65 MHz over 2.4 GHz, where they picked band 4, and all 8 lock. The worst case is the same one at each corner.
+At slow, 8 of the 416 cold start cases (2.4 GHz placed 6, count phase 0) now pick band 3, whose park lies 0.65 MHz over 2.4 GHz, where they picked band 4, and all 8 lock. At slow_passives_low the worst case moved from placement 2 at count phase 2 to placement 3 at count phase 1, and its lock time from 15.17 to 15.20 µs. The worst case is the same one at the other corners and at slow_cold.
 
-`signoff sim signoff/mazik.toml model --corner C -j 1 --out build/sim/model_C_new`, against the same command on the previous revision (`model_C_old`), on this machine with the extracted bank and the schematic of every other cell. The CPU time is the bench's cpu_s with other simulations running beside it, and it scatters by 10 to 15% from run to run. At fast the parts that did not change took 13 s more than before.
+`signoff sim signoff/mazik.toml model --corner C -j 1 --out build/sim/model_C_new2` and `signoff sim signoff/crossings.toml model --corner C -j 1` on this machine, against the same commands on the previous revision, with the extracted bank and the schematic of every other cell. All figures come from the model.
 
 | Corner | CPU (s) | Oscillator CPU (s) | Jitter (ps) | Supply jitter (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (µs) | Lock vctrl (V) | Pushing (kHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 169 to 156 | 37.2 to 29.3 | 0.4389 to 0.4416 | 0.5032 to 0.4946 | 2.1235 to 2.1235 | 54.953 to 54.950 | 15.20 to 15.18 | 0.9075 to 0.9081 | 36.43 to 35.80 |
-| slow | 158 to 152 | 36.5 to 29.3 | 1.7352 to 1.7375 | 0.9738 to 0.9756 | 1.9493 to 1.9484 | 53.863 to 53.866 | 15.63 to 15.61 | 0.8472 to 0.8476 | 71.21 to 71.34 |
-| fast | 159 to 170 | 38.4 to 32.8 | 1.6832 to 1.6861 | 1.2758 to 1.2774 | 2.3058 to 2.3053 | 54.604 to 54.601 | 15.02 to 15.00 | 1.0487 to 1.0494 | 91.32 to 91.44 |
+| typical | 169.0 to 157.2 | 37.2 to 32.3 | 0.4389, same | 0.5032 to 0.5031 | 2.1235 to 2.1238 | 54.953 to 54.952 | 15.20 to 15.18 | 0.9075, same | 36.43 to 36.42 |
+| slow | 157.9 to 153.8 | 36.5 to 32.2 | 1.7352 to 1.7362 | 0.9738 to 0.9744 | 1.9493 to 1.9475 | 53.863 to 53.873 | 15.63 to 15.61 | 0.8472 to 0.8471 | 71.21 to 71.25 |
+| fast | 158.6 to 175.7 | 38.4 to 33.4 | 1.6832 to 1.6839 | 1.2758 to 1.2752 | 2.3058 to 2.3046 | 54.604 to 54.605 | 15.02 to 15.00 | 1.0487, same | 91.32 to 91.28 |
+| slow_passives_low | 161.9 to 164.1 | 39.6 to 33.0 | 10.756, same | 9.366, same | 1.6034, same | 54.828, same | 15.17 to 15.20 | 0.8147, same | 682.4, same |
+| slow_cold | 164.3 to 165.5 | 35.9 to 36.6 | 7.425, same | 9.533, same | 2.4388, same | 50.827, same | 15.18 to 15.16 | 1.1034, same | 689.8, same |
 
-The lock point rises by 0.4 to 0.7 mV because 20 cycles from 5 ns hold less of vctrl's slow settling than the 26 of the fixed runs, and the pushing moves by up to 1.7% with it, about as much as it moves when its fit starts 5 ns earlier in the same record.
+The lock band's runs are the same as before, so the lock point moves by 0.03 mV at most, and the loop's gain at the lock point by up to 0.11% (slow) where the three runs about it are placed from the higher park frequency. Jitter and supply jitter are still missed at both crossings, as before.
+
+The CPU time is the bench's cpu_s on this machine with other simulations running beside it. It scatters by 10 to 15% from run to run, as the unchanged parts show (the noise part took 19 s more at fast), so the simulated time is the firmer measure of the change.
 
 Leads that were measured and left out:
 
 | Lead | Saving | What it moved |
 |---|---|---|
-| Every oscillator run settled for 3 ns | 9 s at typical | lock point +3.4 mV, jitter +3.1%, supply jitter -3.0%, pushing -3.0% |
+| Every oscillator run in the session, settled for 3 ns | 9 s at typical | lock point +3.4 mV, jitter +3.1%, supply jitter -3.0%, pushing -3.0% at typical |
+| Every oscillator run in the session, settled for 5 ns | 1 to 4 s at typical | lock point +0.4 to +0.7 mV at the corners and crossings, pushing -1.7% at typical |
 | Impulse sensitivity settled for 10 ns, not 20 | 4,800 of 76,110 time points, about 3 s | the first kick's ± pair differed by 6.6% in place of 3%, as the frequency still drifted by 60 kHz a ns at 10 ns (6 kHz a ns at 20 ns) |
 | Pushing fitted from 15 ns, not 20 (the old runs' records) | 5 of 221 ns, under 1 s | -0.9, -0.4 and -0.1% at typical, slow and fast, up to 3 standard errors |
 
 The tail slope's two runs keep a start-up each, since their common start-up drift cancels in their difference.
 
-The charge sweep's 9,357 time points are those of trtol 1 at 200 ps, which holds each cycle's charge within 0.15 fC. 6,700 of them fall in the 1.25 ns of each cycle's pump pulses and 1,300 at the clocks' falling edges, so none can go without a looser tolerance. The bench's rows now rest on the impulse sensitivity run, the pushing run, the charge sweep and the tail slope, about 120 s of its 150 to 170 s, and these keep their time steps, kick count and spacing, records and settling.
+The charge sweep's 9,357 time points are those of trtol 1 at 200 ps, which holds each cycle's charge within 0.15 fC. 6,700 of them fall in the 1.25 ns of each cycle's pump pulses and 1,300 at the clocks' falling edges, so none can go without a looser tolerance. The bench's rows rest on the impulse sensitivity run, the pushing run, the charge sweep, the tail slope and the lock band's fixed runs, about 135 s of its 150 to 170 s, and these keep their time steps, kick count and spacing, records and settling.
