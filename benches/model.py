@@ -172,10 +172,22 @@ def noise_figures(setup, loop, code, vctrl, both_on):
 # Oscillator
 
 def oscillator_parks(setup):
-    """Every code at park, and vctrl's capacitance at both window ends (band 0), in one run."""
-    points = [(code, (vco.PARK, 0.0)) for code in range(model.CODES)]
-    results, extra = vco.simulate(setup, points, tag="oscillator", capacitance=True)
-    return [result["frequency"] for result in results], extra
+    """Every code at park, and vctrl's capacitance at both window ends (band 0), in one vco.Session.
+
+    Each run stops once vco.MINIMUM_CYCLES cycles after vco.SHORT_SETTLE are in, as in the vco bench,
+    which reads each frequency 0.1 to 0.5 MHz higher in vctrl's start-up dip than a fixed run does. The
+    band search and the cold start read them. The window ends, the park offsets and the lock point come
+    from fixed runs. The codes run from 15 down, so that each guess is the frequency of a band at or
+    below it.
+    """
+    parks, guess = {}, vco.HIGHEST
+    with vco.Session(setup, "oscillator") as session:
+        for code in reversed(range(model.CODES)):
+            parks[code] = session.point(code, (vco.PARK, 0.0), guess)["frequency"]
+            guess = parks[code]
+        extra = session.capacitance()
+        extra["vpark_v"] = session.park
+    return [parks[code] for code in range(model.CODES)], extra
 
 
 def oscillator_curves(setup, codes, tag, lock_code=None):
