@@ -1,5 +1,6 @@
 """Closed-loop bench: one transient from a preset vctrl offset and a 0.2 ns phase error, run until it settles."""
 
+import contextlib
 import os
 import re
 from dataclasses import dataclass
@@ -39,9 +40,11 @@ MAXSTEP = 10.4e-12
 STEP = 0.2e-9
 PRESET = 0.010
 
-# Open-loop tune run, and the window in which the tank's start pulls vctrl below the C1 node
+# Open-loop tune run, and the window in which the tank's start pulls vctrl below the C1 node.
+# The open-loop frequency still falls by up to 1.6 MHz a reference cycle while the tank's swing settles
+# (slow), so the lock point comes from the last whole feedback cycle, after TUNE_FROM.
 TUNE_STOP = 35e-9
-TUNE_FROM = 10e-9
+TUNE_FROM = 20e-9
 DIP_WINDOW = (1e-9, 6e-9)
 
 # The pump starts enabled and its PFD cleared. The pump's output cascodes take about 90 ns to come up
@@ -155,12 +158,52 @@ def behavioural_lock_point(target_hz):
     return LockPoint(band, vctrl, gain)
 
 
-def lock_point(setup, behavioural):
+def oscillator_runner(oscillator):
+    """Oscillator points in a vco.Session, as vco.simulate() would run them, each stopped once its cycles are in."""
+    from mazik import vco
+
+    def run(points, tag):
+        # A guess above every band needs at most one resume a point
+        results = [oscillator.point(code, voltage, vco.HIGHEST, with_devices=False) for code, voltage in points]
+        return results, {"vpark_v": oscillator.park}
+    return run
+
+
+def search_band(run):
+    """The band search of vco.search_band(), its points run by run(points, tag): {code: frequency at park} of
+    the two codes about the target."""
+    from mazik import vco
+    park, code = {}, 0
+    for bit in reversed(range(vco.BITS)):
+        trial = code | 1 << bit
+        results, _ = run([(trial, (vco.PARK, 0.0))], f"search{bit}")
+        park[trial] = results[0]["frequency"]
+        if park[trial] > TARGET_HZ:
+            code = trial
+    missing = [c for c in (code, code + 1) if c in vco.CODES and c not in park]
+    if missing:
+        results, _ = run([(c, (vco.PARK, 0.0)) for c in missing], "search_neighbours")
+        park.update({c: result["frequency"] for c, result in zip(missing, results)})
+    return {c: park[c] for c in (code, code + 1) if c in park}
+
+
+def lock_point(setup, behavioural, oscillator=None):
+    """Band, vctrl and gain for the target as the vco bench finds them: a search at park, the gain at park and
+    three points about the guess."""
     if "vco" in behavioural:
         return behavioural_lock_point(TARGET_HZ)
     from mazik import vco
-    band, vctrl, gain = vco.lock_point(setup, TARGET_HZ)
-    return LockPoint(int(band), float(vctrl), float(gain))
+    run = oscillator_runner(oscillator)
+    at_park = {}
+
+    def search(points, tag):
+        results, extra = run(points, tag)
+        at_park.update({code: result for (code, _), result in zip(points, results)})
+        return results, extra
+
+    frequencies = search_band(search)
+    details = vco.lock_details(setup, TARGET_HZ, frequencies, at_park, vco.GAIN_OFFSETS, run)
+    return LockPoint(int(details["code"]), float(details["vctrl"]), float(details["gain"]))
 
 
 def window_centre(vdd):
@@ -320,7 +363,7 @@ def open_loop(setup, time, vectors, vctrl_start, since):
     check_preset(vectors, vctrl_start)
     edges = measure.edges(time, vectors["fb"], setup.vdd / 2, "rise", minimum=3)
     late = edges[edges > since]
-    if len(late) < 3:
+    if len(late) < 2:
         raise spice.SimulationError(f"the feedback divider gave {len(late)} edges after {since * 1e9:.0f} ns")
     cycles = np.diff(late)
     if np.any(np.abs(cycles / REFERENCE_PERIOD - 1) > 0.02):
@@ -546,23 +589,15 @@ def fit_filter(frequencies, admittance):
 
 
 
-def run(setup, behavioural=(), plot=None, hold=None):
-    """The closed-loop bench. With hold, the step response runs that many reference cycles before it is judged."""
-    behavioural = list(behavioural)
-    cpu_start = spice.cpu_seconds()
-    prefix = "loop_" + ("_".join(behavioural) if len(behavioural) < len(BLOCKS) else "behavioural") if behavioural else "loop"
-    figures = {}
-    threshold = setup.vdd / 2
+def loop_lock_point(setup, behavioural, prefix, point, oscillator, figures):
+    """Lock point in the loop itself, from an open-loop run at the oscillator bench's lock point.
 
-    # Lock point at this corner
-    point = lock_point(setup, behavioural)
-    figures["search_cpu_s"] = spice.cpu_seconds() - cpu_start
-
-    # Lock point in the loop itself.
-    # The oscillator bench's load and time step differ from the loop's, which moves the lock by tens of mV,
-    # so a short open-loop run measures the loop's own frequency and the lock point is moved by the gain.
-    # The tank's start-up pulls vctrl below the C1 node through the varactors, and the closed-loop run
-    # presets vctrl higher by that dip, so that the oscillator does not drift while vctrl relaxes.
+    The oscillator bench's load and time step differ from the loop's, which moves the lock by tens of mV,
+    so a short open-loop run measures the loop's own frequency and the lock point is moved by the gain.
+    The tank's start-up pulls vctrl below the C1 node through the varactors, and the closed-loop run
+    presets vctrl higher by that dip, so that the oscillator does not drift while vctrl relaxes.
+    Returns the open-loop run, the dip, the lock point and the gain there.
+    """
     mark = spice.cpu_seconds()
     with Session(setup, prefix + "_tune", body(setup, behavioural, point, point.vctrl, point.vctrl)) as session:
         start(session, TUNE_STOP, TUNE_STOP)
@@ -572,15 +607,40 @@ def run(setup, behavioural=(), plot=None, hold=None):
 
     # Gain at the loop's own lock point, and that point again by the mean of both gains
     locked = tune.tuning + (TARGET_HZ - tune.frequency) / point.gain
-    gain = lock_gain(setup, behavioural, point, locked)
+    gain = lock_gain(setup, behavioural, point, locked, oscillator)
     locked = tune.tuning + (TARGET_HZ - tune.frequency) / ((point.gain + gain) / 2)
+    figures["tune_frequency_mhz"] = (tune.frequency - TARGET_HZ) / 1e6
+    figures["tune_vctrl_v"] = tune.tuning
+    figures["tune_cpu_s"] = spice.cpu_seconds() - mark
+    return tune, dip, locked, gain
+
+
+def run(setup, behavioural=(), plot=None, hold=None):
+    """The closed-loop bench. With hold, the step response runs that many reference cycles before it is judged."""
+    behavioural = list(behavioural)
+    cpu_start = spice.cpu_seconds()
+    prefix = "loop_" + ("_".join(behavioural) if len(behavioural) < len(BLOCKS) else "behavioural") if behavioural else "loop"
+    figures = {}
+    threshold = setup.vdd / 2
+
+    # Lock point at this corner, in an oscillator session that the gain run uses again.
+    # The session's CPU time counts once it has closed, so search_cpu_s holds the gain points as well.
+    with contextlib.ExitStack() as stack:
+        oscillator = None
+        if "vco" not in behavioural:
+            from mazik import vco
+            oscillator = stack.enter_context(vco.Session(setup, prefix + "_oscillator"))
+        point = lock_point(setup, behavioural, oscillator)
+        tune, dip, locked, gain = loop_lock_point(setup, behavioural, prefix, point, oscillator, figures)
+    figures["search_cpu_s"] = spice.cpu_seconds() - cpu_start - figures["tune_cpu_s"]
+    mark = spice.cpu_seconds()
 
     # The response moves vctrl toward the window's centre. A fast start and a leading feedback edge
     # both ask for the same correction, and with a negative gain that correction raises vctrl.
     upward = 1.0 if window_centre(setup.vdd) >= locked else -1.0
     preset = locked + np.sign(point.gain) * upward * PRESET
     lead = np.sign(point.gain) * upward * STEP
-    figures["tune_cpu_s"] = spice.cpu_seconds() - mark
+    figures["tune_cpu_s"] += spice.cpu_seconds() - mark
 
     # Loop parts for the model at the lock point
     mark = spice.cpu_seconds()
@@ -609,6 +669,7 @@ def run(setup, behavioural=(), plot=None, hold=None):
             resume(session, feedback[-1] + period + AFTER_EDGE)
         if len(feedback) < TRACK:
             raise spice.SimulationError(f"{len(feedback)} feedback edges before the step, not {TRACK}")
+        figures["step_time_points"] = len(time)
         start_frequency = DIVISION / period
         last_period = (feedback[-2], feedback[-1])
 
@@ -704,13 +765,13 @@ def write_response(path, result, filter_node):
                delimiter=",", header="time_s,edge_error_s,model_error_s,c1_node_v", comments="# ")
 
 
-def lock_gain(setup, behavioural, point, vctrl):
+def lock_gain(setup, behavioural, point, vctrl, oscillator=None):
     """Oscillator gain (Hz/V) in the oscillator bench, a secant through vctrl in the lock band."""
     if "vco" in behavioural:
         return point.gain
     from mazik import vco
     points = [(point.band, vctrl - vco.GAIN_STEP), (point.band, vctrl + vco.GAIN_STEP)]
-    results, _ = vco.simulate(setup, points, tag="loop_gain")
+    results, _ = oscillator_runner(oscillator)(points, "loop_gain")
     gain = (results[1]["frequency"] - results[0]["frequency"]) / (2 * vco.GAIN_STEP)
     if not gain < 0:
         raise spice.SimulationError(f"oscillator gain {gain / 1e6:.1f} MHz/V at {vctrl:.3f} V is not negative")

@@ -56,6 +56,34 @@ def test_read_rejects_garbled_text(tmp_path):
         loop.read(path)
 
 
+def test_search_band_brackets_the_target_in_four_points():
+    asked = []
+
+    def run(points, tag):
+        asked.extend(points)
+        return [{"frequency": 2.7e9 - 25e6 * code} for code, _ in points], {}
+
+    # 2.7 GHz falling 25 MHz a code reaches 2.4 GHz at code 12
+    found = loop.search_band(run)
+    assert sorted(found) == [11, 12]
+    assert found[11] == pytest.approx(2.425e9)
+    assert [code for code, _ in asked] == [8, 12, 10, 11]
+    assert all(voltage == ("park", 0.0) for _, voltage in asked)
+
+
+def test_open_loop_takes_the_cycles_after_since():
+    time = np.arange(0, 36e-9, 10.4e-12)
+    feedback = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
+    vctrl = 0.9 + 0.001 * (time > 15e-9)
+    vectors = {"fb": feedback, "vctrl": vctrl, "filter": np.full(len(time), 0.9)}
+    setup = type("Setup", (), {"vdd": 1.8})()
+    result = loop.open_loop(setup, time, vectors, 0.9, 15e-9)
+    assert result.frequency == pytest.approx(loop.DIVISION / 10e-9, rel=1e-3)
+    assert result.tuning == pytest.approx(0.901, abs=1e-5)
+    with pytest.raises(spice.SimulationError):
+        loop.open_loop(setup, time, vectors, 0.9, 25e-9)
+
+
 def test_settle_time_after_last_large_error():
     edges = np.arange(10) * 10e-9
     errors = np.array([800, -300, 120, -60, 40, -20, 10, 5, -3, 1]) * 1e-12
