@@ -73,3 +73,31 @@ The lock judgement of doc/notes/loop-lock-criterion.md runs the step response on
 | fast | 39, 72 | 42,305, 73,813 | 337, 514 |
 
 Before is the earlier bench in a whole sign-off run (`signoff run signoff/mazik.toml`) on this machine, and after is `signoff sim signoff/mazik.toml loop --corner C -j 1 --out build/sim/loop_C` of each corner, two runs at a time, both on the extracted bank. A time point cost 5.6 to 6.4 ms before and 4.7 to 6.0 ms after, with the machine's load.
+
+## Lock point from the last open-loop cycle
+
+The lock point in the loop came from the open-loop run's feedback cycles after 10 ns, but the oscillator's frequency there still falls while the tank's swing settles, by 1.5 MHz from the second cycle to the third at slow. The lock point was therefore placed 6.5 mV above the C1 voltage where the loop settled at slow, so the preset stood 3.5 mV off lock instead of 10 mV, the step's charge overshot the preset, and the run ended at cycle 80 with the edge error still 10 ps and falling. The lock point now comes from the last whole feedback cycle of the same 35 ns run (after 20 ns). It lies within 2.1 mV of the settled C1 voltage at slow and within 0.2 mV at typical and fast. A 45 ns run measured from 30 ns brought slow to within 1.3 mV and one cycle sooner, for about as many time points more in the open-loop run, so the run stays at 35 ns.
+
+The band search, the lock point and the gain at the loop's lock point run in one oscillator session (`mazik.vco.Session`), each point stopped once 20 cycles after 3 ns are in, as in the vco bench. The lock point is found as the vco bench finds it, from the search's run at park and 50 mV either side, which with the two gain points takes 11 oscillator points of about 11.5 ns in place of 14 of 16 ns in seven ngspice runs. Its lock vctrl reads 2 to 4 mV higher, as the vco bench's does, and it only places the open-loop run.
+
+Before is the bench as in doc/notes/loop-lock-criterion.md and after is this bench, both `signoff sim signoff/mazik.toml loop --corner C -j 1` on the extracted bank, two runs at a time. The bench ran twice at each corner (`--out build/sim/loop_C_new` and `build/sim/loop_C_final`) with the same figures to the last digit, and the CPU rows give both runs, and both runs of the earlier bench at typical. search_cpu_s now holds the gain points, which tune_cpu_s held before.
+
+| Figure | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| lock_error_ps | 4.44 | 3.72 | 13.23 | 3.75 | 4.19 | 4.44 |
+| locked_offset_ps | 2.81 | 2.11 | 11.55 | 2.11 | 2.60 | 2.81 |
+| model_error_pct | 7.36 | 7.84 | 6.25 | 10.38 | 4.42 | 4.47 |
+| power_mw | 32.77 | 32.77 | 29.97 | 29.97 | 37.31 | 37.31 |
+| loop_lock_vctrl_v | 0.8577 | 0.8565 | 0.8040 | 0.7974 | 0.9976 | 0.9979 |
+| locked_vctrl_v | 0.8568 | 0.8566 | 0.7974 | 0.7953 | 0.9980 | 0.9981 |
+| lock_vctrl_v | 0.9075 | 0.9110 | 0.8472 | 0.8495 | 1.0487 | 1.0527 |
+| loop_gain_mhz_per_v | -106.59 | -106.11 | -109.38 | -109.59 | -110.44 | -110.47 |
+| run_cycles | 69 | 65 | 80 | 75 | 72 | 72 |
+| loop_time_points | 70,217 | 66,289 | 80,805 | 75,920 | 73,813 | 73,800 |
+| search_cpu_s plus tune_cpu_s | 47.2, 42.2 | 40.4, 35.4 | 39.5 | 38.1, 32.2 | 45.7 | 38.6, 40.0 |
+| loop_cpu_s | 367.7, 348.5 | 349.0, 384.2 | 375.9 | 415.6, 419.1 | 445.2 | 435.3, 444.0 |
+| cpu_s | 429.4, 404.2 | 404.4, 433.7 | 427.3 | 466.6, 463.5 | 513.9 | 496.4, 510.1 |
+
+At slow the old run was judged on a tail still sliding toward its offset, 11.5 ps with C1 falling 0.1 mV every three cycles, and the new one settles to 2.1 ps with C1 flat. The preset now stands 7.9 mV off the settled C1 voltage at slow instead of 3.5 mV, and the model's edge error runs ahead of the transistors' by up to 20.8 ps on the way in (cycle 13), 10.4% of the step (row at most 20%). A time point cost 4.7 to 6.0 ms before and 5.3 to 6.0 ms after, with a load average of 2 to 6, so the CPU figures follow the machine's load more than the time points, which fell by 6% at typical and slow and stayed at fast.
+
+The closed loop runs at the 10.4 ps step limit from start to end, about 975 time points a reference cycle where the step limit alone gives 961, with 2,221 to 2,542 of them before the step. Nothing in it runs finer or longer than the judgement asks: each check runs to 0.6 of a cycle past its reference edge, and the run ends on the first judged window. The step response itself needs 65 to 75 cycles under the lock judgement, because the transistor loop returns from its overshoot with a long tail, and the bench's CPU follows it. The search, tune, gain and loop parts are now 44 to 66 s of a run, and the closed loop the rest.
