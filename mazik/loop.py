@@ -64,7 +64,7 @@ CML_SWING = 0.4
 # the two windows. A refused window slides on with the run, and a run with no judged window by
 # MAXIMUM_CYCLES fails. After its overshoot the transistor loop returns to its offset with a time
 # constant of about 9 cycles at every corner, so a judged window moving by under DRIFT has about 3 ps
-# left to go. That takes 69 to 80 cycles, and MAXIMUM_CYCLES leaves 10 more.
+# left to go. That takes 65 to 75 cycles, and MAXIMUM_CYCLES leaves 15 more.
 WINDOW = 10
 SPAN = 10e-12
 JUDGED = 10
