@@ -45,6 +45,7 @@ PRESET = 0.010
 # (slow), so the lock point comes from the last whole feedback cycle, after TUNE_FROM.
 TUNE_STOP = 35e-9
 TUNE_FROM = 20e-9
+TUNE_EARLIEST = 10e-9
 DIP_WINDOW = (1e-9, 6e-9)
 
 # The pump starts enabled and its PFD cleared. The pump's output cascodes take about 90 ns to come up
@@ -363,6 +364,9 @@ def open_loop(setup, time, vectors, vctrl_start, since):
     check_preset(vectors, vctrl_start)
     edges = measure.edges(time, vectors["fb"], setup.vdd / 2, "rise", minimum=3)
     late = edges[edges > since]
+    # Where the edges fall so that one lies after since, the cycle ending on it starts before since
+    if len(late) < 2 and len(edges) >= 2 and edges[-2] > TUNE_EARLIEST:
+        late = edges[-2:]
     if len(late) < 2:
         raise spice.SimulationError(f"the feedback divider gave {len(late)} edges after {since * 1e9:.0f} ns")
     cycles = np.diff(late)

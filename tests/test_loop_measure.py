@@ -71,7 +71,7 @@ def test_search_band_brackets_the_target_in_four_points():
     assert all(voltage == ("park", 0.0) for _, voltage in asked)
 
 
-def test_open_loop_takes_the_cycles_after_since():
+def test_open_loop_takes_the_cycles_after_since(monkeypatch):
     time = np.arange(0, 36e-9, 10.4e-12)
     feedback = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
     vctrl = 0.9 + 0.001 * (time > 15e-9)
@@ -80,6 +80,12 @@ def test_open_loop_takes_the_cycles_after_since():
     result = loop.open_loop(setup, time, vectors, 0.9, 15e-9)
     assert result.frequency == pytest.approx(loop.DIVISION / 10e-9, rel=1e-3)
     assert result.tuning == pytest.approx(0.901, abs=1e-5)
+    # One edge after since: the last whole cycle, which starts after TUNE_EARLIEST
+    late = loop.open_loop(setup, time, vectors, 0.9, 25e-9)
+    assert late.frequency == pytest.approx(loop.DIVISION / 10e-9, rel=1e-3)
+    assert late.tuning == pytest.approx(0.901, abs=1e-5)
+    # A last cycle that starts at TUNE_EARLIEST or before is refused
+    monkeypatch.setattr(loop, "TUNE_EARLIEST", 21e-9)
     with pytest.raises(spice.SimulationError):
         loop.open_loop(setup, time, vectors, 0.9, 25e-9)
 
