@@ -139,12 +139,12 @@ Before design work the plan was read against the specification, and concrete cas
      - Divider bench figure free_running_mhz on transistors without mismatch, now 0 at every corner with the divider's widened clock couplings (doc/notes/divider-free-running.md), and the logic bench cases free_divider and free_divider_fast (exist).
    * - 26
      - high
-     - At the hot crossing with the passives low (ss, 1.71 V, 125 °C, coil Q 8) the oscillator leaves its current-limited regime. The model bench in signoff/crossings.toml gives an amplitude of 0.99 V, a slope against tail current of -358 kHz/µA, 682 kHz of pushing and -82 dBc/Hz at 1 MHz free-running, so jitter is 10.8 ps and supply jitter 9.4 ps (estimates). At slow_cold jitter is 7.4 ps and supply jitter 9.5 ps.
+     - At the hot crossing with the passives low (ss, 1.71 V, 125 °C, coil Q 8) the oscillator leaves its current-limited regime. The model bench in signoff/crossings.toml gives an amplitude of 0.99 V, a slope against tail current of -358 kHz/µA, 675 kHz of pushing and -82 dBc/Hz at 1 MHz free-running, so jitter is 10.7 ps and supply jitter 9.3 ps (estimates). At slow_cold jitter is 7.4 ps and supply jitter 9.6 ps.
      - To come. The amplitude is to be held under a replica of one pair device's saturation limit at every corner and crossing, with the tail's cascode 50 mV above saturation over the cycle and the pair's transconductance per unit current raised so that the start-up gain of 2.5 holds.
      - Rows jitter and supply_jitter of signoff/crossings.toml at slow_cold and slow_passives_low (exist, missed and listed in signoff/pending). vco bench figures for the least tail margin over a cycle and the amplitude (to come).
    * - 27
      - high
-     - The free-running noise at 1 MHz is -110, -97 and -96 dBc/Hz at typical, slow and fast, because bias and tail flicker reach the frequency through a slope of 17, 80 and 82 kHz/µA. The jitter row fails at slow and fast (1.74 and 1.68 ps).
+     - The free-running noise at 1 MHz is -110, -97 and -96 dBc/Hz at typical, slow and fast, because bias and tail flicker reach the frequency through a slope of 17, 80 and 82 kHz/µA. The jitter row fails at slow and fast (1.79 and 1.73 ps on today's cells).
      - To come. A low-pass below 100 kHz on the tail mirror's gate with a bypass for the first microsecond after enable, and a slope under 30 kHz/µA.
      - Model bench row jitter at every corner and crossing, with free_running_1mhz_dbc, tail_sensitivity_khz_per_ua and pushing_khz printed (exist). The row is missed and listed.
    * - 28
@@ -154,7 +154,7 @@ Before design work the plan was read against the specification, and concrete cas
      - make temperature-ramp (exists, loses lock, listed as model_sweeps in signoff/pending). The ramp at ss, tt and ff and both supply ends with the tracking path, and the tracking range on transistors at -40 and 125 °C (to come).
    * - 29
      - medium
-     - The highest band clears 2.46 GHz by 8.8 MHz at slow_passives_low, about 32 fF a side of tank capacitance, while the tank's wiring is estimated at 15 fF a side and the core is not drawn. The crossings configuration now gives 2.469 GHz there.
+     - The highest band clears 2.46 GHz by 8.8 MHz at slow_passives_low, about 32 fF a side of tank capacitance, while the tank's wiring is estimated at 15 fF a side and the core is not drawn. The crossings configuration now gives 2.468 GHz there, 7.7 MHz over the row, since the divider's wider clock couplings load the tank a little more.
      - To come. Each band end at least 1% beyond its row at every corner and crossing, with the wiring estimated from the floorplan.
      - Rows band_low and band_high of signoff/mazik.toml and signoff/crossings.toml (exist, met, with less than 1% to spare at slow_passives_low).
    * - 30
@@ -221,7 +221,7 @@ Before design work the plan was read against the specification, and concrete cas
      - high
      - An amplitude held within 15% of typical's lies 160 mV beyond the pair's saturation limit at fast and 125 °C, and a start-up gain of 2.5 at ss and 125 °C needs 0.73 V, right at that limit.
      - To come. The amplitude limit follows a replica of one pair device at full current less 50 mV, and the pair's transconductance per unit current rises by 10 to 15% at ss hot.
-     - Row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met: 2.54 at slow, 3.70 at slow_cold and 3.43 at slow_passives_low). The amplitude and tail margin figures are to come.
+     - Row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met: 2.53 at slow, 3.69 at slow_cold and 3.42 at slow_passives_low). The amplitude and tail margin figures are to come.
    * - 43
      - medium
      - The tracking path's hold knew only the preset, so with the reference stopped after lock nothing would stop the integrator from running v_track to an end.
@@ -229,7 +229,7 @@ Before design work the plan was read against the specification, and concrete cas
      - Behavioural case with the reference stopped for 1 ms while tracking, then restored (to come).
    * - 44
      - medium
-     - The core's drawn row of 10.4 mS counts the coil's loss alone, while the start-up rule counts the bank's and every other load, and the oscillator holds 2.54 at slow, 1.6% above 2.5.
+     - The core's drawn row of 10.4 mS counts the coil's loss alone, while the start-up rule counts the bank's and every other load, and the oscillator held 2.54 at slow, 1.6% above 2.5 (2.53 with the widened divider).
      - A start-up gain row of at least 2.5 with every load, at every corner and crossing (vco.startup_gain), now in the locked limits.
      - vco bench row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met at every corner and both crossings).
    * - 45

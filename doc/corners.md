@@ -89,27 +89,27 @@ The pushing run was repeated alone at slow and at slow_passives_low with hand-bu
 
 ### Crossings in sign-off
 
-signoff/crossings.toml runs the vco and model benches at slow_cold and slow_passives_low, on the extracted bank and the schematic of every other cell. The figures below come from `signoff sim signoff/crossings.toml BENCH --corner CROSSING -j 1` on the cells of this revision, with the CPU time of each run on this machine.
+signoff/crossings.toml runs the vco and model benches at slow_cold and slow_passives_low, on the extracted bank and the schematic of every other cell. The figures below come from the recorded runs `signoff sim signoff/crossings.toml BENCH --corner CROSSING -j 1` (`vco_slow_cold`, `model_slow_cold`, `vco_slow_passives_low` and `model_slow_passives_low` in doc/datasheet.md), on the cells with the divider's widened clock couplings, with the CPU time of each run on an 8-core machine shared with other runs.
 
 | Figure | slow_cold | slow_passives_low | Bench |
 |---|---|---|---|
-| Lowest band (GHz), limit at most 2.34 | 2.174 | 2.216 | vco |
-| Highest band (GHz), limit at least 2.46 | 2.648 | 2.469 | vco |
-| Least band overlap (%), limit at least 30 | 221.5 | 310.2 | vco |
-| Start-up gain, limit at least 2.5 | 3.70 | 3.43 | vco |
-| Jitter, estimate (ps rms), limit 1.5 | **7.42, missed** | **10.76, missed** | model |
-| Supply jitter, estimate (ps pk-pk), limit 4 | **9.53, missed** | **9.37, missed** | model |
-| Cold-start lock (µs), limit 25 | 15.18 | 15.17 | model |
-| Bandwidth (MHz), limit 1.4 to 2.8 | 2.44 | 1.60 | model |
-| Phase margin (°), limit at least 45 | 50.8 | 54.8 | model |
-| Free-running phase noise at 1 MHz (dBc/Hz) | -83.2 | -82.1 | model |
-| Slope against the tail current (kHz/µA) | 457.7 | -358.3 | model |
-| Pushing, 10 mV at 10 MHz (kHz) | 689.8 | 682.4 | model |
-| Tank amplitude at the lock point (V) | 0.722 | 0.994 | model |
-| PFD on-time (ps) | 299.8 | 266.6 | model |
-| CPU time of the vco run, the model run (s) | 94, 164 | 79, 161 | |
+| Lowest band (GHz), limit at most 2.34 | 2.173 | 2.215 | vco |
+| Highest band (GHz), limit at least 2.46 | 2.646 | 2.468 | vco |
+| Least band overlap (%), limit at least 30 | 221.2 | 310.2 | vco |
+| Start-up gain, limit at least 2.5 | 3.69 | 3.42 | vco |
+| Jitter, estimate (ps rms), limit 1.5 | **7.38, missed** | **10.75, missed** | model |
+| Supply jitter, estimate (ps pk-pk), limit 4 | **9.56, missed** | **9.27, missed** | model |
+| Cold-start lock (µs), limit 25 | 15.16 | 15.20 | model |
+| Bandwidth (MHz), limit 1.4 to 2.8 | 2.47 | 1.60 | model |
+| Phase margin (°), limit at least 45 | 50.7 | 54.8 | model |
+| Free-running phase noise at 1 MHz (dBc/Hz) | -83.1 | -82.1 | model |
+| Slope against the tail current (kHz/µA) | 459.3 | -357.6 | model |
+| Pushing, 10 mV at 10 MHz (kHz) | 691.4 | 675.3 | model |
+| Tank amplitude at the lock point (V) | 0.721 | 0.993 | model |
+| PFD on-time (ps) | 299.9 | 266.7 | model |
+| CPU time of the vco run, the model run (s) | 79, 180 | 61, 162 | |
 
-Both benches run through at both crossings. Jitter and supply jitter are missed there, as in the hand runs above. The oscillator's pushing is about ten times that at slow (71 kHz), and the magnitude of its slope against the tail current four to six times (80 kHz/µA at slow).
+Both benches run through at both crossings. Jitter and supply jitter are missed there, as in the hand runs above, and both rows stand in signoff/pending. The oscillator's pushing is about nine times that at slow (78.5 kHz), and the magnitude of its slope against the tail current four to six times that at slow (80 kHz/µA). The highest band at slow_passives_low is 7.7 MHz over its row, 1.1 MHz less than before the divider's clock couplings were widened.
 
 ## Cold start
 

@@ -1,6 +1,6 @@
 # Loop model
 
-The bandwidth, phase margin, lock time, jitter and supply jitter rows are judged on the model in `mazik/model.py`, whose parameters the model bench measures on the schematic at the bench's own corner. Nothing is carried between benches or corners.
+The bandwidth, phase margin, lock time, jitter and supply jitter rows are judged on the model in `mazik/model.py`, whose parameters the model bench measures on transistors at the bench's own corner, with the bank's extraction and the schematic of every other cell. Nothing is carried between benches or corners.
 
 ## Linear loop
 
@@ -42,19 +42,19 @@ The cold start reads only the park frequencies of the bands that its searches pa
 
 ## Results
 
-From `signoff sim signoff/mazik.toml model --corner CORNER -j 1` at each sign-off corner (schematic blocks, loop model). CPU times are for one run on this machine while it was shared with other runs.
+From the recorded runs `signoff sim signoff/mazik.toml model --corner CORNER -j 1` at each sign-off corner (`model_typical`, `model_slow` and `model_fast` in doc/datasheet.md), on the extracted bank and the schematic of every other cell, with the loop model. CPU times are for one run on an 8-core machine while other runs shared it.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Band, lock vctrl (V), gain there (MHz/V) | 7, 0.967, -99.8 | 2, 0.896, -95.7 | 11, 1.129, -99.3 |
-| Icp (µA), charge slope S (µA) | 99.6, 106.4 | 78.9, 85.1 | 125.1, 134.8 |
-| R1 (kΩ), C1 (pF), C2 in all (pF) | 19.98, 26.06, 2.04 | 23.92, 29.23, 2.21 | 16.70, 23.05, 1.96 |
-| Bandwidth (MHz) | 2.04 | 1.85 | 2.17 |
-| Phase margin (deg) | 59.6 | 59.2 | 58.7 |
-| Lock time, worst of 416 cold starts (µs) | 15.28 | 15.57 | 15.09 |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | 0.41 | 1.17 | 1.23 |
-| Supply jitter, 10 mV at 10 MHz, estimate (ps pk-pk) | 0.22 | 0.66 | 1.89 |
-| PFD on-time (ps), pushing (kHz) | 206, 15.9 | 260, 48.3 | 174, 134.1 |
-| CPU (s) | 284 | 244 | 268 |
+| Band, lock vctrl (V), gain there (MHz/V) | 8, 0.896, -108.0 | 3, 0.834, -108.4 | 12, 1.036, -110.0 |
+| Icp (µA), charge slope S (µA) | 99.6, 104.1 | 79.0, 82.1 | 125.1, 131.0 |
+| R1 (kΩ), C1 (pF), C2 in all (pF) | 19.98, 26.06, 2.71 | 23.92, 29.23, 2.92 | 16.70, 23.05, 2.59 |
+| Bandwidth (MHz) | 2.12 | 1.96 | 2.31 |
+| Phase margin (deg) | 55.0 | 53.9 | 54.7 |
+| Lock time, worst of 416 cold starts (µs) | 15.18 | 15.44 | 15.00 |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | 0.49 | 1.79 | 1.73 |
+| Supply jitter, 10 mV at 10 MHz, estimate (ps pk-pk) | 0.42 | 1.07 | 1.36 |
+| PFD on-time (ps), pushing (kHz) | 216, 30.5 | 267, 78.5 | 161, 97.4 |
+| CPU (s) | 172 | 163 | 177 |
 
-The jitter stretch row (1.2 ps) is missed at fast by 0.03 ps. The corner crossings document gives the same bench at the crossings, where jitter and supply jitter are not met.
+The jitter row and its stretch row are missed at slow and fast, and the jitter row stands in signoff/pending. signoff/crossings.toml runs the same bench at slow_cold and slow_passives_low, where jitter and supply jitter are missed by several times (doc/corners.md).
