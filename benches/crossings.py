@@ -2,9 +2,10 @@
 """Block benches at the corner crossings, run by hand, with their figures written into doc/corners.md."""
 
 import argparse
-import resource
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -17,7 +18,13 @@ DOCUMENT = ROOT / "doc" / "corners.md"
 # Hand-run command of each block's shortest bench; {corner}, {folder} and {bank} are filled in
 BENCHES = {
     "vco": ["benches/vco.py", "--corner", "{corner}", "--folder", "{folder}", "--bank", "{bank}"],
+    "model": ["benches/model.py", "--corner", "{corner}", "--folder", "{folder}", "--bank", "{bank}"],
+    "pump": ["benches/pump.py", "--corner", "{corner}", "--folder", "{folder}", "--bank", "{bank}", "--sweep", "no"],
+    "divider": ["benches/divider.py", "--corner", "{corner}", "--folder", "{folder}"],
+    "loop": ["benches/loop.py", "--corner", "{corner}", "--folder", "{folder}", "--bank", "{bank}"],
 }
+# The divider bench has no bank, and a hand run draws no mismatch sample.
+BANKLESS = {"divider"}
 SOURCES = {"extracted": "the extracted bank and the schematic of every other cell", "schematic": "the schematic"}
 
 
@@ -33,17 +40,20 @@ def run(bench, corner, folder, bank="extracted"):
     """One hand run. Returns (figures in printed order, exit status, CPU seconds, last error line)."""
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable] + [word.format(corner=corner, folder=folder, bank=bank) for word in BENCHES[bench]]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    with open(folder / "bench.out", "w") as out, open(folder / "bench.err", "w") as err:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=out, stderr=err, text=True)
+        # wait4 gives this run's own CPU with its ngspice children, while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    stdout, stderr = (folder / "bench.out").read_text(), (folder / "bench.err").read_text()
+    (folder / "bench.log").write_text(stdout + stderr)
     figures = {}
-    for line in done.stdout.split("\n"):
+    for line in stdout.split("\n"):
         if match := spice.VALUE.match(line):
             figures.setdefault(match[1], float(match[2]))
-    errors = [line for line in done.stderr.strip().split("\n") if line.strip()]
-    return figures, done.returncode, seconds, errors[-1] if errors else ""
+    errors = [line for line in stderr.strip().split("\n") if line.strip()]
+    return figures, process.returncode, seconds, errors[-1] if errors else ""
 
 
 def section(bench, corners, results, bank="extracted"):
@@ -53,7 +63,8 @@ def section(bench, corners, results, bank="extracted"):
         names += [name for name in figures if name not in names]
     command = "python " + " ".join(BENCHES[bench]).format(corner="CORNER", folder="FOLDER", bank=bank)
     lines = [begin_marker(bench), "",
-             f"Hand runs of `{command}` on {SOURCES[bank]}, one a crossing, made by `make crossings`.", "",
+             f"Hand runs of `{command}` on {'the schematic' if bench in BANKLESS else SOURCES[bank]}, one a crossing, "
+             "made by `make crossings`.", "",
              "| Figure | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]
     status = ["passed" if results[corner][1] == 0 else f"failed (exit {results[corner][1]})" for corner in corners]
@@ -87,23 +98,26 @@ def main(arguments=None):
     parser.add_argument("--bank", choices=list(SOURCES), default="extracted",
                         help="bank of the runs: the netlist that make extract writes, or its schematic")
     parser.add_argument("--document", type=Path, default=DOCUMENT)
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once, one ngspice each")
     options = parser.parse_args(arguments)
     benches = options.bench or list(BENCHES)
     corners = options.corner or list(spice.CROSSINGS)
 
     text = options.document.read_text() if options.document.exists() else "# Corner crossings\n"
+    runs = [(bench, corner) for bench in benches for corner in corners]
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        done = pool.map(lambda pair: run(*pair, ROOT / "build" / "crossings" / pair[0] / pair[1], options.bank), runs)
+        results = dict(zip(runs, done))
     failed = 0
+    for bench, corner in runs:
+        figures, status, seconds, message = results[bench, corner]
+        print(f"{bench} at {corner}: exit {status}, {len(figures)} figures, {seconds:.0f} s of CPU"
+              + (f", {message}" if status else ""))
+        failed += status != 0
     for bench in benches:
-        results = {}
-        for corner in corners:
-            folder = ROOT / "build" / "crossings" / bench / corner
-            results[corner] = run(bench, corner, folder, options.bank)
-            figures, status, seconds, message = results[corner]
-            print(f"{bench} at {corner}: exit {status}, {len(figures)} figures, {seconds:.0f} s of CPU"
-                  + (f", {message}" if status else ""))
-            failed += status != 0
-        text = place(text, bench, section(bench, corners, results, options.bank))
-        options.document.write_text(text)
+        text = place(text, bench, section(bench, corners, {corner: results[bench, corner] for corner in corners},
+                                          options.bank))
+    options.document.write_text(text)
     return 1 if failed else 0
 
 

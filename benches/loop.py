@@ -16,13 +16,14 @@ def main():
     parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
                         help="bank of a hand run: its schematic, or the netlist that make extract writes")
     parser.add_argument("--behavioural", default="", help="'all', or blocks separated by commas: " + ", ".join(loop.BLOCKS))
+    parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/loop/CORNER...)")
     parser.add_argument("--cycles", type=int, default=None,
                         help="reference cycles of step response to run before judging lock (default: stop at lock)")
     arguments = parser.parse_args()
 
     behavioural = loop.parse_blocks(arguments.behavioural)
     corner = arguments.corner or "typical"
-    folder = spice.ROOT / "build" / "loop" / (corner + ("_extracted" if arguments.bank == "extracted" else "")
+    folder = arguments.folder or spice.ROOT / "build" / "loop" / (corner + ("_extracted" if arguments.bank == "extracted" else "")
                                               + ("_behavioural" if behavioural else ""))
     try:
         setup = spice.Setup(corner, folder, extracted=("bank",) if arguments.bank == "extracted" else ())

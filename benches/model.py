@@ -363,12 +363,14 @@ def main(arguments=None):
     parser.add_argument("--corner", choices=list(spice.CORNERS), default="typical",
                         help="corner of a hand run; a sign-off run takes its own")
     parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/hand/model_CORNER)")
+    parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
+                        help="bank of a hand run: its schematic, or the netlist that make extract writes")
     options = parser.parse_args(arguments)
 
     begin = time.monotonic()
     folder = options.folder or ROOT / "build" / "hand" / f"model_{options.corner}"
-    setup = spice.Setup(options.corner, folder=folder)
     try:
+        setup = spice.Setup(options.corner, folder=folder, extracted=("bank",) if options.bank == "extracted" else ())
         run(setup)
     except (spice.SimulationError, vco.BenchError, model.ModelError, BenchError,
             ValueError, RuntimeError, FileNotFoundError) as error:

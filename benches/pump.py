@@ -36,9 +36,13 @@ def main():
     parser.add_argument("--corner", default="typical", help="hand-run corner; sign-off sets its own")
     parser.add_argument("--sweep", choices=["auto", "yes", "no"], default="auto",
                         help="charge against phase error (auto: only in a hand run, since no sign-off row reads it)")
+    parser.add_argument("--folder", type=Path, help="run folder of a hand run (default build/pump/CORNER)")
+    parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
+                        help="bank of a hand run: its schematic, or the netlist that make extract writes")
     arguments = parser.parse_args()
 
-    setup = spice.Setup(arguments.corner, spice.ROOT / "build" / "pump" / arguments.corner)
+    setup = spice.Setup(arguments.corner, arguments.folder or spice.ROOT / "build" / "pump" / arguments.corner,
+                        extracted=("bank",) if arguments.bank == "extracted" else ())
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     sampled = bool(os.environ.get("SIGNOFF_SEED", "").strip("0 "))
     sweep = arguments.sweep == "yes" or (arguments.sweep == "auto" and not signoff)
