@@ -4,7 +4,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint flow noise model \
-        oscillator-tables cold-start-sweep temperature-ramp crossings divider-second-draw datasheet datasheet-runs test \
+        oscillator-tables cold-start-sweep temperature-ramp drift crossings divider-second-draw datasheet datasheet-runs test \
         pytest signoff pending clean
 
 all: tables loop
@@ -77,6 +77,11 @@ cold-start-sweep:
 
 temperature-ramp:
 	$(PYTHON) -m mazik.model temperature-ramp
+
+# Drift of the searched band at park from -40 to 125 C at ss, tt and ff and both supply ends, on the
+# extracted bank, outside CI, recorded in doc/corners.md
+drift: extract
+	$(PYTHON) -m mazik.drift
 
 # Block benches at the corner crossings, by hand and outside CI, recorded in doc/corners.md
 crossings:
