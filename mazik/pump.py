@@ -484,22 +484,17 @@ SEARCH_THRESHOLD_HZ = 764 / 256 * 8 * 100e6
 
 
 class Search:
-    """The oscillator deck in one ngspice session. Each trial is a transient from the operating point that
-    stops once its last counted crossing of the tank is in."""
+    """The band search's trials in an open oscillator session (vco.Session). Each trial is a transient from
+    the operating point that stops once its last counted crossing of the tank is in."""
 
-    def __init__(self, setup, name="lock"):
-        from mazik import session, vco
-
-        self.setup, self.name = setup, name
-        self.check = setup.folder / f"{name}_check.txt"
-        self.session = session.Session(setup, name, vco.deck(setup))
-        self.session.command("set wr_singlescale\nset wr_vecnames")
-        found = spice.values(self.session.command("op\nlet park_volts = v(vpark)\nprint park_volts\ndestroy all"))
-        if "park_volts" not in found:
-            raise BenchError(f"{name}: park_volts not printed; see {self.session.log}")
-        self.park = found["park_volts"]
-        self.simulated = self.last_time = 0.0
+    def __init__(self, oscillator):
+        self.oscillator, self.name = oscillator, oscillator.tag
+        self.park = oscillator.park
         self.early_errors = []
+
+    @property
+    def simulated(self):
+        return self.oscillator.simulated
 
     def trial(self, code, vctrl, crossings, stop, threshold=None):
         """Frequency (Hz) between the given rising crossings with the band and vctrl set, from the operating point.
@@ -507,15 +502,14 @@ class Search:
         With a threshold the trial first runs to EARLY_CROSSINGS, and ends there with that reading when it
         lies more than EARLY_MARGIN_HZ under the threshold.
         """
-        bits = [f"alter vband{bit} dc = {self.setup.vdd if code >> bit & 1 else 0:g}" for bit in range(BITS)]
-        self.session.command("\n".join(bits + [f"alter vvctrl dc = {vctrl:.10g}"]))
+        self.oscillator.tune(code, f"{vctrl:.10g}")
         first, last = crossings
         early, edges = None, ()
         if threshold is not None and EARLY_CROSSINGS[1] < last:
             edges = self._run_to(EARLY_CROSSINGS[1], stop, start=True)
             early = count_frequency(edges, EARLY_CROSSINGS)
             if early < threshold - EARLY_MARGIN_HZ:
-                self._end()
+                self.oscillator.end()
                 return early
         edges = self._run_to(last, stop, start=early is None, edges=edges)
         frequency = count_frequency(edges, crossings)
@@ -524,54 +518,18 @@ class Search:
             if frequency - early > EARLY_MARGIN_HZ / 2:
                 raise BenchError(f"{self.name}: band {code} read {early / 1e6:.2f} MHz over crossings {EARLY_CROSSINGS} "
                                  f"and {frequency / 1e6:.2f} MHz over {crossings}, more than half the early margin low")
-        self._end()
+        self.oscillator.end()
         return frequency
 
     def _run_to(self, crossing, stop, start, edges=()):
-        """Edges of the tank once the given rising crossing is in, starting the transient or resuming it.
-
-        The first stop falls where the crossing would come at FASTEST_HZ, or at the period of the edges
-        already found, and each later one at the period so far.
-        """
-        step = LOCK_STEP
-        until = self._until(crossing, edges, self.last_time if len(edges) else 0.0, stop)
-        while True:
-            self.session.command("delete all" + (f"\nstop when time > {until:.6e}" if until < stop else ""))
-            self.session.command(f"tran {step:.3e} {stop:.3e} 0 {step:.3e}" if start else "resume")
-            start = False
-            self.session.command(f"wrdata {self.check.name} v(tank_p) v(tank_n)")
-            time, columns = measure.read_wrdata(self.check, ["tank_p", "tank_n"], single_scale=True)
-            edges = measure.edges(time, columns["tank_p"] - columns["tank_n"], 0.0, "rise", minimum=0)
-            self.last_time = time[-1]
-            if len(edges) >= crossing:
-                return edges
-            if until >= stop:
-                raise BenchError(f"{self.name}: {len(edges)} rising crossings of the tank by {stop * 1e9:.2f} ns, "
-                                 f"not {crossing}; see {self.session.log}")
-            until = self._until(crossing, edges, time[-1], stop)
-
-    @staticmethod
-    def _until(crossing, edges, now, stop):
-        """Where the given crossing should be in, two steps past it, from the edges so far."""
-        if len(edges) >= 2:
-            period = (edges[-1] - edges[0]) / (len(edges) - 1)
-            until = edges[-1] + (crossing - len(edges)) * period + 2 * LOCK_STEP
-        else:
-            until = (crossing + 1) / FASTEST_HZ
-        return min(max(until, now + 2 * LOCK_STEP), stop)
-
-    def _end(self):
-        self.simulated += self.last_time
-        self.session.command("delete all\ndestroy all")
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
+        """Edges of the tank once the given rising crossing is in. A new transient first stops where the
+        crossing would come at FASTEST_HZ, a resumed one at the period of the edges already found."""
+        until = max((crossing + 1) / FASTEST_HZ, 2 * LOCK_STEP) if start else None
+        edges = self.oscillator.run_to(crossing, stop, LOCK_STEP, until, start=start, edges=edges)
+        if len(edges) < crossing:
+            raise BenchError(f"{self.name}: {len(edges)} rising crossings of the tank by {stop * 1e9:.2f} ns, "
+                             f"not {crossing}; see {self.oscillator.session.log}")
+        return edges
 
 
 def count_frequency(edges, crossings):
@@ -626,8 +584,10 @@ def lock_estimate(setup, target_hz=OSCILLATOR_HZ, step=0.03, guess_gain=-100e6):
     vctrl that reaches the target. Every transient runs in one ngspice session, since each process
     spends about a second on the kit's models and the operating point.
     """
+    from mazik import vco
     threshold = SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ
-    with Search(setup) as search:
+    with vco.Session(setup, "lock") as oscillator:
+        search = Search(oscillator)
         code, frequency, _ = band_search(search, threshold, LOCK_CROSSINGS, LOCK_STOP)
         guess = search.park + (target_hz - frequency) / guess_gain
         below = search.trial(code, guess - step, LOCK_CROSSINGS, LOCK_STOP)
@@ -648,8 +608,10 @@ def lock_guess(setup, target_hz=OSCILLATOR_HZ, guess_gain=-100e6, crossings=GUES
     the target. Nominal runs at the three corners put it 2 to 9 mV from lock_estimate's lock point, where
     the static offset moved by 0.06 to 0.27 ps per 10 mV at typical (four seeds, 0.86 to 0.96 V).
     """
+    from mazik import vco
     threshold = SEARCH_THRESHOLD_HZ * target_hz / OSCILLATOR_HZ
-    with Search(setup) as search:
+    with vco.Session(setup, "lock") as oscillator:
+        search = Search(oscillator)
         code, frequency, _ = band_search(search, threshold, crossings, stop)
     _checked([frequency])
     return _lock_point(search, code, search.park + (target_hz - frequency) / guess_gain, None)

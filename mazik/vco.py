@@ -32,7 +32,6 @@ CAP_FREQUENCY = 1e6
 # typical, slow and fast. A run that has not shown 20 cycles by LOWEST's stop time fails.
 SHORT_SETTLE = 3e-9
 LOWEST = 1.8e9
-RESUMES = 4
 
 # Lock point
 PARK_OFFSETS = (-0.15, -0.05, 0.05, 0.15)
@@ -134,9 +133,12 @@ def _band_lines(setup, code):
 
 
 def _vctrl_lines(voltage):
-    """vctrl is a number in volts, or (PARK, offset) taken from the bias's vpark inside the run."""
+    """vctrl is a number in volts, text that ngspice reads as one, or (PARK, offset) taken from the bias's
+    vpark inside the run."""
     if isinstance(voltage, tuple):
         return [f"let vctrl_value = $park + {voltage[1]:.4f}", "alter vvctrl dc=$&vctrl_value"]
+    if isinstance(voltage, str):
+        return [f"alter vvctrl dc={voltage}"]
     return [f"alter vvctrl dc={voltage:.4f}"]
 
 
@@ -255,11 +257,13 @@ def simulate(setup, points, tag="tune", capacitance=False, devices=None):
 
 
 class Session:
-    """The oscillator's deck in one ngspice session, whose transients stop when their cycles are in.
+    """The oscillator's deck in one ngspice session, whose transients stop once their crossings are in.
 
-    Each point's transient first runs to where a guess of its frequency puts MINIMUM_CYCLES whole cycles
-    after SHORT_SETTLE, and is resumed just past the last of them where it falls short. A guess at or
-    under the point's frequency needs no resume. The kit's models load once for every point.
+    A transient first runs to where a guess of its frequency puts the wanted rising crossings of the
+    tank, and is resumed just past the last of them at the period so far while it falls short. A guess at
+    or under the oscillator's frequency needs no resume. The kit's models and the operating point load
+    once for every point. The vco, model and loop benches measure points (point), and the pump bench
+    times crossings from the start of each transient (run_to).
     """
 
     def __init__(self, setup, tag, devices=None):
@@ -267,8 +271,10 @@ class Session:
 
         self.setup, self.tag, self.devices = setup, tag, devices
         self.count = 0
+        self.simulated = self.last_time = self.until = 0.0
         for stale in setup.folder.glob(f"{tag}_*.txt"):
             stale.unlink()
+        self.check = setup.folder / f"{tag}_check.txt"
         self.session = session.Session(setup, tag, deck(setup, stress.nodes(devices) if devices else []))
         self.session.command("set wr_singlescale\nset wr_vecnames")
         found = spice.values(self.session.command(
@@ -277,36 +283,59 @@ class Session:
             raise BenchError(f"{tag}: vpark_v not printed; see {setup.folder / tag}.log")
         self.park = found["vpark_v"]
 
+    def tune(self, code, voltage):
+        """Band bits and vctrl (volts, or (PARK, offset) from the run's vpark) for the next transient."""
+        self.session.command("\n".join(_band_lines(self.setup, code) + _vctrl_lines(voltage)))
+
+    def run_to(self, count, stop, step, until=None, settle=0.0, start=True, edges=()):
+        """Rising crossings of the tank after settle once count of them are in, or all there are by stop.
+
+        With start, a transient from the operating point begins, and otherwise the stopped one resumes.
+        It first stops at until, or where the given edges' period puts the crossing, and then at the
+        period of the edges so far.
+        """
+        if until is None:
+            until = self._until(count, edges, self.last_time, stop, step)
+        until = min(until, stop)
+        while True:
+            self.until = until
+            self.session.command("delete all" + (f"\nstop when time > {until:.6e}" if until < stop else ""))
+            self.session.command(f"tran {step:.4g} {stop:.6e} {settle:.4g} {step:.4g}" if start else "resume")
+            start = False
+            self.session.command(f"wrdata {self.check.name} v(tank_p) v(tank_n)")
+            time, columns = measure.read_wrdata(self.check, ["tank_p", "tank_n"], single_scale=True)
+            edges = measure.edges(time, columns["tank_p"] - columns["tank_n"], 0.0, "rise", minimum=0)
+            self.last_time = float(time[-1])
+            if len(edges) >= count or until >= stop:
+                return edges
+            until = self._until(count, edges, self.last_time, stop, step)
+
+    @staticmethod
+    def _until(count, edges, now, stop, step):
+        """Two steps past where the wanted crossing should fall at the period of the edges so far."""
+        if len(edges) < 2:
+            return stop
+        period = (edges[-1] - edges[0]) / (len(edges) - 1)
+        return min(max(edges[-1] + (count - len(edges)) * period + 2 * step, now + 2 * step), stop)
+
+    def end(self):
+        """Close the transient and count its simulated time."""
+        self.simulated += self.last_time
+        self.session.command("delete all\ndestroy all")
+
     def point(self, code, voltage, guess_hz, with_devices=True):
         """Oscillation at one (code, vctrl) point, its run stopped once MINIMUM_CYCLES cycles are in."""
         step, settle = time_step(), SHORT_SETTLE
         longest = longest_stop(settle)
         devices = self.devices if with_devices else None
         path = self.setup.folder / f"{self.tag}_{self.count:03d}.txt"
-        check = self.setup.folder / f"{self.tag}_check.txt"
         self.count += 1
-        until = min(settle + (MINIMUM_CYCLES + 1) / guess_hz + 2 * step, longest)
-        self.session.command("\n".join(_band_lines(self.setup, code) + _vctrl_lines(voltage)))
-        self.session.command(f"delete all\nstop when time > {until:.6e}")
-        self.session.command(f"tran {step:.4g} {longest:.6e} {settle:.4g} {step:.4g}")
-        for _ in range(RESUMES):
-            if until >= longest:
-                break
-            self.session.command(f"wrdata {check.name} v(tank_p) v(tank_n)")
-            time, columns = measure.read_wrdata(check, ["tank_p", "tank_n"], single_scale=True)
-            edges = measure.edges(time, columns["tank_p"] - columns["tank_n"], 0.0, "rise", minimum=0)
-            if len(edges) >= MINIMUM_CYCLES + 1:
-                break
-            # The rest of the cycles at the period so far; with fewer than two edges, the longest run
-            until = longest
-            if len(edges) >= 2:
-                period = (edges[-1] - edges[0]) / (len(edges) - 1)
-                until = min(edges[-1] + (MINIMUM_CYCLES + 1 - len(edges)) * period + 2 * step, longest)
-            stop = f"stop when time > {until:.6e}\n" if until < longest else ""
-            self.session.command(f"delete all\n{stop}resume")
+        self.tune(code, voltage)
+        self.run_to(MINIMUM_CYCLES + 1, longest, step, settle + (MINIMUM_CYCLES + 1) / guess_hz + 2 * step, settle)
         vectors = waveform_vectors(stress.nodes(devices) if devices else [])
-        self.session.command(f"wrdata {path.name} {' '.join(vectors)}\ndelete all\ndestroy all")
-        return oscillation(path, devices, settle, until)
+        self.session.command(f"wrdata {path.name} {' '.join(vectors)}")
+        self.end()
+        return oscillation(path, devices, settle, self.until)
 
     def capacitance(self):
         """vctrl's capacitance at both window ends (band 0)."""

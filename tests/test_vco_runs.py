@@ -64,6 +64,7 @@ class FakeNgspice:
 def fake_session(tmp_path, frequency):
     run = object.__new__(vco.Session)
     run.setup, run.tag, run.devices, run.count, run.park = Setup(tmp_path), "tune", None, 0, 0.95
+    run.check, run.simulated, run.last_time, run.until = tmp_path / "tune_check.txt", 0.0, 0.0, 0.0
     run.session = FakeNgspice(tmp_path, frequency)
     return run
 
@@ -91,6 +92,24 @@ def test_frequency_under_the_lowest_fails(tmp_path):
     with pytest.raises(ValueError, match="edges"):
         run.point(0, 0.45, F0, with_devices=False)
     assert run.session.now == pytest.approx(vco.longest_stop(vco.SHORT_SETTLE))
+
+
+def test_crossings_from_the_start_resume_to_the_last_one(tmp_path):
+    # The pump bench's band search counts crossings from the operating point, first stopping at 2.7 GHz's
+    run = fake_session(tmp_path, F0)
+    edges = run.run_to(24, 11.5e-9, 7e-12, 25 / 2.7e9)
+    assert len(edges) >= 24
+    assert run.session.resumes == 1
+    assert run.session.now <= 24 / F0 + 3 * 7e-12
+    run.end()
+    assert run.simulated == pytest.approx(run.session.now, abs=7e-12)
+
+
+def test_crossings_missing_by_the_stop_are_returned_short(tmp_path):
+    run = fake_session(tmp_path, F0)
+    edges = run.run_to(24, 8e-9, 7e-12, 25 / 2.7e9)
+    assert len(edges) < 24
+    assert run.session.now == pytest.approx(8e-9)
 
 
 def test_longest_run_holds_the_cycles_at_the_lowest_frequency():

@@ -58,3 +58,7 @@ At slow_passives_low (`signoff sim signoff/crossings.toml vco --corner slow_pass
 | fault at typical | 896 to 609 | 82.7 | 54.7 |
 
 The CPU figures are user and system time of the whole command on this machine with a load average of 6 to 13, and they scatter by about 10% from run to run, which the simulated time does not. The 48 tuning points need at least 3 ns and 20 cycles each, about 550 ns, so the bench cannot come to half its old time without fewer points or fewer cycles, which the band rows rest on.
+
+## One oscillator session for every bench
+
+The pump bench's band search had its own copy of the session that runs the oscillator deck and stops each transient once its crossings are in. Both now use `mazik.vco.Session`, whose run_to counts the tank's rising crossings after the start of the saved record and resumes at the period so far, first stopping where the caller's guess puts the wanted crossing. The pump bench's Search keeps only its early reading of a trial. The first stop of each run is where it was in both benches, because moving it moves ngspice's time points: with the pump bench's first stop placed as the vco bench places its own, vlock moved by up to 64 µV and a sample's static phase error by up to 0.011 ps. As it stands, `signoff sim signoff/mazik.toml vco --corner typical -j 1 --out build/sim/vco_typical_final` and `signoff sim signoff/mazik.toml pump --corner typical -j 2 --out build/sim/pump_typical_merged` give every figure of the sign-off run of the previous revision to the last digit, the nominal pump run and its 20 samples alike.
