@@ -160,9 +160,12 @@ def run(setup, name, body, control):
     if "SPICE_USERINIT_DIR" not in environment:
         (setup.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         environment["SPICE_USERINIT_DIR"] = str(setup.folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log.write_text(done.stdout + f"\nngspice CPU of this run (s): {used:.2f}\n")
     found = [line.strip() for line in done.stdout.split("\n") if ERRORS.search(line)]
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice {name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
