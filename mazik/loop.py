@@ -1,4 +1,4 @@
-"""Closed-loop bench: one transient from a preset vctrl offset and a 0.2 ns phase error, run until it settles."""
+"""Closed-loop bench: one transient from a preset vctrl offset and a 0.1 ns phase error, run until it settles."""
 
 import contextlib
 import os
@@ -36,9 +36,11 @@ MAXSTEP = 10.4e-12
 
 # Start
 # The reference is STEP off a feedback edge and vctrl starts PRESET off lock, both asking for the same
-# correction, which moves vctrl toward the window's centre.
-STEP = 0.2e-9
-PRESET = 0.010
+# correction, which moves vctrl toward the window's centre. The run's length follows the start's size,
+# since the judged window must drift by under DRIFT: a 0.2 ns step with 10 mV needed 67 to 75 cycles,
+# and half of both 48 at typical. PRESET is the model's best for this step at every corner.
+STEP = 0.1e-9
+PRESET = 0.005
 
 # Open-loop tune run, and the window in which the tank's start pulls vctrl below the C1 node.
 # The open-loop frequency still falls by up to 1.6 MHz a reference cycle while the tank's swing settles
@@ -65,7 +67,8 @@ CML_SWING = 0.4
 # the two windows. A refused window slides on with the run, and a run with no judged window by
 # MAXIMUM_CYCLES fails. After its overshoot the transistor loop returns to its offset with a time
 # constant of about 9 cycles at every corner, so a judged window moving by under DRIFT has about 3 ps
-# left to go. That takes 65 to 75 cycles, and MAXIMUM_CYCLES leaves 15 more.
+# left to go. From the start of STEP and PRESET that takes 48 to 50 cycles, and MAXIMUM_CYCLES leaves
+# 40 more.
 WINDOW = 10
 SPAN = 10e-12
 JUDGED = 10

@@ -101,3 +101,27 @@ Before is the bench as in doc/notes/loop-lock-criterion.md and after is this ben
 At slow the old run was judged on a tail still sliding toward its offset, 11.5 ps with C1 falling 0.1 mV every three cycles, and the new one settles to 2.1 ps with C1 flat. The preset now stands 7.9 mV off the settled C1 voltage at slow instead of 3.5 mV, and the model's edge error runs ahead of the transistors' by up to 20.8 ps on the way in (cycle 13), 10.4% of the step (row at most 20%). A time point cost 4.7 to 6.0 ms before and 5.3 to 6.0 ms after, with a load average of 2 to 6, so the CPU figures follow the machine's load more than the time points, which fell by 6% at typical and slow and stayed at fast.
 
 The closed loop runs at the 10.4 ps step limit from start to end, about 975 time points a reference cycle where the step limit alone gives 961, with 2,221 to 2,542 of them before the step. Nothing in it runs finer or longer than the judgement asks: each check runs to 0.6 of a cycle past its reference edge, and the run ends on the first judged window. The step response itself needs 65 to 75 cycles under the lock judgement, because the transistor loop returns from its overshoot with a long tail, and the bench's CPU follows it. The search, tune, gain and loop parts are now 44 to 66 s of a run, and the closed loop the rest.
+
+## A smaller start
+
+The closed loop still took 67 to 75 reference cycles and 68,787 to 77,133 time points at the three corners in the sign-off run of the previous revision, 411 to 493 s of CPU a corner, and at fast it would pass half its 30-minute time-out on a machine 2.7 times slower. The length is set by the start's size, not by the loop. After a 0.2 ns step with vctrl 10 mV off lock the error falls from about 190 ps with the loop's time constant of 10 to 15 reference cycles, and the judgement waits until ten errors span less than 10 ps and the ten after them move by less than 3 ps. The model's response to the same start needs 57 to 67 cycles at the three corners, and no split of the preset between vctrl and C1 brought a clean response (one that ends at its offset, not on a slow tail) under about 50 cycles with a 0.2 ns step.
+
+The step is now 0.1 ns and the preset 5 mV, both half of what they were, which the model's sweep of the preset for that step put at 44 to 50 cycles at the three corners. The judgement, the time step and the loop are unchanged, and the model comparison is still a share of the step, so the same absolute disagreement now counts twice as much.
+
+Before is the sign-off run of the previous revision (`.ci/run` on a clean clone of that commit), after is `signoff sim signoff/mazik.toml loop --corner C -j 1 --out build/sim/loop_C_new` (typical `--out build/sim/loop_typical_step100`), all on the extracted bank and the schematic of every other cell. The after runs shared the machine with other simulations at a load average of 6 to 7, which raised the CPU of a time point from 5.3 to 5.7 ms to 5.2 to 8.5 ms, so the time points are the firmer measure.
+
+| Figure | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| run_cycles | 67 | 48 | 75 | 50 | 72 | 49 |
+| loop_time_points | 68,787 | 50,053 | 76,081 | 51,646 | 77,133 | 53,479 |
+| Newton iterations of the closed loop | 291,071 | 211,936 | 306,969 | 208,151 | 347,636 | 240,947 |
+| lock_error_ps | 3.38 | 1.90 | 2.10 | 7.17 | 5.16 | 6.77 |
+| locked_offset_ps | 1.82 | 1.68 | 0.45 | 6.90 | 3.53 | 5.66 |
+| model_error_pct | 6.44 | 7.10 | 8.51 | 8.78 | 4.56 | 9.58 |
+| power_mw | 35.43 | 35.43 | 32.59 | 32.59 | 40.12 | 40.12 |
+| loop_cpu_s | 366 | 261 | 409 | 422 | 440 | 456 |
+| cpu_s | 411 | 304 | 449 | 469 | 493 | 521 |
+
+At the CPU a time point cost in the run before, the closed loops after would take 266, 277 and 305 s, and the whole bench about 310, 320 and 360 s.
+
+At slow and fast the judged window now lies on the top of the step response's overshoot, 7.2 and 7.0 ps, which the judgement takes because the whole overshoot is smaller than its 10 ps span. The lock error printed there is the overshoot's top, larger than the offset that the response returns to (0.4 and 3.5 ps in the longer runs before), so the lock rows read the worse of the two. At fast the model agreement moved from 4.6 to 9.6% of the step (9.6 ps at cycle 29, where the transistors have crossed to +4.6 ps and the model is still at -5.0 ps), against its row of 20%.
