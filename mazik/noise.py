@@ -17,8 +17,10 @@ OFFSETS = np.logspace(3, 8, 51)
 KIT_RESISTOR = "sky130_fd_pr__res_high_po w=1.41 l=4"
 
 # Impulse sensitivity transient
+# Eight cycles between kicks are one more than kick_shifts needs for the recovery and four crossings on
+# either side. Against ten cycles, the jitter moved by 0.02% at typical.
 KICK_PHASES = 16
-KICK_SPACING = 10
+KICK_SPACING = 8
 RECOVERY = 3
 # About 1% of q_max, small enough that opposite kicks give opposite shifts within a few percent
 KICK_CHARGE = 20e-15

@@ -76,3 +76,29 @@ Leads that were measured and left out:
 The tail slope's two runs keep a start-up each, since their common start-up drift cancels in their difference.
 
 The charge sweep's 9,357 time points are those of trtol 1 at 200 ps, which holds each cycle's charge within 0.15 fC. 6,700 of them fall in the 1.25 ns of each cycle's pump pulses and 1,300 at the clocks' falling edges, so none can go without a looser tolerance. The bench's rows rest on the impulse sensitivity run, the pushing run, the charge sweep, the tail slope and the lock band's fixed runs, about 135 s of its 150 to 170 s, and these keep their time steps, kick count and spacing, records and settling.
+
+## Third pass: kicks eight cycles apart
+
+The impulse sensitivity run was still the largest of the bench, 76,110 time points and about 43 s at typical, and the bench runs eight times in CI (three corners, the planted fault pump_mirror at the same three, and two crossings). Its length was 20 ns of settling and 32 kicks ten carrier cycles apart. What the jitter rests on stays: 200 time steps a cycle, 32 kicks in one transient at 16 phases with both signs, six harmonics in the fit, the frozen points and the tail slope's runs. The kicks are now eight cycles apart, one more than kick_shifts needs for the three cycles of recovery and four crossings on either side, and the run has 62,910 time points.
+
+The runs below are the noise part of the bench alone, on the header, cells and loop parameters of one bench run, with each change applied by itself. At typical the base is `signoff sim signoff/mazik.toml model --corner typical -j 1 --out build/sim/model_typical_base` on the previous revision, and at slow the sign-off run of the previous revision.
+
+| Change at typical | Jitter (ps) | Supply jitter (ps) | Free-running at 1 MHz (dBc/Hz) | Tail slope (kHz/µA) | Kept |
+|---|---|---|---|---|---|
+| none | 0.49007 | 0.42186 | -108.736 | 20.08 | |
+| kicks 8 cycles apart | 0.48999 | 0.42186 | -108.738 | 20.08 | yes |
+| and settled 10 ns, pushing fitted from 10 ns | 0.49001 | 0.41287 | -108.737 | 20.08 | no, pushing moved by -2.1% |
+| and the tail slope's runs at 50 steps a cycle | 0.49858 | 0.42186 | -108.533 | 20.58 | no, the slope moved by 2.5% |
+| and the tail slope's runs settled 10 ns, 30 ns long | 0.48574 | 0.42186 | -108.842 | 19.83 | no, the slope moved by -1.3% |
+
+In the charge sweep one settling cycle a phase error in place of two moved the detector's slope from 104.08 to 103.79 µA (-0.28%) at typical, so it keeps two.
+
+The whole bench after the change, `signoff sim signoff/mazik.toml model --corner C -j 1 --out build/sim/model_C_new`, against the sign-off run of the previous revision, with the extracted bank and the schematic of every other cell. Every other figure is the same to the last digit. The runs after shared the machine with other simulations at a load average of 6 to 7, and the parts of the bench that did not change took 5 to 15% more CPU than before, so the time points are the firmer measure.
+
+| Corner | Jitter (ps) | Supply jitter (ps) | Free-running at 1 MHz (dBc/Hz) | Impulse run time points | Impulse run CPU after (s) | Bench CPU (s) |
+|---|---|---|---|---|---|---|
+| typical | 0.49007 to 0.48999 | 0.42184, same | -108.736 to -108.738 | 76,110 to 62,910 | 35.5 | 148.2 to 161.1 |
+| slow | 1.78673 to 1.78663 | 1.07391, same | -97.0803 to -97.0807 | 76,110 to 62,910 | 39.4 | 147.1 to 158.7 |
+| fast | 1.73342 to 1.73339 | 1.36106, same | -95.6624 to -95.6625 | 76,110 to 62,910 | 36.3 | 155.0 to 164.7 |
+
+The impulse run took 42.7 s at typical in model_typical_base. At the CPU a time point cost there, the change saves about 7 s a run, some 55 s over the eight runs in CI.
