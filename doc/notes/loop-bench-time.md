@@ -104,7 +104,7 @@ The closed loop runs at the 10.4 ps step limit from start to end, about 975 time
 
 ## A smaller start
 
-The closed loop still took 67 to 75 reference cycles and 68,787 to 77,133 time points at the three corners in the sign-off run of the previous revision, 411 to 493 s of CPU a corner, and at fast it would pass half its 30-minute time-out on a machine 2.7 times slower. The length is set by the start's size, not by the loop. After a 0.2 ns step with vctrl 10 mV off lock the error falls from about 190 ps with the loop's time constant of 10 to 15 reference cycles, and the judgement waits until ten errors span less than 10 ps and the ten after them move by less than 3 ps. The model's response to the same start needs 57 to 67 cycles at the three corners, and no split of the preset between vctrl and C1 brought a clean response (one that ends at its offset, not on a slow tail) under about 50 cycles with a 0.2 ns step.
+The closed loop still took 67 to 75 reference cycles and 68,787 to 77,133 time points at the three corners in the sign-off run of the previous revision, 411 to 493 s of CPU a corner, and at fast it would pass half its 30-minute time-out on a machine 2.7 times slower. The length is set by the start's size, not by the loop. After a 0.2 ns step with vctrl 10 mV off lock the error falls from about 190 ps with the loop's time constant of 10 to 15 reference cycles, and the judgement waits until ten errors span less than 10 ps and the ten after them move by less than 3 ps. The model's response to the same start needs 57 to 67 cycles at the three corners. With a 0.2 ns step, the best preset of vctrl and C1 together (13 mV) needed 53 to 56 cycles, and the splits of the preset between vctrl and C1 that the model judged in 42 to 48 cycles were judged on a slow tail up to 17 ps from the offset.
 
 The step is now 0.1 ns and the preset 5 mV, both half of what they were, which the model's sweep of the preset for that step put at 44 to 50 cycles at the three corners. The judgement, the time step and the loop are unchanged, and the model comparison is still a share of the step, so the same absolute disagreement now counts twice as much.
 
