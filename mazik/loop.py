@@ -37,8 +37,8 @@ MAXSTEP = 10.4e-12
 # Start
 # The reference is STEP off a feedback edge and vctrl starts PRESET off lock, both asking for the same
 # correction, which moves vctrl toward the window's centre. The run's length follows the start's size,
-# since the judged window must drift by under DRIFT: a 0.2 ns step with 10 mV needed 67 to 75 cycles,
-# and half of both 48 at typical. PRESET is the model's best for this step at every corner.
+# since the judged window must drift by under DRIFT. A 0.2 ns step with 10 mV needed 67 to 75 cycles,
+# and half of each needs 48 to 50. PRESET is the model's best preset of vctrl and C1 for this step.
 STEP = 0.1e-9
 PRESET = 0.005
 
