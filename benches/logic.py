@@ -15,6 +15,9 @@ from mazik import oscillator_table as tables  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 
+# Reference edges missing in the reference_gap cases, all shorter than MON_TIMEOUT
+GAPS = (1, 2, 3, 4, 5, 7, 10, 20, 40)
+
 
 class BenchError(RuntimeError):
     """A build or run that did not complete."""
@@ -89,8 +92,16 @@ def cases(corner_tables):
 
     for name in ("delayed_oscillator", "dead_oscillator", "free_divider", "free_divider_fast",
                  "reference_held", "reference_stop", "wide_after_lock", "monitor_reprogram",
-                 "quiet_lead", "quiet_zero", "quiet_lag", "registers", "reset_in_search", "restart"):
+                 "quiet_lead", "quiet_zero", "quiet_lag", "registers", "reset_in_search", "restart",
+                 "stopped_disable", "stopped_reenable", "stopped_return", "restart_in_window", "enable_in_window",
+                 "div8_states", "div8_upset"):
         listed.append((name, name, typical))
+
+    # Reference gaps during the first trial, whose band (code 8, count 761.6) lies 2.4 counts below
+    # the threshold, so that an advance read modulo 16 would keep its bit
+    gapped = tables.stepped(typical, 8, 2.380e9, 22e6)
+    for gap in GAPS:
+        listed.append((f"reference_gap_{gap}", f"reference_gap_{gap}", gapped))
 
     for side in ("fast", "slow"):
         for label, fraction in (("0p1", 0.001), ("1", 0.01)):

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""reset test: mazik_ctrl in Icarus with unknown inputs through reset, counting unknown output bits."""
+"""reset test: mazik_ctrl in Icarus with unknown inputs through reset, counting unknown output bits.
+
+It then resets the reference, feedback and div8 domains one at a time with their clock stopped, and
+counts the misses of a domain that leaves reset with no clock or stays in reset once its clock is back.
+"""
 
 import argparse
 import os
@@ -15,13 +19,13 @@ class TestError(RuntimeError):
     """A build or run that did not complete."""
 
 
-def parse_unknown(text):
-    """Unknown output bits printed by the testbench, or TestError when its report is missing or garbled."""
+def parse_unknown(text, name="unknown_outputs"):
+    """A count printed by the testbench, or TestError when its report is missing or garbled."""
     count = None
     finished = False
     for line in text.splitlines():
         words = line.split()
-        if words[:2] == ["unknown_outputs", "="]:
+        if words[:2] == [name, "="]:
             if len(words) != 3 or count is not None:
                 raise TestError(f"unreadable report line {line.strip()!r}")
             try:
@@ -60,15 +64,20 @@ def main(arguments=None):
         if run.returncode != 0:
             raise TestError(f"vvp exited with {run.returncode}, see {folder / 'run.log'}")
         unknown = parse_unknown(run.stdout)
+        misses = parse_unknown(run.stdout, "stopped_clock_misses")
     except (TestError, OSError) as error:
         print(f"reset test failed: {error}", file=sys.stderr)
         return 1
 
     for line in run.stdout.splitlines():
-        if line.startswith(("in reset", "after release")):
+        if line.startswith(("in reset", "after release", "no ", "miss:")) or " back: " in line:
             print(line)
     children = os.times()
     print(f"unknown_outputs = {unknown}")
+    print(f"stopped_clock_misses = {misses}")
+    if misses:
+        print(f"reset test failed: {misses} misses with a stopped clock", file=sys.stderr)
+        return 1
     print(f"cpu_seconds = {time.process_time() - start + children.children_user + children.children_system:.1f}")
     return 0
 

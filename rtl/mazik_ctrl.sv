@@ -2,7 +2,8 @@
 // Four clock domains meet here: the APB bus and power-up enables on pclk, the
 // sequencer and monitor window on ref_clk, the monitor count and reference timeout
 // on fb_clk, and a Johnson counter on the 300 MHz div8 tap. Levels cross through
-// two-flop synchronisers and buses through toggle handshakes.
+// two-flop synchronisers and buses through toggle handshakes. park and pump_en are
+// held by the bus domain until the reference domain has taken the latest enable.
 module mazik_ctrl (
     // APB
     input  logic        pclk,
@@ -31,10 +32,14 @@ module mazik_ctrl (
     logic        pclk_reset_n;
     logic        ref_reset_n;
     logic        fb_reset_n;
+    logic        fb_timeout_reset_n;
     logic        div8_reset_n;
 
     // Settings on pclk
     logic        enable;
+    logic        enable_toggle;
+    logic        enable_acknowledge;
+    logic        run;
     logic        restart_toggle;
     logic        manual_band;
     logic [3:0]  band_override;
@@ -45,6 +50,8 @@ module mazik_ctrl (
 
     // Settings on ref_clk and fb_clk
     logic        ref_enable;
+    logic        ref_enable_toggle;
+    logic        ref_enable_seen;
     logic        ref_osc_ready;
     logic        ref_restart_toggle;
     logic        ref_restart_seen;
@@ -62,7 +69,11 @@ module mazik_ctrl (
     logic [3:0]  ref_div8_state;
     logic [3:0]  ref_div8_decoded;
     logic [3:0]  ref_div8_last;
+    logic [3:0]  ref_div8_advance;
     logic [11:0] ref_div8_count;
+    logic        ref_div8_jump;
+    logic        sequencer_park;
+    logic        sequencer_pump_en;
     logic        locked;
     logic        cal_done;
     logic        judge;
@@ -94,6 +105,7 @@ module mazik_ctrl (
     mazik_reset_sync pclk_reset (.clk(pclk),    .reset_in_n(presetn), .reset_n(pclk_reset_n));
     mazik_reset_sync ref_reset  (.clk(ref_clk), .reset_in_n(presetn), .reset_n(ref_reset_n));
     mazik_reset_sync fb_reset   (.clk(fb_clk),  .reset_in_n(presetn), .reset_n(fb_reset_n));
+    mazik_reset_sync fb_timeout_reset (.clk(fb_clk), .reset_in_n(presetn && osc_en), .reset_n(fb_timeout_reset_n));
     mazik_reset_sync div8_reset (.clk(div8),    .reset_in_n(presetn), .reset_n(div8_reset_n));
 
     // Bus clock
@@ -101,8 +113,9 @@ module mazik_ctrl (
         .pclk(pclk), .reset_n(pclk_reset_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .irq(irq),
-        .bias_en(bias_en), .osc_en(osc_en),
-        .enable(enable), .restart_toggle(restart_toggle), .manual_band(manual_band),
+        .bias_en(bias_en), .osc_en(osc_en), .run(run),
+        .enable(enable), .enable_toggle(enable_toggle), .enable_acknowledge(enable_acknowledge),
+        .restart_toggle(restart_toggle), .manual_band(manual_band),
         .band_override(band_override), .mon_window(mon_window), .mon_low(mon_low),
         .mon_high(mon_high), .mon_timeout(mon_timeout),
         .locked(pclk_locked), .cal_done(pclk_cal_done),
@@ -112,17 +125,20 @@ module mazik_ctrl (
     );
 
     // Bus clock to reference clock
-    mazik_sync #(.WIDTH(3)) ref_level_sync (
+    mazik_sync #(.WIDTH(4)) ref_level_sync (
         .clk(ref_clk), .reset_n(ref_reset_n),
-        .d({enable, osc_en, restart_toggle}),
-        .q({ref_enable, ref_osc_ready, ref_restart_toggle})
+        .d({enable, osc_en, restart_toggle, enable_toggle}),
+        .q({ref_enable, ref_osc_ready, ref_restart_toggle, ref_enable_toggle})
     );
 
     always_ff @(posedge ref_clk or negedge ref_reset_n) begin
-        if (!ref_reset_n)
+        if (!ref_reset_n) begin
             ref_restart_seen <= 1'b0;
-        else
+            ref_enable_seen  <= 1'b0;
+        end else begin
             ref_restart_seen <= ref_restart_toggle;
+            ref_enable_seen  <= ref_enable_toggle;
+        end
     end
 
     mazik_handshake #(
@@ -166,26 +182,32 @@ module mazik_ctrl (
 
     // The decoded state is registered before the accumulator, because the decode and
     // the 12-bit add in one reference cycle miss 10 ns at the slow library corner.
+    // Every band gives 2.5 to 3.5 states a reference cycle, so a sample reads 1 to 5.
+    // Any other advance, as after a reference gap read modulo 16, is flagged.
+    assign ref_div8_advance = ref_div8_decoded - ref_div8_last;
+
     always_ff @(posedge ref_clk or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
             ref_div8_decoded <= '0;
             ref_div8_last    <= '0;
             ref_div8_count   <= '0;
+            ref_div8_jump    <= 1'b0;
         end else begin
             ref_div8_decoded <= ref_div8_state;
             ref_div8_last    <= ref_div8_decoded;
-            ref_div8_count   <= ref_div8_count + {8'd0, ref_div8_decoded - ref_div8_last};
+            ref_div8_count   <= ref_div8_count + {8'd0, ref_div8_advance};
+            ref_div8_jump    <= ref_div8_advance < 4'd1 || ref_div8_advance > 4'd5;
         end
     end
 
     // Reference clock
     mazik_sequencer sequencer (
         .clk(ref_clk), .reset_n(ref_reset_n),
-        .enable(ref_enable), .osc_ready(ref_osc_ready),
-        .restart(ref_restart_toggle != ref_restart_seen),
+        .enable(ref_enable), .enable_rise(ref_enable_toggle != ref_enable_seen),
+        .osc_ready(ref_osc_ready), .restart(ref_restart_toggle != ref_restart_seen),
         .manual_band(ref_manual_band), .band_override(ref_band_override),
-        .phase_wide(ref_phase_wide), .div8_count(ref_div8_count),
-        .park(park), .pump_en(pump_en), .band(band),
+        .phase_wide(ref_phase_wide), .div8_count(ref_div8_count), .div8_jump(ref_div8_jump),
+        .park(sequencer_park), .pump_en(sequencer_pump_en), .band(band),
         .locked(locked), .cal_done(cal_done), .judge(judge),
         .cal_fail_toggle(cal_fail_toggle), .lock_lost_toggle(lock_lost_toggle),
         .search_count(search_count)
@@ -202,18 +224,22 @@ module mazik_ctrl (
 
     // Feedback clock
     mazik_monitor_feedback monitor_feedback (
-        .clk(fb_clk), .reset_n(fb_reset_n),
+        .clk(fb_clk), .reset_n(fb_reset_n), .timeout_reset_n(fb_timeout_reset_n),
         .timeout_cycles(fb_mon_timeout),
         .reference_toggle(reference_toggle), .window_toggle(window_toggle),
         .count_toggle(count_toggle), .feedback_count(feedback_count), .ref_lost(ref_lost)
     );
 
+    // Loop released only while the bus domain runs it
+    assign park    = sequencer_park || !run;
+    assign pump_en = sequencer_pump_en && run;
+
     // Status to the bus clock
-    mazik_sync #(.WIDTH(6)) pclk_status_sync (
+    mazik_sync #(.WIDTH(7)) pclk_status_sync (
         .clk(pclk), .reset_n(pclk_reset_n),
-        .d({locked, cal_done, cal_fail_toggle, lock_lost_toggle, freq_err_toggle, ref_lost}),
+        .d({locked, cal_done, cal_fail_toggle, lock_lost_toggle, freq_err_toggle, ref_lost, ref_enable_seen}),
         .q({pclk_locked, pclk_cal_done, pclk_cal_fail_toggle, pclk_lock_lost_toggle,
-            pclk_freq_err_toggle, pclk_ref_lost})
+            pclk_freq_err_toggle, pclk_ref_lost, enable_acknowledge})
     );
 
     mazik_handshake #(

@@ -1,9 +1,10 @@
 // Frequency monitor, reference side.
 // A window of MON_WINDOW reference cycles ends with a flip of window_toggle. The
 // feedback side answers each flip with its count of fb_clk cycles, which is judged
-// against [MON_LOW, MON_HIGH] when the window both started and ended with judge
-// high. A window that ends before the previous answer arrived counts as zero, so a
-// dead feedback clock also raises freq_err.
+// against the [MON_LOW, MON_HIGH] that the window started with. A window is judged
+// only when judge stayed high from its start until its answer and its length and
+// bounds were not rewritten before its end. A window that ends before the previous
+// answer arrived counts as zero, so a dead feedback clock also raises freq_err.
 module mazik_monitor_ref (
     input  logic        clk,
     input  logic        reset_n,
@@ -27,11 +28,14 @@ module mazik_monitor_ref (
     logic [12:0] window_length;
     logic [15:0] low;
     logic [15:0] high;
-    logic        judge_start;
+    logic        judge_held;
     logic        judge_window;
+    logic        settings_held;
     logic        waiting;
     logic        count_toggle_sync;
     logic        count_toggle_seen;
+
+    assign settings_held = window_cycles == window_length && count_low == low && count_high == high;
 
     // Reference clock divided by 16
     always_ff @(posedge clk or negedge reset_n) begin
@@ -54,7 +58,7 @@ module mazik_monitor_ref (
             window_length     <= 13'd1024;
             low               <= 16'd1022;
             high              <= 16'd1026;
-            judge_start       <= 1'b0;
+            judge_held        <= 1'b0;
             judge_window      <= 1'b0;
             waiting           <= 1'b0;
             window_toggle     <= 1'b0;
@@ -64,15 +68,20 @@ module mazik_monitor_ref (
         end else begin
             count_toggle_seen <= count_toggle_sync;
 
-            // Window end, with the settings loaded for the next window
+            // Judge low at any moment of the window
+            if (!judge)
+                judge_held <= 1'b0;
+
+            // Window end, with the settings loaded for the next window. The window just
+            // ended keeps its bounds for its judgement only if they are unchanged.
             if (window_timer >= window_length - 13'd1) begin
                 window_timer  <= '0;
                 window_toggle <= ~window_toggle;
                 window_length <= window_cycles;
                 low           <= count_low;
                 high          <= count_high;
-                judge_start   <= judge;
-                judge_window  <= judge_start && judge;
+                judge_held    <= judge;
+                judge_window  <= judge_held && judge && settings_held;
                 waiting       <= 1'b1;
 
                 // No answer to the previous window
@@ -92,6 +101,10 @@ module mazik_monitor_ref (
                 if (judge_window && (feedback_count < low || feedback_count > high))
                     freq_err_toggle <= ~freq_err_toggle;
             end
+
+            // A window whose answer is still due is not judged once judge falls
+            if (!judge)
+                judge_window <= 1'b0;
         end
     end
 

@@ -1,8 +1,10 @@
 // APB register block and power-up enables on pclk.
 // The bias enable follows CTRL.enable, and the oscillator enable follows it after
-// 1 µs counted on pclk, so both rise without a reference. Status from the other
-// domains arrives as synchronised levels and event toggles, and each event toggle
-// sets its sticky STATUS bit until software writes 1 to clear it.
+// 1 µs counted on pclk, so both rise without a reference. Each rise of the enable is
+// sent to the reference domain as a toggle, and the loop is held parked until that
+// domain acknowledges it, so a reference that stopped cannot leave its last state
+// released. Status from the other domains arrives as synchronised levels and event
+// toggles, and each event toggle sets its sticky STATUS bit until software writes 1.
 module mazik_regs #(
     // 1 µs of bias start-up at the 100 MHz bus rate
     parameter int BIAS_WAIT_CYCLES = 100
@@ -20,9 +22,12 @@ module mazik_regs #(
 
     output logic        bias_en,
     output logic        osc_en,
+    output logic        run,
 
     // Settings for the other domains
     output logic        enable,
+    output logic        enable_toggle,
+    input  logic        enable_acknowledge,
     output logic        restart_toggle,
     output logic        manual_band,
     output logic [3:0]  band_override,
@@ -54,6 +59,7 @@ module mazik_regs #(
     localparam logic [5:0] SEARCH_COUNT = 6'h20;
 
     logic       irq_enable;
+    logic       enable_request;
     logic [6:0] bias_timer;
     logic       cal_fail;
     logic       lock_lost;
@@ -71,8 +77,9 @@ module mazik_regs #(
     assign write      = psel && penable && pwrite;
     assign read_setup = psel && !penable && !pwrite;
 
-    // A reference that has stopped leaves locked at its last value
-    assign status = {10'd0, ref_lost_sticky, freq_err, lock_lost, cal_fail, cal_done, locked && !ref_lost};
+    // A reference that has stopped leaves locked and cal_done at their last values
+    assign status = {10'd0, ref_lost_sticky, freq_err, lock_lost, cal_fail, cal_done && run,
+                     locked && run && !ref_lost};
 
     // Registers
     always_ff @(posedge pclk or negedge reset_n) begin
@@ -135,21 +142,36 @@ module mazik_regs #(
             else if (write && paddr == STATUS && pwdata[4])
                 freq_err <= 1'b0;
 
-            if (ref_lost)
+            if (ref_lost && osc_en)
                 ref_lost_sticky <= 1'b1;
             else if (write && paddr == STATUS && pwdata[5])
                 ref_lost_sticky <= 1'b0;
         end
     end
 
-    // Power-up enables
+    // Enable rises to the reference domain, one in flight at a time
+    always_ff @(posedge pclk or negedge reset_n) begin
+        if (!reset_n) begin
+            enable_request <= 1'b0;
+            enable_toggle  <= 1'b0;
+        end else if (write && paddr == CTRL && pwdata[0] && !enable) begin
+            enable_request <= 1'b1;
+        end else if (enable_request && enable_toggle == enable_acknowledge) begin
+            enable_request <= 1'b0;
+            enable_toggle  <= ~enable_toggle;
+        end
+    end
+
+    // Power-up enables, and the loop's release once the reference domain has the enable
     always_ff @(posedge pclk or negedge reset_n) begin
         if (!reset_n) begin
             bias_en    <= 1'b0;
             osc_en     <= 1'b0;
+            run        <= 1'b0;
             bias_timer <= '0;
         end else begin
             bias_en <= enable;
+            run     <= enable && osc_en && !enable_request && enable_toggle == enable_acknowledge;
             if (!enable) begin
                 osc_en     <= 1'b0;
                 bias_timer <= '0;

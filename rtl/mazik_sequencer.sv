@@ -5,18 +5,22 @@
 // lock is declared after 128 clean cycles of phase_wide. A lock timeout brings one
 // retry toward the sign of the selected code's own count error, then cal_fail. A
 // missing div8, a count outside the bands' range or a count that does not move
-// between trials also ends in cal_fail.
+// between trials also ends in cal_fail. A trial in which one reference cycle shows
+// a div8 advance that no band gives, as after a reference gap, is counted again, and
+// a fourth such trial in one calibration ends in cal_fail.
 module mazik_sequencer (
     input  logic        clk,
     input  logic        reset_n,
 
     input  logic        enable,
+    input  logic        enable_rise,
     input  logic        osc_ready,
     input  logic        restart,
     input  logic        manual_band,
     input  logic [3:0]  band_override,
     input  logic        phase_wide,
     input  logic [11:0] div8_count,
+    input  logic        div8_jump,
 
     output logic        park,
     output logic        pump_en,
@@ -37,6 +41,7 @@ module mazik_sequencer (
     localparam int WIDE_CYCLES    = 4;
     localparam int LOCK_TIMEOUT   = 600;
     localparam int WATCHDOG       = 32;
+    localparam int REPEAT_LIMIT   = 3;
 
     // div8 counts over 256 reference cycles (one count is 3.125 MHz)
     localparam logic [11:0] THRESHOLD  = 12'd764;
@@ -77,6 +82,8 @@ module mazik_sequencer (
     logic [2:0]  wide_cycles;
     logic [5:0]  watchdog_timer;
     logic [11:0] last_div8_count;
+    logic        trial_jump;
+    logic [1:0]  repeats;
 
     // Count of each trial with its code
     logic [3:0]  trial_code  [4];
@@ -143,6 +150,8 @@ module mazik_sequencer (
             search_count     <= '0;
             watchdog_timer   <= '0;
             last_div8_count  <= '0;
+            trial_jump       <= 1'b0;
+            repeats          <= '0;
             trial_valid      <= '0;
             for (int i = 0; i < 4; i++) begin
                 trial_code[i]  <= '0;
@@ -152,13 +161,19 @@ module mazik_sequencer (
             last_div8_count <= div8_count;
             timer           <= timer + 10'd1;
 
+            // Advance outside any band's since the trial's count started
+            if (div8_jump)
+                trial_jump <= 1'b1;
+
             // Oscillator watchdog
             if (!watchdog_active || div8_count != last_div8_count)
                 watchdog_timer <= '0;
             else if (watchdog_timer != 6'(WATCHDOG))
                 watchdog_timer <= watchdog_timer + 6'd1;
 
-            if (!enable) begin
+            // Each rise of CTRL.enable passes through IDLE, even one that this
+            // domain never saw fall because the reference had stopped.
+            if (!enable || enable_rise) begin
                 state    <= IDLE;
                 park     <= 1'b1;
                 pump_en  <= 1'b0;
@@ -199,6 +214,7 @@ module mazik_sequencer (
                             state       <= SETTLE;
                             timer       <= '0;
                             retried     <= manual_band;
+                            repeats     <= '0;
                             trial_valid <= '0;
                             if (manual_band) begin
                                 purpose <= RELEASE;
@@ -216,6 +232,7 @@ module mazik_sequencer (
                         if (timer == 10'(SETTLE_CYCLES - 1)) begin
                             timer       <= '0;
                             count_start <= div8_count;
+                            trial_jump  <= 1'b0;
                             if (purpose == RELEASE) begin
                                 state   <= ACQUIRE;
                                 park    <= 1'b0;
@@ -228,7 +245,16 @@ module mazik_sequencer (
                     end
 
                     COUNT: begin
-                        if (timer == 10'(COUNT_CYCLES)) begin
+                        if (timer == 10'(COUNT_CYCLES) && trial_jump) begin
+                            timer <= '0;
+                            if (repeats == 2'(REPEAT_LIMIT)) begin
+                                state           <= FAILED;
+                                cal_fail_toggle <= ~cal_fail_toggle;
+                            end else begin
+                                state   <= SETTLE;
+                                repeats <= repeats + 2'd1;
+                            end
+                        end else if (timer == 10'(COUNT_CYCLES)) begin
                             timer        <= '0;
                             search_count <= count;
                             if (purpose == RECOUNT) begin

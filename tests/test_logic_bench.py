@@ -261,6 +261,13 @@ def test_reset_count():
     assert reset.parse_unknown("unknown_outputs = 0\ndone\n") == 0
 
 
+def test_stopped_clock_misses_read_by_name():
+    text = "unknown_outputs = 0\nstopped_clock_misses = 2\ndone\n"
+    assert reset.parse_unknown(text, "stopped_clock_misses") == 2
+    with pytest.raises(reset.TestError):
+        reset.parse_unknown("unknown_outputs = 0\ndone\n", "stopped_clock_misses")
+
+
 @pytest.mark.parametrize("text", [
     "unknown_outputs = 0\n",
     "done\n",
@@ -287,3 +294,7 @@ def test_case_expectations():
     assert listed["miss_fast_1"][1] == {15}
     assert listed["miss_slow_0p1"][1] == {0}
     assert all(codes for name, (case, codes) in listed.items() if name.startswith("cold_start"))
+    # A gap in the first trial must not keep code 8's bit, 2.4 counts below the threshold
+    gaps = [name for name in listed if name.startswith("reference_gap_")]
+    assert len(gaps) == len(logic.GAPS) >= 5
+    assert all(listed[name][1] == {7} for name in gaps)

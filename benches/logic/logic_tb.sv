@@ -15,6 +15,14 @@ module logic_tb;
     localparam real BIAS_SECONDS   = 1.0e-6;
     localparam real START_SECONDS  = 0.3e-6;
 
+    // Free-running divider with the tank still (cases free_divider and free_divider_fast).
+    // These are the rates of div8 and fb_clk to set from the divider's measurement on
+    // transistors. fb_clk is taken as div8 / 3, as if the TSPC stages follow.
+    localparam real FREE_DIV8_HZ          = 290.0e6;
+    localparam real FREE_FEEDBACK_HZ      = FREE_DIV8_HZ / 3.0;
+    localparam real FREE_FAST_DIV8_HZ     = 360.0e6;
+    localparam real FREE_FAST_FEEDBACK_HZ = FREE_FAST_DIV8_HZ / 3.0;
+
     localparam logic [5:0] CTRL         = 6'h00;
     localparam logic [5:0] BAND         = 6'h04;
     localparam logic [5:0] STATUS       = 6'h08;
@@ -77,6 +85,7 @@ module logic_tb;
     bit    oscillator_dead = 1'b0;
     real   oscillator_extra = 0.0;
     real   free_div8_hz = 0.0;
+    real   free_feedback_hz = 0.0;
     real   offset_seconds = 0.0;
     real   loop_omega = 3.0e6;
     real   release_error = 0.0;
@@ -93,6 +102,12 @@ module logic_tb;
     real   bias_time = 0.0;
     real   osc_time = 0.0;
     real   oscillator_start = -1.0;
+    bit    oscillator_running = 1'b0;
+    real   first_div8_edge = -1.0;
+    real   first_band_change = -1.0;
+    real   first_release = -1.0;
+    bit    watch_release = 1'b0;
+    int    released_unreferenced = 0;
 
     int    checks = 0;
     int    failures = 0;
@@ -155,11 +170,13 @@ module logic_tb;
             div8 = 1'b0;
             fb_clk = 1'b0;
             released = 1'b0;
+            oscillator_running = 1'b0;
             wait (bias_en && osc_en && !oscillator_dead);
             oscillator_start = (bias_time + BIAS_SECONDS > osc_time ? bias_time + BIAS_SECONDS : osc_time)
                                + START_SECONDS + oscillator_extra;
             if (oscillator_start > seconds())
                 #((oscillator_start - seconds()) * 1.0e12);
+            oscillator_running = 1'b1;
             next_edge = seconds();
             phase = 0.0;
             edge_count = 0;
@@ -199,12 +216,36 @@ module logic_tb;
                 phase += 1.0 / 6.0;
                 #(next_edge * 1.0e12 - $realtime);
                 div8 = ~div8;
+                if (first_div8_edge < 0.0)
+                    first_div8_edge = seconds();
                 edge_count++;
-                if (edge_count % 3 == 0)
+                if (edge_count % 3 == 0 && free_feedback_hz == 0.0)
                     fb_clk = ~fb_clk;
             end
         end
     end
+
+    // fb_clk of a free-running divider, at its own rate
+    initial forever begin
+        wait (free_feedback_hz > 0.0 && oscillator_running);
+        #(0.5e12 / free_feedback_hz);
+        fb_clk = oscillator_running ? ~fb_clk : 1'b0;
+    end
+
+    // First release of the loop
+    always @(negedge park)
+        if (first_release < 0.0 && first_div8_edge >= 0.0)
+            first_release = seconds();
+
+    // First band change of the search
+    always @(band)
+        if (first_band_change < 0.0 && first_div8_edge >= 0.0 && band != 4'b1000)
+            first_band_change = seconds();
+
+    // The loop released while the reference is stopped, once watched
+    always @(posedge pclk)
+        if (watch_release && !reference_running && (!park || pump_en))
+            released_unreferenced++;
 
     // phase_wide, sampled 0.5 ns after each reference edge
     always @(posedge ref_clk) begin
@@ -346,6 +387,203 @@ module logic_tb;
         expect_flag("miss freq_err", FREQ_ERR, 100.0);
     endtask
 
+    // Reference stopped after lock, then disabled and cleared (step 1), enabled again
+    // before it returns (step 2), and back after the re-enable (step 3)
+    task automatic run_stopped(input int last_step);
+        logic [15:0] status;
+        real         return_us;
+        reset_and_start(ENABLE | IRQ_ENABLE);
+        expect_lock(case_name, 25.0);
+        reference_running = 1'b0;
+        expect_flag("stopped reference", REF_LOST, 1.5);
+
+        apb_write(CTRL, IRQ_ENABLE);
+        // osc_en and the release gate follow the write by one pclk cycle
+        @(posedge pclk);
+        #100 watch_release = 1'b1;
+        apb_write(STATUS, STICKY);
+        wait_us(2.0);
+        apb_read(STATUS, status);
+        $display("status after disable and clear = %h", status);
+        check(status == 16'h0, "stopped_disable STATUS clear and held clear");
+        check(irq == 1'b0, "stopped_disable no irq");
+        check(park && !pump_en, "stopped_disable parked, pump off");
+        check(released_unreferenced == 0, "stopped_disable never released while disabled");
+        if (last_step == 1) return;
+
+        apb_write(CTRL, ENABLE | IRQ_ENABLE);
+        wait_us(1.5);
+        apb_read(STATUS, status);
+        check((status & (LOCKED | CAL_DONE)) == 0, "stopped_reenable not locked, no cal_done");
+        expect_flag("stopped_reenable ref_lost again", REF_LOST, 3.0);
+        apb_read(STATUS, status);
+        check((status & (LOCKED | CAL_DONE)) == 0, "stopped_reenable still not locked");
+        check(bias_en && osc_en, "stopped_reenable enables on pclk");
+        check(released_unreferenced == 0, "stopped_reenable never released without a reference");
+        if (last_step == 2) return;
+
+        return_us = now_us();
+        reference_running = 1'b1;
+        watch_release = 1'b0;
+        wait_us(1.0);
+        apb_write(STATUS, STICKY);
+        enable_time = return_us;
+        expect_lock(case_name, 25.0);
+        $display("lock after the reference returned = %0.2f us", now_us() - return_us);
+        check(now_us() - return_us > 11.0, "stopped_return locked only after a full band search");
+    endtask
+
+    // A long window across a relock, after a restart (enable_off low) or CTRL.enable off and on
+    task automatic run_window_relock(input bit enable_off);
+        logic [15:0] status;
+        logic [15:0] value;
+        real         stop;
+        real         window_end;
+        reset_and_start(ENABLE | IRQ_ENABLE);
+        expect_lock(case_name, 25.0);
+        apb_write(MON_WINDOW, 16'd4096);
+        apb_write(MON_LOW, 16'd4094);
+        apb_write(MON_HIGH, 16'd4098);
+
+        // End of a window of 4096, seen as its count
+        stop = now_us() + 60.0;
+        apb_read(MON_COUNT, value);
+        while ((value < 16'd4094 || value > 16'd4098) && now_us() < stop) begin
+            wait_us(0.1);
+            apb_read(MON_COUNT, value);
+        end
+        window_end = now_us();
+        check(value >= 16'd4094 && value <= 16'd4098, {case_name, " window of 4096 counted"});
+        apb_read(STATUS, status);
+        check((status & STICKY) == 0, {case_name, " no flag before the relock"});
+
+        // Relock 3 us into the next window
+        wait_us(3.0);
+        enable_time = now_us();
+        if (enable_off) begin
+            apb_write(CTRL, IRQ_ENABLE);
+            wait_us(2.0);
+            apb_write(CTRL, ENABLE | IRQ_ENABLE);
+        end else begin
+            apb_write(CTRL, ENABLE | IRQ_ENABLE | RESTART);
+        end
+        wait_us(1.0);
+        check(park && !dut.locked, {case_name, " searching again"});
+        expect_lock(case_name, 25.0);
+
+        // The window across the relock ends, then one window wholly in lock
+        wait_us(window_end + 41.5 - now_us());
+        apb_read(MON_COUNT, value);
+        $display("window across the relock = %0d", value);
+        check(value < 16'd4094 || value > 16'd4098, {case_name, " window across the relock outside the bounds"});
+        apb_read(STATUS, status);
+        check((status & STICKY) == 0, {case_name, " window across the relock not judged"});
+        wait_us(41.0);
+        apb_read(MON_COUNT, value);
+        $display("window after the relock = %0d", value);
+        check(value >= 16'd4094 && value <= 16'd4098, {case_name, " window after the relock counted"});
+        apb_read(STATUS, status);
+        check(status == (LOCKED | CAL_DONE), {case_name, " no flag after the relock"});
+        check(irq == 1'b0, {case_name, " no irq"});
+    endtask
+
+    // Johnson states of the div8 counter
+    function automatic bit johnson_legal(input logic [7:0] state);
+        logic [7:0] legal;
+        legal = '0;
+        for (int i = 0; i < 16; i++) begin
+            if (state == legal) return 1'b1;
+            legal = {legal[6:0], ~legal[7]};
+        end
+        return 1'b0;
+    endfunction
+
+    function automatic logic [7:0] johnson_next(input logic [7:0] state);
+        return {state[6:0], ~state[7]};
+    endfunction
+
+    // Every state of the div8 counter set through the simulator, then clocked until it is legal
+    task automatic run_div8_states();
+        int         worst;
+        int         stuck;
+        int         wrong_step;
+        int         edges;
+        logic [7:0] state;
+        reset();
+        for (int i = 0; i < 4; i++) begin
+            #1667 div8 = 1'b1;
+            #1667 div8 = 1'b0;
+        end
+        worst = 0;
+        stuck = 0;
+        wrong_step = 0;
+        for (int start = 0; start < 256; start++) begin
+            force dut.div8_count.johnson = 8'(start);
+            #100;
+            release dut.div8_count.johnson;
+            #100;
+            edges = 0;
+            while (!johnson_legal(dut.div8_count.johnson) && edges < 64) begin
+                #1467 div8 = 1'b1;
+                #1667 div8 = 1'b0;
+                edges++;
+            end
+            if (!johnson_legal(dut.div8_count.johnson)) stuck++;
+            if (edges > worst) worst = edges;
+            // Sixteen legal steps afterwards
+            for (int step = 0; step < 16; step++) begin
+                state = dut.div8_count.johnson;
+                #1467 div8 = 1'b1;
+                #1667 div8 = 1'b0;
+                if (dut.div8_count.johnson != johnson_next(state)) wrong_step++;
+            end
+        end
+        $display("div8 states that never reach the sequence = %0d, most edges to reach it = %0d", stuck, worst);
+        check(stuck == 0, "div8 every state reaches the sequence");
+        check(worst <= 13, "div8 every state reaches the sequence within 13 edges");
+        check(wrong_step == 0, "div8 sequence of sixteen states once reached");
+    endtask
+
+    // One bit of the div8 counter flipped through the simulator after lock, then a new calibration
+    task automatic run_div8_upset();
+        logic [7:0] state;
+        logic [7:0] upset;
+        reset_and_start(ENABLE | IRQ_ENABLE);
+        expect_lock(case_name, 25.0);
+        @(negedge div8);
+        #100;
+        state = dut.div8_count.johnson;
+        upset = state;
+        for (int i = 0; i < 8; i++)
+            if (johnson_legal(upset)) upset = state ^ (8'd1 << i);
+        force dut.div8_count.johnson = upset;
+        #10;
+        release dut.div8_count.johnson;
+        $display("div8 counter %b upset to %b", state, upset);
+        check(!johnson_legal(upset), "div8_upset state outside the sequence");
+        wait_us(0.1);
+        check(johnson_legal(dut.div8_count.johnson), "div8_upset counter back in the sequence");
+        enable_time = now_us();
+        apb_write(CTRL, ENABLE | IRQ_ENABLE | RESTART);
+        wait_us(1.0);
+        check(park && !dut.locked, "div8_upset searching again");
+        expect_lock("div8_upset calibration after the upset", 25.0);
+    endtask
+
+    // Reference gap of gap_cycles missing edges during the first trial's count
+    task automatic run_reference_gap(input int gap_cycles);
+        reset_and_start(ENABLE | IRQ_ENABLE);
+        wait_us(2.5);
+        @(posedge ref_clk);
+        reference_running = 1'b0;
+        #((gap_cycles + 1) * 10000 - 2500);
+        reference_running = 1'b1;
+        $display("reference gap of %0d cycles at %0.3f us", gap_cycles, now_us());
+        expect_lock(case_name, 35.0);
+        // Four trials take 10.9 us, and each trial counted again 2.73 us more
+        $display("first release %0.2f us after the first div8 edge", (first_release - first_div8_edge) * 1.0e6);
+    endtask
+
     // Every register written and read back
     task automatic run_registers();
         logic [15:0] value;
@@ -425,6 +663,7 @@ module logic_tb;
     initial begin
         logic [15:0] status;
         logic [15:0] value;
+        int          gap_cycles;
 
         if (!$value$plusargs("case=%s", case_name)) begin
             $display("error: no +case");
@@ -438,7 +677,10 @@ module logic_tb;
             expected_bands = 0;
         read_table();
 
-        case (case_name)
+        // reference_gap_N: N reference edges missing during the first trial
+        if ($sscanf(case_name, "reference_gap_%d", gap_cycles) == 1) begin
+            run_reference_gap(gap_cycles);
+        end else case (case_name)
             // Half a cycle of phase error at release and a slower loop
             "slow_acquisition": begin
                 loop_omega = 1.3e6;
@@ -466,7 +708,12 @@ module logic_tb;
                 oscillator_extra = 0.2e-6;
                 reset_and_start(ENABLE | IRQ_ENABLE);
                 expect_lock(case_name, 25.0);
-                check(oscillator_start - bias_time >= BIAS_SECONDS + START_SECONDS, "oscillator started late");
+                $display("osc_en after bias_en = %0.3f us, first trial ended %0.3f us after the first div8 edge",
+                         (osc_time - bias_time) * 1.0e6, (first_band_change - first_div8_edge) * 1.0e6);
+                check(osc_time - bias_time >= BIAS_SECONDS, "delayed_oscillator osc_en 1 us after bias_en");
+                // The first trial ends 16 + 257 reference cycles after the logic sees div8 move
+                check(first_band_change - first_div8_edge >= 2.73e-6 && first_band_change - first_div8_edge <= 2.82e-6,
+                      "delayed_oscillator search started on the first div8 edge");
             end
 
             "dead_oscillator": begin
@@ -478,7 +725,8 @@ module logic_tb;
 
             // div8 free-running at a rate that no band code moves
             "free_divider", "free_divider_fast": begin
-                free_div8_hz = case_name == "free_divider" ? 290.0e6 : 360.0e6;
+                free_div8_hz = case_name == "free_divider" ? FREE_DIV8_HZ : FREE_FAST_DIV8_HZ;
+                free_feedback_hz = case_name == "free_divider" ? FREE_FEEDBACK_HZ : FREE_FAST_FEEDBACK_HZ;
                 reset_and_start(ENABLE | IRQ_ENABLE);
                 expect_flag(case_name, CAL_FAIL, 8.0);
                 apb_read(STATUS, status);
@@ -527,9 +775,7 @@ module logic_tb;
                 apb_write(MON_WINDOW, 16'd100);
                 apb_write(MON_LOW, 16'd99);
                 apb_write(MON_HIGH, 16'd101);
-                wait_us(15.0);
-                apb_write(STATUS, STICKY);
-                wait_us(5.0);
+                wait_us(20.0);
                 apb_read(MON_COUNT, value);
                 $display("mon_count = %0d", value);
                 check(value >= 16'd99 && value <= 16'd101, "window of 100");
@@ -543,18 +789,34 @@ module logic_tb;
                 wait_us(3.0);
                 apb_write(STATUS, FREQ_ERR);
                 expect_flag("bounds above the count", FREQ_ERR, 5.0);
+                apb_write(MON_LOW, 16'd99);
+                apb_write(MON_HIGH, 16'd101);
+                wait_us(3.0);
+                apb_write(STATUS, FREQ_ERR);
+                wait_us(3.0);
+                apb_read(STATUS, status);
+                check((status & STICKY) == 0, "bounds restored around the count");
+                // Window and bounds written together while locked, with no clear afterwards
                 apb_write(MON_WINDOW, 16'd4096);
                 apb_write(MON_LOW, 16'd4095);
                 apb_write(MON_HIGH, 16'd4097);
-                wait_us(45.0);
-                apb_write(STATUS, STICKY);
-                wait_us(90.0);
+                wait_us(135.0);
                 apb_read(MON_COUNT, value);
                 $display("mon_count = %0d", value);
                 check(value >= 16'd4095 && value <= 16'd4097, "window of 4096");
                 apb_read(STATUS, status);
                 check((status & STICKY) == 0, "window of 4096 within bounds");
             end
+
+            "stopped_disable":  run_stopped(1);
+            "stopped_reenable": run_stopped(2);
+            "stopped_return":   run_stopped(3);
+
+            "restart_in_window": run_window_relock(1'b0);
+            "enable_in_window":  run_window_relock(1'b1);
+
+            "div8_states": run_div8_states();
+            "div8_upset":  run_div8_upset();
 
             "quiet_lead": run_quiet(-50.0);
             "quiet_zero": run_quiet(0.0);

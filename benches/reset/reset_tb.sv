@@ -1,4 +1,5 @@
-// Reset test: every output of mazik_ctrl known after reset, with unknown inputs and clocks running
+// Reset test: every output of mazik_ctrl known after reset, with unknown inputs and clocks running,
+// then each of the reference, feedback and div8 domains reset with its clock stopped
 `timescale 1ps / 1ps
 
 module reset_tb;
@@ -24,14 +25,18 @@ module reset_tb;
     logic [3:0]  band;
 
     integer unknown = 0;
+    integer misses = 0;
+    bit     ref_running = 1'b1;
+    bit     fb_running = 1'b1;
+    bit     div8_running = 1'b1;
 
     mazik_ctrl dut (.*);
 
     // Clocks at unrelated rates
     always #5200 pclk = ~pclk;
-    always #5000 ref_clk = ~ref_clk;
-    always #5100 fb_clk = ~fb_clk;
-    always #1700 div8 = ~div8;
+    always #5000 ref_clk = ref_running ? ~ref_clk : 1'b0;
+    always #5100 fb_clk = fb_running ? ~fb_clk : 1'b0;
+    always #1700 div8 = div8_running ? ~div8 : 1'b0;
 
     task automatic count_unknown(input string when);
         logic [27:0] outputs;
@@ -67,7 +72,41 @@ module reset_tb;
         #200000;
         count_unknown("after release");
 
+        // Each domain with no clock during and after reset, then its clock back
+        for (int domain = 0; domain < 3; domain++) begin
+            string name;
+            logic  held;
+            name = domain == 0 ? "ref_clk" : domain == 1 ? "fb_clk" : "div8";
+            ref_running = domain != 0;
+            fb_running = domain != 1;
+            div8_running = domain != 2;
+            #20000 presetn = 1'b0;
+            #20000 presetn = 1'b1;
+            #500000;
+            count_unknown({"no ", name, " after reset"});
+            held = domain == 0 ? dut.ref_reset_n : domain == 1 ? dut.fb_reset_n : dut.div8_reset_n;
+            if (held !== 1'b0) begin
+                misses++;
+                $display("miss: the %s domain left reset with no clock", name);
+            end
+            if (domain == 0 && !(park === 1'b1 && pump_en === 1'b0 && band === 4'b1000)) begin
+                misses++;
+                $display("miss: with no ref_clk the loop is not parked at band 8");
+            end
+            ref_running = 1'b1;
+            fb_running = 1'b1;
+            div8_running = 1'b1;
+            #200000;
+            count_unknown({name, " back"});
+            held = domain == 0 ? dut.ref_reset_n : domain == 1 ? dut.fb_reset_n : dut.div8_reset_n;
+            if (held !== 1'b1) begin
+                misses++;
+                $display("miss: the %s domain stayed in reset once its clock came back", name);
+            end
+        end
+
         $display("unknown_outputs = %0d", unknown);
+        $display("stopped_clock_misses = %0d", misses);
         $display("done");
         $finish;
     end
