@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the loop up from the APB bus, searches the oscillator band with vctrl parked, releases the loop, qualifies lock and watches it, and runs the frequency monitor. It has four clock domains. The bus clock (pclk) carries the register block and the power-up enables. The reference clock (ref_clk) carries the sequencer, the band search, lock detection and the monitor's window. The feedback clock (fb_clk) carries the monitor's count and the reference timeout. The 300 MHz div8 tap carries only a 16-state Johnson counter, which is eight flops and an inverter.
+The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the loop up from the APB bus, searches the oscillator band with vctrl parked, releases the loop, qualifies lock and watches it, and runs the frequency monitor. It has four clock domains. The bus clock (pclk) carries the register block and the power-up enables. The reference clock (ref_clk) carries the sequencer, the band search, lock detection and the monitor's window. The feedback clock (fb_clk) carries the monitor's count and the reference timeout. The 300 MHz div8 tap carries only a 16-state Johnson counter, which is eight flops, an inverter and one majority gate that makes it correct itself.
 
 | File | Holds |
 |---|---|
@@ -26,29 +26,44 @@ The control logic is the SystemVerilog top `mazik_ctrl` in `rtl/`. It powers the
 | phase_wide | in | ref_clk | PFD flag for a cycle with UP or DN wider than about 1 ns |
 | bias_en | out | pclk | bias enable |
 | osc_en | out | pclk | oscillator enable, 1 µs after bias_en |
-| pump_en | out | ref_clk | charge pump enable |
-| park | out | ref_clk | ties vctrl to vpark |
+| pump_en | out | ref_clk, gated on pclk | charge pump enable, low unless the bus domain runs the loop |
+| park | out | ref_clk, gated on pclk | ties vctrl to vpark, high unless the bus domain runs the loop |
 | band[3:0] | out | ref_clk | bank code, 0 the highest frequency |
 
 The logic is designed for a bus clock of at most 100 MHz. The oscillator enable follows the bias enable after 100 pclk cycles, which is 1 µs at 100 MHz, and a slower bus only lengthens that wait.
 
 ## Resets and crossings
 
-presetn resets every domain asynchronously, and each domain releases its own reset two of its own clock edges later. A domain whose clock is missing therefore stays in reset, with its outputs at their reset values. With no reference the loop stays parked with the pump off, while bias_en and osc_en still follow CTRL.enable.
+presetn resets every domain asynchronously, and each domain releases its own reset two of its own clock edges later. A domain whose clock is missing therefore stays in reset, with its outputs at their reset values. With no reference the loop stays parked with the pump off, while bias_en and osc_en still follow CTRL.enable. The reference timeout on fb_clk has a second reset, asserted while osc_en is low, because fb_clk stops with the oscillator and ref_lost would otherwise hold its last value.
+
+### Enable and a stopped reference
+
+A reference that stops freezes the reference domain, so a level written on pclk cannot reach it. The bus domain therefore sends each rise of CTRL.enable to the reference domain as a toggle, as it sends CTRL.restart. The sequencer goes to IDLE on every change of that toggle, and the domain returns the toggle as an acknowledge. Until the acknowledge of the latest rise arrives, and whenever osc_en is low, the bus domain holds the loop. It forces park high and pump_en low at the top, and STATUS.locked and STATUS.cal_done read 0. A re-enable before the reference returns therefore stays parked, and the reference's return starts a full band search. A rise written while an earlier one is still unacknowledged is sent once that acknowledge arrives, so every rise passes through IDLE.
+
+| Condition | park | pump_en | STATUS.locked, cal_done | STATUS.ref_lost |
+|---|---|---|---|---|
+| CTRL.enable low, or osc_en not yet high | 1 | 0 | 0 | not set, and the timeout is held in reset |
+| enable high, rise not yet acknowledged by the reference domain | 1 | 0 | 0 | set after MON_TIMEOUT feedback cycles without a reference toggle |
+| enable high and acknowledged | from the sequencer | from the sequencer | from the sequencer, locked also low while ref_lost is high | as above |
 
 | From | To | Signals | Crossing |
 |---|---|---|---|
-| pclk | ref_clk | enable, osc_en, restart toggle | two-flop synchroniser |
+| pclk | ref_clk | enable, osc_en, restart toggle, enable toggle | two-flop synchroniser |
 | pclk | ref_clk | manual_band, override, MON_WINDOW, MON_LOW, MON_HIGH | toggle handshake |
 | pclk | fb_clk | MON_TIMEOUT | toggle handshake |
 | div8 | ref_clk | Johnson state | two-flop synchroniser on every bit |
 | ref_clk | fb_clk | reference divided by 16, window toggle | two-flop synchroniser |
 | fb_clk | ref_clk | count toggle with the held window count | two-flop synchroniser on the toggle, count read once it has settled |
-| ref_clk | pclk | locked, cal_done, event toggles of cal_fail, lock_lost and freq_err | two-flop synchroniser |
+| ref_clk | pclk | locked, cal_done, event toggles of cal_fail, lock_lost and freq_err, enable acknowledge | two-flop synchroniser |
+| pclk | fb_clk | osc_en, as the reference timeout's reset | reset synchroniser, asserted at once and released on fb_clk |
 | ref_clk | pclk | band, SEARCH_COUNT, MON_COUNT | toggle handshake |
 | fb_clk | pclk | ref_lost | two-flop synchroniser |
 
 No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period. The constraints hold it under 2.78 ns, the period of a free-running divider at 360 MHz (flow/constraint.sdc). The reference domain decodes the state into a register and adds its advance to a 12-bit count one cycle later, because the decode and the add together do not fit one reference cycle at the slow library corner. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
+
+Every band at every corner gives 2.6 to 3.4 states a reference cycle, so one cycle's advance reads 2 to 4, or 1 to 5 when a sample falls on a bit in flight. The domain flags any other advance. A reference gap stretches one reference cycle, and its advance, read modulo 16, then lands outside 1 to 5 unless the gap happens to alias into that range, in which case the trial's count moves by at most 2.
+
+The Johnson counter's bit 5 takes the majority of bits 4, 0 and 5, which equals bit 4 on the sixteen legal states. A plain Johnson counter keeps any other state, left by an upset, in a cycle of its own that only presetn leaves. With the majority gate every one of the 256 states reaches the legal sequence within 13 div8 edges.
 
 A handshake copies its source into a holding register only when the last transfer has been acknowledged and the source differs from the last copy. The target loads the holding register when it sees the synchronised request change, so the data is stable by then. A burst of writes therefore ends with the last value in the target.
 
@@ -64,6 +79,7 @@ Setting CTRL.enable raises bias_en at once and osc_en 1 µs later, with or witho
 | SETTLE | park, trial code | 16 cycles have passed | COUNT, or ACQUIRE after a retry or with the manual band |
 | COUNT | park, trial code | 256 cycles have passed and the count is plausible | SETTLE for the next bit, ACQUIRE after the LSB |
 | COUNT | park | the count is outside 650 to 880, or moved by under 3 from the last trial | FAILED (cal_fail) |
+| COUNT | park | 256 cycles have passed and one cycle's div8 advance was outside 1 to 5 | SETTLE to count the same code again, or FAILED (cal_fail) at the fourth such trial of a calibration |
 | COUNT (recount) | park | 256 cycles have passed | SETTLE toward the retry band, or FAILED |
 | ACQUIRE | released, pump on | 128 consecutive cycles with phase_wide low | LOCKED (locked, cal_done) |
 | ACQUIRE | released, pump on | 600 cycles (6 µs) have passed, first time | SETTLE toward the retry band, or COUNT to measure the selected band first |
@@ -71,7 +87,7 @@ Setting CTRL.enable raises bias_en at once and osc_en 1 µs later, with or witho
 | LOCKED | released, pump on | 4 consecutive wide cycles | LOCKED with locked low and lock_lost set, locked again after 128 clean cycles |
 | any but IDLE | | 32 reference cycles with no div8 change in WAKE, SETTLE, COUNT or ACQUIRE | FAILED (cal_fail), parked |
 | any but IDLE | | CTRL.restart | START |
-| any | | CTRL.enable low | IDLE |
+| any | | CTRL.enable low, or a rise of CTRL.enable arriving as a toggle | IDLE |
 
 After a failure found by the counts or the watchdog the loop stays parked with the pump off, because the oscillator cannot be trusted. After a failure to lock the loop is left running in the last band, so the monitor can still measure and flag its frequency. With CTRL.manual_band set the search is skipped, the band is BAND.override, and a lock timeout ends in cal_fail with no retry.
 
@@ -81,7 +97,7 @@ A trial keeps its bit when its div8 count exceeds 764. One count is 3.125 MHz of
 
 ### Oscillator checks
 
-The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait.
+The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait. A trial in which one reference cycle's div8 advance lies outside 1 to 5 is counted again, and the fourth such trial in one calibration ends in cal_fail, parked. A reference gap inside a trial therefore costs a trial's time instead of moving the search by up to 12 counts. The repeats add at most 8.2 µs to a calibration.
 
 ### Retry direction
 
@@ -93,11 +109,16 @@ Acquisition takes up to about 2 µs when the phase at release is unfavourable, a
 
 ## Frequency monitor
 
-The reference side ends a window every MON_WINDOW reference cycles by flipping a toggle, and loads the window length and bounds for the next window at that moment. The feedback side counts fb_clk cycles between changes of the synchronised toggle and returns the count with a toggle of its own. The reference side stores it in MON_COUNT and raises freq_err when it lies outside [MON_LOW, MON_HIGH]. A locked loop gives MON_WINDOW exactly, or one count either side when the two clocks' edges coincide.
+The reference side ends a window every MON_WINDOW reference cycles by flipping a toggle, and loads the window length and bounds for the next window at that moment. The feedback side counts fb_clk cycles between changes of the synchronised toggle and returns the count with a toggle of its own. The reference side stores it in MON_COUNT and raises freq_err when it lies outside the bounds that the window started with. A locked loop gives MON_WINDOW exactly, or one count either side when the two clocks' edges coincide.
 
-Windows are judged only when the loop has been released for good, which is in LOCKED and after a failure to lock. A window must begin and end in that condition, so a window that spans the search or a restart is stored but never flagged. A window that ends before the answer to the previous one has arrived counts as zero and is flagged, so a dead feedback clock cannot hang the monitor.
+Windows are judged only when the loop has been released for good, which is in LOCKED and after a failure to lock. The condition must hold at every reference cycle from the window's start until its answer arrives, so a window that spans the search, a restart or CTRL.enable off and on is stored but never flagged. A window is also not judged when MON_WINDOW, MON_LOW or MON_HIGH in the reference domain differ at its end from those it started with, so the three may be written in any order while locked. A window that ends before the answer to the previous one has arrived counts as zero and is flagged, so a dead feedback clock cannot hang the monitor.
 
-The feedback side also counts fb_clk cycles since the last change of the synchronised reference toggle. After MON_TIMEOUT cycles (at least 48, against the toggle's 8 cycles) it raises ref_lost, which it clears when the toggle moves again. STATUS.locked reads low while ref_lost is high, since the reference domain is frozen then.
+| A window is judged when | Otherwise |
+|---|---|
+| the loop was in LOCKED, or failed to lock and left running, at every cycle from the window's start to its answer | stored in MON_COUNT, not judged |
+| MON_WINDOW, MON_LOW and MON_HIGH in the reference domain at the window's end equal those it started with | stored in MON_COUNT, not judged |
+
+The feedback side also counts fb_clk cycles since the last change of the synchronised reference toggle. After MON_TIMEOUT cycles (at least 48, against the toggle's 8 cycles) it raises ref_lost, which it clears when the toggle moves again. STATUS.locked reads low while ref_lost is high, since the reference domain is frozen then. The timeout is held in reset while osc_en is low, and the sticky ref_lost is set only while osc_en is high, so a disabled loop raises no ref_lost.
 
 ## Registers
 
@@ -111,12 +132,12 @@ Addresses are byte addresses on the 6-bit APB address, 16 bits a register. Addre
 | | | 3 irq_enable | RW | 0 | drives irq from the sticky STATUS bits |
 | 0x04 | BAND | 3:0 override | RW | 8 | band code used with manual_band |
 | | | 7:4 selected | R | 8 | band code in use |
-| 0x08 | STATUS | 0 locked | R | 0 | lock qualified and held |
-| | | 1 cal_done | R | 0 | the search and first lock have completed |
+| 0x08 | STATUS | 0 locked | R | 0 | lock qualified and held, 0 while disabled, before the reference domain has taken the latest enable, or while ref_lost is high |
+| | | 1 cal_done | R | 0 | the search and first lock have completed, 0 while disabled or before the reference domain has taken the latest enable |
 | | | 2 cal_fail | W1C | 0 | watchdog, implausible count or failed lock |
 | | | 3 lock_lost | W1C | 0 | four consecutive wide cycles after lock |
-| | | 4 freq_err | W1C | 0 | a judged monitor count outside the bounds |
-| | | 5 ref_lost | W1C | 0 | no reference toggle for MON_TIMEOUT feedback cycles |
+| | | 4 freq_err | W1C | 0 | a judged monitor count outside the bounds its window started with |
+| | | 5 ref_lost | W1C | 0 | no reference toggle for MON_TIMEOUT feedback cycles while osc_en is high |
 | 0x0C | MON_WINDOW | 12:0 | RW | 1024 | window in reference cycles, held to 16 to 4096 on write |
 | 0x10 | MON_LOW | 15:0 | RW | 1022 | lowest accepted count |
 | 0x14 | MON_HIGH | 15:0 | RW | 1026 | highest accepted count |
@@ -138,24 +159,36 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | retry_direction | code 6 selected after code 7 was dropped, and code 6 cannot tune, so the retry must go to 7 | 12, 14 |
 | retry_recount | every bit dropped and code 0 cannot tune, so code 0 is counted and the retry goes to 1 | 14 |
 | slow_acquisition | half a cycle of phase error at release and a slower loop, 3.2 µs to lock with no retry | 13 |
-| delayed_oscillator | oscillator 0.2 µs later than its budget, calibration still succeeds | 15 |
+| delayed_oscillator | oscillator 0.2 µs later than its budget, osc_en 1 µs after bias_en, the first trial ending 2.73 to 2.82 µs after the first div8 edge, calibration still succeeds | 15 |
 | dead_oscillator | cal_fail and irq within 2.5 µs, loop parked | 9 |
-| free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz whatever the code, cal_fail within 8 µs | 25 |
+| free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz and fb_clk at a third of that, whatever the code, cal_fail within 8 µs | 25 |
 | reference_held | reference stopped before enable, bias_en and osc_en high, ref_lost and irq | 9 |
 | reference_stop | reference stopped after lock, ref_lost and irq, locked cleared | 9 |
 | miss_fast_0p1, _1, miss_slow_0p1, _1 | every band 0.1% or 1% beyond 2.4 GHz at its window's end, cal_fail and then freq_err | 3 |
 | wide_after_lock | three wide cycles tolerated, four raise lock_lost and irq, relock after clearing | 3 |
-| monitor_reprogram | windows of 100 and 4096, bounds below and above the count | |
+| monitor_reprogram | MON_WINDOW, MON_LOW and MON_HIGH written together while locked to 100 and to 4096 with no clear afterwards and no freq_err, bounds below and above the count | 37 |
 | quiet_lead, quiet_zero, quiet_lag | fb locked at -50, 0 and +50 ps for 10^4 cycles with no flag | 8 |
 | registers | reset values, every register written and read, limits on write, write-1-to-clear, irq masking | |
 | reset_in_search | reset during the second trial, outputs at reset values, then a full cold start | |
 | restart | CTRL.restart after lock, a new search and lock | |
 | manual_band | a reachable override band locks with no search, code 15 ends in cal_fail and freq_err | |
+| stopped_disable | reference stopped after lock, then CTRL.enable cleared and STATUS cleared: STATUS stays 0, no irq, parked with the pump off throughout | 36 |
+| stopped_reenable | as stopped_disable, then enabled again with no reference: never released, locked and cal_done low, ref_lost raised again | 36 |
+| stopped_return | as stopped_reenable, then the reference returns: lock only after a full band search (over 11 µs), no flag | 36 |
+| restart_in_window | a 4096-cycle window with bounds 4094 to 4098, CTRL.restart 3 µs after a window's end, the window across the relock counted outside the bounds and not judged, the next window judged clean | 38 |
+| enable_in_window | as restart_in_window with CTRL.enable off for 2 µs and on again | 38 |
+| div8_states | each of the 256 states of the div8 counter set through the simulator and clocked, all reach the legal sequence within 13 edges and then follow it | 39 |
+| div8_upset | one bit of the div8 counter flipped through the simulator after lock to a state outside the sequence, the counter back in it within 0.1 µs, and a calibration after CTRL.restart locks on the expected band | 39 |
+| reference_gap_1 to _40 | 1, 2, 3, 4, 5, 7, 10, 20 and 40 reference edges missing during the first trial, whose code 8 lies 2.4 counts below the threshold, the search still ends on code 7 with no flag | 40 |
 
-The reset test (`benches/reset.py`, `make reset`) runs `mazik_ctrl` in Icarus with every input unknown during reset and all four clocks running, and counts output bits that are not 0 or 1 at the end of reset and after release.
+The free-running rates of div8 and fb_clk are the parameters FREE_DIV8_HZ, FREE_FEEDBACK_HZ, FREE_FAST_DIV8_HZ and FREE_FAST_FEEDBACK_HZ at the top of `benches/logic/logic_tb.sv`. They are still 290 and 360 MHz for div8, with fb_clk at a third of that, and are to be set to the rates measured on transistors with the tank still.
+
+In the reference_gap cases a gap of 5 or 10 edges aliases into an advance of 1 to 5 and is not seen. The trial's count then moves by at most 2, which leaves code 8 below the threshold here, and the search ends on code 7 as without the gap. Every other gap length is seen and the trial counted again once, which the first release shows 2.73 µs later.
+
+The reset test (`benches/reset.py`, `make reset`) runs `mazik_ctrl` in Icarus with every input unknown during reset and all four clocks running, and counts output bits that are not 0 or 1 at the end of reset and after release. It then resets the design three more times with one of ref_clk, fb_clk and div8 stopped during and for 0.5 µs after reset. It counts as a miss a domain whose reset is released with no clock, the loop not parked at band 8 with no ref_clk, and a domain still in reset 0.2 µs after its clock returns. It prints stopped_clock_misses and fails when it is not 0.
 
 | Run | Result | CPU time |
 |---|---|---|
-| logic bench, `signoff sim signoff/mazik.toml logic --corner typical` | 261 checks, 0 failures | 21 s, most of it the Verilator build |
-| reset test, `python3 benches/reset.py` | 0 unknown output bits | 0.1 s |
-| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 130 failures out of 261 checks | 24 s |
+| logic bench, `signoff sim signoff/mazik.toml logic --corner typical -j 1 --out build/sim/logic` | 468 checks, 0 failures | 44 s, of which about 15 s the cases and the rest the Verilator build |
+| reset test, `signoff sim signoff/mazik.toml reset --corner typical -j 1 --out build/sim/reset` | 0 unknown output bits, 0 stopped-clock misses | 0.1 s |
+| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 214 failures out of 468 checks | 47 s |

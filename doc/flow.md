@@ -20,15 +20,15 @@ Every delay is derated by 5%, early by 0.95 and late by 1.05. fb_clk and div8 ar
 | fb_clk | 8.333 | 100 MHz |
 | div8 | 2.778 | 300 MHz |
 
-The clocks are asynchronous. Every crossing goes through a two-flop synchroniser or a toggle handshake, so no crossing has a hold check, and its data delay is held under one period of the capturing clock, without clock latency. A handshake loads its data two synchroniser stages after the request, so this bounds the skew among its bits well inside that time. The Johnson state from div8 to ref_clk is held under one div8 period, so a sample sees at most one bit in flight. presetn is asynchronous and is released in each domain by that domain's own synchroniser. The APB ports have 30% of the bus period outside, the outputs to the analog side 20% of their clock's period, and phase_wide, which enters a synchroniser, only its setup to ref_clk.
+The clocks are asynchronous. Every crossing goes through a two-flop synchroniser or a toggle handshake, so no crossing has a hold check, and its data delay is held under one period of the capturing clock, without clock latency. A handshake loads its data two synchroniser stages after the request, so this bounds the skew among its bits well inside that time. The Johnson state from div8 to ref_clk is held under one div8 period, so a sample sees at most one bit in flight. presetn is asynchronous and is released in each domain by that domain's own synchroniser. osc_en also resets the feedback domain's reference timeout through a synchroniser of its own, so the path from osc_en to it is a crossing from pclk to fb_clk under the same bound. park and pump_en leave through a gate driven by a pclk flop, which is a crossing from pclk to their ref_clk output budget. The APB ports have 30% of the bus period outside, the outputs to the analog side 20% of their clock's period, and phase_wide, which enters a synchroniser, only its setup to ref_clk.
 
 ## Placement and routing
 
-The core is sized for 35% utilisation, which gives a die of 307.16 µm square. Every cell is padded by two sites on each side in global placement and one in detailed placement, so no two cells abut, and the padded cells fill 55% of the core. The placement density of 0.56 spreads them evenly over all of it. Global routing holds back half of met1 and 0.2 of the other layers (flow/fastroute.tcl), against 0.2 on every layer in the platform's file.
+The core is sized for 35% utilisation, which gives a die of 311.86 µm square on this RTL (307.16 µm on the earlier one). Every cell is padded by two sites on each side in global placement and one in detailed placement, so no two cells abut, and the padded cells fill 55% of the core. The placement density of 0.56 spreads them evenly over all of it. Global routing holds back half of met1 and 0.2 of the other layers (flow/fastroute.tcl), against 0.2 on every layer in the platform's file.
 
 | Setting | Value | Reason |
 |---|---|---|
-| CORE_UTILIZATION | 35 | die of 307.16 µm, as before |
+| CORE_UTILIZATION | 35 | die of 311.86 µm on this RTL |
 | PLACE_DENSITY | 0.56 | the padded cells fill 55% of the core, so they spread over all of it |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT | 2 | padded cells leave room for the detailed placer's gaps |
 | CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | no two cells abut |
@@ -38,27 +38,28 @@ With a density of 0.55 and no padding, the cells covered about two thirds of the
 
 ## Results
 
-The figures below come from `signoff sim signoff/mazik.toml flow --out build/sim/flow -j 2` on the RTL of this commit (2,774 cells after synthesis), on this machine with other work beside it. The earlier settings (density 0.55, no padding, the platform's layer adjustment) were rerun on the same machine just before, with the same figures as the last CI run, whose CPU times stand in brackets. Both runs used four threads.
+The figures below come from `signoff sim signoff/mazik.toml flow -j 1 --out build/sim/flow` with FLOW_CORES=1 on the RTL with the enable handshake, the self-correcting div8 counter and the repeated search trial (2,975 cells after synthesis), on this machine with other work beside it. The earlier column is the earlier RTL's run with the same settings (2,774 cells after synthesis, four threads), as recorded in this document before.
 
-| Figure | Earlier settings | These settings | Limit |
+| Figure | Earlier RTL | This RTL | Limit |
 |---|---|---|---|
-| Worst setup slack at slow (ns) | 0.62 | 0.84 | at least 0 |
-| Worst setup slack at fast (ns) | 1.99 | 1.99 | at least 0 |
-| Worst hold slack at slow (ns) | 0.28 | 0.30 | at least 0 |
-| Worst hold slack at fast (ns) | 0.12 | 0.10 | at least 0 |
+| Worst setup slack at slow (ns) | 0.84 | 0.57 | at least 0 |
+| Worst setup slack at fast (ns) | 1.99 | 1.97 | at least 0 |
+| Worst hold slack at slow (ns) | 0.30 | 0.24 | at least 0 |
+| Worst hold slack at fast (ns) | 0.10 | 0.09 | at least 0 |
 | Routing violations after detailed routing | 0 | 0 | 0 |
-| Cells without fill and taps | 2,985 | 3,002 | |
-| Area of cells (µm²) and utilisation | 37,699, 41% | 37,606, 41% | |
-| Die (µm) | 307.16 square | 307.16 square | |
-| Violations after the first detailed routing pass | 1,562 | 892 | |
-| Detailed routing passes | 8, and 4 after two antenna diodes | 5 | |
-| User CPU of the flow's steps (s) | 965 (1,033) | 327 | |
-| of which global placement (s) | 22 (54) | 12 | |
-| of which global routing (s) | 157 (143) | 75 | |
-| of which detailed routing (s) | 732 (779) | 191 | |
-| User CPU of the whole script (s) | not measured | 343 | |
-| Wall time (minutes) | 6.3 | 2.7 | |
+| Cells without fill and taps | 3,002 | 3,199 | |
+| Area of cells (µm²) and utilisation | 37,606, 41% | 38,901, 41% | |
+| Die (µm) | 307.16 square | 311.86 square | |
+| Violations after the first detailed routing pass | 892 | 893 | |
+| Detailed routing passes | 5 | 5, then one antenna diode and a short reroute | |
+| User CPU of the flow's steps (s) | 327 (four threads) | 537 (one thread) | |
+| of which global routing (s) | 75 | 109 | |
+| of which detailed routing (s) | 191 | 353 | |
+| User CPU of the whole script (s) | 343 | 555 | |
+| Wall time (minutes) | 2.7 | 9.5 | |
 
-The same route, run again by `flow/run.py --cores 2` and once inside the comparison of the settings, took 401 and 374 s of flow CPU, so the CPU of one run scatters by about 20% with the machine's load while the route and the slack stay the same to the last digit.
+The worst setup path at slow is now the div8 counter's majority gate, from bit 5 through a maj3_1 back to bit 5, with 0.57 ns left of the 2.78 ns period. The plain shift paths keep about 1.5 ns. The div8 domain therefore closes at slow up to about 450 MHz, against about 780 MHz for the shift register alone, and both are far below the 1.1 to 1.3 GHz that a free-running CML stage could give (design review row 39). The SDC still times div8 at 360 MHz.
 
-The first run missed setup at the slow corner by 0.32 ns, in the reference domain's decode of the Johnson state, which fed its 12-bit count in the same cycle. A second run, with the decode registered, missed nothing but met setup by only 0.05 ns, from the sequencer's subtraction of the window start into its trial decisions. The window's count is now registered as well, and each trial is judged one cycle after its 256 cycles. Both changes are in the logic bench and the monitor bench, which passed after them.
+The run took one thread where the earlier one took four, and the flow's CPU scatters by about 20% with the machine's load, so the CPU figures are not a like-for-like comparison.
+
+The first run on the earlier settings missed setup at the slow corner by 0.32 ns, in the reference domain's decode of the Johnson state, which fed its 12-bit count in the same cycle. A second run, with the decode registered, missed nothing but met setup by only 0.05 ns, from the sequencer's subtraction of the window start into its trial decisions. The window's count is now registered as well, and each trial is judged one cycle after its 256 cycles. Both changes are in the logic bench and the monitor bench, which passed after them.
