@@ -90,7 +90,7 @@ def cases(corner_tables):
     # Every bit dropped: code 0 was never counted, and it cannot tune
     listed.append(("retry_recount", "retry_recount", tables.stepped(typical, 0, 2.410e9, 25e6, broken={0})))
 
-    for name in ("delayed_oscillator", "dead_oscillator", "free_divider", "free_divider_fast",
+    for name in ("delayed_oscillator", "dead_oscillator", "free_divider", "free_divider_fast", "free_divider_cml",
                  "reference_held", "reference_stop", "wide_after_lock", "monitor_reprogram",
                  "quiet_lead", "quiet_zero", "quiet_lag", "registers", "reset_in_search", "restart",
                  "stopped_disable", "stopped_reenable", "stopped_return", "restart_in_window", "enable_in_window",

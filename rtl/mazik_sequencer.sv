@@ -7,7 +7,8 @@
 // missing div8, a count outside the bands' range or a count that does not move
 // between trials also ends in cal_fail. A trial in which one reference cycle shows
 // a div8 advance that no band gives, as after a reference gap, is counted again, and
-// a fourth such trial in one calibration ends in cal_fail.
+// a fourth such trial in one calibration ends in cal_fail. Three such cycles in one
+// trial end it in cal_fail at once, since a gap gives only one.
 module mazik_sequencer (
     input  logic        clk,
     input  logic        reset_n,
@@ -42,6 +43,7 @@ module mazik_sequencer (
     localparam int LOCK_TIMEOUT   = 600;
     localparam int WATCHDOG       = 32;
     localparam int REPEAT_LIMIT   = 3;
+    localparam int JUMP_LIMIT     = 3;
 
     // div8 counts over 256 reference cycles (one count is 3.125 MHz)
     localparam logic [11:0] THRESHOLD  = 12'd764;
@@ -82,7 +84,7 @@ module mazik_sequencer (
     logic [2:0]  wide_cycles;
     logic [5:0]  watchdog_timer;
     logic [11:0] last_div8_count;
-    logic        trial_jump;
+    logic [1:0]  trial_jumps;
     logic [1:0]  repeats;
 
     // Count of each trial with its code
@@ -150,7 +152,7 @@ module mazik_sequencer (
             search_count     <= '0;
             watchdog_timer   <= '0;
             last_div8_count  <= '0;
-            trial_jump       <= 1'b0;
+            trial_jumps      <= '0;
             repeats          <= '0;
             trial_valid      <= '0;
             for (int i = 0; i < 4; i++) begin
@@ -161,9 +163,9 @@ module mazik_sequencer (
             last_div8_count <= div8_count;
             timer           <= timer + 10'd1;
 
-            // Advance outside any band's since the trial's count started
-            if (div8_jump)
-                trial_jump <= 1'b1;
+            // Cycles with an advance outside any band's since the trial's count started
+            if (div8_jump && trial_jumps != 2'(JUMP_LIMIT))
+                trial_jumps <= trial_jumps + 2'd1;
 
             // Oscillator watchdog
             if (!watchdog_active || div8_count != last_div8_count)
@@ -232,7 +234,7 @@ module mazik_sequencer (
                         if (timer == 10'(SETTLE_CYCLES - 1)) begin
                             timer       <= '0;
                             count_start <= div8_count;
-                            trial_jump  <= 1'b0;
+                            trial_jumps <= '0;
                             if (purpose == RELEASE) begin
                                 state   <= ACQUIRE;
                                 park    <= 1'b0;
@@ -245,7 +247,11 @@ module mazik_sequencer (
                     end
 
                     COUNT: begin
-                        if (timer == 10'(COUNT_CYCLES) && trial_jump) begin
+                        if (trial_jumps == 2'(JUMP_LIMIT)) begin
+                            timer           <= '0;
+                            state           <= FAILED;
+                            cal_fail_toggle <= ~cal_fail_toggle;
+                        end else if (timer == 10'(COUNT_CYCLES) && trial_jumps != 2'd0) begin
                             timer <= '0;
                             if (repeats == 2'(REPEAT_LIMIT)) begin
                                 state           <= FAILED;

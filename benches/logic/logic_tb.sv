@@ -15,13 +15,16 @@ module logic_tb;
     localparam real BIAS_SECONDS   = 1.0e-6;
     localparam real START_SECONDS  = 0.3e-6;
 
-    // Free-running divider with the tank still (cases free_divider and free_divider_fast).
-    // These are the rates of div8 and fb_clk to set from the divider's measurement on
-    // transistors. fb_clk is taken as div8 / 3, as if the TSPC stages follow.
+    // Free-running divider with the tank still (cases free_divider, free_divider_fast and
+    // free_divider_cml). These are the rates of div8 and fb_clk to set from the divider's
+    // measurement on transistors. fb_clk is taken as div8 / 3, as if the TSPC stages follow.
+    // The third pair is the estimate of a div8 that follows the CML stage's free-running rate.
     localparam real FREE_DIV8_HZ          = 290.0e6;
     localparam real FREE_FEEDBACK_HZ      = FREE_DIV8_HZ / 3.0;
     localparam real FREE_FAST_DIV8_HZ     = 360.0e6;
     localparam real FREE_FAST_FEEDBACK_HZ = FREE_FAST_DIV8_HZ / 3.0;
+    localparam real FREE_CML_DIV8_HZ      = 1.2e9;
+    localparam real FREE_CML_FEEDBACK_HZ  = FREE_CML_DIV8_HZ / 3.0;
 
     localparam logic [5:0] CTRL         = 6'h00;
     localparam logic [5:0] BAND         = 6'h04;
@@ -724,11 +727,15 @@ module logic_tb;
             end
 
             // div8 free-running at a rate that no band code moves
-            "free_divider", "free_divider_fast": begin
-                free_div8_hz = case_name == "free_divider" ? FREE_DIV8_HZ : FREE_FAST_DIV8_HZ;
-                free_feedback_hz = case_name == "free_divider" ? FREE_FEEDBACK_HZ : FREE_FAST_FEEDBACK_HZ;
+            "free_divider", "free_divider_fast", "free_divider_cml": begin
+                free_div8_hz = case_name == "free_divider" ? FREE_DIV8_HZ
+                             : case_name == "free_divider_fast" ? FREE_FAST_DIV8_HZ : FREE_CML_DIV8_HZ;
+                free_feedback_hz = case_name == "free_divider" ? FREE_FEEDBACK_HZ
+                                 : case_name == "free_divider_fast" ? FREE_FAST_FEEDBACK_HZ : FREE_CML_FEEDBACK_HZ;
                 reset_and_start(ENABLE | IRQ_ENABLE);
                 expect_flag(case_name, CAL_FAIL, 8.0);
+                $display("cal_fail %0.2f us after enable with div8 at %0.0f MHz", now_us() - enable_time,
+                         free_div8_hz * 1.0e-6);
                 apb_read(STATUS, status);
                 check((status & LOCKED) == 0, {case_name, " not locked"});
             end
