@@ -79,7 +79,8 @@ Setting CTRL.enable raises bias_en at once and osc_en 1 µs later, with or witho
 | SETTLE | park, trial code | 16 cycles have passed | COUNT, or ACQUIRE after a retry or with the manual band |
 | COUNT | park, trial code | 256 cycles have passed and the count is plausible | SETTLE for the next bit, ACQUIRE after the LSB |
 | COUNT | park | the count is outside 650 to 880, or moved by under 3 from the last trial | FAILED (cal_fail) |
-| COUNT | park | 256 cycles have passed and one cycle's div8 advance was outside 1 to 5 | SETTLE to count the same code again, or FAILED (cal_fail) at the fourth such trial of a calibration |
+| COUNT | park | 256 cycles have passed and one or two cycles' div8 advance was outside 1 to 5 | SETTLE to count the same code again, or FAILED (cal_fail) at the fourth such trial of a calibration |
+| COUNT | park | a third cycle with a div8 advance outside 1 to 5 | FAILED (cal_fail) at once |
 | COUNT (recount) | park | 256 cycles have passed | SETTLE toward the retry band, or FAILED |
 | ACQUIRE | released, pump on | 128 consecutive cycles with phase_wide low | LOCKED (locked, cal_done) |
 | ACQUIRE | released, pump on | 600 cycles (6 µs) have passed, first time | SETTLE toward the retry band, or COUNT to measure the selected band first |
@@ -97,7 +98,7 @@ A trial keeps its bit when its div8 count exceeds 764. One count is 3.125 MHz of
 
 ### Oscillator checks
 
-The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait. A trial in which one reference cycle's div8 advance lies outside 1 to 5 is counted again, and the fourth such trial in one calibration ends in cal_fail, parked. A reference gap inside a trial therefore costs a trial's time instead of moving the search by up to 12 counts. The repeats add at most 8.2 µs to a calibration.
+The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait. A trial in which one or two reference cycles' div8 advance lies outside 1 to 5 is counted again, and the fourth such trial in one calibration ends in cal_fail, parked. A reference gap inside a trial therefore costs a trial's time instead of moving the search by up to 12 counts, and the repeats add at most 8.2 µs to a calibration. A gap gives one such cycle, so a third one in a trial means that div8 itself is wrong, and the trial ends in cal_fail at once. A divider free-running between about 550 MHz and 1.5 GHz advances 6 to 15 states a cycle and fails this way within a few cycles of the first trial's count. Below that its count lies outside 650 to 880 or does not move between trials. The free_divider_fast case run by hand at rates from 290 MHz to 1.5 GHz on this logic gave cal_fail 6.97 µs after enable at 290 MHz, 4.23 µs from 360 to 500 MHz and 1.73 µs from 600 MHz to 1.5 GHz.
 
 ### Retry direction
 
@@ -161,7 +162,8 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | slow_acquisition | half a cycle of phase error at release and a slower loop, 3.2 µs to lock with no retry | 13 |
 | delayed_oscillator | oscillator 0.2 µs later than its budget, osc_en 1 µs after bias_en, the first trial ending 2.73 to 2.82 µs after the first div8 edge, calibration still succeeds | 15 |
 | dead_oscillator | cal_fail and irq within 2.5 µs, loop parked | 9 |
-| free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz and fb_clk at a third of that, whatever the code, cal_fail within 8 µs | 25 |
+| free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz and fb_clk at a third of that, whatever the code, cal_fail within 8 µs (at 6.97 and 4.23 µs) | 25 |
+| free_divider_cml | div8 free-running at 1.2 GHz, the estimate of a div8 that follows the CML stage, cal_fail within 8 µs (at 1.73 µs) | 39 |
 | reference_held | reference stopped before enable, bias_en and osc_en high, ref_lost and irq | 9 |
 | reference_stop | reference stopped after lock, ref_lost and irq, locked cleared | 9 |
 | miss_fast_0p1, _1, miss_slow_0p1, _1 | every band 0.1% or 1% beyond 2.4 GHz at its window's end, cal_fail and then freq_err | 3 |
@@ -181,7 +183,7 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | div8_upset | one bit of the div8 counter flipped through the simulator after lock to a state outside the sequence, the counter back in it within 0.1 µs, and a calibration after CTRL.restart locks on the expected band | 39 |
 | reference_gap_1 to _40 | 1, 2, 3, 4, 5, 7, 10, 20 and 40 reference edges missing during the first trial, whose code 8 lies 2.4 counts below the threshold, the search still ends on code 7 with no flag | 40 |
 
-The free-running rates of div8 and fb_clk are the parameters FREE_DIV8_HZ, FREE_FEEDBACK_HZ, FREE_FAST_DIV8_HZ and FREE_FAST_FEEDBACK_HZ at the top of `benches/logic/logic_tb.sv`. They are still 290 and 360 MHz for div8, with fb_clk at a third of that, and are to be set to the rates measured on transistors with the tank still.
+The free-running rates of div8 and fb_clk are the parameters FREE_DIV8_HZ, FREE_FEEDBACK_HZ, FREE_FAST_DIV8_HZ, FREE_FAST_FEEDBACK_HZ, FREE_CML_DIV8_HZ and FREE_CML_FEEDBACK_HZ at the top of `benches/logic/logic_tb.sv`. They are still 290, 360 and 1,200 MHz for div8, with fb_clk at a third of that, and are to be set to the rates measured on transistors with the tank still. The testbench samples the Johnson state without the metastability or timing errors that a div8 domain run beyond its timed rate would show.
 
 In the reference_gap cases a gap of 5 or 10 edges aliases into an advance of 1 to 5 and is not seen. The trial's count then moves by at most 2, which leaves code 8 below the threshold here, and the search ends on code 7 as without the gap. Every other gap length is seen and the trial counted again once, which the first release shows 2.73 µs later.
 
@@ -189,6 +191,6 @@ The reset test (`benches/reset.py`, `make reset`) runs `mazik_ctrl` in Icarus wi
 
 | Run | Result | CPU time |
 |---|---|---|
-| logic bench, `signoff sim signoff/mazik.toml logic --corner typical -j 1 --out build/sim/logic` | 468 checks, 0 failures | 44 s, of which about 15 s the cases and the rest the Verilator build |
+| logic bench, `signoff sim signoff/mazik.toml logic --corner typical -j 1 --out build/sim/logic` | 471 checks, 0 failures | 34 s, of which about 15 s the cases and the rest the Verilator build |
 | reset test, `signoff sim signoff/mazik.toml reset --corner typical -j 1 --out build/sim/reset` | 0 unknown output bits, 0 stopped-clock misses | 0.1 s |
-| logic bench with `tests/faults/band_search_sign.patch` applied to a copy | 214 failures out of 468 checks | 47 s |
+| logic bench with `tests/faults/band_search_sign.patch` applied to a copy, through `signoff sim` | 214 failures out of 471 checks | 33 s |

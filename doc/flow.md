@@ -24,11 +24,11 @@ The clocks are asynchronous. Every crossing goes through a two-flop synchroniser
 
 ## Placement and routing
 
-The core is sized for 35% utilisation, which gives a die of 311.86 µm square on this RTL (307.16 µm on the earlier one). Every cell is padded by two sites on each side in global placement and one in detailed placement, so no two cells abut, and the padded cells fill 55% of the core. The placement density of 0.56 spreads them evenly over all of it. Global routing holds back half of met1 and 0.2 of the other layers (flow/fastroute.tcl), against 0.2 on every layer in the platform's file.
+The core is sized for 35% utilisation, which gives a die of 311.95 µm square on this RTL (307.16 µm on the earlier one). Every cell is padded by two sites on each side in global placement and one in detailed placement, so no two cells abut, and the padded cells fill 55% of the core. The placement density of 0.56 spreads them evenly over all of it. Global routing holds back half of met1 and 0.2 of the other layers (flow/fastroute.tcl), against 0.2 on every layer in the platform's file.
 
 | Setting | Value | Reason |
 |---|---|---|
-| CORE_UTILIZATION | 35 | die of 311.86 µm on this RTL |
+| CORE_UTILIZATION | 35 | die of 311.95 µm on this RTL |
 | PLACE_DENSITY | 0.56 | the padded cells fill 55% of the core, so they spread over all of it |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT | 2 | padded cells leave room for the detailed placer's gaps |
 | CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | no two cells abut |
@@ -38,28 +38,28 @@ With a density of 0.55 and no padding, the cells covered about two thirds of the
 
 ## Results
 
-The figures below come from `signoff sim signoff/mazik.toml flow -j 1 --out build/sim/flow` with FLOW_CORES=1 on the RTL with the enable handshake, the self-correcting div8 counter and the repeated search trial (2,975 cells after synthesis), on this machine with other work beside it. The earlier column is the earlier RTL's run with the same settings (2,774 cells after synthesis, four threads), as recorded in this document before.
+The figures below come from `signoff sim signoff/mazik.toml flow -j 1 --out build/sim/flow2` with FLOW_CORES=1 on the RTL with the enable handshake, the self-correcting div8 counter and the repeated search trial (2,952 cells after synthesis). The earlier RTL (2,774 cells after synthesis) was rerun the same way just after, in a copy of the project at the earlier commit, and gave the same route and slack as recorded before with four threads. Both ran on this machine with other work beside them.
 
 | Figure | Earlier RTL | This RTL | Limit |
 |---|---|---|---|
-| Worst setup slack at slow (ns) | 0.84 | 0.57 | at least 0 |
-| Worst setup slack at fast (ns) | 1.99 | 1.97 | at least 0 |
+| Worst setup slack at slow (ns) | 0.84 | 0.67 | at least 0 |
+| Worst setup slack at fast (ns) | 1.99 | 1.99 | at least 0 |
 | Worst hold slack at slow (ns) | 0.30 | 0.24 | at least 0 |
 | Worst hold slack at fast (ns) | 0.10 | 0.09 | at least 0 |
 | Routing violations after detailed routing | 0 | 0 | 0 |
-| Cells without fill and taps | 3,002 | 3,199 | |
-| Area of cells (µm²) and utilisation | 37,606, 41% | 38,901, 41% | |
-| Die (µm) | 307.16 square | 311.86 square | |
-| Violations after the first detailed routing pass | 892 | 893 | |
-| Detailed routing passes | 5 | 5, then one antenna diode and a short reroute | |
-| User CPU of the flow's steps (s) | 327 (four threads) | 537 (one thread) | |
-| of which global routing (s) | 75 | 109 | |
-| of which detailed routing (s) | 191 | 353 | |
-| User CPU of the whole script (s) | 343 | 555 | |
-| Wall time (minutes) | 2.7 | 9.5 | |
+| Cells without fill and taps | 3,002 | 3,175 | |
+| Area of cells (µm²) and utilisation | 37,606, 41% | 39,126, 41% | |
+| Die (µm) | 307.16 square | 311.95 square | |
+| Violations after the first detailed routing pass | 892 | 883 | |
+| Detailed routing passes | 5 | 5, then one antenna diode and three more | |
+| User CPU of the flow's steps (s) | 371 | 487 | |
+| of which global routing (s) | 80 | 81 | |
+| of which detailed routing (s) | 226 | 348 | |
+| User CPU of the whole script (s) | 388 | 503 | |
+| Wall time (minutes) | 6.7 | 8.6 | |
 
-The worst setup path at slow is now the div8 counter's majority gate, from bit 5 through a maj3_1 back to bit 5, with 0.57 ns left of the 2.78 ns period. The plain shift paths keep about 1.5 ns. The div8 domain therefore closes at slow up to about 450 MHz, against about 780 MHz for the shift register alone, and both are far below the 1.1 to 1.3 GHz that a free-running CML stage could give (design review row 39). The SDC still times div8 at 360 MHz.
+Most of the extra CPU is in detailed routing, which on this RTL went on after its five passes with an antenna diode and three more passes, where the earlier route needed none.
 
-The run took one thread where the earlier one took four, and the flow's CPU scatters by about 20% with the machine's load, so the CPU figures are not a like-for-like comparison.
+The worst setup path at slow is now the div8 counter's majority gate, from bit 5 through a maj3_1 back to bit 5, with 0.67 ns left of the 2.78 ns period. The plain shift paths keep about 1.5 ns. The div8 domain therefore closes at slow up to about 475 MHz, against about 780 MHz for the shift register alone, and both are below the 1.1 to 1.3 GHz that a free-running CML stage could give (design review row 39). The SDC still times div8 at 360 MHz.
 
 The first run on the earlier settings missed setup at the slow corner by 0.32 ns, in the reference domain's decode of the Johnson state, which fed its 12-bit count in the same cycle. A second run, with the decode registered, missed nothing but met setup by only 0.05 ns, from the sequencer's subtraction of the window start into its trial decisions. The window's count is now registered as well, and each trial is judged one cycle after its 256 cycles. Both changes are in the logic bench and the monitor bench, which passed after them.
