@@ -4,7 +4,8 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint flow noise model \
-        oscillator-tables cold-start-sweep temperature-ramp crossings divider-second-draw datasheet datasheet-runs test \
+        oscillator-tables cold-start-sweep temperature-ramp crossings divider-second-draw divider-free-running \
+        datasheet datasheet-runs test \
         pytest signoff pending clean
 
 all: tables loop
@@ -90,6 +91,19 @@ DIVIDER_JOBS ?= 2
 divider-second-draw:
 	signoff sim signoff/mazik.toml divider --seed $(DIVIDER_SEED) --corner typical,slow,fast -j $(DIVIDER_JOBS) \
 		--out build/divider-seed-$(DIVIDER_SEED)
+
+# Feedback chain with the tank still, outside CI, recorded in the note on the free-running chain: at
+# fast, slow_cold and typical the kicked chain and the chain started at full swing, then the chain after
+# the CML stage replaced by a drive of 4.4 or 5.2 GHz. One ngspice at a time, about 35 minutes.
+divider-free-running:
+	for corner in fast slow_cold typical; do \
+		$(PYTHON) benches/free_running.py --corner $$corner || exit 1; \
+		$(PYTHON) benches/free_running.py --corner $$corner --full-start || exit 1; \
+	done
+	$(PYTHON) benches/free_running.py --corner fast --drive 5.2e9 0.4 --stop 80e-9
+	$(PYTHON) benches/free_running.py --corner fast --drive 4.4e9 0.06 --stop 80e-9
+	$(PYTHON) benches/free_running.py --corner typical --drive 4.4e9 0.4 --stop 80e-9
+	$(PYTHON) benches/free_running.py --corner slow_cold --drive 4.4e9 0.4 --stop 80e-9
 
 # Datasheet: every bench at its corners into build/sim, then the figures and tables from those runs.
 # signoff sim exits 1 on a missed row, so one run's exit status must not stop the others. The collect step

@@ -2,8 +2,17 @@
 current_design mazik_ctrl
 
 # Clocks
-# fb_clk and div8 are set at the fastest rates they reach: the highest band at the fast
-# corner gives 112 and 335 MHz, and a free-running divider 120 and 360 MHz.
+# fb_clk and div8 are set 7.6% above the highest band at the fast corner, 2.677 GHz at the
+# window's end, which gives 112 and 335 MHz.
+# They are not timed at a free-running rate. With the tank still the feedback divider does not
+# run at typical, fast or slow_cold, so both clocks stop and the watchdog fails the calibration.
+# Were the CML stage to ring at 4.4 to 5.2 GHz (the earlier cells' ring reached 4.4 GHz), the
+# buffer and the TSPC stages would follow at fast and typical, giving div8 1.1 to 1.3 GHz and
+# fb_clk 367 to 433 MHz. The counter's dfrtp_1 alone takes 0.83 ns from clock to Q and 0.30 ns
+# of setup at the slow library corner, more than that 0.77 ns period. The logic then judges the
+# oscillator by its count: an advance of 11 to 13 a reference cycle gives a trial count of 2,816
+# to 3,328, outside 650 to 880, and cal_fail follows, as does the lock timeout for any count that
+# an erratic clock leaves.
 set pclk_period 10.0
 set ref_period  10.0
 set fb_period   8.333

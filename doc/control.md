@@ -48,7 +48,7 @@ presetn resets every domain asynchronously, and each domain releases its own res
 | ref_clk | pclk | band, SEARCH_COUNT, MON_COUNT | toggle handshake |
 | fb_clk | pclk | ref_lost | two-flop synchroniser |
 
-No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period. The constraints hold it under 2.78 ns, the period of a free-running divider at 360 MHz (flow/constraint.sdc). The reference domain decodes the state into a register and adds its advance to a 12-bit count one cycle later, because the decode and the add together do not fit one reference cycle at the slow library corner. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
+No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period. The constraints hold it under 2.78 ns, the period of div8 at 360 MHz, 7.6% above the highest band at the fast corner (flow/constraint.sdc). The reference domain decodes the state into a register and adds its advance to a 12-bit count one cycle later, because the decode and the add together do not fit one reference cycle at the slow library corner. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
 
 A handshake copies its source into a holding register only when the last transfer has been acknowledged and the source differs from the last copy. The target loads the holding register when it sees the synchronised request change, so the data is stable by then. A burst of writes therefore ends with the last value in the target.
 
@@ -81,7 +81,7 @@ A trial keeps its bit when its div8 count exceeds 764. One count is 3.125 MHz of
 
 ### Oscillator checks
 
-The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait.
+The oscillator is judged by its count and not only by the presence of div8. The earlier cells' CML divider free-ran with the tank still, and the feedback buffer and TSPC stages follow such a ring at fast and typical, so div8 can toggle while the oscillator is dead. Today's cells stand still with the tank still (Control logic flow, section Constraints). Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait.
 
 ### Retry direction
 

@@ -11,14 +11,37 @@ The control logic `mazik_ctrl` goes through the stock OpenROAD flow for sky130hd
 
 ## Constraints
 
-Every delay is derated by 5%, early by 0.95 and late by 1.05. fb_clk and div8 are constrained at the fastest rates they reach, which is a free-running divider, not at their rates in lock.
+Every delay is derated by 5%, early by 0.95 and late by 1.05. fb_clk and div8 are constrained 7.6% above their rates in the highest band at the fast corner, 2.677 GHz at the low end of the vctrl window (vco bench, extracted bank), which gives 112 and 335 MHz.
 
-| Clock | Period (ns) | Rate in lock |
+| Clock | Period (ns) | Rate in lock | Highest band at fast |
+|---|---|---|---|
+| pclk | 10.0 | at most 100 MHz | |
+| ref_clk | 10.0 | 100 MHz | |
+| fb_clk | 8.333 | 100 MHz | 112 MHz |
+| div8 | 2.778 | 300 MHz | 335 MHz |
+
+The div8 and fb_clk domains are not timed at a free-running rate of the feedback divider. With the tank still, the divider and everything after it stand still at typical, fast and slow_cold, and a start at full swing dies within a nanosecond (schematic, see the note on the feedback chain free-running with the tank still). Both clocks then stop, and the watchdog raises cal_fail 32 reference cycles after the start-up wait. The earlier cells' CML stage rang at 3.6 to 4.4 GHz. Driven in its place at 4.4 and 5.2 GHz, the feedback buffer and the TSPC stages follow at fast and typical, which would put div8 at 1.1 to 1.3 GHz and fb_clk at 367 to 433 MHz, and at slow_cold the buffer does not follow 4.4 GHz. The logic cannot be timed there. OpenSTA was run by hand on the routed netlist and SPEF of the datasheet's flow run of this RTL (`flow_typical`), with these constraints and only the two periods changed, div8 to 0.769 ns and fb_clk to 2.31 ns. With today's periods the same script gives that run's own worst div8 paths, 0.844 ns of setup slack at slow and 1.994 ns at fast.
+
+| Path at div8 0.769 ns, fb_clk 2.31 ns | Slack at slow (ns) | Slack at fast (ns) |
 |---|---|---|
-| pclk | 10.0 | at most 100 MHz |
-| ref_clk | 10.0 | 100 MHz |
-| fb_clk | 8.333 | 100 MHz |
-| div8 | 2.778 | 300 MHz |
+| Johnson counter, one bit to the next | -0.462 | 0.333 |
+| div8 reset release (recovery) | -1.165 | -0.015 |
+| fb_clk domain, reference timeout | -3.654 | 0.400 |
+| fb_clk reset release (recovery) | -0.085 | 1.356 |
+
+The counter's sky130_fd_sc_hd__dfrtp_1 alone takes 0.83 ns from clock to Q and 0.30 ns of setup at ss_100C_1v60, more than the 0.77 ns period, so a shift register of that flip-flop cannot close there whatever its placement.
+
+The logic still judges such an oscillator dead, since none of its judgements rests on these two domains keeping time.
+
+| Clock seen | What the logic does |
+|---|---|
+| div8 stopped | the watchdog raises cal_fail when the count does not move for 32 reference cycles |
+| div8 at 1.1 to 1.3 GHz, counted correctly | the Johnson state advances 11 to 13 a reference cycle, read correctly up to 15, so a trial counts 2,816 to 3,328 against the accepted 650 to 880, and the first trial raises cal_fail |
+| div8 miscounted or erratic | a count outside 650 to 880, or two successive trials less than 3 counts apart, as a rate that no band code moves gives, raises cal_fail |
+| a count that passes both by chance | the loop is released, but lock needs 128 consecutive reference cycles with phase_wide low, and phase_wide stood high throughout the runs with fb_clk still and with fb_clk at 433 MHz, so the lock timeout, its retry and a second timeout raise cal_fail |
+| fb_clk stopped or too fast after that cal_fail, with the loop released | the monitor judges every window, a window with no answer counts zero, and a count outside MON_LOW to MON_HIGH or none raises freq_err |
+
+A free-running rate of 1.6 GHz or more would alias in the Johnson decode, and 1.854 to 1.944 GHz would give trial counts inside the accepted range. No ring near those rates has been seen, since the earlier cells' ring reached 4.4 GHz (div8 at 1.1 GHz), and the step test between trials and the lock timeout would still fail such a calibration.
 
 The clocks are asynchronous. Every crossing goes through a two-flop synchroniser or a toggle handshake, so no crossing has a hold check, and its data delay is held under one period of the capturing clock, without clock latency. A handshake loads its data two synchroniser stages after the request, so this bounds the skew among its bits well inside that time. The Johnson state from div8 to ref_clk is held under one div8 period, so a sample sees at most one bit in flight. presetn is asynchronous and is released in each domain by that domain's own synchroniser. The APB ports have 30% of the bus period outside, the outputs to the analog side 20% of their clock's period, and phase_wide, which enters a synchroniser, only its setup to ref_clk.
 
