@@ -15,15 +15,17 @@ module logic_tb;
     localparam real BIAS_SECONDS   = 1.0e-6;
     localparam real START_SECONDS  = 0.3e-6;
 
-    // Free-running divider with the tank still (cases free_divider, free_divider_fast and
-    // free_divider_cml). These are the rates of div8 and fb_clk to set from the divider's
-    // measurement on transistors. fb_clk is taken as div8 / 3, as if the TSPC stages follow.
-    // The third pair is the estimate of a div8 that follows the CML stage's free-running rate.
+    // Free-running divider (cases free_divider, free_divider_fast and free_divider_cml).
+    // On transistors the feedback chain stands still with the tank still, which dead_oscillator
+    // covers. Driven by a ring of 4.4 to 5.2 GHz, the rate that earlier CML cells free-ran at, the
+    // feedback buffer and TSPC stages follow at fast and typical, so div8 runs at 1.1 to 1.3 GHz
+    // and fb_clk at a third of that (doc/notes/divider-free-running-chain.md). The CML case runs
+    // the faster end. The two lower rates are not measured and stand for a slower ring.
     localparam real FREE_DIV8_HZ          = 290.0e6;
     localparam real FREE_FEEDBACK_HZ      = FREE_DIV8_HZ / 3.0;
     localparam real FREE_FAST_DIV8_HZ     = 360.0e6;
     localparam real FREE_FAST_FEEDBACK_HZ = FREE_FAST_DIV8_HZ / 3.0;
-    localparam real FREE_CML_DIV8_HZ      = 1.2e9;
+    localparam real FREE_CML_DIV8_HZ      = 1.3e9;
     localparam real FREE_CML_FEEDBACK_HZ  = FREE_CML_DIV8_HZ / 3.0;
 
     localparam logic [5:0] CTRL         = 6'h00;

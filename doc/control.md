@@ -59,7 +59,7 @@ A reference that stops freezes the reference domain, so a level written on pclk 
 | ref_clk | pclk | band, SEARCH_COUNT, MON_COUNT | toggle handshake |
 | fb_clk | pclk | ref_lost | two-flop synchroniser |
 
-No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period. The constraints hold it under 2.78 ns, the period of a free-running divider at 360 MHz (flow/constraint.sdc). The reference domain decodes the state into a register and adds its advance to a 12-bit count one cycle later, because the decode and the add together do not fit one reference cycle at the slow library corner. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
+No clock is sampled as a level by another clock of the same rate. The reference reaches fb_clk as a toggle of ref_clk divided by 16, and the window ends as a toggle that changes at most once every 16 reference cycles. The div8 tap reaches ref_clk as the state of its Johnson counter, whose bits are each div8 divided by 16. One bit changes at each step, so a sample taken during a step is off by at most one count, and the flow must keep the skew between the bits under one div8 period. The constraints hold it under 2.78 ns, the period of div8 at 360 MHz, 7.6% above the highest band at the fast corner (flow/constraint.sdc). The reference domain decodes the state into a register and adds its advance to a 12-bit count one cycle later, because the decode and the add together do not fit one reference cycle at the slow library corner. The state advances about 3 a reference cycle, and an advance of up to 15 is read correctly, so the count holds for any div8 below 1.5 GHz.
 
 Every band at every corner gives 2.6 to 3.4 states a reference cycle, so one cycle's advance reads 2 to 4, or 1 to 5 when a sample falls on a bit in flight. The domain flags any other advance. A reference gap stretches one reference cycle, and its advance, read modulo 16, then lands outside 1 to 5 unless the gap happens to alias into that range, in which case the trial's count moves by at most 2.
 
@@ -98,7 +98,7 @@ A trial keeps its bit when its div8 count exceeds 764. One count is 3.125 MHz of
 
 ### Oscillator checks
 
-The oscillator is judged by its count and not only by the presence of div8. With the tank still, the CML divider free-runs, so div8 toggles while the oscillator is dead. Every trial's count must therefore lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait. A trial in which one or two reference cycles' div8 advance lies outside 1 to 5 is counted again, and the fourth such trial in one calibration ends in cal_fail, parked. A reference gap inside a trial therefore costs a trial's time instead of moving the search by up to 12 counts, and the repeats add at most 8.2 µs to a calibration. A gap gives one such cycle, so a third one in a trial means that div8 itself is wrong, and the trial ends in cal_fail at once. A divider free-running between about 550 MHz and 1.5 GHz advances 6 to 15 states a cycle and fails this way within a few cycles of the first trial's count. Below that its count lies outside 650 to 880 or does not move between trials. The free_divider_fast case run by hand at rates from 290 MHz to 1.5 GHz on this logic gave cal_fail 6.97 µs after enable at 290 MHz, 4.23 µs from 360 to 500 MHz and 1.73 µs from 600 MHz to 1.5 GHz.
+The oscillator is judged by its count and not only by the presence of div8. The earlier cells' CML divider free-ran with the tank still, and the feedback buffer and TSPC stages follow such a ring at fast and typical, so div8 could toggle while the oscillator is dead. Today's cells stand still with the tank still (doc/notes/divider-free-running-chain.md), and the checks below hold either way. Every trial's count must lie between 650 and 880, which covers every band at every corner (about 669 to 856), and every trial after the first must differ from the one before by at least 3 counts. Consecutive trial codes differ by at least one LSB, about 6 to 8 counts, while a free-running divider gives the same count to within one. A missing div8 is caught by the watchdog 32 reference cycles after the start-up wait. A trial in which one or two reference cycles' div8 advance lies outside 1 to 5 is counted again, and the fourth such trial in one calibration ends in cal_fail, parked. A reference gap inside a trial therefore costs a trial's time instead of moving the search by up to 12 counts, and the repeats add at most 8.2 µs to a calibration. A gap gives one such cycle, so a third one in a trial means that div8 itself is wrong, and the trial ends in cal_fail at once. A divider free-running between about 550 MHz and 1.5 GHz advances 6 to 15 states a cycle and fails this way within a few cycles of the first trial's count. Below that its count lies outside 650 to 880 or does not move between trials. The free_divider_fast case run by hand at rates from 290 MHz to 1.5 GHz on this logic gave cal_fail 6.97 µs after enable at 290 MHz, 4.23 µs from 360 to 500 MHz and 1.73 µs from 600 MHz to 1.5 GHz.
 
 ### Retry direction
 
@@ -163,7 +163,7 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | delayed_oscillator | oscillator 0.2 µs later than its budget, osc_en 1 µs after bias_en, the first trial ending 2.73 to 2.82 µs after the first div8 edge, calibration still succeeds | 15 |
 | dead_oscillator | cal_fail and irq within 2.5 µs, loop parked | 9 |
 | free_divider, free_divider_fast | div8 free-running at 290 and 360 MHz and fb_clk at a third of that, whatever the code, cal_fail within 8 µs (at 6.97 and 4.23 µs) | 25 |
-| free_divider_cml | div8 free-running at 1.2 GHz, the estimate of a div8 that follows the CML stage, cal_fail within 8 µs (at 1.73 µs) | 39 |
+| free_divider_cml | div8 free-running at 1.3 GHz and fb_clk at 433 MHz, the rates at which the chain follows a 5.2 GHz ring at fast on transistors, cal_fail within 8 µs | 39 |
 | reference_held | reference stopped before enable, bias_en and osc_en high, ref_lost and irq | 9 |
 | reference_stop | reference stopped after lock, ref_lost and irq, locked cleared | 9 |
 | miss_fast_0p1, _1, miss_slow_0p1, _1 | every band 0.1% or 1% beyond 2.4 GHz at its window's end, cal_fail and then freq_err | 3 |
@@ -183,7 +183,7 @@ The logic bench (`benches/logic.py`, `make logic`) builds `mazik_ctrl` with a Sy
 | div8_upset | one bit of the div8 counter flipped through the simulator after lock to a state outside the sequence, the counter back in it within 0.1 µs, and a calibration after CTRL.restart locks on the expected band | 39 |
 | reference_gap_1 to _40 | 1, 2, 3, 4, 5, 7, 10, 20 and 40 reference edges missing during the first trial, whose code 8 lies 2.4 counts below the threshold, the search still ends on code 7 with no flag | 40 |
 
-The free-running rates of div8 and fb_clk are the parameters FREE_DIV8_HZ, FREE_FEEDBACK_HZ, FREE_FAST_DIV8_HZ, FREE_FAST_FEEDBACK_HZ, FREE_CML_DIV8_HZ and FREE_CML_FEEDBACK_HZ at the top of `benches/logic/logic_tb.sv`. They are still 290, 360 and 1,200 MHz for div8, with fb_clk at a third of that, and are to be set to the rates measured on transistors with the tank still. The testbench samples the Johnson state without the metastability or timing errors that a div8 domain run beyond its timed rate would show.
+The free-running rates of div8 and fb_clk are the parameters FREE_DIV8_HZ, FREE_FEEDBACK_HZ, FREE_FAST_DIV8_HZ, FREE_FAST_FEEDBACK_HZ, FREE_CML_DIV8_HZ and FREE_CML_FEEDBACK_HZ at the top of `benches/logic/logic_tb.sv`. On transistors the feedback chain stands still with the tank still (doc/notes/divider-free-running-chain.md), which the dead_oscillator case covers. Driven by a 4.4 to 5.2 GHz ring the chain follows at fast and typical, and free_divider_cml runs div8 at the faster end, 1.3 GHz. The rates of 290 and 360 MHz are not measured and stand for a slower ring. The testbench samples the Johnson state without the metastability or timing errors that a div8 domain run beyond its timed rate would show.
 
 In the reference_gap cases a gap of 5 or 10 edges aliases into an advance of 1 to 5 and is not seen. The trial's count then moves by at most 2, which leaves code 8 below the threshold here, and the search ends on code 7 as without the gap. Every other gap length is seen and the trial counted again once, which the first release shows 2.73 µs later.
 
