@@ -190,28 +190,28 @@ Before design work the plan was read against the specification, and concrete cas
    * - 36
      - high
      - After lock, a reference that stops freezes the reference and feedback domains. CTRL.enable = 0 cannot reach them, ref_lost stays set so the sticky bit and irq return on every pclk cycle, park and pump_en stay released while disabled, and a re-enable before the reference returns resumes in LOCKED with no band search.
-     - To come. The feedback monitor reset with osc_en, park and pump_en gated with osc_en at the top, and each rise of enable sent to the reference domain as a toggle.
-     - Logic bench cases for a reference stopped after lock, then disable and clear, and a re-enable before the reference returns (to come).
+     - Each rise of CTRL.enable goes to the reference domain as a toggle, and the sequencer returns to idle on it and sends back an acknowledge. Until the acknowledge arrives, or while osc_en is low, park is forced high and pump_en low at the top, and STATUS.locked and cal_done read 0. The feedback domain's reference timeout has its own reset, held while osc_en is low, and the sticky ref_lost is set only while osc_en is high (doc/notes/logic-stopped-reference.md).
+     - Logic bench cases stopped_disable, stopped_reenable and stopped_return (exist). On the earlier RTL they fail 4, 7 and 8 checks.
    * - 37
      - medium
      - The monitor judges a window's count against bounds loaded at that window's end, so reprogramming window and bounds together while running raises freq_err. The bench hides it by clearing the sticky bits after its writes.
-     - To come. Each window is judged against the bounds it started with, and the bench's clears are dropped.
-     - Logic bench case reprogramming the monitor without the clears (to come).
+     - A window is judged only when MON_WINDOW, MON_LOW and MON_HIGH at its end equal the values it started with, so it is judged against its own bounds (doc/notes/logic-monitor-bounds.md). The bench's clears after its writes are gone.
+     - Logic bench case monitor_reprogram, without the clears (exists). On the earlier RTL it fails 1 check.
    * - 38
      - medium
      - A monitor window that spans a restart is judged and flagged, though doc/control.md says such a window is never judged.
-     - To come. Only windows in which the loop stayed locked throughout are judged.
-     - Logic bench cases with a restart inside a long window and an enable off and on inside a window (to come).
+     - A window is judged only when the loop stayed locked from its start until its count came back, and a pending judgement is dropped when lock falls (doc/notes/logic-window-relock.md).
+     - Logic bench cases restart_in_window and enable_in_window with a 4096-cycle window (exist). On the earlier RTL each fails 3 checks.
    * - 39
      - high
      - The div8 Johnson counter is not self-correcting, so a single-bit upset can leave it in a cycle that only presetn leaves. The SDC times fb_clk and div8 at 120 and 360 MHz, while the CML stage free-runs at 4.3 to 5.2 GHz with the tank still.
-     - To come. A self-correcting counter, and the free-running rates of fb_clk and div8 measured on transistors at fast and slow_cold and constrained or stated as untimed.
-     - Logic bench cases for a single-bit upset and a free-running divider at the measured rate, and the flow rows (to come).
+     - The counter's bit 5 takes the majority of bits 4, 0 and 5, so every one of the 256 states reaches the legal sequence within 13 div8 edges (doc/notes/logic-div8-upset.md). On transistors the feedback chain stands still with the tank still at typical, fast and slow_cold, and driven by a 4.4 to 5.2 GHz ring it follows at 1.1 to 1.3 GHz for div8 (doc/notes/divider-free-running-chain.md, make divider-free-running). The SDC keeps div8 and fb_clk at 2.778 and 8.333 ns, 7.6% above the highest band at fast, and states why the free-running rate is not timed (flow/constraint.sdc, doc/flow.md).
+     - Logic bench cases div8_states (every state forced in turn), div8_upset and free_divider_cml at 1.3 GHz (exist). On the earlier RTL div8_states and div8_upset fail 2 checks each. Flow rows flow_* at the settled constraints (exist, met).
    * - 40
      - medium
      - A reference gap shorter than MON_TIMEOUT inside a band-search trial changes the trial's count by -3 to +12, which moved the search to the wrong band with no flag.
-     - To come. A trial in which any reference cycle shows an advance that no band can produce is repeated.
-     - Logic bench case with reference gaps of several lengths during the first trial (to come).
+     - Any reference cycle whose div8 advance lies outside 1 to 5 is flagged. One or two flagged cycles repeat the trial, up to 3 repeats and then cal_fail, and a third flagged cycle in one trial ends in cal_fail at once (doc/notes/logic-reference-gap.md). Gaps of 5 and 10 cycles alias into the accepted range and move the trial's count by at most 2.
+     - Logic bench cases reference_gap_1 to reference_gap_40 (gaps of 1, 2, 3, 4, 5, 7, 10, 20 and 40 reference cycles) during the first trial (exist). On the earlier RTL the gaps of 2, 3, 4, 7, 20 and 40 cycles choose band 8 instead of 7.
    * - 41
      - high
      - Covering 154 MHz of drift needs tracking varactors with about twice the main varactor's swing, and their minimum capacitance would lower the top band by 3 to 4%, failing band_high at slow_passives_low.
