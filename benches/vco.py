@@ -19,6 +19,8 @@ def main(arguments=None):
     parser.add_argument("--plot", type=Path, help="also write the tuning curves to this PNG")
     parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
                         help="bank of a hand run: its schematic, or the netlist that make extract writes")
+    parser.add_argument("--start-up", action="store_true",
+                        help="hand run: only the start-up time from en, bias and oscillator together")
     options = parser.parse_args(arguments)
 
     start = time.monotonic()
@@ -27,7 +29,11 @@ def main(arguments=None):
                             extracted=("bank",) if options.bank == "extracted" else ())
         if setup.extracted:
             print(f"bank from {spice.EXTRACTED['bank'][1]}")
-        vco.bench(setup)
+        if options.start_up:
+            for name, value in vco.start_up(setup).items():
+                print(f"{name} = {value:.6g}")
+        else:
+            vco.bench(setup)
         if options.plot:
             print(f"tuning curves written to {vco.plot_tuning(setup, options.plot)}")
     except (spice.SimulationError, vco.BenchError, ValueError) as error:

@@ -25,8 +25,28 @@ xcascode_diode cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0
 * for four times, and the rest covers the body effect of the cascodes.
 
 * Tail, 10 x reference
-xtail_mirror tail_mid ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=200 ad=580 as=580 pd=2116 ps=2116
+xtail_mirror tail_mid tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=200 ad=580 as=580 pd=2116 ps=2116
 * 4 mA at the reference density
+
+* Tail gate low-pass
+* 600 kOhm into 5.5 pF of gate and 9.8 pF of MIM: corner 17 kHz at typical, 14 kHz at slow, 21 kHz at fast
+* and at most 22 kHz at the crossings (ac from ib_vco to tail_gate),
+* so the bias cell's flicker above it stays out of the tail. Held to vdd, so VSG holds under supply ripple.
+xtail_filter ib_vco tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=600
+xtail_hold tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Bypass for the first 0.8 us after en, so the tail follows the reference at start-up
+xbypass ib_vco bypass tail_gate vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+* about 150 Ohm with ib_vco near 0.66 V; settles the gate in well under 0.1 us
+xsettle_resistor en settle vss sky130_fd_pr__res_high_po w=0.35 l=300
+xsettle_hold settle vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 300 kOhm into 5 pF: the bypass opens 0.76 us after en at typical, after the start-up (0.3 us)
+xsettle_clear settle enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* empties the delay while en is low, so every enable gets its bypass
+xbypass_p bypass settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypass_n bypass settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* long devices keep the crowbar current under the slow ramp of settle small
+xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcascode_delay cascode_gate tail_cascode_gate vss sky130_fd_pr__res_high_po w=0.69 l=20
 * 10 kOhm into 5 pF of gate, 50 ns. cascode_gate rests near vdd while en is low, so at enable
 * ib_vco falls far before the cascodes open. The delay lets the reference settle before the tail opens.

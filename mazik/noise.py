@@ -35,8 +35,9 @@ TAIL_STEP = 8e-6
 TAIL_STEPS = 100
 TAIL_STOP = 40e-9
 TAIL_SETTLE = 15e-9
-# Generators whose noise reaches the tank as tail current: the bias cell and the core's tail devices
-TAIL_PATH = re.compile(r"^onoise\.m\.(xbias\.|xvco\.xcore\.x(?!pair_))")
+# Generators whose noise reaches the tank as tail current: the bias cell's and the core's devices and resistors
+# outside the pair (ngspice names a MOS generator onoise.m.PATH and a resistor's onoise_r.PATH)
+TAIL_PATH = re.compile(r"^onoise[._][mr]\.(xbias\.|xvco\.xcore\.x(?!pair_))")
 
 # Pump and filter sweeps
 PUMP_SWEEP = (1e3, 10e9)

@@ -160,13 +160,15 @@ def run(setup, name, body, control):
     if "SPICE_USERINIT_DIR" not in environment:
         (setup.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         environment["SPICE_USERINIT_DIR"] = str(setup.folder)
+    # The two streams are kept apart: a convergence note on stderr can land inside a printed value's line
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    found = [line.strip() for line in done.stdout.split("\n") if ERRORS.search(line)]
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    text = done.stdout + "\n" + done.stderr
+    log.write_text(text)
+    found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice {name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
-    return done.stdout
+    return text
 
 
 def values(text):

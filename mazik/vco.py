@@ -45,6 +45,14 @@ INSTANCE = "xvco tank_p tank_n vctrl_pin band0 band1 band2 band3 ib_vco en vdd_v
 STRESS_PARTS = ("xvco.xcore.", "xvco.xbank.")
 STRESS_LISTED = 4
 
+# Tail nodes over a cycle: supply, tail mirror's drain, tail cascode's drain
+TAIL_NODES = ("vdd_vco", "xvco.xcore.tail_mid", "xvco.xcore.tail")
+TAIL_DEVICES = {"mirror": "xtail_mirror", "cascode": "xtail_cascode"}
+# Amplitude rule: one pair block at a quarter of the tail (one side's four blocks carry all of it at a peak)
+REPLICA = "sky130_fd_pr__pfet_01v8 w=375 l=0.25 nf=75 ad=108.75 as=108.75 pd=418.5 ps=418.5"
+REPLICA_BLOCKS = 4
+REPLICA_MARGIN = 0.05
+
 # Cells that the deck simulates, each subcircuit with its schematic's file in cells/
 CELLS = {"mazik_bias": "bias", "mazik_vco_core": "vco_core", "mazik_bank": "bank", "mazik_cml_div2": "cml_div2",
          "mazik_lf": "lf"}
@@ -127,6 +135,14 @@ def deck(setup, saved=()):
     lines += ["", "* Start-up kick", ".ic v(tank_p)=0.05 v(tank_n)=-0.05", ""]
     lines += [".save " + " ".join(save[k:k + 6]) for k in range(0, len(save), 6)]
     return "\n".join(lines)
+
+
+def _vdsat_lines(prefix="xvco.xcore"):
+    """Print the saturation voltage of the tail mirror and the tail cascode at the operating point."""
+    lines = []
+    for key, device in TAIL_DEVICES.items():
+        lines += [f"let {key}_vdsat = abs(@m.{prefix}.{device}.msky130_fd_pr__pfet_01v8[vdsat])", f"print {key}_vdsat"]
+    return lines
 
 
 def _band_lines(setup, code):
@@ -236,6 +252,10 @@ def oscillation(path, devices=None, settle=SETTLE, stop=STOP):
     if devices:
         result["stress"] = stress.each({name: columns[f"v({name})"][steady] for name in stress.nodes(devices)},
                                        devices)
+        if all(f"v({node})" in columns for node in TAIL_NODES):
+            supply, middle, tail = (columns[f"v({node})"][steady] for node in TAIL_NODES)
+            result["mirror_vsd_min"] = float(np.min(supply - middle))
+            result["cascode_vsd_min"] = float(np.min(middle - tail))
     return result
 
 
@@ -272,10 +292,13 @@ class Session:
         self.session = session.Session(setup, tag, deck(setup, stress.nodes(devices) if devices else []))
         self.session.command("set wr_singlescale\nset wr_vecnames")
         found = spice.values(self.session.command(
-            "op\nlet vpark_v = v(vpark)\nprint vpark_v\nset park = $&vpark_v\ndestroy all"))
-        if "vpark_v" not in found:
-            raise BenchError(f"{tag}: vpark_v not printed; see {setup.folder / tag}.log")
+            "op\nlet vpark_v = v(vpark)\nprint vpark_v\nset park = $&vpark_v\n"
+            + "\n".join(_vdsat_lines()) + "\ndestroy all"))
+        missing = [name for name in ["vpark_v"] + [f"{key}_vdsat" for key in TAIL_DEVICES] if name not in found]
+        if missing:
+            raise BenchError(f"{tag}: {', '.join(missing)} not printed; see {setup.folder / tag}.log")
         self.park = found["vpark_v"]
+        self.vdsat = {key: found[f"{key}_vdsat"] for key in TAIL_DEVICES}
 
     def point(self, code, voltage, guess_hz, with_devices=True):
         """Oscillation at one (code, vctrl) point, its run stopped once MINIMUM_CYCLES cycles are in."""
@@ -325,6 +348,50 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+# Start-up of a hand run: en rises at START_EN, a 10 fC kick into one tank node stands in for noise
+START_EN = 10e-9
+START_KICK = 20e-9
+START_STOP = 1.5e-6
+START_FINAL = 50e-9
+START_SHARE = 0.9
+
+
+def start_up(setup, code=8, stop=START_STOP):
+    """Time from en to the tank's differential peak reaching 90 % of its final value, with bias and en together."""
+    check_cells(setup)
+    lines = deck(setup).split("\n")
+    lines = [line for line in lines if not line.startswith(("ven ", ".ic "))]
+    lines += [f"ven en_source 0 pwl(0 0 {START_EN:g} 0 {START_EN + 100e-12:g} {{vdd}})",
+              f"ikick 0 tank_p pwl(0 0 {START_KICK:g} 0 {START_KICK + 1e-12:g} 1e-4 {START_KICK + 101e-12:g} 1e-4 "
+              f"{START_KICK + 102e-12:g} 0)"]
+    # The tail gate's bypass, where the core has one
+    bypass = re.search(r"(?m)^xbypass\s", setup.netlist.read_text()) is not None
+    vectors = ["v(tank_p)", "v(tank_n)"] + (["v(xvco.xcore.bypass)"] if bypass else [])
+    lines.append(".save " + " ".join(vectors))
+    step = time_step()
+    name = "start_up"
+    data = setup.folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    control = _band_lines(setup, code) + [f"alter vvctrl dc=0.9", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                                          f"wrdata {name}.txt {' '.join(vectors)}"]
+    spice.run(setup, name, "\n".join(lines), "\n".join(control))
+    time, columns = measure.read_wrdata(data, [vector[2:-1] for vector in vectors])
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"{name}: transient stopped at {time[-1]:.3g} s")
+    differential = np.abs(columns["tank_p"] - columns["tank_n"])
+    final = float(np.max(differential[time > stop - START_FINAL]))
+    if final < MINIMUM_SWING:
+        raise BenchError(f"{name}: no oscillation at the end (peak {final:.3f} V)")
+    reached = time[(differential >= START_SHARE * final) & (time > START_EN)]
+    found = {"start_up_ns": (reached[0] - START_EN) * 1e9, "start_up_peak_v": final}
+    if bypass:
+        closed = time[(columns["xvco.xcore.bypass"] < setup.vdd / 2) & (time > START_EN)]
+        if len(closed) == 0:
+            raise BenchError(f"{name}: the tail gate's bypass is still on at {stop:.3g} s")
+        found["bypass_off_ns"] = (closed[0] - START_EN) * 1e9
+    return found
 
 
 def bank_alone_lines():
@@ -408,8 +475,15 @@ def small_signal(setup, cases):
              "cwire_p rest_p 0 15f", "cwire_n rest_n 0 15f"]
     body += _load_lines("rest_p", "rest_n")
     body += [""] + bank_alone_lines()
+    body += ["", "* Replica of one pair block at its share of the tail current, gate and drain at the tank's centre",
+             "ireplica 0 replica dc 0", f"xreplica 0 0 replica replica {REPLICA}"]
 
-    control, names = [], []
+    control, names = ["op", "let tail_current = abs(@m.xcore.xtail_cascode.msky130_fd_pr__pfet_01v8[id])",
+                      f"let replica_current = tail_current / {REPLICA_BLOCKS}", "print tail_current",
+                      "alter ireplica dc = $&replica_current", "op",
+                      "let replica_vsg = v(replica)",
+                      "let replica_vdsat = abs(@m.xreplica.msky130_fd_pr__pfet_01v8[vdsat])",
+                      "print replica_vsg", "print replica_vdsat", "destroy all"], []
     for name, code, voltage, frequency in cases:
         control += [f"alter vband{bit} dc={setup.vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
         control += [f"alter vvctrl dc={voltage:.4f}", f"ac lin 1 {frequency:.6g} {frequency:.6g}",
@@ -422,8 +496,13 @@ def small_signal(setup, cases):
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"small_signal: {', '.join(missing[:3])} not printed")
+    missing = [name for name in ("tail_current", "replica_vsg", "replica_vdsat") if name not in found]
+    if missing:
+        raise BenchError(f"small_signal: {', '.join(missing)} not printed")
     result = {name: found[name] for name in names}
     result["bank_q_min"] = bank_quality(bank_admittances(found))["q_min"]
+    result["tail_current"] = found["tail_current"]
+    result["amplitude_limit"] = found["replica_vsg"] - found["replica_vdsat"] - REPLICA_MARGIN
     return result
 
 
@@ -669,6 +748,24 @@ def bench(setup, report=print):
         "bank_q_min": small["bank_q_min"],
         "peak_min_v": min(table[code][key]["peak"] for code in CODES for key in ("low", "park", "high")),
     })
+    results = [result for row in table.values() for result in row.values()]
+    if not all("mirror_vsd_min" in result for result in results):
+        raise BenchError("the tail nodes were not saved")
+    found.update({
+        "amplitude_v": table[lock["code"]]["park"]["peak"],
+        "amplitude_max_v": max(result["peak"] for result in results),
+        "amplitude_limit_v": small["amplitude_limit"],
+        "amplitude_margin_v": small["amplitude_limit"] - max(result["peak"] for result in results),
+        "tail_current_ma": small["tail_current"] * 1e3,
+        "mirror_vdsat_v": run.vdsat["mirror"],
+        "cascode_vdsat_v": run.vdsat["cascode"],
+        "mirror_margin_v": min(result["mirror_vsd_min"] for result in results) - run.vdsat["mirror"],
+        "cascode_margin_v": min(result["cascode_vsd_min"] for result in results) - run.vdsat["cascode"],
+    })
+    report("amplitude: differential peak at park in the lock band, and the largest at any point, against a replica of "
+           "one pair block at full tail current (VSG - VDSAT - 50 mV)")
+    report("tail margins: least source-drain voltage over a cycle at any point, less the device's VDSAT at the "
+           "operating point")
     voltages = device_voltages(table)
     largest = {}
     report("largest device voltages over a cycle, at either window end or park")

@@ -305,3 +305,15 @@ def test_phase_noise_plot(tmp_path):
     assert path.stat().st_size > 1000
     with pytest.raises(ValueError):
         noise.plot_phase_noise(offsets, {"pump": np.zeros(5)}, tmp_path / "bad.png", "test")
+
+
+def test_tail_path_takes_the_bias_and_tail_resistors_but_not_the_pair():
+    taken = ["onoise.m.xbias.xcore_n_diode.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise.m.xvco.xcore.xtail_mirror.msky130_fd_pr__pfet_01v8.id",
+             "onoise_r.xbias.xcore_resistor.rbody_1overf",
+             "onoise_r.xvco.xcore.xtail_filter.rbody_thermal"]
+    left = ["onoise.m.xvco.xcore.xpair_p0.msky130_fd_pr__pfet_01v8.1overf",
+            "onoise_r.xband0_source.rbody_thermal",
+            "onoise_r.xvco.xbank.xisolate.rbody_thermal"]
+    assert all(noise.TAIL_PATH.search(name) for name in taken)
+    assert not any(noise.TAIL_PATH.search(name) for name in left)

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from mazik import vco
+from mazik import stress, vco
 
 F0 = 2.4e9
 
@@ -137,3 +137,21 @@ def test_ripple_and_swing_are_taken_after_the_start_up(tmp_path):
     assert result["ripple_pp"] == pytest.approx(2e-3, rel=0.02)
     assert result["ripple_2f0"] == pytest.approx(1e-3, rel=0.02)
     assert result["peak"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_tail_margins_are_the_least_over_the_settled_cycles(tmp_path):
+    device = stress.Device("xvco.xcore.xtail_cascode", "sky130_fd_pr__pfet_01v8",
+                           {"d": "xvco.xcore.tail", "g": "xvco.xcore.tail_cascode_gate", "s": "xvco.xcore.tail_mid",
+                            "b": "vdd_vco"})
+    time = np.arange(vco.SHORT_SETTLE, vco.SHORT_SETTLE + 21.5 / F0, vco.time_step())
+    columns = waveforms(time, F0)
+    # the tail node swings at twice f0, and rises further before SETTLE, which must not count
+    columns["v(xvco.xcore.tail)"] = 0.7 + 0.2 * np.cos(4 * np.pi * F0 * time) + np.where(time < vco.SETTLE, 0.3, 0.0)
+    columns["v(xvco.xcore.tail_mid)"] = np.full_like(time, 1.4)
+    columns["v(xvco.xcore.tail_cascode_gate)"] = np.full_like(time, 0.3)
+    columns["v(vdd_vco)"] = 1.8 - 0.01 * np.sin(2 * np.pi * 100e6 * time)
+    vectors = vco.waveform_vectors(stress.nodes([device]))
+    path = write_run(tmp_path / "tune_000.txt", time, columns, vectors)
+    result = vco.oscillation(path, [device], settle=vco.SHORT_SETTLE, stop=time[-1])
+    assert result["cascode_vsd_min"] == pytest.approx(0.5, abs=2e-3)
+    assert result["mirror_vsd_min"] == pytest.approx(0.39, abs=2e-3)
