@@ -29,11 +29,11 @@ xtail_mirror tail_mid tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=
 * 4 mA at the reference density
 
 * Tail gate low-pass
-* 600 kOhm into 5.5 pF of gate and 9.8 pF of MIM: corner 17 kHz at typical, 14 kHz at slow, 21 kHz at fast
-* and at most 22 kHz at the crossings (ac from ib_vco to tail_gate),
-* so the bias cell's flicker above it stays out of the tail. Held to vdd, so VSG holds under supply ripple.
-xtail_filter ib_vco tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=600
-xtail_hold tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 1.5 MOhm into 5.5 pF of gate and 20 pF of MIM: corner 4.2 kHz at typical, 3.3 kHz at slow, 5.2 kHz at fast
+* and 3.3 to 5.2 kHz at the crossings (ac from ib_vco to tail_gate), so the bias cell's flicker and the
+* resistor's own noise stay out of the tail above it. Held to vdd, so VSG holds under supply ripple.
+xtail_filter ib_vco tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=1500
+xtail_hold tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * Bypass for the first 0.8 us after en, so the tail follows the reference at start-up
 xbypass ib_vco bypass tail_gate vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
 * about 150 Ohm with ib_vco near 0.66 V; settles the gate in well under 0.1 us
@@ -47,7 +47,16 @@ xbypass_n bypass settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.
 * long devices keep the crowbar current under the slow ramp of settle small
 xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcascode_delay cascode_gate tail_cascode_gate vss sky130_fd_pr__res_high_po w=0.69 l=20
+* Tail cascode gate low-pass, bypassed with the tail gate
+* The copy branch's flicker reached the tail through the cascode's gate once the mirror's gate was filtered.
+* The cascode follows its gate as a source follower, so its own gate holds almost no charge: the MIM does.
+xcascode_filter cascode_gate cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=1200
+xcascode_hold cascode_mid vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* 1.2 MOhm into 1.6 pF: corner 39 kHz at typical, 32 to 47 kHz at the corners and crossings (ac, cascode_gate
+* to tail_cascode_gate). A larger MIM slowed the start-up, because the copy branch must empty it at enable.
+xcascode_bypass cascode_gate bypass cascode_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 0.3 kOhm with cascode_gate near 0.3 V, so the enable delay below is unchanged
+xcascode_delay cascode_mid tail_cascode_gate vss sky130_fd_pr__res_high_po w=0.69 l=20
 * 10 kOhm into 5 pF of gate, 50 ns. cascode_gate rests near vdd while en is low, so at enable
 * ib_vco falls far before the cascodes open. The delay lets the reference settle before the tail opens.
 * Without it the tail drew a 16 mA pulse and the tank swung 0.9 V below ground (typical).

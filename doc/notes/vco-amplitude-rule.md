@@ -4,16 +4,16 @@ The plan asks that the oscillator stay current-limited at every corner and cross
 
 ## What failed
 
-The core is over the limit at every corner and at the two hot crossings, not only at slow_passives_low. The figures are from `signoff sim signoff/mazik.toml vco --corner C -j 1` (`signoff/crossings.toml` at slow_cold and slow_passives_low, `python3 benches/vco.py --corner C --bank extracted` at fast_hot and fast_passives_high) on the extracted bank and the core with the tail gate low-pass, which moves the amplitude by at most 5 mV against the core before it at typical, slow and slow_passives_low.
+The core is over the limit at every corner and at the two hot crossings, not only at slow_passives_low. The figures are from `signoff sim signoff/mazik.toml vco --corner C -j 1` (`signoff/crossings.toml` at slow_cold and slow_passives_low, `python3 benches/vco.py --corner C --bank extracted` at fast_hot and fast_passives_high) on the extracted bank and the core with the tail gate low-pass, which moves the amplitude by at most 3 mV against the core before it at typical, slow and slow_passives_low.
 
 | Figure | typical | slow | fast | slow_cold | slow_passives_low | fast_hot | fast_passives_high |
 |---|---|---|---|---|---|---|---|
-| Tail current (mA) | 3.98 | 4.04 | 4.15 | 3.04 | 5.85 | 5.31 | 2.88 |
-| Amplitude at park in the lock band (V) | 0.923 | 0.745 | 0.992 | 0.727 | 0.996 | 0.914 | 0.693 |
-| Largest amplitude at any tuning point (V) | 1.023 | 0.805 | 1.119 | 0.873 | 1.025 | 0.943 | 0.830 |
+| Tail current (mA) | 3.98 | 4.04 | 4.15 | 3.04 | 5.85 | 5.32 | 2.88 |
+| Amplitude at park in the lock band (V) | 0.921 | 0.744 | 0.989 | 0.725 | 0.995 | 0.913 | 0.691 |
+| Largest amplitude at any tuning point (V) | 1.022 | 0.804 | 1.117 | 0.870 | 1.025 | 0.942 | 0.828 |
 | Limit from the replica (V) | 0.812 | 0.639 | 0.925 | 0.970 | 0.652 | 0.591 | 0.918 |
-| Mirror margin over VDSAT (V) | 0.120 | 0.144 | 0.102 | 0.086 | 0.164 | 0.147 | 0.077 |
-| Cascode margin over VDSAT (V) | 0.524 | 0.443 | 0.599 | 0.358 | 0.380 | 0.476 | 0.610 |
+| Mirror margin over VDSAT (V) | 0.119 | 0.143 | 0.101 | 0.085 | 0.164 | 0.146 | 0.075 |
+| Cascode margin over VDSAT (V) | 0.525 | 0.444 | 0.600 | 0.359 | 0.381 | 0.478 | 0.612 |
 | Start-up gain | 3.77 | 2.53 | 4.79 | 3.69 | 3.42 | 3.21 | 3.59 |
 
 The tail margins hold everywhere. The amplitude holds only at the two cold crossings, slow_cold and fast_passives_high. At slow_cold the slope against the tail current is still 460 kHz/µA, so the limit is not the whole story: at slow_cold the lock point sits at vctrl 1.10 V, where the varactors turn the amplitude into frequency at about 170 MHz/V (hand runs of the tail-current step, 2.7 mV and 460 kHz for each µA of ib_vco), against a frequency that is flat in the amplitude at typical. That part is the tank's AM-to-FM, and only a quieter tail or a held amplitude reduces what reaches it.
@@ -22,7 +22,7 @@ The tail margins hold everywhere. The amplitude holds only at the two cold cross
 
 The tail current follows the beta multiplier's 1/R², so it is 45% higher at slow_passives_low than at slow, where the process and temperature are the same and only the resistors differ. The tank's Rp follows the coil's Q and does not follow the resistors at all. A static tail current that holds slow_passives_low under its limit would leave slow with about 0.5 V of amplitude and a start-up gain near 1.7. At slow itself, the start-up gain is proportional to the amplitude times the pair's gm/ID, so cutting the current by the 14% that the limit asks would drop the gain from 2.53 to about 2.2.
 
-The tank with the tracking MIM (150 fF across the tank, coil at 1.85 nH, a local copy only) makes this worse. With this core the vco bench there gives a start-up gain of 2.36 at slow (amplitude 0.696 V, limit 0.639 V) and 3.18 at slow_passives_low (0.957 V, limit 0.652 V), so the start-up row would be missed at slow by 0.14.
+The tank with the tracking MIM (150 fF across the tank, coil at 1.85 nH, a local copy only) makes this worse. With this core, `python3 benches/vco.py --corner C --bank extracted` on that copy gives a start-up gain of 2.36 at slow (amplitude 0.695 V, limit 0.639 V) and 3.18 at slow_passives_low (0.957 V, limit 0.652 V), so the start-up row would be missed at slow by 0.14.
 
 ## Alternatives weighed
 
