@@ -37,35 +37,45 @@ Hand runs of `python benches/vco.py --corner CORNER --folder FOLDER --bank extra
 | Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
 | bench run | passed | passed | passed | passed |
-| CPU time (s) | 120 | 88 | 90 | 107 |
-| band_low_ghz | 2.17401 | 2.21296 | 2.21629 | 2.17217 |
-| band_high_ghz | 2.64777 | 2.47178 | 2.4688 | 2.65601 |
-| overlap_pct | 221.489 | 303.194 | 310.23 | 231.384 |
+| CPU time (s) | 85 | 66 | 71 | 94 |
+| band_low_ghz | 2.17358 | 2.21156 | 2.21499 | 2.17178 |
+| band_high_ghz | 2.64668 | 2.46992 | 2.46702 | 2.65488 |
+| overlap_pct | 220.804 | 303.396 | 310.358 | 231.109 |
 | reversed_steps | 0 | 0 | 0 | 0 |
-| reach_below_mhz | 32.7188 | 27.1254 | 25.5787 | 34.8255 |
-| reach_above_mhz | 40.0664 | 26.2018 | 27.1976 | 39.6513 |
-| gain_mhz_per_v | -146.757 | -85.3286 | -81.4482 | -151.39 |
-| vctrl_cap_low_ff | 992.206 | 935.103 | 921.57 | 989.343 |
+| reach_below_mhz | 32.7132 | 27.2002 | 25.6704 | 34.7867 |
+| reach_above_mhz | 39.986 | 26.0492 | 27.0128 | 39.598 |
+| gain_mhz_per_v | -146.718 | -85.2755 | -81.4247 | -151.225 |
+| vctrl_cap_low_ff | 992.206 | 935.102 | 921.569 | 989.343 |
 | vctrl_cap_high_ff | 1618.26 | 1500.46 | 1494.14 | 1626.41 |
 | vpark_v | 1.03809 | 0.835696 | 0.877714 | 1.00717 |
-| core_current_ma | 3.38915 | 5.913 | 6.50075 | 3.21258 |
+| core_current_ma | 3.40067 | 5.93034 | 6.51908 | 3.22403 |
 | lock_band | 6 | 3 | 3 | 6 |
-| lock_vctrl_v | 1.1034 | 0.807648 | 0.814722 | 1.08676 |
-| lock_gain_mhz_per_v | -136.066 | -86.0407 | -82.124 | -136.986 |
-| lock_offset_v | 0.0653039 | -0.0280484 | -0.0629916 | 0.0795949 |
-| startup_gain | 3.69783 | 3.21782 | 3.42703 | 3.59498 |
-| startup_gain_min | 3.01422 | 2.70922 | 2.91007 | 2.92292 |
-| bank_q_min | 67.2159 | 62.9243 | 64.1957 | 85.4833 |
-| peak_min_v | 0.62009 | 0.825792 | 0.909828 | 0.593438 |
-| max_oxide_v | 1.77654 | 1.84691 | 1.88223 | 1.94038 |
-| max_drain_v | 1.51665 | 1.45609 | 1.54478 | 1.45967 |
-| max_junction_v | 1.71208 | 1.71165 | 1.71204 | 1.89166 |
-| max_forward_v | 0.0661175 | 0.0371886 | 0.0397713 | 0.0661928 |
-| tank_low_v | -0.39116 | -0.482636 | -0.514686 | -0.397385 |
-| vctrl_ripple_f0_mv | 0.00514722 | 0.00757925 | 0.0088044 | 0.00492787 |
-| vctrl_ripple_2f0_mv | 0.359722 | 0.683499 | 0.699818 | 0.437516 |
-| vctrl_ripple_pp_mv | 4.42902 | 4.72247 | 5.27859 | 4.1444 |
-| bench_seconds | 119.6 | 87.6 | 89.4 | 105.8 |
+| lock_vctrl_v | 1.09981 | 0.789503 | 0.797 | 1.08234 |
+| lock_gain_mhz_per_v | -137.691 | -85.9893 | -81.6155 | -138.949 |
+| lock_offset_v | 0.0617176 | -0.046193 | -0.0807139 | 0.075171 |
+| startup_gain | 3.69013 | 3.21029 | 3.41857 | 3.58754 |
+| startup_gain_min | 3.00903 | 2.70386 | 2.90399 | 2.91822 |
+| bank_q_min | 67.2164 | 62.9238 | 64.1799 | 85.4884 |
+| peak_min_v | 0.621307 | 0.826132 | 0.910632 | 0.59451 |
+| amplitude_v | 0.725418 | 0.913189 | 0.995276 | 0.69103 |
+| amplitude_max_v | 0.870497 | 0.942247 | 1.02468 | 0.828198 |
+| amplitude_limit_v | 0.970375 | 0.591422 | 0.652268 | 0.91751 |
+| amplitude_margin_v | 0.0998777 | -0.350824 | -0.372415 | 0.0893117 |
+| tail_current_ma | 3.04131 | 5.31662 | 5.84727 | 2.88077 |
+| mirror_vdsat_v | 0.134222 | 0.216245 | 0.230285 | 0.129123 |
+| cascode_vdsat_v | 0.134162 | 0.217961 | 0.23447 | 0.127319 |
+| mirror_margin_v | 0.0845295 | 0.145936 | 0.16367 | 0.0753234 |
+| cascode_margin_v | 0.359158 | 0.477619 | 0.381126 | 0.611514 |
+| max_oxide_v | 1.77687 | 1.84678 | 1.88186 | 1.94077 |
+| max_drain_v | 1.71003 | 1.71002 | 1.71002 | 1.89003 |
+| max_junction_v | 1.7121 | 1.71164 | 1.71203 | 1.89168 |
+| max_forward_v | 0.066539 | 0.0372652 | 0.0394822 | 0.0667715 |
+| tank_low_v | -0.391797 | -0.482572 | -0.514814 | -0.398155 |
+| vctrl_ripple_f0_mv | 0.00376937 | 0.00577844 | 0.00663015 | 0.00364491 |
+| vctrl_ripple_2f0_mv | 0.360064 | 0.684792 | 0.695837 | 0.440114 |
+| vctrl_ripple_pp_mv | 3.70027 | 4.24793 | 4.75112 | 3.50411 |
+| cpu_s | 85.1 | 65.9 | 71 | 94.3 |
+| bench_seconds | 84.7 | 65.5 | 70.5 | 94 |
 
 <!-- vco crossings: end -->
 
@@ -146,3 +156,66 @@ The divider bench judges the I/Q and duty rows on 20 fixed seeds. `make divider-
 | fast | -1.71 to 2.17 | -2.03 to 2.13 | 48.46 to 49.30 | 48.54 to 49.24 |
 
 Both draws hold within the plan's ±2.5° at every corner, the slow corner of seed 31 by 0.01°. The cells before these sizes gave -3.07 to 3.00° at slow on seed 31 against -2.84 to 2.76° on the sign-off seeds. The attempts are in the note on the divider's I/Q margin.
+
+<!-- divider crossings: written by benches/crossings.py -->
+
+Hand runs of `python benches/divider.py --corner CORNER --folder FOLDER` on the schematic, one a crossing, made by `make crossings`.
+
+| Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| bench run | passed | passed | passed | passed |
+| CPU time (s) | 17 | 15 | 14 | 14 |
+| iq_error_rise_deg | -0.00447339 | 0.010008 | 0.00228715 | -0.00748193 |
+| iq_error_fall_deg | 0.00637168 | -0.0155444 | -0.00217232 | 0.00528402 |
+| iq_error_deg | 0.00637168 | -0.0155444 | 0.00228715 | -0.00748193 |
+| iq_error_inverted_deg | -0.00619429 | 0.0164808 | 0.00373292 | -0.00756285 |
+| duty_clk_i_pct | 51.4379 | 50.7827 | 50.2993 | 48.618 |
+| duty_clk_ib_pct | 51.4692 | 50.7746 | 50.2994 | 48.6265 |
+| duty_clk_q_pct | 51.4408 | 50.7733 | 50.2972 | 48.6209 |
+| duty_clk_qb_pct | 51.4668 | 50.7823 | 50.3009 | 48.6234 |
+| duty_pct | 51.4692 | 50.7827 | 50.3009 | 48.618 |
+| tank_peak_v | 0.882666 | 0.817478 | 0.817024 | 0.882806 |
+| cml_swing_v | 0.301954 | 0.361224 | 0.27258 | 0.288518 |
+| current_divider_ma | 2.67396 | 4.35186 | 4.05994 | 2.57095 |
+| current_buffer_i_ma | 2.56501 | 3.8636 | 3.50284 | 3.31194 |
+| current_buffer_q_ma | 2.56505 | 3.86368 | 3.50285 | 3.31193 |
+| current_buffer_feedback_ma | 1.66507 | 2.923 | 2.5786 | 2.2815 |
+| current_buffer_dummy_ma | 1.66479 | 2.92423 | 2.57979 | 2.2801 |
+| current_spine_ma | 0.0468547 | 0.0672316 | 0.0508658 | 0.0519992 |
+| current_loads_ma | 0.0537096 | 0.059811 | 0.0600946 | 0.0615438 |
+| current_bias_ma | 0.459842 | 0.815982 | 0.89045 | 0.438653 |
+| cpu_seconds | 11.0022 | 9.35012 | 9.40819 | 9.11781 |
+| free_running_mhz | 0 | 0 | 0 | 0 |
+| free_running_swing_v | 1e-08 | 1e-08 | 1e-08 | 1.22e-06 |
+| free_running_feedback_p_mhz | 0 | 0 | 0 | 0 |
+| free_running_feedback_p_low_v | 0.022958 | 0.147887 | 0.115732 | 0.136769 |
+| free_running_feedback_p_high_v | 0.0230024 | 0.147889 | 0.115736 | 0.136784 |
+| free_running_div4_mhz | 0 | 0 | 0 | 0 |
+| free_running_div4_low_v | 1.71 | 1.71001 | 1.71 | 1.89 |
+| free_running_div4_high_v | 1.71 | 1.71005 | 1.71 | 1.89 |
+| free_running_cpu_seconds | 5.17747 | 5.1543 | 4.44254 | 4.87755 |
+
+<!-- divider crossings: end -->
+
+<!-- drift: written by python -m mazik.drift -->
+
+Drift of the searched band at park, from one end of the temperature range to the other, on the extracted bank and the schematic of every other cell (`python -m mazik.drift`, passives nominal, the coil's Q 10 at -40 C and 8 at 125 C). The tuning range is that band's, between the window ends, at the calibration temperature.
+
+| Process | VDD (V) | Calibrated at (C) | Band | Drift to the other end (MHz) | Tuning range of the band (MHz) |
+|---|---|---|---|---|---|
+| ss | 1.71 | -40 | 9 | -93.8 | 84.4 |
+| ss | 1.71 | 125 | 4 | +118.1 | 67.1 |
+| ss | 1.89 | -40 | 9 | -99.2 | 82.9 |
+| ss | 1.89 | 125 | 4 | +124.6 | 65.7 |
+| tt | 1.71 | -40 | 9 | -92.0 | 87.1 |
+| tt | 1.71 | 125 | 4 | +116.3 | 67.2 |
+| tt | 1.89 | -40 | 9 | -97.6 | 85.8 |
+| tt | 1.89 | 125 | 4 | +123.2 | 65.9 |
+| ff | 1.71 | -40 | 9 | -90.4 | 89.4 |
+| ff | 1.71 | 125 | 4 | +114.3 | 67.6 |
+| ff | 1.89 | -40 | 9 | -96.3 | 88.1 |
+| ff | 1.89 | 125 | 4 | +121.8 | 66.2 |
+
+The largest drift is 124.6 MHz, so the tracking path must cover 149.5 MHz from a calibration at either end, with 20% to spare.
+
+<!-- drift: end -->
