@@ -26,8 +26,11 @@ xfb2n fb_clk fb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xup_armp1 up_pstack ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xup_armp2 up_armed reset up_pstack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xup_armn up_armed reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 4.5 um set stack and reset pull-up, against the 12/6 um core inverter load
-xup_setp up_n up_armed vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 4.5 um set stack, against the 12/6 um core inverter load
+* 6.5 um reset pull-up, a pfet fan-out of about 3 into the core inverter and keeper. At 4.5 um
+* (fan-out 4.6) up_n rose 91 ps after up_armed fell at ss, -40 C, 1.71 V, about one FO4 rise there
+* in the delay tables, and the on-time was 307 ps. At 6.5 um it is 257 ps there and 144 ps at fast.
+xup_setp up_n up_armed vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xup_setn1 up_n up_armed up_nstack vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xup_setn2 up_nstack ref_clk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * Weak keeper, L 0.5 um so that set and reset win by about 10 to 1
@@ -64,7 +67,7 @@ xdummy_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.8
 xdn_armp1 dn_pstack fb_clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn_armp2 dn_armed reset dn_pstack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn_armn dn_armed reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_setp dn_n dn_armed vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xdn_setp dn_n dn_armed vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xdn_setn1 dn_n dn_armed dn_nstack vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xdn_setn2 dn_nstack fb_clk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xdn_keepp dn_n dn_core vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
