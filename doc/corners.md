@@ -109,6 +109,8 @@ signoff/crossings.toml runs the vco and model benches at slow_cold and slow_pass
 | PFD on-time (ps) | 299.9 | 266.7 | model |
 | CPU time of the vco run, the model run (s) | 79, 180 | 61, 162 | |
 
+The PFD's reset pull-ups were widened after these runs, and the on-time is now 249.3 ps at slow_cold and 238.1 ps at slow_passives_low in the same bench (the note on the on-time at ss cold).
+
 Both benches run through at both crossings. Jitter and supply jitter are missed there, as in the hand runs above, and both rows stand in signoff/pending. The oscillator's pushing is about nine times that at slow (78.5 kHz), and the magnitude of its slope against the tail current four to six times that at slow (80 kHz/µA). The highest band at slow_passives_low is 7.7 MHz over its row, 1.1 MHz less than before the divider's clock couplings were widened.
 
 ## Cold start

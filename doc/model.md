@@ -57,4 +57,6 @@ From the recorded runs `signoff sim signoff/mazik.toml model --corner CORNER -j 
 | PFD on-time (ps), pushing (kHz) | 216, 30.5 | 267, 78.5 | 161, 97.4 |
 | CPU (s) | 172 | 163 | 177 |
 
+The PFD's reset pull-ups were widened after these runs, and the on-time is now 189.0, 238.2 and 139.2 ps at typical, slow and fast in the same bench (the note on the on-time at ss cold).
+
 The jitter row and its stretch row are missed at slow and fast, and the jitter row stands in signoff/pending. signoff/crossings.toml runs the same bench at slow_cold and slow_passives_low, where jitter and supply jitter are missed by several times (doc/corners.md).
