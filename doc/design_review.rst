@@ -140,13 +140,13 @@ Before design work the plan was read against the specification, and concrete cas
    * - 26
      - high
      - At the hot crossing with the passives low (ss, 1.71 V, 125 °C, coil Q 8) the oscillator leaves its current-limited regime. The model bench in signoff/crossings.toml gives an amplitude of 0.99 V, a slope against tail current of -358 kHz/µA, 675 kHz of pushing and -82 dBc/Hz at 1 MHz free-running, so jitter is 10.7 ps and supply jitter 9.3 ps (estimates). At slow_cold jitter is 7.4 ps and supply jitter 9.6 ps.
-     - To come. The amplitude is to be held under a replica of one pair device's saturation limit at every corner and crossing, with the tail's cascode 50 mV above saturation over the cycle and the pair's transconductance per unit current raised so that the start-up gain of 2.5 holds.
-     - Rows jitter and supply_jitter of signoff/crossings.toml at slow_cold and slow_passives_low (exist, missed and listed in signoff/pending). vco bench figures for the least tail margin over a cycle and the amplitude (to come).
+     - The tail mirror's gate is low-passed (1.5 MΩ into 20 pF, 3.3 to 5.2 kHz) and so is the tail cascode's (1.2 MΩ into 1.6 pF, 32 to 47 kHz), which keeps the bias cell's flicker and the supply out of the tail, and the vco bench prints the amplitude against a replica of one pair block's VSG - VDSAT less 50 mV and the tail's least margins over a cycle (doc/notes/vco-tail-gate-lowpass.md, doc/notes/vco-amplitude-rule.md). The amplitude is still over the replica's limit at typical, slow, fast, slow_passives_low and fast_hot, since a static tail current cannot cover the resistor corners, and the amplitude loop that would hold it is not built (amplitude_loop in signoff/pending). The tail margins hold everywhere, the least 75 mV at fast_passives_high.
+     - Rows jitter and supply_jitter of signoff/crossings.toml at slow_cold and slow_passives_low (exist, met). vco bench figures amplitude_v, amplitude_max_v, amplitude_limit_v, mirror_margin_v and cascode_margin_v at every corner, and make crossings at the four crossings (exist).
    * - 27
      - high
      - The free-running noise at 1 MHz is -110, -97 and -96 dBc/Hz at typical, slow and fast, because bias and tail flicker reach the frequency through a slope of 17, 80 and 82 kHz/µA. The jitter row fails at slow and fast (1.79 and 1.73 ps on today's cells).
-     - To come. A low-pass below 100 kHz on the tail mirror's gate with a bypass for the first microsecond after enable, and a slope under 30 kHz/µA.
-     - Model bench row jitter at every corner and crossing, with free_running_1mhz_dbc, tail_sensitivity_khz_per_ua and pushing_khz printed (exist). The row is missed and listed.
+     - The tail gates' low-pass of row 26, bypassed for the first 0.77 µs after enable. Free-running noise at 1 MHz is -122.2, -118.5 and -121.4 dBc/Hz at typical, slow and fast and -111.7 and -112.0 at slow_cold and slow_passives_low (model bench, estimates). The slope against tail current is unchanged by the filters (12.9, 78.2 and 77.2 kHz/µA, and 460 and -360 at the two crossings), so it stays over the plan's 30 kHz/µA except at typical, and the filters only keep the tail's noise away from it.
+     - Model bench row jitter at every corner and crossing, with free_running_1mhz_dbc, tail_sensitivity_khz_per_ua and pushing_khz printed (exist, jitter met).
    * - 28
      - high
      - Calibrated at -40 °C, lock is lost at 55 °C, and calibrated at 125 °C it is lost at 90 °C (model, typical process, 1.71 V), because the bands drift 62 to 128 MHz, more than one band's range.
@@ -155,12 +155,12 @@ Before design work the plan was read against the specification, and concrete cas
    * - 29
      - medium
      - The highest band clears 2.46 GHz by 8.8 MHz at slow_passives_low, about 32 fF a side of tank capacitance, while the tank's wiring is estimated at 15 fF a side and the core is not drawn. The crossings configuration now gives 2.468 GHz there, 7.7 MHz over the row, since the divider's wider clock couplings load the tank a little more.
-     - To come. Each band end at least 1% beyond its row at every corner and crossing, with the wiring estimated from the floorplan.
+     - The tank's wiring was estimated from a floorplan of core, bank, coil and divider at 35 fF a side and 1.7 fF across, and a trial bank with the tracking budget, taller units and a 1.872 nH coil held every band end 1.5% beyond its row at the seven corners and crossings. It is not in the design, because the start-up gain at slow fell to 2.34 with it (doc/notes/tank-tracking-budget.md, band_ends_budget in signoff/pending).
      - Rows band_low and band_high of signoff/mazik.toml and signoff/crossings.toml (exist, met, with less than 1% to spare at slow_passives_low).
    * - 30
      - high
      - The whole .ci/run took 51.7 minutes and 257 minutes of user CPU on the slower machine's 8 cores, so a 2-core machine would pass CI's 120 minutes.
-     - Every bench was timed by its runs and cut where its rows allow, as doc/signoff.md records. The pump and divider samples start from their own operating point with shorter runs, the monitor's oscillator fit runs 30 short points, the vco bench runs in one session and stops each transient at 20 cycles, the model bench runs only the bands that its searches select, and the flow pads its cells so that routing converges.
+     - Every bench was timed by its runs and cut where its rows allow, as doc/signoff.md records. The pump and divider samples start from their own operating point with shorter runs, the monitor's oscillator fit runs 30 short points, the vco bench runs in one session and stops each transient at 20 cycles, the model bench runs only the bands that its searches select, and the flow pads its cells so that routing converges. The loop bench then started at half its earlier step and the model bench's kicks moved closer together, and a third halving of the loop's start was tried and not taken (doc/notes/ci-cpu.md). The whole run is still over half the earlier CPU after these three attempts, listed as ci_cpu in signoff/pending.
      - doc/signoff.md, with the user CPU and wall time of a whole .ci/run before and after on one machine and each bench's CPU at each corner (exists).
    * - 31
      - medium
@@ -215,13 +215,13 @@ Before design work the plan was read against the specification, and concrete cas
    * - 41
      - high
      - Covering 154 MHz of drift needs tracking varactors with about twice the main varactor's swing, and their minimum capacitance would lower the top band by 3 to 4%, failing band_high at slow_passives_low.
-     - To come. The tracking range sized from the drift measured after row 26, the tracking varactors drawn in the bank, their minimum capacitance (about 0.15 pF differential) budgeted before trimming, and the coil's inductance lowered to pay for it.
-     - Rows band_low and band_high at the corners and crossings on the extracted bank (exist; the budget is to come).
+     - The drift of the searched band at park from -40 to 125 °C is 90 to 125 MHz at ss, tt and ff and both supply ends, against one band's tuning range of 66 to 89 MHz, so the tracking path must cover about 150 MHz with 20% to spare (make drift, doc/corners.md, on today's core, whose amplitude is not yet held). The 0.15 pF budget was tried in the bank and held back with the wiring estimate of row 29.
+     - Rows band_low and band_high at the corners and crossings on the extracted bank (exist). make drift (exists). The budget in the tank and the tracking varactors are to come.
    * - 42
      - high
      - An amplitude held within 15% of typical's lies 160 mV beyond the pair's saturation limit at fast and 125 °C, and a start-up gain of 2.5 at ss and 125 °C needs 0.73 V, right at that limit.
-     - To come. The amplitude limit follows a replica of one pair device at full current less 50 mV, and the pair's transconductance per unit current rises by 10 to 15% at ss hot.
-     - Row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met: 2.53 at slow, 3.69 at slow_cold and 3.42 at slow_passives_low). The amplitude and tail margin figures are to come.
+     - The vco bench's limit is a replica of one pair block at a quarter of the tail current, gate and drain at the tank's centre, less its VDSAT and 50 mV. The amplitude is over it at five of the seven corners and crossings. Resizing the pair at equal gate area (L of 0.22 and 0.20 µm, eight blocks a side) gained 0.6 to 1.0% of start-up gain against the 6% the trial tank needs (doc/notes/vco-amplitude-rule.md).
+     - Row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met: 2.53 at slow, 3.69 at slow_cold and 3.42 at slow_passives_low). vco bench figures amplitude_v and amplitude_limit_v (exist, over the limit, listed).
    * - 43
      - medium
      - The tracking path's hold knew only the preset, so with the reference stopped after lock nothing would stop the integrator from running v_track to an end.

@@ -11,24 +11,9 @@ The sign-off corners tie the process to the supply, the temperature and the pass
 
 ## Oscillator
 
-The vco bench runs every band at both window ends and at park, the lock point, the start-up gain, the bank's Q, the largest device voltages over a cycle and vctrl's ripple. The window runs from 0.45 V to the lower of vdd - 0.3 V and 1.40 V.
+The vco bench runs every band at both window ends and at park, the lock point, the start-up gain, the bank's Q, the amplitude against a replica of one pair block's VSG - VDSAT less 50 mV, the tail's least margins over a cycle, the largest device voltages over a cycle and vctrl's ripple. The window runs from 0.45 V to the lower of vdd - 0.3 V and 1.40 V.
 
-Every band oscillates at every crossing, and the specification's band rows hold with the margins below. Reach is the plan's 25 MHz on each side of park, the start-up gain is the plan's 2.5 (asked at slow with Q = 8), the bank's Q is the bank row's 30 at 2.4 GHz, and the device voltages are held to the 1.95 V to which the kit documents its 1.8 V devices. The figures come from `make crossings` on the extracted bank, with the fixed MIM trimmed to 3.6 by 9 µm (see the design note on the fixed MIM's trim). The figures in brackets are the schematic's, with the fixed MIM at 9 by 9 µm, from an earlier `make crossings` run on older cells.
-
-| Figure | Limit | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
-|---|---|---|---|---|---|
-| Lowest band (GHz) | at most 2.34 | 2.174 (2.164) | 2.213 (2.214) | 2.216 (2.216) | 2.172 (2.164) |
-| Highest band (GHz) | at least 2.46 | 2.648 (2.641) | 2.472 (2.481) | 2.469 (2.473) | 2.656 (2.657) |
-| Least overlap (% of a step) | at least 30 | 221 (233) | 303 (315) | 310 (330) | 231 (232) |
-| Reach below and above park (MHz) | at least 25 each | 32.7, 40.1 (33.0, 38.7) | 27.1, 26.2 (27.2, 26.0) | 25.6, 27.2 (25.6, 27.1) | 34.8, 39.7 (35.6, 37.6) |
-| Start-up gain at park, lock band | at least 2.5 | 3.70 (3.71) | 3.22 (3.24) | 3.43 (3.45) | 3.59 (3.53) |
-| Bank's least Q | at least 30 | 67 (75) | 63 (71) | 64 (72) | 85 (99) |
-| Largest oxide and drain-source voltage (V) | at most 1.95 | 1.78, 1.52 (1.78, 1.52) | 1.85, 1.46 (1.85, 1.46) | 1.88, 1.54 (1.89, 1.54) | 1.94, 1.46 (1.93, 1.46) |
-| vctrl ripple at 2 f0 (mV peak) | | 0.36 (1.06) | 0.68 (1.77) | 0.70 (1.92) | 0.44 (1.15) |
-
-The highest band has its least margin at slow_passives_low, 8.8 MHz on the extracted bank, and 11.8 MHz at fast_hot. There the resistors are low, so the bias sets a tail current of 6.5 mA against 4.4 mA at typical, and the large swing drives the varactors into inversion over more of the cycle at the bottom of the window. These two crossings set the trim. The earlier schematic run gave 13 MHz at slow_passives_low, but a hand run of the vco bench on today's schematic there (`benches/vco.py --corner slow_passives_low`, MIM at 9 by 9 µm) gives 2.4685 GHz, 8.5 MHz of margin, a bank Q of 72, 1.886 V of oxide and 0.85 mV of ripple at 2 f0. The gain at park reaches -147 and -151 MHz/V at the cold crossings, against -107 MHz/V at typical, which the loop's bandwidth rows must accept. The smallest reach is 25.6 MHz below park at slow_passives_low. Note that a loop calibrated hot can only cool, which moves vctrl up and draws on the reach below park.
-
-Against the schematic, the bank's least Q fell by 8 to 14 at every crossing, and the largest oxide voltage at fast_passives_high rose from 1.929 to 1.940 V, 10 mV under the rating. vctrl's capacitance grew by about 157 fF at every crossing, from the varactor well's wiring, which holds about 97 fF to vss and 32 fF to each tank node in the extraction. The ripple at 2 f0 is 0.70 mV at slow_passives_low against 0.85 mV in today's schematic run there, and the larger fall against the bracketed figures comes mostly from the older cells. The largest forward bias rose from 30 to 58 mV to 37 to 66 mV, still far from a junction's turn-on.
+Every band oscillates at every crossing, and the band rows, the overlap and the start-up gain hold. The highest band has its least margin at slow_passives_low, 7.0 MHz over 2.46 GHz, and 9.9 MHz at fast_hot, where the resistors are low and the bias sets a tail current of about 5.3 to 5.9 mA. Both lie under the 1% margin that the plan asks (2.4846 GHz), which stands in signoff/pending as band_ends_budget. The least start-up gain is 3.21 at fast_hot. The amplitude is over the replica's limit at the two hot crossings (0.913 against 0.591 V at fast_hot and 0.995 against 0.652 V at slow_passives_low) and under it at the two cold ones, and the tail's least margin over VDSAT is 75 mV, the mirror at fast_passives_high. The largest oxide voltage is 1.941 V at fast_passives_high, under the 1.95 V to which the kit documents its 1.8 V devices.
 
 <!-- vco crossings: written by benches/crossings.py -->
 
@@ -81,83 +66,94 @@ Hand runs of `python benches/vco.py --corner CORNER --folder FOLDER --bank extra
 
 ## Loop model
 
-The model bench was run by hand at the four crossings of `mazik/spice.py` (`python3 benches/model.py --corner CROSSING`, schematic blocks and the loop model, filter R1 20 kΩ, C1 26 pF, C2 MIM 1.27 pF). The three sign-off corners are `signoff sim signoff/mazik.toml model --corner CORNER -j 1` with the same filter. The crossings ran before the bench's oscillator run was trimmed and its on-time run shortened, so their CPU times are higher, and the sign-off corners gave the same figures, to the digits shown, before and after that change. Jitter and supply jitter are estimates from the oscillator's impulse sensitivity and `.noise` at frozen bias points, shaped by the loop.
+The model bench measures every block at the crossing and runs the loop model and the noise budget on them. Jitter is 0.40 to 0.51 ps and supply jitter 0.38 to 1.69 ps at the four crossings, estimates from the oscillator's impulse sensitivity and `.noise` at frozen bias points, shaped by the loop. The free-running noise at 1 MHz is -111.5 to -112.0 dBc/Hz, inside the plan's -110 dBc/Hz and short of its aim of -115. The pushing is 28 to 123 kHz for 10 mV at 10 MHz, inside the plan's 150 kHz, while the slope against the tail current is 360 to 473 kHz/µA in magnitude against the plan's 30 kHz/µA. The tail gates' low-pass keeps the bias cell's noise from reaching that slope (doc/notes/vco-tail-gate-lowpass.md), and the slope itself waits for the amplitude loop. The PFD's on-time is 139 to 249 ps, the most at slow_cold, against its 300 ps budget. Bandwidth (1.59 to 2.59 MHz), phase margin (at least 50.0°) and lock time hold at every crossing. signoff/crossings.toml judges the rows of this bench at slow_cold and slow_passives_low, and doc/datasheet.md has those runs.
 
-| Run | Band, lock vctrl (V) | Lock gain (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (µs) | Jitter (ps rms) | Supply jitter (ps pk-pk) | Pushing (kHz for 10 mV) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 7, 0.967 | -99.8 | 2.04 | 59.6 | 15.28 | 0.41 | 0.22 | 15.9 | 284 |
-| slow | 2, 0.896 | -95.7 | 1.85 | 59.2 | 15.57 | 1.17 | 0.66 | 48.3 | 244 |
-| fast | 11, 1.129 | -99.3 | 2.17 | 58.7 | 15.09 | 1.23 | 1.89 | 134.1 | 268 |
-| slow_cold (ss, 1.71 V, -40 °C, passives high) | 5, 1.131 | -121.7 | 2.35 | 56.8 | 16.61 | 7.12 | 9.39 | 675.0 | 314 |
-| fast_hot (ff, 1.71 V, 125 °C, passives low) | 3, 0.778 | -79.4 | 1.58 | 58.5 | 15.22 | 10.84 | 10.18 | 736.5 | 323 |
-| slow_passives_low (ss, 1.71 V, 125 °C) | 3, 0.746 | -74.0 | 1.51 | 58.1 | 15.26 | 11.16 | 9.87 | 714.7 | 322 |
-| fast_passives_high (ff, 1.89 V, -40 °C) | 5, 1.172 | -114.6 | 2.43 | 56.8 | 15.74 | 7.36 | 10.00 | 717.2 | 347 |
+<!-- model crossings: written by benches/crossings.py -->
 
-Bandwidth, phase margin and lock time hold at every crossing. Jitter and supply jitter do not: at all four crossings the oscillator's supply pushing is 14 times that of the slow corner, and the phase noise through the loop at 1 MHz is about 15 dB worse (-81 to -86 dBc/Hz against -100 to -101 dBc/Hz).
+Hand runs of `python benches/model.py --corner CORNER --folder FOLDER --bank extracted` on the extracted bank and the schematic of every other cell, one a crossing, made by `make crossings`.
 
-The pushing run was repeated alone at slow and at slow_passives_low with hand-built headers, and gave 48.3 and 714.7 kHz, the same as in the bench runs, so the hand runs of the crossings are not the cause. At slow_passives_low the tank's differential amplitude is 1.00 V against 0.75 V at slow, while vctrl's ripple at 10 MHz is 0.98 mV against 0.64 mV, which accounts for about 100 kHz. Most of the pushing therefore reaches the tank through the core and its tail rather than through vctrl. These rows are not met at the crossings and are listed. The design note on jitter at the crossings has the details.
-
-### Crossings in sign-off
-
-signoff/crossings.toml runs the vco and model benches at slow_cold and slow_passives_low, on the extracted bank and the schematic of every other cell. The figures below come from the recorded runs `signoff sim signoff/crossings.toml BENCH --corner CROSSING -j 1` (`vco_slow_cold`, `model_slow_cold`, `vco_slow_passives_low` and `model_slow_passives_low` in doc/datasheet.md), on the cells with the divider's widened clock couplings, with the CPU time of each run on an 8-core machine shared with other runs.
-
-| Figure | slow_cold | slow_passives_low | Bench |
-|---|---|---|---|
-| Lowest band (GHz), limit at most 2.34 | 2.173 | 2.215 | vco |
-| Highest band (GHz), limit at least 2.46 | 2.646 | 2.468 | vco |
-| Least band overlap (%), limit at least 30 | 221.2 | 310.2 | vco |
-| Start-up gain, limit at least 2.5 | 3.69 | 3.42 | vco |
-| Jitter, estimate (ps rms), limit 1.5 | **7.38, missed** | **10.75, missed** | model |
-| Supply jitter, estimate (ps pk-pk), limit 4 | **9.56, missed** | **9.27, missed** | model |
-| Cold-start lock (µs), limit 25 | 15.16 | 15.20 | model |
-| Bandwidth (MHz), limit 1.4 to 2.8 | 2.47 | 1.60 | model |
-| Phase margin (°), limit at least 45 | 50.7 | 54.8 | model |
-| Free-running phase noise at 1 MHz (dBc/Hz) | -83.1 | -82.1 | model |
-| Slope against the tail current (kHz/µA) | 459.3 | -357.6 | model |
-| Pushing, 10 mV at 10 MHz (kHz) | 691.4 | 675.3 | model |
-| Tank amplitude at the lock point (V) | 0.721 | 0.993 | model |
-| PFD on-time (ps) | 299.9 | 266.7 | model |
-| CPU time of the vco run, the model run (s) | 79, 180 | 61, 162 | |
-
-The PFD's reset pull-ups were widened after these runs, and the on-time is now 249.3 ps at slow_cold and 238.1 ps at slow_passives_low in the same bench (the note on the on-time at ss cold).
-
-Both benches run through at both crossings. Jitter and supply jitter are missed there, as in the hand runs above, and both rows stand in signoff/pending. The oscillator's pushing is about nine times that at slow (78.5 kHz), and the magnitude of its slope against the tail current four to six times that at slow (80 kHz/µA). The highest band at slow_passives_low is 7.7 MHz over its row, 1.1 MHz less than before the divider's clock couplings were widened.
-
-## Cold start
-
-`make cold-start-sweep` runs the cold start on the oscillator tables in tests/cases (vco bench deck, schematic, typical, slow and fast), with the filter above, C2 at 2.04 pF and a pump of 109 µA, the charge slope measured at typical. Each corner takes its own bands and 24 placements of 2.4 GHz between the two bands around it, with 8 phases of the div8 count and 16 phases at release, 3200 cases a corner.
-
-| Corner | Lock time (µs) | Median (µs) | Retries | vctrl at lock (V) |
+| Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
-| typical | 13.47 to 16.15 | 14.66 | 0 | 0.861 to 1.105 |
-| slow | 13.47 to 16.30 | 14.65 | 0 | 0.699 to 0.993 |
-| fast | 13.47 to 16.01 | 14.66 | 0 | 0.971 to 1.183 |
+| bench run | passed | passed | passed | passed |
+| CPU time (s) | 165 | 152 | 153 | 167 |
+| jitter_rms_ps | 0.443164 | 0.506821 | 0.500194 | 0.398366 |
+| supply_jitter_pp_ps | 0.900317 | 1.64499 | 1.68817 | 0.383658 |
+| bandwidth_mhz | 2.40251 | 1.65078 | 1.58909 | 2.5917 |
+| phase_margin_deg | 51.087 | 55.1096 | 54.8337 | 49.9973 |
+| lock_time_us | 15.17 | 15.14 | 15.17 | 15.31 |
+| crossover_mhz | 1.44261 | 1.03229 | 0.997088 | 1.55746 |
+| peaking_db | 1.71436 | 2.29281 | 2.37152 | 1.78 |
+| lock_band | 6 | 3 | 3 | 6 |
+| lock_vctrl_v | 1.09719 | 0.787836 | 0.794765 | 1.07967 |
+| lock_gain_mhz_per_v | -136.979 | -85.9179 | -81.6633 | -138.087 |
+| park_gain_over_parabola | 1.44641 | 1.26081 | 1.25985 | 1.48449 |
+| park_v | 1.03809 | 0.835696 | 0.877714 | 1.00717 |
+| icp_ua | 85.8158 | 103.34 | 104.949 | 93.9632 |
+| detector_slope_ua | 90.3514 | 106.908 | 109.345 | 97.24 |
+| detector_ratio | 1.05285 | 1.03453 | 1.04189 | 1.03487 |
+| r1_kohm | 21.9408 | 18.2038 | 17.9225 | 22.2851 |
+| c1_pf | 29.2311 | 23.052 | 23.0522 | 29.2308 |
+| c2_pf | 3.10243 | 2.46217 | 2.46583 | 3.0536 |
+| c2_mim_pf | 1.43012 | 1.12338 | 1.12347 | 1.42999 |
+| vctrl_cap_oscillator_pf | 1.41871 | 1.13615 | 1.12936 | 1.41159 |
+| vctrl_cap_pump_pf | 0.233599 | 0.182645 | 0.193001 | 0.192021 |
+| phase_noise_100khz_dbc | -107.577 | -105.534 | -105.665 | -108.448 |
+| phase_noise_1mhz_dbc | -110.796 | -109.511 | -109.641 | -112.144 |
+| phase_noise_10mhz_dbc | -134.144 | -135.15 | -135.509 | -134.051 |
+| free_running_1mhz_dbc | -111.791 | -111.586 | -112.036 | -111.534 |
+| oscillator_amplitude_v | 0.723196 | 0.91225 | 0.994467 | 0.689242 |
+| tail_sensitivity_khz_per_ua | 459.878 | -379.571 | -359.633 | 473.342 |
+| pfd_on_time_ps | 249.263 | 187.926 | 238.131 | 138.996 |
+| pushing_khz | 65.1892 | 119.746 | 123.032 | 27.6622 |
+| cold_start_lock_vctrl_min_v | 0.953317 | 0.701951 | 0.726522 | 0.924642 |
+| cold_start_lock_vctrl_max_v | 1.13773 | 0.870478 | 0.913247 | 1.10475 |
+| bands_with_curves | 2 | 2 | 2 | 2 |
+| oscillator_cpu_s | 34.0003 | 33.2007 | 32.9351 | 38.8528 |
+| blocks_cpu_s | 30.4763 | 23.071 | 24.0671 | 32.1333 |
+| noise_cpu_s | 98.659 | 94.1276 | 94.2451 | 94.6238 |
+| cold_start_cpu_s | 1.09759 | 1.46669 | 1.52597 | 1.12674 |
+| cpu_s | 164.239 | 151.872 | 152.779 | 166.742 |
+| bench_seconds | 190.4 | 174.3 | 173.1 | 167.7 |
 
-The worst case at each corner releases with the feedback edge about 0.97 of a period ahead, so the loop slips once before it settles. No case needed the retry, and none failed. The sweep takes 22 s of CPU.
+<!-- model crossings: end -->
 
-## Temperature ramp
+## Pump, divider and loop
 
-`make temperature-ramp` measures the oscillator tables at typical process and 1.71 V at -40, 27 and 125 °C (coil Q 10, 10 and 8), interpolates every band quadratically in temperature, calibrates by the band search, and follows the vctrl that holds 2.4 GHz as the temperature moves in 5 °C steps. Lock holds while that vctrl stays inside the window (0.45 to 1.41 V).
+The pump bench's nominal run gives a static phase error of -5.1 to 4.0 ps and a spur of -94.8 dBc or lower at the four crossings. The divider bench's run without mismatch gives an I/Q error within 0.02° and duty cycles of 48.6 to 51.5%, and its chain does not free-run with the tank still. The transistor loop locks at every crossing with a lock error of 6.3 to 10.9 ps, and its model agrees within 4.7 to 13.9% of the step. The power is 25.8 to 42.3 mW, the most at fast_hot, where the resistors are low. The power limit is stated at typical.
 
-| Calibrated at | Band | Lock holds from | vctrl (V) | Bandwidth (MHz) | Ramp to the other end and back |
-|---|---|---|---|---|---|
-| -40 °C | 8 | -40 to 50 °C | 0.495 to 1.037 | 1.32 to 2.27 | lock lost at 55 °C, vctrl at the window's bottom |
-| 27 °C | 7 | -40 to 77 °C | 0.491 to 1.261 | 1.33 to 2.11 | |
-| 125 °C | 3 | 95 to 125 °C | 0.873 to 1.394 | 0.85 to 1.75 | lock lost at 90 °C, vctrl at the window's top |
+<!-- pump crossings: written by benches/crossings.py -->
 
-Lock does not hold over the whole range from either end. The bands fall by 62 to 128 MHz at park between -40 and 125 °C, which is more than one band's whole tuning range (54 to 99 MHz). The design note on the temperature ramp gives the cause. The three oscillator runs take about 310 s of CPU, and the ramp itself under a second.
+Hand runs of `python benches/pump.py --corner CORNER --folder FOLDER --bank extracted --sweep no` on the extracted bank and the schematic of every other cell, one a crossing, made by `make crossings`.
 
-## Divider, second draw of seeds
-
-The divider bench judges the I/Q and duty rows on 20 fixed seeds. `make divider-second-draw` runs the same bench at typical, slow and fast on a second fixed draw, `signoff sim signoff/mazik.toml divider --seed 31`, into build/divider-seed-31, outside CI. The figures are 3σ about the mean of 20 samples (divider bench, schematic), beside the sign-off seeds.
-
-| Corner | I/Q error, sign-off seeds (°) | I/Q error, seed 31 (°) | Duty, sign-off seeds (%) | Duty, seed 31 (%) |
+| Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
-| typical | -2.09 to 2.23 | -2.24 to 2.28 | 49.14 to 49.81 | 49.08 to 49.87 |
-| slow | -2.21 to 2.31 | -2.42 to 2.49 | 49.14 to 50.85 | 49.08 to 50.77 |
-| fast | -1.71 to 2.17 | -2.03 to 2.13 | 48.46 to 49.30 | 48.54 to 49.24 |
+| bench run | passed | passed | passed | passed |
+| CPU time (s) | 20 | 13 | 14 | 19 |
+| band | 6 | 3 | 3 | 6 |
+| vlock_v | 1.10013 | 0.790524 | 0.797432 | 1.08214 |
+| park_v | 1.03809 | 0.835696 | 0.877714 | 1.00717 |
+| gain_mhz_per_v | -132.531 | -86.0894 | -81.4584 | -131.343 |
+| search_ns | 52.38 | 52.8291 | 52.8295 | 52.3576 |
+| search_early_error_mhz | 14.7035 | 0.0813411 | 1.03942 | 15.3171 |
+| lock_cpu_s | 7.30484 | 6.13313 | 6.13613 | 7.6032 |
+| static_phase_error_ps | 3.96612 | -5.0874 | -3.60228 | 3.97052 |
+| zero_charge_error_ps | 4.06678 | -4.44672 | -3.06842 | 4.43778 |
+| charge_at_zero_fc | -0.442722 | 0.496213 | 0.347547 | -0.467197 |
+| secant_gain_ua_per_rad | 17.3261 | 17.7602 | 18.0268 | 16.7554 |
+| locked_cpu_s | 4.90792 | 2.93531 | 2.91992 | 4.70686 |
+| loop_phase_error_ps | 3.46296 | -4.90484 | -3.33003 | 3.99697 |
+| loop_phase_drift_ps | -0.290545 | -0.0348496 | -0.060257 | -0.37022 |
+| loop_edge_spread_ps | 0.3641 | 0.175741 | 0.274036 | 0.742351 |
+| ripple_h1_uv | 24.2082 | 28.6037 | 20.0104 | 27.8085 |
+| ripple_h2_uv | 27.5086 | 34.1173 | 23.384 | 29.6782 |
+| ripple_h3_uv | 28.1706 | 36.0865 | 24.7956 | 30.2275 |
+| vctrl_mean_v | 1.10021 | 0.790398 | 0.79751 | 1.08206 |
+| spur_dbc | -95.8949 | -98.193 | -101.777 | -94.7688 |
+| spur_first_harmonic_dbc | -95.895 | -98.1932 | -101.777 | -94.7689 |
+| loop_cpu_s | 7.41498 | 3.89081 | 5.11203 | 6.77918 |
+| cpu_s | 19.6278 | 12.9593 | 14.1681 | 19.0892 |
 
-Both draws hold within the plan's ±2.5° at every corner, the slow corner of seed 31 by 0.01°. The cells before these sizes gave -3.07 to 3.00° at slow on seed 31 against -2.84 to 2.76° on the sign-off seeds. The attempts are in the note on the divider's I/Q margin.
+<!-- pump crossings: end -->
 
 <!-- divider crossings: written by benches/crossings.py -->
 
@@ -199,6 +195,63 @@ Hand runs of `python benches/divider.py --corner CORNER --folder FOLDER` on the 
 
 <!-- divider crossings: end -->
 
+<!-- loop crossings: written by benches/crossings.py -->
+
+Hand runs of `python benches/loop.py --corner CORNER --folder FOLDER --bank extracted` on the extracted bank and the schematic of every other cell, one a crossing, made by `make crossings`.
+
+| Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| bench run | passed | passed | passed | passed |
+| CPU time (s) | 387 | 341 | 352 | 466 |
+| tune_frequency_mhz | -4.47878 | -4.29597 | -4.18568 | -5.04885 |
+| tune_vctrl_v | 1.09138 | 0.780825 | 0.786498 | 1.07439 |
+| tune_cpu_s | 26.0892 | 20.4491 | 21.0161 | 26.5294 |
+| search_cpu_s | 14.2157 | 13.3907 | 12.8316 | 13.7556 |
+| parts_cpu_s | 18.9885 | 13.4689 | 10.7691 | 21.7354 |
+| step_time_points | 2810 | 2299 | 2319 | 2643 |
+| loop_cpu_s | 326.485 | 292.889 | 305.775 | 402.587 |
+| loop_time_points | 62912 | 55502 | 60360 | 59195 |
+| lock_error_ps | 6.30402 | 10.8696 | 7.50456 | 8.51049 |
+| locked_offset_ps | 5.4109 | 9.634 | 6.30393 | 7.50922 |
+| lock_drift_ps | 2.49069 | 2.98026 | 2.90487 | 2.72604 |
+| power_mw | 25.8176 | 42.3353 | 40.5084 | 33.3761 |
+| vctrl_min_v | 1.04232 | 0.721344 | 0.724928 | 1.02195 |
+| vctrl_max_v | 1.06255 | 0.745391 | 0.747863 | 1.04343 |
+| lock_band | 6 | 3 | 3 | 6 |
+| lock_vctrl_v | 1.10001 | 0.789642 | 0.797068 | 1.08254 |
+| lock_gain_mhz_per_v | -137.646 | -86.0198 | -81.5247 | -138.96 |
+| loop_gain_mhz_per_v | -144.326 | -84.402 | -78.8322 | -146.967 |
+| loop_lock_vctrl_v | 1.05961 | 0.730409 | 0.734294 | 1.03908 |
+| locked_vctrl_v | 1.05893 | 0.732979 | 0.736713 | 1.03849 |
+| start_vctrl_v | 1.06294 | 0.72501 | 0.72884 | 1.04346 |
+| start_filter_v | 1.06456 | 0.725359 | 0.729243 | 1.04405 |
+| start_dip_mv | 10.9727 | 11.9924 | 14.5531 | 9.9004 |
+| start_frequency_mhz | -0.521616 | 0.780123 | 0.626493 | -0.700604 |
+| first_error_ps | 125.115 | -87.7977 | -78.2824 | 106.47 |
+| lead_ps | 100 | -100 | -100 | 100 |
+| settle_cycles | 51 | 44 | 49 | 45 |
+| run_cycles | 61 | 54 | 59 | 55 |
+| settle_us | 0.155 | 0.175 | 0.175 | 0.155 |
+| vctrl_ripple_100mhz_mv | 0.126815 | 0.0739018 | 0.0566653 | 0.184747 |
+| vctrl_ripple_200mhz_mv | 0.0755364 | 0.0476499 | 0.0420035 | 0.106549 |
+| vctrl_ripple_300mhz_mv | 0.0550599 | 0.0375069 | 0.0374717 | 0.0753788 |
+| vctrl_ripple_2f0_mv | 0.282158 | 0.530753 | 0.542136 | 0.329743 |
+| model_pump_slope_ua | 92.5746 | 106.768 | 108.852 | 98.7141 |
+| model_offset_ps | -7.00618 | 5.8603 | 4.2792 | -6.17859 |
+| model_r1_kohm | 21.5388 | 18.5349 | 18.2254 | 22.0163 |
+| model_c1_pf | 28.8075 | 23.1248 | 23.1058 | 28.9042 |
+| model_c2_pf | 3.04161 | 2.54573 | 2.5181 | 3.01586 |
+| model_filter_misfit_pct | 1.9653 | 0.944101 | 0.869198 | 1.36728 |
+| model_error_pct | 9.4308 | 7.32602 | 4.66571 | 13.8778 |
+| model_cpu_s | 0.013028 | 0.013315 | 0.015521 | 0.012599 |
+| cpu_s | 385.795 | 340.214 | 350.412 | 464.624 |
+
+<!-- loop crossings: end -->
+
+## Drift over temperature
+
+`make drift` runs the oscillator tables at ss, tt and ff and at 1.71 and 1.89 V, at -40 and 125 °C, on the extracted bank, and follows the band that the search selects at each end to the other end. The tracking path is sized from these figures. They are those of today's core, whose amplitude is not yet held under the replica's limit, so they are to be measured again once it is.
+
 <!-- drift: written by python -m mazik.drift -->
 
 Drift of the searched band at park, from one end of the temperature range to the other, on the extracted bank and the schematic of every other cell (`python -m mazik.drift`, passives nominal, the coil's Q 10 at -40 C and 8 at 125 C). The tuning range is that band's, between the window ends, at the calibration temperature.
@@ -221,3 +274,39 @@ Drift of the searched band at park, from one end of the temperature range to the
 The largest drift is 124.6 MHz, so the tracking path must cover 149.5 MHz from a calibration at either end, with 20% to spare.
 
 <!-- drift: end -->
+
+## Cold start
+
+`make cold-start-sweep` runs the cold start on the oscillator tables in tests/cases (vco bench deck, schematic, typical, slow and fast), with the filter above, C2 at 2.04 pF and a pump of 109 µA, the charge slope measured at typical. Each corner takes its own bands and 24 placements of 2.4 GHz between the two bands around it, with 8 phases of the div8 count and 16 phases at release, 3200 cases a corner.
+
+| Corner | Lock time (µs) | Median (µs) | Retries | vctrl at lock (V) |
+|---|---|---|---|---|
+| typical | 13.47 to 16.15 | 14.66 | 0 | 0.861 to 1.105 |
+| slow | 13.47 to 16.30 | 14.65 | 0 | 0.699 to 0.993 |
+| fast | 13.47 to 16.01 | 14.66 | 0 | 0.971 to 1.183 |
+
+The worst case at each corner releases with the feedback edge about 0.97 of a period ahead, so the loop slips once before it settles. No case needed the retry, and none failed. The sweep takes 22 s of CPU.
+
+## Temperature ramp
+
+`make temperature-ramp` measures the oscillator tables at typical process and 1.71 V at -40, 27 and 125 °C (coil Q 10, 10 and 8), interpolates every band quadratically in temperature, calibrates by the band search, and follows the vctrl that holds 2.4 GHz as the temperature moves in 5 °C steps. Lock holds while that vctrl stays inside the window (0.45 to 1.41 V).
+
+| Calibrated at | Band | Lock holds from | vctrl (V) | Bandwidth (MHz) | Ramp to the other end and back |
+|---|---|---|---|---|---|
+| -40 °C | 8 | -40 to 50 °C | 0.495 to 1.037 | 1.32 to 2.27 | lock lost at 55 °C, vctrl at the window's bottom |
+| 27 °C | 7 | -40 to 77 °C | 0.491 to 1.261 | 1.33 to 2.11 | |
+| 125 °C | 3 | 95 to 125 °C | 0.873 to 1.394 | 0.85 to 1.75 | lock lost at 90 °C, vctrl at the window's top |
+
+Lock does not hold over the whole range from either end. The bands fall by 62 to 128 MHz at park between -40 and 125 °C, which is more than one band's whole tuning range (54 to 99 MHz). The design note on the temperature ramp gives the cause. The three oscillator runs take about 310 s of CPU, and the ramp itself under a second. The drift at every process and supply end is measured by `make drift` on the extracted bank, below.
+
+## Divider, second draw of seeds
+
+The divider bench judges the I/Q and duty rows on 20 fixed seeds. `make divider-second-draw` runs the same bench at typical, slow and fast on a second fixed draw, `signoff sim signoff/mazik.toml divider --seed 31`, into build/divider-seed-31, outside CI. The figures are 3σ about the mean of 20 samples (divider bench, schematic), beside the sign-off seeds.
+
+| Corner | I/Q error, sign-off seeds (°) | I/Q error, seed 31 (°) | Duty, sign-off seeds (%) | Duty, seed 31 (%) |
+|---|---|---|---|---|
+| typical | -2.09 to 2.23 | -2.24 to 2.28 | 49.14 to 49.81 | 49.08 to 49.87 |
+| slow | -2.21 to 2.31 | -2.42 to 2.49 | 49.14 to 50.85 | 49.08 to 50.77 |
+| fast | -1.71 to 2.17 | -2.03 to 2.13 | 48.46 to 49.30 | 48.54 to 49.24 |
+
+Both draws hold within the plan's ±2.5° at every corner, the slow corner of seed 31 by 0.01°. The cells before these sizes gave -3.07 to 3.00° at slow on seed 31 against -2.84 to 2.76° on the sign-off seeds. The attempts are in the note on the divider's I/Q margin.

@@ -46,17 +46,15 @@ From the recorded runs `signoff sim signoff/mazik.toml model --corner CORNER -j 
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Band, lock vctrl (V), gain there (MHz/V) | 8, 0.896, -108.0 | 3, 0.834, -108.4 | 12, 1.036, -110.0 |
-| Icp (µA), charge slope S (µA) | 99.6, 104.1 | 79.0, 82.1 | 125.1, 131.0 |
+| Band, lock vctrl (V), gain there (MHz/V) | 8, 0.896, -107.7 | 3, 0.835, -108.2 | 12, 1.038, -109.5 |
+| Icp (µA), charge slope S (µA) | 99.6, 103.3 | 79.0, 81.7 | 125.1, 129.8 |
 | R1 (kΩ), C1 (pF), C2 in all (pF) | 19.98, 26.06, 2.71 | 23.92, 29.23, 2.92 | 16.70, 23.05, 2.59 |
-| Bandwidth (MHz) | 2.12 | 1.96 | 2.31 |
-| Phase margin (deg) | 55.0 | 53.9 | 54.7 |
-| Lock time, worst of 416 cold starts (µs) | 15.18 | 15.44 | 15.00 |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | 0.49 | 1.79 | 1.73 |
-| Supply jitter, 10 mV at 10 MHz, estimate (ps pk-pk) | 0.42 | 1.07 | 1.36 |
-| PFD on-time (ps), pushing (kHz) | 216, 30.5 | 267, 78.5 | 161, 97.4 |
-| CPU (s) | 172 | 163 | 177 |
+| Bandwidth (MHz) | 2.10 | 1.95 | 2.29 |
+| Phase margin (deg) | 55.1 | 53.9 | 54.7 |
+| Lock time, worst of 416 cold starts (µs) | 15.19 | 15.44 | 15.01 |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | 0.26 | 0.36 | 0.21 |
+| Supply jitter, 10 mV at 10 MHz, estimate (ps pk-pk) | 1.04 | 0.89 | 0.90 |
+| PFD on-time (ps), pushing (kHz) | 189, 75.2 | 238, 65.1 | 139, 64.5 |
+| CPU (s) | 154 | 165 | 173 |
 
-The PFD's reset pull-ups were widened after these runs, and the on-time is now 189.0, 238.2 and 139.2 ps at typical, slow and fast in the same bench (the note on the on-time at ss cold).
-
-The jitter row and its stretch row are missed at slow and fast, and the jitter row stands in signoff/pending. signoff/crossings.toml runs the same bench at slow_cold and slow_passives_low, where jitter and supply jitter are missed by several times (doc/corners.md).
+Every row is met at the three corners. The jitter rows, missed at slow and fast before the oscillator's tail gates were low-passed (doc/notes/vco-tail-gate-lowpass.md), hold with a margin of 1.1 ps or more, and the stretch row of 1.2 ps holds as well. signoff/crossings.toml runs the same bench at slow_cold and slow_passives_low, where every row holds too (doc/corners.md).

@@ -58,6 +58,6 @@ Hand runs of `benches/noise.py` at the three sign-off corners, schematic. CPU ti
 
 The oscillator's close-in noise is set by flicker of the bias cell's beta multiplier (xcore_n_diode and xvco_diode), which reaches the tail through the reference mirror's gain of ten. At typical the frequency sits near its maximum against the tail current, so the slope is small, while at slow and fast it is three to four times larger and of the other sign. The loop suppresses this noise below its bandwidth. At slow the supply reaches the frequency through vctrl (1.0 mV at 10 MHz, about 95 kHz) and through the tail in nearly opposite phase, so the two paths mostly cancel.
 
-The plot below comes from a later hand run at typical on the final cells, `python benches/noise.py --corner typical --filter 20e3 26e-12 2.57e-12 --plot doc/phase_noise.png`, with the re-centred filter and the C2 that the model bench measures at typical. It gave 0.29 ps of jitter from 10 kHz to 50 MHz, an estimate, against the model bench's 0.28 ps at typical, which uses the measured charge slope in place of Icp. The table above was run before the bank, bias and filter changes, so its figures are older.
+The plot below comes from a hand run at typical on the extracted bank and the cells of this revision, with the tail mirror's and tail cascode's gates low-passed, `python3 benches/noise.py --corner typical --extracted bank --filter 19.98e3 26.06e-12 2.709e-12 --plot doc/phase_noise.png`, with the filter that the model bench measures at typical (`model_typical` in doc/datasheet.md). It gave 0.265 ps of jitter from 10 kHz to 50 MHz and -122.3 dBc/Hz at 1 MHz free-running, estimates, against the model bench's 0.257 ps, which uses the measured charge slope in place of Icp. The table above was run before the bank, bias, filter and tail-gate changes, so its figures are older.
 
 ![Phase noise by source at typical](phase_noise.png)
