@@ -148,13 +148,7 @@ def simulate(setup, name, amplitude, stop, step, start=0.0, header=None):
 tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}
 wrdata {data.name} {' '.join(names)}
 """
-    log = spice.run(setup, name, deck(setup, amplitude, header), control)
-    if "Transient op started" in log:
-        raise spice.SimulationError(f"{name}: no operating point, and the transient op ignores the unbalanced start")
-    scale, columns = measure.read_wrdata(data, names)
-    if scale[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{name}: transient stopped at {scale[-1]:.4g} s of {stop:.4g} s")
-    return scale, columns
+    return spice.run_transient(setup, name, deck(setup, amplitude, header), control, data, names, stop, BenchError, "unbalanced start")
 
 
 def clock_edges(scale, signal, threshold, start, cycles):

@@ -177,13 +177,7 @@ def simulate(setup, name, header=None, stop=STOP, step=STEP, drive=None, full_st
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata {data.name} {' '.join(names)}
 """
-    log = spice.run(setup, name, deck(setup, header, drive, full_start), control)
-    if "Transient op started" in log:
-        raise spice.SimulationError(f"{name}: no operating point, and the transient op ignores the start states")
-    scale, columns = measure.read_wrdata(data, names)
-    if scale[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{name}: transient stopped at {scale[-1]:.4g} s of {stop:.4g} s")
-    return scale, columns
+    return spice.run_transient(setup, name, deck(setup, header, drive, full_start), control, data, names, stop, BenchError, "start states")
 
 
 def node_figures(scale, signal, threshold, start, minimum_swing):

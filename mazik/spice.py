@@ -174,6 +174,21 @@ def run(setup, name, body, control):
     return text
 
 
+
+def run_transient(setup, name, body, control, data, names, stop, error=SimulationError, start_note="start states"):
+    """Run a deck whose transient writes names to data, and read them back as (scale, columns).
+
+    A run that fell back to the transient op, which ignores the start states, or that stopped short of
+    stop raises; error is the exception of a short run."""
+    from mazik import measure
+    log = run(setup, name, body, control)
+    if "Transient op started" in log:
+        raise SimulationError(f"{name}: no operating point, and the transient op ignores the {start_note}")
+    scale, columns = measure.read_wrdata(data, names)
+    if scale[-1] < stop * (1 - 1e-6):
+        raise error(f"{name}: transient stopped at {scale[-1]:.4g} s of {stop:.4g} s")
+    return scale, columns
+
 def values(text):
     """The last value printed under each name as 'name = number'."""
     found = {}
