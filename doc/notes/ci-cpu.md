@@ -7,7 +7,7 @@ The plan budgets the whole `.ci/run` at half the user CPU of the earlier complet
 | Attempt | What changed | Whole .ci/run user CPU (s) |
 |---|---|---|
 | 1 | The pump and divider samples start from their own operating point with shorter runs, the monitor's oscillator fit runs 30 short points, the vco bench runs one session and stops each transient at 20 cycles, the model bench runs only the bands its searches select, the flow pads its cells (per-bench notes, doc/signoff.md) | 4,607 (commit a4bfc1a, with the crossings) |
-| 2 | The loop bench starts 0.1 ns and 5 mV off lock, half the earlier start, which cuts its closed loop from 67 to 75 reference cycles to 48 to 50 (doc/notes/loop-bench-time.md); the model bench's impulse-sensitivity kicks are 8 carrier cycles apart instead of 10, which cuts that run from 76,110 to 62,910 time points with jitter unchanged to 0.0001 ps; one oscillator session class serves the vco, model, loop and pump benches | FINAL_CPU (doc/signoff.md) |
+| 2 | The loop bench starts 0.1 ns and 5 mV off lock, half the earlier start, which cuts its closed loop from 67 to 75 reference cycles to 48 to 50 (doc/notes/loop-bench-time.md); the model bench's impulse-sensitivity kicks are 8 carrier cycles apart instead of 10, which cuts that run from 76,110 to 62,910 time points with jitter unchanged to 0.0001 ps; one oscillator session class serves the vco, model, loop and pump benches | 5,028 (commit a3cd1bb, which also adds the repaired control logic, 134 s more in the flow and the logic bench, and the tail-gate low-pass) |
 | 3 | The loop bench's start halved again, 0.05 ns and 2.5 mV (typical, `signoff sim signoff/mazik.toml loop --corner typical -j 1`) | not taken, see below |
 
 The third attempt ran 41 reference cycles and 43,184 time points at typical, against 48 and 50,053 with the start of attempt 2, so it saves 14% of the loop bench. Its model_agreement figure rose from 7.1 to 11.6% of the step and its lock error from 1.9 to 4.1 ps, because the loop's static offset and the ripple of the edge errors are a larger share of a smaller step. The row's limit is 20%, so the margin would fall by more than half for 14% of one bench, and the start stays at 0.1 ns.
@@ -18,4 +18,4 @@ The loop bench is the largest item. Its length is the loop's own: the judged win
 
 ## Where it stands
 
-The item stays in signoff/pending as ci_cpu, with the figure of the last whole run in doc/signoff.md.
+The best whole run is a4bfc1a's 4,607 s, 74% of the earlier sign-off's, and a3cd1bb's is 5,028 s, 81%, with the work that the repaired logic and the oscillator's low-pass added. The item stays in signoff/pending as ci_cpu, and doc/signoff.md has each bench's CPU in both runs.
