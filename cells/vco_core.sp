@@ -34,12 +34,12 @@ xtail_mirror tail_mid tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=
 * resistor's own noise stay out of the tail above it. Held to vdd, so VSG holds under supply ripple.
 xtail_filter ib_vco tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=1500
 xtail_hold tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* Bypass for the first 0.8 us after en, so the tail follows the reference at start-up
+* Bypass for at least the first 1 us after en, so the tail follows the reference at start-up
 xbypass ib_vco bypass tail_gate vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
 * about 150 Ohm with ib_vco near 0.66 V; settles the gate in well under 0.1 us
-xsettle_resistor en settle vss sky130_fd_pr__res_high_po w=0.35 l=300
+xsettle_resistor en settle vss sky130_fd_pr__res_high_po w=0.35 l=580
 xsettle_hold settle vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 300 kOhm into 5 pF: the bypass opens 0.76 us after en at typical, after the start-up (0.3 us)
+* 580 kOhm into 5 pF: the bypass opens 1.07 us after en at fast and 1.46 us at typical, after the start-up (0.3 us)
 xsettle_clear settle enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * empties the delay while en is low, so every enable gets its bypass
 xbypass_p bypass settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

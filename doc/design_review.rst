@@ -145,7 +145,7 @@ Before design work the plan was read against the specification, and concrete cas
    * - 27
      - high
      - The free-running noise at 1 MHz is -110, -97 and -96 dBc/Hz at typical, slow and fast, because bias and tail flicker reach the frequency through a slope of 17, 80 and 82 kHz/µA. The jitter row fails at slow and fast (1.79 and 1.73 ps on today's cells).
-     - The tail gates' low-pass of row 26, bypassed for the first 0.77 µs after enable. Free-running noise at 1 MHz is -122.2, -118.5 and -121.4 dBc/Hz at typical, slow and fast and -111.7 and -112.0 at slow_cold and slow_passives_low (model bench, estimates). The slope against tail current is unchanged by the filters (12.9, 78.2 and 77.2 kHz/µA, and 460 and -360 at the two crossings), so it stays over the plan's 30 kHz/µA except at typical, and the filters only keep the tail's noise away from it.
+     - The tail gates' low-pass of row 26, bypassed for at least the first microsecond after enable (1.07, 1.46 and 2.03 µs at fast, typical and slow). Free-running noise at 1 MHz is -122.2, -118.5 and -121.4 dBc/Hz at typical, slow and fast and -111.7 and -112.0 at slow_cold and slow_passives_low (model bench, estimates). The slope against tail current is unchanged by the filters (12.9, 78.2 and 77.2 kHz/µA, and 460 and -360 at the two crossings), so it stays over the plan's 30 kHz/µA except at typical, and the filters only keep the tail's noise away from it.
      - Model bench row jitter at every corner and crossing, with free_running_1mhz_dbc, tail_sensitivity_khz_per_ua and pushing_khz printed (exist, jitter met).
    * - 28
      - high

@@ -382,7 +382,7 @@ class Session:
 # Start-up of a hand run: en rises at START_EN, a 10 fC kick into one tank node stands in for noise
 START_EN = 10e-9
 START_KICK = 20e-9
-START_STOP = 1.5e-6
+START_STOP = 2.5e-6
 START_FINAL = 50e-9
 START_SHARE = 0.9
 

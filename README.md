@@ -47,7 +47,7 @@ The bank alone is signed off by `signoff run signoff/bank.toml`: no DRC error in
 
 `signoff run signoff/crossings.toml` judges the oscillator and model rows again at two crossings of the specification's ranges, slow_cold (ss, 1.71 V, -40 °C, passives high, coil Q 10) and slow_passives_low (ss, 1.71 V, 125 °C, passives low, coil Q 8), on the same netlists. Every row holds there. Jitter is 0.44 and 0.50 ps and supply jitter 0.90 and 1.69 ps, and the highest band at slow_passives_low is 2.467 GHz, 7.0 MHz over its row. `make crossings` runs the vco, model, pump, divider and loop benches by hand at all four crossings, and doc/corners.md has every figure.
 
-The oscillator's tail mirror and tail cascode take their gates through low-passes of 3.3 to 5.2 kHz and 32 to 47 kHz, bypassed for the first 0.77 µs after enable, so the bias cell's flicker and the supply no longer reach the tail (doc/notes/vco-tail-gate-lowpass.md). That brought the jitter rows, missed before at slow, fast and both crossings, under their limits everywhere. The oscillator is still not current-limited everywhere. Its amplitude is over a replica of one pair block's saturation limit at typical, slow, fast and the two hot crossings, and its slope against the tail current is over the plan's 30 kHz/µA at slow, fast and the crossings. The amplitude loop that would hold it is not built (doc/notes/vco-amplitude-rule.md), and the item stands in signoff/pending with the band ends' 1% margin and the tracking varactors' budget, which wait for it (doc/notes/tank-tracking-budget.md).
+The oscillator's tail mirror and tail cascode take their gates through low-passes of 3.3 to 5.2 kHz and 32 to 47 kHz, bypassed for at least the first microsecond after enable (1.07 µs at fast), so the bias cell's flicker and the supply no longer reach the tail (doc/notes/vco-tail-gate-lowpass.md). That brought the jitter rows, missed before at slow, fast and both crossings, under their limits everywhere. The oscillator is still not current-limited everywhere. Its amplitude is over a replica of one pair block's saturation limit at typical, slow, fast and the two hot crossings, and its slope against the tail current is over the plan's 30 kHz/µA at slow, fast and the crossings. The amplitude loop that would hold it is not built (doc/notes/vco-amplitude-rule.md), and the item stands in signoff/pending with the band ends' 1% margin and the tracking varactors' budget, which wait for it (doc/notes/tank-tracking-budget.md).
 
 The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW.
 

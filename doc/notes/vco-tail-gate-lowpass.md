@@ -19,7 +19,7 @@ Once that gate was quiet, the copy branch that biases the cascodes (xcopy, xcopy
 
 A hand run calls `mazik.noise.oscillator_noise` at the lock band and vctrl that the model bench found at that crossing, on a copy of the core that was not kept. The model bench's own figures for this design are under Results.
 
-At enable the gates would take tens of microseconds to follow the reference. Two nfet_01v8 switches, one across each resistor, hold them open for about the first 0.8 µs after en: en charges a 5 pF MIM through 300 kΩ, an inverter of long devices turns that ramp into the switches' gate, and an nfet clears the ramp while en is low, so every enable gets its bypass. While en is low the switches are on, so the tail shuts as fast as before. Nothing of this sits on the tank, so the core's capacitance there is unchanged (1773.5 fF differential at slow_cold with either core, hand AC run of the first version; the later changes add no device on the tank).
+At enable the gates would take tens of microseconds to follow the reference. Two nfet_01v8 switches, one across each resistor, hold them open for at least the first microsecond after en: en charges a 5 pF MIM through 580 kΩ, an inverter of long devices turns that ramp into the switches' gate, and an nfet clears the ramp while en is low, so every enable gets its bypass. While en is low the switches are on, so the tail shuts as fast as before. Nothing of this sits on the tank, so the core's capacitance there is unchanged (1773.5 fF differential at slow_cold with either core, hand AC run of the first version; the later changes add no device on the tank).
 
 The resistors' own noise is new. The model's noise budget counted only MOS generators of the bias cell and the core's tail as tail current. It now also counts their resistors, the beta multiplier's and these, which ngspice names onoise_r.PATH. On the first version at typical that moved the jitter from 0.270 to 0.271 ps and the free-running noise at 1 MHz from -121.65 to -121.54 dBc/Hz, and at slow from 0.444 to 0.468 ps.
 
@@ -47,3 +47,7 @@ Model bench, `signoff sim signoff/mazik.toml model --corner C -j 1` (`signoff/cr
 The same bench at typical on the previous core with today's budget (resistors counted) gives 0.50 ps, 0.42 ps of supply jitter, -108.5 dBc/Hz, 20.1 kHz/µA and 30.5 kHz of pushing.
 
 The supply jitter at typical rose. The tail current's own response to a supply tone at 10 MHz fell from 1.67 to 0.25 mA/V on the first version (hand AC run, tank held at 0 V, typical), so the tail path no longer cancels part of the pushing that reaches the tank by another path. That other path was not traced. The slope against the tail current is not changed by the filters. It stays above 30 kHz/µA at slow, fast and both crossings (see the note on the amplitude rule), and the filters only keep the tail's noise away from it.
+
+## Bypass length
+
+The bypass first opened 0.77 µs after en at typical, with 300 kΩ on the delay's MIM, short of the microsecond that the plan asks. With 450 kΩ it opened at 1.14 µs at typical but at 0.83 µs at fast, where the resistors are low. With 580 kΩ it opens at 1.07, 1.46 and 2.03 µs at fast, typical and slow (`python3 benches/vco.py --corner C --bank extracted --start-up`, bypass_off_ns, extracted bank, with the run lengthened to 2.5 µs so that the slow corner's opening falls inside it). The start-up itself is unchanged, 341 ns at typical, 271 ns at fast and 427 ns at slow, and every vco bench figure at typical is the same to the fifth digit.
