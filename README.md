@@ -23,7 +23,7 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 | Least adjacent band overlap (% of a step) | ≥ 30 | 258 | 191 | 301 | vco, extracted bank |
 | Start-up gain at park in the selected band | ≥ 2.5 | 3.77 | 2.53 | 4.79 | vco, extracted bank |
 | Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 (stretch 1.2) | 0.26 | 0.36 | 0.21 | model, from the ISF and .noise, extracted bank |
-| Reference spur (dBc) | ≤ -42 (stretch -45) | -107.8 | -114.3 | -98.5 | pump, extracted bank with the fitted oscillator gain |
+| Reference spur (dBc) | ≤ -42 (stretch -45) | -107.8 | -112.2 | -99.4 | pump, extracted bank with the fitted oscillator gain |
 | Supply jitter, 10 mV at 10 MHz (ps pk-pk) | ≤ 4 | 1.04 | 0.89 | 0.90 | model, from a pushing transient, extracted bank |
 | Static phase error (ps) | ±25 | -10.5 to 16.5 | -20.4 to 17.2 | -7.1 to 14.7 | pump, extracted bank, 20 seeds |
 | I/Q phase error (°) | ±3 | -2.09 to 2.23 | -2.21 to 2.31 | -1.71 to 2.17 | divider, schematic, 20 seeds |
@@ -31,8 +31,8 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 | Cold-start lock (µs) | ≤ 25 | 15.2 | 15.4 | 15.0 | model, extracted bank |
 | Closed-loop bandwidth (MHz) | 1.4 to 2.8 | 2.10 | 1.95 | 2.29 | model, extracted bank |
 | Phase margin (°) | ≥ 45 | 55.1 | 53.9 | 54.7 | model, extracted bank |
-| Lock error over the ten judged reference cycles (ps) | ≤ 50 | 1.3 | 6.7 | 6.1 | loop, extracted bank |
-| Model against transistors after a 0.1 ns step (% of the step) | ≤ 20 | 6.9 | 9.0 | 8.8 | loop, model and extracted bank |
+| Lock error over the ten judged reference cycles (ps) | ≤ 50 | 1.3 | 6.7 | 5.5 | loop, extracted bank |
+| Model against transistors after a 0.1 ns step (% of the step) | ≤ 20 | 6.8 | 9.0 | 8.4 | loop, model and extracted bank |
 | Supply power, outputs on the spine (mW) | ≤ 36 at typical | 35.5 | 32.6 | 40.2 | loop, extracted bank |
 | Monitor flags a band that cannot reach 2.4 GHz | ≥ 1 | 1 | 1 | 1 | monitor, behavioural loop with the logic in d_cosim |
 | Monitor flags a stopped reference | ≥ 1 | 1 | 1 | 1 | monitor, behavioural loop |
