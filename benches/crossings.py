@@ -44,7 +44,7 @@ def run(bench, corner, folder, bank="extracted"):
         process = subprocess.Popen(command, cwd=ROOT, stdout=out, stderr=err, text=True)
         # wait4 gives this run's own CPU with its ngspice children, while other runs go on beside it
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     stdout, stderr = (folder / "bench.out").read_text(), (folder / "bench.err").read_text()
     (folder / "bench.log").write_text(stdout + stderr)
@@ -53,7 +53,7 @@ def run(bench, corner, folder, bank="extracted"):
         if match := spice.VALUE.match(line):
             figures.setdefault(match[1], float(match[2]))
     errors = [line for line in stderr.strip().split("\n") if line.strip()]
-    return figures, process.returncode, seconds, errors[-1] if errors else ""
+    return figures, returncode, seconds, errors[-1] if errors else ""
 
 
 def section(bench, corners, results, bank="extracted"):

@@ -174,7 +174,6 @@ def run(setup, name, body, control):
     return text
 
 
-
 def run_transient(setup, name, body, control, data, names, stop, error=SimulationError, start_note="start states"):
     """Run a deck whose transient writes names to data, and read them back as (scale, columns).
 
@@ -188,6 +187,7 @@ def run_transient(setup, name, body, control, data, names, stop, error=Simulatio
     if scale[-1] < stop * (1 - 1e-6):
         raise error(f"{name}: transient stopped at {scale[-1]:.4g} s of {stop:.4g} s")
     return scale, columns
+
 
 def values(text):
     """The last value printed under each name as 'name = number'."""

@@ -403,12 +403,10 @@ def start_up(setup, code=8, stop=START_STOP):
     name = "start_up"
     data = setup.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    control = _band_lines(setup, code) + [f"alter vvctrl dc=0.9", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+    control = _band_lines(setup, code) + ["alter vvctrl dc=0.9", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                                           f"wrdata {name}.txt {' '.join(vectors)}"]
-    spice.run(setup, name, "\n".join(lines), "\n".join(control))
-    time, columns = measure.read_wrdata(data, [vector[2:-1] for vector in vectors])
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"{name}: transient stopped at {time[-1]:.3g} s")
+    time, columns = spice.run_transient(setup, name, "\n".join(lines), "\n".join(control), data,
+                                        [vector[2:-1] for vector in vectors], stop, BenchError)
     differential = np.abs(columns["tank_p"] - columns["tank_n"])
     final = float(np.max(differential[time > stop - START_FINAL]))
     if final < MINIMUM_SWING:
@@ -522,12 +520,9 @@ def small_signal(setup, cases):
         names.append(name)
     control += bank_alone_control(setup)
     found = spice.values(spice.run(setup, "small_signal", "\n".join(body), "\n".join(control)))
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names + ["tail_current", "replica_vsg", "replica_vdsat"] if name not in found]
     if missing:
         raise BenchError(f"small_signal: {', '.join(missing[:3])} not printed")
-    missing = [name for name in ("tail_current", "replica_vsg", "replica_vdsat") if name not in found]
-    if missing:
-        raise BenchError(f"small_signal: {', '.join(missing)} not printed")
     result = {name: found[name] for name in names}
     result["bank_q_min"] = bank_quality(bank_admittances(found))["q_min"]
     result["tail_current"] = found["tail_current"]
