@@ -140,7 +140,7 @@ Before design work the plan was read against the specification, and concrete cas
    * - 26
      - high
      - At the hot crossing with the passives low (ss, 1.71 V, 125 °C, coil Q 8) the oscillator leaves its current-limited regime. The model bench in signoff/crossings.toml gives an amplitude of 0.99 V, a slope against tail current of -358 kHz/µA, 675 kHz of pushing and -82 dBc/Hz at 1 MHz free-running, so jitter is 10.7 ps and supply jitter 9.3 ps (estimates). At slow_cold jitter is 7.4 ps and supply jitter 9.6 ps.
-     - The tail mirror's gate is low-passed (1.5 MΩ into 20 pF, 3.3 to 5.2 kHz) and so is the tail cascode's (1.2 MΩ into 1.6 pF, 32 to 47 kHz), which keeps the bias cell's flicker and the supply out of the tail, and the vco bench prints the amplitude against a replica of one pair block's VSG - VDSAT less 50 mV and the tail's least margins over a cycle (doc/notes/vco-tail-gate-lowpass.md, doc/notes/vco-amplitude-rule.md). The amplitude is still over the replica's limit at typical, slow, fast, slow_passives_low and fast_hot, since a static tail current cannot cover the resistor corners, and the amplitude loop that would hold it is not built (amplitude_loop in signoff/pending). The tail margins hold everywhere, the least 75 mV at fast_passives_high.
+     - The tail mirror's gate is low-passed (1.5 MΩ into 20 pF, 3.3 to 5.2 kHz) and so is the tail cascode's (1.2 MΩ into 1.6 pF, 32 to 47 kHz), which keeps the bias cell's flicker and the supply out of the tail, and the vco bench prints the amplitude against a replica of one pair block's VSG - VDSAT less 50 mV and the tail's least margins over a cycle (doc/notes/vco-tail-gate-lowpass.md, doc/notes/vco-amplitude-rule.md). The amplitude is still over the replica's limit at typical, slow, fast, slow_passives_low and fast_hot, since a static tail current cannot cover the resistor corners, and the amplitude loop that would hold it is not built (amplitude_loop in signoff/pending). A start-up trim searched by the sequencer with a peak detector was tried and held back: it left the lock band over the limit at slow and the hot crossings and raised the gate-oxide stress over 1.95 V at fast (doc/notes/vco-amplitude-trim.md). The tail margins hold everywhere, the least 75 mV at fast_passives_high.
      - Rows jitter and supply_jitter of signoff/crossings.toml at slow_cold and slow_passives_low (exist, met). vco bench figures amplitude_v, amplitude_max_v, amplitude_limit_v, mirror_margin_v and cascode_margin_v at every corner, and make crossings at the four crossings (exist).
    * - 27
      - high
@@ -220,7 +220,7 @@ Before design work the plan was read against the specification, and concrete cas
    * - 42
      - high
      - An amplitude held within 15% of typical's lies 160 mV beyond the pair's saturation limit at fast and 125 °C, and a start-up gain of 2.5 at ss and 125 °C needs 0.73 V, right at that limit.
-     - The vco bench's limit is a replica of one pair block at a quarter of the tail current, gate and drain at the tank's centre, less its VDSAT and 50 mV. The amplitude is over it at five of the seven corners and crossings. Resizing the pair at equal gate area (L of 0.22 and 0.20 µm, eight blocks a side) gained 0.6 to 1.0% of start-up gain against the 6% the trial tank needs (doc/notes/vco-amplitude-rule.md).
+     - The vco bench's limit is a replica of one pair block at a quarter of the tail current, gate and drain at the tank's centre, less its VDSAT and 50 mV. The amplitude is over it at five of the seven corners and crossings. Resizing the pair at equal gate area (L of 0.22 and 0.20 µm, eight blocks a side) gained 0.6 to 1.0% of start-up gain against the 6% the trial tank needs (doc/notes/vco-amplitude-rule.md). The trial trim's tail at 112.5% at start-up gave 2.66 at slow on that tank, and was held back for the reasons of row 26 (doc/notes/vco-amplitude-trim.md).
      - Row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met: 2.53 at slow, 3.69 at slow_cold and 3.42 at slow_passives_low). vco bench figures amplitude_v and amplitude_limit_v (exist, over the limit, listed).
    * - 43
      - medium

@@ -110,3 +110,5 @@ The kit's MIM is a linear capacitor, so the added capacitance itself does not de
 ## Fix
 
 Not yet in the tank. The budget, the wiring estimate and the band-end margin need the start-up gain raised at slow, which the amplitude loop gives by starting at full current and holding the running amplitude under the replica's limit. The band_ends_budget item in signoff/pending stands until then.
+
+The trial of the amplitude trim (doc/notes/vco-amplitude-trim.md) ran on this tank. With the tail at 112.5% of today's at trim code 15, the start-up gain at slow was 2.66 and every band end held 1% beyond its row at all seven corners and crossings (vco bench, extracted bank). The trim itself was held back, so the tank stays as it is.

@@ -34,3 +34,5 @@ The tank with the tracking MIM (150 fF across the tank, coil at 1.85 nH, a local
 | Fast proportional limiter that steals tail current | settles within the benches' transients | a threshold built from the replica through several level shifts, a second pole near the tank's envelope pole, its own device noise straight into the tail, and a proportional error that grows with the excess current |
 
 The amplitude loop is the way that meets the rule, and its tail mirror gate is already the slow node it needs (see the note on the tail gate low-pass). It was not built in this change, because it cannot be judged until every bench that runs the oscillator holds the loop's state, which is a larger change than the core itself. The rule stays unmet at typical, slow, fast, slow_passives_low and fast_hot, as the table shows.
+
+A start-up amplitude trim, searched by the sequencer with a peak detector against a replica threshold, was then built in a trial of the whole design and held back (doc/notes/vco-amplitude-trim.md). It holds the amplitude at typical and fast, and at the cold crossings, and the start-up row with the tank's tracking budget, but misses the limit at slow and at the hot crossings and raises the gate-oxide stress over the kit's rating at fast.
