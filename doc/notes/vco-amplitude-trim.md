@@ -63,7 +63,7 @@ Three of the failures above were then worked on in the same trial, and none of i
 | Failure | Change tried | Result |
 |---|---|---|
 | Gate-oxide stress | 4 pF MIM (45 by 45 µm) from the tail node to ground. Hand runs of one tuning point at fast, band 1 and park took the split tail apart: the trim rail, the switches, the gate drive and the cascode delays changed nothing, the off segments' cascodes on the tail node gave 8 mV of the 30 mV, and an ideal 1, 2 and 4 pF on the tail node gave 1.954, 1.941 and 1.933 V | largest oxide 1.935 V at fast and 1.936 V at fast_passives_high (vco bench). The capacitor raises the peak by about 10% at the same current, so the trim code falls from 10 to 8 at typical and fast, and the lock band's amplitude is now 80 mV over the limit at slow and 56 mV at slow_passives_low; the start-up gain at slow is 2.62 |
-| Slow detector and the emulation's CPU | sensing devices fed 0.6 µA at 0.12 µA/µm, 15 fF holds, a 15 µA comparator with 0.25 µm loads; the emulation at 16 steps a cycle, ending a trial once amp_high holds a rail and the detector's internal nodes have settled, with the sequencer's 160 ns as the fallback | the detector answers a step of the tank's peak in 4.5 to 15 ns against 16 to 46 ns, its threshold lies 23 mV under to 23 mV over the limit, and the emulation finds the full 160 ns emulation's code at typical, slow, fast, slow_passives_low and fast_hot for 10 to 24 s of CPU a call against 46 to 63 s |
+| Slow detector and the emulation's CPU | sensing devices fed 0.6 µA at 0.12 µA/µm, 15 fF holds, a 15 µA comparator with 0.25 µm loads; the emulation at 16 steps a cycle, ending a trial once amp_high holds a rail and the detector's internal nodes have settled, with the sequencer's 160 ns as the fallback | the detector answers a step of the tank's peak in 4.5 to 15 ns against 16 to 46 ns, its threshold lies 23 mV under to 23 mV over the limit, and the emulation finds the full 160 ns emulation's code at typical, slow, fast, slow_passives_low and fast_hot for 10 to 24 s of CPU a call against 46 to 63 s. With the kit's mismatch on, ten seeds at typical spread the code from 8 to 14 and the threshold from 32 mV under to 14 mV over the limit (13 mV one sigma), which the corners' margin does not cover |
 | Band-8 search and the restart | after the band search, the sequencer steps the trim down one code at a time at the selected band while amp_high is high, and CTRL.restart keeps the trim it holds | the logic bench passes its cases (a hand run past the stale oscillator tables), but a cold start with one retry and a recount would take 26.3 µs under the model's assumed refinement against the 25 µs row, and the refinement was not yet run on transistors |
 
 The oscillator tables and every bench other than the vco bench were not run again on these changes.
