@@ -18,4 +18,4 @@ The loop bench is the largest item. Its length is the loop's own: the judged win
 
 ## Where it stands
 
-The whole run took 4,607 s at a4bfc1a, 74% of the earlier sign-off's, and 5,028, 5,456, 4,543 and 4,103 s at a3cd1bb, 96a1c5d, 162f669 and 85f4e1c, 66 to 88%, for the same simulations with the work that the repaired logic and the oscillator's low-pass added, since this machine's CPU figures scatter by about a tenth between runs. The item stays in signoff/pending as ci_cpu, and doc/signoff.md has each bench's CPU in the runs of a4bfc1a and a3cd1bb.
+The whole run took 4,607 s at a4bfc1a, 74% of the earlier sign-off's, and 5,028, 5,456, 4,543 and 4,103 s at a3cd1bb, 96a1c5d, 162f669 and 85f4e1c, 66 to 88%, for the same simulations with the work that the repaired logic and the oscillator's low-pass added, since this machine's CPU figures scatter by up to a quarter between runs (4,103 to 5,456 s). The item stays in signoff/pending as ci_cpu, and doc/signoff.md has each bench's CPU in the runs of a4bfc1a and a3cd1bb.

@@ -54,7 +54,7 @@ The other benches ran once at typical on the trial with an earlier detector, whi
 | Ending each emulated trial once amp_high had held a rail for 20 ns and the tank's peak had settled to 1% picked code 14 against 12 at slow and 12 against 10 at typical | the detector's answer was still moving | the same faster detector; the full 160 ns stays the reference |
 | The slope against the tail current is 255 kHz/µA at typical | the tank of the trial (134 kHz/µA with the static tail, doc/notes/vco-tail-slope-bank.md) and an oscillator now current-limited, whose amplitude follows the tail | not addressed; the tail gate's low-pass keeps the jitter rows met |
 
-At 16 steps a cycle instead of 25, the emulation found the same codes at typical, slow, fast and slow_passives_low, with every trial's peak within 1%, for 34 s of CPU a call instead of 51 s (hand runs of `amplitude_trim` on the trial, extracted bank).
+At 16 steps a cycle instead of 25, the emulation found the same codes at typical, slow, fast and slow_passives_low, with every trial's peak within 1%, for 34 to 42 s of CPU a call instead of 50 to 57 s (hand runs of `amplitude_trim` on the trial, extracted bank).
 
 ## Further trial runs
 
@@ -66,4 +66,4 @@ Three of the failures above were then worked on in the same trial, and none of i
 | Slow detector and the emulation's CPU | sensing devices fed 0.6 µA at 0.12 µA/µm, 15 fF holds, a 15 µA comparator with 0.25 µm loads; the emulation at 16 steps a cycle, ending a trial once amp_high holds a rail and the detector's internal nodes have settled, with the sequencer's 160 ns as the fallback | the detector answers a step of the tank's peak in 4.5 to 15 ns against 16 to 46 ns, its threshold lies 23 mV under to 23 mV over the limit, and the emulation finds the full 160 ns emulation's code at typical, slow, fast, slow_passives_low and fast_hot for 10 to 24 s of CPU a call against 46 to 63 s. With the kit's mismatch on, ten seeds at typical spread the code from 8 to 14 and the threshold from 32 mV under to 14 mV over the limit (13 mV one sigma), which the corners' margin does not cover |
 | Band-8 search and the restart | after the band search, the sequencer steps the trim down one code at a time at the selected band while amp_high is high, and CTRL.restart keeps the trim it holds | the logic bench passes its cases (a hand run past the stale oscillator tables), but a cold start with one retry and a recount would take 26.3 µs under the model's assumed refinement against the 25 µs row, and the refinement was not yet run on transistors |
 
-The oscillator tables and every bench other than the vco bench were not run again on these changes.
+The oscillator tables were not remade on these changes, and of the benches only the vco bench and the logic bench ran again.
