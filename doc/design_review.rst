@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Rows 16 to 25 come from a review of the first transistor loop as built, with its sign-off run repeated on a second machine. Rows 19, 20 and 23 were run again once the bank was drawn, on its extraction. Rows 26 to 45 come from a review of the complete first sign-off, with its whole run repeated on a slower machine, the control logic read by a digital designer, and the figures traced to their simulations. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
+Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Rows 16 to 25 come from a review of the first transistor loop as built, with its sign-off run repeated on a second machine. Rows 19, 20 and 23 were run again once the bank was drawn, on its extraction. Rows 26 to 45 come from a review of the complete first sign-off, with its whole run repeated on a slower machine, the control logic read by a digital designer, and the figures traced to their simulations. Rows 46 to 52 come from a review of the oscillator's range work, with its whole run repeated in a clean clone and the oscillator and model benches run at conditions outside the corners and crossings. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -151,12 +151,12 @@ Before design work the plan was read against the specification, and concrete cas
      - high
      - Calibrated at -40 °C, lock is lost at 55 °C, and calibrated at 125 °C it is lost at 90 °C (model, typical process, 1.71 V), because the bands drift 62 to 128 MHz, more than one band's range.
      - To come. The tracking path of the plan, sized from the drift measured once row 26 is mended.
-     - make temperature-ramp (exists, loses lock, listed as model_sweeps in signoff/pending). The ramp at ss, tt and ff and both supply ends with the tracking path, and the tracking range on transistors at -40 and 125 °C (to come).
+     - make temperature-ramp (exists, loses lock). Rows ramp_reserve, ramp_bandwidth_low and ramp_bandwidth_high in signoff/mazik.toml (to come with the ramp bench, listed in signoff/pending). The ramp at ss, tt and ff and both supply ends with the tracking path, and the tracking range on transistors at -40 and 125 °C (to come).
    * - 29
      - medium
      - The highest band clears 2.46 GHz by 8.8 MHz at slow_passives_low, about 32 fF a side of tank capacitance, while the tank's wiring is estimated at 15 fF a side and the core is not drawn. The crossings configuration now gives 2.468 GHz there, 7.7 MHz over the row, since the divider's wider clock couplings load the tank a little more.
      - The tank's wiring was estimated from a floorplan of core, bank, coil and divider at 35 fF a side and 1.7 fF across, and a trial bank with the tracking budget, taller units and a 1.872 nH coil held every band end 1.5% beyond its row at the seven corners and crossings. It is not in the design, because the start-up gain at slow fell to 2.34 with it (doc/notes/tank-tracking-budget.md, band_ends_budget in signoff/pending).
-     - Rows band_low and band_high of signoff/mazik.toml and signoff/crossings.toml (exist, met, with less than 1% to spare at slow_passives_low).
+     - Rows band_low and band_high of signoff/mazik.toml and signoff/crossings.toml (exist, met with less than 1% to spare at slow_passives_low, band_high missed at slow_passives_split and listed, row 49).
    * - 30
      - high
      - The whole .ci/run took 51.7 minutes and 257 minutes of user CPU on the slower machine's 8 cores, so a 2-core machine would pass CI's 120 minutes.
@@ -231,9 +231,44 @@ Before design work the plan was read against the specification, and concrete cas
      - medium
      - The core's drawn row of 10.4 mS counts the coil's loss alone, while the start-up rule counts the bank's and every other load, and the oscillator held 2.54 at slow, 1.6% above 2.5 (2.53 with the widened divider).
      - A start-up gain row of at least 2.5 with every load, at every corner and crossing (vco.startup_gain), now in the locked limits.
-     - vco bench row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met at every corner and both crossings).
+     - vco bench row startup_gain in signoff/mazik.toml and signoff/crossings.toml (exists, met at every corner and the three crossings).
    * - 45
      - medium
      - The plan's CI budget did not close, since the benches' CPU on a 2-core machine of the slower kind came to about 3.5 hours.
      - As row 30. The samples were cut first, and each bench's CPU is in doc/signoff.md.
      - As row 30 (exists).
+   * - 46
+     - high
+     - The power row counted the analog blocks alone, 35.46 mW at typical against 36 mW (loop bench), and left out the routed control logic, which the review put at about 1.8 to 2.8 mW from the kit's Liberty clock-pin energy.
+     - To come. The logic's power from OpenSTA's report on its netlist, with the clock rates in lock and the activity stated, is to be counted in the figure, and the power won back to at most 32.4 mW at typical. The locked row now asks for the whole IP, and the logic's share stands in signoff/pending as power_logic.
+     - Loop bench row power (exists, analog blocks only). The logic's power in the figure and a per-cell breakdown in the datasheet (to come).
+   * - 47
+     - high
+     - The lock judgement passes a loop that has not settled. A constant 67 kHz frequency error is judged locked at 25 ps though the error reaches 45 ps by cycle 89, and hunts of ±40 ps with periods of 160 and 200 cycles pass, because the trend bound of 3 ps over ten cycles allows about 72 kHz.
+     - To come. The transistor errors are to be judged against the model's response from the same start, which carries the filter zero's slow tail, with the trend of the difference bounded to a residual frequency error under 10 kHz at the oscillator.
+     - pytest of judge_lock with ramps of 10 to 67 kHz and long hunts, which must fail, and the recorded responses, which must pass (to come). Loop bench rows lock_typical and lock_corners (exist, on the present judgement).
+   * - 48
+     - low
+     - The product enables the oscillator 1 µs after the bias, so the tail gates' bypass opens 1.07 to 2.03 µs after enable, inside the first band-search count, and no bench runs that order.
+     - To come. Run the start-up in the product's order and print the frequency step across the bypass opening.
+     - vco bench start-up run with the bias enabled 1 µs ahead, at slow_cold and slow_passives_low (to come).
+   * - 49
+     - high
+     - Resistors and MIMs are separate corners of the kit, but every corner and crossing paired them. With the resistors low and the MIMs high at ss, 1.71 V and 125 °C with coil Q 8, the highest band reaches 2.4478 GHz, 12 MHz under its row (vco bench, extracted bank, run vco_slow_passives_split of doc/datasheet.md).
+     - That condition is now the crossing slow_passives_split of signoff/crossings.toml, where every other oscillator and model row holds. Keeping each band end 1% beyond its row at every combination of the resistor and MIM corners waits for the amplitude control and the tank of band_ends_budget, and the missed row stands in signoff/pending.
+     - Row band_high of signoff/crossings.toml at slow_passives_split (exists, missed, listed). The vco bench at every combination as a make target (to come).
+   * - 50
+     - low
+     - The hand runs' corner header swaps the passives' parameter files only when the resistors are off nominal, so a condition with nominal resistors and MIMs off nominal keeps nominal MIMs (hand_header in mazik/spice.py).
+     - To come. Take each of the two from its own key, and refuse an unknown one.
+     - pytest of the header for a MIM-only corner (to come).
+   * - 51
+     - medium
+     - Three margins are thin: the start-up gain is 2.53 at slow against 2.5, the largest gate-oxide voltage is 1.947 V at fast against the kit's 1.95 V, and the power is 0.54 mW under its limit without the logic.
+     - To come. The amplitude control of the plan starts at the full tail and then holds a smaller amplitude, so that the start-up gain has a tenth to spare and the oxide stays under 1.90 V at every corner and crossing. A start-up trim was tried and held back (doc/notes/vco-amplitude-trim.md, amplitude_loop in signoff/pending).
+     - vco bench figures startup_gain and max_oxide_v at the corners and crossings (exist, margins still thin). Loop bench row power (exists).
+   * - 52
+     - medium
+     - CTRL.restart crosses to the reference domain as a toggle with no acknowledge. With the reference stopped after lock, two writes of restart cancel, and when the reference returns the loop resumes LOCKED with no band search.
+     - To come. Send restart like enable, as a request held until the reference domain acknowledges it, so that any number of writes gives one search.
+     - Logic bench cases with two and three restarts while the reference is stopped (to come).

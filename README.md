@@ -33,7 +33,7 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 | Phase margin (°) | ≥ 45 | 55.1 | 53.9 | 54.7 | model, extracted bank |
 | Lock error over the ten judged reference cycles (ps) | ≤ 50 | 1.3 | 6.7 | 5.5 | loop, extracted bank |
 | Model against transistors after a 0.1 ns step (% of the step) | ≤ 20 | 6.8 | 9.0 | 8.4 | loop, model and extracted bank |
-| Supply power, outputs on the spine (mW) | ≤ 36 at typical | 35.5 | 32.6 | 40.2 | loop, extracted bank |
+| Supply power of the analog blocks, outputs on the spine (mW) | ≤ 36 at typical | 35.5 | 32.6 | 40.2 | loop, extracted bank |
 | Monitor flags a band that cannot reach 2.4 GHz | ≥ 1 | 1 | 1 | 1 | monitor, behavioural loop with the logic in d_cosim |
 | Monitor flags a stopped reference | ≥ 1 | 1 | 1 | 1 | monitor, behavioural loop |
 | Monitor flags on a locked loop | 0 | 0 | 0 | 0 | monitor, behavioural loop |
@@ -45,15 +45,17 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 
 The bank alone is signed off by `signoff run signoff/bank.toml`: no DRC error in Magic's full rules or the kit's KLayout deck, LVS matching `cells/bank.sp`, and a least Q at 2.4 GHz over every code at both ends of the vctrl window of 72.8, 49.8 and 81.7 at typical, slow and fast (row at least 30, bank bench on the extracted bank). The cell is 46.25 by 288.2 µm.
 
-`signoff run signoff/crossings.toml` judges the oscillator and model rows again at two crossings of the specification's ranges, slow_cold (ss, 1.71 V, -40 °C, passives high, coil Q 10) and slow_passives_low (ss, 1.71 V, 125 °C, passives low, coil Q 8), on the same netlists. Every row holds there. Jitter is 0.44 and 0.50 ps and supply jitter 0.90 and 1.69 ps, and the highest band at slow_passives_low is 2.467 GHz, 7.0 MHz over its row. `make crossings` runs the vco, model, pump, divider and loop benches by hand at all four crossings, and doc/corners.md has every figure.
+`signoff run signoff/crossings.toml` judges the oscillator and model rows again at three crossings of the specification's ranges, slow_cold (ss, 1.71 V, -40 °C, passives high, coil Q 10), slow_passives_low (ss, 1.71 V, 125 °C, passives low, coil Q 8) and slow_passives_split (as slow_passives_low with the MIMs high), on the same netlists. Jitter is 0.44, 0.50 and 0.51 ps and supply jitter 0.90, 1.69 and 1.47 ps. The highest band is 2.467 GHz at slow_passives_low, 7.0 MHz over its row, and 2.448 GHz at slow_passives_split, 12 MHz under it, because the resistors low raise the tail current and the amplitude while the MIMs high load the tank. That row stands in signoff/pending, and every other row holds at the three crossings. `make crossings` runs the vco, model, pump, divider and loop benches by hand at four crossings (slow_cold, fast_hot, slow_passives_low and fast_passives_high), and doc/corners.md has every figure.
 
-The oscillator's tail mirror and tail cascode take their gates through low-passes of 3.3 to 5.2 kHz and 32 to 47 kHz, bypassed for at least the first microsecond after enable (1.07 µs at fast), so the bias cell's flicker and the supply no longer reach the tail (doc/notes/vco-tail-gate-lowpass.md). That brought the jitter rows, missed before at slow, fast and both crossings, under their limits everywhere. The oscillator is still not current-limited everywhere. Its amplitude is over a replica of one pair block's saturation limit at typical, slow, fast and the two hot crossings, and its slope against the tail current is over the plan's 30 kHz/µA at slow, fast and the crossings. The amplitude loop that would hold it is not built (doc/notes/vco-amplitude-rule.md), and the item stands in signoff/pending with the band ends' 1% margin and the tracking varactors' budget, which wait for it (doc/notes/tank-tracking-budget.md).
+The three ramp rows of signoff/mazik.toml judge the loop over temperature ramps between -40 and 125 °C after one calibration at either end. They need the tracking path, which is not built, so they have no bench yet and stand in signoff/pending (doc/notes/temperature-ramp.md).
 
-The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW.
+The oscillator's tail mirror and tail cascode take their gates through low-passes of 3.3 to 5.2 kHz and 32 to 47 kHz, bypassed for at least the first microsecond after enable (1.07 µs at fast), so the bias cell's flicker and the supply no longer reach the tail (doc/notes/vco-tail-gate-lowpass.md). That brought the jitter rows, missed before at slow, fast, slow_cold and slow_passives_low, under their limits everywhere. The oscillator is still not current-limited everywhere. Its amplitude is over a replica of one pair block's saturation limit at typical, slow, fast and the hot crossings, and its slope against the tail current is over the plan's 30 kHz/µA at slow, fast and the crossings. The amplitude loop that would hold it is not built (doc/notes/vco-amplitude-rule.md), and the item stands in signoff/pending with the band ends' 1% margin and the tracking varactors' budget, which wait for it (doc/notes/tank-tracking-budget.md).
+
+The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW. The figure counts the analog blocks alone, while the power row asks for the whole IP with its control logic. The logic's power is not yet counted, and that stands in signoff/pending as power_logic.
 
 The control logic goes through the stock OpenROAD flow for sky130hd by `flow/run.py` (doc/flow.md). It repairs at the slow and fast library corners, and OpenSTA then times the routed netlist at each corner with that corner alone loaded. The slack columns above are the slow and fast library corners, not the analog corners.
 
-The fixed MIM between the tank nodes is the trim of the drawn bank (3.6 by 9 µm). It keeps the highest band 54 MHz over 2.46 GHz at slow and 7.0 MHz over it at the hot crossing with the passives low, the least margin of the crossings, and the lowest band 20 MHz under 2.34 GHz at fast (doc/notes/bank-extracted-trim.md, doc/corners.md).
+The fixed MIM between the tank nodes is the trim of the drawn bank (3.6 by 9 µm). It keeps the highest band 54 MHz over 2.46 GHz at slow and 7.0 MHz over it at the hot crossing with the passives low, but with the MIMs high at the same point (slow_passives_split) it is 12 MHz under, which stands in signoff/pending. The lowest band is 20 MHz under 2.34 GHz at fast (doc/notes/bank-extracted-trim.md, doc/corners.md).
 
 Other figures of the same runs:
 

@@ -1,6 +1,6 @@
 # Model bench CPU time
 
-The model bench runs eight times in CI: at the three sign-off corners, in the planted fault pump_mirror at the same three, and at the two crossings of signoff/crossings.toml. It took 237, 251 and 273 s of CPU at typical, slow and fast on this machine (1,790 s for the three on a slower machine of this kind), and on a 2-core machine the whole CI would not end inside its 120 minutes.
+The model bench runs nine times in CI: at the three sign-off corners, in the planted fault pump_mirror at the same three, and at the three crossings of signoff/crossings.toml. It took 237, 251 and 273 s of CPU at typical, slow and fast on this machine (1,790 s for the three on a slower machine of this kind), and on a 2-core machine the whole CI would not end inside its 120 minutes.
 
 ## Where the time went
 
@@ -79,7 +79,7 @@ The charge sweep's 9,357 time points are those of trtol 1 at 200 ps, which holds
 
 ## Third pass: kicks eight cycles apart
 
-The impulse sensitivity run was still the largest of the bench, 76,110 time points and about 43 s at typical, and the bench runs eight times in CI (three corners, the planted fault pump_mirror at the same three, and two crossings). Its length was 20 ns of settling and 32 kicks ten carrier cycles apart. What the jitter rests on stays: 200 time steps a cycle, 32 kicks in one transient at 16 phases with both signs, six harmonics in the fit, the frozen points and the tail slope's runs. The kicks are now eight cycles apart, one more than kick_shifts needs for the three cycles of recovery and four crossings on either side, and the run has 62,910 time points.
+The impulse sensitivity run was still the largest of the bench, 76,110 time points and about 43 s at typical, and the bench runs nine times in CI (three corners, the planted fault pump_mirror at the same three, and three crossings). Its length was 20 ns of settling and 32 kicks ten carrier cycles apart. What the jitter rests on stays: 200 time steps a cycle, 32 kicks in one transient at 16 phases with both signs, six harmonics in the fit, the frozen points and the tail slope's runs. The kicks are now eight cycles apart, one more than kick_shifts needs for the three cycles of recovery and four crossings on either side, and the run has 62,910 time points.
 
 The runs below are the noise part of the bench alone, on the header, cells and loop parameters of one bench run, with each change applied by itself. At typical the base is `signoff sim signoff/mazik.toml model --corner typical -j 1 --out build/sim/model_typical_base` on the previous revision, and at slow the sign-off run of the previous revision.
 

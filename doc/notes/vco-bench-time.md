@@ -1,6 +1,6 @@
 # Oscillator bench time
 
-The vco bench runs eight times in CI: at the three corners, at the three corners again for the bank_msb_two_units fault, and at the two crossings of signoff/crossings.toml. It took 80 to 96 s of CPU a run.
+The vco bench runs nine times in CI: at the three corners, at the three corners again for the bank_msb_two_units fault, and at the three crossings of signoff/crossings.toml. It took 80 to 96 s of CPU a run.
 
 ## Where the time went
 
