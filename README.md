@@ -24,7 +24,7 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 | Start-up gain at park in the selected band | ≥ 2.5 | 3.77 | 2.53 | 4.79 | vco, extracted bank |
 | Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 (stretch 1.2) | 0.26 | 0.36 | 0.21 | model, from the ISF and .noise, extracted bank |
 | Reference spur (dBc) | ≤ -42 (stretch -45) | -107.8 | -112.2 | -99.4 | pump, extracted bank with the fitted oscillator gain |
-| Supply jitter, 10 mV at 10 MHz (ps pk-pk) | ≤ 4 | 1.04 | 0.89 | 0.90 | model, from a pushing transient, extracted bank |
+| Supply jitter of the oscillator, 10 mV at 10 MHz (ps pk-pk) | ≤ 4 | 1.04 | 0.89 | 0.90 | model, from a pushing transient, extracted bank |
 | Static phase error (ps) | ±25 | -10.5 to 16.5 | -20.4 to 17.2 | -7.1 to 14.7 | pump, extracted bank, 20 seeds |
 | I/Q phase error (°) | ±3 | -2.09 to 2.23 | -2.21 to 2.31 | -1.71 to 2.17 | divider, schematic, 20 seeds |
 | Duty cycle (%) | 47 to 53 | 49.1 to 49.8 | 49.1 to 50.8 | 48.5 to 49.3 | divider, schematic, 20 seeds |
@@ -51,7 +51,7 @@ The three ramp rows of signoff/mazik.toml judge the loop over temperature ramps 
 
 The oscillator's tail mirror and tail cascode take their gates through low-passes of 3.3 to 5.2 kHz and 32 to 47 kHz, bypassed for at least the first microsecond after enable (1.07 µs at fast), so the bias cell's flicker and the supply no longer reach the tail (doc/notes/vco-tail-gate-lowpass.md). That brought the jitter rows, missed before at slow, fast, slow_cold and slow_passives_low, under their limits everywhere. The oscillator is still not current-limited everywhere. Its amplitude is over a replica of one pair block's saturation limit at typical, slow, fast and the hot crossings, and its slope against the tail current is over the plan's 30 kHz/µA at slow, fast and the crossings. The amplitude loop that would hold it is not built (doc/notes/vco-amplitude-rule.md), and the item stands in signoff/pending with the band ends' 1% margin and the tracking varactors' budget, which wait for it (doc/notes/tank-tracking-budget.md).
 
-The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW. The figure counts the analog blocks alone, while the power row asks for the whole IP with its control logic. The logic's power is not yet counted, and that stands in signoff/pending as power_logic.
+The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. The row holds for a reference whose edge at ref_in matches the feedback clock's. A sharper reference edge makes fb lead at the PFD's inputs, and with a strong clock buffer beside the pin the row fails at slow. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW. The figure counts the analog blocks alone, while the power row asks for the whole IP with its control logic. The logic's power is not yet counted, and that stands in signoff/pending as power_logic.
 
 The control logic goes through the stock OpenROAD flow for sky130hd by `flow/run.py` (doc/flow.md). It repairs at the slow and fast library corners, and OpenSTA then times the routed netlist at each corner with that corner alone loaded. The slack columns above are the slow and fast library corners, not the analog corners.
 
