@@ -45,7 +45,7 @@ The oscillator bank is drawn (`layout/bank.py`, doc/bank_floorplan.md) and every
 
 The bank alone is signed off by `signoff run signoff/bank.toml`: no DRC error in Magic's full rules or the kit's KLayout deck, LVS matching `cells/bank.sp`, and a least Q at 2.4 GHz over every code at both ends of the vctrl window of 72.8, 49.8 and 81.7 at typical, slow and fast (row at least 30, bank bench on the extracted bank). The cell is 46.25 by 288.2 µm.
 
-`signoff run signoff/crossings.toml` judges the oscillator and model rows again at three crossings of the specification's ranges, slow_cold (ss, 1.71 V, -40 °C, passives high, coil Q 10), slow_passives_low (ss, 1.71 V, 125 °C, passives low, coil Q 8) and slow_passives_split (as slow_passives_low with the MIMs high), on the same netlists. Jitter is 0.44, 0.50 and 0.51 ps and supply jitter 0.90, 1.69 and 1.47 ps. The highest band is 2.467 GHz at slow_passives_low, 7.0 MHz over its row, and 2.448 GHz at slow_passives_split, 12 MHz under it, because the resistors low raise the tail current and the amplitude while the MIMs high load the tank. That row stands in signoff/pending, and every other row holds at the three crossings. `make crossings` runs the vco, model, pump, divider and loop benches by hand at four crossings (slow_cold, fast_hot, slow_passives_low and fast_passives_high), and doc/corners.md has every figure.
+`signoff run signoff/crossings.toml` judges the oscillator and model rows again at three crossings of the specification's ranges, slow_cold (ss, 1.71 V, -40 °C, passives high, coil Q 10), slow_passives_low (ss, 1.71 V, 125 °C, passives low, coil Q 8) and slow_passives_split (as slow_passives_low with the MIMs high), on the same netlists, in the runs that doc/datasheet.md names (extracted bank). Jitter is 0.44, 0.50 and 0.51 ps and supply jitter 0.90, 1.69 and 1.47 ps. The highest band is 2.467 GHz at slow_passives_low, 7.0 MHz over its row, and 2.448 GHz at slow_passives_split, 12 MHz under it, because the resistors low raise the tail current and the amplitude while the MIMs high load the tank. That row stands in signoff/pending (doc/notes/bank-passives-split.md), and every other row holds at the three crossings. `make crossings` runs the vco, model, pump, divider and loop benches by hand at four crossings (slow_cold, fast_hot, slow_passives_low and fast_passives_high), and doc/corners.md has every figure.
 
 The three ramp rows of signoff/mazik.toml judge the loop over temperature ramps between -40 and 125 °C after one calibration at either end. They need the tracking path, which is not built, so they have no bench yet and stand in signoff/pending (doc/notes/temperature-ramp.md).
 
