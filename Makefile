@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables vco loop loop-behavioural monitor pump divider standby blocks logic reset lint flow noise model \
+.PHONY: all tables vco loop loop-behavioural monitor pump reference-edges divider standby blocks logic reset lint flow noise model \
         oscillator-tables cold-start-sweep temperature-ramp drift crossings divider-second-draw divider-free-running \
         datasheet datasheet-runs test \
         pytest signoff pending clean
@@ -33,6 +33,11 @@ monitor:
 # PFD, pump and filter closed through a behavioural oscillator, with the charge sweep
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER)
+
+# Static phase error at the PFD's pins with fb from the divide-by-three, for the matched and the named
+# reference edges at each corner, outside CI, recorded in the datasheet. About five minutes a corner.
+reference-edges:
+	for corner in slow typical fast; do $(PYTHON) benches/pump.py --corner $$corner --reference-edges || exit 1; done
 
 # Divider and buffers: the divider bench at one corner (no mismatch in a hand run), and the
 # supply current of the whole PLL while disabled

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Rows 16 to 25 come from a review of the first transistor loop as built, with its sign-off run repeated on a second machine. Rows 19, 20 and 23 were run again once the bank was drawn, on its extraction. Rows 26 to 45 come from a review of the complete first sign-off, with its whole run repeated on a slower machine, the control logic read by a digital designer, and the figures traced to their simulations. Rows 46 to 52 come from a review of the oscillator's range work, with its whole run repeated in a clean clone and the oscillator and model benches run at conditions outside the corners and crossings. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
+Before design work the plan was read against the specification, and concrete cases were worked through it by hand and by arithmetic, with no circuit simulation. Rows 1 to 11 come from that first review, and rows 12 to 15 from a second reading of the same plan. Rows 16 to 25 come from a review of the first transistor loop as built, with its sign-off run repeated on a second machine. Rows 19, 20 and 23 were run again once the bank was drawn, on its extraction. Rows 26 to 45 come from a review of the complete first sign-off, with its whole run repeated on a slower machine, the control logic read by a digital designer, and the figures traced to their simulations. Rows 46 to 52 come from a review of the oscillator's range work, with its whole run repeated in a clean clone and the oscillator and model benches run at conditions outside the corners and crossings. Rows 53 to 57 belong to the tracking path's plan and are not listed here yet. Row 58 comes from the pump bench's runs at the PFD's pins. Each finding holds for the plan as written, and the fix in the table is the one the design follows. No limit was eased. The last column names the test or run that covers the finding and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ Before design work the plan was read against the specification, and concrete cas
      - CTRL.restart crosses to the reference domain as a toggle with no acknowledge. With the reference stopped after lock, two writes of restart cancel, and when the reference returns the loop resumes LOCKED with no band search.
      - To come. Send restart like enable, as a request held until the reference domain acknowledges it, so that any number of writes gives one search.
      - Logic bench cases with two and three restarts while the reference is stopped (to come).
+   * - 58
+     - high
+     - The static phase error row reads behind the PFD's input buffers, whose mismatch skew widens the pins' spread at slow to -33.4 to 32.7 ps.
+     - To come, in the input buffers.
+     - ``make reference-edges`` (exists, missed, listed).

@@ -32,12 +32,12 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(" ".join(words[k:k + 8]) for k in range(0, len(words), 8)) + ")"
 
 
-def clock_points(rises, vdd, period=REFERENCE_PERIOD):
-    """Half-period pulses with 100 ps edges, each rising edge's mid-point at the given time."""
+def clock_points(rises, vdd, period=REFERENCE_PERIOD, edge=EDGE):
+    """Half-period pulses with linear edges from 0 to vdd in `edge`, each rising edge's mid-point at the given time."""
     points = [(0.0, 0.0)]
     for rise in rises:
         fall = rise + period / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
     return points
 
 
@@ -61,8 +61,9 @@ def tick_lines(reference_edges, start=TICK_START):
     return ["* Time points through the pump pulses", f"vtick tick 0 {pwl(points)}", "rtick tick 0 1meg"]
 
 
-def pfd_pump_lines(setup, vctrl_node="vctrl"):
-    """Bias, PFD and pump with the loads that they have in the PLL. The stimulus drives ref_source and fb_source."""
+def pfd_pump_lines(setup, vctrl_node="vctrl", feedback_source=True, wide_load="sky130_fd_sc_hd__clkinv_8"):
+    """Bias, PFD and pump with the loads that they have in the PLL. The stimulus drives ref_source, and
+    fb_source unless the caller drives fb itself."""
     return [
         "* Supply, bias enable and pump controls through resistors",
         "vsupply vdd 0 {vdd}",
@@ -79,7 +80,7 @@ def pfd_pump_lines(setup, vctrl_node="vctrl"):
         "",
         "* Reference and feedback through a source resistance",
         f"rref ref_source ref_in {SOURCE_OHMS}",
-        f"rfb fb_source fb {SOURCE_OHMS}",
+        f"rfb fb_source fb {SOURCE_OHMS}" if feedback_source else "",
         "",
         "* PFD and pump",
         "xpfd ref_in fb up upb dn dnb ref_clk fb_clk phase_wide vdd 0 mazik_pfd",
@@ -88,7 +89,7 @@ def pfd_pump_lines(setup, vctrl_node="vctrl"):
         "* The logic's clock and flag inputs",
         "xlogic_ref ref_clk 0 0 vdd vdd ref_logic sky130_fd_sc_hd__clkinv_8",
         "xlogic_fb fb_clk 0 0 vdd vdd fb_logic sky130_fd_sc_hd__clkinv_8",
-        "xlogic_wide phase_wide 0 0 vdd vdd wide_logic sky130_fd_sc_hd__clkinv_8",
+        f"xlogic_wide phase_wide 0 0 vdd vdd wide_logic {wide_load}",
         "",
         "* Estimated wire loads, as in netlist/pll.sp",
         "cwire_fb fb 0 10f",
@@ -438,21 +439,136 @@ def locked_offset(setup, vctrl, step=LOCKED_STEP, name="locked"):
     return read_locked(log, step, name)
 
 
-def read_locked(log, step, name="locked"):
-    """The LockedOffset of a locked_deck run's log, refusing a failed or missing measure."""
-    failed = re.findall(r"(?im)^.*\b((?:charge|ref_edge|fb_edge)\d)\b.*(?:fail|out of interval|error).*$", log)
+def read_measures(log, wanted, name):
+    """The named measures of a log, refusing one that failed or is missing."""
+    failed = re.findall(rf"(?im)^.*\b({'|'.join(wanted)})\b.*(?:fail|out of interval|error).*$", log)
     if failed:
         raise BenchError(f"{name}: measure {failed[0]} failed")
     found = spice.values(log)
-    wanted = [f"{kind}{k}" for k in range(2) for kind in ("charge", "ref_edge", "fb_edge")]
     missing = [word for word in wanted if word not in found]
     if missing:
         raise BenchError(f"{name}: no value for {', '.join(missing)}")
+    return found
+
+
+def read_locked(log, step, name="locked"):
+    """The LockedOffset of a locked_deck run's log, refusing a failed or missing measure."""
+    found = read_measures(log, [f"{kind}{k}" for k in range(2) for kind in ("charge", "ref_edge", "fb_edge")], name)
     charges = [found[f"charge{k}"] for k in range(2)]
     offsets = tuple(found[f"ref_edge{k}"] - found[f"fb_edge{k}"] for k in range(2))
     error, slope = zero_crossing(step, charges[0], charges[1])
     offset = offsets[0] + (offsets[1] - offsets[0]) * error / step
     return LockedOffset(offset, error, charges[0], slope, offsets)
+
+
+# Static phase error at the PFD's pins, with fb from the divide-by-three
+
+# fb comes from the divide-by-three as the top level connects it, clocked at 300 MHz through a clock
+# buffer, and ref_in from a linear edge through 50 Ohm. The top level loads phase_wide with one inv_1.
+DIVIDER_CLOCK_FIRST = 1e-9
+PIN_KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1")
+PIN_STEP = 20e-12
+PIN_TICK_START = -0.2e-9
+# A warm-up cycle, then the two measured cycles of the secant
+PIN_CYCLES = 3
+
+
+class PinOffset(NamedTuple):
+    offset: float          # s, fb minus ref_in at vdd/2 at the PFD's pins where a cycle's net charge is zero
+    reference_rise: float  # s, 20 to 80% rise at ref_in
+    feedback_rise: float   # s, the same at fb
+    slope: float           # A, the secant's slope of charge against the feedback clock's lead
+    flip_flop_offset: float  # s, ref_clk minus fb_clk at the same zero, as the pump bench's row reads it
+
+
+def divider_lines(setup):
+    """The divide-by-three clocked at 300 MHz through a clkbuf_4, started in its state 00."""
+    vdd, period = setup.vdd, REFERENCE_PERIOD / 3
+    return [
+        "* Divide-by-three, clocked at 300 MHz through a clock buffer",
+        f"vclock clock_source 0 pulse(0 {vdd:g} {DIVIDER_CLOCK_FIRST - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{period / 2 - EDGE:.6e} {period:.6e})",
+        "xclock clock_source 0 0 vdd vdd div8 sky130_fd_sc_hd__clkbuf_4",
+        "xdiv3 div8 fb vdd 0 mazik_tspc_div3",
+        "cwire_div8 div8 0 5f",
+        "* With Q1 and Q2 low, fb first rises on the second clock edge",
+        ".ic v(xdiv3.q1b)={vdd} v(xdiv3.q2b)={vdd}",
+    ]
+
+
+def pin_lines(setup, reference):
+    """Bias, PFD and pump with fb from the divide-by-three and ref_source driven by the source `reference`."""
+    lines = [setup.includes(), SWEEP_OPTIONS, "", "* Reference", f"vref ref_source 0 {reference}", ""]
+    lines += divider_lines(setup) + [""]
+    return lines + pfd_pump_lines(setup, feedback_source=False, wide_load=PIN_KIT_CELLS[1]) + [""]
+
+
+def feedback_edges(setup, count=PIN_CYCLES, name="feedback_edges"):
+    """Rising edges of fb at vdd/2 (s), with ref_in held low, refused unless a reference period apart."""
+    lines = pin_lines(setup, "0") + ["* fb's timing does not depend on the held vctrl", "vhold vctrl 0 dc 0.9", ".save v(fb)"]
+    stop = DIVIDER_CLOCK_FIRST + count * REFERENCE_PERIOD
+    control = [f"tran {10e-12:.3e} {stop:.9e} 0 {SWEEP_MAXSTEP:.3e}"]
+    control += [f"meas tran fb_edge{k} when v(fb)={setup.vdd / 2:.6f} rise={k + 1}" for k in range(count)]
+    control += [f"print fb_edge{k}" for k in range(count)]
+    log = spice.run(setup, name, "\n".join(lines), "\n".join(control))
+    found = read_measures(log, [f"fb_edge{k}" for k in range(count)], name)
+    edges = np.array([found[f"fb_edge{k}"] for k in range(count)])
+    if np.any(np.abs(np.diff(edges) - REFERENCE_PERIOD) > 10e-12):
+        raise BenchError(f"{name}: fb's edges are not a reference period apart ({np.diff(edges) * 1e9} ns)")
+    return edges
+
+
+def pin_deck(setup, vctrl, ramp, feedbacks, offsets):
+    """PFD, pump and filter with vctrl held, fb from the divide-by-three and ref_in a linear edge of `ramp` (0 to
+    vdd) through 50 Ohm, each reference edge placed `offset` after its feedback edge (fb minus ref_in)."""
+    vdd = setup.vdd
+    references = np.asarray(feedbacks) - np.asarray(offsets)
+    lines = pin_lines(setup, pwl(clock_points(references, vdd, edge=ramp)))
+    lines += tick_lines(references, start=PIN_TICK_START)
+    lines += ["", "* vctrl held, with the filter on it", f"vhold vctrl 0 dc {vctrl:.6f}", "xfilter vctrl vdd 0 mazik_lf",
+              ".save i(vhold) v(ref_in) v(fb) v(ref_clk) v(fb_clk)"]
+    stop = references[-1] + 3 * REFERENCE_PERIOD / 4 + ramp
+    control = [f"tran {10e-12:.3e} {stop:.9e} 0 {SWEEP_MAXSTEP:.3e}"]
+    low, high, middle = 0.2 * vdd, 0.8 * vdd, vdd / 2
+    for k, edge in enumerate(references):
+        start = edge - REFERENCE_PERIOD / 4
+        control += [f"meas tran charge{k} integ i(vhold) from={start:.9e} to={start + REFERENCE_PERIOD:.9e}"]
+        for pin, node in (("ref", "ref_in"), ("fb", "fb")):
+            control += [f"meas tran {pin}_pin{k} when v({node})={middle:.6f} rise=1 td={start:.9e}",
+                        f"meas tran {pin}_rise{k} trig v({node}) val={low:.6f} rise=1 td={start:.9e} "
+                        f"targ v({node}) val={high:.6f} rise=1 td={start:.9e}",
+                        f"meas tran {pin}_edge{k} when v({pin}_clk)={middle:.6f} rise=1 td={start:.9e}"]
+    control += [f"print charge{k} ref_pin{k} fb_pin{k} ref_rise{k} fb_rise{k} ref_edge{k} fb_edge{k}"
+                for k in range(len(references))]
+    return "\n".join(lines), "\n".join(control)
+
+
+def pin_offset(setup, vctrl, ramp, feedbacks, centre, step=PIN_STEP, name="pin_offset"):
+    """Offset fb minus ref_in at the PFD's pins at which a reference cycle's net charge into a held vctrl is zero.
+
+    The measured cycles lie step/2 either side of `centre`, after a warm-up cycle at the first of them, and
+    the zero comes from the secant through the offsets measured at the pins.
+    """
+    offsets = [centre - step / 2] * (PIN_CYCLES - 1) + [centre + step / 2]
+    body, control = pin_deck(setup, vctrl, ramp, feedbacks[:PIN_CYCLES], offsets)
+    log = spice.run(setup, name, body, control)
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"{name}: no operating point, so the flip-flops' and divider's presets were dropped")
+    return read_pins(log, name)
+
+
+def read_pins(log, name="pin_offset"):
+    """The PinOffset of a pin_deck run's log, from its last two cycles."""
+    kinds = ("charge", "ref_pin", "fb_pin", "ref_rise", "fb_rise", "ref_edge", "fb_edge")
+    found = read_measures(log, [f"{kind}{k}" for k in range(PIN_CYCLES) for kind in kinds], name)
+    first, second = PIN_CYCLES - 2, PIN_CYCLES - 1
+    offsets = [found[f"fb_pin{k}"] - found[f"ref_pin{k}"] for k in (first, second)]
+    inner = [found[f"ref_edge{k}"] - found[f"fb_edge{k}"] for k in (first, second)]
+    # The charge rises as the feedback clock leads, that is as fb minus ref_in falls
+    lead, slope = zero_crossing(offsets[0] - offsets[1], found[f"charge{first}"], found[f"charge{second}"])
+    fraction = lead / (offsets[0] - offsets[1])
+    return PinOffset(offsets[0] - lead, found[f"ref_rise{first}"], found[f"fb_rise{first}"], slope,
+                     inner[0] + (inner[1] - inner[0]) * fraction)
 
 
 # Lock point of the transistor oscillator

@@ -48,10 +48,11 @@ class Setup:
     """Where a run takes its models and cells: the sign-off run's files, or files built here for a hand run.
 
     A hand run takes each cell named in extracted (a key of EXTRACTED) from its extracted netlist in place
-    of its schematic. A sign-off run takes whatever signoff gives it.
+    of its schematic, draws the kit's mismatch with a seed as signoff does, and adds the named kit cells to
+    those of KIT_CELLS. A sign-off run takes whatever signoff gives it.
     """
 
-    def __init__(self, corner=None, folder=None, extracted=()):
+    def __init__(self, corner=None, folder=None, extracted=(), seed=None, kit_cells=()):
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ.get("SIGNOFF_CORNER", "typical")
             self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -68,10 +69,10 @@ class Setup:
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.netlist = self.folder / "cells.spice"
-            self.header.write_text(hand_header(settings))
-            self.netlist.write_text(hand_netlist(extracted=extracted))
+            self.header.write_text(hand_header(settings, seed))
+            self.netlist.write_text(hand_netlist(extracted=extracted, kit_cells=KIT_CELLS + list(kit_cells)))
             self.extracted = tuple(extracted)
-            self.vdd, self.temp, self.seed = settings["vdd"], settings["temp"], ""
+            self.vdd, self.temp, self.seed = settings["vdd"], settings["temp"], str(seed or "")
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def includes(self, *files):
@@ -93,12 +94,15 @@ def _section(path, name):
             yield line
 
 
-def hand_header(settings):
-    text = "\n".join(_section(COMBINED / "sky130.lib.spice", settings["process"]))
+def hand_header(settings, seed=None):
+    """Models, temperature and parameters of a corner. A seed draws one sample of the kit's mismatch."""
+    section = settings["process"] + ("_mm" if seed else "")
+    text = "\n".join(_section(COMBINED / "sky130.lib.spice", section))
     if settings["res"] != "nom":
         text = text.replace("res_nom", f"res_{settings['res']}").replace("cap_nom", f"cap_{settings['cap']}")
         text = text.replace("res_typical__cap_typical", f"res_{settings['res']}__cap_{settings['cap']}")
-    lines = [text, f".temp {settings['temp']}", f".param vdd={settings['vdd']}", f".param coil_q={settings['coil_q']}"]
+    lines = [text] + ([f".option seed={seed}"] if seed else [])
+    lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}", f".param coil_q={settings['coil_q']}"]
     return "\n".join(lines) + "\n"
 
 
@@ -128,7 +132,7 @@ def _ports(text, subcircuit):
     return None if match is None else [word.lower() for word in match[1].split() if "=" not in word]
 
 
-def hand_netlist(skip=(), extracted=()):
+def hand_netlist(skip=(), extracted=(), kit_cells=KIT_CELLS):
     """Every leaf cell but those skipped, those named in extracted from their extracted netlists, and the
     kit cells that the levels above use."""
     unknown = [name for name in extracted if name not in EXTRACTED]
@@ -146,7 +150,7 @@ def hand_netlist(skip=(), extracted=()):
             raise FileNotFoundError(f"{path} is missing")
         parts.append(path.read_text())
     kit = KIT_NETLIST.read_text()
-    for name in KIT_CELLS:
+    for name in kit_cells:
         parts.append(re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", kit)[0])
     return "\n".join(parts) + "\n"
 

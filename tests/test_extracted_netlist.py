@@ -68,3 +68,17 @@ def test_ports_on_continuation_lines_match(drawn):
 def test_unknown_cell_fails():
     with pytest.raises(spice.ExtractionError, match="pfd"):
         spice.hand_netlist(extracted=("pfd",))
+
+
+def test_hand_header_draws_mismatch_only_with_a_seed():
+    settings = spice.CORNERS["slow"]
+    assert "MC_MM_SWITCH=0" in spice.hand_header(settings) and "option seed" not in spice.hand_header(settings)
+    sampled = spice.hand_header(settings, seed=7)
+    assert "MC_MM_SWITCH=1" in sampled and ".option seed=7" in sampled
+    assert "res_high" in sampled and "res_nom" not in sampled
+
+
+def test_hand_netlist_adds_the_named_kit_cells():
+    text = spice.hand_netlist(kit_cells=spice.KIT_CELLS + ["sky130_fd_sc_hd__inv_1"])
+    assert ".subckt sky130_fd_sc_hd__inv_1 " in text and ".subckt sky130_fd_sc_hd__clkinv_8 " in text
+    assert ".subckt sky130_fd_sc_hd__inv_1 " not in spice.hand_netlist()

@@ -342,3 +342,63 @@ def test_band_search_keeps_bits_msb_first(start, code):
     assert [trial for trial, _ in search.trials][:4][0] == 8
     assert sum(judged for _, judged in search.trials) == 4
     assert len(search.trials) == (5 if code == 0 else 4)
+
+
+# Offset at the PFD's pins
+
+def pwl_points(line):
+    values = [float(word) for word in re.search(r"pwl\((.*)\)", line.replace("\n+", " "))[1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_pin_deck_places_each_reference_edge_after_its_feedback_edge():
+    feedbacks = np.array([4.7e-9, 14.7e-9, 24.7e-9])
+    body, control = pump.pin_deck(FakeSetup(), 0.93, 190e-12, feedbacks, [-10e-12, -10e-12, 10e-12])
+    reference = body[body.index("vref "):].split("\nrref")[0].split("\n\n")[0]
+    times, levels = pwl_points(reference)
+    # Each linear edge from 0 to vdd takes 190 ps and crosses vdd/2 at the feedback edge minus the offset
+    rises = [k for k in range(1, len(levels)) if levels[k] > levels[k - 1]]
+    assert len(rises) == 3
+    for k, edge in zip(rises, feedbacks - np.array([-10e-12, -10e-12, 10e-12])):
+        assert times[k] - times[k - 1] == pytest.approx(190e-12)
+        assert (times[k] + times[k - 1]) / 2 == pytest.approx(edge)
+    # fb is the divide-by-three's output, with no source of its own, and phase_wide carries one inv_1
+    assert "xdiv3 div8 fb vdd 0 mazik_tspc_div3" in body
+    assert "div8 sky130_fd_sc_hd__clkbuf_4" in body
+    assert "rfb " not in body
+    assert "wide_logic sky130_fd_sc_hd__inv_1" in body
+    windows = re.findall(r"charge(\d) integ i\(vhold\) from=(\S+) to=(\S+)", control)
+    assert len(windows) == 3
+    assert float(windows[1][1]) == pytest.approx(14.71e-9 - 2.5e-9)
+
+
+def pins_log(charges, references, feedbacks, flip_flops=((2.0e-9, 2.0e-9), (12.0e-9, 12.0e-9), (22.0e-9, 22.0e-9))):
+    lines = []
+    for k, (charge, reference, feedback, (ref_edge, fb_edge)) in enumerate(zip(charges, references, feedbacks, flip_flops)):
+        lines += [f"charge{k} = {charge:.6e}", f"ref_pin{k} = {reference:.10e}", f"fb_pin{k} = {feedback:.10e}",
+                  f"ref_rise{k} = 1.14e-10", f"fb_rise{k} = 9.5e-11", f"ref_edge{k} = {ref_edge:.10e}",
+                  f"fb_edge{k} = {fb_edge:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_pins_takes_the_offset_at_zero_charge():
+    # fb leads by 12 ps in the first measured cycle and lags by 8 ps in the second. The charge falls
+    # from 0.5 to -1.5 fC, so it is zero a quarter of the way, at an offset of -7 ps.
+    log = pins_log([9e-15, 0.5e-15, -1.5e-15], [0.0, 10.012e-9, 20.0e-9], [0.0, 10.0e-9, 20.008e-9],
+                   flip_flops=((2.0e-9, 2.0e-9), (12.1e-9, 12.09e-9), (22.1e-9, 22.11e-9)))
+    found = pump.read_pins(log)
+    assert found.offset == pytest.approx(-7e-12)
+    assert found.reference_rise == pytest.approx(114e-12)
+    assert found.feedback_rise == pytest.approx(95e-12)
+    # The flip-flops see +10 ps and -10 ps, so +5 ps a quarter of the way
+    assert found.flip_flop_offset == pytest.approx(5e-12)
+
+
+def test_read_pins_refuses_missing_or_failed_measures():
+    log = pins_log([9e-15, 0.5e-15, -1.5e-15], [0.0, 10.012e-9, 20.0e-9], [0.0, 10.0e-9, 20.008e-9])
+    with pytest.raises(pump.BenchError, match="fb_rise2"):
+        pump.read_pins(log.replace("fb_rise2", "other"))
+    with pytest.raises(pump.BenchError, match="failed"):
+        pump.read_pins(" meas tran ref_pin1 when v(ref_in)=0.855 rise=1 td=0 failed!\n" + log)
+    with pytest.raises(pump.BenchError, match="does not rise"):
+        pump.read_pins(pins_log([9e-15, -0.5e-15, 1.5e-15], [0.0, 10.012e-9, 20.0e-9], [0.0, 10.0e-9, 20.008e-9]))

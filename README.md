@@ -51,7 +51,7 @@ The three ramp rows of signoff/mazik.toml judge the loop over temperature ramps 
 
 The oscillator's tail mirror and tail cascode take their gates through low-passes of 3.3 to 5.2 kHz and 32 to 47 kHz, bypassed for at least the first microsecond after enable (1.07 µs at fast), so the bias cell's flicker and the supply no longer reach the tail (doc/notes/vco-tail-gate-lowpass.md). That brought the jitter rows, missed before at slow, fast, slow_cold and slow_passives_low, under their limits everywhere. The oscillator is still not current-limited everywhere. Its amplitude is over a replica of one pair block's saturation limit at typical, slow, fast and the hot crossings, and its slope against the tail current is over the plan's 30 kHz/µA at slow, fast and the crossings. The amplitude loop that would hold it is not built (doc/notes/vco-amplitude-rule.md), and the item stands in signoff/pending with the band ends' 1% margin and the tracking varactors' budget, which wait for it (doc/notes/tank-tracking-budget.md).
 
-The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. The row holds for a reference whose edge at ref_in matches the feedback clock's. A sharper reference edge makes fb lead at the PFD's inputs, and with a strong clock buffer beside the pin the row fails at slow. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW. The figure counts the analog blocks alone, while the power row asks for the whole IP with its control logic. The logic's power is not yet counted, and that stands in signoff/pending as power_logic.
+The loop bench judges lock on the ten reference cycles that follow a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps as well, a straight line through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A refused window slides on one cycle at a time, a run with no judged window after 90 cycles fails the bench, and the lock error is the worst absolute edge error over the judged cycles (doc/notes/loop-lock-criterion.md). The static phase error is the pump bench's row. At the PFD's pins the static phase error depends on the reference's edge against the feedback clock's. A reference that reaches ref_in as a linear edge from 0 to VDD in 190 ps through 50 Ω, 114 ps from 20 to 80%, centres it at slow, and there it spans -33.4 to 32.7 ps over 20 seeds, so at the pins the row fails at slow. The pump bench's row reads the offset behind the PFD's input buffers, and their skew under mismatch takes one sigma from 7.0 ps there to 11.0 ps at the pins (doc/notes/static-phase-error-pins.md). The figure at the pins stands in signoff/pending as static_phase_error_pins. A reference edge as fast as the feedback clock's makes fb lead by 7.9 ps on average, and the row then fails at slow by more, from -40.3 to 24.5 ps. These figures come from hand runs of `make reference-edges` on the schematic, with fb from the divide-by-three, and the datasheet gives them at every corner. Power is judged at typical, where it is 35.5 mW since the divider and its buffers were widened for I/Q margin (doc/notes/divider-iq-margin.md), and at fast it is 40.2 mW. The figure counts the analog blocks alone, while the power row asks for the whole IP with its control logic. The logic's power is not yet counted, and that stands in signoff/pending as power_logic.
 
 The control logic goes through the stock OpenROAD flow for sky130hd by `flow/run.py` (doc/flow.md). It repairs at the slow and fast library corners, and OpenSTA then times the routed netlist at each corner with that corner alone loaded. The slack columns above are the slow and fast library corners, not the analog corners.
 
@@ -90,7 +90,7 @@ The tuning curves come from a hand run of `python3 benches/vco.py --corner typic
 | `make` | builds the gm/ID and delay tables from the kit's models and runs the closed loop on transistors at typical, writing the lock transient plot to build/plots/ |
 | `make test` | runs the pytest suites, draws and extracts the bank, then runs `signoff run` whole on every configuration in signoff/ (signoff/bank.toml, signoff/crossings.toml and signoff/mazik.toml), then prints signoff/pending |
 
-Each bench also runs by hand at one corner, for example `make vco CORNER=slow`, and likewise `model`, `loop`, `pump`, `divider`, `monitor`, `logic`, `reset`, `noise` and `standby`. `make loop-behavioural` runs the loop with every block behavioural and `make blocks` the block benches used for sizing. Outside CI, `make crossings`, `make drift`, `make cold-start-sweep` and `make temperature-ramp` run the sweeps whose results are recorded in doc/corners.md, `make divider-free-running` runs the feedback chain with the tank still (doc/notes/divider-free-running-chain.md), and `make oscillator-tables` remakes the oscillator tables in tests/cases that the logic bench reads, from the extracted bank. `make layout` draws the bank into build/layout/bank.gds, `make extract` extracts it for hand runs and sign-off, and `make layout-plot` draws doc/bank_layout.png. `make flow` runs the control logic through the OpenROAD flow in build/flow, `make datasheet-runs` makes the recorded runs and `make datasheet` fills doc/datasheet.md from them. `make divider-second-draw` runs the divider bench on a second draw of 20 seeds at the three corners (doc/corners.md). `make oscillator-tables` must run again after any change to an input of the tables, which each table records and the logic bench checks. `.ci/run` installs the Python packages into build/venv and calls `make test`.
+Each bench also runs by hand at one corner, for example `make vco CORNER=slow`, and likewise `model`, `loop`, `pump`, `divider`, `monitor`, `logic`, `reset`, `noise` and `standby`. `make loop-behavioural` runs the loop with every block behavioural and `make blocks` the block benches used for sizing. Outside CI, `make crossings`, `make drift`, `make cold-start-sweep` and `make temperature-ramp` run the sweeps whose results are recorded in doc/corners.md, `make divider-free-running` runs the feedback chain with the tank still (doc/notes/divider-free-running-chain.md), `make reference-edges` runs the static phase error at the PFD's pins at the three corners (doc/datasheet.md), and `make oscillator-tables` remakes the oscillator tables in tests/cases that the logic bench reads, from the extracted bank. `make layout` draws the bank into build/layout/bank.gds, `make extract` extracts it for hand runs and sign-off, and `make layout-plot` draws doc/bank_layout.png. `make flow` runs the control logic through the OpenROAD flow in build/flow, `make datasheet-runs` makes the recorded runs and `make datasheet` fills doc/datasheet.md from them. `make divider-second-draw` runs the divider bench on a second draw of 20 seeds at the three corners (doc/corners.md). `make oscillator-tables` must run again after any change to an input of the tables, which each table records and the logic bench checks. `.ci/run` installs the Python packages into build/venv and calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 (with XSPICE, d_cosim and its vlnggen script), Verilator, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, OpenROAD with OpenSTA, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds each row not yet met and each part not yet built, with its reason.
 

@@ -9,7 +9,7 @@ The oscillator is a PMOS-only cross-coupled pair over a wide-swing PMOS cascode 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5% |
-| ref_in | in | 100 MHz CMOS reference, whose edge at the pin must match that of the feedback clock from the divide-by-three |
+| ref_in | in | 100 MHz CMOS reference, with the edge at the pin that the static phase error row names |
 | clk_i, clk_ib, clk_q, clk_qb | out | 1.2 GHz quadrature phases to the PHY clock spine, each loaded in the benches by 1 mm of met4 and one sky130_fd_sc_hd__clkinv_8 |
 | pclk, presetn | in | APB clock (at most 100 MHz) and the only reset, active low |
 | psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB request |
@@ -73,7 +73,7 @@ Addresses are byte addresses on the 6-bit APB address, and each register is 16 b
 
 ## Performance
 
-Every figure in this section comes from one recorded run of `signoff sim` on a bench of signoff/mazik.toml, signoff/bank.toml or signoff/crossings.toml, named in the Run column, and the runs table further down gives each run's command. `doc/datasheet.py` collects the runs' figures into doc/datasheet_figures.csv and fills the tables from that file, the limits files and signoff/pending. The Source column says where each figure comes from. It follows the cells that each bench names in its configuration, and the generator checks it against the netlist of cells that each run wrote, because signoff's own figures file names the whole bench schematic even where the bank is its extraction.
+Every figure in this section comes from one recorded run of `signoff sim` on a bench of signoff/mazik.toml, signoff/bank.toml or signoff/crossings.toml, named in the Run column, and the runs table further down gives each run's command. The one exception is the static phase error at the PFD's pins under Rows not met, which comes from the hand runs named there. `doc/datasheet.py` collects the runs' figures into doc/datasheet_figures.csv and fills the tables from that file, the limits files and signoff/pending. The Source column says where each figure comes from. It follows the cells that each bench names in its configuration, and the generator checks it against the netlist of cells that each run wrote, because signoff's own figures file names the whole bench schematic even where the bank is its extraction.
 
 | Source | Meaning |
 |---|---|
@@ -233,7 +233,18 @@ Every row that is built is met at the three corners and at slow_cold and slow_pa
 
 The power limit is stated at typical. At fast the loop bench's figure is above it, which the table shows as not judged. The figure counts the analog blocks alone, while the row asks for the whole IP with its control logic. The logic's power is not yet counted in it, and that stands in signoff/pending as power_logic.
 
-The loop bench judges lock on the ten reference cycles after a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps too, a line fitted through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A run with no judged window after 90 cycles fails the bench (doc/notes/loop-lock-criterion.md). The lock error is the largest absolute error of the judged cycles. The static phase error under mismatch is the pump bench's row. The row holds for a reference whose edge at ref_in matches the feedback clock's. A sharper reference edge makes fb lead at the PFD's inputs, and with a strong clock buffer beside the pin the row fails at slow.
+The loop bench judges lock on the ten reference cycles after a settled window of ten edge errors spanning less than 10 ps. Those ten must span less than 10 ps too, a line fitted through them must move by less than 3 ps, and the errors must not turn round between the two windows, which refuses the top of an overshoot. A run with no judged window after 90 cycles fails the bench (doc/notes/loop-lock-criterion.md). The lock error is the largest absolute error of the judged cycles. The static phase error under mismatch is the pump bench's row. At the PFD's pins the static phase error depends on the reference's edge against the feedback clock's. A reference that reaches ref_in as a linear edge from 0 to VDD in 190 ps through 50 Ω, 114 ps from 20 to 80%, centres it at slow, and there it spans -33.4 to 32.7 ps over 20 seeds, so at the pins the row fails at slow. The pump bench's row reads the offset behind the PFD's input buffers, and their skew under mismatch takes one sigma from 7.0 ps there to 11.0 ps at the pins (doc/notes/static-phase-error-pins.md). The figure at the pins stands in signoff/pending as static_phase_error_pins. A reference edge as fast as the feedback clock's makes fb lead by 7.9 ps on average, and the row then fails at slow by more, from -40.3 to 24.5 ps.
+
+The table gives the hand runs of `python3 benches/pump.py --corner CORNER --reference-edges`, which `make reference-edges` makes at each corner, on the schematic. fb comes from the divide-by-three, clocked at 300 MHz through a clkbuf_4, ref_in is a linear edge through 50 Ω, and vctrl is held at 0.93 V. The offset is fb minus ref_in at VDD/2 where a reference cycle's net charge is zero, and the first edge at each corner is the one whose 20 to 80% rise at ref_in equals fb's.
+
+| Corner | Reference edge, 0 to VDD (ps) | 20 to 80% at ref_in (ps) | 20 to 80% at fb (ps) | No mismatch (ps) | 20 seeds, mean ± 3 sigma (ps) | Row at the pins |
+|---|---|---|---|---|---|---|
+| slow | 158 | 94.9 | 95.1 | -7.12 | -40.3 to 24.5 | fails |
+| slow | 190 | 114.0 | 94.8 | 0.36 | -33.4 to 32.7 | fails |
+| typical | 129 | 77.4 | 77.2 | -9.33 | -32.1 to 12.2 | fails |
+| typical | 190 | 114.0 | 77.4 | 4.20 | -19.8 to 26.8 | fails |
+| fast | 111 | 66.6 | 66.7 | -6.71 | -21.7 to 7.1 | holds |
+| fast | 190 | 114.0 | 66.8 | 7.93 | -9.2 to 23.8 | holds |
 
 The five flow rows are judged at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) library corners with a 5% derate, which the flow sets itself. They appear once, under the typical corner of the sign-off, because the flow bench has no analog corner.
 
