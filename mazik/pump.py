@@ -163,14 +163,9 @@ def read_charges(log, count, name="charge_sweep"):
     A failed measure may still be printed (as zero or as an earlier value), so its error line is looked
     for as well.
     """
-    failed = re.findall(r"(?im)^.*\bcharge(\d+)\b.*(?:fail|out of interval|error).*$", log)
-    if failed:
-        raise BenchError(f"{name}: measure charge{failed[0]} failed")
-    found = spice.values(log)
-    missing = [f"charge{k}" for k in range(count) if f"charge{k}" not in found]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing[:4])}")
-    return np.array([found[f"charge{k}"] for k in range(count)])
+    names = [f"charge{k}" for k in range(count)]
+    found = read_measures(log, names, name)
+    return np.array([found[word] for word in names])
 
 
 def zero_crossing(step, charge_at_zero, charge_at_step):
