@@ -14,10 +14,11 @@ The whole `.ci/run` installs its packages, runs the pytest suites, draws and ext
 | 5b82be6, with slow_passives_split | 20 min 18 s | 87 min 47 s (5,267 s) | 1 min 56 s |
 | 77d720e, documents after 5b82be6 | 19 min 3 s | 82 min 10 s (4,930 s) | 1 min 52 s |
 | 05823ce, the pump bench's case at the PFD's pins | 20 min 17 s | 82 min 52 s (4,972 s) | 1 min 55 s |
+| 51b5228, one reader for the pump's measures | 21 min 0 s | 86 min 53 s (5,213 s) | 1 min 58 s |
 
 The fourth run, commit 96a1c5d, simulates what a3cd1bb does but for a longer delay of the tail gates' bypass, and its benches' CPU differs from a3cd1bb's by -8 to +45% for the same simulations (the divider samples at fast 185 and 268 s), so one whole run on this machine scatters by about a tenth, and by up to a quarter over the runs of the same simulations in the table (4,103 to 5,456 s). The fifth run, commit 162f669, adds only a clean-up of the benches' code that simulates nothing new, and took 4,543 s. The sixth, commit 85f4e1c, changes only documents and took 4,103 s, its benches 3,658 s in all (the vco bench 56, 56 and 72 s, the model bench 143, 140 and 148 s and the loop bench 285 s at typical). Their tables are not repeated below. The user CPU fell to 74% of the earlier run's at a4bfc1a and stands at 66 to 88% at a3cd1bb, 96a1c5d, 162f669 and 85f4e1c, not at the half that the sign-off's budget asks. The item stands in signoff/pending as ci_cpu after three attempts (doc/notes/ci-cpu.md).
 
-From 722d02e on, a change may use at most 1.19 times the user CPU of 722d02e measured on the same machine. The last two runs in the table were made one after the other on an 8-core AMD EPYC machine with nothing else simulating. Because the locked limits changed after 722d02e, its run had a shared folder holding its own limits files, so that its lock check passed and every configuration ran as it did then. 5b82be6 adds the vco and model benches at the third crossing, slow_passives_split (81 and 190 s), and took 1.08 times the user CPU of 722d02e. 77d720e changes only documents, and its run, made after the other two on the same machine, took 1.01 times. Its benches took 61 to 77 s (vco), 168 to 182 s (model), 315 to 378 s (loop), 69 to 80 s (monitor), 13 to 17 s (pump) with 112 to 179 s for its samples, 168 to 211 s for the divider's samples, 34 s (logic) and 547 s (flow) at the three corners, and 60 to 76 s (vco) and 148 to 160 s (model) at the three crossings. 05823ce adds a hand-run case of the pump bench that CI does not run, and its run on the same machine took 1.02 times the user CPU of 722d02e.
+From 722d02e on, a change may use at most 1.19 times the user CPU of 722d02e measured on the same machine. The last two runs in the table were made one after the other on an 8-core AMD EPYC machine with nothing else simulating. Because the locked limits changed after 722d02e, its run had a shared folder holding its own limits files, so that its lock check passed and every configuration ran as it did then. 5b82be6 adds the vco and model benches at the third crossing, slow_passives_split (81 and 190 s), and took 1.08 times the user CPU of 722d02e. 77d720e changes only documents, and its run, made after the other two on the same machine, took 1.01 times. Its benches took 61 to 77 s (vco), 168 to 182 s (model), 315 to 378 s (loop), 69 to 80 s (monitor), 13 to 17 s (pump) with 112 to 179 s for its samples, 168 to 211 s for the divider's samples, 34 s (logic) and 547 s (flow) at the three corners, and 60 to 76 s (vco) and 148 to 160 s (model) at the three crossings. 05823ce adds a hand-run case of the pump bench that CI does not run, and its run on the same machine took 1.02 times the user CPU of 722d02e. 51b5228 changes only how the pump's logs are read, and its run took 1.07 times.
 
 Each bench's CPU below is the figure that the bench prints in its run folder (cpu_s, cpu_seconds or bench_cpu_seconds, the bench's own process and every ngspice run it waited for), summed over its samples. The earlier vco bench printed only its wall time, which is given for it, and the earlier flow's figure is the user CPU summed from the flow's step logs. Seconds at typical, slow and fast, or at the two crossings.
 
